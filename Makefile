@@ -1,0 +1,45 @@
+# Column build
+PDK_ROOT ?= /opt/pdk
+PDK ?= sky130A
+MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
+PYTHON ?= python3
+MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
+
+CELLS := pixel pixel_tile
+SCHEMATICS := $(CELLS:%=netlist/%.spice)
+BENCHES := benches/reset.spice
+LAYOUTS := $(CELLS:%=build/mag/%.mag)
+
+.PHONY: all netlist layout signoff test clean
+
+all: netlist layout
+
+# schematics and testbenches through xschem
+netlist: $(SCHEMATICS) $(BENCHES)
+
+netlist/%.spice: xschem/%.sch xschem/%.sym $(filter-out xschem/tb_%,$(wildcard xschem/*.sch xschem/*.sym)) design/params.tcl scripts/netlist.sh
+	sh scripts/netlist.sh $< $@
+
+benches/%.spice: xschem/tb_%.sch $(filter-out xschem/tb_%,$(wildcard xschem/*.sch xschem/*.sym)) design/params.tcl scripts/netlist.sh
+	sh scripts/netlist.sh $< $@
+
+# Magic layouts from Tcl
+layout: $(LAYOUTS)
+
+build/mag/pixel.mag: layout/pixel.tcl design/params.tcl
+	mkdir -p build/mag build/gds
+	$(MAGIC) layout/pixel.tcl </dev/null
+
+build/mag/pixel_tile.mag: layout/pixel_tile.tcl build/mag/pixel.mag
+	mkdir -p build/mag build/gds
+	$(MAGIC) layout/pixel_tile.tcl </dev/null
+
+signoff: netlist layout
+	signoff run signoff/column.toml
+
+test: netlist layout
+	$(PYTHON) -m pytest -q tests
+	signoff run signoff/column.toml
+
+clean:
+	rm -rf build

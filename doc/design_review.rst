@@ -1,0 +1,138 @@
+Design review findings
+======================
+
+The column plan was reviewed before any design work by reviewers who had only
+the requirements and the plan. Each finding below was fixed in the plan, and
+no requirement or limit was eased. This table tracks the test or run that
+covers each finding in the project. A finding marked open is not covered yet,
+and the step of the plan that will cover it is named.
+
+Serious findings
+----------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The op-amp headroom rule without body effect names the wrong corner and
+       falls back to a native nfet_03v3_nvt pair, which sits in triode with a
+       first-stage gain near zero at sf -20 C.
+     - serious
+     - Native pair dropped. VtN is tabulated against source-bulk voltage and
+       headroom is checked with it at sf -20 C and VREF = 3.1 V.
+     - Open. Device extraction and the conveyor (plan steps 2 and 3).
+   * - R2
+     - feedback_narrowed cannot push rin_ratio past 0.25, because MF runs in
+       weak inversion at the minimum pixel current.
+     - serious
+     - The sizer predicts the ratio with MF at the kit minimum before the fault
+       is written, and an own r_col check or a listed miss takes its place if
+       the row cannot fail.
+     - Open. Conveyor (plan step 3), fault feedback_narrowed.
+   * - R3
+     - MF channel noise reaches Z above the loop bandwidth and dominates the
+       input-referred noise over a 1 GHz band.
+     - serious
+     - Noise band set to 10 Hz to 10 MHz. The noise module models MF and the
+       op-amp at Z.
+     - Open. Noise (plan step 5).
+   * - R4
+     - The noise testbench at full scale reads NaN with MR fully on, and kT/C
+       is counted twice at the reset level.
+     - serious
+     - Full scale is set with RST = 0 V and VRESET = 0 V. MR is left out of the
+       reset-level sum and kT/C is added once.
+     - Open. Noise testbench (plan step 5).
+   * - R5
+     - Dark current limits the dynamic range to about 50 dB at 85 C, and the
+       default gmin inflates the dark current at 27 C.
+     - serious
+     - The dark transient sets gmin to 1e-18 S. The hot-corner limit is kept as
+       the first attempt toward out of reach.
+     - Open. Noise testbench (plan step 5), pending row stretch:dynamic_range.
+   * - R6
+     - The CI time budget does not close on a 2-core machine.
+     - serious
+     - Every CI step is budgeted in core-minutes on 2 cores and the table is
+       kept in the README.
+     - Timed runs on 2 cores (taskset -c 0,1), recorded in the README table
+       "CI budget".
+   * - R7
+     - r_col from a small DC step is solver noise at the limit corners and can
+       read negative.
+     - serious
+     - r_col comes from .tf at the reset-level operating point, and the ratio
+       is printed only when both values are positive.
+     - Open. rin testbench (plan step 3).
+   * - R8
+     - A standing current into X is counted as pixel current, so FPN reads low
+       and a low full-scale current reads high.
+     - serious
+     - Every pixel-current figure subtracts the output with every SELB high in
+       the same run and sample.
+     - Open. transfer and fpn testbenches (plan step 3).
+   * - R9
+     - Nothing judged the conveyor's stability, and a small tail current gave
+       52 % overshoot at sf -20 C with 1 pF on X.
+     - serious
+     - Binding row stability, at 10 fF and 1 pF on the column.
+     - Open. step testbench (plan step 3), row spec:stability.
+   * - R10
+     - Mobility taken at the gm peak predicts 1.2 to 1.6 times too much
+       current.
+     - serious
+     - beta2 is fitted at the pixel's own Vsg and Vsd with a degradation term.
+     - Open. Device extraction and prediction test (plan step 2).
+
+Minor findings
+--------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R11
+     - Avt is zero on the plain corners, and the kit carries no beta mismatch
+       for these devices.
+     - minor
+     - Avt comes from tt_mm, and the FPN prediction states that only Vt
+       mismatch is modelled.
+     - Open. Device extraction (plan step 2).
+   * - R12
+     - A reset target above 2.1 V is not reached after a 1 us reset at fs and
+       ss -20 C.
+     - minor
+     - VRESET range 1.6 to 2.1 V. The tool will reject a higher target.
+     - VRESET is 1.8 V in design/params.tcl. The reset testbench measures the
+       level 1 us after RST falls on the extracted tile at all 11 corners
+       (row spec:integration_range in signoff run). The tool's rejection is
+       open until the sizing tool (plan step 4).
+   * - R13
+     - The noise deck needs the pixel capacitance, which only the reset deck
+       measured.
+     - minor
+     - C_pix is measured inside the noise deck as well.
+     - Open. Noise testbench (plan step 5).
+   * - R14
+     - gpix_sense is caught only if the predictions are recomputed.
+     - minor
+     - The prediction test calls pixel_sizer in-process on design/params.tcl.
+     - Open. Prediction test (plan step 2).
+   * - R15
+     - A target inside the stated ranges can need a pfet_g5v0d10v5 longer than
+       its largest model bin (L = 20.2 um).
+     - minor
+     - The device table holds the model-bin W and L limits, and the tool
+       rejects such targets by field name.
+     - Open. Device extraction and sizing (plan steps 2 and 4).

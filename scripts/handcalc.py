@@ -1,0 +1,115 @@
+#!/usr/bin/env python3
+"""Hand-calculation sweeps"""
+import os
+import re
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+CORNERS = [("tt", 27)] + [(p, t) for p in ("tt", "ss", "ff", "sf", "fs") for t in (-20, 85)]
+
+
+def read_params(path):
+    """Source the parameter file in tclsh and return its numeric variables."""
+    script = (
+        "if {[catch {source $env(PARAMS_FILE)} message]} {puts stderr $message; exit 1}\n"
+        "foreach name [lsort [info globals]] {\n"
+        "    if {[string match tcl* $name] || [string match env $name] || [string match argv* $name] || [string match argc $name]} continue\n"
+        "    if {[array exists $name]} continue\n"
+        "    puts \"$name [set $name]\"\n"
+        "}\n"
+    )
+    environment = dict(os.environ, PARAMS_FILE=str(path))
+    result = subprocess.run(["tclsh"], input=script, capture_output=True, text=True, env=environment)
+    if result.returncode != 0:
+        raise ValueError(f"{path}: {result.stderr.strip() or 'tclsh failed'}")
+    params = {}
+    for line in result.stdout.splitlines():
+        name, _, value = line.partition(" ")
+        try:
+            params[name] = float(value)
+        except ValueError:
+            continue
+    return params
+
+
+# tt values of the kit's ndiode and thick-oxide pfet models
+DIODE_CJ_FF_UM2 = 1.35
+DIODE_MJ = 0.44
+DIODE_PB_V = 0.729
+DIODE_CJSW_FF_UM = 0.036
+THICK_OXIDE_M = 11.6e-9
+EPSILON_OX = 3.9 * 8.854e-12
+
+
+def pixel_capacitance_ff(params, vpix=None):
+    """Photodiode junction at Vpix plus the M2 gate in inversion, in fF."""
+    vpix = params["vreset"] if vpix is None else vpix
+    area = params["d1_w"] * params["d1_l"]
+    perimeter = 2.0 * (params["d1_w"] + params["d1_l"])
+    junction = area * DIODE_CJ_FF_UM2 * (1.0 + vpix / DIODE_PB_V) ** -DIODE_MJ
+    sidewall = perimeter * DIODE_CJSW_FF_UM
+    cox_ff_um2 = EPSILON_OX / THICK_OXIDE_M * 1e3
+    gate = params["m2_w"] * params["m2_l"] * cox_ff_um2
+    return junction + sidewall + gate
+
+
+def run_deck(name, corner, temp, params, work):
+    folder = work / f"{name}_{corner}_{temp}"
+    folder.mkdir(parents=True, exist_ok=True)
+    lib = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined/sky130.lib.spice"
+    text = (ROOT / "design/handcalc" / f"{name}.spice").read_text()
+    text = text.replace("CORNER_LIB", str(lib)).replace("TEMPERATURE", str(temp))
+    text = re.sub(r"CORNER$", corner, text, flags=re.M)
+    (folder / "deck.spice").write_text(text)
+    (folder / "params.spice").write_text("".join(f".param {k}={v}\n" for k, v in params.items()))
+    result = subprocess.run(["ngspice", "-b", "deck.spice"], cwd=folder, capture_output=True, text=True)
+    data = folder / f"{name}.txt"
+    if result.returncode != 0 or not data.exists():
+        sys.exit(f"handcalc: ngspice failed on {folder.name}")
+    return np.loadtxt(data)
+
+
+def threshold(data, vdd):
+    """|VtP| by linear extrapolation at the gm peak, less half of |Vds|."""
+    vsg = vdd - data[:, 0]
+    isd = np.abs(data[:, 1])
+    order = np.argsort(vsg)
+    vsg, isd = vsg[order], isd[order]
+    gm = np.gradient(isd, vsg)
+    peak = int(np.argmax(gm))
+    return vsg[peak] - isd[peak] / gm[peak] - 0.025
+
+
+def main():
+    params = read_params(ROOT / "design/params.tcl")
+    print(f"hand cpix at the reset level: {pixel_capacitance_ff(params):.1f} fF")
+    work = Path(sys.argv[1]) if len(sys.argv) > 1 else ROOT / "build/handcalc"
+    print(f"{'corner':<8}{'temp':>6}{'vtp_v':>8}{'i_fs_ua':>9}{'i_min_ua':>10}{'vsd2_fs_mv':>12}{'vsd2_rst_mv':>13}{'margin_v':>10}")
+
+    # run every corner, one ngspice thread a worker
+    def evaluate(corner_temp):
+        corner, temp = corner_temp
+        vtp = threshold(run_deck("vtp", corner, temp, params, work), params["vdd"])
+        return vtp, run_deck("fullscale", corner, temp, params, work)
+
+    with ThreadPoolExecutor(max_workers=4) as pool:
+        results = list(pool.map(evaluate, CORNERS))
+
+    for (corner, temp), (vtp, sweep) in zip(CORNERS, results):
+        vpix, current, node_a = sweep[:, 0], sweep[:, 1], sweep[:, 3]
+        reset = int(np.argmin(np.abs(vpix - params["vreset"])))
+        vsd2_fs = params["vdd"] - node_a[0]
+        vsd2_rst = params["vdd"] - node_a[reset]
+
+        # triode margin of M2 at the reset level
+        margin = params["vdd"] - params["vreset"] - vtp - vsd2_rst
+        print(f"{corner:<8}{temp:>6}{vtp:>8.3f}{current[0]*1e6:>9.3f}{current[reset]*1e6:>10.3f}"
+              f"{vsd2_fs*1e3:>12.1f}{vsd2_rst*1e3:>13.1f}{margin:>10.3f}")
+
+if __name__ == "__main__":
+    main()

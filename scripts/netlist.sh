@@ -1,0 +1,72 @@
+#!/bin/sh
+# xschem batch netlister
+
+set -eu
+
+if [ $# -ne 2 ]; then
+    echo "usage: sh scripts/netlist.sh xschem/NAME.sch OUT.spice" >&2
+    exit 2
+fi
+schematic=$1
+output=$2
+root=$(cd "$(dirname "$0")/.." && pwd)
+: "${PDK_ROOT:=/opt/pdk}"
+: "${PDK:=sky130A}"
+export PDK_ROOT PDK
+rcfile=$PDK_ROOT/$PDK/libs.tech/xschem/xschemrc
+
+if [ ! -f "$schematic" ]; then
+    echo "netlist.sh: no schematic $schematic" >&2
+    exit 1
+fi
+if [ ! -f "$rcfile" ]; then
+    echo "netlist.sh: no xschemrc at $rcfile" >&2
+    exit 1
+fi
+
+# name the sources as seen from the project root
+source_path=$(cd "$(dirname "$schematic")" && pwd)/$(basename "$schematic")
+case $source_path in
+    "$root"/*) source_path=${source_path#"$root"/} ;;
+esac
+name=$(basename "$schematic" .sch)
+# write cells as a plain .subckt and testbenches as a top-level deck
+case $name in
+    tb_*) top_is_subckt=0 ;;
+    *) top_is_subckt=1 ;;
+esac
+
+# give xschem a private HOME, because it can exit 1 without a netlist where ~/.xschem is missing
+mkdir -p "$root/build"
+work=$(mktemp -d "$root/build/netlist.XXXXXX")
+trap 'rm -rf "$work"' EXIT
+trap 'exit 1' INT TERM
+mkdir -p "$work/home/.xschem"
+
+echo "netlist.sh: $source_path -> $output"
+status=0
+(
+    cd "$root"
+    HOME=$work/home XSCHEM_USER_LIBRARY_PATH=$root/xschem \
+        xschem -n -s -q -x --rcfile "$rcfile" \
+        --tcl "set undo_type memory; set top_is_subckt $top_is_subckt; source {$root/design/params.tcl}" \
+        -o "$work" -N raw.spice "$source_path"
+) >"$work/xschem.log" 2>&1 || status=$?
+
+# fail on a missing symbol, or on a tcleval() that xschem silently wrote as '?'
+if [ $status -ne 0 ] || [ ! -s "$work/raw.spice" ] || grep -q 'IS MISSING' "$work/raw.spice" ||
+    grep -q -E '(=|^)[?]([[:space:]]|$)' "$work/raw.spice"; then
+    cat "$work/xschem.log" >&2
+    echo "netlist.sh: no usable netlist of $source_path (xschem exit $status)" >&2
+    exit 1
+fi
+
+# replace xschem's path lines with a header that names the generator
+version=$(HOME=$work/home xschem -v 2>/dev/null | sed -n 's/^XSCHEM V//p' | head -n 1)
+{
+    echo "** $name: netlisted by xschem $version with scripts/netlist.sh from $source_path and design/params.tcl"
+    grep -v -e '^\*\* sch_path:' -e '^\*\* sym_path:' "$work/raw.spice"
+} >"$work/out.spice"
+
+mkdir -p "$(dirname "$output")"
+mv "$work/out.spice" "$output"
