@@ -136,3 +136,12 @@ Minor findings
      - The device table holds the model-bin W and L limits, and the tool
        rejects such targets by field name.
      - Open. Device extraction and sizing (plan steps 2 and 4).
+   * - R16
+     - Settling needs the standing current that the plan called optional.
+       Without it the X pole at 1 pF sits at 0.57 MHz at 85 C, and 0.5 %
+       settling takes at least 2.9 us.
+     - minor
+     - The standing current is a sized part of the conveyor inside the 5 uA
+       budget, and its extra MF noise is in the noise budget.
+     - Open. Conveyor and settle testbench (plan step 3), pending row
+       stretch:settling.

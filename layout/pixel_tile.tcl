@@ -1,26 +1,14 @@
-# Pixel tile: Magic generator for the 4x4 array of pixels.
-#
-# Run from the project root after layout/pixel.tcl (the Makefile's layout rule does this):
-#   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/pixel_tile.tcl </dev/null
-# Reads build/mag/pixel.mag, writes build/mag/pixel_tile.mag and build/gds/pixel_tile.gds,
-# and exits non-zero on failure.
-#
-# Sixteen pixels xr{row}c{col} abut on one pitch, the pixel's own width and
-# height, with row 0 at the bottom and column 0 at the left. Abutment joins
-# the n-well strips and the shared rails (VDD, GND, VRESET, and COL along a
-# column). Each row's RST and SELB are met3 wires drawn here, in the tile,
-# across the met3 pads that every pixel holds under them; a row line is cut
-# by editing this file alone. Every port is labelled on metal in this cell.
+# Pixel tile layout
 
 set rows 4
 set cols 4
-set row_wire 0.30   ;# met3 row wire width, um (met3.1 0.30); the pixel's pads are wider
+set row_wire 0.30
 
 proc fail {message} {
     error "pixel_tile.tcl: $message"
 }
 
-# Magic's internal units per um.
+# find internal units per um
 proc per_um {} {
     box values 0 0 1um 1um
     return [lindex [box values] 2]
@@ -30,7 +18,7 @@ proc um {value} {
     return [format "%.3fum" [expr {round($value / 0.005) * 0.005}]]
 }
 
-# Centre (x y) in um of the label $name in the edit cell.
+# locate a label's centre in um
 proc label_at {name scale} {
     if {[catch {findlabel $name}]} {
         fail "the pixel has no label $name"
@@ -54,7 +42,7 @@ proc build {} {
     global rows cols row_wire
     set scale [per_um]
 
-    # the pixel: its size is the pitch, its labels mark the rails and pads
+    # read the pitch and pad positions from the pixel
     load pixel
     select top cell
     lassign [box values] x1 y1 x2 y2
@@ -67,6 +55,7 @@ proc build {} {
         set at($name) [label_at $name $scale]
     }
 
+    # place sixteen pixels, row 0 at the bottom
     load pixel_tile
     for {set r 0} {$r < $rows} {incr r} {
         for {set c 0} {$c < $cols} {incr c} {
@@ -77,7 +66,7 @@ proc build {} {
     }
     select clear
 
-    # row wires over the pixels' met3 pads
+    # draw row wires over the met3 pads
     set width [expr {$cols * $W}]
     set index 4
     foreach name {RST SELB} {
@@ -89,7 +78,7 @@ proc build {} {
             incr index
         }
     }
-    # column lines: a piece of met4 over each pixel column's COL line, top row
+    # label the column lines in the top row
     for {set c 0} {$c < $cols} {incr c} {
         set x [expr {$c * $W + [lindex $at(COL) 0]}]
         set y [expr {($rows - 1) * $H + [lindex $at(COL) 1]}]
@@ -97,7 +86,7 @@ proc build {} {
         pin "COL\[$c\]" $index m4 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
         incr index
     }
-    # shared rails: a piece of each rail's own layer over pixel xr0c0's label
+    # label the shared rails over pixel xr0c0
     set index 1
     foreach {name layer} {VDD m1 GND li VRESET m2} {
         lassign $at($name) x y
@@ -111,7 +100,7 @@ proc build {} {
 
 if {[catch {
     drc off
-    # a new, empty tile cell first, then the pixel from build/mag
+    # start from an empty cell so a stale tile is never read
     if {[file exists pixel_tile.mag]} {
         fail "pixel_tile.mag in the working folder would be read instead of a new cell"
     }
