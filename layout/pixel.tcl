@@ -1,43 +1,16 @@
-# Pixel layout: Magic generator for the linear current-mode pixel.
-#
-# Run from the project root (the Makefile's layout rule does this):
-#   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/pixel.tcl </dev/null
-# Writes build/mag/pixel.mag and build/gds/pixel.gds, and exits non-zero on failure.
-#
-# Devices (sizes from design/params.tcl, nothing typed here):
-#   MR  nfet_g5v0d10v5  PIX RST VRESET GND   reset switch
-#   M2  pfet_g5v0d10v5  A PIX VDD VDD        readout in triode
-#   M3  pfet_g5v0d10v5  COL SELB A VDD       row select
-#   D1  diode_pw2nd_05v5 GND PIX             photodiode, one n+ rectangle d1_w x d1_l
-#
-# Floorplan (x to the right, y up, origin at the lower left corner):
-#   - A vertical n-well strip at the left edge runs the full cell height, so
-#     that it is continuous between vertically abutted pixels. It holds an
-#     MV n-tap (VDD), then M2 and M3 stacked in one p+ column with their
-#     channels along y (M2's source at the bottom, the shared node A between
-#     the gates with no contact, M3's drain at the top).
-#   - The photodiode, a thin-oxide n+ rectangle in the p-substrate, fills the
-#     rest of the cell below a band along the top edge.
-#   - The top band holds, from the top: the SELB via stack, the horizontal
-#     rails (GND on li1 over a p+ tap strip, VDD on met1, VRESET on met2),
-#     then MR lying along x with its RST via stack beside it.
-#   - Vertical rails run over the n-well strip: GND on li1, VDD on met1,
-#     VRESET on met2 at the left edge, COL on met4 over the device column.
-#     Each shared rail is a cross of a horizontal and a vertical piece on one
-#     layer, so abutted pixels join every shared rail into one net.
-#   - RST and SELB end on met3 pads under the row wires that the tile draws;
-#     the pads stay clear of the cell edges, so only the tile's wire joins a row.
-# The cell width and height follow from d1_w and d1_l; they are the pitch.
+# Pixel layout
 
+# Stop the build with a message
 proc fail {message} {
     error "pixel.tcl: $message"
 }
 
-# Snap a length in um to the 5 nm grid and print it for Magic.
+# Snap a length in um to the 5 nm grid
 proc um {value} {
     return [format "%.3fum" [expr {round($value / 0.005) * 0.005}]]
 }
 
+# Paint one rectangle, corners in um
 proc rect {layer x1 y1 x2 y2} {
     if {$x2 <= $x1 || $y2 <= $y1} {
         fail "empty $layer rectangle $x1 $y1 $x2 $y2"
@@ -46,33 +19,82 @@ proc rect {layer x1 y1 x2 y2} {
     paint $layer
 }
 
+# Label a port
 proc pin {name index layer x1 y1 x2 y2} {
     box values [um $x1] [um $y1] [um $x2] [um $y2]
     label $name c $layer
     port make $index
 }
 
-# A via stack from a contact on poly or diffusion up to metal3, centred at
-# (cx, cy): licon, li1, mcon, met1, via1, met2, via2 and a met3 pad of area
-# at least 0.24 um2. top is the highest layer drawn: met1, met2 or met3.
-# Magic draws a via as the cut with its minimum metal enclosure (via1 0.26,
-# via2 0.28, via3 0.32 um square) and places the cut in it when it writes GDS.
-proc stack {contact cx cy top} {
-    set h 0.085
-    rect $contact [expr {$cx - $h}] [expr {$cy - $h}] [expr {$cx + $h}] [expr {$cy + $h}]
-    # li1 encloses licon by 0.08 along x (li.5)
-    rect li [expr {$cx - $h - 0.08}] [expr {$cy - $h}] [expr {$cx + $h + 0.08}] [expr {$cy + $h}]
-    rect mcon [expr {$cx - $h}] [expr {$cy - $h}] [expr {$cx + $h}] [expr {$cy + $h}]
-    # met1: mcon enclosure 0.06/0.075, via1 enclosure 0.07/0.085
+# Paint a poly contact with li1, mcon and met1 over it
+proc poly_contact {cx cy} {
+    rect pc [expr {$cx - 0.085}] [expr {$cy - 0.085}] [expr {$cx + 0.085}] [expr {$cy + 0.085}]
+    rect li [expr {$cx - 0.165}] [expr {$cy - 0.085}] [expr {$cx + 0.165}] [expr {$cy + 0.085}]
+    rect mcon [expr {$cx - 0.085}] [expr {$cy - 0.085}] [expr {$cx + 0.085}] [expr {$cy + 0.085}]
     rect m1 [expr {$cx - 0.145}] [expr {$cy - 0.16}] [expr {$cx + 0.145}] [expr {$cy + 0.16}]
-    if {$top eq "met1"} { return }
+}
+
+# Stack vias from met1 up to a met3 pad
+# Magic paints a via as its cut plus the minimum enclosure, so the met1 and met2
+# pads here only add the longer enclosure that via1 and via2 need on one side.
+proc via_stack {cx cy} {
+    rect m1 [expr {$cx - 0.145}] [expr {$cy - 0.16}] [expr {$cx + 0.145}] [expr {$cy + 0.16}]
     rect via1 [expr {$cx - 0.13}] [expr {$cy - 0.13}] [expr {$cx + 0.13}] [expr {$cy + 0.13}]
-    # met2: via1 enclosure 0.11/0.065, via2 enclosure 0.085/0.04
     rect m2 [expr {$cx - 0.185}] [expr {$cy - 0.14}] [expr {$cx + 0.185}] [expr {$cy + 0.14}]
-    if {$top eq "met2"} { return }
     rect via2 [expr {$cx - 0.14}] [expr {$cy - 0.14}] [expr {$cx + 0.14}] [expr {$cy + 0.14}]
-    # met3 pad: via2 enclosure 0.065, area 0.74 x 0.34 > 0.24 um2
     rect m3 [expr {$cx - 0.37}] [expr {$cy - 0.17}] [expr {$cx + 0.37}] [expr {$cy + 0.17}]
+}
+
+# Read Magic's internal units per um
+proc per_um {} {
+    box values 0 0 1um 1um
+    return [lindex [box values] 2]
+}
+
+# Draw a device with the kit generator into a cell of its own
+# The kit's draw procedures ignore the box and always draw around the origin,
+# so each device is drawn alone and placed afterwards. The result holds the gate
+# centre and, relative to it, the bounding box of each named layer in um, in the
+# generator's frame (channel length along x).
+proc generate {cell device options layers} {
+    if {[file exists $cell.mag]} {
+        fail "$cell.mag in the working folder would be read instead of a new cell"
+    }
+    puts "pixel: drawing $cell with sky130::${device}_draw"
+    load $cell
+    sky130::${device}_draw [dict merge [sky130::${device}_defaults] $options]
+    set scale [per_um]
+    set found {}
+    foreach {name layer} $layers {
+        select top cell
+        select area $layer
+        set bounds [select bbox]
+        if {[llength $bounds] != 4 || [lindex $bounds 0] >= [lindex $bounds 2]} {
+            fail "the $device generator drew no $layer"
+        }
+        dict set found $name [lmap value $bounds {expr {$value / double($scale)}}]
+    }
+    select clear
+    lassign [dict get $found gate] x1 y1 x2 y2
+    set cx [expr {($x1 + $x2) / 2.0}]
+    set cy [expr {($y1 + $y2) / 2.0}]
+    dict for {name bounds} $found {
+        lassign $bounds x1 y1 x2 y2
+        dict set found $name [list [expr {$x1 - $cx}] [expr {$y1 - $cy}] [expr {$x2 - $cx}] [expr {$y2 - $cy}]]
+    }
+    dict set found centre [list $cx $cy]
+    return $found
+}
+
+# Place a generated cell flat in the edit cell with its gate centre at (x, y)
+# Orientation 90 turns the generator's drain side (west) to the north.
+proc place {cell device orientation x y} {
+    lassign [dict get $device centre] cx cy
+    box values [um $x] [um $y] [um $x] [um $y]
+    getcell $cell $orientation child [um $cx] [um $cy] parent [um $x] [um $y]
+    identify ${cell}_0
+    flatten -doinplace ${cell}_0
+    select clear
 }
 
 proc build {} {
@@ -85,7 +107,7 @@ proc build {} {
     }
     foreach name {mr_nf m2_nf m3_nf} {
         if {[set $name] != 1} {
-            fail "$name = [set $name]: this generator draws one finger"
+            fail "$name = [set $name]: the pixel has room for one finger"
         }
     }
     foreach name {mr_w m2_w m3_w} {
@@ -93,100 +115,111 @@ proc build {} {
             fail "$name = [set $name] um is below the MV diffusion width of 0.29 um (diff/tap.14)"
         }
     }
+    foreach {name device} {mr_l nfet_g5v0d10v5 m2_l pfet_g5v0d10v5 m3_l pfet_g5v0d10v5} {
+        set lmin [dict get [sky130::sky130_fd_pr__${device}_defaults] lmin]
+        if {[set $name] < $lmin} {
+            fail "$name = [set $name] um is below the kit's $lmin um for $device"
+        }
+    }
     if {$m2_w != $m3_w} {
-        fail "m2_w = $m2_w and m3_w = $m3_w: this generator draws M2 and M3 in one column of one width"
+        fail "m2_w = $m2_w and m3_w = $m3_w: M2 and M3 share one diffusion column of one width"
     }
 
-    # Design rules used below (um); the rule names are the kit's.
+    # Set the design rules (um)
     set nw_mv 0.33      ;# n-well enclosure of MV p+ diffusion and MV n-tap (diff/tap.17, .19)
     set hvnw_n 0.43     ;# HV n-well to n+ diffusion (hvdifftap.18)
     set hvnw_p 0.43     ;# HV n-well to p+ tap (hvdifftap.20)
     set mv_tap 0.27     ;# MV diffusion to MV tap (diff/tap.3)
-    set sd 0.30         ;# contacted source or drain: 0.06 + licon 0.17 + 0.07 to the gate (licon.11)
-    set gap_a 0.30      ;# uncontacted diffusion between two gates (poly.2, poly.7 0.25)
     set endcap 0.13     ;# poly past diffusion (poly.8)
     set pc_p 0.25       ;# poly contact to p+ diffusion (licon.9 + psdm.5a 0.235)
-    set mv_lv 0.40      ;# MV n+ diffusion to thin-oxide diffusion: HVI and HVNTM grow 0.185, then 0.18
-    set tap_h 0.41      ;# tap height: licon 0.17 enclosed by 0.12 (licon.7)
+    set mv_lv 0.40      ;# MV n+ diffusion to thin-oxide diffusion, after HVI and HVNTM grow 0.185
+    set tap_h 0.41      ;# tap height, licon 0.17 enclosed by 0.12 (licon.7)
     set tap_w 0.42      ;# n-tap width
     set liw 0.17        ;# li1 width and spacing (li.1, li.3)
-    set yd0 0.13        ;# photodiode above the lower cell edge, so that its nsdm (0.125 around it) stays in the cell
+    set yd0 0.13        ;# keeps the photodiode's nsdm (0.125 around it) inside the cell
 
-    # --- cell size from the photodiode ---
+    # Generate the transistors
+    # Single minimum S/D contacts keep their li1 clear of the GND rail at the
+    # cell edge. Gate contacts are painted, because the generator grows its
+    # n-well around its own gate contact toward the photodiode.
+    set plain {guard 0 diffcov 0 viasrc 1 viadrn 1 topc 0 botc 0}
+    set layers {gate mvpfet diffusion mvpdiff contacts mvpdiffc}
+    set m2 [generate pixel_m2 sky130_fd_pr__pfet_g5v0d10v5 \
+        [dict merge $plain [list w $m2_w l $m2_l viadrn 0]] $layers]
+    set m3 [generate pixel_m3 sky130_fd_pr__pfet_g5v0d10v5 \
+        [dict merge $plain [list w $m3_w l $m3_l viasrc 0]] $layers]
+    set mr [generate pixel_mr sky130_fd_pr__nfet_g5v0d10v5 \
+        [dict merge $plain [list w $mr_w l $mr_l viadrn 0]] \
+        {gate mvnfet diffusion mvndiff contacts mvndiffc}]
+
+    # Measure diffusion past the gate and gate to contact centre
+    foreach name {m2 m3 mr} {
+        lassign [dict get [set $name] diffusion] x1 y1 x2 y2
+        set extension($name) [expr {$x2 - [set ${name}_l] / 2.0}]
+        lassign [dict get [set $name] contacts] x1 y1 x2 y2
+        set reach($name) [expr {$x2 - ($y2 - $y1) / 2.0}]
+    }
+
+    load pixel
+
+    # Size the cell from the photodiode
     set wc $m2_w
-    set xcm [expr {$nw_mv + $wc / 2.0}]            ;# centre of the p+ column
-    set xn1 [expr {$xcm + $wc / 2.0 + $nw_mv}]     ;# right edge of the n-well strip
-    set xd0 [expr {$xn1 + $hvnw_n}]                 ;# photodiode left edge
-    set W [expr {$xd0 + $d1_w + $hvnw_n}]           ;# next pixel's n-well starts at W
-    # band at the top, measured down from the upper edge
-    set cy_selb 0.35                                 ;# SELB stack and row wire centre
-    set li_gnd {0.69 0.86}                           ;# GND li1 rail
-    set m_rail {0.69 0.83}                           ;# VDD met1 and VRESET met2 rails
-    set cy_rst 1.13                                  ;# RST stack, row wire and MR centre
+    set xcm [expr {$nw_mv + $wc / 2.0}]
+    set xn1 [expr {$xcm + $wc / 2.0 + $nw_mv}]
+    set xd0 [expr {$xn1 + $hvnw_n}]
+    set W [expr {$xd0 + $d1_w + $hvnw_n}]
+
+    # Measure the top band down from the upper edge
+    set cy_selb 0.35
+    set li_gnd {0.62 0.79}
+    set m_rail {0.69 0.83}
+    set cy_rst 1.13
     set H [expr {$yd0 + $d1_l + $mv_lv + $cy_rst + $mr_w / 2.0}]
     set W [expr {round($W / 0.005) * 0.005}]
     set H [expr {round($H / 0.005) * 0.005}]
     set yd1 [expr {$yd0 + $d1_l}]
 
-    # --- n-well strip and n-tap ---
+    # Paint the n-well strip and n-tap
     rect nwell 0 0 $xn1 $H
     set yt0 [expr {$nw_mv + 0.02}]
     set yt1 [expr {$yt0 + $tap_h}]
     rect mvnsd [expr {$xcm - $tap_w / 2}] $yt0 [expr {$xcm + $tap_w / 2}] $yt1
     rect mvnsc [expr {$xcm - 0.085}] [expr {$yt0 + 0.12}] [expr {$xcm + 0.085}] [expr {$yt1 - 0.12}]
 
-    # --- p+ column: M2 source, M2 gate, A, M3 gate, M3 drain ---
-    set x2a [expr {$xcm - $m2_w / 2.0}]
-    set x2b [expr {$xcm + $m2_w / 2.0}]
-    set x3a $x2a
-    set x3b $x2b
-    set xcb $x2b
+    # Place M2 and M3 in one p+ column
+    # M3's source contact lands on M2's drain contact, so node A is one shared diffusion.
+    set xcb [expr {$xcm + $wc / 2.0}]
     set ys0 [expr {$yt1 + $mv_tap}]
-    set yg2 [expr {$ys0 + $sd}]
-    set yg2e [expr {$yg2 + $m2_l}]
-    set yg3 [expr {$yg2e + $gap_a}]
-    set yg3e [expr {$yg3 + $m3_l}]
-    set ytop [expr {$yg3e + $sd}]
-    rect mvpdiff $x2a $ys0 $x2b $yg2
-    rect mvpdiff $x2a $yg2e $x2b $yg3
-    rect mvpdiff $x3a $yg3e $x3b $ytop
-    rect mvpfet $x2a $yg2 $x2b $yg2e
-    rect mvpfet $x3a $yg3 $x3b $yg3e
-    set ysc [expr {$ys0 + 0.06 + 0.085}]           ;# source contact centre
-    set ydc [expr {$ytop - 0.06 - 0.085}]          ;# drain contact centre
-    rect mvpdc [expr {$xcm - 0.085}] [expr {$ysc - 0.085}] [expr {$xcm + 0.085}] [expr {$ysc + 0.085}]
-    rect mvpdc [expr {$xcm - 0.085}] [expr {$ydc - 0.085}] [expr {$xcm + 0.085}] [expr {$ydc + 0.085}]
+    set yc2 [expr {$ys0 + $extension(m2) + $m2_l / 2.0}]
+    set ya [expr {$yc2 + $reach(m2)}]
+    set yc3 [expr {$ya + $reach(m3)}]
+    set ysc [expr {$yc2 - $reach(m2)}]
+    set ydc [expr {$yc3 + $reach(m3)}]
+    set ytop [expr {$yc3 + $m3_l / 2.0 + $extension(m3)}]
+    place pixel_m2 $m2 90 $xcm $yc2
+    place pixel_m3 $m3 90 $xcm $yc3
 
-    # VDD: n-tap and M2 source on one li1 strip, met1 to the rail at the left edge
-    rect li [expr {$xcm - 0.085}] [expr {$yt0 + 0.04}] [expr {$xcm + 0.085}] [expr {$ysc + 0.165}]
-    rect mcon [expr {$xcm - 0.085}] [expr {$ysc - 0.085}] [expr {$xcm + 0.085}] [expr {$ysc + 0.085}]
+    # Tie the n-tap and M2's source to the VDD rail
+    rect li [expr {$xcm - 0.085}] [expr {$yt0 + 0.04}] [expr {$xcm + 0.085}] $ysc
     rect m1 0 [expr {$ysc - 0.115}] [expr {$xcm + 0.145}] [expr {$ysc + 0.115}]
 
-    # COL: M3 drain up to met4
-    stack mvpdc $xcm $ydc met3
+    # Take M3's drain up to the COL line on met4
+    via_stack $xcm $ydc
     rect m3 [expr {$xcm - 0.245}] [expr {$ydc - 0.245}] [expr {$xcm + 0.245}] [expr {$ydc + 0.245}]
     rect via3 [expr {$xcm - 0.16}] [expr {$ydc - 0.16}] [expr {$xcm + 0.16}] [expr {$ydc + 0.16}]
     rect m4 [expr {$xcm - 0.17}] 0 [expr {$xcm + 0.17}] $H
 
-    # --- gates ---
-    # poly contacts sit right of the column, 0.25 from the p+ diffusion
-    set pcx [expr {$xcb + $pc_p + 0.085}]           ;# their centre
+    # Run M3's gate poly up the n-well edge to the SELB stack
+    set pcx [expr {$xcb + $pc_p + 0.085}]
     set px0 [expr {$pcx - 0.135}]
     set px1 [expr {$pcx + 0.135}]
-    # M2 gate (PIX): end caps, and a contact at the top of the gate
-    rect poly [expr {$x2a - $endcap}] $yg2 $x2a $yg2e
-    rect poly $x2b $yg2 [expr {$x2b + $endcap}] $yg2e
-    set pcy [expr {$yg2e - 0.08 - 0.085}]
-    rect poly $x2b [expr {$pcy - 0.165}] $px1 $yg2e
-    rect pc [expr {$pcx - 0.085}] [expr {$pcy - 0.085}] [expr {$pcx + 0.085}] [expr {$pcy + 0.085}]
-    # M3 gate (SELB): end cap, then poly up the n-well edge to the SELB stack
     set cys [expr {$H - $cy_selb}]
-    rect poly [expr {$x3a - $endcap}] $yg3 $x3a $yg3e
-    rect poly $x3b $yg3 $px1 $yg3e
-    rect poly $px0 $yg3 $px1 [expr {$cys + 0.165}]
-    stack pc $pcx $cys met3
+    rect poly $xcb [expr {$yc3 - $m3_l / 2.0}] $px1 [expr {$yc3 + $m3_l / 2.0}]
+    rect poly $px0 [expr {$yc3 - $m3_l / 2.0}] $px1 [expr {$cys + 0.165}]
+    poly_contact $pcx $cys
+    via_stack $pcx $cys
 
-    # --- top band rails ---
+    # Paint the rails along the top band and the left edge
     set yg_lo [expr {$H - [lindex $li_gnd 1]}]
     set yg_hi [expr {$H - [lindex $li_gnd 0]}]
     set yr_lo [expr {$H - [lindex $m_rail 1]}]
@@ -194,59 +227,66 @@ proc build {} {
     rect li 0 $yg_lo $W $yg_hi
     rect m1 0 $yr_lo $W $yr_hi
     rect m2 0 $yr_lo $W $yr_hi
-    # vertical rails at the left edge
     rect li 0 0 $liw $H
     rect m1 0 0 0.14 $H
     rect m2 0 0 0.14 $H
 
-    # --- MR along x: drain (PIX), gate (RST), source (VRESET) ---
+    # Place MR along x in the band, drain (PIX) to the left
     set cyr [expr {$H - $cy_rst}]
-    set ym0 [expr {$cyr - $mr_w / 2.0}]
     set ym1 [expr {$cyr + $mr_w / 2.0}]
-    set xm0 $xd0
-    set xg0 [expr {$xm0 + $sd}]
-    set xg1 [expr {$xg0 + $mr_l}]
-    set xs1 [expr {$xg1 + $sd}]
-    rect mvndiff $xm0 $ym0 $xg0 $ym1
-    rect mvndiff $xg1 $ym0 $xs1 $ym1
-    rect mvnfet $xg0 $ym0 $xg1 $ym1
-    set cxd [expr {$xm0 + 0.06 + 0.085}]
-    set cxs [expr {$xs1 - 0.06 - 0.085}]
-    rect mvndc [expr {$cxd - 0.085}] [expr {$cyr - 0.085}] [expr {$cxd + 0.085}] [expr {$cyr + 0.085}]
-    # VRESET: source up to the met2 rail
-    stack mvndc $cxs $cyr met1
+    set xmr [expr {$xd0 + $extension(mr) + $mr_l / 2.0}]
+    set xg0 [expr {$xmr - $mr_l / 2.0}]
+    set xg1 [expr {$xmr + $mr_l / 2.0}]
+    set xs1 [expr {$xg1 + $extension(mr)}]
+    set cxd [expr {$xmr - $reach(mr)}]
+    set cxs [expr {$xmr + $reach(mr)}]
+    place pixel_mr $mr 0 $xmr $cyr
+
+    # Take MR's source (VRESET) up to the met2 rail
+    rect m1 [expr {$cxs - 0.145}] [expr {$cyr - 0.16}] [expr {$cxs + 0.145}] [expr {$cyr + 0.16}]
     rect via1 [expr {$cxs - 0.13}] [expr {$cyr - 0.13}] [expr {$cxs + 0.13}] [expr {$cyr + 0.13}]
     rect m2 [expr {$cxs - 0.13}] [expr {$cyr - 0.16}] [expr {$cxs + 0.13}] $yr_hi
-    # RST: gate poly over the top of MR to a stack on its right
+
+    # Run MR's gate poly over its top to the RST stack
     set cxr [expr {$xs1 + 0.36}]
     set yl0 [expr {$ym1 + $endcap}]
     set yl1 [expr {$yl0 + 0.20}]
-    rect poly $xg0 [expr {$ym0 - $endcap}] $xg1 $ym0
     rect poly $xg0 $ym1 $xg1 $yl1
     rect poly $xg0 $yl0 [expr {$cxr + 0.135}] $yl1
     rect poly [expr {$cxr - 0.135}] [expr {$cyr - 0.165}] [expr {$cxr + 0.135}] $yl1
-    stack pc $cxr $cyr met3
+    poly_contact $cxr $cyr
+    via_stack $cxr $cyr
 
-    # --- p+ tap strip under the GND rail ---
+    # Paint the p+ tap under the GND rail
     set xp0 [expr {$cxr + 0.135 + 0.20}]
     set xp1 [expr {$W - $hvnw_p}]
     set ypm [expr {($yg_lo + $yg_hi) / 2.0}]
     rect psd $xp0 [expr {$ypm - $tap_h / 2}] $xp1 [expr {$ypm + $tap_h / 2}]
     rect psc [expr {$xp0 + 0.06}] [expr {$ypm - 0.085}] [expr {$xp1 - 0.06}] [expr {$ypm + 0.085}]
 
-    # --- photodiode and PIX wiring ---
+    # Paint the photodiode
+    # D1 stays a painted n+ rectangle with one corner contact, because the kit's
+    # diode generator covers the whole diode with a contact array and li1 that shade it.
     rect ndiode $xd0 $yd0 [expr {$xd0 + $d1_w}] $yd1
     set cyd [expr {$yd1 - 0.06 - 0.085}]
     rect ndiodec [expr {$xd0 + 0.06}] [expr {$cyd - 0.085}] [expr {$xd0 + 0.23}] [expr {$cyd + 0.085}]
-    # li1 column in the gap between the n-well strip and the photodiode
+
+    # Contact M2's gate beside the column
+    set pcy $yc2
+    rect poly $xcb [expr {$pcy - 0.165}] $px1 [expr {$pcy + 0.165}]
+    rect pc [expr {$pcx - 0.085}] [expr {$pcy - 0.085}] [expr {$pcx + 0.085}] [expr {$pcy + 0.085}]
+
+    # Wire PIX on li1 in the gap between the n-well and the photodiode
+    # The strap on MR's drain is as tall as the generator's li1 there, to avoid a notch.
     set xv1 [expr {$xd0 - 0.04}]
     set xv0 [expr {$xv1 - $liw}]
+    set pix_end [expr {$cxd + 0.085}]
     rect li [expr {$pcx - 0.165}] [expr {$pcy - 0.085}] $xv1 [expr {$pcy + 0.085}]
-    rect li $xv0 [expr {$pcy - 0.085}] $xv1 [expr {$cyr + 0.085}]
+    rect li $xv0 [expr {$pcy - 0.085}] $xv1 [expr {$cyr + 0.165}]
     rect li $xv0 [expr {$cyd - 0.085}] [expr {$xd0 + 0.31}] [expr {$cyd + 0.085}]
-    rect li $xv0 [expr {$cyr - 0.085}] [expr {$cxd + 0.165}] [expr {$cyr + 0.085}]
+    rect li $xv0 [expr {$cyr - 0.165}] $pix_end [expr {$cyr + 0.165}]
 
-    # --- checks of the floorplan ---
+    # Check the floorplan
     if {$ytop + 0.245 + 0.3 > $cyr - 0.17} {
         fail "the M2/M3 column (top at $ytop um) does not fit below the band; enlarge d1_l"
     }
@@ -257,7 +297,7 @@ proc build {} {
         fail "no room for the p+ tap; enlarge d1_w"
     }
 
-    # --- ports, in the order of the schematic ---
+    # Label the ports in schematic order
     set xl [expr {$W / 2.0}]
     pin VDD 1 m1 $xl $yr_lo [expr {$xl + 0.2}] $yr_hi
     pin GND 2 li $xl $yg_lo [expr {$xl + 0.2}] $yg_hi
@@ -270,12 +310,12 @@ proc build {} {
         $W $H $d1_w $d1_l $xd0 $yd0 [expr {100.0 * $d1_w * $d1_l / ($W * $H)}]]
 }
 
+# Build, save and check the pixel
 if {[catch {
     drc off
     if {[file exists pixel.mag]} {
         fail "pixel.mag in the working folder would be read instead of a new cell"
     }
-    load pixel
     build
     select top cell
     file mkdir build/mag build/gds
