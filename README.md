@@ -1,6 +1,6 @@
 # rim-pixel-sizer
 
-rim-pixel-sizer holds the column of a current-mode event-driven imager on sky130A: a 4x4 tile of linear current-mode pixels, each a photodiode read by a pMOS transistor in triode, and the column current conveyor (CCII+) that holds the column line at a fixed voltage and copies the pixel current. Every device is a 3.3 V thick-oxide device (nfet_g5v0d10v5, pfet_g5v0d10v5, diode_pw2nd_05v5). The design follows "Linear Current-Mode Active Pixel Sensor" (IEEE Journal of Solid-State Circuits, November 2007). A Python sizing tool, `pixel-sizer`, will choose the sizes; until it does, design/params.tcl holds a first cut from the hand calculation in doc/pixel.md.
+rim-pixel-sizer holds the column of a current-mode event-driven imager on sky130A: a 4x4 tile of linear current-mode pixels, each a photodiode read by a pMOS transistor in triode, and the column current conveyor (CCII+) that holds the column line at a fixed voltage and copies the pixel current. Every device is a 3.3 V thick-oxide device (nfet_g5v0d10v5, pfet_g5v0d10v5, diode_pw2nd_05v5). The design follows "Linear Current-Mode Active Pixel Sensor" (IEEE Journal of Solid-State Circuits, November 2007). A Python sizing tool, `pixel-sizer`, will choose the sizes; until it does, design/params.tcl holds a first cut from the hand calculation in Pixel design (section Hand calculation).
 
 ## Set-up
 
@@ -39,7 +39,36 @@ The project needs these tools on the PATH, with the sky130A PDK under `$PDK_ROOT
 
 Every size is set in design/params.tcl and read from there by the schematics (through `tcleval`), the layout generators and the testbenches. Netlists and testbench decks are written by xschem and committed, and a test fails when a fresh netlist differs from the committed one. Layouts are generated from Tcl on every build, and only the Tcl is committed.
 
-`python3 scripts/handcalc.py` runs the ngspice sweeps behind the hand calculation in doc/pixel.md.
+`python3 scripts/handcalc.py` runs the ngspice sweeps behind that hand calculation.
+
+## Results
+
+The pixel is 15.000 x 15.000 um with a fill factor of 76.2 % (a 13.06 x 13.13 um photodiode), and the 4x4 tile is 60 x 60 um. In `signoff run signoff/column.toml`, drc, lvs and pex pass for pixel and pixel_tile, the integration_range row is met at all 11 corners on the extracted tile (worst 1.7828 V at sf 85 C against at least 1.6 V), and pitch_x and pitch_y are met. The run ends `SIGNOFF OPEN` because the rows measured through the conveyor have no testbench yet. Pixel design gives the hand calculation, the layout and the results by corner.
+
+## Faults
+
+Each planted fault is a patch in tests/faults/ that `signoff run` applies to a copy of the project before it rebuilds the layout with `make -B layout`.
+
+| Fault | Patch | Must fail |
+|---|---|---|
+| vpix_vreset_short | a met1 bar across MR joins PIX to VRESET | lvs |
+| select_open | SELB[2] is cut between columns 1 and 2 of the tile | lvs |
+| diode_well_spacing | the photodiode moves 0.15 um toward the n-well | drc |
+
+## CI budget
+
+CI must finish within 60 minutes on a 2-core machine, which is 120 core-minutes. Each step below was timed with `taskset -c 0,1` on this design, and its core-minutes are twice its wall time, because the step holds both cores.
+
+| Step | Command | Wall time on 2 cores (s) | Core-minutes | Budget (core-minutes) |
+|---|---|---|---|---|
+| apt packages | `apt-get install make patch rsync` | 2.5 | 0.08 | 10, with pip |
+| Python packages | `python3 -m pip install ".[test]"` | 4.7 | 0.16 | |
+| netlists and layouts | `make -B netlist layout` | 1.4 | 0.05 | 5 |
+| pytest | `python3 -m pytest -q tests` | 5.8 | 0.19 | 15 |
+| sign-off with 3 faults | `signoff run signoff/column.toml` | 22.1 | 0.74 | 60 |
+| whole CI | `bash .ci/run` on a clean clone, empty HOME | 34.8 | 1.16 | 120 |
+
+These times come from one run on a clean clone at the commit that added the three layout faults. The Python packages were already in pip's cache on that machine, so a first install on a fresh machine takes longer. One `signoff run` of the pixel and tile takes well under the 10 minutes allowed for it on 2 cores.
 
 ## Repository
 
