@@ -68,7 +68,7 @@ CI must finish within 60 minutes on a 2-core machine, which is 120 core-minutes.
 | sign-off with 3 faults | `signoff run signoff/column.toml` | 22.1 | 0.74 | 60 |
 | whole CI | `bash .ci/run` on a clean clone, empty HOME | 34.8 | 1.16 | 120 |
 
-These times come from one run on a clean clone at the commit that added the three layout faults. The Python packages were already in pip's cache on that machine, so a first install on a fresh machine takes longer. One `signoff run` of the pixel and tile takes well under the 10 minutes allowed for it on 2 cores.
+These times come from one run on a clean clone of this design with its three layout faults. The Python packages were already installed on that machine, so pip only checked them, and a first install on a fresh machine, which downloads them, takes longer. One `signoff run` of the pixel and tile takes well under the 10 minutes allowed for it on 2 cores.
 
 ## Repository
 
