@@ -26,11 +26,11 @@ benches/%.spice: xschem/tb_%.sch $(filter-out xschem/tb_%,$(wildcard xschem/*.sc
 # Magic layouts from Tcl
 layout: $(LAYOUTS)
 
-build/mag/pixel.mag: layout/pixel.tcl design/params.tcl
+build/mag/pixel.mag: layout/pixel.tcl layout/draw.tcl design/params.tcl
 	mkdir -p build/mag build/gds
 	$(MAGIC) layout/pixel.tcl </dev/null
 
-build/mag/pixel_tile.mag: layout/pixel_tile.tcl build/mag/pixel.mag
+build/mag/pixel_tile.mag: layout/pixel_tile.tcl layout/draw.tcl build/mag/pixel.mag
 	mkdir -p build/mag build/gds
 	$(MAGIC) layout/pixel_tile.tcl </dev/null
 

@@ -1,29 +1,10 @@
 # Pixel layout
 
+source layout/draw.tcl
+
 # Stop the build with a message
 proc fail {message} {
     error "pixel.tcl: $message"
-}
-
-# Snap a length in um to the 5 nm grid
-proc um {value} {
-    return [format "%.3fum" [expr {round($value / 0.005) * 0.005}]]
-}
-
-# Paint one rectangle, corners in um
-proc rect {layer x1 y1 x2 y2} {
-    if {$x2 <= $x1 || $y2 <= $y1} {
-        fail "empty $layer rectangle $x1 $y1 $x2 $y2"
-    }
-    box values [um $x1] [um $y1] [um $x2] [um $y2]
-    paint $layer
-}
-
-# Label a port
-proc pin {name index layer x1 y1 x2 y2} {
-    box values [um $x1] [um $y1] [um $x2] [um $y2]
-    label $name c $layer
-    port make $index
 }
 
 # Paint a poly contact with li1, mcon and met1 over it
@@ -43,12 +24,6 @@ proc via_stack {cx cy} {
     rect m2 [expr {$cx - 0.185}] [expr {$cy - 0.14}] [expr {$cx + 0.185}] [expr {$cy + 0.14}]
     rect via2 [expr {$cx - 0.14}] [expr {$cy - 0.14}] [expr {$cx + 0.14}] [expr {$cy + 0.14}]
     rect m3 [expr {$cx - 0.37}] [expr {$cy - 0.17}] [expr {$cx + 0.37}] [expr {$cy + 0.17}]
-}
-
-# Read Magic's internal units per um
-proc per_um {} {
-    box values 0 0 1um 1um
-    return [lindex [box values] 2]
 }
 
 # Draw a device with the kit generator into a cell of its own
@@ -110,15 +85,14 @@ proc build {} {
             fail "$name = [set $name]: the pixel has room for one finger"
         }
     }
-    foreach name {mr_w m2_w m3_w} {
-        if {[set $name] < 0.29} {
-            fail "$name = [set $name] um is below the MV diffusion width of 0.29 um (diff/tap.14)"
-        }
-    }
-    foreach {name device} {mr_l nfet_g5v0d10v5 m2_l pfet_g5v0d10v5 m3_l pfet_g5v0d10v5} {
-        set lmin [dict get [sky130::sky130_fd_pr__${device}_defaults] lmin]
-        if {[set $name] < $lmin} {
-            fail "$name = [set $name] um is below the kit's $lmin um for $device"
+    foreach {prefix device} {mr nfet_g5v0d10v5 m2 pfet_g5v0d10v5 m3 pfet_g5v0d10v5} {
+        set defaults [sky130::sky130_fd_pr__${device}_defaults]
+        foreach {size limit} {w wmin l lmin} {
+            set name ${prefix}_$size
+            set least [dict get $defaults $limit]
+            if {[set $name] < $least} {
+                fail "$name = [set $name] um is below the kit's $least um for $device"
+            }
         }
     }
     if {$m2_w != $m3_w} {

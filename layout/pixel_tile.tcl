@@ -4,18 +4,10 @@ set rows 4
 set cols 4
 set row_wire 0.30
 
+source layout/draw.tcl
+
 proc fail {message} {
     error "pixel_tile.tcl: $message"
-}
-
-# find internal units per um
-proc per_um {} {
-    box values 0 0 1um 1um
-    return [lindex [box values] 2]
-}
-
-proc um {value} {
-    return [format "%.3fum" [expr {round($value / 0.005) * 0.005}]]
 }
 
 # locate a label's centre in um
@@ -25,17 +17,6 @@ proc label_at {name scale} {
     }
     lassign [box values] x1 y1 x2 y2
     return [list [expr {($x1 + $x2) / 2.0 / $scale}] [expr {($y1 + $y2) / 2.0 / $scale}]]
-}
-
-proc rect {layer x1 y1 x2 y2} {
-    box values [um $x1] [um $y1] [um $x2] [um $y2]
-    paint $layer
-}
-
-proc pin {name index layer x1 y1 x2 y2} {
-    box values [um $x1] [um $y1] [um $x2] [um $y2]
-    label $name c $layer
-    port make $index
 }
 
 proc build {} {
