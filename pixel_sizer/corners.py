@@ -1,0 +1,50 @@
+"""Corners of the specification"""
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+from . import SizerError
+
+ROOT = Path(__file__).resolve().parent.parent
+LIMITS = ROOT / "signoff" / "column.limits.toml"
+
+
+@dataclass(frozen=True)
+class Corner:
+    name: str
+    process: str
+    temp_c: float
+    vdd: float
+
+
+def read_corners(path=LIMITS):
+    try:
+        with open(path, "rb") as handle:
+            table = tomllib.load(handle)
+    except FileNotFoundError:
+        raise SizerError(f"{path}: the specification file is missing") from None
+    except tomllib.TOMLDecodeError as error:
+        raise SizerError(f"{path}: {error}") from None
+    corners = []
+    for entry in table.get("corner", []):
+        try:
+            corners.append(Corner(entry["name"], entry["process"], float(entry["temp"]), float(entry["vdd"])))
+        except (KeyError, TypeError, ValueError) as error:
+            raise SizerError(f"{path}: corner entry {entry!r} lacks a field or has a bad one ({error})") from None
+    if not corners:
+        raise SizerError(f"{path}: no [[corner]] entries")
+    return corners
+
+
+def select(names, path=LIMITS):
+    """Return the corners named, in the order given; 'all' gives every corner."""
+    corners = read_corners(path)
+    if names in (None, "all", ["all"]):
+        return corners
+    if isinstance(names, str):
+        names = names.split(",")
+    by_name = {corner.name: corner for corner in corners}
+    unknown = [name for name in names if name not in by_name]
+    if unknown:
+        raise SizerError(f"unknown corner {', '.join(unknown)}; the specification has {', '.join(by_name)}")
+    return [by_name[name] for name in names]

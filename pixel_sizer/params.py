@@ -1,0 +1,43 @@
+"""Parameter file reader"""
+import os
+import subprocess
+from pathlib import Path
+
+from . import SizerError
+
+ROOT = Path(__file__).resolve().parent.parent
+PARAMS = ROOT / "design" / "params.tcl"
+
+SCRIPT = """
+if {[catch {source $env(PARAMS_FILE)} message]} {
+    puts stderr $message
+    exit 1
+}
+foreach name [lsort [info globals]] {
+    if {[string match tcl* $name] || $name in {env argv argv0 argc auto_path errorCode errorInfo}} continue
+    if {[array exists $name]} continue
+    puts "$name [set $name]"
+}
+"""
+
+
+def read_params(path=PARAMS, required=()):
+    """Source the parameter file in tclsh and return its numeric variables."""
+    path = Path(path)
+    if not path.is_file():
+        raise SizerError(f"{path}: the parameter file is missing")
+    environment = dict(os.environ, PARAMS_FILE=str(path))
+    result = subprocess.run(["tclsh"], input=SCRIPT, capture_output=True, text=True, env=environment)
+    if result.returncode != 0:
+        raise SizerError(f"{path}: {result.stderr.strip() or 'tclsh failed'}")
+    params = {}
+    for line in result.stdout.splitlines():
+        name, _, value = line.partition(" ")
+        try:
+            params[name] = float(value)
+        except ValueError:
+            continue
+    missing = [name for name in required if name not in params]
+    if missing:
+        raise SizerError(f"{path}: no value for {', '.join(missing)}")
+    return params
