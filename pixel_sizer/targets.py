@@ -1,0 +1,49 @@
+"""Sizing targets"""
+import math
+import tomllib
+from pathlib import Path
+
+from . import SizerError
+from .corners import ROOT
+
+TARGETS = ROOT / "design" / "targets.toml"
+
+# field: (least, greatest); the reset level tops out at 2.1 V (design review R12)
+RANGES = {
+    "fullscale_current_ua": (0.5, 2.0),
+    "vcol_v": (2.8, 3.1),
+    "vreset_v": (1.6, 2.1),
+    "integration_range_v": (1.6, 2.1),
+    "c_col_pf": (0.01, 1.0),
+}
+
+
+def read_targets(path=TARGETS):
+    path = Path(path)
+    try:
+        with open(path, "rb") as handle:
+            table = tomllib.load(handle)
+    except FileNotFoundError:
+        raise SizerError(f"{path}: the targets file is missing") from None
+    except tomllib.TOMLDecodeError as error:
+        raise SizerError(f"{path}: unreadable ({error})") from None
+
+    unknown = sorted(set(table) - set(RANGES))
+    if unknown:
+        raise SizerError(f"{path}: unknown field {', '.join(unknown)}")
+    targets = {}
+    for field, (least, greatest) in RANGES.items():
+        if field not in table:
+            raise SizerError(f"{path}: field {field} is missing")
+        value = table[field]
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise SizerError(f"{path}: field {field} is not a number ({value!r})")
+        if not least <= value <= greatest:
+            raise SizerError(f"{path}: field {field} = {value} is outside {least} to {greatest}")
+        targets[field] = float(value)
+    if targets["integration_range_v"] > targets["vreset_v"]:
+        raise SizerError(
+            f"{path}: field integration_range_v = {targets['integration_range_v']} is above "
+            f"vreset_v = {targets['vreset_v']}, and the range runs from the reset level down to 0 V"
+        )
+    return targets
