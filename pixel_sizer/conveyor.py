@@ -1,0 +1,90 @@
+"""Conveyor equations"""
+import math
+
+import numpy as np
+from scipy.optimize import brentq
+
+from . import SizerError
+from .pixel import checked
+
+BOLTZMANN = 1.380649e-23
+ELECTRON = 1.602176634e-19
+
+
+def r_col(gm1, a0):
+    gm1 = checked("gm1", gm1, positive=True)
+    a0 = checked("a0", a0, positive=True)
+    return 1.0 / (gm1 * a0)
+
+
+def f_3db(r_col, c_col):
+    r_col = checked("r_col", r_col, positive=True)
+    c_col = checked("c_col", c_col, positive=True)
+    return 1.0 / (2.0 * math.pi * r_col * c_col)
+
+
+def x_pole_hz(gm_f, c_col):
+    gm_f = checked("gm_f", gm_f, positive=True)
+    c_col = checked("c_col", c_col, positive=True)
+    return gm_f / (2.0 * math.pi * c_col)
+
+
+def gm_weak(i, n, temp_k):
+    i = checked("i", i, positive=True)
+    n = checked("n", n, positive=True)
+    temp_k = checked("temp_k", temp_k, positive=True)
+    return i / (n * BOLTZMANN * temp_k / ELECTRON)
+
+
+def vtn_at(vsb, vsb_v, vt_v):
+    """VtN at one source-bulk voltage, linear between the table's points."""
+    vsb = checked("vsb", vsb)
+    vsb_v = np.asarray(checked("vsb_v", vsb_v), dtype=float)
+    vt_v = np.asarray(checked("vt_v", vt_v, positive=True), dtype=float)
+    if vsb_v.ndim != 1 or vsb_v.shape != vt_v.shape or len(vsb_v) < 2:
+        raise SizerError("vsb_v and vt_v must be two lists of the same length, at least 2 points")
+    if not np.all(np.diff(vsb_v) > 0.0):
+        raise SizerError(f"vsb_v = {vsb_v.tolist()} is not strictly rising")
+    if not vsb_v[0] <= vsb <= vsb_v[-1]:
+        raise SizerError(f"vsb = {vsb:.3f} V is outside the body-effect table, {vsb_v[0]} to {vsb_v[-1]} V")
+    return float(np.interp(vsb, vsb_v, vt_v))
+
+
+def tail_voltage(vref, vtn_at_vsb, vov_n):
+    """Common source of the input pair, which is also its Vsb because the bulk is at GND."""
+    if isinstance(vtn_at_vsb, (int, float, np.number)):
+        return vref - checked("vtn_at_vsb", vtn_at_vsb, positive=True) - vov_n
+    try:
+        vsb_v, vt_v = vtn_at_vsb
+    except (TypeError, ValueError):
+        raise SizerError("vtn_at_vsb must be a number or a pair (vsb_v, vt_v)") from None
+
+    # solve S = VREF - VtN(S) - Vov_n, which rises monotonically in S
+    def excess(node):
+        return node + vtn_at(node, vsb_v, vt_v) + vov_n - vref
+
+    low, high = float(vsb_v[0]), float(vsb_v[-1])
+    if excess(low) > 0.0:
+        raise SizerError(f"the input pair's source would sit below {low} V, outside the body-effect table")
+    if excess(high) < 0.0:
+        raise SizerError(f"the input pair's source would sit above {high} V, outside the body-effect table")
+    return brentq(excess, low, high, xtol=1e-9)
+
+
+def input_headroom(vref, vdd, vtp, vtn_at_vsb, vov_n=0.15, vov_p=0.2, vov_tail=0.2):
+    """Least margin in V of the nfet input pair and its tail at VREF, positive when both stay saturated."""
+    vref = checked("vref", vref, positive=True)
+    vdd = checked("vdd", vdd, positive=True)
+    vtp = checked("vtp", vtp, positive=True)
+    vov_n = checked("vov_n", vov_n, nonnegative=True)
+    vov_p = checked("vov_p", vov_p, nonnegative=True)
+    vov_tail = checked("vov_tail", vov_tail, nonnegative=True)
+
+    source = tail_voltage(vref, vtn_at_vsb, vov_n)
+    vtn = vref - vov_n - source
+    mirror = vdd - vtp - vov_p
+
+    # keep the pair's drain above its gate less VtN(Vsb), and the tail above its own Vov
+    pair = mirror - (vref - vtn)
+    tail = source - vov_tail
+    return min(pair, tail)

@@ -1,0 +1,113 @@
+"""Conveyor equations against hand calculations"""
+import json
+from pathlib import Path
+
+import pytest
+
+from pixel_sizer import SizerError, conveyor
+
+ROOT = Path(__file__).resolve().parent.parent
+TABLE = ROOT / "tests/cases/devices_tt.json"
+VSB = [0.0, 0.5, 1.0, 1.5, 2.0, 2.5]
+
+# sf -20 C like: the largest |VtP| with a small VtN at Vsb = 0
+SF_COLD_VTP = 1.081
+SF_COLD_VTN = [0.74, 0.88, 1.00, 1.11, 1.21, 1.30]
+
+
+def test_r_col_hand():
+    # eq. (7): 1 / (5e-6 * 1e4) = 20 Ohm
+    value = conveyor.r_col(5e-6, 1e4)
+    print(f"test_conveyor_model: r_col = {value:.3f} Ohm, hand 20")
+    assert value == pytest.approx(20.0, rel=1e-12)
+
+
+def test_f_3db_hand():
+    # eq. (13): 1 / (2 pi * 20 * 1e-12) = 7.9577e9 Hz
+    value = conveyor.f_3db(20.0, 1e-12)
+    print(f"test_conveyor_model: f_3dB = {value / 1e9:.4f} GHz, hand 7.9577")
+    assert value == pytest.approx(7.9577e9, rel=1e-4)
+
+
+def test_x_pole_hand():
+    # 5e-6 / (2 pi * 1e-12) = 795.77 kHz
+    value = conveyor.x_pole_hz(5e-6, 1e-12)
+    print(f"test_conveyor_model: X pole = {value / 1e3:.2f} kHz, hand 795.77")
+    assert value == pytest.approx(795.77e3, rel=1e-5)
+
+
+def test_gm_weak_hand():
+    # Ut at 300 K = 25.852 mV; 0.2e-6 / (1.3 * 0.025852) = 5.9510e-6 S
+    value = conveyor.gm_weak(0.2e-6, 1.3, 300.0)
+    print(f"test_conveyor_model: gm weak = {value * 1e6:.4f} uS, hand 5.9510")
+    assert value == pytest.approx(5.9510e-6, rel=1e-4)
+
+
+def test_headroom_at_sf_cold_needs_body_effect():
+    # source S = 3.1 - VtN(S) - 0.15; between 1.5 and 2.0 V, VtN = 1.11 + 0.2 (S - 1.5)
+    # so 1.2 S = 3.1 - 0.15 - 1.11 + 0.3 = 2.14, S = 1.78333 V, VtN = 1.16667 V
+    # pair margin = 3.3 - 1.081 - 0.2 + 1.16667 - 3.1 = 0.08567 V; tail 1.78333 - 0.2 = 1.58333 V
+    biased = conveyor.input_headroom(3.1, 3.3, SF_COLD_VTP, (VSB, SF_COLD_VTN))
+    source = conveyor.tail_voltage(3.1, (VSB, SF_COLD_VTN), 0.15)
+
+    # zero-Vsb VtN: 3.3 - 1.081 - 0.2 + 0.74 - 3.1 = -0.341 V, which would reject a working pair
+    unbiased = conveyor.input_headroom(3.1, 3.3, SF_COLD_VTP, SF_COLD_VTN[0])
+    print(f"test_conveyor_model: VREF 3.1 V at sf -20 C: margin {biased:.4f} V with VtN(Vsb), "
+          f"{unbiased:.4f} V with VtN at Vsb = 0 (source {source:.4f} V)")
+    assert source == pytest.approx(1.78333, abs=1e-5)
+    assert biased == pytest.approx(0.08567, abs=1e-5)
+    assert unbiased == pytest.approx(-0.341, abs=1e-9)
+    assert biased > 0.0 > unbiased
+
+
+def test_headroom_just_past_the_limit():
+    # VREF lifts the gate by 1 V and VtN by 0.2 / 1.2 V, so the margin falls 5/6 V per V of VREF:
+    # zero at VREF = 3.1 + 0.08567 * 1.2 = 3.2028 V
+    assert conveyor.input_headroom(3.200, 3.3, SF_COLD_VTP, (VSB, SF_COLD_VTN)) > 0.0
+    assert conveyor.input_headroom(3.206, 3.3, SF_COLD_VTP, (VSB, SF_COLD_VTN)) < 0.0
+    print("test_conveyor_model: pair margin crosses zero near VREF = 3.203 V")
+
+
+def test_headroom_takes_the_least_of_pair_and_tail():
+    # pair binds: pair 0.08567 V against tail 1.58333 V
+    pair_first = conveyor.input_headroom(3.1, 3.3, SF_COLD_VTP, (VSB, SF_COLD_VTN), vov_tail=0.2)
+    assert pair_first == pytest.approx(0.08567, abs=1e-5)
+
+    # tail binds: a 1.7 V tail saturation voltage leaves 1.78333 - 1.7 = 0.08333 V
+    tail_first = conveyor.input_headroom(3.1, 3.3, SF_COLD_VTP, (VSB, SF_COLD_VTN), vov_tail=1.7)
+    assert tail_first == pytest.approx(0.08333, abs=1e-5)
+
+    # tail binds harder: 1.8 V leaves -0.01667 V, while the pair still has 0.08567 V
+    assert conveyor.input_headroom(3.1, 3.3, SF_COLD_VTP, (VSB, SF_COLD_VTN), vov_tail=1.8) == pytest.approx(-0.01667, abs=1e-5)
+    print("test_conveyor_model: headroom is the least of pair and tail in both orders")
+
+
+def test_headroom_with_the_tt_table():
+    corner = json.loads(TABLE.read_text())["corners"]["tt"]
+    table = (VSB, corner["nfet_g5v0d10v5"]["vt_vsb_v"])
+    value = conveyor.input_headroom(3.1, 3.3, corner["pfet_g5v0d10v5"]["vt_v"], table)
+    print(f"test_conveyor_model: tt margin at VREF 3.1 V = {value:.4f} V")
+    assert value > 0.0
+
+
+def test_vtn_interpolation_hand():
+    # halfway between 1.5 V (1.11) and 2.0 V (1.21)
+    assert conveyor.vtn_at(1.75, VSB, SF_COLD_VTN) == pytest.approx(1.16)
+    with pytest.raises(SizerError, match="outside the body-effect table"):
+        conveyor.vtn_at(2.6, VSB, SF_COLD_VTN)
+    with pytest.raises(SizerError, match="not strictly rising"):
+        conveyor.vtn_at(1.0, [0.0, 1.0, 0.5, 1.5, 2.0, 2.5], SF_COLD_VTN)
+
+
+@pytest.mark.parametrize("call, name", [
+    (lambda: conveyor.f_3db(20.0, -1e-12), "c_col"),
+    (lambda: conveyor.x_pole_hz(0.0, 1e-12), "gm_f"),
+    (lambda: conveyor.r_col(5e-6, float("nan")), "a0"),
+    (lambda: conveyor.input_headroom(float("nan"), 3.3, SF_COLD_VTP, (VSB, SF_COLD_VTN)), "vref"),
+    (lambda: conveyor.input_headroom(3.1, 3.3, SF_COLD_VTP, (VSB, SF_COLD_VTN[:-1])), "same length"),
+    (lambda: conveyor.gm_weak(0.2e-6, 1.3, -1.0), "temp_k"),
+])
+def test_bad_input_names_the_argument(call, name):
+    with pytest.raises(SizerError, match=name):
+        call()
+    print(f"test_conveyor_model: bad {name} stops")

@@ -1,0 +1,207 @@
+"""Noise equations against the paper's checks and hand calculations"""
+import json
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+from scipy.integrate import quad
+
+from pixel_sizer import SizerError, noise
+
+ROOT = Path(__file__).resolve().parent.parent
+TABLE = ROOT / "tests/cases/devices_tt.json"
+BOLTZMANN = 1.380649e-23
+ELECTRON = 1.602176634e-19
+CPIX = 150e-15
+
+
+def brute_force_readout(device, gds2, gds3, r_col, c_col, temp_k, f_low, f_high):
+    """Solve the nodes A and X of Fig. 4 at each frequency and integrate |I_col|^2 numerically."""
+    def density(frequency):
+        s = 2j * math.pi * frequency
+        admittance = np.array([[gds2 + gds3, -gds3], [-gds3, gds3 + 1 / r_col + s * c_col]])
+        # M2's source drives node A, M3's source pulls A and drives X
+        source = np.array([1.0, 0.0]) if device == "M2" else np.array([-1.0, 1.0])
+        vx = np.linalg.solve(admittance, source)[1]
+        g = gds2 if device == "M2" else gds3
+        return 4 * BOLTZMANN * temp_k * g * abs(vx / r_col) ** 2
+
+    # integrate over ln f, piece by piece, so quad sees each decade
+    edges = np.geomspace(max(f_low, 1e-3), f_high, 40)
+    return sum(quad(lambda u: density(math.exp(u)) * math.exp(u), math.log(a), math.log(b), limit=200)[0]
+               for a, b in zip(edges[:-1], edges[1:]))
+
+
+def test_reset_noise_hand():
+    # 1.380649e-23 * 300 / 150e-15 = 4.141947e-21 / 1.5e-13 = 2.76130e-8 V2, 166.17 uV rms
+    value = noise.reset_noise_v2(CPIX, 300.0)
+    print(f"test_noise: kT/C = {math.sqrt(value) * 1e6:.2f} uV rms, hand 166.17")
+    assert value == pytest.approx(2.76130e-8, rel=1e-5)
+
+
+def test_shot_noise_hand_and_direction():
+    # 1.602177e-19 * 10.5e-12 * 0.033 / (150e-15)^2 = 5.55154e-32 / 2.25e-26 = 2.46735e-6 V2
+    value = noise.shot_noise_v2(10e-12, 0.5e-12, CPIX, 33e-3)
+    print(f"test_noise: shot = {value:.5e} V2, hand 2.46735e-6")
+    assert value == pytest.approx(2.46735e-6, rel=1e-5)
+
+    # a dark current against the photocurrent adds shot noise, it does not cancel it
+    assert noise.shot_noise_v2(10e-12, -0.5e-12, CPIX, 33e-3) == pytest.approx(value)
+
+    # eq. (10): 1.602177e-19 * 1.0 / 150e-15 = 1.068118e-6 V2 for 1 V integrated
+    assert noise.shot_noise_bound_v2(1.0, CPIX) == pytest.approx(1.068118e-6, rel=1e-6)
+
+
+def test_shot_exceeds_reset_at_kt_over_q():
+    # kT/q at 300 K = 4.141947e-21 / 1.602177e-19 = 25.852 mV
+    assert noise.shot_exceeds_reset(0.0259, 300.0)
+    assert not noise.shot_exceeds_reset(0.0258, 300.0)
+    print("test_noise: eq. (11) flips between 25.8 and 25.9 mV at 300 K")
+
+    # the same from eq. (10) against eq. (8) directly, at two capacitances
+    for cpix in (41e-15, 150e-15):
+        assert noise.shot_noise_bound_v2(0.0259, cpix) > noise.reset_noise_v2(cpix, 300.0)
+        assert noise.shot_noise_bound_v2(0.0258, cpix) < noise.reset_noise_v2(cpix, 300.0)
+
+
+def test_integration_time_bound():
+    # paper's 0.35 um pixel: 41e-15 * 4.141947e-21 / (1.602177e-19 * 4e-15) = 0.26498 s
+    value = noise.integration_time_bound(41e-15, 300.0, 4e-15)
+    print(f"test_noise: eq. (12) at 41 fF and 4 fA = {value:.5f} s, hand 0.26498")
+    assert value == pytest.approx(0.26498, rel=1e-4)
+
+    # the 0.18 um pixel's -80 fA flows against the photocurrent and counts by its size:
+    # 80e-15 * kT / (q * 80e-15) = kT/q = 0.025852 s
+    assert noise.integration_time_bound(80e-15, 300.0, -80e-15) == pytest.approx(0.025852, rel=1e-4)
+    assert noise.integration_time_bound(80e-15, 300.0, 80e-15) == pytest.approx(0.025852, rel=1e-4)
+    assert noise.integration_time_bound(80e-15, 300.0, 0.0) == math.inf
+
+
+def test_gds_hand():
+    # M2 at full scale, Va = 3.02 V: 3e-6 * ((3.3 - 0 - 0.93) - 0.28) = 3e-6 * 2.09 = 6.27e-6 S
+    value = noise.gds2(3e-6, 3.3, 0.0, 0.93, 3.02)
+    print(f"test_noise: gds2 = {value * 1e6:.3f} uS, hand 6.270 (the printed eq. (17) would give 5.430)")
+    assert value == pytest.approx(6.27e-6, rel=1e-9)
+
+    # numeric slope of eq. (2) in Vsd2, a second calculation
+    def current(vsd):
+        return 3e-6 * (2.37 * vsd - vsd**2 / 2)
+    assert value == pytest.approx((current(0.281) - current(0.279)) / 0.002, rel=1e-6)
+
+    # M3: 30e-6 * (3.0 - 0 - 0.93) = 6.21e-5 S
+    assert noise.gds3(30e-6, 3.0, 0.93) == pytest.approx(6.21e-5, rel=1e-9)
+
+    with pytest.raises(SizerError, match="not in triode"):
+        noise.gds2(3e-6, 3.3, 2.2, 0.93, 3.0)
+
+
+def test_readout_noise_hand():
+    # gds2 6.27 uS, gds3 62.1 uS, r_col 10 Ohm, C_col 1 pF, 300 K, gamma 1
+    # g2 + g3 + r g2 g3 = 6.837e-5 + 3.894e-9 = 6.83739e-5 S
+    # M2 gain g3 / 6.83739e-5 = 0.908241, squared 0.824902; pole 15.9 GHz, so the band is flat
+    # M2: 4 * 4.141947e-21 * 6.27e-6 * 0.824902 * (1e7 - 10) = 8.5691e-19 A2
+    # M3: 4 * 4.141947e-21 * 6.21e-5 * 0.0917017^2 * (1e7 - 10) = 8.6519e-20 A2
+    m2 = noise.m2_noise_a2(6.27e-6, 6.21e-5, 10.0, 1e-12, 300.0)
+    m3 = noise.m3_noise_a2(6.27e-6, 6.21e-5, 10.0, 1e-12, 300.0)
+    print(f"test_noise: M2 {math.sqrt(m2) * 1e9:.4f} nA rms, M3 {math.sqrt(m3) * 1e9:.4f} nA rms over 10 Hz to 10 MHz")
+    assert m2 == pytest.approx(8.5691e-19, rel=1e-4)
+    assert m3 == pytest.approx(8.6519e-20, rel=1e-4)
+
+    # all frequencies: kT g2 g3^2 / (r C (g2 + g3)(g2 + g3 + r g2 g3))
+    # = 4.141947e-21 * 6.27e-6 * 3.85641e-9 / (1e-11 * 6.837e-5 * 6.83739e-5) = 2.14239e-15 A2
+    total = noise.m2_noise_a2(6.27e-6, 6.21e-5, 10.0, 1e-12, 300.0, f_low=0.0, f_high=math.inf)
+    assert total == pytest.approx(2.14239e-15, rel=1e-4)
+
+
+@pytest.mark.parametrize("r_col", [10.0, 50e3])
+def test_readout_noise_against_brute_force(r_col):
+    # 50 kOhm puts the pole near 4 MHz, inside the band
+    for device, function in (("M2", noise.m2_noise_a2), ("M3", noise.m3_noise_a2)):
+        band = function(6.27e-6, 6.21e-5, r_col, 1e-12, 300.0)
+        numeric = brute_force_readout(device, 6.27e-6, 6.21e-5, r_col, 1e-12, 300.0, 10.0, 10e6)
+        print(f"test_noise: {device} at r_col {r_col:g} Ohm: closed form {band:.5e}, numeric {numeric:.5e} A2")
+        assert band == pytest.approx(numeric, rel=1e-5)
+
+    total = noise.m2_noise_a2(6.27e-6, 6.21e-5, 50e3, 1e-12, 300.0, f_low=0.0, f_high=math.inf)
+    numeric = brute_force_readout("M2", 6.27e-6, 6.21e-5, 50e3, 1e-12, 300.0, 1e-3, 1e15)
+    assert total == pytest.approx(numeric, rel=1e-5)
+
+
+def test_noise_source_conductance():
+    # eq. (16) counts M2's noise at Va = Vdd: 3e-6 * 2.37 = 7.11e-6 S against gds2 6.27e-6 S
+    own = noise.m2_noise_a2(6.27e-6, 6.21e-5, 10.0, 1e-12, 300.0)
+    paper = noise.m2_noise_a2(6.27e-6, 6.21e-5, 10.0, 1e-12, 300.0, g_noise=7.11e-6)
+    assert paper / own == pytest.approx(7.11 / 6.27, rel=1e-9)
+    assert noise.m2_noise_a2(6.27e-6, 6.21e-5, 10.0, 1e-12, 300.0, gamma=2 / 3) == pytest.approx(own * 2 / 3)
+
+
+def test_conveyor_noise_hand():
+    # gm_F 5 uS, C_col 1 pF, op-amp unity gain 100 kHz, A0 1e4 (r_col = 1 / (5e-6 * 1e4) = 20 Ohm)
+    # above the op-amp pole MF's transfer is s^2 / (s^2 + a s + b), a = gm/C = 5e6, b = gm wu / C = 3.14159e12
+    # its shortfall from 1 integrates to (a - b/a) / 4 = (5e6 - 6.28319e5) / 4 = 1.09292e6 Hz,
+    # and the part above 10 MHz adds back (a^2 - 2b) / (2 pi * 2 pi * 1e7) = 1.87168e13 / 3.94784e8 = 4.7411e4 Hz
+    # MF: 4 * 4.141947e-21 * (2/3) * 5e-6 * (1e7 - 1.09292e6 + 4.7411e4) = 5.52260e-26 * 8.95449e6 = 4.94520e-19 A2
+    mf, opamp = noise.conveyor_noise_parts_a2(5e-6, 20.0, 1e-12, 4e-16, 100e3, temp_k=300.0)
+    print(f"test_noise: conveyor MF {math.sqrt(mf) * 1e9:.4f} nA rms, op-amp {math.sqrt(opamp) * 1e12:.2f} pA rms")
+    assert mf == pytest.approx(4.94520e-19, rel=1e-3)
+
+    # op-amp (20 nV/rtHz): band-pass C b s / (s^2 + a s + b), total S gm wu^2 C / 4
+    # = 4e-16 * 5e-6 * 3.94784e11 * 1e-12 / 4 = 1.97392e-22, less 4e-16 * (gm wu)^2 / (2 pi * 2 pi 1e7) = 1.0e-23
+    # = 1.8739e-22 A2
+    assert opamp == pytest.approx(1.8739e-22, rel=1e-3)
+    assert noise.conveyor_noise_a2(5e-6, 20.0, 1e-12, 4e-16, 100e3, temp_k=300.0) == pytest.approx(mf + opamp)
+
+
+def test_conveyor_noise_follows_the_column_capacitance():
+    # MF's noise reaches Z through C_col, so a small column hides it
+    small = noise.conveyor_noise_a2(5e-6, 20.0, 10e-15, 0.0, 100e3, temp_k=300.0)
+    large = noise.conveyor_noise_a2(5e-6, 20.0, 1e-12, 0.0, 100e3, temp_k=300.0)
+    print(f"test_noise: MF at Z with 10 fF {math.sqrt(small) * 1e9:.4f} nA, with 1 pF {math.sqrt(large) * 1e9:.4f} nA")
+    assert small < 0.1 * large
+
+
+def test_input_referred_noise_counts_kt_over_c_once():
+    # 4.9e-19 / (0.9e-6)^2 + 2.76130e-8 = 6.04938e-7 + 2.76130e-8 = 6.32551e-7 V2, 0.79533 mV
+    value = noise.input_referred_noise_v(4.9e-19, 0.9e-6, CPIX, 300.0)
+    print(f"test_noise: input-referred {value * 1e3:.4f} mV, hand 0.79533")
+    assert value == pytest.approx(0.79533e-3, rel=1e-4)
+    assert noise.input_referred_noise_v(0.0, 0.9e-6, CPIX, 300.0) == pytest.approx(math.sqrt(2.76130e-8), rel=1e-5)
+
+
+def test_dark_current_from_the_table():
+    diode = json.loads(TABLE.read_text())["corners"]["tt"]["diode_pw2nd_05v5"]
+    # 171.5 um2 * 2e-14 + 52.4 um * 5e-16 = 3.43e-12 + 2.62e-14 = 3.4562e-12 A
+    value = noise.dark_current(171.5, 52.4, diode["dark_a_um2"], diode["dark_a_um"])
+    print(f"test_noise: dark current {value * 1e12:.4f} pA, hand 3.4562")
+    assert value == pytest.approx(3.4562e-12, rel=1e-9)
+    assert value > 0.0
+
+
+def test_dynamic_range_hand():
+    # kT/C 2.76130e-8, shot 1.602177e-19 * 3.4562e-12 * 0.033 / 2.25e-26 = 8.12158e-7, readout (0.1 mV)^2 = 1e-8
+    # floor sqrt(8.49771e-7) = 0.92183 mV, DR = 20 log10(1.78 / 9.2183e-4) = 65.715 dB
+    value = noise.dynamic_range_db(1.78, CPIX, 300.0, 3.4562e-12, 33e-3, 0.1e-3)
+    print(f"test_noise: DR {value:.3f} dB, hand 65.715")
+    assert value == pytest.approx(65.715, abs=2e-3)
+
+    # a reversed dark current of the same size gives the same floor
+    assert noise.dynamic_range_db(1.78, CPIX, 300.0, -3.4562e-12, 33e-3, 0.1e-3) == pytest.approx(value)
+    assert noise.snr_db(1.0, 1e-3) == pytest.approx(60.0)
+
+
+@pytest.mark.parametrize("call, name", [
+    (lambda: noise.reset_noise_v2(-150e-15, 300.0), "cpix"),
+    (lambda: noise.reset_noise_v2(CPIX, float("nan")), "temp_k"),
+    (lambda: noise.gds2(0.0, 3.3, 0.0, 0.93, 3.02), "beta2"),
+    (lambda: noise.m2_noise_a2(6.27e-6, 0.0, 10.0, 1e-12, 300.0), "gds3"),
+    (lambda: noise.m3_noise_a2(6.27e-6, 6.21e-5, 10.0, -1e-12, 300.0), "c_col"),
+    (lambda: noise.conveyor_noise_a2(5e-6, 20.0, float("nan"), 4e-16, 100e3), "c_col"),
+    (lambda: noise.conveyor_noise_a2(5e-6, 1e6, 1e-12, 4e-16, 100e3), "r_col"),
+    (lambda: noise.dynamic_range_db(1.78, CPIX, 300.0, float("nan"), 33e-3, 0.1e-3), "i_dark"),
+    (lambda: noise.input_referred_noise_v(4.9e-19, 0.0, CPIX, 300.0), "gpix_abs"),
+])
+def test_bad_input_names_the_argument(call, name):
+    with pytest.raises(SizerError, match=name):
+        call()
+    print(f"test_noise: bad {name} stops")
