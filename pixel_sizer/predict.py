@@ -60,7 +60,7 @@ def corner_figures(p, table, corner):
 
     # pixel capacitance: junction at the reset level plus M2's gate
     gate = pfet["cox_f_m2"] * p["m2_w"] * p["m2_l"] * 1e-12
-    cpix = diode["cj_f_um2"] * p["d1_area"] * 1e-15 + diode["cjsw_f_um"] * p["d1_perim"] * 1e-15 + gate
+    cpix = diode["cj_f_um2"] * p["d1_area"] + diode["cjsw_f_um"] * p["d1_perim"] + gate
 
     # half of MR's channel charge lands on the pixel when RST falls
     vtn = float(np.interp(vreset, table["conditions"]["vsb_v"], nfet["vt_vsb_v"]))
@@ -71,8 +71,12 @@ def corner_figures(p, table, corner):
     i_dark = noise.dark_current(p["d1_area"], p["d1_perim"], diode["dark_a_um2"], diode["dark_a_um"])
     floor = math.sqrt(noise.reset_noise_v2(cpix, temp_k) + noise.shot_noise_v2(0.0, i_dark, cpix, INTEGRATION_TIME_S))
 
-    sigma_vt = table["devices"][PFET]["avt_v_um"] / math.sqrt(p["m2_w"] * p["m2_l"])
-    fpn = abs(pixel.offset_sensitivity(pfet_beta(pfet, p["m2_w"], p["m2_l"], vdd - vtp), vdd, vcol)) * sigma_vt / i_fs * 100.0
+    # threshold mismatch of M2 and M3 only, the kit's sole mismatch for these devices
+    fpn = pixel.fpn_prediction(
+        pfet_beta(pfet, p["m2_w"], p["m2_l"], vdd - vtp), vdd, vcol, vtp, p["m2_w"], p["m2_l"],
+        table["devices"][PFET]["avt_v_um"], beta3=pfet_beta(pfet, p["m3_w"], p["m3_l"], vcol - vtp),
+        w3_um=p["m3_w"], l3_um=p["m3_l"],
+    )
 
     return {
         "corner": corner.name,
@@ -85,7 +89,7 @@ def corner_figures(p, table, corner):
         "cpix_ff": cpix * 1e15,
         "range_v": integration_range,
         "conversion_gain_pa": pixel.conversion_gain(beta2, vdd, vcol, cpix) * 1e12,
-        "fpn_pct": fpn,
+        "fpn_pct": fpn.pct,
         "i_dark_fa": i_dark * 1e15,
         "t_int_bound_s": noise.integration_time_bound(cpix, temp_k, i_dark),
         "dr_pixel_db": 20.0 * math.log10(integration_range / floor),
