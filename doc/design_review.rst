@@ -26,7 +26,11 @@ Serious findings
      - serious
      - Native pair dropped. VtN is tabulated against source-bulk voltage and
        headroom is checked with it at sf -20 C and VREF = 3.1 V.
-     - Open. Device extraction and the conveyor (plan steps 2 and 3).
+     - VtN against Vsb is in the device table (tests/test_devices.py). The
+       headroom with the body-effect VtN at sf -20 C and VREF = 3.1 V is
+       tests/test_conveyor_model.py::test_headroom_at_sf_cold_needs_body_effect,
+       which also shows the zero-Vsb VtN giving the wrong answer. The
+       quiescent and rin rows are open until the conveyor (plan step 3).
    * - R2
      - feedback_narrowed cannot push rin_ratio past 0.25, because MF runs in
        weak inversion at the minimum pixel current.
@@ -41,14 +45,20 @@ Serious findings
      - serious
      - Noise band set to 10 Hz to 10 MHz. The noise module models MF and the
        op-amp at Z.
-     - Open. Noise (plan step 5).
+     - The noise module brings MF and op-amp noise to Z over 10 Hz to 10 MHz
+       (tests/test_noise.py::test_conveyor_noise_hand and
+       test_conveyor_noise_follows_the_column_capacitance). The noise
+       prediction test against .noise is open until the noise testbench
+       (plan step 5).
    * - R4
      - The noise testbench at full scale reads NaN with MR fully on, and kT/C
        is counted twice at the reset level.
      - serious
      - Full scale is set with RST = 0 V and VRESET = 0 V. MR is left out of the
        reset-level sum and kT/C is added once.
-     - Open. Noise testbench (plan step 5).
+     - kT/C is counted once in tests/test_noise.py::
+       test_input_referred_noise_counts_kt_over_c_once. The noise testbench
+       with RST = 0 V and VRESET = 0 V at full scale is open (plan step 5).
    * - R5
      - Dark current limits the dynamic range to about 50 dB at 85 C, and the
        default gmin inflates the dark current at 27 C.
@@ -88,7 +98,10 @@ Serious findings
        current.
      - serious
      - beta2 is fitted at the pixel's own Vsg and Vsd with a degradation term.
-     - Open. Device extraction and prediction test (plan step 2).
+     - mu0 and theta are fitted at M2's own Vsg and Vsd in data/devices.json
+       (tests/test_devices.py), and tests/test_prediction.py holds the
+       predicted full-scale current and G_pix within 25 % and 35 % of ngspice
+       at tt.
 
 Minor findings
 --------------
@@ -108,16 +121,19 @@ Minor findings
      - minor
      - Avt comes from tt_mm, and the FPN prediction states that only Vt
        mismatch is modelled.
-     - Open. Device extraction (plan step 2).
+     - Avt of both devices comes from tt_mm with a few hundred instances in one
+       netlist (tests/test_devices.py). The FPN prediction carries the note
+       that only threshold mismatch is modelled (pixel_sizer.pixel.fpn_prediction,
+       tests/test_pixel_model.py::test_fpn_prediction_hand).
    * - R12
      - A reset target above 2.1 V is not reached after a 1 us reset at fs and
        ss -20 C.
      - minor
-     - VRESET range 1.6 to 2.1 V. The tool will reject a higher target.
+     - VRESET range 1.6 to 2.1 V. The tool rejects a higher target.
      - VRESET is 1.8 V in design/params.tcl. The reset testbench measures the
        level 1 us after RST falls on the extracted tile at all 11 corners
-       (row spec:integration_range in signoff run). The tool's rejection is
-       open until the sizing tool (plan step 4).
+       (row spec:integration_range in signoff run). A reset target of 2.11 V
+       stops the tool (tests/test_targets.py::test_reset_level_just_above_2v1).
    * - R13
      - The noise deck needs the pixel capacitance, which only the reset deck
        measured.
@@ -128,14 +144,18 @@ Minor findings
      - gpix_sense is caught only if the predictions are recomputed.
      - minor
      - The prediction test calls pixel_sizer in-process on design/params.tcl.
-     - Open. Prediction test (plan step 2).
+     - tests/test_prediction.py calls pixel_sizer in-process on design/params.tcl,
+       and the fault gpix_sense is caught by it in signoff run.
    * - R15
      - A target inside the stated ranges can need a pfet_g5v0d10v5 longer than
        its largest model bin (L = 20.2 um).
      - minor
      - The device table holds the model-bin W and L limits, and the tool
        rejects such targets by field name.
-     - Open. Device extraction and sizing (plan steps 2 and 4).
+     - data/devices.json holds each model's W and L limits
+       (tests/test_devices.py), and a full-scale target that needs M2 longer
+       than the largest bin stops the tool by field name
+       (tests/test_bad_input.py). The whole sizing tool is plan step 4.
    * - R16
      - Settling needs the standing current that the plan called optional.
        Without it the X pole at 1 pF sits at 0.57 MHz at 85 C, and 0.5 %

@@ -41,6 +41,17 @@ Every size is set in design/params.tcl and read from there by the schematics (th
 
 `python3 scripts/handcalc.py` runs the ngspice sweeps behind that hand calculation.
 
+## Sizing tool
+
+`pixel-sizer` is the Python package pixel_sizer, installed by `python3 -m pip install ".[test]"`. It has two commands so far.
+
+| Command | What it does |
+|---|---|
+| `pixel-sizer extract` (or `make devices`) | runs ngspice through spicelib on the kit's sky130.lib.spice at all 11 corners and writes data/devices.json: VtP and VtN, VtN against source-bulk voltage, mobility with its degradation term at M2's own bias, Cox, Avt from tt_mm, each model's W and L limits, and the photodiode's dark current and junction capacitance |
+| `pixel-sizer predict` | reads design/params.tcl and data/devices.json and writes design/predicted.csv, one row of predicted figures for each corner; with `--targets design/targets.toml` it first checks the targets and the M2 length they need |
+
+Bad input stops either command with a message that names the field, corner or ngspice run, and nothing is written. The equations are listed, with their derivations, in Equations of the sizing tool.
+
 ## Results
 
 The pixel is 15.000 x 15.000 um with a fill factor of 76.2 % (a 13.06 x 13.13 um photodiode), and the 4x4 tile is 60 x 60 um. In `signoff run signoff/column.toml`, drc, lvs and pex pass for pixel and pixel_tile, the integration_range row is met at all 11 corners on the extracted tile (worst 1.7828 V at sf 85 C against at least 1.6 V), and pitch_x and pitch_y are met. The run ends `SIGNOFF OPEN` because the rows measured through the conveyor have no testbench yet. Pixel design gives the hand calculation, the layout and the results by corner.
@@ -74,11 +85,13 @@ These times come from one run on a clean clone of this design with its three lay
 
 | Folder | Content |
 |---|---|
-| design/ | parameter file and hand-calculation decks |
+| design/ | parameter file, targets, predictions and hand-calculation decks |
 | xschem/ | schematics, symbols and testbench schematics |
 | netlist/, benches/ | xschem output, committed |
 | layout/ | Magic Tcl generators |
 | scripts/ | netlisting and hand-calculation scripts |
 | signoff/ | column.toml, column.limits.toml (a locked copy of the specification) and pending |
 | tests/ | pytest, tests/cases/ for the project's own inputs, tests/fixtures/ for files from elsewhere, tests/faults/ for planted patches |
-| doc/ | pixel hand calculation and design review table |
+| pixel_sizer/ | the sizing tool |
+| data/ | device table extracted from the kit, generated |
+| doc/ | pixel design notes, equations of the sizing tool and design review table |
