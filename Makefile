@@ -10,7 +10,7 @@ SCHEMATICS := $(CELLS:%=netlist/%.spice)
 BENCHES := benches/reset.spice
 LAYOUTS := $(CELLS:%=build/mag/%.mag)
 
-.PHONY: all netlist layout signoff test clean
+.PHONY: all netlist layout devices signoff test clean
 
 all: netlist layout
 
@@ -33,6 +33,10 @@ build/mag/pixel.mag: layout/pixel.tcl layout/draw.tcl design/params.tcl
 build/mag/pixel_tile.mag: layout/pixel_tile.tcl layout/draw.tcl build/mag/pixel.mag
 	mkdir -p build/mag build/gds
 	$(MAGIC) layout/pixel_tile.tcl </dev/null
+
+# device table from the kit's models at every corner
+devices:
+	PDK_ROOT=$(PDK_ROOT) $(PYTHON) -m pixel_sizer.cli extract --corners all
 
 signoff: netlist layout
 	signoff run signoff/column.toml

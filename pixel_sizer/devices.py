@@ -1,0 +1,581 @@
+"""Device table extraction"""
+import json
+import math
+import os
+import re
+import tempfile
+from concurrent.futures import FIRST_EXCEPTION, ThreadPoolExecutor, wait
+from functools import lru_cache
+from pathlib import Path
+
+import numpy as np
+from scipy.optimize import least_squares
+
+from . import SizerError, spice
+from .corners import ROOT, select
+from .params import PARAMS, read_params
+
+PFET = "pfet_g5v0d10v5"
+NFET = "nfet_g5v0d10v5"
+DIODE = "diode_pw2nd_05v5"
+KINDS = (PFET, NFET, DIODE)
+PREFIX = "sky130_fd_pr__"
+
+GENERATOR = "pixel_sizer.devices, generated file, do not edit"
+COMMAND = "pixel-sizer extract --corners all"
+
+# sweep conditions, voltages in V and sizes (width, length) in um
+VDS_TRIODE = 0.05
+VSB = (0.0, 0.5, 1.0, 1.5, 2.0, 2.5)
+GATE_STEP = 0.002
+VPIX_MAX = 2.1
+PFET_VSD = (0.1, 0.15, 0.2, 0.25, 0.3, 0.35, 0.4)
+NFET_VGS = (1.5, 3.3)
+NFET_VDS = (0.05, 0.1, 0.15, 0.2, 0.25, 0.3)
+NFET_SIZE = (1.0, 1.0)
+COX_SIZE = (10.0, 10.0)
+AC_FREQUENCY = 1e6
+DIODE_REVERSE = 1.8
+GMIN = 1e-18
+
+# one square, one strip and one large square, so area and perimeter separate
+DIODE_SHAPES = ((50.0, 50.0), (1.0, 500.0), (200.0, 200.0))
+
+# mismatch sample at tt
+AVT_SAMPLES = 300
+AVT_SIZE = (1.0, 1.0)
+AVT_SEED = 20240611
+
+CONDITION_KEYS = ("vds_triode_v", "vsb_v", "fit_vsg_v", "fit_vsd_v", "diode_reverse_v", "gmin_s")
+DEVICE_KEYS = ("model", "w_min_um", "w_max_um", "l_min_um", "l_max_um", "avt_v_um", "avt_samples", "avt_w_um", "avt_l_um")
+FET_KEYS = ("vt_v", "cox_f_m2", "mu0_m2_v_s", "theta_1_v", "fit_w_um", "fit_l_um", "fit_rms_pct")
+DIODE_KEYS = ("dark_a_um2", "dark_a_um", "cj_f_um2", "cjsw_f_um")
+
+
+def fet_line(name, drain, gate, source, bulk, kind, width, length):
+    # use the diffusion geometry of the kit's xschem symbols
+    return (f"x{name} {drain} {gate} {source} {bulk} {PREFIX}{kind} w={width:g} l={length:g} nf=1 "
+            f"ad={0.29 * width:g} as={0.29 * width:g} pd={2 * (width + 0.29):g} ps={2 * (width + 0.29):g} "
+            f"nrd={0.29 / width:g} nrs={0.29 / width:g}")
+
+
+def deck_lines(title, library, section, temp_c):
+    return [
+        f"* {title}",
+        f".lib {library} {section}",
+        f".temp {temp_c:g}",
+        f".options gmin={GMIN:g}",
+    ]
+
+
+def save_lines(names):
+    """Keep only the gate voltage and the source currents, so the raw file stays small."""
+    names = ["v(g)"] + [f"i({name})" for name in names]
+    return [".save " + " ".join(names[start:start + 12]) for start in range(0, len(names), 12)]
+
+
+def sweeps_deck(corner, library, m2_size):
+    """Every sweep of one corner on one gate sweep, plus the capacitances from one AC point."""
+    vdd = corner.vdd
+    lines = deck_lines(f"device sweeps at {corner.name}", library, corner.process, corner.temp_c)
+    lines += ["vg g 0 0", f"vdd vdd 0 {vdd:g}"]
+    sources = []
+
+    # bias pfets at the M2 size, one for each Vsd
+    for index, vsd in enumerate((VDS_TRIODE,) + PFET_VSD):
+        lines.append(f"vpd{index} pd{index} 0 {vdd - vsd:g}")
+        lines.append(fet_line(f"p{index}", f"pd{index}", "g", "vdd", "vdd", PFET, *m2_size))
+        sources.append(f"vpd{index}")
+
+    # lower the nfet bulk below the source
+    for index, vsb in enumerate(VSB):
+        lines.append(f"vnb{index} nb{index} 0 {0.0 - vsb:g}")
+        lines.append(f"vnbd{index} nbd{index} 0 {VDS_TRIODE:g}")
+        lines.append(fet_line(f"nb{index}", f"nbd{index}", "g", "0", f"nb{index}", NFET, *NFET_SIZE))
+        sources.append(f"vnbd{index}")
+
+    # bias nfets at the fit drain voltages
+    for index, vds in enumerate(NFET_VDS):
+        lines.append(f"vnd{index} nd{index} 0 {vds:g}")
+        lines.append(fet_line(f"n{index}", f"nd{index}", "g", "0", "0", NFET, *NFET_SIZE))
+        sources.append(f"vnd{index}")
+
+    # hold gate capacitors in strong inversion
+    lines.append("vcp cp 0 dc 0 ac 1")
+    lines.append(fet_line("cp", "vdd", "cp", "vdd", "vdd", PFET, *COX_SIZE))
+    lines.append(f"vcn cn 0 dc {vdd:g} ac 1")
+    lines.append(fet_line("cn", "0", "cn", "0", "0", NFET, *COX_SIZE))
+    sources += ["vcp", "vcn"]
+
+    # reverse-bias the photodiodes
+    for index, (width, length) in enumerate(DIODE_SHAPES):
+        lines.append(f"vk{index} k{index} 0 dc {DIODE_REVERSE:g} ac 1")
+        lines.append(f"xd{index} 0 k{index} {PREFIX}{DIODE} area={width * length:g} perim={2 * (width + length):g}")
+        sources.append(f"vk{index}")
+
+    lines += save_lines(sources)
+    lines += [f".dc vg 0 {vdd:g} {GATE_STEP:g}", f".ac lin 1 {AC_FREQUENCY:g} {AC_FREQUENCY:g}", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def mismatch_deck(corner, library):
+    """Independent instances of both devices under the mismatch section, one drain source each."""
+    vdd = corner.vdd
+    lines = deck_lines(f"threshold mismatch at {corner.name}", library, f"{corner.process}_mm", corner.temp_c)
+
+    # fix the seed so the table is repeatable
+    lines.append(f".options seed={AVT_SEED}")
+    lines += ["vg g 0 0", f"vdd vdd 0 {vdd:g}"]
+    for index in range(AVT_SAMPLES):
+        lines.append(f"vpd{index} pd{index} 0 {vdd - VDS_TRIODE:g}")
+        lines.append(fet_line(f"p{index}", f"pd{index}", "g", "vdd", "vdd", PFET, *AVT_SIZE))
+        lines.append(f"vnd{index} nd{index} 0 {VDS_TRIODE:g}")
+        lines.append(fet_line(f"n{index}", f"nd{index}", "g", "0", "0", NFET, *AVT_SIZE))
+    lines += save_lines([f"vpd{index}" for index in range(AVT_SAMPLES)] + [f"vnd{index}" for index in range(AVT_SAMPLES)])
+    lines += [f".dc vg 0 {vdd:g} {GATE_STEP:g}", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def plot_of(raw, kind, run):
+    for plot in raw.plots:
+        if plot.get_plot_name().lower().startswith(kind):
+            return plot
+    raise SizerError(f"run {run}: the raw file holds no {kind} analysis")
+
+
+def traces(plot, names, run):
+    """Read the named traces in one pass, since spicelib otherwise reads the file once for each."""
+    complex_data = plot.get_plot_name().lower().startswith("ac")
+    known = set(plot.get_trace_names())
+    missing = [name for name in names if name not in known]
+    if missing:
+        raise SizerError(f"run {run}: no trace {', '.join(missing)} in the raw file")
+    plot.read_trace_data(list(names))
+    return {name: np.asarray(plot.get_wave(name), dtype=complex if complex_data else float) for name in names}
+
+
+def threshold(vgs, current, vds, run):
+    """Vt by linear extrapolation at the gm peak, less half of Vds (magnitudes)."""
+    order = np.argsort(vgs)
+    vgs, current = vgs[order], np.abs(current[order])
+    gm = np.gradient(current, vgs)
+    peak = int(np.argmax(gm))
+    if gm[peak] <= 0 or peak in (0, len(vgs) - 1):
+        raise SizerError(f"run {run}: no gm peak inside the gate sweep")
+    return float(vgs[peak] - current[peak] / gm[peak] - vds / 2)
+
+
+def fit_mobility(vgs, vds, current, vt, width, length, cox, run):
+    """Fit mu0 and theta of the triode law on the points where the channel is not pinched off."""
+    overdrive = vgs - vt
+    keep = overdrive > vds
+    if keep.sum() < 10:
+        raise SizerError(f"run {run}: too few triode points for the mobility fit")
+    overdrive, vds, current = overdrive[keep], vds[keep], np.abs(current[keep])
+    shape = overdrive * vds - vds ** 2 / 2
+
+    # Fit relative errors so the small currents near reset weigh as much as full scale.
+    def residual(x):
+        gain, theta = x
+        return gain / (1 + theta * overdrive) * shape / current - 1
+
+    start = float(np.median(current / shape))
+    result = least_squares(residual, [start, 0.1], x_scale=[start, 0.1])
+    if not result.success:
+        raise SizerError(f"run {run}: mobility fit failed ({result.message})")
+    gain, theta = result.x
+    rms = float(np.sqrt(np.mean(result.fun ** 2)) * 100)
+    return float(gain / (cox * width / length)), float(theta), rms
+
+
+def fit_columns(vgs, currents, drains, low, high):
+    """Stack the sweep points of several drain voltages inside one gate window."""
+    window = (vgs >= low - 1e-9) & (vgs <= high + 1e-9)
+    vgs_points = np.concatenate([vgs[window]] * len(drains))
+    vds_points = np.concatenate([np.full(window.sum(), vds) for vds in drains])
+    current_points = np.concatenate([current[window] for current in currents])
+    return vgs_points, vds_points, current_points
+
+
+def analyse_sweeps(raw, corner, m2_size, run):
+    vdd = corner.vdd
+    sweep = plot_of(raw, "dc", run)
+    small = plot_of(raw, "ac", run)
+    dc = traces(sweep, ["v(g)"] + [f"i(vpd{index})" for index in range(len(PFET_VSD) + 1)]
+                + [f"i(vnbd{index})" for index in range(len(VSB))] + [f"i(vnd{index})" for index in range(len(NFET_VDS))]
+                + [f"i(vk{index})" for index in range(len(DIODE_SHAPES))], run)
+    ac = traces(small, ["i(vcp)", "i(vcn)"] + [f"i(vk{index})" for index in range(len(DIODE_SHAPES))], run)
+    gate = dc["v(g)"]
+    omega = 2 * math.pi * AC_FREQUENCY
+    cox_area = COX_SIZE[0] * COX_SIZE[1] * 1e-12
+
+    def capacitance(source):
+        return abs(float(np.imag(ac[f"i({source})"][0]))) / omega
+
+    # fit the pfet at the pixel's Vsg and Vsd
+    vsg = vdd - gate
+    vtp = threshold(vsg, dc["i(vpd0)"], VDS_TRIODE, run)
+    cox_p = capacitance("vcp") / cox_area
+    points = fit_columns(vsg, [dc[f"i(vpd{index + 1})"] for index in range(len(PFET_VSD))], PFET_VSD, vdd - VPIX_MAX, vdd)
+    mu_p, theta_p, rms_p = fit_mobility(*points, vtp, *m2_size, cox_p, run)
+
+    # extract nfet threshold against Vsb
+    vt_vsb = [threshold(gate, dc[f"i(vnbd{index})"], VDS_TRIODE, run) for index in range(len(VSB))]
+    cox_n = capacitance("vcn") / cox_area
+    points = fit_columns(gate, [dc[f"i(vnd{index})"] for index in range(len(NFET_VDS))], NFET_VDS, *NFET_VGS)
+    mu_n, theta_n, rms_n = fit_mobility(*points, vt_vsb[0], *NFET_SIZE, cox_n, run)
+
+    # split diode leakage and capacitance
+    area = np.array([width * length for width, length in DIODE_SHAPES])
+    perimeter = np.array([2 * (width + length) for width, length in DIODE_SHAPES])
+    leakage = np.array([-dc[f"i(vk{index})"][0] for index in range(len(DIODE_SHAPES))])
+    junction = np.array([capacitance(f"vk{index}") for index in range(len(DIODE_SHAPES))])
+
+    # Solve with a constant column for the gmin leak, because it does not scale with the diode.
+    dark_area, dark_perimeter, _ = np.linalg.solve(np.column_stack([area, perimeter, np.ones(len(area))]), leakage)
+    (cj_area, cj_perimeter), *_ = np.linalg.lstsq(np.column_stack([area, perimeter]), junction, rcond=None)
+    if min(dark_area, dark_perimeter, cj_area, cj_perimeter) <= 0:
+        raise SizerError(f"run {run}: diode leakage or capacitance per area or perimeter is not positive")
+
+    return {
+        "process": corner.process,
+        "temp_c": corner.temp_c,
+        PFET: {"vt_v": vtp, "cox_f_m2": cox_p, "mu0_m2_v_s": mu_p, "theta_1_v": theta_p,
+               "fit_w_um": m2_size[0], "fit_l_um": m2_size[1], "fit_rms_pct": rms_p},
+        NFET: {"vt_v": vt_vsb[0], "vt_vsb_v": vt_vsb, "cox_f_m2": cox_n, "mu0_m2_v_s": mu_n, "theta_1_v": theta_n,
+               "fit_w_um": NFET_SIZE[0], "fit_l_um": NFET_SIZE[1], "fit_rms_pct": rms_n},
+        DIODE: {"dark_a_um2": float(dark_area), "dark_a_um": float(dark_perimeter),
+                "cj_f_um2": float(cj_area), "cjsw_f_um": float(cj_perimeter)},
+    }
+
+
+def analyse_mismatch(raw, corner, run):
+    sweep = plot_of(raw, "dc", run)
+    data = traces(sweep, ["v(g)"] + [f"i(vpd{index})" for index in range(AVT_SAMPLES)]
+                  + [f"i(vnd{index})" for index in range(AVT_SAMPLES)], run)
+    gate = data["v(g)"]
+    result = {}
+    for kind, prefix, vgs in ((PFET, "vpd", corner.vdd - gate), (NFET, "vnd", gate)):
+        spread = [threshold(vgs, data[f"i({prefix}{index})"], VDS_TRIODE, run) for index in range(AVT_SAMPLES)]
+        result[kind] = float(np.std(spread, ddof=1) * math.sqrt(AVT_SIZE[0] * AVT_SIZE[1]))
+    return result
+
+
+# model-card parse
+
+@lru_cache(maxsize=None)
+def statements(path):
+    """Logical lines of a SPICE file, with comments dropped and continuations joined."""
+    try:
+        text = Path(path).read_text(errors="replace")
+    except OSError as error:
+        raise SizerError(f"{path}: cannot read the model file ({error.strerror})") from None
+    lines = []
+    for line in text.splitlines():
+        line = line.strip()
+        if not line or line.startswith("*"):
+            continue
+        line = re.split(r"\s;|\s\$\s", line)[0].rstrip()
+        if line.startswith("+"):
+            if lines:
+                lines[-1] += " " + line[1:].strip()
+            continue
+        lines.append(line)
+    return tuple(lines)
+
+
+def section_statements(library, section, depth=0):
+    """Statements of one .lib section with every .include and nested .lib expanded."""
+    if depth > 20:
+        raise SizerError(f"{library}: .include chain deeper than 20 files")
+    library = Path(library)
+    found = False
+    inside = False
+    result = []
+    for line in statements(library):
+        words = line.split()
+        keyword = words[0].lower()
+        if not inside:
+            if keyword == ".lib" and len(words) == 2 and words[1].lower() == section.lower():
+                inside = found = True
+            continue
+        if keyword == ".endl":
+            break
+        result.extend(expand(line, library.parent, depth))
+    if not found:
+        raise SizerError(f"{library}: no section {section}")
+    return result
+
+
+def file_statements(path, depth):
+    if depth > 20:
+        raise SizerError(f"{path}: .include chain deeper than 20 files")
+    result = []
+    for line in statements(path):
+        result.extend(expand(line, Path(path).parent, depth))
+    return result
+
+
+def expand(line, folder, depth):
+    words = line.split()
+    keyword = words[0].lower()
+    if keyword in (".include", ".inc") and len(words) >= 2:
+        return file_statements((folder / words[1].strip("\"'")).resolve(), depth + 1)
+    if keyword == ".lib" and len(words) == 3:
+        return section_statements((folder / words[1].strip("\"'")).resolve(), words[2], depth + 1)
+    return [line]
+
+
+def model_bins(library, section, kind):
+    """Parameters of every binned model card behind the kit's subcircuit for one device."""
+    lines = section_statements(library, section)
+    subckt = f"{PREFIX}{kind}".lower()
+    model = None
+    inside = False
+    for line in lines:
+        words = line.split()
+        keyword = words[0].lower()
+        if keyword == ".subckt" and len(words) > 1 and words[1].lower() == subckt:
+            inside = True
+        elif inside and keyword == ".ends":
+            break
+        elif inside and keyword.startswith("m") and len(words) > 5:
+            model = words[5].lower()
+    if model is None:
+        raise SizerError(f"{library} section {section}: no subcircuit {subckt} with a transistor inside")
+
+    bins = []
+    for line in lines:
+        words = line.split()
+        if words[0].lower() != ".model" or len(words) < 3:
+            continue
+        name = words[1].lower()
+        if name != model and not re.fullmatch(re.escape(model) + r"\.\d+", name):
+            continue
+        card = {"name": name}
+        for key, value in re.findall(r"(\w+)\s*=\s*(\{[^}]*\}|[^\s=]+)", line.split(None, 3)[3] if len(words) > 3 else ""):
+            try:
+                card[key.lower()] = float(value)
+            except ValueError:
+                card[key.lower()] = value
+        bins.append(card)
+    if not bins:
+        raise SizerError(f"{library} section {section}: no model cards {model}")
+    return bins
+
+
+def size_limits(library, section, kind):
+    """W and L limits over the model bins, in um."""
+    bins = model_bins(library, section, kind)
+    limits = {}
+    for key, pick in (("wmin", min), ("wmax", max), ("lmin", min), ("lmax", max)):
+        values = [card[key] for card in bins if isinstance(card.get(key), float)]
+        if len(values) != len(bins):
+            raise SizerError(f"{library} section {section}: a {kind} model card lacks a numeric {key}")
+        limits[key] = pick(values) * 1e6
+    return {"w_min_um": limits["wmin"], "w_max_um": limits["wmax"], "l_min_um": limits["lmin"], "l_max_um": limits["lmax"]}
+
+
+def run(deck, folder, name):
+    # Set one thread in a .spiceinit in the run folder. ngspice ignores num_threads given with -D and
+    # runs BSIM4 on two OpenMP threads, which spin against each other when two runs share two cores.
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text("set num_threads=1\n")
+    try:
+        raw, _ = spice.run(deck, folder, name)
+    except SizerError as error:
+        raise SizerError(f"{folder.name}: {error}") from None
+    return raw
+
+
+# table assembly
+
+def rounded(value):
+    if isinstance(value, float):
+        return float(f"{value:.7g}")
+    if isinstance(value, dict):
+        return {key: rounded(item) for key, item in value.items()}
+    if isinstance(value, list):
+        return [rounded(item) for item in value]
+    return value
+
+
+def extract(corners="all", output=ROOT / "data" / "devices.json", work=ROOT / "build" / "devices", params=PARAMS, jobs=2):
+    """Run every sweep of the corners named and write the device table."""
+    if jobs < 1:
+        raise SizerError(f"jobs must be at least 1, not {jobs}")
+    selected = select(corners)
+    reference = select(["tt"])[0]
+    supplies = {corner.vdd for corner in selected + [reference]}
+    if len(supplies) != 1:
+        raise SizerError(f"the corners use different supplies ({sorted(supplies)}), but the table holds one set of conditions")
+    vdd = supplies.pop()
+    library = spice.kit_library()
+    values = read_params(params, required=("m2_w", "m2_l"))
+    m2_size = (values["m2_w"], values["m2_l"])
+    output = Path(output)
+    work = Path(work).resolve()
+
+    # read model limits, narrowest over sections
+    limits = {}
+    for kind in (PFET, NFET):
+        found = [size_limits(library, section, kind) for section in sorted({corner.process for corner in selected} | {"tt_mm"})]
+        limits[kind] = {
+            "w_min_um": max(item["w_min_um"] for item in found), "w_max_um": min(item["w_max_um"] for item in found),
+            "l_min_um": max(item["l_min_um"] for item in found), "l_max_um": min(item["l_max_um"] for item in found),
+        }
+
+    def sweeps(corner):
+        raw = run(sweeps_deck(corner, library, m2_size), work / corner.name, "sweeps")
+        return analyse_sweeps(raw, corner, m2_size, f"{corner.name}/sweeps")
+
+    def mismatch():
+        raw = run(mismatch_deck(reference, library), work / reference.name, "mismatch")
+        return analyse_mismatch(raw, reference, f"{reference.name}/mismatch")
+
+    # start the longest run first
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        spread = pool.submit(mismatch)
+        tables = {corner.name: pool.submit(sweeps, corner) for corner in selected}
+        done, pending = wait([spread, *tables.values()], return_when=FIRST_EXCEPTION)
+        for future in done:
+            if future.exception() is not None:
+                for other in pending:
+                    other.cancel()
+                error = future.exception()
+                if isinstance(error, SizerError):
+                    raise error
+                raise SizerError(f"device extraction: {error}") from error
+
+    avt = spread.result()
+    table = {
+        "generator": GENERATOR,
+        "command": COMMAND,
+        "library": spice.KIT_LIBRARY,
+        "conditions": {
+            "vds_triode_v": VDS_TRIODE,
+            "vsb_v": list(VSB),
+            "fit_vsg_v": [round(vdd - VPIX_MAX, 6), vdd],
+            "fit_vsd_v": [PFET_VSD[0], PFET_VSD[-1]],
+            "diode_reverse_v": DIODE_REVERSE,
+            "gmin_s": GMIN,
+        },
+        "devices": {
+            kind: {"model": f"{PREFIX}{kind}", **limits[kind], "avt_v_um": avt[kind], "avt_samples": AVT_SAMPLES,
+                   "avt_w_um": AVT_SIZE[0], "avt_l_um": AVT_SIZE[1]}
+            for kind in (PFET, NFET)
+        },
+        "corners": {name: future.result() for name, future in tables.items()},
+    }
+    table = rounded(table)
+    check(table, output)
+
+    # write through a temporary file
+    output.parent.mkdir(parents=True, exist_ok=True)
+    handle, temporary = tempfile.mkstemp(prefix=output.name, suffix=".tmp", dir=output.parent)
+    try:
+        with os.fdopen(handle, "w") as stream:
+            json.dump(table, stream, indent=2)
+            stream.write("\n")
+        os.chmod(temporary, 0o644)
+        os.replace(temporary, output)
+    except BaseException:
+        Path(temporary).unlink(missing_ok=True)
+        raise
+    return table
+
+
+# loader
+
+def number(value, field, source, kind=float):
+    if isinstance(value, bool) or not isinstance(value, (int, float)):
+        raise SizerError(f"{source}: field {field} is not a number")
+    if not math.isfinite(value):
+        raise SizerError(f"{source}: field {field} is not finite")
+    if kind is int and value != int(value):
+        raise SizerError(f"{source}: field {field} is not a whole number")
+    return value
+
+
+def field(mapping, key, path, source):
+    if not isinstance(mapping, dict):
+        raise SizerError(f"{source}: field {path or '(top level)'} is not a table")
+    if key not in mapping:
+        raise SizerError(f"{source}: missing field {path}.{key}" if path else f"{source}: missing field {key}")
+    return mapping[key]
+
+
+def check(table, source):
+    """Check a device table against the schema and raise SizerError naming the first bad field."""
+    for key in ("generator", "command", "library"):
+        if not isinstance(field(table, key, "", source), str):
+            raise SizerError(f"{source}: field {key} is not text")
+
+    conditions = field(table, "conditions", "", source)
+    for key in CONDITION_KEYS:
+        value = field(conditions, key, "conditions", source)
+        if isinstance(value, list):
+            for index, item in enumerate(value):
+                number(item, f"conditions.{key}[{index}]", source)
+        else:
+            number(value, f"conditions.{key}", source)
+
+    devices = field(table, "devices", "", source)
+    for kind in (PFET, NFET):
+        entry = field(devices, kind, "devices", source)
+        for key in DEVICE_KEYS:
+            value = field(entry, key, f"devices.{kind}", source)
+            if key == "model":
+                if not isinstance(value, str):
+                    raise SizerError(f"{source}: field devices.{kind}.model is not text")
+            else:
+                number(value, f"devices.{kind}.{key}", source, int if key == "avt_samples" else float)
+
+    corners = field(table, "corners", "", source)
+    if not isinstance(corners, dict) or not corners:
+        raise SizerError(f"{source}: field corners holds no corner")
+    vsb_count = len(conditions["vsb_v"]) if isinstance(conditions["vsb_v"], list) else 0
+    for name, entry in corners.items():
+        prefix = f"corners.{name}"
+        if not isinstance(field(entry, "process", prefix, source), str):
+            raise SizerError(f"{source}: field {prefix}.process is not text")
+        number(field(entry, "temp_c", prefix, source), f"{prefix}.temp_c", source)
+        for kind, keys in ((PFET, FET_KEYS), (NFET, FET_KEYS + ("vt_vsb_v",)), (DIODE, DIODE_KEYS)):
+            device_entry = field(entry, kind, prefix, source)
+            for key in keys:
+                value = field(device_entry, key, f"{prefix}.{kind}", source)
+                if key == "vt_vsb_v":
+                    if not isinstance(value, list) or len(value) != vsb_count:
+                        raise SizerError(f"{source}: field {prefix}.{kind}.vt_vsb_v needs one value for each conditions.vsb_v")
+                    for index, item in enumerate(value):
+                        number(item, f"{prefix}.{kind}.vt_vsb_v[{index}]", source)
+                else:
+                    number(value, f"{prefix}.{kind}.{key}", source)
+    return table
+
+
+def load(path):
+    """Read and check a device table."""
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except FileNotFoundError:
+        raise SizerError(f"{path}: the device table is missing; run pixel-sizer extract") from None
+    except OSError as error:
+        raise SizerError(f"{path}: cannot read the device table ({error.strerror})") from None
+
+    try:
+        table = json.loads(text)
+    except json.JSONDecodeError as error:
+        raise SizerError(f"{path}: garbled JSON ({error})") from None
+    return check(table, path)
+
+
+def device(table, corner_name, kind):
+    """The entry of one device at one corner."""
+    if kind not in KINDS:
+        raise SizerError(f"unknown device {kind}; the table holds {', '.join(KINDS)}")
+    corners = table["corners"]
+    if corner_name not in corners:
+        raise SizerError(f"unknown corner {corner_name}; the device table holds {', '.join(corners)}")
+    return corners[corner_name][kind]
