@@ -10,9 +10,9 @@ SCHEMATICS := $(CELLS:%=netlist/%.spice)
 BENCHES := benches/reset.spice
 LAYOUTS := $(CELLS:%=build/mag/%.mag)
 
-.PHONY: all netlist layout devices signoff test clean
+.PHONY: all netlist layout devices predict signoff test clean
 
-all: netlist layout
+all: netlist layout predict
 
 # schematics and testbenches through xschem
 netlist: $(SCHEMATICS) $(BENCHES)
@@ -37,6 +37,12 @@ build/mag/pixel_tile.mag: layout/pixel_tile.tcl layout/draw.tcl build/mag/pixel.
 # device table from the kit's models at every corner
 devices:
 	PDK_ROOT=$(PDK_ROOT) $(PYTHON) -m pixel_sizer.cli extract --corners all
+
+# predicted figures from the parameter file and the device table
+predict: design/predicted.csv
+
+design/predicted.csv: design/params.tcl data/devices.json $(wildcard pixel_sizer/*.py)
+	PDK_ROOT=$(PDK_ROOT) $(PYTHON) -m pixel_sizer.cli predict
 
 signoff: netlist layout
 	signoff run signoff/column.toml

@@ -21,6 +21,7 @@ DIODE = "diode_pw2nd_05v5"
 KINDS = (PFET, NFET, DIODE)
 PREFIX = "sky130_fd_pr__"
 
+TABLE = ROOT / "data" / "devices.json"
 GENERATOR = "pixel_sizer.devices, generated file, do not edit"
 COMMAND = "pixel-sizer extract --corners all"
 
@@ -377,10 +378,6 @@ def size_limits(library, section, kind):
 
 
 def run(deck, folder, name):
-    # Set one thread in a .spiceinit in the run folder. ngspice ignores num_threads given with -D and
-    # runs BSIM4 on two OpenMP threads, which spin against each other when two runs share two cores.
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text("set num_threads=1\n")
     try:
         raw, _ = spice.run(deck, folder, name)
     except SizerError as error:
@@ -400,7 +397,7 @@ def rounded(value):
     return value
 
 
-def extract(corners="all", output=ROOT / "data" / "devices.json", work=ROOT / "build" / "devices", params=PARAMS, jobs=2):
+def extract(corners="all", output=TABLE, work=ROOT / "build" / "devices", params=PARAMS, jobs=2):
     """Run every sweep of the corners named and write the device table."""
     if jobs < 1:
         raise SizerError(f"jobs must be at least 1, not {jobs}")

@@ -28,25 +28,20 @@ class Simulator(NGspiceSimulator):
 
 def run(deck, folder, name):
     """Run one deck in its own folder on one thread and return its raw data and log."""
-    folder = Path(folder)
+    folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     netlist = folder / f"{name}.spice"
     netlist.write_text(deck)
+
+    # ngspice ignores num_threads given with -D, so set it where it starts
+    (folder / ".spiceinit").write_text("set num_threads=1\n")
     for stale in (netlist.with_suffix(".raw"), netlist.with_suffix(".log")):
         stale.unlink(missing_ok=True)
 
-    # keep OpenMP to one thread as well as ngspice's own setting
-    previous = os.environ.get("OMP_NUM_THREADS")
-    os.environ["OMP_NUM_THREADS"] = "1"
     try:
-        status = Simulator.run(netlist, ["-D", "num_threads=1"], cwd=folder, exe_log=True)
+        status = Simulator.run(netlist, cwd=folder, exe_log=True)
     except Exception as error:
         raise SizerError(f"ngspice run {name} in {folder}: {error}") from None
-    finally:
-        if previous is None:
-            os.environ.pop("OMP_NUM_THREADS", None)
-        else:
-            os.environ["OMP_NUM_THREADS"] = previous
 
     log_path = netlist.with_suffix(".log")
     log = log_path.read_text(errors="replace") if log_path.exists() else ""

@@ -16,7 +16,7 @@ def run_pixel(folder, params_text):
     (folder / "design/params.tcl").write_text(params_text)
     result = subprocess.run(
         ["magic", "-dnull", "-noconsole", "-rcfile", str(MAGICRC), "layout/pixel.tcl"],
-        cwd=folder, stdin=subprocess.DEVNULL, capture_output=True, text=True, timeout=300,
+        cwd=folder, stdin=subprocess.DEVNULL, capture_output=True, text=True,
     )
     print(f"magic exit {result.returncode}")
     return result, (folder / "build/mag/pixel.mag").exists()

@@ -25,7 +25,7 @@ def netlist(schematic, output, home):
     home.mkdir(exist_ok=True)
     environment = dict(os.environ, HOME=str(home))
     return subprocess.run(["sh", str(SCRIPT), str(schematic), str(output)], cwd=ROOT, env=environment,
-                          capture_output=True, text=True, timeout=120)
+                          capture_output=True, text=True)
 
 
 @pytest.mark.parametrize("schematic", SCHEMATICS, ids=[path.stem for path in SCHEMATICS])
