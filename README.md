@@ -72,14 +72,16 @@ CI must finish within 60 minutes on a 2-core machine, which is 120 core-minutes.
 
 | Step | Command | Wall time on 2 cores (s) | Core-minutes | Budget (core-minutes) |
 |---|---|---|---|---|
-| apt packages | `apt-get install make patch rsync` | 2.5 | 0.08 | 10, with pip |
-| Python packages | `python3 -m pip install ".[test]"` | 4.7 | 0.16 | |
-| netlists and layouts | `make -B netlist layout` | 1.4 | 0.05 | 5 |
-| pytest | `python3 -m pytest -q tests` | 5.8 | 0.19 | 15 |
-| sign-off with 3 faults | `signoff run signoff/column.toml` | 22.1 | 0.74 | 60 |
-| whole CI | `bash .ci/run` on a clean clone, empty HOME | 34.8 | 1.16 | 120 |
+| apt packages | `apt-get install make patch rsync` | 2.2 | 0.07 | 10, with pip |
+| Python packages | `python3 -m pip install ".[test]"` | 4.3 | 0.14 | |
+| netlists, layouts and predictions | `make -B netlist layout predict` | 2.3 | 0.08 | 5 |
+| pytest, with device extraction at tt | `python3 -m pytest -q tests` | 36.2 | 1.21 | 15 |
+| sign-off with 4 faults | `signoff run signoff/column.toml` | 20.8 | 0.69 | 60 |
+| whole CI | `bash .ci/run` on a clean clone, empty HOME | 61.7 | 2.06 | 120 |
 
-These times come from one run on a clean clone of this design with its three layout faults. The Python packages were already installed on that machine, so pip only checked them, and a first install on a fresh machine, which downloads them, takes longer. One `signoff run` of the pixel and tile takes well under the 10 minutes allowed for it on 2 cores.
+These times come from one run on a clean clone of the design with the device table and the gpix_sense fault. The Python packages were already installed on that machine, so pip only checked them, and a first install on a fresh machine, which downloads them, takes longer. One `signoff run` of the pixel and tile takes well under the 10 minutes allowed for it on 2 cores.
+
+Two figures of the sizing tool were measured on the same machine and are not part of CI. Device extraction (`pixel-sizer extract`) takes 28.6 s on 2 cores at all 11 corners (0.95 core-minutes) and 14.0 s at tt only (0.47 core-minutes), and the all-corner run reproduces the committed data/devices.json byte for byte. One evaluation of every predicted figure at all 11 corners (`pixel_sizer.predict.predict`) takes 91 ms.
 
 ## Repository
 
