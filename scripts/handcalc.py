@@ -1,6 +1,5 @@
 #!/usr/bin/env python3
 """Hand-calculation sweeps"""
-import os
 import re
 import subprocess
 import sys
@@ -10,31 +9,11 @@ from pathlib import Path
 import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from pixel_sizer.params import read_params
+from pixel_sizer.spice import kit_library
 CORNERS = [("tt", 27)] + [(p, t) for p in ("tt", "ss", "ff", "sf", "fs") for t in (-20, 85)]
-
-
-def read_params(path):
-    """Source the parameter file in tclsh and return its numeric variables."""
-    script = (
-        "if {[catch {source $env(PARAMS_FILE)} message]} {puts stderr $message; exit 1}\n"
-        "foreach name [lsort [info globals]] {\n"
-        "    if {[string match tcl* $name] || [string match env $name] || [string match argv* $name] || [string match argc $name]} continue\n"
-        "    if {[array exists $name]} continue\n"
-        "    puts \"$name [set $name]\"\n"
-        "}\n"
-    )
-    environment = dict(os.environ, PARAMS_FILE=str(path))
-    result = subprocess.run(["tclsh"], input=script, capture_output=True, text=True, env=environment)
-    if result.returncode != 0:
-        raise ValueError(f"{path}: {result.stderr.strip() or 'tclsh failed'}")
-    params = {}
-    for line in result.stdout.splitlines():
-        name, _, value = line.partition(" ")
-        try:
-            params[name] = float(value)
-        except ValueError:
-            continue
-    return params
 
 
 # tt values of the kit's ndiode and thick-oxide pfet models
@@ -61,7 +40,7 @@ def pixel_capacitance_ff(params, vpix=None):
 def run_deck(name, corner, temp, params, work):
     folder = work / f"{name}_{corner}_{temp}"
     folder.mkdir(parents=True, exist_ok=True)
-    lib = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined/sky130.lib.spice"
+    lib = kit_library()
     text = (ROOT / "design/handcalc" / f"{name}.spice").read_text()
     text = text.replace("CORNER_LIB", str(lib)).replace("TEMPERATURE", str(temp))
     text = re.sub(r"CORNER$", corner, text, flags=re.M)

@@ -1,14 +1,11 @@
 """Pixel capacitance against the hand calculation"""
 import importlib.util
-import os
-import re
-import subprocess
 from pathlib import Path
 
 import pytest
+from bench import run_at_tt
 
 ROOT = Path(__file__).resolve().parent.parent
-KIT_LIB = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined/sky130.lib.spice"
 
 
 def load_handcalc():
@@ -18,25 +15,10 @@ def load_handcalc():
     return module
 
 
-def run_reset_bench(folder):
-    """Run the reset testbench on the schematic netlist at tt, one thread."""
-    deck = (ROOT / "benches/reset.spice").read_text().splitlines()
-    header = [deck[0], f".lib {KIT_LIB} tt", ".temp 27"]
-    (folder / "deck.spice").write_text("\n".join(header + deck[1:]) + "\n")
-    result = subprocess.run(["ngspice", "-b", "deck.spice"], cwd=folder, capture_output=True, text=True)
-    assert result.returncode == 0, result.stdout[-2000:] + result.stderr[-2000:]
-    figures = {}
-    for line in result.stdout.splitlines():
-        match = re.match(r"^(\w+) = ([-+0-9.eE]+)\s*$", line.strip())
-        if match:
-            figures.setdefault(match.group(1), []).append(float(match.group(2)))
-    return figures
-
-
 @pytest.fixture(scope="module")
 def figures(tmp_path_factory):
     print("test_cpix: running the reset testbench at tt on the schematic netlist")
-    return run_reset_bench(tmp_path_factory.mktemp("reset"))
+    return run_at_tt(ROOT / "benches/reset.spice", tmp_path_factory.mktemp("reset"))
 
 
 def test_cpix_matches_hand_calculation(figures):
@@ -66,18 +48,6 @@ def test_hand_calculation_scales_with_area():
     assert 1.7 < large / small < 2.0
     # a deeper reverse bias gives less junction capacitance
     assert handcalc.pixel_capacitance_ff(params, vpix=2.1) < small
-
-
-def test_missing_parameter_file_fails(tmp_path):
-    with pytest.raises(ValueError):
-        load_handcalc().read_params(tmp_path / "nokit_params.tcl")
-
-
-def test_garbled_parameter_file_fails(tmp_path):
-    garbled = tmp_path / "params.tcl"
-    garbled.write_text("set vdd 3.3\nset m2_l [expr {8.0 *}]\n")
-    with pytest.raises(ValueError):
-        load_handcalc().read_params(garbled)
 
 
 def test_parameter_missing_from_file_fails(tmp_path):

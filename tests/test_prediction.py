@@ -1,11 +1,9 @@
 """Tool predictions against ngspice at tt"""
-import os
-import re
-import subprocess
 from pathlib import Path
 
 import numpy as np
 import pytest
+from bench import run_at_tt
 
 from pixel_sizer import predict
 from pixel_sizer.params import read_params
@@ -15,23 +13,11 @@ BENCH = ROOT / "tests/cases/pixel_predict.spice"
 
 
 def run_bench(folder, params):
-    library = Path(os.environ["PDK_ROOT"]) / "sky130A/libs.tech/combined/sky130.lib.spice"
-    body = BENCH.read_text().splitlines()
-    header = [
-        body[0],
-        f".lib {library} tt",
-        ".temp 27",
+    extra = [
         f".param vdd={params['vdd']} vreset={params['vreset']} vref={params['vref']}",
         f".include {ROOT / 'netlist/pixel.spice'}",
     ]
-    (folder / "deck.spice").write_text("\n".join(header + body[1:]) + "\n")
-    result = subprocess.run(["ngspice", "-b", "deck.spice"], cwd=folder, capture_output=True, text=True)
-    assert result.returncode == 0, result.stdout[-2000:] + result.stderr[-2000:]
-    figures = {}
-    for line in result.stdout.splitlines():
-        match = re.match(r"^(\w+) = ([-+0-9.eE]+)\s*$", line.strip())
-        if match:
-            figures[match.group(1)] = float(match.group(2))
+    figures = {name: values[0] for name, values in run_at_tt(BENCH, folder, extra).items()}
     for name in ("i_fullscale", "range_v", "cpix"):
         assert name in figures, f"the prediction testbench printed no {name}"
     transfer = np.loadtxt(folder / "transfer.txt")
