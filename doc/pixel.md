@@ -116,3 +116,16 @@ The reset bench was run once more outside CI at the supply crossings that the sp
 | fs 85 C | 1.7900 / 1.7888 / 1.7877 | 178.0 / 179.7 / 180.0 |
 
 The range stays within 8 mV of its nominal value everywhere. At ss -20 C and 3.0 V the measured capacitance drops to 150.8 fF because RST at 3.0 V leaves MR barely on during the 50 mV step, so part of the charge does not reach the pixel in the 1 us window. This is a limit of the capacitance measurement, not of the reset, and the reset level at that crossing is still 1.7898 V. The conveyor's crossings wait for the conveyor.
+
+## Tool predictions
+
+`pixel-sizer predict` computes the pixel's figures from design/params.tcl and the device table at every corner, and writes them to design/predicted.csv. tests/test_prediction.py runs the same prediction at tt and measures the schematic pixel with ngspice, with the column held at VREF by a source. The figures below are printed by `python3 -m pytest -s tests/test_prediction.py`.
+
+| Figure | Tool | ngspice | Tolerance in the test |
+|---|---|---|---|
+| G_pix, slope over the linearity window (uA/V) | -0.547 | -0.490 | 35 %, same sign |
+| Full-scale current (uA) | 1.043 | 1.019 | 25 % |
+| Pixel capacitance (fF) | 145.4 | 144.2 | 25 % |
+| Integration range (V) | 1.800 | 1.796 | 5 % |
+
+The tool's G_pix is eq. (5) at the middle of the window, which leaves out the drop across M3 and the square term of eq. (2), so it reads about 12 % high. The full-scale current uses the exact transfer with M3, which is why it agrees more closely. The measured range here is on the schematic, without the wiring of the tile, and is 9 mV above the extracted figure.
