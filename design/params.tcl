@@ -1,8 +1,8 @@
 # Column sizes and biases
 #
 # First cut from the hand calculation in Pixel design, section Hand
-# calculation, written by hand until the sizing tool (pixel-sizer) writes this
-# file. Lengths and widths in um, areas in um2, voltages in V.
+# calculation, kept here until the sizing tool (pixel-sizer) writes this file.
+# Lengths and widths in um, areas in um2, voltages in V.
 
 # supply and references
 set vdd 3.3

@@ -40,10 +40,10 @@ def appendix_linear(vpix, vdd, vcol, vtp, beta2, beta3):
     return beta2 / 2 * p * (k + ratio * p + math.sqrt(ratio**2 * p**2 + 2 * ratio * p * k + (vcol - vtp) ** 2))
 
 
-def test_table_is_a_hand_made_tt_case():
+def test_table_is_a_fixed_tt_case():
     table = json.loads(TABLE.read_text())
     print(f"test_pixel_model: {TABLE.name} generator: {table['generator']}")
-    assert "hand-made" in table["generator"]
+    assert "test case" in table["generator"]
     pfet = table["corners"]["tt"]["pfet_g5v0d10v5"]
 
     # beta2 of a 0.42/8 um pfet at Vsg = 2.5 V
