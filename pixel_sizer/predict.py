@@ -1,7 +1,6 @@
 """Predicted figures at each corner"""
 import csv
 import io
-import math
 import os
 from pathlib import Path
 
@@ -69,7 +68,6 @@ def corner_figures(p, table, corner):
 
     # noise floor and dynamic range of the pixel alone
     i_dark = noise.dark_current(p["d1_area"], p["d1_perim"], diode["dark_a_um2"], diode["dark_a_um"])
-    floor = math.sqrt(noise.reset_noise_v2(cpix, temp_k) + noise.shot_noise_v2(0.0, i_dark, cpix, INTEGRATION_TIME_S))
 
     # threshold mismatch of M2 and M3 only, the kit's sole mismatch for these devices
     fpn = pixel.fpn_prediction(
@@ -92,7 +90,7 @@ def corner_figures(p, table, corner):
         "fpn_pct": fpn.pct,
         "i_dark_fa": i_dark * 1e15,
         "t_int_bound_s": noise.integration_time_bound(cpix, temp_k, i_dark),
-        "dr_pixel_db": 20.0 * math.log10(integration_range / floor),
+        "dr_pixel_db": noise.dynamic_range_db(integration_range, cpix, temp_k, i_dark, INTEGRATION_TIME_S, 0.0),
     }
 
 

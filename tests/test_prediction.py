@@ -34,8 +34,12 @@ def measured(tmp_path_factory):
     # G_pix from a straight line over the linearity window
     vpix, current = transfer[:, 0], transfer[:, 1]
     inside = (vpix >= params["vreset"] / 2.0 - 1e-9) & (vpix <= params["vreset"] + 1e-9)
-    slope = np.polyfit(vpix[inside], current[inside], 1)[0]
+    slope, offset = np.polyfit(vpix[inside], current[inside], 1)
     figures["gpix_ua_v"] = slope * 1e6
+
+    # largest deviation from that line, in % of the full-scale current
+    deviation = np.max(np.abs(current[inside] - (slope * vpix[inside] + offset)))
+    figures["linearity_pct"] = deviation / figures["i_fullscale"] * 100.0
     return figures
 
 
@@ -71,3 +75,9 @@ def test_pixel_capacitance(measured, predicted):
 def test_integration_range(measured, predicted):
     report("range (V)", predicted["range_v"], measured["range_v"])
     assert predicted["range_v"] == pytest.approx(measured["range_v"], rel=0.05)
+
+
+def test_linearity(measured, predicted):
+    report("linearity (%)", predicted["linearity_pct"], measured["linearity_pct"])
+    # the deviation is a small difference of large currents, so allow 40 %, still inside a factor of 2
+    assert predicted["linearity_pct"] == pytest.approx(measured["linearity_pct"], rel=0.40)

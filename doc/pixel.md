@@ -127,5 +127,6 @@ The range stays within 8 mV of its nominal value everywhere. At ss -20 C and 3.0
 | Full-scale current (uA) | 1.043 | 1.019 | 25 % |
 | Pixel capacitance (fF) | 145.4 | 144.2 | 25 % |
 | Integration range (V) | 1.800 | 1.796 | 5 % |
+| Linearity over the window (% of full scale) | 0.64 | 0.87 | 40 % |
 
 The tool's G_pix is eq. (5) at the middle of the window, which leaves out the drop across M3 and the square term of eq. (2), so it reads about 12 % high. The full-scale current uses the exact transfer with M3, which is why it agrees more closely. The measured range here is on the schematic, without the wiring of the tile, and is 9 mV above the extracted figure.
