@@ -35,6 +35,8 @@ NFET_VGS = (1.5, 3.3)
 NFET_VDS = (0.05, 0.1, 0.15, 0.2, 0.25, 0.3)
 NFET_SIZE = (1.0, 1.0)
 COX_SIZE = (10.0, 10.0)
+COX_GATE = (0.0, 0.3, 0.6, 0.9, 1.2, 1.5, 1.8, 2.1, 2.4, 2.7, 3.0, 3.3)
+COX_FLAT = 0.02
 AC_FREQUENCY = 1e6
 DIODE_REVERSE = 1.8
 GMIN = 1e-18
@@ -102,11 +104,13 @@ def sweeps_deck(corner, library, m2_size):
         sources.append(f"vnd{index}")
 
     # hold gate capacitors in strong inversion
-    lines.append("vcp cp 0 dc 0 ac 1")
-    lines.append(fet_line("cp", "vdd", "cp", "vdd", "vdd", PFET, *COX_SIZE))
-    lines.append(f"vcn cn 0 dc {vdd:g} ac 1")
-    lines.append(fet_line("cn", "0", "cn", "0", "0", NFET, *COX_SIZE))
-    sources += ["vcp", "vcn"]
+    # sweep the gate bias of capacitors into strong inversion
+    for index, vgs in enumerate(COX_GATE):
+        lines.append(f"vcp{index} cp{index} 0 dc {vdd - vgs:g} ac 1")
+        lines.append(fet_line(f"cp{index}", "vdd", f"cp{index}", "vdd", "vdd", PFET, *COX_SIZE))
+        lines.append(f"vcn{index} cn{index} 0 dc {vgs:g} ac 1")
+        lines.append(fet_line(f"cn{index}", "0", f"cn{index}", "0", "0", NFET, *COX_SIZE))
+        sources += [f"vcp{index}", f"vcn{index}"]
 
     # reverse-bias the photodiodes
     for index, (width, length) in enumerate(DIODE_SHAPES):
@@ -198,6 +202,15 @@ def fit_columns(vgs, currents, drains, low, high):
     return vgs_points, vds_points, current_points
 
 
+def oxide_capacitance(sweep, area, run):
+    """Cox from the top of the gate-capacitance sweep, which must have flattened in strong inversion."""
+    top, below = sweep[-1], sweep[-2]
+    if not top > 0 or abs(top - below) > COX_FLAT * top:
+        raise SizerError(f"run {run}: the gate capacitance is still changing at the top of the sweep "
+                         f"({below:.4g} F, then {top:.4g} F), so it has not reached strong inversion")
+    return float(top / area)
+
+
 def analyse_sweeps(raw, corner, m2_size, run):
     vdd = corner.vdd
     sweep = plot_of(raw, "dc", run)
@@ -205,7 +218,8 @@ def analyse_sweeps(raw, corner, m2_size, run):
     dc = traces(sweep, ["v(g)"] + [f"i(vpd{index})" for index in range(len(PFET_VSD) + 1)]
                 + [f"i(vnbd{index})" for index in range(len(VSB))] + [f"i(vnd{index})" for index in range(len(NFET_VDS))]
                 + [f"i(vk{index})" for index in range(len(DIODE_SHAPES))], run)
-    ac = traces(small, ["i(vcp)", "i(vcn)"] + [f"i(vk{index})" for index in range(len(DIODE_SHAPES))], run)
+    ac = traces(small, [f"i(vc{kind}{index})" for kind in "pn" for index in range(len(COX_GATE))]
+                + [f"i(vk{index})" for index in range(len(DIODE_SHAPES))], run)
     gate = dc["v(g)"]
     omega = 2 * math.pi * AC_FREQUENCY
     cox_area = COX_SIZE[0] * COX_SIZE[1] * 1e-12
@@ -216,13 +230,13 @@ def analyse_sweeps(raw, corner, m2_size, run):
     # fit the pfet at the pixel's Vsg and Vsd
     vsg = vdd - gate
     vtp = threshold(vsg, dc["i(vpd0)"], VDS_TRIODE, run)
-    cox_p = capacitance("vcp") / cox_area
+    cox_p = oxide_capacitance([capacitance(f"vcp{index}") for index in range(len(COX_GATE))], cox_area, run)
     points = fit_columns(vsg, [dc[f"i(vpd{index + 1})"] for index in range(len(PFET_VSD))], PFET_VSD, vdd - VPIX_MAX, vdd)
     mu_p, theta_p, rms_p = fit_mobility(*points, vtp, *m2_size, cox_p, run)
 
     # extract nfet threshold against Vsb
     vt_vsb = [threshold(gate, dc[f"i(vnbd{index})"], VDS_TRIODE, run) for index in range(len(VSB))]
-    cox_n = capacitance("vcn") / cox_area
+    cox_n = oxide_capacitance([capacitance(f"vcn{index}") for index in range(len(COX_GATE))], cox_area, run)
     points = fit_columns(gate, [dc[f"i(vnd{index})"] for index in range(len(NFET_VDS))], NFET_VDS, *NFET_VGS)
     mu_n, theta_n, rms_n = fit_mobility(*points, vt_vsb[0], *NFET_SIZE, cox_n, run)
 

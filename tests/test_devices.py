@@ -198,3 +198,15 @@ def test_failed_run_keeps_old_table(tmp_path, monkeypatch):
         devices.extract(corners="tt", output=output, work=tmp_path / "work", jobs=1)
     assert output.read_text() == "previous table\n"
     assert [path.name for path in tmp_path.iterdir() if path.suffix == ".tmp"] == []
+
+
+def test_oxide_capacitance_needs_a_flat_top():
+    area = 100e-12
+    print("test_devices: Cox from the top of a gate-capacitance sweep")
+    assert devices.oxide_capacitance([1e-13, 2.9e-13, 2.95e-13], area, "cox") == pytest.approx(2.95e-3)
+    # just inside and just past the 2 % flatness limit
+    devices.oxide_capacitance([1e-13, 0.981 * 3e-13, 3e-13], area, "cox")
+    with pytest.raises(SizerError, match="run cox: the gate capacitance is still changing"):
+        devices.oxide_capacitance([1e-13, 0.979 * 3e-13, 3e-13], area, "cox")
+    with pytest.raises(SizerError, match="still changing"):
+        devices.oxide_capacitance([1e-13, 3e-13, 0.979 * 3e-13], area, "cox")
