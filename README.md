@@ -81,7 +81,7 @@ CI must finish within 60 minutes on a 2-core machine, which is 120 core-minutes.
 
 These times come from one run on a clean clone of the design with the device table and the gpix_sense fault. The Python packages were already installed on that machine, so pip only checked them, and a first install on a fresh machine, which downloads them, takes longer. One `signoff run` of the pixel and tile takes well under the 10 minutes allowed for it on 2 cores.
 
-Two figures of the sizing tool were measured on the same machine and are not part of CI. Device extraction (`pixel-sizer extract`) takes 28.6 s on 2 cores at all 11 corners (0.95 core-minutes) and 14.0 s at tt only (0.47 core-minutes), and the all-corner run reproduces the committed data/devices.json byte for byte. One evaluation of every predicted figure at all 11 corners (`pixel_sizer.predict.predict`) takes 91 ms.
+Two figures of the sizing tool were measured on the same machine and are not part of CI. Device extraction (`pixel-sizer extract`) takes 30.0 s on 2 cores at all 11 corners (1.0 core-minute) and 14.5 s at tt only (0.48 core-minutes), and the all-corner run reproduces the committed data/devices.json byte for byte. One evaluation of every predicted figure at all 11 corners (`pixel_sizer.predict.predict`) takes 91 ms.
 
 ## Repository
 
