@@ -72,12 +72,12 @@ CI must finish within 60 minutes on a 2-core machine, which is 120 core-minutes.
 
 | Step | Command | Wall time on 2 cores (s) | Core-minutes | Budget (core-minutes) |
 |---|---|---|---|---|
-| apt packages | `apt-get install make patch rsync` | 2.2 | 0.07 | 10, with pip |
-| Python packages | `python3 -m pip install ".[test]"` | 4.3 | 0.14 | |
-| netlists, layouts and predictions | `make -B netlist layout predict` | 2.3 | 0.08 | 5 |
-| pytest, with device extraction at tt | `python3 -m pytest -q tests` | 36.2 | 1.21 | 15 |
-| sign-off with 4 faults | `signoff run signoff/column.toml` | 20.8 | 0.69 | 60 |
-| whole CI | `bash .ci/run` on a clean clone, empty HOME | 61.7 | 2.06 | 120 |
+| apt packages | `apt-get install make patch rsync` | 2.0 | 0.07 | 10, with pip |
+| Python packages | `python3 -m pip install ".[test]"` | 4.5 | 0.15 | |
+| netlists, layouts and predictions | `make -B netlist layout predict` | 2.7 | 0.09 | 5 |
+| pytest, with device extraction at tt | `python3 -m pytest -q tests` | 39.6 | 1.32 | 15 |
+| sign-off with 4 faults | `signoff run signoff/column.toml` | 20.3 | 0.68 | 60 |
+| whole CI | `bash .ci/run` on a clean clone, empty HOME | 67.3 | 2.24 | 120 |
 
 These times come from one run on a clean clone of the design with the device table and the gpix_sense fault. The Python packages were already installed on that machine, so pip only checked them, and a first install on a fresh machine, which downloads them, takes longer. One `signoff run` of the pixel and tile takes well under the 10 minutes allowed for it on 2 cores.
 
