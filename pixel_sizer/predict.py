@@ -8,15 +8,11 @@ import numpy as np
 
 from . import SizerError, devices, noise, pixel
 from .corners import ROOT, select
+from .devices import DIODE, NFET, PFET
 from .params import read_params
 
 PREDICTED = ROOT / "design" / "predicted.csv"
 PARAMS_NEEDED = ("vdd", "vreset", "vref", "mr_w", "mr_l", "m2_w", "m2_l", "m3_w", "m3_l", "d1_area", "d1_perim")
-PFET = "pfet_g5v0d10v5"
-NFET = "nfet_g5v0d10v5"
-DIODE = "diode_pw2nd_05v5"
-BOLTZMANN = 1.380649e-23
-ELECTRON = 1.602176634e-19
 INTEGRATION_TIME_S = 33e-3
 WINDOW_POINTS = 41
 

@@ -1,6 +1,7 @@
 """Sizes from targets"""
 from . import SizerError, devices
-from .predict import PFET, full_scale_current
+from .devices import PFET
+from .predict import full_scale_current
 
 
 def m2_length_for(params, table, targets, corner="tt"):

@@ -7,7 +7,8 @@ import pytest
 
 from pixel_sizer import SizerError, cli, devices, sizing, spice
 from pixel_sizer.params import read_params
-from pixel_sizer.predict import PARAMS_NEEDED, PFET, full_scale_current
+from pixel_sizer.devices import PFET
+from pixel_sizer.predict import PARAMS_NEEDED, full_scale_current
 
 ROOT = Path(__file__).resolve().parent.parent
 TARGETS = ROOT / "design/targets.toml"
