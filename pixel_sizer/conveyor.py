@@ -5,10 +5,8 @@ import numpy as np
 from scipy.optimize import brentq
 
 from . import SizerError
-from .pixel import checked
-
-BOLTZMANN = 1.380649e-23
-ELECTRON = 1.602176634e-19
+from .arguments import checked
+from .constants import thermal_voltage
 
 
 def r_col(gm1, a0):
@@ -33,7 +31,7 @@ def gm_weak(i, n, temp_k):
     i = checked("i", i, positive=True)
     n = checked("n", n, positive=True)
     temp_k = checked("temp_k", temp_k, positive=True)
-    return i / (n * BOLTZMANN * temp_k / ELECTRON)
+    return i / (n * thermal_voltage(temp_k))
 
 
 def vtn_at(vsb, vsb_v, vt_v):
@@ -50,18 +48,18 @@ def vtn_at(vsb, vsb_v, vt_v):
     return float(np.interp(vsb, vsb_v, vt_v))
 
 
-def tail_voltage(vref, vtn_at_vsb, vov_n):
+def tail_voltage(vcol, vtn_at_vsb, vov_n):
     """Common source of the input pair, which is also its Vsb because the bulk is at GND."""
     if isinstance(vtn_at_vsb, (int, float, np.number)):
-        return vref - checked("vtn_at_vsb", vtn_at_vsb, positive=True) - vov_n
+        return vcol - checked("vtn_at_vsb", vtn_at_vsb, positive=True) - vov_n
     try:
         vsb_v, vt_v = vtn_at_vsb
     except (TypeError, ValueError):
         raise SizerError("vtn_at_vsb must be a number or a pair (vsb_v, vt_v)") from None
 
-    # solve S = VREF - VtN(S) - Vov_n, which rises monotonically in S
+    # solve S = Vcol - VtN(S) - Vov_n, which rises monotonically in S
     def excess(node):
-        return node + vtn_at(node, vsb_v, vt_v) + vov_n - vref
+        return node + vtn_at(node, vsb_v, vt_v) + vov_n - vcol
 
     low, high = float(vsb_v[0]), float(vsb_v[-1])
     if excess(low) > 0.0:
@@ -71,20 +69,20 @@ def tail_voltage(vref, vtn_at_vsb, vov_n):
     return brentq(excess, low, high, xtol=1e-9)
 
 
-def input_headroom(vref, vdd, vtp, vtn_at_vsb, vov_n=0.15, vov_p=0.2, vov_tail=0.2):
-    """Least margin in V of the nfet input pair and its tail at VREF, positive when both stay saturated."""
-    vref = checked("vref", vref, positive=True)
+def input_headroom(vcol, vdd, vtp, vtn_at_vsb, vov_n=0.15, vov_p=0.2, vov_tail=0.2):
+    """Least margin in V of the nfet input pair and its tail with VREF at vcol, positive when both stay saturated."""
+    vcol = checked("vcol", vcol, positive=True)
     vdd = checked("vdd", vdd, positive=True)
     vtp = checked("vtp", vtp, positive=True)
     vov_n = checked("vov_n", vov_n, nonnegative=True)
     vov_p = checked("vov_p", vov_p, nonnegative=True)
     vov_tail = checked("vov_tail", vov_tail, nonnegative=True)
 
-    source = tail_voltage(vref, vtn_at_vsb, vov_n)
-    vtn = vref - vov_n - source
+    source = tail_voltage(vcol, vtn_at_vsb, vov_n)
+    vtn = vcol - vov_n - source
     mirror = vdd - vtp - vov_p
 
     # keep the pair's drain above its gate less VtN(Vsb), and the tail above its own Vov
-    pair = mirror - (vref - vtn)
+    pair = mirror - (vcol - vtn)
     tail = source - vov_tail
     return min(pair, tail)

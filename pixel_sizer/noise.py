@@ -4,10 +4,9 @@ import math
 import numpy as np
 
 from . import SizerError
-from .pixel import checked, plain
+from .arguments import checked, plain
+from .constants import BOLTZMANN, ELECTRON
 
-BOLTZMANN = 1.380649e-23
-ELECTRON = 1.602176634e-19
 POINTS_PER_DECADE = 400
 
 
@@ -173,14 +172,39 @@ def dark_current(area_um2, perim_um, dark_a_um2, dark_a_um):
     return plain(area_um2 * dark_a_um2 + perim_um * dark_a_um)
 
 
+def dark_signal_v(i_dark, t_int, cpix):
+    """Voltage that the dark current moves the pixel in t_int; a leak of either direction counts by its size."""
+    i_dark = checked("i_dark", i_dark)
+    t_int = checked("t_int", t_int, nonnegative=True)
+    cpix = checked("cpix", cpix, positive=True)
+    return abs(i_dark) * t_int / cpix
+
+
+def saturation_time_s(integration_range_v, cpix, i_dark):
+    """Time in which the dark current alone uses up the integration range, infinite without dark current."""
+    integration_range_v = checked("integration_range_v", integration_range_v, positive=True)
+    cpix = checked("cpix", cpix, positive=True)
+    i_dark = checked("i_dark", i_dark)
+    if i_dark == 0.0:
+        return math.inf
+    return integration_range_v * cpix / abs(i_dark)
+
+
 def noise_floor_v(cpix, temp_k, i_dark, t_int, readout_noise_reset_v):
     readout_noise_reset_v = checked("readout_noise_reset_v", readout_noise_reset_v, nonnegative=True)
     return math.sqrt(reset_noise_v2(cpix, temp_k) + shot_noise_v2(0.0, i_dark, cpix, t_int) + readout_noise_reset_v**2)
 
 
 def dynamic_range_db(integration_range_v, cpix, temp_k, i_dark, t_int, readout_noise_reset_v):
+    """Swing left after t_int in the dark over the dark noise floor; 0 dB once the dark signal fills the range."""
     integration_range_v = checked("integration_range_v", integration_range_v, positive=True)
-    return 20.0 * math.log10(integration_range_v / noise_floor_v(cpix, temp_k, i_dark, t_int, readout_noise_reset_v))
+    swing = integration_range_v - dark_signal_v(i_dark, t_int, cpix)
+    floor = noise_floor_v(cpix, temp_k, i_dark, t_int, readout_noise_reset_v)
+
+    # stop at 0 dB, because a swing under the floor resolves nothing
+    if swing <= floor:
+        return 0.0
+    return 20.0 * math.log10(swing / floor)
 
 
 def snr_db(signal_v, noise_v):

@@ -5,32 +5,13 @@ from dataclasses import dataclass
 import numpy as np
 
 from . import SizerError
-
-ELECTRON = 1.602176634e-19
+from .arguments import checked, plain
+from .constants import ELECTRON
 
 FPN_NOTE = (
     "threshold mismatch only: the kit models no beta mismatch for pfet_g5v0d10v5, "
     "so the gain term of eq. (21) is not in this figure or in the Monte Carlo"
 )
-
-
-def checked(name, value, positive=False, nonnegative=False):
-    """Return value as a float or an array, or stop on NaN, infinity or a bad sign."""
-    try:
-        array = np.asarray(value, dtype=float)
-    except (TypeError, ValueError):
-        raise SizerError(f"{name} = {value!r} is not a number") from None
-    if not np.all(np.isfinite(array)):
-        raise SizerError(f"{name} = {value!r} is not a finite number")
-    if positive and not np.all(array > 0.0):
-        raise SizerError(f"{name} = {value!r} must be positive")
-    if nonnegative and not np.all(array >= 0.0):
-        raise SizerError(f"{name} = {value!r} must not be negative")
-    return float(array) if array.ndim == 0 else array
-
-
-def plain(value):
-    return float(value) if np.ndim(value) == 0 else np.asarray(value, dtype=float)
 
 
 def beta(mu0, theta, cox, w_um, l_um, vov):
@@ -163,6 +144,77 @@ def gain_sensitivity(vpix, vdd, vtp, vsd2):
     return plain(vsd2 * (vdd - vtp - vpix) - vsd2**2 / 2.0)
 
 
+def conversion_gain_v(cpix):
+    """Volts on the pixel node per electron, q / C_pix."""
+    cpix = checked("cpix", cpix, positive=True)
+    return plain(ELECTRON / cpix)
+
+
+def saturation_charge(integration_range_v, cpix):
+    """Electrons that discharge the pixel over the whole integration range."""
+    integration_range_v = checked("integration_range_v", integration_range_v, positive=True)
+    cpix = checked("cpix", cpix, positive=True)
+    return plain(cpix * integration_range_v / ELECTRON)
+
+
+@dataclass(frozen=True)
+class ResetLoss:
+    channel_v: float
+    overlap_v: float
+    wire_v: float
+    gate_off_v: float
+
+    @property
+    def total_v(self):
+        return self.channel_v + self.overlap_v + self.wire_v
+
+
+def reset_loss(cpix, vdd, vreset, vtn, cox, w_um, l_um, overlap_gate_v, overlap_f_um, c_wire=0.0):
+    """Drop of Vpix when RST falls from vdd to 0 V: MR's channel charge, its overlap and the RST wire.
+
+    MR stays on until RST falls to vreset + VtN at its own Vsb. Half of the channel charge held above
+    that point lands on the pixel, and every coupling from RST to PIX carries the rest of the fall.
+    The overlap is MR's gate-drain capacitance per um while off, integrated over the gate voltage.
+    """
+    cpix = checked("cpix", cpix, positive=True)
+    vdd = checked("vdd", vdd, positive=True)
+    vreset = checked("vreset", vreset, nonnegative=True)
+    vtn = checked("vtn", vtn, positive=True)
+    cox = checked("cox", cox, positive=True)
+    w_um = checked("w_um", w_um, positive=True)
+    l_um = checked("l_um", l_um, positive=True)
+    c_wire = checked("c_wire", c_wire, nonnegative=True)
+    grid = np.asarray(checked("overlap_gate_v", overlap_gate_v, nonnegative=True), dtype=float)
+    overlap = np.asarray(checked("overlap_f_um", overlap_f_um, positive=True), dtype=float)
+    if grid.ndim != 1 or grid.shape != overlap.shape or len(grid) < 2 or not np.all(np.diff(grid) > 0.0):
+        raise SizerError("overlap_gate_v must rise strictly and match overlap_f_um point for point")
+
+    gate_off = min(vreset + vtn, vdd)
+    channel = 0.5 * cox * w_um * l_um * 1e-12 * (vdd - gate_off)
+
+    # integrate the overlap to turn-off
+    points = np.union1d(grid[grid < gate_off], [0.0, gate_off])
+    overlap_charge = w_um * np.trapezoid(np.interp(points, grid, overlap), points)
+    return ResetLoss(channel / cpix, overlap_charge / cpix, c_wire * gate_off / cpix, gate_off)
+
+
+def sensitivity_ratio(current, di_dvt, vsg, vt, vsd):
+    """Threshold sensitivity of a device's current in the kit, over what eq. (2) gives at the same bias.
+
+    Eq. (2) moves the current by 1 / (Vsg - Vt - Vsd/2) per volt of Vt. In the kit a threshold shift also
+    changes the mobility, so the current moves further.
+    """
+    current = checked("current", current, positive=True)
+    di_dvt = checked("di_dvt", di_dvt)
+    vsg = checked("vsg", vsg, positive=True)
+    vt = checked("vt", vt, positive=True)
+    vsd = checked("vsd", vsd, positive=True)
+    overdrive = vsg - vt - vsd / 2.0
+    if not overdrive > 0.0:
+        raise SizerError(f"vsg = {vsg} V leaves no triode overdrive over vt = {vt} V at vsd = {vsd} V")
+    return abs(di_dvt) / current * overdrive
+
+
 @dataclass(frozen=True)
 class FpnPrediction:
     pct: float
@@ -174,25 +226,32 @@ class FpnPrediction:
     note: str = FPN_NOTE
 
 
-def fpn_prediction(beta2, vdd, vcol, vtp, w2_um, l2_um, avt_v_um, beta3=None, w3_um=None, l3_um=None, vsel=0.0):
-    """Per-pixel FPN at full scale (Vpix = 0 V) from threshold mismatch, in % of the full-scale current."""
-    avt_v_um = checked("avt_v_um", avt_v_um, nonnegative=True)
+def fpn_prediction(beta2, vdd, vcol, vtp, w2_um, l2_um, avt2_v_um, beta3=None, w3_um=None, l3_um=None,
+                   avt3_v_um=None, vsel=0.0, ratio2=1.0, ratio3=1.0):
+    """Per-pixel FPN at full scale (Vpix = 0 V) from threshold mismatch, in % of the full-scale current.
+
+    ratio2 and ratio3 scale each device's share by its sensitivity_ratio, 1 for eq. (2) as printed.
+    """
+    avt2_v_um = checked("avt2_v_um", avt2_v_um, nonnegative=True)
     w2_um = checked("w2_um", w2_um, positive=True)
     l2_um = checked("l2_um", l2_um, positive=True)
-    sigma2 = avt_v_um / math.sqrt(w2_um * l2_um)
+    ratio2 = checked("ratio2", ratio2, positive=True)
+    ratio3 = checked("ratio3", ratio3, positive=True)
+    sigma2 = avt2_v_um / math.sqrt(w2_um * l2_um)
 
     # use eqs. (2) and (20) with Va at Vcol
     if beta3 is None:
         i_fs = triode_current(0.0, vdd, vtp, vdd - vcol, beta2)
         if not i_fs > 0.0:
             raise SizerError(f"the full-scale current is {i_fs:.3g} A, so FPN is undefined")
-        m2 = 100.0 * offset_sensitivity(beta2, vdd, vcol) * sigma2 / i_fs
+        m2 = 100.0 * ratio2 * offset_sensitivity(beta2, vdd, vcol) * sigma2 / i_fs
         return FpnPrediction(m2, m2, 0.0, i_fs, sigma2, 0.0)
 
     # differentiate the exact transfer, one threshold at a time
     w3_um = checked("w3_um", w3_um, positive=True)
     l3_um = checked("l3_um", l3_um, positive=True)
-    sigma3 = avt_v_um / math.sqrt(w3_um * l3_um)
+    avt3_v_um = avt2_v_um if avt3_v_um is None else checked("avt3_v_um", avt3_v_um, nonnegative=True)
+    sigma3 = avt3_v_um / math.sqrt(w3_um * l3_um)
     step = 1e-3
     i_fs = transfer_exact(0.0, vdd, vcol, vtp, beta2, beta3, vsel)
     if not i_fs > 0.0:
@@ -201,6 +260,6 @@ def fpn_prediction(beta2, vdd, vcol, vtp, w2_um, l2_um, avt_v_um, beta3=None, w3
               - transfer_exact(0.0, vdd, vcol, vtp + step, beta2, beta3, vsel, vtp)) / (2.0 * step)
     slope3 = (transfer_exact(0.0, vdd, vcol, vtp, beta2, beta3, vsel, vtp - step)
               - transfer_exact(0.0, vdd, vcol, vtp, beta2, beta3, vsel, vtp + step)) / (2.0 * step)
-    m2 = 100.0 * abs(slope2) * sigma2 / i_fs
-    m3 = 100.0 * abs(slope3) * sigma3 / i_fs
+    m2 = 100.0 * ratio2 * abs(slope2) * sigma2 / i_fs
+    m3 = 100.0 * ratio3 * abs(slope3) * sigma3 / i_fs
     return FpnPrediction(math.hypot(m2, m3), m2, m3, i_fs, sigma2, sigma3)

@@ -103,7 +103,7 @@ def test_vtn_interpolation_hand():
     (lambda: conveyor.f_3db(20.0, -1e-12), "c_col"),
     (lambda: conveyor.x_pole_hz(0.0, 1e-12), "gm_f"),
     (lambda: conveyor.r_col(5e-6, float("nan")), "a0"),
-    (lambda: conveyor.input_headroom(float("nan"), 3.3, SF_COLD_VTP, (VSB, SF_COLD_VTN)), "vref"),
+    (lambda: conveyor.input_headroom(float("nan"), 3.3, SF_COLD_VTP, (VSB, SF_COLD_VTN)), "vcol"),
     (lambda: conveyor.input_headroom(3.1, 3.3, SF_COLD_VTP, (VSB, SF_COLD_VTN[:-1])), "same length"),
     (lambda: conveyor.gm_weak(0.2e-6, 1.3, -1.0), "temp_k"),
 ])

@@ -8,11 +8,10 @@ import pytest
 from scipy.integrate import quad
 
 from pixel_sizer import SizerError, noise
+from pixel_sizer.constants import BOLTZMANN
 
 ROOT = Path(__file__).resolve().parent.parent
 TABLE = ROOT / "tests/cases/devices_tt.json"
-BOLTZMANN = 1.380649e-23
-ELECTRON = 1.602176634e-19
 CPIX = 150e-15
 
 
@@ -179,15 +178,43 @@ def test_dark_current_from_the_table():
 
 
 def test_dynamic_range_hand():
+    # dark signal 3.4562e-12 * 0.033 / 150e-15 = 0.760364 V, swing 1.78 - 0.760364 = 1.019636 V
     # kT/C 2.76130e-8, shot 1.602177e-19 * 3.4562e-12 * 0.033 / 2.25e-26 = 8.12158e-7, readout (0.1 mV)^2 = 1e-8
-    # floor sqrt(8.49771e-7) = 0.92183 mV, DR = 20 log10(1.78 / 9.2183e-4) = 65.715 dB
+    # floor sqrt(8.49771e-7) = 0.921831 mV, DR = 20 log10(1.019636 / 9.21831e-4) = 60.876 dB
     value = noise.dynamic_range_db(1.78, CPIX, 300.0, 3.4562e-12, 33e-3, 0.1e-3)
-    print(f"test_noise: DR {value:.3f} dB, hand 65.715")
-    assert value == pytest.approx(65.715, abs=2e-3)
+    print(f"test_noise: DR {value:.3f} dB, hand 60.876")
+    assert value == pytest.approx(60.876, abs=2e-3)
+    assert noise.dark_signal_v(3.4562e-12, 33e-3, CPIX) == pytest.approx(0.760364, rel=1e-5)
 
-    # a reversed dark current of the same size gives the same floor
+    # a reversed dark current of the same size gives the same swing and floor
     assert noise.dynamic_range_db(1.78, CPIX, 300.0, -3.4562e-12, 33e-3, 0.1e-3) == pytest.approx(value)
     assert noise.snr_db(1.0, 1e-3) == pytest.approx(60.0)
+
+
+def test_dynamic_range_just_below_and_past_saturation():
+    # the dark current that fills 1.78 V in 33 ms: 1.78 * 150e-15 / 0.033 = 8.09091e-12 A
+    filling = 1.78 * CPIX / 33e-3
+
+    # at 99 %: swing 0.0178 V; shot q * 0.99 * 1.78 / C = 1.602177e-19 * 1.7622 / 150e-15 = 1.88232e-6 V2
+    # floor sqrt(1.88232e-6 + 2.76130e-8 + 1e-8) = 1.385532 mV, DR = 20 log10(0.0178 / 1.385532e-3) = 22.176 dB
+    below = noise.dynamic_range_db(1.78, CPIX, 300.0, 0.99 * filling, 33e-3, 0.1e-3)
+    past = noise.dynamic_range_db(1.78, CPIX, 300.0, 1.01 * filling, 33e-3, 0.1e-3)
+    print(f"test_noise: DR at 99 % of saturation {below:.3f} dB (hand 22.176), at 101 % {past} dB")
+    assert below == pytest.approx(22.176, abs=2e-3)
+    assert past == 0.0
+
+
+def test_saturation_time_hand():
+    # 1.78 * 150e-15 / 3.4562e-12 = 0.0772525 s
+    value = noise.saturation_time_s(1.78, CPIX, 3.4562e-12)
+    print(f"test_noise: saturation after {value * 1e3:.4f} ms, hand 77.2525")
+    assert value == pytest.approx(0.0772525, rel=1e-5)
+    assert noise.saturation_time_s(1.78, CPIX, -3.4562e-12) == pytest.approx(value)
+    assert noise.saturation_time_s(1.78, CPIX, 0.0) == math.inf
+
+    # the dynamic range crosses 0 dB where the integration time passes the saturation time
+    assert noise.dynamic_range_db(1.78, CPIX, 300.0, 3.4562e-12, 0.99 * value, 0.0) > 0.0
+    assert noise.dynamic_range_db(1.78, CPIX, 300.0, 3.4562e-12, 1.01 * value, 0.0) == 0.0
 
 
 @pytest.mark.parametrize("call, name", [
@@ -200,6 +227,8 @@ def test_dynamic_range_hand():
     (lambda: noise.conveyor_noise_a2(5e-6, 1e6, 1e-12, 4e-16, 100e3), "r_col"),
     (lambda: noise.dynamic_range_db(1.78, CPIX, 300.0, float("nan"), 33e-3, 0.1e-3), "i_dark"),
     (lambda: noise.input_referred_noise_v(4.9e-19, 0.0, CPIX, 300.0), "gpix_abs"),
+    (lambda: noise.saturation_time_s(0.0, CPIX, 3.4562e-12), "integration_range_v"),
+    (lambda: noise.dark_signal_v(3.4562e-12, -33e-3, CPIX), "t_int"),
 ])
 def test_bad_input_names_the_argument(call, name):
     with pytest.raises(SizerError, match=name):

@@ -10,7 +10,6 @@ from pixel_sizer import SizerError, pixel
 
 ROOT = Path(__file__).resolve().parent.parent
 TABLE = ROOT / "tests/cases/devices_tt.json"
-ELECTRON = 1.602176634e-19
 
 # full-scale point used throughout: Vdd 3.3 V, Vcol 3.0 V, |VtP| 0.93 V, Vpix 0 V
 VDD, VCOL, VTP = 3.3, 3.0, 0.93
@@ -211,6 +210,58 @@ def test_fpn_prediction_hand():
     assert full.pct == pytest.approx(math.hypot(full.m2_pct, full.m3_pct))
 
 
+def test_conversion_gain_in_volts_and_saturation_charge_hand():
+    # q / C = 1.602177e-19 / 150e-15 = 1.068118e-6 V per electron
+    gain = pixel.conversion_gain_v(150e-15)
+    # C range / q = 150e-15 * 1.78 / 1.602177e-19 = 1.666482e6 electrons
+    charge = pixel.saturation_charge(1.78, 150e-15)
+    print(f"test_pixel_model: {gain * 1e6:.4f} uV per electron (hand 1.0681), {charge:.6g} electrons (hand 1.66648e6)")
+    assert gain == pytest.approx(1.068118e-6, rel=1e-5)
+    assert charge == pytest.approx(1.666482e6, rel=1e-5)
+
+    # the range in volts is the charge times the gain
+    assert charge * gain == pytest.approx(1.78, rel=1e-12)
+
+
+def test_reset_loss_hand():
+    # MR turns off at 1.8 + 1.3 = 3.1 V
+    # channel: 0.5 * 3e-3 * 0.5e-6 * 0.5e-6 * (3.3 - 3.1) = 7.5e-17 C, on 100 fF 0.75 mV
+    # overlap: 0.3 * 2 + (0.3 + 0.5) / 2 * 1 + 0.5 * 0.1 = 1.05 fF V per um, * 0.5 um = 0.525 fC, 5.25 mV
+    # wire: 0.4 fF * 3.1 V = 1.24 fC, 12.4 mV
+    loss = pixel.reset_loss(100e-15, 3.3, 1.8, 1.3, 3e-3, 0.5, 0.5, [0.0, 2.0, 3.0], [0.3e-15, 0.3e-15, 0.5e-15], 0.4e-15)
+    print(f"test_pixel_model: reset loss {loss.total_v * 1e3:.4f} mV (channel {loss.channel_v * 1e3:.4f}, "
+          f"overlap {loss.overlap_v * 1e3:.4f}, wire {loss.wire_v * 1e3:.4f}), hand 18.4")
+    assert loss.gate_off_v == pytest.approx(3.1)
+    assert loss.channel_v == pytest.approx(0.75e-3, rel=1e-9)
+    assert loss.overlap_v == pytest.approx(5.25e-3, rel=1e-9)
+    assert loss.wire_v == pytest.approx(12.4e-3, rel=1e-9)
+    assert loss.total_v == pytest.approx(18.4e-3, rel=1e-9)
+
+    # a switch that stays on to the top of the fall leaves no channel charge
+    on = pixel.reset_loss(100e-15, 3.3, 2.1, 1.3, 3e-3, 0.5, 0.5, [0.0, 2.0, 3.0], [0.3e-15, 0.3e-15, 0.5e-15])
+    assert on.gate_off_v == pytest.approx(3.3)
+    assert on.channel_v == 0.0 and on.wire_v == 0.0
+
+
+def test_sensitivity_ratio_hand():
+    # eq. (2) at Vsg 3.3 V, Vt 0.93 V, Vsd 0.28 V: 1 / (3.3 - 0.93 - 0.14) = 1 / 2.23 per volt
+    # a current of 1 uA moving 0.6 uA per volt is 0.6 * 2.23 = 1.338 times that
+    value = pixel.sensitivity_ratio(1e-6, -0.6e-6, 3.3, 0.93, 0.28)
+    print(f"test_pixel_model: sensitivity ratio {value:.4f}, hand 1.338")
+    assert value == pytest.approx(1.338, rel=1e-9)
+    assert pixel.sensitivity_ratio(1e-6, 0.6e-6, 3.3, 0.93, 0.28) == pytest.approx(value)
+
+    # the ratio scales the share of its own device only
+    plain = pixel.fpn_prediction(BETA2, VDD, VCOL, VTP, 0.42, 8.0, 0.012)
+    scaled = pixel.fpn_prediction(BETA2, VDD, VCOL, VTP, 0.42, 8.0, 0.012, ratio2=value)
+    assert scaled.pct == pytest.approx(plain.pct * 1.338, rel=1e-9)
+    both = pixel.fpn_prediction(BETA2, VDD, VCOL, VTP, 0.42, 8.0, 0.012, beta3=BETA3, w3_um=0.42, l3_um=0.5,
+                                avt3_v_um=0.024, ratio3=2.0)
+    base = pixel.fpn_prediction(BETA2, VDD, VCOL, VTP, 0.42, 8.0, 0.012, beta3=BETA3, w3_um=0.42, l3_um=0.5)
+    assert both.m2_pct == pytest.approx(base.m2_pct, rel=1e-12)
+    assert both.m3_pct == pytest.approx(4.0 * base.m3_pct, rel=1e-9)
+
+
 @pytest.mark.parametrize("call, name", [
     (lambda: pixel.conversion_gain(BETA2, VDD, VCOL, -150e-15), "cpix"),
     (lambda: pixel.gpix(0.0, VDD, VCOL), "beta2"),
@@ -218,6 +269,10 @@ def test_fpn_prediction_hand():
     (lambda: pixel.transfer_exact(0.0, VDD, VCOL, VTP, BETA2, 0.0), "beta3"),
     (lambda: pixel.beta(0.024, 0.1, 2.98e-3, 0.42, float("nan"), 1.57), "l_um"),
     (lambda: pixel.fpn_prediction(BETA2, VDD, VCOL, VTP, 0.42, -8.0, 0.012), "l2_um"),
+    (lambda: pixel.reset_loss(100e-15, 3.3, 1.8, 1.3, 3e-3, 0.5, 0.5, [0.0, 3.0], [0.3e-15]), "overlap_gate_v"),
+    (lambda: pixel.reset_loss(100e-15, 3.3, 1.8, 1.3, 3e-3, 0.5, 0.5, [0.0, 3.0], [0.3e-15] * 2, -1e-15), "c_wire"),
+    (lambda: pixel.sensitivity_ratio(1e-6, -0.6e-6, 1.0, 0.93, 0.28), "no triode overdrive"),
+    (lambda: pixel.saturation_charge(1.78, 0.0), "cpix"),
 ])
 def test_bad_input_names_the_argument(call, name):
     with pytest.raises(SizerError, match=name):
