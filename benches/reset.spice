@@ -6,10 +6,10 @@ VVRESET VRESET 0 pwl(0 0 1u 0 1.005u {vreset} 3.2u {vreset} 3.21u {vreset+dv} 4.
 VRST0 RST0 0 pwl(0 {vdd} 2u {vdd} 2.005u 0 4.25u 0 4.255u {vdd})
 VRSTN RSTN 0 pwl(0 {vdd} 2u {vdd} 2.005u 0)
 VSELB SELB 0 {vdd}
-VCOL COL 0 {vref}
+VCOL COL 0 {vcol}
 **** begin user architecture code
 
-.param vdd=3.3 vreset=1.8 vref=3.0 dv=0.05
+.param vdd=3.3 vreset=1.8 vcol=3.0 dv=0.05
 
 
 .control

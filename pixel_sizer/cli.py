@@ -4,7 +4,6 @@ import sys
 from pathlib import Path
 
 from . import SizerError
-from .corners import ROOT
 
 
 def extract(arguments):
@@ -17,25 +16,41 @@ def extract(arguments):
         params=Path(arguments.params),
         jobs=arguments.jobs,
     )
+    print(f"pixel-sizer: wrote {arguments.output}")
 
 
 def predict(arguments):
     from . import devices, predict as prediction, sizing
+    from .arguments import output_folder
     from .params import read_params
     from .targets import read_targets
 
+    output = Path(arguments.output)
+    output_folder(output)
     params = read_params(arguments.params, required=prediction.PARAMS_NEEDED)
     table = devices.load(Path(arguments.devices))
+
+    # size M2 for the targets
     if arguments.targets:
         targets = read_targets(Path(arguments.targets))
         length = sizing.m2_length_for(params, table, targets)
+        params = dict(params, m2_l=length, vcol=targets["vcol"], vreset=targets["vreset"])
         print(f"pixel-sizer: the targets need M2 = {params['m2_w']} x {length:.2f} um at tt")
-        params = dict(params, vref=targets["vcol_v"], vreset=targets["vreset_v"])
     rows = prediction.predict(params, table, arguments.corners)
-    prediction.write_csv(rows, Path(arguments.output))
+    prediction.write_csv(rows, output)
     for row in rows:
         print(f"pixel-sizer: {row['corner']}: I_fs {row['i_fs_ua']:.3f} uA, G_pix {row['gpix_ua_v']:.3f} uA/V, "
-              f"Cpix {row['cpix_ff']:.1f} fF, range {row['range_v']:.3f} V")
+              f"Cpix {row['cpix_ff']:.1f} fF, range {row['range_v']:.4f} V, FPN {row['fpn_pct']:.3f} %")
+    print(f"pixel-sizer: wrote {output}")
+
+
+def run(arguments):
+    from . import spice
+
+    name = Path(arguments.deck).stem
+    folder = Path(arguments.folder or f"build/run/{name}_{arguments.section}_{arguments.temp:g}")
+    print(spice.run_deck(arguments.deck, folder, arguments.section, arguments.temp), end="")
+    print(f"pixel-sizer: ran {arguments.deck} at {arguments.section}, {arguments.temp:g} C in {folder}")
 
 
 def main(argv=None):
@@ -45,20 +60,28 @@ def main(argv=None):
     # device extraction
     command = commands.add_parser("extract", help="extract the device table from the kit's models")
     command.add_argument("--corners", default="all", help="comma-separated corner names of the specification, or all")
-    command.add_argument("--output", default=str(ROOT / "data" / "devices.json"))
-    command.add_argument("--work", default=str(ROOT / "build" / "devices"), help="run folders, one for each ngspice run")
-    command.add_argument("--params", default=str(ROOT / "design" / "params.tcl"))
+    command.add_argument("--output", default="data/devices.json")
+    command.add_argument("--work", default="build/devices", help="run folders, one for each ngspice run")
+    command.add_argument("--params", default="design/params.tcl")
     command.add_argument("--jobs", type=int, default=2, help="ngspice runs at once, each on one thread")
     command.set_defaults(action=extract)
 
     # predictions on the parameter file
     command = commands.add_parser("predict", help="predict every figure at each corner from the parameter file")
     command.add_argument("--corners", default="all")
-    command.add_argument("--params", default=str(ROOT / "design" / "params.tcl"))
-    command.add_argument("--devices", default=str(ROOT / "data" / "devices.json"))
-    command.add_argument("--targets", help="a targets file; its bias replaces the parameter file's")
-    command.add_argument("--output", default=str(ROOT / "design" / "predicted.csv"))
+    command.add_argument("--params", default="design/params.tcl")
+    command.add_argument("--devices", default="data/devices.json")
+    command.add_argument("--targets", help="a targets file: M2 is sized for it, and its bias replaces the parameter file's")
+    command.add_argument("--output", default="design/predicted.csv")
     command.set_defaults(action=predict)
+
+    # one deck by hand
+    command = commands.add_parser("run", help="run a deck of the project with the kit, a corner and the parameter file")
+    command.add_argument("deck")
+    command.add_argument("--section", default="tt", help="section of the kit's combined sky130.lib.spice, such as tt or tt_mm")
+    command.add_argument("--temp", type=float, default=27.0)
+    command.add_argument("--folder", help="run folder, build/run/DECK_SECTION_TEMP unless given")
+    command.set_defaults(action=run)
 
     arguments = parser.parse_args(argv)
     try:

@@ -5,8 +5,7 @@ from pathlib import Path
 
 from . import SizerError
 
-ROOT = Path(__file__).resolve().parent.parent
-LIMITS = ROOT / "signoff" / "column.limits.toml"
+LIMITS = Path("signoff/column.limits.toml")
 
 
 @dataclass(frozen=True)

@@ -12,7 +12,8 @@ import numpy as np
 from scipy.optimize import least_squares
 
 from . import SizerError, spice
-from .corners import ROOT, select
+from .arguments import output_folder
+from .corners import select
 from .params import PARAMS, read_params
 
 PFET = "pfet_g5v0d10v5"
@@ -21,7 +22,7 @@ DIODE = "diode_pw2nd_05v5"
 KINDS = (PFET, NFET, DIODE)
 PREFIX = "sky130_fd_pr__"
 
-TABLE = ROOT / "data" / "devices.json"
+TABLE = Path("data/devices.json")
 GENERATOR = "pixel_sizer.devices, generated file, do not edit"
 COMMAND = "pixel-sizer extract --corners all"
 
@@ -41,18 +42,27 @@ AC_FREQUENCY = 1e6
 DIODE_REVERSE = 1.8
 GMIN = 1e-18
 
+# MR held off at the reset level
+RESET_BIAS = 1.8
+OVERLAP_GATE = (0.0, 0.5, 1.0, 1.5, 2.0, 2.25, 2.5, 2.75, 3.0)
+
 # one square, one strip and one large square, so area and perimeter separate
 DIODE_SHAPES = ((50.0, 50.0), (1.0, 500.0), (200.0, 200.0))
 
 # mismatch sample at tt
 AVT_SAMPLES = 300
-AVT_SIZE = (1.0, 1.0)
 AVT_SEED = 20240611
+NFET_AVT_SIZE = (1.0, 1.0)
 
-CONDITION_KEYS = ("vds_triode_v", "vsb_v", "fit_vsg_v", "fit_vsd_v", "diode_reverse_v", "gmin_s")
-DEVICE_KEYS = ("model", "w_min_um", "w_max_um", "l_min_um", "l_max_um", "avt_v_um", "avt_samples", "avt_w_um", "avt_l_um")
+CONDITION_KEYS = ("vds_triode_v", "vsb_v", "fit_vsg_v", "fit_vsd_v", "diode_reverse_v", "gmin_s", "reset_bias_v",
+                  "overlap_gate_v", "mr_w_um", "mr_l_um")
+DEVICE_KEYS = ("model", "w_min_um", "w_max_um", "l_min_um", "l_max_um")
 FET_KEYS = ("vt_v", "cox_f_m2", "mu0_m2_v_s", "theta_1_v", "fit_w_um", "fit_l_um", "fit_rms_pct")
-DIODE_KEYS = ("dark_a_um2", "dark_a_um", "cj_f_um2", "cjsw_f_um")
+NFET_KEYS = ("vt_vsb_v", "cgd_f_um", "i_off_a")
+DIODE_KEYS = ("dark_a_um2", "dark_a_um", "cj_f_um2", "cjsw_f_um", "cj0_f_um2", "cjsw0_f_um")
+MISMATCH_ROLES = ("m2", "m3", "nfet")
+ROLE_KEYS = ("model", "w_um", "l_um", "vt_v", "avt_v_um")
+BIAS_KEYS = ("vsg_v", "vsd_v", "vsb_v", "i_a", "di_dvt_a_v")
 
 
 def fet_line(name, drain, gate, source, bulk, kind, width, length):
@@ -77,14 +87,14 @@ def save_lines(names):
     return [".save " + " ".join(names[start:start + 12]) for start in range(0, len(names), 12)]
 
 
-def sweeps_deck(corner, library, m2_size):
+def sweeps_deck(corner, library, m2_size, mr_size):
     """Every sweep of one corner on one gate sweep, plus the capacitances from one AC point."""
     vdd = corner.vdd
     lines = deck_lines(f"device sweeps at {corner.name}", library, corner.process, corner.temp_c)
     lines += ["vg g 0 0", f"vdd vdd 0 {vdd:g}"]
     sources = []
 
-    # bias pfets at the M2 size, one for each Vsd
+    # bias pfets at M2's size
     for index, vsd in enumerate((VDS_TRIODE,) + PFET_VSD):
         lines.append(f"vpd{index} pd{index} 0 {vdd - vsd:g}")
         lines.append(fet_line(f"p{index}", f"pd{index}", "g", "vdd", "vdd", PFET, *m2_size))
@@ -103,8 +113,7 @@ def sweeps_deck(corner, library, m2_size):
         lines.append(fet_line(f"n{index}", f"nd{index}", "g", "0", "0", NFET, *NFET_SIZE))
         sources.append(f"vnd{index}")
 
-    # hold gate capacitors in strong inversion
-    # sweep the gate bias of capacitors into strong inversion
+    # sweep gate capacitors into inversion
     for index, vgs in enumerate(COX_GATE):
         lines.append(f"vcp{index} cp{index} 0 dc {vdd - vgs:g} ac 1")
         lines.append(fet_line(f"cp{index}", "vdd", f"cp{index}", "vdd", "vdd", PFET, *COX_SIZE))
@@ -112,32 +121,69 @@ def sweeps_deck(corner, library, m2_size):
         lines.append(fet_line(f"cn{index}", "0", f"cn{index}", "0", "0", NFET, *COX_SIZE))
         sources += [f"vcp{index}", f"vcn{index}"]
 
-    # reverse-bias the photodiodes
+    # hold MR off at the reset level
+    for index, vg in enumerate(OVERLAP_GATE):
+        lines.append(f"vog{index} og{index} 0 dc {vg:g} ac 1")
+        lines.append(f"vod{index} od{index} 0 {RESET_BIAS:g}")
+        lines.append(f"vos{index} os{index} 0 {RESET_BIAS:g}")
+        lines.append(fet_line(f"ov{index}", f"od{index}", f"og{index}", f"os{index}", "0", NFET, *mr_size))
+        sources.append(f"vod{index}")
+
+    # leak MR into a pixel at 0 V
+    lines.append(f"vlk lk 0 {RESET_BIAS:g}")
+    lines.append("vls ls 0 0")
+    lines.append(fet_line("lk", "lk", "g", "ls", "0", NFET, *mr_size))
+    sources.append("vls")
+
+    # bias photodiodes at reset and full scale
     for index, (width, length) in enumerate(DIODE_SHAPES):
-        lines.append(f"vk{index} k{index} 0 dc {DIODE_REVERSE:g} ac 1")
-        lines.append(f"xd{index} 0 k{index} {PREFIX}{DIODE} area={width * length:g} perim={2 * (width + length):g}")
-        sources.append(f"vk{index}")
+        for name, bias in ((f"k{index}", DIODE_REVERSE), (f"z{index}", 0.0)):
+            lines.append(f"v{name} {name} 0 dc {bias:g} ac 1")
+            lines.append(f"xd{name} 0 {name} {PREFIX}{DIODE} area={width * length:g} perim={2 * (width + length):g}")
+            sources.append(f"v{name}")
 
     lines += save_lines(sources)
     lines += [f".dc vg 0 {vdd:g} {GATE_STEP:g}", f".ac lin 1 {AC_FREQUENCY:g} {AC_FREQUENCY:g}", ".end"]
     return "\n".join(lines) + "\n"
 
 
-def mismatch_deck(corner, library):
-    """Independent instances of both devices under the mismatch section, one drain source each."""
+def full_scale_bias(vdd, vcol, m2_size, m3_size):
+    """Source-drain voltages of M2 and M3 at Vpix = 0 V, splitting Vdd - Vcol as two resistors L / (W Vsg)."""
+    drop = vdd - vcol
+    m2 = m2_size[1] / (m2_size[0] * vdd)
+    m3 = m3_size[1] / (m3_size[0] * vcol)
+    vsd3 = drop * m3 / (m2 + m3)
+    return drop - vsd3, vsd3
+
+
+def mismatch_deck(corner, library, m2_size, m3_size, bias):
+    """Independent instances of M2, M3 and an nfet under the mismatch section, one drain source each.
+
+    The gate sweep runs with every drain 50 mV from its source, for the thresholds. The operating point
+    after it moves M2's and M3's drains to their full-scale bias through sw, with the gate at 0 V, so
+    each instance gives its own threshold and its own full-scale current in one run.
+    """
     vdd = corner.vdd
+    vsd2, vsd3 = bias
     lines = deck_lines(f"threshold mismatch at {corner.name}", library, f"{corner.process}_mm", corner.temp_c)
 
     # fix the seed so the table is repeatable
     lines.append(f".options seed={AVT_SEED}")
-    lines += ["vg g 0 0", f"vdd vdd 0 {vdd:g}"]
+    lines += ["vg g 0 0", f"vdd vdd 0 {vdd:g}", "vsw sw 0 dc 1"]
+
+    # set M2 and M3 drains
+    lines += [f"vs3 a 0 {vdd - vsd2:g}",
+              f"vm2 vdd m2x {VDS_TRIODE:g}", f"em2 m2x dm2 sw 0 {vsd2 - VDS_TRIODE:g}",
+              f"vm3 a m3x {VDS_TRIODE:g}", f"em3 m3x dm3 sw 0 {vsd3 - VDS_TRIODE:g}"]
     for index in range(AVT_SAMPLES):
-        lines.append(f"vpd{index} pd{index} 0 {vdd - VDS_TRIODE:g}")
-        lines.append(fet_line(f"p{index}", f"pd{index}", "g", "vdd", "vdd", PFET, *AVT_SIZE))
+        lines.append(f"vpd{index} dm2 pd{index} 0")
+        lines.append(fet_line(f"p{index}", f"pd{index}", "g", "vdd", "vdd", PFET, *m2_size))
+        lines.append(f"vqd{index} dm3 qd{index} 0")
+        lines.append(fet_line(f"q{index}", f"qd{index}", "g", "a", "vdd", PFET, *m3_size))
         lines.append(f"vnd{index} nd{index} 0 {VDS_TRIODE:g}")
-        lines.append(fet_line(f"n{index}", f"nd{index}", "g", "0", "0", NFET, *AVT_SIZE))
-    lines += save_lines([f"vpd{index}" for index in range(AVT_SAMPLES)] + [f"vnd{index}" for index in range(AVT_SAMPLES)])
-    lines += [f".dc vg 0 {vdd:g} {GATE_STEP:g}", ".end"]
+        lines.append(fet_line(f"n{index}", f"nd{index}", "g", "0", "0", NFET, *NFET_AVT_SIZE))
+    lines += save_lines([f"v{kind}d{index}" for kind in "pqn" for index in range(AVT_SAMPLES)])
+    lines += [f".dc vg 0 {vdd:g} {GATE_STEP:g} vsw 0 0 1", ".op", ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -211,15 +257,16 @@ def oxide_capacitance(sweep, area, run):
     return float(top / area)
 
 
-def analyse_sweeps(raw, corner, m2_size, run):
+def analyse_sweeps(raw, corner, m2_size, mr_size, run):
     vdd = corner.vdd
     sweep = plot_of(raw, "dc", run)
     small = plot_of(raw, "ac", run)
     dc = traces(sweep, ["v(g)"] + [f"i(vpd{index})" for index in range(len(PFET_VSD) + 1)]
                 + [f"i(vnbd{index})" for index in range(len(VSB))] + [f"i(vnd{index})" for index in range(len(NFET_VDS))]
-                + [f"i(vk{index})" for index in range(len(DIODE_SHAPES))], run)
+                + [f"i(vk{index})" for index in range(len(DIODE_SHAPES))] + ["i(vls)"], run)
     ac = traces(small, [f"i(vc{kind}{index})" for kind in "pn" for index in range(len(COX_GATE))]
-                + [f"i(vk{index})" for index in range(len(DIODE_SHAPES))], run)
+                + [f"i(v{name}{index})" for name in "kz" for index in range(len(DIODE_SHAPES))]
+                + [f"i(vod{index})" for index in range(len(OVERLAP_GATE))], run)
     gate = dc["v(g)"]
     omega = 2 * math.pi * AC_FREQUENCY
     cox_area = COX_SIZE[0] * COX_SIZE[1] * 1e-12
@@ -240,16 +287,26 @@ def analyse_sweeps(raw, corner, m2_size, run):
     points = fit_columns(gate, [dc[f"i(vnd{index})"] for index in range(len(NFET_VDS))], NFET_VDS, *NFET_VGS)
     mu_n, theta_n, rms_n = fit_mobility(*points, vt_vsb[0], *NFET_SIZE, cox_n, run)
 
+    # read MR's overlap and leak
+    overlap = [capacitance(f"vod{index}") / mr_size[0] for index in range(len(OVERLAP_GATE))]
+    if min(overlap) <= 0:
+        raise SizerError(f"run {run}: MR's gate-drain capacitance is not positive")
+    if abs(gate[0]) > 1e-9:
+        raise SizerError(f"run {run}: the gate sweep does not start at 0 V, so MR's leak is not read off")
+    leak = float(dc["i(vls)"][0])
+
     # split diode leakage and capacitance
     area = np.array([width * length for width, length in DIODE_SHAPES])
     perimeter = np.array([2 * (width + length) for width, length in DIODE_SHAPES])
     leakage = np.array([-dc[f"i(vk{index})"][0] for index in range(len(DIODE_SHAPES))])
     junction = np.array([capacitance(f"vk{index}") for index in range(len(DIODE_SHAPES))])
+    unbiased = np.array([capacitance(f"vz{index}") for index in range(len(DIODE_SHAPES))])
 
     # Solve with a constant column for the gmin leak, because it does not scale with the diode.
     dark_area, dark_perimeter, _ = np.linalg.solve(np.column_stack([area, perimeter, np.ones(len(area))]), leakage)
     (cj_area, cj_perimeter), *_ = np.linalg.lstsq(np.column_stack([area, perimeter]), junction, rcond=None)
-    if min(dark_area, dark_perimeter, cj_area, cj_perimeter) <= 0:
+    (cj0_area, cj0_perimeter), *_ = np.linalg.lstsq(np.column_stack([area, perimeter]), unbiased, rcond=None)
+    if min(dark_area, dark_perimeter, cj_area, cj_perimeter, cj0_area, cj0_perimeter) <= 0:
         raise SizerError(f"run {run}: diode leakage or capacitance per area or perimeter is not positive")
 
     return {
@@ -258,21 +315,42 @@ def analyse_sweeps(raw, corner, m2_size, run):
         PFET: {"vt_v": vtp, "cox_f_m2": cox_p, "mu0_m2_v_s": mu_p, "theta_1_v": theta_p,
                "fit_w_um": m2_size[0], "fit_l_um": m2_size[1], "fit_rms_pct": rms_p},
         NFET: {"vt_v": vt_vsb[0], "vt_vsb_v": vt_vsb, "cox_f_m2": cox_n, "mu0_m2_v_s": mu_n, "theta_1_v": theta_n,
-               "fit_w_um": NFET_SIZE[0], "fit_l_um": NFET_SIZE[1], "fit_rms_pct": rms_n},
+               "fit_w_um": NFET_SIZE[0], "fit_l_um": NFET_SIZE[1], "fit_rms_pct": rms_n,
+               "cgd_f_um": overlap, "i_off_a": leak},
         DIODE: {"dark_a_um2": float(dark_area), "dark_a_um": float(dark_perimeter),
-                "cj_f_um2": float(cj_area), "cjsw_f_um": float(cj_perimeter)},
+                "cj_f_um2": float(cj_area), "cjsw_f_um": float(cj_perimeter),
+                "cj0_f_um2": float(cj0_area), "cjsw0_f_um": float(cj0_perimeter)},
     }
 
 
-def analyse_mismatch(raw, corner, run):
+def analyse_mismatch(raw, corner, sizes, bias, run):
     sweep = plot_of(raw, "dc", run)
-    data = traces(sweep, ["v(g)"] + [f"i(vpd{index})" for index in range(AVT_SAMPLES)]
-                  + [f"i(vnd{index})" for index in range(AVT_SAMPLES)], run)
+    point = plot_of(raw, "operating", run)
+    names = [f"i(v{kind}d{index})" for kind in "pqn" for index in range(AVT_SAMPLES)]
+    data = traces(sweep, ["v(g)"] + names, run)
+    full = traces(point, [name for name in names if not name.startswith("i(vnd")], run)
     gate = data["v(g)"]
+    vdd = corner.vdd
+    vsd2, vsd3 = bias
     result = {}
-    for kind, prefix, vgs in ((PFET, "vpd", corner.vdd - gate), (NFET, "vnd", gate)):
-        spread = [threshold(vgs, data[f"i({prefix}{index})"], VDS_TRIODE, run) for index in range(AVT_SAMPLES)]
-        result[kind] = float(np.std(spread, ddof=1) * math.sqrt(AVT_SIZE[0] * AVT_SIZE[1]))
+    roles = (
+        ("m2", PFET, "p", vdd - gate, (vdd, vsd2, 0.0)),
+        ("m3", PFET, "q", vdd - vsd2 - gate, (vdd - vsd2, vsd3, vsd2)),
+        ("nfet", NFET, "n", gate, None),
+    )
+    for role, kind, prefix, vgs, operating in roles:
+        width, length = sizes[role]
+        spread = np.array([threshold(vgs, data[f"i(v{prefix}d{index})"], VDS_TRIODE, run) for index in range(AVT_SAMPLES)])
+        entry = {"model": f"{PREFIX}{kind}", "w_um": width, "l_um": length, "vt_v": float(np.mean(spread)),
+                 "avt_v_um": float(np.std(spread, ddof=1) * math.sqrt(width * length))}
+        if operating is not None:
+            # regress current on threshold
+            current = np.abs([float(full[f"i(v{prefix}d{index})"][0]) for index in range(AVT_SAMPLES)])
+            slope, _ = np.polyfit(spread, current, 1)
+            vsg, vsd, vsb = operating
+            entry.update({"vsg_v": vsg, "vsd_v": vsd, "vsb_v": vsb, "i_a": float(np.mean(current)),
+                          "di_dvt_a_v": float(slope)})
+        result[role] = entry
     return result
 
 
@@ -411,10 +489,12 @@ def rounded(value):
     return value
 
 
-def extract(corners="all", output=TABLE, work=ROOT / "build" / "devices", params=PARAMS, jobs=2):
+def extract(corners="all", output=TABLE, work=Path("build/devices"), params=PARAMS, jobs=2):
     """Run every sweep of the corners named and write the device table."""
     if jobs < 1:
         raise SizerError(f"jobs must be at least 1, not {jobs}")
+    output = Path(output)
+    output_folder(output)
     selected = select(corners)
     reference = select(["tt"])[0]
     supplies = {corner.vdd for corner in selected + [reference]}
@@ -422,9 +502,10 @@ def extract(corners="all", output=TABLE, work=ROOT / "build" / "devices", params
         raise SizerError(f"the corners use different supplies ({sorted(supplies)}), but the table holds one set of conditions")
     vdd = supplies.pop()
     library = spice.kit_library()
-    values = read_params(params, required=("m2_w", "m2_l"))
-    m2_size = (values["m2_w"], values["m2_l"])
-    output = Path(output)
+    values = read_params(params, required=("m2_w", "m2_l", "m3_w", "m3_l", "mr_w", "mr_l", "vcol"))
+    sizes = {"m2": (values["m2_w"], values["m2_l"]), "m3": (values["m3_w"], values["m3_l"]), "nfet": NFET_AVT_SIZE}
+    mr_size = (values["mr_w"], values["mr_l"])
+    bias = full_scale_bias(vdd, values["vcol"], sizes["m2"], sizes["m3"])
     work = Path(work).resolve()
 
     # read model limits, narrowest over sections
@@ -437,12 +518,12 @@ def extract(corners="all", output=TABLE, work=ROOT / "build" / "devices", params
         }
 
     def sweeps(corner):
-        raw = run(sweeps_deck(corner, library, m2_size), work / corner.name, "sweeps")
-        return analyse_sweeps(raw, corner, m2_size, f"{corner.name}/sweeps")
+        raw = run(sweeps_deck(corner, library, sizes["m2"], mr_size), work / corner.name, "sweeps")
+        return analyse_sweeps(raw, corner, sizes["m2"], mr_size, f"{corner.name}/sweeps")
 
     def mismatch():
-        raw = run(mismatch_deck(reference, library), work / reference.name, "mismatch")
-        return analyse_mismatch(raw, reference, f"{reference.name}/mismatch")
+        raw = run(mismatch_deck(reference, library, sizes["m2"], sizes["m3"], bias), work / reference.name, "mismatch")
+        return analyse_mismatch(raw, reference, sizes, bias, f"{reference.name}/mismatch")
 
     # start the longest run first
     with ThreadPoolExecutor(max_workers=jobs) as pool:
@@ -458,7 +539,6 @@ def extract(corners="all", output=TABLE, work=ROOT / "build" / "devices", params
                     raise error
                 raise SizerError(f"device extraction: {error}") from error
 
-    avt = spread.result()
     table = {
         "generator": GENERATOR,
         "command": COMMAND,
@@ -470,19 +550,19 @@ def extract(corners="all", output=TABLE, work=ROOT / "build" / "devices", params
             "fit_vsd_v": [PFET_VSD[0], PFET_VSD[-1]],
             "diode_reverse_v": DIODE_REVERSE,
             "gmin_s": GMIN,
+            "reset_bias_v": RESET_BIAS,
+            "overlap_gate_v": list(OVERLAP_GATE),
+            "mr_w_um": mr_size[0],
+            "mr_l_um": mr_size[1],
         },
-        "devices": {
-            kind: {"model": f"{PREFIX}{kind}", **limits[kind], "avt_v_um": avt[kind], "avt_samples": AVT_SAMPLES,
-                   "avt_w_um": AVT_SIZE[0], "avt_l_um": AVT_SIZE[1]}
-            for kind in (PFET, NFET)
-        },
+        "devices": {kind: {"model": f"{PREFIX}{kind}", **limits[kind]} for kind in (PFET, NFET)},
+        "mismatch": {"section": f"{reference.process}_mm", "seed": AVT_SEED, "samples": AVT_SAMPLES, **spread.result()},
         "corners": {name: future.result() for name, future in tables.items()},
     }
     table = rounded(table)
     check(table, output)
 
     # write through a temporary file
-    output.parent.mkdir(parents=True, exist_ok=True)
     handle, temporary = tempfile.mkstemp(prefix=output.name, suffix=".tmp", dir=output.parent)
     try:
         with os.fdopen(handle, "w") as stream:
@@ -516,6 +596,17 @@ def field(mapping, key, path, source):
     return mapping[key]
 
 
+def check_entry(entry, keys, path, source):
+    """Check one entry of model names and numbers."""
+    for key in keys:
+        value = field(entry, key, path, source)
+        if key == "model":
+            if not isinstance(value, str):
+                raise SizerError(f"{source}: field {path}.model is not text")
+        else:
+            number(value, f"{path}.{key}", source)
+
+
 def check(table, source):
     """Check a device table against the schema and raise SizerError naming the first bad field."""
     for key in ("generator", "command", "library"):
@@ -533,36 +624,42 @@ def check(table, source):
 
     devices = field(table, "devices", "", source)
     for kind in (PFET, NFET):
-        entry = field(devices, kind, "devices", source)
-        for key in DEVICE_KEYS:
-            value = field(entry, key, f"devices.{kind}", source)
-            if key == "model":
-                if not isinstance(value, str):
-                    raise SizerError(f"{source}: field devices.{kind}.model is not text")
-            else:
-                number(value, f"devices.{kind}.{key}", source, int if key == "avt_samples" else float)
+        check_entry(field(devices, kind, "devices", source), DEVICE_KEYS, f"devices.{kind}", source)
+
+    mismatch = field(table, "mismatch", "", source)
+    if not isinstance(field(mismatch, "section", "mismatch", source), str):
+        raise SizerError(f"{source}: field mismatch.section is not text")
+    for key in ("seed", "samples"):
+        number(field(mismatch, key, "mismatch", source), f"mismatch.{key}", source, int)
+    for role in MISMATCH_ROLES:
+        keys = ROLE_KEYS + (BIAS_KEYS if role != "nfet" else ())
+        check_entry(field(mismatch, role, "mismatch", source), keys, f"mismatch.{role}", source)
 
     corners = field(table, "corners", "", source)
     if not isinstance(corners, dict) or not corners:
         raise SizerError(f"{source}: field corners holds no corner")
-    vsb_count = len(conditions["vsb_v"]) if isinstance(conditions["vsb_v"], list) else 0
+    # check lists against their conditions
+    lengths = {"vt_vsb_v": "vsb_v", "cgd_f_um": "overlap_gate_v"}
     for name, entry in corners.items():
         prefix = f"corners.{name}"
         if not isinstance(field(entry, "process", prefix, source), str):
             raise SizerError(f"{source}: field {prefix}.process is not text")
         number(field(entry, "temp_c", prefix, source), f"{prefix}.temp_c", source)
-        for kind, keys in ((PFET, FET_KEYS), (NFET, FET_KEYS + ("vt_vsb_v",)), (DIODE, DIODE_KEYS)):
+        for kind, keys in ((PFET, FET_KEYS), (NFET, FET_KEYS + NFET_KEYS), (DIODE, DIODE_KEYS)):
             device_entry = field(entry, kind, prefix, source)
             for key in keys:
                 value = field(device_entry, key, f"{prefix}.{kind}", source)
-                if key == "vt_vsb_v":
-                    if not isinstance(value, list) or len(value) != vsb_count:
-                        raise SizerError(f"{source}: field {prefix}.{kind}.vt_vsb_v needs one value for each conditions.vsb_v")
+                if key in lengths:
+                    points = conditions[lengths[key]]
+                    if not isinstance(value, list) or not isinstance(points, list) or len(value) != len(points):
+                        raise SizerError(f"{source}: field {prefix}.{kind}.{key} needs one value for each "
+                                         f"conditions.{lengths[key]}")
                     for index, item in enumerate(value):
-                        number(item, f"{prefix}.{kind}.vt_vsb_v[{index}]", source)
+                        number(item, f"{prefix}.{kind}.{key}[{index}]", source)
                 else:
                     number(value, f"{prefix}.{kind}.{key}", source)
     return table
+
 
 
 def load(path):

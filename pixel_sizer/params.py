@@ -5,8 +5,7 @@ from pathlib import Path
 
 from . import SizerError
 
-ROOT = Path(__file__).resolve().parent.parent
-PARAMS = ROOT / "design" / "params.tcl"
+PARAMS = Path("design/params.tcl")
 
 SCRIPT = """
 if {[catch {source $env(PARAMS_FILE)} message]} {

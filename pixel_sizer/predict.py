@@ -7,14 +7,22 @@ from pathlib import Path
 import numpy as np
 
 from . import SizerError, devices, noise, pixel
-from .corners import ROOT, select
+from .arguments import output_folder
+from .corners import select
 from .devices import DIODE, NFET, PFET
 from .params import read_params
 
-PREDICTED = ROOT / "design" / "predicted.csv"
-PARAMS_NEEDED = ("vdd", "vreset", "vref", "mr_w", "mr_l", "m2_w", "m2_l", "m3_w", "m3_l", "d1_area", "d1_perim")
+PREDICTED = Path("design/predicted.csv")
+PARAMS_NEEDED = ("vdd", "vreset", "vcol", "mr_w", "mr_l", "m2_w", "m2_l", "m3_w", "m3_l", "d1_area", "d1_perim",
+                 "c_rst_wire")
 INTEGRATION_TIME_S = 33e-3
 WINDOW_POINTS = 41
+NOTES = (
+    "fpn_pct counts threshold mismatch of M2 and M3 only, the one mismatch the kit models for these devices",
+    "range_v and reset_loss_mv include the RST wire of the tile (c_rst_wire); the schematic pixel has none",
+    "dark_reset_v is the diode's dark signal from the reset level and dark_fs_v MR's leak into a pixel at 0 V, "
+    "both over the integration time",
+)
 
 
 def pfet_beta(device, w_um, l_um, vov):
@@ -28,48 +36,71 @@ def full_scale_current(p, device, vpix):
     currents = []
     for value in vpix:
         beta2 = pfet_beta(device, p["m2_w"], p["m2_l"], p["vdd"] - value - vtp)
-        beta3 = pfet_beta(device, p["m3_w"], p["m3_l"], p["vref"] - vtp)
-        currents.append(pixel.transfer_exact(value, p["vdd"], p["vref"], vtp, beta2, beta3))
+        beta3 = pfet_beta(device, p["m3_w"], p["m3_l"], p["vcol"] - vtp)
+        currents.append(pixel.transfer_exact(value, p["vdd"], p["vcol"], vtp, beta2, beta3))
     return np.asarray(currents, dtype=float).ravel()
+
+
+def pixel_capacitance(p, pfet, diode, unbiased=False):
+    """Photodiode junction plus M2's gate, at the reset level or with the diode at 0 V."""
+    area, perimeter = ("cj0_f_um2", "cjsw0_f_um") if unbiased else ("cj_f_um2", "cjsw_f_um")
+    gate = pfet["cox_f_m2"] * p["m2_w"] * p["m2_l"] * 1e-12
+    return diode[area] * p["d1_area"] + diode[perimeter] * p["d1_perim"] + gate
+
+
+def mismatch_ratio(table, role):
+    entry = table["mismatch"][role]
+    return pixel.sensitivity_ratio(entry["i_a"], entry["di_dvt_a_v"], entry["vsg_v"], entry["vt_v"], entry["vsd_v"])
+
+
+def mr_leak(p, table, nfet):
+    """MR's leak from the reset level into a pixel at 0 V, scaled from the size the table was taken at."""
+    conditions = table["conditions"]
+    return nfet["i_off_a"] * (p["mr_w"] / p["mr_l"]) / (conditions["mr_w_um"] / conditions["mr_l_um"])
 
 
 def corner_figures(p, table, corner):
     pfet = devices.device(table, corner.name, PFET)
     nfet = devices.device(table, corner.name, NFET)
     diode = devices.device(table, corner.name, DIODE)
+    conditions = table["conditions"]
     temp_k = corner.temp_c + 273.15
-    vdd, vreset, vcol = p["vdd"], p["vreset"], p["vref"]
+    vdd, vreset, vcol = p["vdd"], p["vreset"], p["vcol"]
     vtp = pfet["vt_v"]
 
-    # transfer over the linearity window, from the reset level down by half the range
+    # sweep the linearity window
     window = np.linspace(vreset, vreset / 2.0, WINDOW_POINTS)
     current = full_scale_current(p, pfet, window)
     i_fs = float(full_scale_current(p, pfet, 0.0)[0])
     slope, offset = np.polyfit(window, current, 1)
     linearity = float(np.max(np.abs(current - (slope * window + offset))) / i_fs * 100.0)
 
-    # G_pix at the middle of the window
+    # take G_pix mid-window
     middle = 0.75 * vreset
     beta2 = pfet_beta(pfet, p["m2_w"], p["m2_l"], vdd - middle - vtp)
     gpix = pixel.gpix(beta2, vdd, vcol)
 
-    # pixel capacitance: junction at the reset level plus M2's gate
-    gate = pfet["cox_f_m2"] * p["m2_w"] * p["m2_l"] * 1e-12
-    cpix = diode["cj_f_um2"] * p["d1_area"] + diode["cjsw_f_um"] * p["d1_perim"] + gate
+    # add up the pixel capacitance
+    cpix = pixel_capacitance(p, pfet, diode)
+    cpix_fs = pixel_capacitance(p, pfet, diode, unbiased=True)
 
-    # half of MR's channel charge lands on the pixel when RST falls
-    vtn = float(np.interp(vreset, table["conditions"]["vsb_v"], nfet["vt_vsb_v"]))
-    channel = nfet["cox_f_m2"] * p["mr_w"] * p["mr_l"] * 1e-12 * max(vdd - vreset - vtn, 0.0)
-    integration_range = vreset - 0.5 * channel / cpix
+    # take VtN at MR's own Vsb
+    vtn = float(np.interp(vreset, conditions["vsb_v"], nfet["vt_vsb_v"]))
+    loss = pixel.reset_loss(cpix, vdd, vreset, vtn, nfet["cox_f_m2"], p["mr_w"], p["mr_l"],
+                            conditions["overlap_gate_v"], nfet["cgd_f_um"], p["c_rst_wire"] * 1e-15)
+    integration_range = vreset - loss.total_v
 
-    # noise floor and dynamic range of the pixel alone
+    # add dark current and MR's leak
     i_dark = noise.dark_current(p["d1_area"], p["d1_perim"], diode["dark_a_um2"], diode["dark_a_um"])
+    i_leak = mr_leak(p, table, nfet)
 
-    # threshold mismatch of M2 and M3 only, the kit's sole mismatch for these devices
+    # predict FPN from threshold mismatch
+    mismatch = table["mismatch"]
     fpn = pixel.fpn_prediction(
         pfet_beta(pfet, p["m2_w"], p["m2_l"], vdd - vtp), vdd, vcol, vtp, p["m2_w"], p["m2_l"],
-        table["devices"][PFET]["avt_v_um"], beta3=pfet_beta(pfet, p["m3_w"], p["m3_l"], vcol - vtp),
-        w3_um=p["m3_w"], l3_um=p["m3_l"],
+        mismatch["m2"]["avt_v_um"], beta3=pfet_beta(pfet, p["m3_w"], p["m3_l"], vcol - vtp),
+        w3_um=p["m3_w"], l3_um=p["m3_l"], avt3_v_um=mismatch["m3"]["avt_v_um"],
+        ratio2=mismatch_ratio(table, "m2"), ratio3=mismatch_ratio(table, "m3"),
     )
 
     return {
@@ -81,10 +112,21 @@ def corner_figures(p, table, corner):
         "gpix_ua_v": gpix * 1e6,
         "linearity_pct": linearity,
         "cpix_ff": cpix * 1e15,
+        "cpix_fs_ff": cpix_fs * 1e15,
+        "loss_channel_mv": loss.channel_v * 1e3,
+        "loss_overlap_mv": loss.overlap_v * 1e3,
+        "loss_wire_mv": loss.wire_v * 1e3,
+        "reset_loss_mv": loss.total_v * 1e3,
         "range_v": integration_range,
         "conversion_gain_pa": pixel.conversion_gain(beta2, vdd, vcol, cpix) * 1e12,
+        "conversion_gain_uv": pixel.conversion_gain_v(cpix) * 1e6,
+        "saturation_charge_ke": pixel.saturation_charge(integration_range, cpix) * 1e-3,
         "fpn_pct": fpn.pct,
         "i_dark_fa": i_dark * 1e15,
+        "dark_reset_v": noise.dark_signal_v(i_dark, INTEGRATION_TIME_S, cpix),
+        "t_sat_ms": noise.saturation_time_s(integration_range, cpix, i_dark) * 1e3,
+        "i_mr_leak_pa": i_leak * 1e12,
+        "dark_fs_v": noise.dark_signal_v(i_leak, INTEGRATION_TIME_S, cpix_fs),
         "t_int_bound_s": noise.integration_time_bound(cpix, temp_k, i_dark),
         "dr_pixel_db": noise.dynamic_range_db(integration_range, cpix, temp_k, i_dark, INTEGRATION_TIME_S, 0.0),
     }
@@ -103,14 +145,16 @@ def predict(params=None, table=None, corners="all"):
 def write_csv(rows, path=PREDICTED, command="pixel-sizer predict"):
     if not rows:
         raise SizerError("no corner to predict")
+    path = Path(path)
+    output_folder(path)
     text = io.StringIO()
     text.write(f"# generated by {command} (pixel_sizer.predict); do not edit\n")
-    text.write("# fpn_pct counts threshold mismatch of M2 and M3 only, the one mismatch the kit models for these devices\n")
+    for note in NOTES:
+        text.write(f"# {note}\n")
     writer = csv.DictWriter(text, fieldnames=list(rows[0]), lineterminator="\n")
     writer.writeheader()
     for row in rows:
         writer.writerow({key: (f"{value:.6g}" if isinstance(value, float) else value) for key, value in row.items()})
-    path = Path(path)
     partial = path.with_suffix(".partial")
     partial.write_text(text.getvalue())
     os.replace(partial, path)

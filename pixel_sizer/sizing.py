@@ -1,23 +1,27 @@
 """Sizes from targets"""
+from scipy.optimize import brentq
+
 from . import SizerError, devices
 from .devices import PFET
 from .predict import full_scale_current
 
 
 def m2_length_for(params, table, targets, corner="tt"):
-    """M2 length that gives the full-scale target at Vcol, with M2's width kept."""
-    p = dict(params, vref=targets["vcol_v"], vreset=targets["vreset_v"])
+    """M2 length that gives the full-scale target at the target Vcol, with M2's width kept."""
+    p = dict(params, vcol=targets["vcol"], vreset=targets["vreset"])
     pfet = devices.device(table, corner, PFET)
-    current = float(full_scale_current(p, pfet, 0.0)[0])
-    if not current > 0.0:
-        raise SizerError(f"the full-scale current at {corner} is {current:.3g} A, so no M2 length reaches the target")
-
-    # the triode current scales as W/L, so the length scales with the current ratio
-    length = p["m2_l"] * current / (targets["fullscale_current_ua"] * 1e-6)
     limits = table["devices"][PFET]
-    if not limits["l_min_um"] <= length <= limits["l_max_um"]:
+    target = targets["fullscale_current_ua"] * 1e-6
+
+    def excess(length):
+        return float(full_scale_current(dict(p, m2_l=length), pfet, 0.0)[0]) - target
+
+    # bracket the length by the model's bins
+    shortest, longest = excess(limits["l_min_um"]), excess(limits["l_max_um"])
+    if shortest < 0.0 or longest > 0.0:
+        reached = "below" if shortest < 0.0 else "above"
         raise SizerError(
-            f"target fullscale_current_ua = {targets['fullscale_current_ua']} at vcol_v = {targets['vcol_v']} needs "
-            f"an M2 length of {length:.2f} um, outside the model's {limits['l_min_um']} to {limits['l_max_um']} um"
+            f"target fullscale_current_ua = {targets['fullscale_current_ua']} at vcol = {targets['vcol']} needs "
+            f"an M2 length {reached} the model's {limits['l_min_um']} to {limits['l_max_um']} um"
         )
-    return length
+    return brentq(excess, limits["l_min_um"], limits["l_max_um"], xtol=1e-6)

@@ -1,6 +1,7 @@
 """ngspice runs through spicelib"""
 import os
 import re
+import subprocess
 from pathlib import Path
 
 from spicelib import RawRead
@@ -54,3 +55,57 @@ def run(deck, folder, name):
     except Exception as error:
         raise SizerError(f"ngspice run {name}: unreadable raw file ({error})") from None
     return raw, log
+
+
+def deck_text(deck, section, temp_c, params):
+    """A project deck with the kit at one section, the temperature and every size as .param lines."""
+    path = Path(deck)
+    try:
+        lines = path.read_text().splitlines()
+    except OSError as error:
+        raise SizerError(f"{path}: cannot read the deck ({error.strerror})") from None
+    if not lines or not lines[0].startswith("*"):
+        raise SizerError(f"{path}: a deck starts with a title line beginning with *")
+    header = [lines[0], f".lib {kit_library()} {section}", f".temp {temp_c:g}"]
+    header += [f".param {name}={value!r}" for name, value in sorted(params.items())]
+
+    # resolve includes from the current folder
+    body = []
+    for line in lines[1:]:
+        words = line.split()
+        if len(words) == 2 and words[0].lower() == ".include" and not Path(words[1]).is_absolute():
+            line = f".include {Path(words[1]).resolve()}"
+        body.append(line)
+    return "\n".join(header + body) + "\n"
+
+
+def run_deck(deck, folder, section="tt", temp_c=27.0, params=None):
+    """Run a project deck on one thread in its own folder and return what ngspice printed."""
+    from .params import read_params
+
+    values = read_params() if params is None else params
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "deck.spice").write_text(deck_text(deck, section, temp_c, values))
+    (folder / ".spiceinit").write_text("set num_threads=1\n")
+    try:
+        result = subprocess.run(["ngspice", "-b", "deck.spice"], cwd=folder, capture_output=True, text=True)
+    except FileNotFoundError:
+        raise SizerError("ngspice is not on the PATH") from None
+    (folder / "ngspice.out").write_text(result.stdout + result.stderr)
+    problem = re.search(r"^.*(error|could not|cannot|aborted|singular matrix|timestep too small).*$",
+                        result.stdout + result.stderr, re.I | re.M)
+    if result.returncode != 0 or problem:
+        detail = problem.group(0).strip() if problem else f"exit status {result.returncode}"
+        raise SizerError(f"ngspice run of {deck} failed ({detail}); see {folder / 'ngspice.out'}")
+    return result.stdout
+
+
+def printed_figures(text):
+    """Every figure printed as name = value, in the order printed."""
+    figures = {}
+    for line in text.splitlines():
+        match = re.match(r"^(\w+) = ([-+0-9.eE]+)\s*$", line.strip())
+        if match:
+            figures.setdefault(match.group(1), []).append(float(match.group(2)))
+    return figures

@@ -4,15 +4,14 @@ import tomllib
 from pathlib import Path
 
 from . import SizerError
-from .corners import ROOT
 
-TARGETS = ROOT / "design" / "targets.toml"
+TARGETS = Path("design/targets.toml")
 
 # field: (least, greatest); the reset level tops out at 2.1 V (design review R12)
 RANGES = {
     "fullscale_current_ua": (0.5, 2.0),
-    "vcol_v": (2.8, 3.1),
-    "vreset_v": (1.6, 2.1),
+    "vcol": (2.8, 3.1),
+    "vreset": (1.6, 2.1),
     "integration_range_v": (1.6, 2.1),
     "c_col_pf": (0.01, 1.0),
 }
@@ -41,9 +40,9 @@ def read_targets(path=TARGETS):
         if not least <= value <= greatest:
             raise SizerError(f"{path}: field {field} = {value} is outside {least} to {greatest}")
         targets[field] = float(value)
-    if targets["integration_range_v"] > targets["vreset_v"]:
+    if targets["integration_range_v"] > targets["vreset"]:
         raise SizerError(
             f"{path}: field integration_range_v = {targets['integration_range_v']} is above "
-            f"vreset_v = {targets['vreset_v']}, and the range runs from the reset level down to 0 V"
+            f"vreset = {targets['vreset']}, and the range runs from the reset level down to 0 V"
         )
     return targets

@@ -1,7 +1,5 @@
 #!/usr/bin/env python3
 """Hand-calculation sweeps"""
-import re
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -11,8 +9,11 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
+from pixel_sizer import SizerError
+from pixel_sizer.constants import EPSILON_0
 from pixel_sizer.params import read_params
-from pixel_sizer.spice import kit_library
+from pixel_sizer.spice import run_deck as run_project_deck
+
 CORNERS = [("tt", 27)] + [(p, t) for p in ("tt", "ss", "ff", "sf", "fs") for t in (-20, 85)]
 
 
@@ -22,7 +23,7 @@ DIODE_MJ = 0.44
 DIODE_PB_V = 0.729
 DIODE_CJSW_FF_UM = 0.036
 THICK_OXIDE_M = 11.6e-9
-EPSILON_OX = 3.9 * 8.854e-12
+EPSILON_OX = 3.9 * EPSILON_0
 
 
 def pixel_capacitance_ff(params, vpix=None):
@@ -39,18 +40,11 @@ def pixel_capacitance_ff(params, vpix=None):
 
 def run_deck(name, corner, temp, params, work):
     folder = work / f"{name}_{corner}_{temp}"
-    folder.mkdir(parents=True, exist_ok=True)
-    lib = kit_library()
-    text = (ROOT / "design/handcalc" / f"{name}.spice").read_text()
-    text = text.replace("CORNER_LIB", str(lib)).replace("TEMPERATURE", str(temp))
-    text = re.sub(r"CORNER$", corner, text, flags=re.M)
-    (folder / "deck.spice").write_text(text)
-    (folder / "params.spice").write_text("".join(f".param {k}={v}\n" for k, v in params.items()))
-    result = subprocess.run(["ngspice", "-b", "deck.spice"], cwd=folder, capture_output=True, text=True)
-    data = folder / f"{name}.txt"
-    if result.returncode != 0 or not data.exists():
-        sys.exit(f"handcalc: ngspice failed on {folder.name}")
-    return np.loadtxt(data)
+    try:
+        run_project_deck(ROOT / "design/handcalc" / f"{name}.spice", folder, corner, temp, params)
+    except SizerError as error:
+        sys.exit(f"handcalc: {error}")
+    return np.loadtxt(folder / f"{name}.txt")
 
 
 def threshold(data, vdd):

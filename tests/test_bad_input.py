@@ -1,6 +1,7 @@
 """Bad input to pixel-sizer"""
+import csv
 import json
-import shutil
+import re
 from pathlib import Path
 
 import pytest
@@ -25,8 +26,9 @@ def write_targets(folder, **changes):
     for line in TARGETS.read_text().splitlines():
         name = line.split("=")[0].strip()
         if name in changes:
-            line = f"{name} = {changes[name]}"
+            line = f"{name} = {changes.pop(name)}"
         lines.append(line)
+    assert not changes, f"design/targets.toml has no line for {', '.join(changes)}"
     path = folder / "targets.toml"
     path.write_text("\n".join(lines) + "\n")
     return path
@@ -88,32 +90,52 @@ def test_garbled_parameter_file(tmp_path, capsys):
 
 
 def test_reset_level_above_2v1_writes_nothing(tmp_path, capsys):
-    status, output = predict_command(tmp_path, "--targets", str(write_targets(tmp_path, vreset_v=2.11)))
+    status, output = predict_command(tmp_path, "--targets", str(write_targets(tmp_path, vreset=2.11)))
     assert status == 1
-    assert "vreset_v" in capsys.readouterr().err
+    assert "vreset = 2.11" in capsys.readouterr().err
     assert not output.exists()
 
 
-def edge_of_the_longest_model():
-    """The full-scale target at which the needed M2 length reaches the longest bin."""
+def model_edge(bound, vcol):
+    """The full-scale target that needs exactly M2's shortest or longest bin at one Vcol."""
     params = read_params(required=PARAMS_NEEDED)
     table = devices.load(devices.TABLE)
-    targets = {"vcol_v": 2.8, "vreset_v": 1.8, "fullscale_current_ua": 1.0}
-    current = float(full_scale_current(dict(params, vref=2.8), devices.device(table, "tt", PFET), 0.0)[0])
-    return params, table, targets, params["m2_l"] * current / table["devices"][PFET]["l_max_um"] * 1e6
+    targets = {"vcol": vcol, "vreset": 1.8, "fullscale_current_ua": 1.0}
+    edge = dict(params, vcol=vcol, m2_l=table["devices"][PFET][bound])
+    current = float(full_scale_current(edge, devices.device(table, "tt", PFET), 0.0)[0]) * 1e6
+    print(f"test_bad_input: {bound} is reached at {current:.3f} uA with Vcol = {vcol} V")
+    return params, table, targets, current
 
 
 def test_target_just_past_the_longest_model():
-    params, table, targets, edge = edge_of_the_longest_model()
-    print(f"test_bad_input: the longest M2 bin is reached at {edge:.3f} uA")
-    with pytest.raises(SizerError, match="fullscale_current_ua"):
+    params, table, targets, edge = model_edge("l_max_um", 2.8)
+    with pytest.raises(SizerError, match="fullscale_current_ua .* above the model"):
         sizing.m2_length_for(params, table, dict(targets, fullscale_current_ua=edge * 0.99))
     assert sizing.m2_length_for(params, table, dict(targets, fullscale_current_ua=edge * 1.01)) < 20.2
 
 
+def test_target_past_the_shortest_model():
+    params, table, targets, edge = model_edge("l_min_um", 3.1)
+    with pytest.raises(SizerError, match="fullscale_current_ua .* below the model"):
+        sizing.m2_length_for(params, table, dict(targets, fullscale_current_ua=edge * 1.01))
+    assert sizing.m2_length_for(params, table, dict(targets, fullscale_current_ua=edge * 0.99)) > 0.5
+
+
+def test_sized_prediction_lands_on_the_target(tmp_path, capsys):
+    for target in (0.8, 1.6):
+        status, output = predict_command(tmp_path, "--targets", str(write_targets(tmp_path, fullscale_current_ua=target)))
+        printed = capsys.readouterr().out
+        assert status == 0
+        length = float(re.search(r"M2 = \S+ x (\S+) um", printed).group(1))
+        rows = list(csv.DictReader(line for line in output.read_text().splitlines() if not line.startswith("#")))
+        current = float(rows[0]["i_fs_ua"])
+        print(f"test_bad_input: target {target} uA: M2 length {length:.2f} um, predicted {current:.4f} uA")
+        assert current == pytest.approx(target, rel=0.05)
+
+
 def test_target_outside_the_model_stops_the_command(tmp_path, capsys):
     # 0.5 uA at Vcol = 2.8 V needs M2 longer than any model bin
-    status, output = predict_command(tmp_path, "--targets", str(write_targets(tmp_path, fullscale_current_ua=0.5, vcol_v=2.8)))
+    status, output = predict_command(tmp_path, "--targets", str(write_targets(tmp_path, fullscale_current_ua=0.5, vcol=2.8)))
     assert status == 1
     assert "fullscale_current_ua" in capsys.readouterr().err
     assert not output.exists()
@@ -128,4 +150,27 @@ def test_ngspice_failure_names_the_run(tmp_path):
 def test_missing_kit(monkeypatch):
     monkeypatch.setenv("PDK_ROOT", "/nokit")
     with pytest.raises(SizerError, match="kit library is missing"):
+        spice.kit_library()
+
+
+def test_output_in_a_missing_folder(tmp_path, capsys):
+    output = tmp_path / "absent" / "predicted.csv"
+    status = cli.main(["predict", "--corners", "tt", "--output", str(output)])
+    assert status == 1
+    assert "does not exist" in capsys.readouterr().err
+    assert not (tmp_path / "absent").exists()
+
+
+def test_extraction_into_a_missing_folder(tmp_path, capsys):
+    output = tmp_path / "absent" / "devices.json"
+    status = cli.main(["extract", "--corners", "tt", "--output", str(output), "--work", str(tmp_path / "work")])
+    assert status == 1
+    assert "does not exist" in capsys.readouterr().err
+    assert not (tmp_path / "absent").exists()
+    assert not (tmp_path / "work").exists()
+
+
+def test_unset_kit_stops_the_tool(monkeypatch):
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    with pytest.raises(SizerError, match="PDK_ROOT is not set"):
         spice.kit_library()

@@ -3,7 +3,7 @@ import importlib.util
 from pathlib import Path
 
 import pytest
-from bench import run_at_tt
+from bench import run_bench
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -18,7 +18,7 @@ def load_handcalc():
 @pytest.fixture(scope="module")
 def figures(tmp_path_factory):
     print("test_cpix: running the reset testbench at tt on the schematic netlist")
-    return run_at_tt(ROOT / "benches/reset.spice", tmp_path_factory.mktemp("reset"))
+    return run_bench(ROOT / "benches/reset.spice", tmp_path_factory.mktemp("reset"))
 
 
 def test_cpix_matches_hand_calculation(figures):

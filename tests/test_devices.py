@@ -2,16 +2,17 @@
 import importlib.util
 import json
 import math
-import subprocess
+import re
 from pathlib import Path
 
 import pytest
+from bench import run_bench
 
 from pixel_sizer import SizerError, cli, devices, spice
+from pixel_sizer.constants import EPSILON_0
 
 ROOT = Path(__file__).resolve().parent.parent
 TABLE = ROOT / "data" / "devices.json"
-EPSILON_0 = 8.8541878128e-12
 
 
 @pytest.fixture(scope="module")
@@ -54,13 +55,29 @@ def test_tt_extraction_matches_committed_table(fresh, committed):
     for key, value in new[devices.DIODE].items():
         assert value == pytest.approx(old[devices.DIODE][key], rel=0.01), f"diode {key}"
 
-    # compare Avt and model limits
+    # compare MR's overlap and leak
+    assert new[devices.NFET]["cgd_f_um"] == pytest.approx(old[devices.NFET]["cgd_f_um"], rel=0.01)
+    print(f"test_devices: MR leak {new[devices.NFET]['i_off_a'] * 1e12:.4f} pA, "
+          f"committed {old[devices.NFET]['i_off_a'] * 1e12:.4f} pA")
+    assert new[devices.NFET]["i_off_a"] == pytest.approx(old[devices.NFET]["i_off_a"], rel=0.02)
+
+    # compare model limits
     for kind in (devices.PFET, devices.NFET):
-        now, then = fresh["devices"][kind], committed["devices"][kind]
-        print(f"test_devices: {kind} Avt {now['avt_v_um'] * 1e3:.2f} mV um, committed {then['avt_v_um'] * 1e3:.2f} mV um")
+        for key in ("w_min_um", "w_max_um", "l_min_um", "l_max_um", "model"):
+            assert fresh["devices"][kind][key] == committed["devices"][kind][key], f"{kind} {key}"
+
+    # compare Avt and the full-scale sensitivity of each size
+    assert fresh["mismatch"]["seed"] == committed["mismatch"]["seed"]
+    for role in devices.MISMATCH_ROLES:
+        now, then = fresh["mismatch"][role], committed["mismatch"][role]
+        print(f"test_devices: {role} Avt {now['avt_v_um'] * 1e3:.2f} mV um, committed {then['avt_v_um'] * 1e3:.2f} mV um")
         assert now["avt_v_um"] == pytest.approx(then["avt_v_um"], rel=0.10)
-        for key in ("w_min_um", "w_max_um", "l_min_um", "l_max_um", "model", "avt_samples", "avt_w_um", "avt_l_um"):
-            assert now[key] == then[key], f"{kind} {key}"
+        assert now["vt_v"] == pytest.approx(then["vt_v"], abs=2e-3)
+        for key in ("w_um", "l_um", "model"):
+            assert now[key] == then[key], f"{role} {key}"
+        if role != "nfet":
+            assert now["di_dvt_a_v"] == pytest.approx(then["di_dvt_a_v"], rel=0.05), f"{role} dI/dVt"
+            assert now["i_a"] == pytest.approx(then["i_a"], rel=0.01), f"{role} current"
 
 
 def test_cox_against_oxide_thickness(committed):
@@ -96,29 +113,11 @@ def test_vtp_against_handcalc(committed, tmp_path):
 def test_vtn_body_effect_against_model_vth(committed, tmp_path):
     vsb = 2.0
     index = committed["conditions"]["vsb_v"].index(vsb)
-    width, length = devices.NFET_SIZE
-    deck = "\n".join([
-        "* nfet threshold from the model's operating point",
-        f".lib {spice.kit_library()} tt",
-        ".temp 27",
-        "vg g 0 2",
-        f"vb b 0 {-vsb}",
-        f"vd d 0 {devices.VDS_TRIODE}",
-        f"xn d g 0 b sky130_fd_pr__nfet_g5v0d10v5 w={width} l={length}",
-        ".control",
-        "set num_threads=1",
-        "op",
-        "let vth = @m.xn.msky130_fd_pr__nfet_g5v0d10v5[vth]",
-        "print vth",
-        ".endc",
-        ".end",
-    ]) + "\n"
-    (tmp_path / "vth.spice").write_text(deck)
+    assert devices.NFET_SIZE == (1.0, 1.0) and devices.VDS_TRIODE == 0.05, "tests/cases/nfet_vth.spice lags the sweep"
     print(f"test_devices: running the model's own vth at Vsb = {vsb} V")
-    result = subprocess.run(["ngspice", "-D", "ngbehavior=hsa", "-b", "vth.spice"], cwd=tmp_path, capture_output=True, text=True)
-    lines = [line for line in result.stdout.splitlines() if line.startswith("vth = ")]
-    assert result.returncode == 0 and lines, result.stdout[-2000:] + result.stderr[-2000:]
-    expected = float(lines[0].split("=")[1])
+    figures = run_bench(ROOT / "tests/cases/nfet_vth.spice", tmp_path)
+    assert len(figures.get("vth", [])) == 1, "the deck printed no vth"
+    expected = figures["vth"][0]
     measured = devices.device(committed, "tt", devices.NFET)["vt_vsb_v"][index]
     print(f"test_devices: VtN at Vsb = {vsb} V {measured:.4f} V in the table, model vth {expected:.4f} V")
     assert measured == pytest.approx(expected, abs=0.030)
@@ -210,3 +209,48 @@ def test_oxide_capacitance_needs_a_flat_top():
         devices.oxide_capacitance([1e-13, 0.979 * 3e-13, 3e-13], area, "cox")
     with pytest.raises(SizerError, match="still changing"):
         devices.oxide_capacitance([1e-13, 3e-13, 0.979 * 3e-13], area, "cox")
+
+
+def test_junction_against_the_model(committed):
+    # the kit's tt card for diode_pw2nd_05v5: cj 1.35 fF/um2, cjsw 0.036 fF/um, pb 0.729 V, mj 0.44
+    diode = devices.device(committed, "tt", devices.DIODE)
+    reverse = 1.35e-15 * (1 + committed["conditions"]["diode_reverse_v"] / 0.729) ** -0.44
+    print(f"test_devices: Cj {diode['cj0_f_um2'] * 1e15:.4f} fF/um2 at 0 V, {diode['cj_f_um2'] * 1e15:.4f} at 1.8 V "
+          f"(hand 1.35 and {reverse * 1e15:.4f})")
+    assert diode["cj0_f_um2"] == pytest.approx(1.35e-15, rel=0.05)
+    assert diode["cjsw0_f_um"] == pytest.approx(0.036e-15, rel=0.05)
+    assert diode["cj_f_um2"] == pytest.approx(reverse, rel=0.05)
+
+
+def test_overlap_against_the_model(committed):
+    # the card's cgdo carries a thickness ratio that is 1 at tt, so its leading number is the overlap per metre
+    cards = devices.model_bins(spice.kit_library(), "tt", devices.NFET)
+    width, length = committed["conditions"]["mr_w_um"], committed["conditions"]["mr_l_um"]
+    card = next(card for card in cards
+                if card["wmin"] * 1e6 <= width < card["wmax"] * 1e6 and card["lmin"] * 1e6 <= length < card["lmax"] * 1e6)
+    cgdo = float(re.match(r"\{?\s*([-+0-9.eE]+)", str(card["cgdo"])).group(1)) * 1e-6
+    measured = devices.device(committed, "tt", devices.NFET)["cgd_f_um"][0]
+    print(f"test_devices: MR overlap {measured * 1e15:.4f} fF/um off at 0 V gate, card cgdo {cgdo * 1e15:.4f} fF/um")
+    assert measured == pytest.approx(cgdo, rel=0.30)
+
+
+def test_full_scale_bias_hand():
+    # 8 / (0.42 * 3.3) = 5.77201, 0.5 / (0.42 * 3.0) = 0.396825; 0.3 * 0.396825 / 6.16883 = 0.0192982 V
+    vsd2, vsd3 = devices.full_scale_bias(3.3, 3.0, (0.42, 8.0), (0.42, 0.5))
+    print(f"test_devices: full-scale bias Vsd2 {vsd2 * 1e3:.2f} mV, Vsd3 {vsd3 * 1e3:.2f} mV")
+    assert vsd3 == pytest.approx(0.0192982, rel=1e-5)
+    assert vsd2 + vsd3 == pytest.approx(0.3, rel=1e-12)
+
+
+def test_loader_short_overlap_list(tmp_path, committed):
+    table = json.loads(json.dumps(committed))
+    table["corners"]["tt"][devices.NFET]["cgd_f_um"].pop()
+    with pytest.raises(SizerError, match="cgd_f_um needs one value for each conditions.overlap_gate_v"):
+        devices.load(write(tmp_path / "short.json", table))
+
+
+def test_loader_missing_mismatch_role(tmp_path, committed):
+    table = json.loads(json.dumps(committed))
+    del table["mismatch"]["m3"]
+    with pytest.raises(SizerError, match=r"missing field mismatch\.m3"):
+        devices.load(write(tmp_path / "no_m3.json", table))

@@ -1,35 +1,36 @@
-"""Tool predictions against ngspice at tt"""
+"""Tool predictions against ngspice"""
+import re
+import subprocess
 from pathlib import Path
 
 import numpy as np
 import pytest
-from bench import run_at_tt
+from bench import run_bench
 
 from pixel_sizer import predict
 from pixel_sizer.params import read_params
 
 ROOT = Path(__file__).resolve().parent.parent
-BENCH = ROOT / "tests/cases/pixel_predict.spice"
+CASES = ROOT / "tests/cases"
+
+# every relative tolerance stays below 1/3, so a factor of 2 either way fails
+TOLERANCE = 0.30
 
 
-def run_bench(folder, params):
-    extra = [
-        f".param vdd={params['vdd']} vreset={params['vreset']} vref={params['vref']}",
-        f".include {ROOT / 'netlist/pixel.spice'}",
-    ]
-    figures = {name: values[0] for name, values in run_at_tt(BENCH, folder, extra).items()}
+@pytest.fixture(scope="module")
+def params():
+    return read_params(ROOT / "design/params.tcl", required=predict.PARAMS_NEEDED)
+
+
+@pytest.fixture(scope="module")
+def measured(tmp_path_factory, params):
+    folder = tmp_path_factory.mktemp("predict")
+    print("test_prediction: running the pixel testbench at tt on the schematic netlist")
+    figures = {name: values[0] for name, values in run_bench(CASES / "pixel_predict.spice", folder).items()}
     for name in ("i_fullscale", "range_v", "cpix"):
         assert name in figures, f"the prediction testbench printed no {name}"
     transfer = np.loadtxt(folder / "transfer.txt")
     assert transfer.ndim == 2 and len(transfer) > 100, "the transfer sweep wrote too few points"
-    return figures, transfer
-
-
-@pytest.fixture(scope="module")
-def measured(tmp_path_factory):
-    params = read_params(ROOT / "design/params.tcl", required=predict.PARAMS_NEEDED)
-    print("test_prediction: running the pixel testbench at tt on the schematic netlist")
-    figures, transfer = run_bench(tmp_path_factory.mktemp("predict"), params)
 
     # G_pix from a straight line over the linearity window
     vpix, current = transfer[:, 0], transfer[:, 1]
@@ -58,8 +59,7 @@ def test_gpix_sign_and_size(measured, predicted):
     report("G_pix (uA/V)", predicted["gpix_ua_v"], measured["gpix_ua_v"])
     assert measured["gpix_ua_v"] < 0, "the pixel current should fall as Vpix rises"
     assert np.sign(predicted["gpix_ua_v"]) == np.sign(measured["gpix_ua_v"])
-    # eq. (5) leaves out M3's drop and the Vsd^2 term, so allow 35 %, well inside a factor of 2
-    assert predicted["gpix_ua_v"] == pytest.approx(measured["gpix_ua_v"], rel=0.35)
+    assert predicted["gpix_ua_v"] == pytest.approx(measured["gpix_ua_v"], rel=TOLERANCE)
 
 
 def test_full_scale_current(measured, predicted):
@@ -72,12 +72,78 @@ def test_pixel_capacitance(measured, predicted):
     assert predicted["cpix_ff"] == pytest.approx(measured["cpix"] * 1e15, rel=0.25)
 
 
-def test_integration_range(measured, predicted):
-    report("range (V)", predicted["range_v"], measured["range_v"])
-    assert predicted["range_v"] == pytest.approx(measured["range_v"], rel=0.05)
+def test_reset_loss(measured, predicted, params):
+    # the schematic pixel has no RST wire, so its loss is MR's channel and overlap alone
+    tool = predicted["loss_channel_mv"] + predicted["loss_overlap_mv"]
+    spice = (params["vreset"] - measured["range_v"]) * 1e3
+    report("reset loss (mV)", tool, spice)
+    assert spice > 0, "the reset should pull Vpix below the reset level"
+    assert tool == pytest.approx(spice, rel=TOLERANCE)
 
 
 def test_linearity(measured, predicted):
     report("linearity (%)", predicted["linearity_pct"], measured["linearity_pct"])
-    # the deviation is a small difference of large currents, so allow 40 %, still inside a factor of 2
-    assert predicted["linearity_pct"] == pytest.approx(measured["linearity_pct"], rel=0.40)
+    assert predicted["linearity_pct"] == pytest.approx(measured["linearity_pct"], rel=TOLERANCE)
+
+
+def coupling(netlist, first, second):
+    """Capacitance in F between two nets of an extracted netlist, or None."""
+    for one, other in ((first, second), (second, first)):
+        match = re.search(rf"^C\S+ {re.escape(one)} {re.escape(other)} (\S+)$", netlist, re.M)
+        if match:
+            return float(match.group(1))
+    return None
+
+
+@pytest.fixture(scope="module")
+def extracted_tile():
+    print("test_prediction: extracting the tile with signoff extract")
+    done = subprocess.run(["signoff", "extract", "signoff/column.toml", "pixel_tile"], cwd=ROOT,
+                          capture_output=True, text=True)
+    assert done.returncode == 0, done.stdout[-2000:] + done.stderr[-2000:]
+    return ROOT / "build/extracted/pixel_tile.spice"
+
+
+def test_rst_wire_matches_the_extracted_tile(params, extracted_tile):
+    netlist = extracted_tile.read_text()
+
+    # take each row line's coupling to the pixels of its own row
+    couplings = [coupling(netlist, f"RST[{row}]", f"xr{row}c{column}_pix") for row in range(4) for column in range(4)]
+    assert None not in couplings, "a pixel of the tile has no RST to PIX coupling"
+    extracted = max(couplings) * 1e15
+    print(f"test_prediction: RST to PIX {extracted:.4f} fF extracted, {params['c_rst_wire']} fF in design/params.tcl")
+    assert params["c_rst_wire"] == pytest.approx(extracted, rel=0.05)
+
+
+def test_reset_loss_on_the_extracted_tile(params, extracted_tile, predicted, tmp_path):
+    # keep the reset testbench's top level and put the extracted tile in place of the schematic cells,
+    # whose inner nets it names xr0c0_pix in place of xr0c0.PIX
+    bench = (ROOT / "benches/reset.spice").read_text().splitlines()
+    top = [re.sub(r"(xdut\.xr\dc\d)\.PIX", r"\1_pix", line) for line in bench[:bench.index("**.ends")]]
+    (tmp_path / "reset_extracted.spice").write_text("\n".join(top + [f".include {extracted_tile}", ".end"]) + "\n")
+    print("test_prediction: running the reset testbench at tt on the extracted tile")
+    figures = run_bench(tmp_path / "reset_extracted.spice", tmp_path / "run")
+    assert len(figures.get("range_v", [])) == 4, "the reset testbench printed no range_v for each corner pixel"
+    spice = (params["vreset"] - min(figures["range_v"])) * 1e3
+    report("reset loss on the tile (mV)", predicted["reset_loss_mv"], spice)
+    assert predicted["reset_loss_mv"] == pytest.approx(spice, rel=TOLERANCE)
+
+
+def test_mr_leak_at_ff_hot(tmp_path):
+    print("test_prediction: running MR's leak into a pixel at 0 V at ff 85 C")
+    figures = run_bench(CASES / "mr_leak.spice", tmp_path, "ff", 85.0)
+    assert len(figures.get("i_leak_pa", [])) == 1, "the leak testbench printed no i_leak_pa"
+    (row,) = predict.predict(corners="ff_hot")
+    report("MR leak at ff 85 C (pA)", row["i_mr_leak_pa"], figures["i_leak_pa"][0])
+    assert figures["i_leak_pa"][0] > 0, "MR should leak from the reset level into the pixel"
+    assert row["i_mr_leak_pa"] == pytest.approx(figures["i_leak_pa"][0], rel=TOLERANCE)
+
+
+def test_fpn_against_monte_carlo(tmp_path, predicted):
+    print("test_prediction: running 40 pixel pairs at full scale under tt_mm")
+    figures = run_bench(CASES / "fpn_pairs.spice", tmp_path, "tt_mm", 27.0)
+    pairs = figures.get("pair_pct", [])
+    assert len(pairs) == 40, f"the testbench printed {len(pairs)} pair_pct values, 40 expected"
+    sigma = float(np.std(pairs, ddof=1))
+    report("FPN (%)", predicted["fpn_pct"], sigma)
+    assert predicted["fpn_pct"] == pytest.approx(sigma, rel=TOLERANCE)

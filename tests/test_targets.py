@@ -7,8 +7,8 @@ from pixel_sizer.targets import RANGES, read_targets
 
 GOOD = {
     "fullscale_current_ua": 1.0,
-    "vcol_v": 3.0,
-    "vreset_v": 1.8,
+    "vcol": 3.0,
+    "vreset": 1.8,
     "integration_range_v": 1.6,
     "c_col_pf": 1.0,
 }
@@ -30,7 +30,7 @@ def test_each_field_just_past_its_limits(tmp_path, field):
     for value in (least * 0.995, greatest * 1.005):
         values = dict(GOOD, **{field: value})
         if field == "integration_range_v":
-            values["vreset_v"] = 2.1
+            values["vreset"] = 2.1
         print(f"test_targets: {field} = {value}")
         with pytest.raises(SizerError, match=field):
             read_targets(write(tmp_path, values))
@@ -41,19 +41,19 @@ def test_each_field_at_its_limits(tmp_path, field):
     for value in RANGES[field]:
         values = dict(GOOD, **{field: value})
         if field == "integration_range_v":
-            values["vreset_v"] = 2.1
-        values["integration_range_v"] = min(values["integration_range_v"], values["vreset_v"])
+            values["vreset"] = 2.1
+        values["integration_range_v"] = min(values["integration_range_v"], values["vreset"])
         assert read_targets(write(tmp_path, values))[field] == value
 
 
 def test_reset_level_just_above_2v1(tmp_path):
-    with pytest.raises(SizerError, match="vreset_v = 2.11"):
-        read_targets(write(tmp_path, dict(GOOD, vreset_v=2.11)))
+    with pytest.raises(SizerError, match="vreset = 2.11"):
+        read_targets(write(tmp_path, dict(GOOD, vreset=2.11)))
 
 
 def test_range_above_reset_level(tmp_path):
     with pytest.raises(SizerError, match="integration_range_v"):
-        read_targets(write(tmp_path, dict(GOOD, vreset_v=1.7, integration_range_v=1.75)))
+        read_targets(write(tmp_path, dict(GOOD, vreset=1.7, integration_range_v=1.75)))
 
 
 def test_missing_file(tmp_path):
@@ -81,8 +81,8 @@ def test_unknown_field(tmp_path):
 
 
 def test_text_in_place_of_a_number(tmp_path):
-    with pytest.raises(SizerError, match="vcol_v is not a number"):
-        read_targets(write(tmp_path, dict(GOOD, vcol_v="3.0")))
+    with pytest.raises(SizerError, match="vcol is not a number"):
+        read_targets(write(tmp_path, dict(GOOD, vcol="3.0")))
 
 
 def test_unknown_corner():

@@ -41,11 +41,11 @@ C {devices/gnd.sym} 100 -310 0 0 {name=l14 lab=0}
 C {devices/vsource.sym} 100 -200 0 0 {name=VSELB value="\{vdd\}"}
 C {devices/lab_pin.sym} 100 -230 0 0 {name=l15 lab=SELB}
 C {devices/gnd.sym} 100 -170 0 0 {name=l16 lab=0}
-C {devices/vsource.sym} 1300 -420 0 0 {name=VCOL value="\{vref\}"}
+C {devices/vsource.sym} 1300 -420 0 0 {name=VCOL value="\{vcol\}"}
 C {devices/lab_pin.sym} 1300 -450 0 0 {name=l17 lab=COL}
 C {devices/gnd.sym} 1300 -390 0 0 {name=l18 lab=0}
 C {devices/code_shown.sym} 20 60 0 0 {name=PARAMS only_toplevel=true
-value="tcleval(.param vdd=$vdd vreset=$vreset vref=$vref dv=0.05)"}
+value="tcleval(.param vdd=$vdd vreset=$vreset vcol=$vcol dv=0.05)"}
 C {devices/code_shown.sym} 620 60 0 0 {name=CONTROL only_toplevel=true value=".control
 set num_threads=1
 tran 1n 6.1u 0 2n

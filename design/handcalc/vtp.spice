@@ -1,7 +1,4 @@
 * M2 threshold sweep
-.lib CORNER_LIB CORNER
-.include params.spice
-.temp TEMPERATURE
 vs s 0 {vdd}
 vd d 0 {vdd-0.05}
 vg g 0 {vdd}

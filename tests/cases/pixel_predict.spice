@@ -1,10 +1,11 @@
 * Pixel testbench for the prediction test
+.include netlist/pixel.spice
 XDUT VDD 0 VRESET RST SELB COL pixel
 VVDD VDD 0 {vdd}
 VVRESET VRESET 0 pwl(0 0 1u 0 1.005u {vreset} 3.2u {vreset} 3.21u {vreset+dv})
 VRST RST 0 pwl(0 {vdd} 2u {vdd} 2.005u 0 3.1u 0 3.105u {vdd})
 VSELB SELB 0 0
-VCOL COL 0 {vref}
+VCOL COL 0 {vcol}
 .param dv=0.05
 
 .control
