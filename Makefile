@@ -1,5 +1,7 @@
 # Column build
-PDK_ROOT ?= /opt/pdk
+ifeq ($(strip $(PDK_ROOT)),)
+$(error PDK_ROOT is not set; point it at the folder that holds the sky130A kit)
+endif
 PDK ?= sky130A
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 PYTHON ?= python3
@@ -29,20 +31,22 @@ layout: $(LAYOUTS)
 build/mag/pixel.mag: layout/pixel.tcl layout/draw.tcl design/params.tcl
 	mkdir -p build/mag build/gds
 	$(MAGIC) layout/pixel.tcl </dev/null
+	@echo "layout: wrote build/mag/pixel.mag and build/gds/pixel.gds"
 
 build/mag/pixel_tile.mag: layout/pixel_tile.tcl layout/draw.tcl build/mag/pixel.mag
 	mkdir -p build/mag build/gds
 	$(MAGIC) layout/pixel_tile.tcl </dev/null
+	@echo "layout: wrote build/mag/pixel_tile.mag and build/gds/pixel_tile.gds"
 
-# device table from the kit's models at every corner
+# device table from the kit's models at every corner, rerun after a size of MR, M2 or M3 changes
 devices:
-	PDK_ROOT=$(PDK_ROOT) $(PYTHON) -m pixel_sizer.cli extract --corners all
+	$(PYTHON) -m pixel_sizer.cli extract --corners all
 
 # predicted figures from the parameter file and the device table
 predict: design/predicted.csv
 
 design/predicted.csv: design/params.tcl data/devices.json $(wildcard pixel_sizer/*.py)
-	PDK_ROOT=$(PDK_ROOT) $(PYTHON) -m pixel_sizer.cli predict
+	$(PYTHON) -m pixel_sizer.cli predict
 
 signoff: netlist layout
 	signoff run signoff/column.toml

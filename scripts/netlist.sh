@@ -10,7 +10,10 @@ fi
 schematic=$1
 output=$2
 root=$(cd "$(dirname "$0")/.." && pwd)
-: "${PDK_ROOT:=/opt/pdk}"
+if [ -z "${PDK_ROOT:-}" ]; then
+    echo "netlist.sh: PDK_ROOT is not set; point it at the folder that holds the sky130A kit" >&2
+    exit 1
+fi
 : "${PDK:=sky130A}"
 export PDK_ROOT PDK
 rcfile=$PDK_ROOT/$PDK/libs.tech/xschem/xschemrc
