@@ -2,10 +2,12 @@ Design review findings
 ======================
 
 The column plan was reviewed before any design work by reviewers who had only
-the requirements and the plan. Each finding below was fixed in the plan, and
-no requirement or limit was eased. This table tracks the test or run that
-covers each finding in the project. A finding marked open is not covered yet,
-and the step of the plan that will cover it is named.
+the requirements and the plan. A second round (R17 to R30) reviewed the pixel,
+the tile and the equation engine as built, together with the conveyor part of
+the plan. Each finding below was fixed in the plan, and no requirement or limit
+was eased. These tables track the test or run that covers each finding in the
+project. A finding marked open is not covered yet, and the step of the plan
+that will cover it is named.
 
 Serious findings
 ----------------
@@ -30,7 +32,7 @@ Serious findings
        headroom with the body-effect VtN at sf -20 C and VREF = 3.1 V is
        tests/test_conveyor_model.py::test_headroom_at_sf_cold_needs_body_effect,
        which also shows the zero-Vsb VtN giving the wrong answer. The
-       quiescent and rin rows are open until the conveyor (plan step 3).
+       quiescent and rin rows are open until the conveyor (plan step 4).
    * - R2
      - feedback_narrowed cannot push rin_ratio past 0.25, because MF runs in
        weak inversion at the minimum pixel current.
@@ -38,7 +40,8 @@ Serious findings
      - The sizer predicts the ratio with MF at the kit minimum before the fault
        is written, and an own r_col check or a listed miss takes its place if
        the row cannot fail.
-     - Open. Conveyor (plan step 3), fault feedback_narrowed.
+     - Open. Conveyor and sizing tool (plan steps 4 and 6), fault
+       feedback_narrowed.
    * - R3
      - MF channel noise reaches Z above the loop bandwidth and dominates the
        input-referred noise over a 1 GHz band.
@@ -49,7 +52,7 @@ Serious findings
        (tests/test_noise.py::test_conveyor_noise_hand and
        test_conveyor_noise_follows_the_column_capacitance). The noise
        prediction test against .noise is open until the noise testbench
-       (plan step 5).
+       (plan step 7).
    * - R4
      - The noise testbench at full scale reads NaN with MR fully on, and kT/C
        is counted twice at the reset level.
@@ -58,14 +61,16 @@ Serious findings
        reset-level sum and kT/C is added once.
      - kT/C is counted once in tests/test_noise.py::
        test_input_referred_noise_counts_kt_over_c_once. The noise testbench
-       with RST = 0 V and VRESET = 0 V at full scale is open (plan step 5).
+       with RST = 0 V and VRESET = 0 V at full scale is open (plan step 7).
    * - R5
      - Dark current limits the dynamic range to about 50 dB at 85 C, and the
        default gmin inflates the dark current at 27 C.
      - serious
      - The dark transient sets gmin to 1e-18 S. The hot-corner limit is kept as
        the first attempt toward out of reach.
-     - Open. Noise testbench (plan step 5), pending row stretch:dynamic_range.
+     - The dark transient is open (noise testbench, plan step 7). The
+       hot-corner analysis is the first of the three attempts on the pending
+       row stretch:dynamic_range (see R17).
    * - R6
      - The CI time budget does not close on a 2-core machine.
      - serious
@@ -79,20 +84,20 @@ Serious findings
      - serious
      - r_col comes from .tf at the reset-level operating point, and the ratio
        is printed only when both values are positive.
-     - Open. rin testbench (plan step 3).
+     - Open. rin testbench (plan step 4).
    * - R8
      - A standing current into X is counted as pixel current, so FPN reads low
        and a low full-scale current reads high.
      - serious
      - Every pixel-current figure subtracts the output with every SELB high in
        the same run and sample.
-     - Open. transfer and fpn testbenches (plan step 3).
+     - Open. transfer and fpn testbenches (plan step 5).
    * - R9
      - Nothing judged the conveyor's stability, and a small tail current gave
        52 % overshoot at sf -20 C with 1 pF on X.
      - serious
      - Binding row stability, at 10 fF and 1 pF on the column.
-     - Open. step testbench (plan step 3), row spec:stability.
+     - Open. step testbench (plan step 5), row spec:stability.
    * - R10
      - Mobility taken at the gm peak predicts 1.2 to 1.6 times too much
        current.
@@ -139,7 +144,7 @@ Minor findings
        measured.
      - minor
      - C_pix is measured inside the noise deck as well.
-     - Open. Noise testbench (plan step 5).
+     - Open. Noise testbench (plan step 7).
    * - R14
      - gpix_sense is caught only if the predictions are recomputed.
      - minor
@@ -155,7 +160,7 @@ Minor findings
      - data/devices.json holds each model's W and L limits
        (tests/test_devices.py), and a full-scale target that needs M2 longer
        than the largest bin stops the tool by field name
-       (tests/test_bad_input.py). The whole sizing tool is plan step 4.
+       (tests/test_bad_input.py). The whole sizing tool is plan step 6.
    * - R16
      - Settling needs the standing current that the plan called optional.
        Without it the X pole at 1 pF sits at 0.57 MHz at 85 C, and 0.5 %
@@ -163,5 +168,144 @@ Minor findings
      - minor
      - The standing current is a sized part of the conveyor inside the 5 uA
        budget, and its extra MF noise is in the noise budget.
-     - Open. Conveyor and settle testbench (plan step 3), pending row
+     - Open. Conveyor and settle testbench (plan steps 4 and 7), pending row
        stretch:settling.
+
+Second round: serious findings
+------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R17
+     - At 85 C the photodiode's dark current fills the integration range in
+       2.2 to 3.4 ms, yet the dynamic range read 51.5 dB.
+     - serious
+     - The swing is the range less the dark signal, and a saturated pixel
+       gets 0 dB and a saturation time.
+     - pixel_sizer.noise.dynamic_range_db and saturation_time_s, with
+       tests/test_noise.py::test_dynamic_range_just_below_and_past_saturation
+       and test_saturation_time_hand. design/predicted.csv gives t_sat_ms and
+       dr_pixel_db at every corner. The hot-corner figure is the first
+       attempt on the pending row stretch:dynamic_range. The noise testbench
+       is plan step 7.
+   * - R18
+     - feedback_narrowed cannot fail rin_ratio, and an r_col check predicted
+       from the patched file moves with the patch.
+     - serious
+     - The r_col prediction test sizes from design/targets.toml in-process.
+     - Open. Sizing tool (plan step 6), pending row fault:feedback_narrowed.
+   * - R19
+     - MF's polarity, the output node and the standing source were not fixed.
+     - serious
+     - MF is a pfet with its source on X and drain on Z, Z held at 1.5 V.
+     - Open. Conveyor schematic, LVS and benches (plan step 4).
+   * - R20
+     - A 0.25 uA standing current cannot meet stability and settling together.
+     - serious
+     - About 0.75 uA standing current with Cc about 2 pF, and the overshoot
+       estimate I_tail C_col / (2 n^2 Cc I_F).
+     - Open. Conveyor and step testbench (plan steps 4 and 5).
+   * - R21
+     - Overshoot and settling can read falsely small.
+     - serious
+     - Overshoot against the step with reltol at most 1e-5, and settling on
+       the pixel current.
+     - Open. step and settle testbenches (plan steps 5 and 7).
+   * - R22
+     - The integration-range test could not fail, and two tolerances were
+       above 1/3.
+     - serious
+     - Compare the reset loss itself, model the feedthrough, and keep every
+       tolerance at or below 0.30.
+     - tests/test_prediction.py::test_reset_loss (schematic pixel, channel
+       and overlap) and test_reset_loss_on_the_extracted_tile (with the RST
+       wire); every tolerance in that file is 0.30 or less. A run on a copy
+       with each loss term multiplied by 10, and with the sign of the overlap
+       and of the wire term flipped, failed these tests. The sign of the
+       channel term, about a tenth of the schematic loss, is not caught.
+   * - R23
+     - Fixed VREF and VRESET break the supply crossings.
+     - serious
+     - VREF = VDD - 0.3 V and VRESET = VDD - 1.5 V at the crossings.
+     - Open. Conveyor crossings (plan step 4) and the rest (plan step 7),
+       pending row study:corner_crossings. The reset crossings in Pixel
+       design held VRESET at 1.8 V.
+   * - R24
+     - The model set was never named.
+     - serious
+     - Every simulation names the combined set, and the conveyor keeps its
+       margins down to 0.14 uA.
+     - The README and Pixel design name libs.tech/combined/sky130.lib.spice,
+       which pixel_sizer.spice loads and signoff's run decks include. The
+       crossing with the other set is open (plan step 4).
+
+Second round: minor findings
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R25
+     - The FPN prediction read about 16 % low.
+     - minor
+     - Avt at the devices' own sizes and dI/dVt from a sweep at their own
+       bias.
+     - data/devices.json holds Avt and the full-scale slope of M2 and M3 at
+       their own sizes (tests/test_devices.py).
+       tests/test_prediction.py::test_fpn_against_monte_carlo holds the
+       prediction against 40 tt_mm pixel pairs of the schematic (0.389
+       against 0.365 %).
+   * - R26
+     - ``pixel-sizer predict --targets`` printed the sized M2 and predicted
+       the old one.
+     - minor
+     - The predictions use the sized parameters.
+     - tests/test_bad_input.py::test_sized_prediction_lands_on_the_target
+       holds the predicted full-scale current within 5 % of 0.8 and 1.6 uA
+       targets.
+   * - R27
+     - MR leaks 2.3 pA into a discharged pixel at tt 27 C and 121 pA at
+       ff 85 C.
+     - minor
+     - The dark signal near full scale counts it.
+     - data/devices.json holds MR's leak at its own size, design/predicted.csv
+       gives i_mr_leak_pa and dark_fs_v, and
+       tests/test_prediction.py::test_mr_leak_at_ff_hot holds it against an
+       ngspice operating point. The dark transient is plan step 7.
+   * - R28
+     - The reset loss was credited to charge injection alone.
+     - minor
+     - Pixel design names the feedthrough, and the prediction models it.
+     - Pixel design, section Reset loss, splits the loss at every corner.
+       tests/test_prediction.py::test_rst_wire_matches_the_extracted_tile and
+       test_reset_loss_on_the_extracted_tile.
+   * - R29
+     - One voltage had three names, the decks ran only through a test helper,
+       and ``make`` rewrote files without naming them.
+     - minor
+     - One name for the column voltage, the decks that run alone and how,
+       and ``make`` names every file it writes.
+     - ``vcol`` in design/targets.toml, design/params.tcl and pixel_sizer.
+       The README, section Running a deck by hand, and ``pixel-sizer run``,
+       which the tests use too. tests/test_setup.py runs the installed command
+       from a copy of the project and ``make`` without PDK_ROOT.
+   * - R30
+     - The engine had no saturation-charge or voltage-per-electron function.
+     - minor
+     - Both are functions with tests.
+     - pixel_sizer.pixel.saturation_charge and conversion_gain_v, with
+       tests/test_pixel_model.py::test_conversion_gain_in_volts_and_saturation_charge_hand,
+       and columns of design/predicted.csv. The datasheet is plan step 8.

@@ -8,10 +8,10 @@ You need two commands on a fresh machine:
 
 | Command | What it does |
 |---|---|
-| `make` | netlists the schematics and testbenches with xschem and generates the Magic layouts of the default design into build/ |
+| `make` | netlists the schematics and testbenches with xschem, generates the Magic layouts of the default design into build/, and writes design/predicted.csv from the committed device table; each step prints the file it writes |
 | `make test` | builds the same, runs pytest, then runs `signoff run signoff/column.toml` on what it has just built |
 
-`.ci/run` installs the apt and pip packages first (`python3 -m pip install ".[test]"`) and then calls `make test`. It works with an empty HOME.
+Both need `PDK_ROOT` set to the folder that holds the sky130A kit, and stop with a message that names it when it is not set. `.ci/run` installs the apt and pip packages first (`python3 -m pip install ".[test]"`) and then calls `make test`. It works with an empty HOME.
 
 ## Tools
 
@@ -28,43 +28,64 @@ The project needs these tools on the PATH, with the sky130A PDK under `$PDK_ROOT
 
 `signoff` is the sign-off of this project. It runs the kit's DRC and LVS, extracts parasitics, runs the testbenches on the extracted netlists at every corner of the specification, and holds each figure against signoff/column.limits.toml. Only a run whose last line is `SIGNOFF PASS` is signed off. A run that ends `SIGNOFF OPEN` has every failing item on signoff/pending, which is the one list of what is not built or not met yet.
 
+Every simulation uses the kit's combined model set, `libs.tech/combined/sky130.lib.spice`. The device table, the tests, the hand calculation and signoff all load it. The kit's other set in `libs.tech/ngspice` is run only as a corner crossing.
+
 ## Design flow
 
 | Step | Command | Reads | Writes |
 |---|---|---|---|
 | netlist | `make netlist` | xschem/*.sch, design/params.tcl | netlist/*.spice, benches/*.spice |
 | layout | `make layout` | layout/*.tcl, design/params.tcl | build/mag/*.mag, build/gds/*.gds |
+| predict | `make predict` | design/params.tcl, data/devices.json | design/predicted.csv |
+| device table | `make devices` | the PDK, design/params.tcl | data/devices.json |
 | sign-off | `make signoff` | all of the above | build/signoff/column/ |
 | test | `make test` | everything | pytest, then `signoff run` |
 
-Every size is set in design/params.tcl and read from there by the schematics (through `tcleval`), the layout generators and the testbenches. Netlists and testbench decks are written by xschem and committed, and a test fails when a fresh netlist differs from the committed one. Layouts are generated from Tcl on every build, and only the Tcl is committed.
+Every size is set in design/params.tcl and read from there by the schematics (through `tcleval`), the layout generators, the testbenches and the sizing tool. The column voltage is `vcol` everywhere, and the conveyor's port that takes it is VREF. Netlists and testbench decks are written by xschem and committed, and a test fails when a fresh netlist differs from the committed one. Layouts are generated from Tcl on every build, and only the Tcl is committed.
 
-`python3 scripts/handcalc.py` runs the ngspice sweeps behind that hand calculation.
+data/devices.json is generated and committed, and `make` only reads it. Rebuild it with `make devices` (about 47 s on 2 cores) after you change the size of MR, M2 or M3 or the value of vcol in design/params.tcl, after a change to pixel_sizer/devices.py, or when the kit changes, and commit the result. tests/test_devices.py extracts tt again on every run and fails when the committed table no longer matches.
+
+## Running a deck by hand
+
+`pixel-sizer run DECK` runs any deck of the project the way the tests do. It adds the kit's combined model set at a section (`--section`, tt unless given), the temperature (`--temp`, 27 C unless given) and every value of design/params.tcl as a `.param`, names included files from the project's root, and runs ngspice on one thread in build/run/DECK_SECTION_TEMP/, where it leaves the deck it ran.
+
+| Deck | Command |
+|---|---|
+| benches/reset.spice, on the schematic | `pixel-sizer run benches/reset.spice` |
+| benches/reset.spice, on the extracted tile at one corner | `signoff sim signoff/column.toml reset --corner sf_hot` |
+| tests/cases/pixel_predict.spice | `pixel-sizer run tests/cases/pixel_predict.spice` |
+| tests/cases/fpn_pairs.spice | `pixel-sizer run tests/cases/fpn_pairs.spice --section tt_mm` |
+| tests/cases/mr_leak.spice | `pixel-sizer run tests/cases/mr_leak.spice --section ff --temp 85` |
+| tests/cases/nfet_vth.spice | `pixel-sizer run tests/cases/nfet_vth.spice` |
+| design/handcalc/vtp.spice, design/handcalc/fullscale.spice | `pixel-sizer run design/handcalc/fullscale.spice --section sf --temp -20`, or every corner with `python3 scripts/handcalc.py` |
+| build/devices/CORNER/sweeps.spice and build/devices/tt/mismatch.spice, written by `make devices` | `ngspice -b sweeps.spice` in that folder, because these decks are complete |
 
 ## Sizing tool
 
-`pixel-sizer` is the Python package pixel_sizer, installed by `python3 -m pip install ".[test]"`. It has two commands so far.
+`pixel-sizer` is the Python package pixel_sizer, installed by `python3 -m pip install ".[test]"`. Run it from the project's root, because every default path is relative to the current folder.
 
 | Command | What it does |
 |---|---|
-| `pixel-sizer extract` (or `make devices`) | runs ngspice through spicelib on the kit's sky130.lib.spice at all 11 corners and writes data/devices.json: VtP and VtN, VtN against source-bulk voltage, mobility with its degradation term at M2's own bias, Cox, Avt from tt_mm, each model's W and L limits, and the photodiode's dark current and junction capacitance |
-| `pixel-sizer predict` | reads design/params.tcl and data/devices.json and writes design/predicted.csv, one row of predicted figures for each corner; with `--targets design/targets.toml` it first checks the targets and the M2 length they need |
+| `pixel-sizer extract` (or `make devices`) | runs ngspice through spicelib at all 11 corners and writes data/devices.json: VtP and VtN, VtN against source-bulk voltage, mobility with its degradation term at M2's own bias, Cox, MR's overlap capacitance and its leak into a discharged pixel, the photodiode's dark current and junction capacitance, each model's W and L limits, and from tt_mm the Avt of M2 and M3 at their own sizes with the slope of each one's current against its threshold at its full-scale bias |
+| `pixel-sizer predict` (or `make predict`) | reads design/params.tcl and data/devices.json and writes design/predicted.csv, one row of predicted figures for each corner; with `--targets design/targets.toml` it sizes M2's length for the full-scale target at tt and predicts with that length |
+| `pixel-sizer run DECK` | runs one deck by hand (see above) |
 
-Bad input stops either command with a message that names the field, corner or ngspice run, and nothing is written. The equations are listed, with their derivations, in Equations of the sizing tool.
+Bad input stops each command with a message that names the field, corner, folder or ngspice run, and nothing is written. The equations are listed, with their derivations, in Equations of the sizing tool.
 
 ## Results
 
-The pixel is 15.000 x 15.000 um with a fill factor of 76.2 % (a 13.06 x 13.13 um photodiode), and the 4x4 tile is 60 x 60 um. In `signoff run signoff/column.toml`, drc, lvs and pex pass for pixel and pixel_tile, the integration_range row is met at all 11 corners on the extracted tile (worst 1.7828 V at sf 85 C against at least 1.6 V), and pitch_x and pitch_y are met. The run ends `SIGNOFF OPEN` because the rows measured through the conveyor have no testbench yet. Pixel design gives the hand calculation, the layout and the results by corner.
+The pixel is 15.000 x 15.000 um with a fill factor of 76.2 % (a 13.06 x 13.13 um photodiode), and the 4x4 tile is 60 x 60 um. In `signoff run signoff/column.toml`, drc, lvs and pex pass for pixel and pixel_tile, the integration_range row is met at all 11 corners on the extracted tile (worst 1.7828 V at sf 85 C against at least 1.6 V), and pitch_x and pitch_y are met. The run ends `SIGNOFF OPEN` because the rows measured through the conveyor have no testbench yet. Pixel design gives the hand calculation, the layout, the reset loss, the dark current and the results by corner.
 
 ## Faults
 
-Each planted fault is a patch in tests/faults/ that `signoff run` applies to a copy of the project before it rebuilds the layout with `make -B layout`.
+Each planted fault is a patch in tests/faults/ that `signoff run` applies to a copy of the project before it rebuilds the layout with `make -B layout` or runs the named test.
 
 | Fault | Patch | Must fail |
 |---|---|---|
 | vpix_vreset_short | a met1 bar across MR joins PIX to VRESET | lvs |
 | select_open | SELB[2] is cut between columns 1 and 2 of the tile | lvs |
 | diode_well_spacing | the photodiode moves 0.15 um toward the n-well | drc |
+| gpix_sense | Vcol in place of Vdd - Vcol in the tool's G_pix | tests/test_prediction.py::test_gpix_sign_and_size |
 
 ## CI budget
 

@@ -17,11 +17,26 @@ M2 converts the pixel voltage to a current in triode, and M3 passes it to the co
 | (4) | `column_voltage_at_a(vcol, vsd3)` | Vcol + Vsd3 | V |
 | (5) | `gpix(beta2, vdd, vcol)` | -beta2 (Vdd - Vcol), negative | A/V |
 | (6) | `conversion_gain(beta2, vdd, vcol, cpix)` | beta2 q (Vdd - Vcol) / C_pix | A per electron |
+| | `conversion_gain_v(cpix)` | q / C_pix, on the pixel node | V per electron |
+| | `saturation_charge(integration_range_v, cpix)` | C_pix range / q | electrons |
+| | `reset_loss(cpix, vdd, vreset, vtn, cox, w_um, l_um, overlap_gate_v, overlap_f_um, c_wire=0.0)` | drop of Vpix when RST falls, in three terms | V |
 | appendix | `transfer_exact(vpix, vdd, vcol, vtp, beta2, beta3, vsel=0.0, vtp3=None)` | column current with M3 | A |
 | appendix | `vsd2_exact(...)`, same arguments | M2's source-drain voltage with M3 | V |
 | appendix | `transfer_linear(...)`, same arguments | the linear-triode simplification | A |
 
 The degradation term in eq. (3) is the device table's fit, because mobility taken at the gm peak predicts too much current (design review, R10). Pass beta2 at M2's own overdrive, Vdd - Vpix - abs(VtP). beta2 may be an array of the same length as vpix.
+
+### Reset loss
+
+When RST falls from Vdd to 0 V, Vpix ends a little below the reset level, and the integration range is the reset level less this loss. MR stays on until RST reaches Vreset + VtN, with VtN taken at MR's own source-bulk voltage Vreset, so the switch turns off at V_off = min(Vreset + VtN, Vdd). `reset_loss` returns three terms, each a charge over C_pix.
+
+| Term | Charge | Source |
+|---|---|---|
+| `channel_v` | Cox W L (Vdd - V_off) / 2 | half of MR's channel charge at turn-off |
+| `overlap_v` | W times the integral of c_gd(V) from 0 to V_off | MR's gate-drain capacitance per um while off, `overlap_f_um` on the grid `overlap_gate_v` |
+| `wire_v` | C_wire V_off | the RST wire of the tile to PIX |
+
+The overlap is integrated over the gate voltage because the kit's bias-dependent overlap rises by a factor of almost 3 as the gate approaches turn-off. It is held flat past the last grid point. Pass C_wire as 0 for the schematic pixel, which has no wiring. The result also carries `gate_off_v` and the sum `total_v`.
 
 ### Exact transfer with M3
 
@@ -47,9 +62,12 @@ The appendix's linear form, with both devices taken as I = beta Vov Vsd, is corr
 |---|---|---|---|
 | (20) | `offset_sensitivity(beta2, vdd, vcol)` | beta2 (Vdd - Vcol), per volt of the signed VtP | A/V |
 | (21) | `gain_sensitivity(vpix, vdd, vtp, vsd2)` | Vsd2 (Vdd - abs(VtP) - Vpix) - Vsd2^2 / 2 | V2 |
-| | `fpn_prediction(beta2, vdd, vcol, vtp, w2_um, l2_um, avt_v_um, beta3=None, w3_um=None, l3_um=None, vsel=0.0)` | per-pixel FPN at Vpix = 0 V | % of full scale |
+| | `sensitivity_ratio(current, di_dvt, vsg, vt, vsd)` | the kit's threshold sensitivity of a device's current over that of eq. (2) at the same bias | ratio |
+| | `fpn_prediction(beta2, vdd, vcol, vtp, w2_um, l2_um, avt2_v_um, beta3=None, w3_um=None, l3_um=None, avt3_v_um=None, vsel=0.0, ratio2=1.0, ratio3=1.0)` | per-pixel FPN at Vpix = 0 V | % of full scale |
 
-`fpn_prediction` takes sigma_Vt = Avt / sqrt(W L) for each device. Without beta3 it uses eqs. (2) and (20) with Vsd2 = Vdd - Vcol, which reduces to 100 sigma_Vt2 / (a2 - V/2). With beta3, w3_um and l3_um it differentiates `transfer_exact` in M2's and in M3's threshold (1 mV central differences) and adds the two shares in power. The result carries `pct`, `m2_pct`, `m3_pct`, `i_fs`, `sigma_vt2`, `sigma_vt3` and a `note`.
+`fpn_prediction` takes sigma_Vt = Avt / sqrt(W L) for each device, with M3's own Avt where `avt3_v_um` is given. Without beta3 it uses eqs. (2) and (20) with Vsd2 = Vdd - Vcol, which reduces to 100 sigma_Vt2 / (a2 - V/2). With beta3, w3_um and l3_um it differentiates `transfer_exact` in M2's and in M3's threshold (1 mV central differences) and adds the two shares in power. Each share is multiplied by its device's `ratio2` or `ratio3`. The result carries `pct`, `m2_pct`, `m3_pct`, `i_fs`, `sigma_vt2`, `sigma_vt3` and a `note`.
+
+Eq. (2) moves a device's current by 1 / (Vsg - Vt - Vsd/2) of itself per volt of threshold. In the kit a threshold shift also changes the mobility, because the model's effective field holds the threshold, so the current moves further. `sensitivity_ratio` gives the factor from a measured slope dI/dVt at the device's own bias. The device table measures that slope at M2's and M3's own sizes and full-scale bias, and the prediction applies the tt ratio at every corner. For M2 the ratio is about 1.3, and without it the FPN reads about 20 % low.
 
 The note states that the figure holds threshold mismatch only. The kit models no beta mismatch for these devices (design review, R11), so the gain term of eq. (21), which at full scale adds sigma_beta / beta directly, is neither in the prediction nor in the Monte Carlo. Quote the note wherever you quote the number.
 
@@ -63,8 +81,10 @@ The note states that the figure holds threshold mismatch only. The kit models no
 | (11) | `shot_exceeds_reset(v_int, temp_k)` | v_int above kT/q (25.85 mV at 300 K) | bool |
 | (12) | `integration_time_bound(cpix, temp_k, i_dark)` | C_pix kT / (q abs(i_dark)), infinite at zero dark current | s |
 | | `dark_current(area_um2, perim_um, dark_a_um2, dark_a_um)` | area dark_a_um2 + perimeter dark_a_um | A |
+| | `dark_signal_v(i_dark, t_int, cpix)` | abs(i_dark) t_int / C_pix | V |
+| | `saturation_time_s(integration_range_v, cpix, i_dark)` | range C_pix / abs(i_dark), infinite at zero dark current | s |
 
-`dark_current` uses the diode fields of the device table, which hold the reverse current of diode_pw2nd_05v5 at the table's reverse bias. A positive dark current flows from PIX to GND and discharges the pixel in the photocurrent's direction. Eq. (9) as printed assumes exactly this (section IV.A). Leakage in the other direction, such as MR's drain junction and subthreshold current in the paper's 0.18 um pixel (-80 fA), lowers the integrated voltage but raises the shot noise, because the shot noise of independent currents adds in power. For that reason `shot_noise_v2` and `integration_time_bound` take magnitudes, and a dark current of either direction shortens the bound of eq. (12).
+`dark_current` uses the diode fields of the device table, which hold the reverse current of diode_pw2nd_05v5 at the table's reverse bias, the reset level. A positive dark current flows from PIX to GND and discharges the pixel in the photocurrent's direction. Eq. (9) as printed assumes exactly this (section IV.A). Leakage in the other direction, such as MR's drain junction and subthreshold current in the paper's 0.18 um pixel (-80 fA), lowers the integrated voltage but raises the shot noise, because the shot noise of independent currents adds in power. For that reason `shot_noise_v2` and `integration_time_bound` take magnitudes, and a dark current of either direction shortens the bound of eq. (12).
 
 ## Readout noise of M2 and M3
 
@@ -120,24 +140,24 @@ The total over all frequencies reaches the pole, which lies in the GHz range for
 | | `x_pole_hz(gm_f, c_col)` | gm_F / (2 pi C_col), the pole at X | Hz |
 | | `gm_weak(i, n, temp_k)` | I / (n kT/q), MF in weak inversion | S |
 | | `vtn_at(vsb, vsb_v, vt_v)` | VtN interpolated linearly in the body-effect table | V |
-| | `tail_voltage(vref, vtn_at_vsb, vov_n)` | common source of the input pair | V |
-| | `input_headroom(vref, vdd, vtp, vtn_at_vsb, vov_n=0.15, vov_p=0.2, vov_tail=0.2)` | least saturation margin of the input pair and its tail | V |
+| | `tail_voltage(vcol, vtn_at_vsb, vov_n)` | common source of the input pair | V |
+| | `input_headroom(vcol, vdd, vtp, vtn_at_vsb, vov_n=0.15, vov_p=0.2, vov_tail=0.2)` | least saturation margin of the input pair and its tail | V |
 
 Judge `x_pole_hz` and `gm_weak` at the minimum pixel current plus the standing current, because MF runs in weak inversion there (architecture, section Conveyor).
 
 ### Input headroom
 
-The op-amp's input pair is nfet_g5v0d10v5 with its bulk at GND and its gates at VREF (X follows VREF). Its common source S sits one VtN and one overdrive below the gate, and S is also the pair's source-bulk voltage, so
+The op-amp's input pair is nfet_g5v0d10v5 with its bulk at GND and its gates at Vcol, the voltage on the conveyor's VREF port (X follows VREF). Its common source S sits one VtN and one overdrive below the gate, and S is also the pair's source-bulk voltage, so
 
-S = VREF - VtN(S) - Vov_n
+S = Vcol - VtN(S) - Vov_n
 
 The tool solves this for S with VtN interpolated in the device table's `vt_vsb_v`, and stops if S falls outside the table. The pMOS mirror holds the pair's drain at M = Vdd - abs(VtP) - Vov_p. The pair stays saturated while M - S is at least Vov_n, and substituting S gives the margin
 
-margin_pair = Vdd - abs(VtP) - Vov_p + VtN(S) - VREF
+margin_pair = Vdd - abs(VtP) - Vov_p + VtN(S) - Vcol
 
 in which Vov_n acts only through S. The tail stays saturated while S is at least its own overdrive, margin_tail = S - Vov_tail. `input_headroom` returns the smaller of the two, positive when the stage works. Pass `vtn_at_vsb` as the pair (vsb_v, vt_vsb_v) from the device table. A single number is taken as a fixed VtN, which is how you reproduce the zero-Vsb rule that design review R1 rejected.
 
-With sf -20 C-like numbers (abs(VtP) 1.081 V, VtN 0.74 V at Vsb = 0 V and 1.11 to 1.21 V between 1.5 and 2.0 V) and VREF = 3.1 V, S settles at 1.78 V with VtN = 1.17 V and the margin is +0.086 V. The zero-Vsb VtN would give -0.341 V and reject a working pair.
+With sf -20 C-like numbers (abs(VtP) 1.081 V, VtN 0.74 V at Vsb = 0 V and 1.11 to 1.21 V between 1.5 and 2.0 V) and Vcol = 3.1 V, S settles at 1.78 V with VtN = 1.17 V and the margin is +0.086 V. The zero-Vsb VtN would give -0.341 V and reject a working pair.
 
 ### Conveyor noise at Z
 
@@ -172,7 +192,11 @@ The first shows the trade that the sizer makes through MF's current. MF's noise 
 |---|---|---|
 | `input_referred_noise_v(total_output_a2, gpix_abs, cpix, temp_k)` | sqrt(total / G_pix^2 + kT/C_pix) | V rms |
 | `noise_floor_v(cpix, temp_k, i_dark, t_int, readout_noise_reset_v)` | sqrt(kT/C_pix + q abs(i_dark) t_int / C_pix^2 + v_r^2) | V rms |
-| `dynamic_range_db(integration_range_v, cpix, temp_k, i_dark, t_int, readout_noise_reset_v)` | 20 log10(range / floor) | dB |
+| `dynamic_range_db(integration_range_v, cpix, temp_k, i_dark, t_int, readout_noise_reset_v)` | 20 log10((range - dark signal) / floor), 0 when the swing does not clear the floor | dB |
 | `snr_db(signal_v, noise_v)` | 20 log10(signal / noise) | dB |
 
 Sum M2's, M3's and the conveyor's terms at one operating point into `total_output_a2`, and pass abs(G_pix) at the same point. kT/C is added exactly once. At the reset level MR's own noise already integrates to kT/C, so you must never add an MR readout term as well (design review R4). The dynamic range takes the readout noise at the reset level, `readout_noise_reset_v`, with the same rule, and the dark-current shot noise over the integration time, 33 ms in the specification.
+
+The signal of the dynamic range is the swing left after the integration time in the dark, the integration range less `dark_signal_v`. Once the dark signal reaches the range, the pixel is saturated by its own leakage and the function returns 0 dB. `saturation_time_s` gives the integration time at which that happens. In this kit the photodiode leaks about 93 pA in a full-pitch pixel at 85 C, so every hot corner saturates in 2 to 4 ms (design review, R17).
+
+MR also leaks from the reset level into a pixel that light has discharged to 0 V. That current flows against the photocurrent and is the dark signal near full scale. The device table holds it at MR's own size (`i_off_a`), and the tool scales it with MR's W/L. The leak falls steeply as Vpix rises above 0 V, so the first-order figure i_leak t_int / C_pix that the tool reports overstates the shift of a bright pixel.

@@ -1,6 +1,6 @@
 # Pixel design
 
-The pixel is the linear current-mode pixel of "Linear Current-Mode Active Pixel Sensor" (section II, Fig. 1). A reset switch MR sets the photodiode node PIX to VRESET. The photocurrent then discharges PIX, and the readout transistor M2, held in triode by the small source-drain voltage that the column line allows, turns Vpix into a current. The row-select transistor M3 passes that current to the column line COL, which the conveyor holds at VREF.
+The pixel is the linear current-mode pixel of "Linear Current-Mode Active Pixel Sensor" (section II, Fig. 1). A reset switch MR sets the photodiode node PIX to VRESET. The photocurrent then discharges PIX, and the readout transistor M2, held in triode by the small source-drain voltage that the column line allows, turns Vpix into a current. The row-select transistor M3 passes that current to the column line COL, which the conveyor holds at the column voltage Vcol (its VREF input).
 
 | Device | Model | Terminals (d g s b) | W (um) | L (um) |
 |---|---|---|---|---|
@@ -13,13 +13,15 @@ The pixel is the linear current-mode pixel of "Linear Current-Mode Active Pixel 
 |---|---|
 | VDD | 3.3 V |
 | VRESET | 1.8 V |
-| VREF (Vcol) | 3.0 V |
+| Vcol (vcol, the conveyor's VREF) | 3.0 V |
 
 These values are a first cut from the hand calculation below, set in design/params.tcl until the sizing tool writes that file. The photodiode size is set by the layout pitch (see Layout).
 
 ## Hand calculation
 
-The figures in this section come from `python3 scripts/handcalc.py`, which runs the decks in design/handcalc/ with ngspice on the kit's sky130.lib.spice at every corner of the specification. |VtP| is M2's threshold from a sweep at |Vds| = 50 mV, extrapolated linearly at the gm peak.
+The figures in this section come from `python3 scripts/handcalc.py`, which runs the decks in design/handcalc/ with ngspice at every corner of the specification.
+
+Every simulation of the project uses the kit's combined model set, `libs.tech/combined/sky130.lib.spice` under the sky130A kit. The device table, the tests, the hand calculation and `signoff` all load it. The kit's other set, `libs.tech/ngspice/sky130.lib.spice`, gives a 21 % lower minimum pixel current at sf -20 C (0.14 against 0.18 uA, design review R24), so the conveyor is designed to 0.14 uA and that set is run once as a corner crossing. |VtP| is M2's threshold from a sweep at |Vds| = 50 mV, extrapolated linearly at the gm peak.
 
 ### Full-scale current
 
@@ -29,7 +31,7 @@ The output current is eq. (2) of the paper, I = beta2 ((Vdd - Vpix - |VtP|) Vsd2
 
 The reset condition, eq. (1), needs VRESET < Vdd - |VtP| at every corner. The largest |VtP| is 1.081 V at sf -20 C, so Vdd - |VtP| is 2.22 V and VRESET = 1.8 V leaves 0.42 V. M2 must also stay in triode at the reset level, which needs Vdd - VRESET - |VtP| > Vsd2. At sf -20 C the overdrive is 0.419 V against a Vsd2 of 0.297 V, a margin of 0.12 V. The margin is 0.27 V at tt 27 C.
 
-VRESET also bounds the integration range from above. The range is Vpix 1 us after RST falls, so charge injection and clock feedthrough of MR lower it below VRESET. MR is a minimum device (0.42/0.5 um) on a node of about 150 fF, which keeps this loss to tens of millivolts against the 1.6 V row. VRESET stays at or below 2.1 V, because a higher level is not reached in a 1 us reset at the cold corners.
+VRESET also bounds the integration range from above. The range is Vpix 1 us after RST falls, so MR's channel charge and the feedthrough of RST lower it below VRESET (see Reset loss). MR is a minimum device (0.42/0.5 um) on a node of about 150 fF, which keeps this loss to 11 to 17 mV against the 1.6 V row. VRESET stays at or below 2.1 V, because a higher level is not reached in a 1 us reset at the cold corners.
 
 ### Results by corner
 
@@ -47,7 +49,7 @@ VRESET also bounds the integration range from above. The range is Vpix 1 us afte
 | fs | -20 | 0.945 | 1.281 | 0.282 | 279.5 | 295.5 | 0.259 |
 | fs | 85 | 0.768 | 0.904 | 0.263 | 281.2 | 294.5 | 0.438 |
 
-The column is held at VREF by an ideal source in these decks, so the conveyor's own input resistance is left out.
+The column is held at Vcol by an ideal source in these decks, so the conveyor's own input resistance is left out.
 
 ### Pixel capacitance
 
@@ -101,7 +103,29 @@ The figures below come from `signoff run signoff/column.toml` on the extracted t
 | fs -20 C | 1.7892 | 175.6 |
 | fs 85 C | 1.7888 | 179.7 |
 
-The integration_range row needs at least 1.6 V, and the worst corner, sf at 85 C, leaves 0.18 V. The reset loses only 11 to 17 mV to charge injection because the pixel capacitance is large. The capacitance is highest at the corners whose second letter is s (ss, fs) and lowest where it is f (ff, sf), because the kit's corner files scale the diode's junction capacitance with the corner.
+The integration_range row needs at least 1.6 V, and the worst corner, sf at 85 C, leaves 0.18 V. The reset loses only 11 to 17 mV because the pixel capacitance is large. The capacitance is highest at the corners whose second letter is s (ss, fs) and lowest where it is f (ff, sf), because the kit's corner files scale the diode's junction capacitance with the corner.
+
+## Reset loss
+
+Three charges reach the pixel when RST falls from 3.3 V to 0 V. MR stays on until RST reaches VRESET + VtN, about 3.1 V at tt with VtN at MR's own source-bulk voltage of 1.8 V. Half of the channel charge left at that point lands on the pixel. Below it, RST couples to PIX through MR's overlap capacitance, which the kit models as bias dependent (0.29 fF/um with the gate at 0 V, 0.82 fF/um near turn-off), and in the tile through the RST row wire, which runs on met3 across each pixel of its row. The extracted tile holds 0.412 fF from each RST line to each pixel of its row, against 0.061 fF in the lone pixel. The tool sums the three terms (Equations of the sizing tool, section Reset loss), taking the wire coupling from `c_rst_wire` in design/params.tcl.
+
+Feedthrough, not charge injection, sets the loss. The table below compares the tool's terms from `pixel-sizer predict` with the least range_v of the sign-off run above (`signoff run signoff/column.toml`, extracted tile).
+
+| Corner | Measured loss (mV) | Channel (mV) | MR overlap (mV) | RST wire (mV) | Predicted loss (mV) |
+|---|---|---|---|---|---|
+| tt 27 C | 13.0 | 0.4 | 3.6 | 8.8 | 12.8 |
+| tt -20 C | 13.1 | 0.3 | 3.7 | 9.1 | 13.1 |
+| tt 85 C | 13.5 | 0.5 | 3.5 | 8.5 | 12.5 |
+| ss -20 C | 11.4 | 0.2 | 3.1 | 8.1 | 11.4 |
+| ss 85 C | 11.8 | 0.4 | 3.0 | 7.6 | 10.9 |
+| ff -20 C | 15.5 | 0.4 | 4.5 | 10.6 | 15.6 |
+| ff 85 C | 16.0 | 0.7 | 4.3 | 9.9 | 14.9 |
+| sf -20 C | 16.7 | 0.6 | 4.7 | 11.2 | 16.6 |
+| sf 85 C | 17.2 | 0.9 | 4.4 | 10.5 | 15.9 |
+| fs -20 C | 10.8 | 0.1 | 3.1 | 7.8 | 10.9 |
+| fs 85 C | 11.2 | 0.3 | 2.9 | 7.3 | 10.5 |
+
+The RST wire takes about two thirds of the loss and MR's overlap most of the rest, while the channel charge is under 1 mV at every corner. The prediction reads 0.7 to 1.3 mV low at 85 C. The photodiode's own leakage of about 93 pA, which the tool leaves out of the reset loss, discharges the pixel by about 0.6 mV in the 1 us before range_v is read and accounts for most of that difference. A narrower RST wire, or one routed off the photodiode, would recover most of the loss, but the row already meets its limit with 0.18 V to spare.
 
 ## Corner crossings
 
@@ -117,16 +141,47 @@ The reset bench was run once more outside CI at the supply crossings that the sp
 
 The range stays within 8 mV of its nominal value everywhere. At ss -20 C and 3.0 V the measured capacitance drops to 150.8 fF because RST at 3.0 V leaves MR barely on during the 50 mV step, so part of the charge does not reach the pixel in the 1 us window. This is a limit of the capacitance measurement, not of the reset, and the reset level at that crossing is still 1.7898 V. The conveyor's crossings wait for the conveyor.
 
+## Dark current and dynamic range
+
+The photodiode's dark current at the reset level is 0.36 pA at tt 27 C in the full-pitch pixel and 93.3 pA at every 85 C corner (the kit's diode model, taken into the device table with gmin at 1e-18 S). At 85 C it fills the whole integration range in 2.2 to 3.4 ms, so a pixel left in the dark for the specification's 33 ms is saturated by its own leakage and its dynamic range is 0 dB. The tool reports the saturation time at every corner. At 27 C and below, the dark signal over 33 ms is 82 mV at tt and under 1 mV at -20 C.
+
+MR leaks from the reset level into a pixel that light has discharged to 0 V. The leak flows against the photocurrent, so it is the dark signal near full scale: 2.3 pA at tt 27 C and 121 pA at ff 85 C. tests/test_prediction.py holds the tool's figure at ff 85 C against an ngspice operating point of MR with PIX held at 0 V (tests/cases/mr_leak.spice).
+
+The figures below are from `pixel-sizer predict` on the committed design. The dynamic range counts kT/C and the dark shot noise only, because the readout noise waits for the noise testbench.
+
+| Corner | Dark current (pA) | Saturation time (ms) | MR leak at Vpix = 0 V (pA) | Pixel dynamic range (dB) |
+|---|---|---|---|---|
+| tt 27 C | 0.361 | 720 | 2.28 | 73.9 |
+| tt -20 C | 0.0008 | 330000 | 0.084 | 81.1 |
+| tt 85 C | 93.3 | 2.8 | 40.3 | 0 |
+| ss -20 C | 0.0008 | 376000 | 0.019 | 81.7 |
+| ss 85 C | 93.3 | 3.2 | 13.4 | 0 |
+| ff -20 C | 0.0008 | 280000 | 0.37 | 80.4 |
+| ff 85 C | 93.3 | 2.4 | 121 | 0 |
+| sf -20 C | 0.0008 | 259000 | 1.70 | 80.1 |
+| sf 85 C | 93.3 | 2.2 | 343 | 0 |
+| fs -20 C | 0.0008 | 397000 | 0.004 | 82.0 |
+| fs 85 C | 93.3 | 3.4 | 4.7 | 0 |
+
+The hot-corner result is the first of the three attempts that the row stretch:dynamic_range needs before it can stand as out of reach (signoff/pending says what the next two try). Because both the leakage and the junction capacitance scale with the diode's area, a smaller or larger photodiode hardly moves the saturation time.
+
 ## Tool predictions
 
-`pixel-sizer predict` computes the pixel's figures from design/params.tcl and the device table at every corner, and writes them to design/predicted.csv. tests/test_prediction.py runs the same prediction at tt and measures the schematic pixel with ngspice, with the column held at VREF by a source. The figures below are printed by `python3 -m pytest -s tests/test_prediction.py`.
+`pixel-sizer predict` computes the pixel's figures from design/params.tcl and the device table at every corner, and writes them to design/predicted.csv. tests/test_prediction.py runs the same prediction at tt and measures the schematic pixel with ngspice, with the column held at Vcol by a source. Every relative tolerance is at most 0.30, because a symmetric tolerance above 1/3 cannot catch a factor of 2 in both directions. The figures below are printed by `python3 -m pytest -s tests/test_prediction.py`.
 
 | Figure | Tool | ngspice | Tolerance in the test |
 |---|---|---|---|
-| G_pix, slope over the linearity window (uA/V) | -0.547 | -0.490 | 35 %, same sign |
+| G_pix, slope over the linearity window (uA/V) | -0.547 | -0.490 | 30 %, same sign |
 | Full-scale current (uA) | 1.043 | 1.019 | 25 % |
 | Pixel capacitance (fF) | 145.4 | 144.2 | 25 % |
-| Integration range (V) | 1.800 | 1.796 | 5 % |
-| Linearity over the window (% of full scale) | 0.64 | 0.87 | 40 % |
+| Reset loss, schematic pixel (mV) | 3.99 | 4.07 | 30 % |
+| Reset loss, extracted tile (mV) | 12.81 | 12.97 | 30 % |
+| Linearity over the window (% of full scale) | 0.64 | 0.87 | 30 % |
+| MR leak at ff 85 C (pA) | 121.3 | 121.3 | 30 % |
+| FPN at full scale, 40 pairs under tt_mm (%) | 0.389 | 0.365 | 30 % |
 
-The tool's G_pix is eq. (5) at the middle of the window, which leaves out the drop across M3 and the square term of eq. (2), so it reads about 12 % high. The full-scale current uses the exact transfer with M3, which is why it agrees more closely. The measured range here is on the schematic, without the wiring of the tile, and is 9 mV above the extracted figure.
+The tool's G_pix is eq. (5) at the middle of the window, which leaves out the drop across M3 and the square term of eq. (2), so it reads about 12 % high. The full-scale current uses the exact transfer with M3, which is why it agrees more closely. The linearity is a small difference of large currents and reads 27 % low, close to its tolerance.
+
+The reset loss is compared by itself rather than through the range, because 5 % of 1.8 V would hide the whole loss. The schematic pixel has no RST wire, so its loss is MR's channel and overlap alone. The extracted tile comes from `signoff extract signoff/column.toml pixel_tile`, and the same test holds `c_rst_wire` within 5 % of its extracted coupling. The channel term is about a tenth of the schematic loss, so the test catches that term multiplied by 10 but not that term with its sign flipped.
+
+The FPN is threshold mismatch only, because the kit models no other mismatch for these devices. The device table takes Avt at M2's and M3's own sizes (12.8 and 12.3 mV um) and the slope of each device's current against its own threshold at its full-scale bias, which is 1.30 times what eq. (2) gives for M2. tests/cases/fpn_pairs.spice holds 40 pairs of schematic pixels at full scale in one tt_mm run with a fixed seed, each pixel drawing its own mismatch, and the test takes the sigma of (Ia - Ib) / (sqrt(2) mean) over the pairs. With 40 pairs that sigma is itself uncertain by about 11 %.
