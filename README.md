@@ -43,7 +43,7 @@ Every simulation uses the kit's combined model set, `libs.tech/combined/sky130.l
 
 Every size is set in design/params.tcl and read from there by the schematics (through `tcleval`), the layout generators, the testbenches and the sizing tool. The column voltage is `vcol` everywhere, and the conveyor's port that takes it is VREF. Netlists and testbench decks are written by xschem and committed, and a test fails when a fresh netlist differs from the committed one. Layouts are generated from Tcl on every build, and only the Tcl is committed.
 
-data/devices.json is generated and committed, and `make` only reads it. Rebuild it with `make devices` (about 47 s on 2 cores) after you change the size of MR, M2 or M3 or the value of vcol in design/params.tcl, after a change to pixel_sizer/devices.py, or when the kit changes, and commit the result. tests/test_devices.py extracts tt again on every run and fails when the committed table no longer matches.
+data/devices.json is generated and committed, and `make` only reads it. Rebuild it with `make devices` (45 s on 2 cores) after you change the size of MR, M2 or M3 or the value of vcol in design/params.tcl, after a change to pixel_sizer/devices.py, or when the kit changes, and commit the result. tests/test_devices.py extracts tt again on every run and fails when the committed table no longer matches.
 
 ## Running a deck by hand
 
@@ -93,16 +93,16 @@ CI must finish within 60 minutes on a 2-core machine, which is 120 core-minutes.
 
 | Step | Command | Wall time on 2 cores (s) | Core-minutes | Budget (core-minutes) |
 |---|---|---|---|---|
-| apt packages | `apt-get install make patch rsync` | 2.0 | 0.07 | 10, with pip |
-| Python packages | `python3 -m pip install ".[test]"` | 4.5 | 0.15 | |
-| netlists, layouts and predictions | `make -B netlist layout predict` | 2.7 | 0.09 | 5 |
-| pytest, with device extraction at tt | `python3 -m pytest -q tests` | 39.6 | 1.32 | 15 |
-| sign-off with 4 faults | `signoff run signoff/column.toml` | 20.3 | 0.68 | 60 |
-| whole CI | `bash .ci/run` on a clean clone, empty HOME | 67.3 | 2.24 | 120 |
+| apt packages | `apt-get install make patch rsync` | 2.1 | 0.07 | 10, with pip |
+| Python packages | `python3 -m pip install ".[test]"` | 5.5 | 0.18 | |
+| netlists, layouts and predictions | `make -B netlist layout predict` | 2.4 | 0.08 | 5 |
+| pytest, with device extraction at tt | `python3 -m pytest -q tests` | 73.0 | 2.43 | 15 |
+| sign-off with 4 faults | `signoff run signoff/column.toml` | 56.5 | 1.88 | 60 |
+| whole CI | `bash .ci/run` on a clean clone, empty HOME | 141.7 | 4.72 | 120 |
 
-These times come from one run on a clean clone of the design with the device table and the gpix_sense fault. The Python packages were already installed on that machine, so pip only checked them, and a first install on a fresh machine, which downloads them, takes longer. One `signoff run` of the pixel and tile takes well under the 10 minutes allowed for it on 2 cores.
+These times come from one run on a clean clone of commit 502e505 with a copy of the shared folder beside it. The Python packages were already installed on that machine, so pip only checked them, and a first install on a fresh machine, which downloads them, takes longer. pytest grew from 40 to 73 s with the tile extraction, the two reset runs, the 40-pair Monte Carlo and the larger tt mismatch deck, and the gpix_sense fault runs the whole prediction test twice, which took the sign-off from 20 to 57 s.
 
-Two figures of the sizing tool were measured on the same machine and are not part of CI. Device extraction (`pixel-sizer extract`) takes 30.0 s on 2 cores at all 11 corners (1.0 core-minute) and 14.5 s at tt only (0.48 core-minutes), and the all-corner run reproduces the committed data/devices.json byte for byte. One evaluation of every predicted figure at all 11 corners (`pixel_sizer.predict.predict`) takes 91 ms.
+Three figures of the sizing tool were measured on the same machine and are not part of CI. Device extraction (`pixel-sizer extract`) takes 44.6 s on 2 cores at all 11 corners (1.5 core-minutes) and 27.8 s at tt only (0.93 core-minutes), and the all-corner run reproduces the committed data/devices.json byte for byte. One evaluation of every predicted figure at all 11 corners (`pixel_sizer.predict.predict`) takes 96 ms.
 
 ## Repository
 
