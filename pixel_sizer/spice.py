@@ -8,8 +8,10 @@ from spicelib import RawRead
 from spicelib.simulators.ngspice_simulator import NGspiceSimulator
 
 from . import SizerError
+from .params import read_params
 
 KIT_LIBRARY = "sky130A/libs.tech/combined/sky130.lib.spice"
+PROBLEM = re.compile(r"^.*(error|could not|cannot|aborted|singular matrix|timestep too small).*$", re.I | re.M)
 
 
 def kit_library():
@@ -46,7 +48,7 @@ def run(deck, folder, name):
 
     log_path = netlist.with_suffix(".log")
     log = log_path.read_text(errors="replace") if log_path.exists() else ""
-    problem = re.search(r"^.*(error|could not|cannot|aborted|singular matrix|timestep too small).*$", log, re.I | re.M)
+    problem = PROBLEM.search(log)
     if status != 0 or problem or not netlist.with_suffix(".raw").exists():
         detail = problem.group(0).strip() if problem else f"exit status {status}"
         raise SizerError(f"ngspice run {name} failed ({detail}); see {log_path}")
@@ -81,8 +83,6 @@ def deck_text(deck, section, temp_c, params):
 
 def run_deck(deck, folder, section="tt", temp_c=27.0, params=None):
     """Run a project deck on one thread in its own folder and return what ngspice printed."""
-    from .params import read_params
-
     values = read_params() if params is None else params
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -93,8 +93,7 @@ def run_deck(deck, folder, section="tt", temp_c=27.0, params=None):
     except FileNotFoundError:
         raise SizerError("ngspice is not on the PATH") from None
     (folder / "ngspice.out").write_text(result.stdout + result.stderr)
-    problem = re.search(r"^.*(error|could not|cannot|aborted|singular matrix|timestep too small).*$",
-                        result.stdout + result.stderr, re.I | re.M)
+    problem = PROBLEM.search(result.stdout + result.stderr)
     if result.returncode != 0 or problem:
         detail = problem.group(0).strip() if problem else f"exit status {result.returncode}"
         raise SizerError(f"ngspice run of {deck} failed ({detail}); see {folder / 'ngspice.out'}")

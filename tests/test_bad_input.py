@@ -174,3 +174,25 @@ def test_unset_kit_stops_the_tool(monkeypatch):
     monkeypatch.delenv("PDK_ROOT", raising=False)
     with pytest.raises(SizerError, match="PDK_ROOT is not set"):
         spice.kit_library()
+
+
+def test_run_missing_deck(tmp_path, capsys):
+    status = cli.main(["run", str(tmp_path / "absent.spice"), "--folder", str(tmp_path / "run")])
+    assert status == 1
+    assert "cannot read the deck" in capsys.readouterr().err
+
+
+def test_run_deck_without_a_title(tmp_path, capsys):
+    deck = tmp_path / "untitled.spice"
+    deck.write_text("V1 a 0 1\nR1 a 0 1k\n.op\n.end\n")
+    status = cli.main(["run", str(deck), "--folder", str(tmp_path / "run")])
+    assert status == 1
+    assert "title line" in capsys.readouterr().err
+
+
+def test_run_failing_deck_names_the_deck(tmp_path, capsys):
+    deck = tmp_path / "broken.spice"
+    deck.write_text("* broken deck\nX1 a 0 nokit_device\nV1 a 0 1\n.op\n.end\n")
+    status = cli.main(["run", str(deck), "--folder", str(tmp_path / "run")])
+    assert status == 1
+    assert "broken.spice failed" in capsys.readouterr().err
