@@ -58,7 +58,7 @@ data/devices.json is generated and committed, and `make` only reads it. Rebuild 
 | tests/cases/mr_leak.spice | `pixel-sizer run tests/cases/mr_leak.spice --section ff --temp 85` |
 | tests/cases/nfet_vth.spice | `pixel-sizer run tests/cases/nfet_vth.spice` |
 | design/handcalc/vtp.spice, design/handcalc/fullscale.spice | `pixel-sizer run design/handcalc/fullscale.spice --section sf --temp -20`, or every corner with `python3 scripts/handcalc.py` |
-| build/devices/CORNER/sweeps.spice and build/devices/tt/mismatch.spice, written by `make devices` | `ngspice -b sweeps.spice` in that folder, because these decks are complete |
+| build/devices/CORNER/sweeps.spice and build/devices/tt/mismatch.spice, written by `make devices` | `ngspice -b -r sweeps.raw sweeps.spice` in that folder, because these decks are complete |
 
 ## Sizing tool
 
