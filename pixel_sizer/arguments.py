@@ -1,4 +1,5 @@
 """Argument and path checks"""
+import tomllib
 from pathlib import Path
 
 import numpy as np
@@ -30,3 +31,14 @@ def output_folder(path):
     folder = Path(path).parent
     if not folder.is_dir():
         raise SizerError(f"{path}: the folder {folder} does not exist, so nothing was written")
+
+
+def read_toml(path, what):
+    """Read a TOML file, or stop naming the file when it is missing or garbled."""
+    try:
+        with open(path, "rb") as handle:
+            return tomllib.load(handle)
+    except FileNotFoundError:
+        raise SizerError(f"{path}: the {what} is missing") from None
+    except tomllib.TOMLDecodeError as error:
+        raise SizerError(f"{path}: unreadable ({error})") from None

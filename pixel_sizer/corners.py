@@ -1,9 +1,9 @@
 """Corners of the specification"""
-import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
 from . import SizerError
+from .arguments import read_toml
 
 LIMITS = Path("signoff/column.limits.toml")
 
@@ -17,13 +17,7 @@ class Corner:
 
 
 def read_corners(path=LIMITS):
-    try:
-        with open(path, "rb") as handle:
-            table = tomllib.load(handle)
-    except FileNotFoundError:
-        raise SizerError(f"{path}: the specification file is missing") from None
-    except tomllib.TOMLDecodeError as error:
-        raise SizerError(f"{path}: {error}") from None
+    table = read_toml(path, "specification file")
     corners = []
     for entry in table.get("corner", []):
         try:

@@ -1,9 +1,9 @@
 """Sizing targets"""
 import math
-import tomllib
 from pathlib import Path
 
 from . import SizerError
+from .arguments import read_toml
 
 TARGETS = Path("design/targets.toml")
 
@@ -19,13 +19,7 @@ RANGES = {
 
 def read_targets(path=TARGETS):
     path = Path(path)
-    try:
-        with open(path, "rb") as handle:
-            table = tomllib.load(handle)
-    except FileNotFoundError:
-        raise SizerError(f"{path}: the targets file is missing") from None
-    except tomllib.TOMLDecodeError as error:
-        raise SizerError(f"{path}: unreadable ({error})") from None
+    table = read_toml(path, "targets file")
 
     unknown = sorted(set(table) - set(RANGES))
     if unknown:

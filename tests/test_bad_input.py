@@ -176,23 +176,15 @@ def test_unset_kit_stops_the_tool(monkeypatch):
         spice.kit_library()
 
 
-def test_run_missing_deck(tmp_path, capsys):
-    status = cli.main(["run", str(tmp_path / "absent.spice"), "--folder", str(tmp_path / "run")])
-    assert status == 1
-    assert "cannot read the deck" in capsys.readouterr().err
-
-
-def test_run_deck_without_a_title(tmp_path, capsys):
-    deck = tmp_path / "untitled.spice"
-    deck.write_text("V1 a 0 1\nR1 a 0 1k\n.op\n.end\n")
+@pytest.mark.parametrize("text, message", [
+    (None, "cannot read the deck"),
+    ("V1 a 0 1\nR1 a 0 1k\n.op\n.end\n", "title line"),
+    ("* broken deck\nX1 a 0 nokit_device\nV1 a 0 1\n.op\n.end\n", "deck.spice failed"),
+], ids=["missing", "untitled", "failing"])
+def test_run_bad_deck(tmp_path, capsys, text, message):
+    deck = tmp_path / "deck.spice"
+    if text is not None:
+        deck.write_text(text)
     status = cli.main(["run", str(deck), "--folder", str(tmp_path / "run")])
     assert status == 1
-    assert "title line" in capsys.readouterr().err
-
-
-def test_run_failing_deck_names_the_deck(tmp_path, capsys):
-    deck = tmp_path / "broken.spice"
-    deck.write_text("* broken deck\nX1 a 0 nokit_device\nV1 a 0 1\n.op\n.end\n")
-    status = cli.main(["run", str(deck), "--folder", str(tmp_path / "run")])
-    assert status == 1
-    assert "broken.spice failed" in capsys.readouterr().err
+    assert message in capsys.readouterr().err

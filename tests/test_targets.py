@@ -2,7 +2,7 @@
 import pytest
 
 from pixel_sizer import SizerError
-from pixel_sizer.corners import select
+from pixel_sizer.corners import read_corners, select
 from pixel_sizer.targets import RANGES, read_targets
 
 GOOD = {
@@ -94,3 +94,12 @@ def test_corners_in_the_order_asked():
     assert [corner.name for corner in select("sf_cold,tt")] == ["sf_cold", "tt"]
     assert [corner.name for corner in select("tt,sf_cold")] == ["tt", "sf_cold"]
     assert len(select("all")) == 11
+
+
+def test_missing_or_garbled_specification(tmp_path):
+    with pytest.raises(SizerError, match="specification file is missing"):
+        read_corners(tmp_path / "column.limits.toml")
+    garbled = tmp_path / "garbled.toml"
+    garbled.write_text("[[corner]\nname = 'tt'\n")
+    with pytest.raises(SizerError, match="unreadable"):
+        read_corners(garbled)
