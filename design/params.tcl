@@ -1,8 +1,9 @@
 # Column sizes and biases
 #
-# First cut from the hand calculation in Pixel design, section Hand
-# calculation, kept here until the sizing tool (pixel-sizer) writes this file.
-# Lengths and widths in um, areas in um2, voltages in V, capacitances in fF.
+# First cut from the hand calculations in Pixel design, section Hand
+# calculation, and Conveyor design, section Hand calculation, kept here until
+# the sizing tool (pixel-sizer) writes this file.
+# Lengths and widths in um, areas in um2, voltages in V, currents in uA, capacitances in fF.
 
 # supply and references
 set vdd 3.3
@@ -32,3 +33,37 @@ set d1_perim [expr {2.0 * ($d1_w + $d1_l)}]
 
 # RST row wire to PIX in the tile, coupling read from the extracted layout
 set c_rst_wire 0.412
+
+# conveyor bias: nfet_g5v0d10v5 units mirrored from IBIAS
+set cv_ibias 0.25
+set cv_bias_w 1.0
+set cv_bias_l 2.0
+set cv_tail_n 2
+set cv_sink_n 4
+
+# conveyor input pair, nfet_g5v0d10v5
+set cv_pair_w 1.0
+set cv_pair_l 4.0
+
+# conveyor mirror load, pfet_g5v0d10v5
+set cv_load_w 1.0
+set cv_load_l 2.0
+
+# conveyor second stage, pfet_g5v0d10v5
+set cv_drive_w 2.0
+set cv_drive_l 1.0
+
+# feedback transistor MF, pfet_g5v0d10v5
+set cv_mf_w 10.0
+set cv_mf_l 0.5
+
+# standing current into X: pfet_g5v0d10v5 units on a diode fed by one bias unit
+set cv_std_w 3.0
+set cv_std_l 2.0
+set cv_std_n 4
+
+# Miller capacitor, cap_mim_m3_1 units in parallel
+# cv_cc_w sets the array with its bottom-plate contact to the 15 um column pitch.
+set cv_cc_w 11.94
+set cv_cc_l 27.5
+set cv_cc_n 3

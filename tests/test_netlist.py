@@ -2,9 +2,12 @@
 import difflib
 import os
 import pathlib
+import re
 import subprocess
 
 import pytest
+
+from pixel_sizer.params import read_params
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 SCRIPT = ROOT / "scripts" / "netlist.sh"
@@ -54,3 +57,48 @@ def test_missing_schematic_fails(tmp_path, capsys):
     done = netlist(tmp_path / "missing.sch", output, tmp_path / "home")
     assert done.returncode != 0
     assert not output.exists()
+
+
+UNITS = (("MT", "cv_tail_n", ("TAIL", "IBIAS")), ("MK", "cv_sink_n", ("GATE", "IBIAS")),
+         ("MS", "cv_std_n", ("X", "PBIAS")), ("C", "cv_cc_n", ("GATE", "OUT1")))
+
+
+def unit_problems(text, params):
+    """Repeated units of the conveyor's netlist whose count or nodes differ from design/params.tcl."""
+    units = {}
+    for line in text.splitlines():
+        match = re.match(r"^X(MT|MK|MS|C)\[(\d+)\] (\S+) (\S+)", line)
+        if match:
+            units.setdefault(match.group(1), []).append((match.group(3), match.group(4)))
+    problems = []
+    for prefix, name, nodes in UNITS:
+        found = units.get(prefix, [])
+        if len(found) != params[name]:
+            problems.append(f"{len(found)} {prefix} units against {name} = {params[name]:g}")
+        if any(pair != nodes for pair in found):
+            problems.append(f"a {prefix} unit is not on {nodes[0]} and {nodes[1]}")
+    return problems
+
+
+TAIL = "XMT[{}] TAIL IBIAS GND GND nfet\n"
+OTHERS = "XMK[1] GATE IBIAS GND GND nfet\nXMS[1] X PBIAS VDD VDD pfet\nXC[1] GATE OUT1 mim\n"
+
+
+@pytest.mark.parametrize("text, expected", [
+    (TAIL.format(2) + TAIL.format(1) + OTHERS, []),
+    (TAIL.format(1) + OTHERS, ["1 MT units against cv_tail_n = 2"]),
+    (TAIL.format(3) + TAIL.format(2) + TAIL.format(1) + OTHERS, ["3 MT units against cv_tail_n = 2"]),
+    (TAIL.format(2) + TAIL.format(1).replace("TAIL", "MIR") + OTHERS, ["a MT unit is not on TAIL and IBIAS"]),
+])
+def test_unit_check_on_small_netlists(text, expected):
+    params = {"cv_tail_n": 2, "cv_sink_n": 1, "cv_std_n": 1, "cv_cc_n": 1}
+    assert unit_problems(text, params) == expected
+    print(f"unit check: {expected or 'no problem'}")
+
+
+def test_conveyor_unit_counts_match_params():
+    # xschem cannot take an instance count from tcleval, so the drawn counts are held to design/params.tcl
+    params = read_params(ROOT / "design/params.tcl")
+    problems = unit_problems((ROOT / "netlist/conveyor.spice").read_text(), params)
+    print(f"netlist/conveyor.spice: units against design/params.tcl: {problems or 'all match'}")
+    assert not problems, "; ".join(problems)
