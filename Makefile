@@ -7,12 +7,12 @@ MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 PYTHON ?= python3
 MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
 
-CELLS := pixel pixel_tile
+CELLS := pixel pixel_tile conveyor
 SCHEMATICS := $(CELLS:%=netlist/%.spice)
-BENCHES := benches/reset.spice
+BENCHES := benches/reset.spice benches/quiescent.spice benches/rin.spice
 LAYOUTS := $(CELLS:%=build/mag/%.mag)
 
-.PHONY: all netlist layout devices predict signoff test clean
+.PHONY: all netlist layout devices predict guard-ring signoff test clean
 
 all: netlist layout predict
 
@@ -38,6 +38,15 @@ build/mag/pixel_tile.mag: layout/pixel_tile.tcl layout/draw.tcl build/mag/pixel.
 	$(MAGIC) layout/pixel_tile.tcl </dev/null
 	@echo "layout: wrote build/mag/pixel_tile.mag and build/gds/pixel_tile.gds"
 
+build/mag/conveyor.mag: layout/conveyor.tcl layout/draw.tcl design/params.tcl
+	mkdir -p build/mag build/gds
+	$(MAGIC) layout/conveyor.tcl </dev/null
+	@echo "layout: wrote build/mag/conveyor.mag and build/gds/conveyor.gds"
+
+# p+ guard ring of the conveyor on the GDS that Magic wrote
+guard-ring: build/mag/conveyor.mag
+	$(PYTHON) checks/guard_ring.py build/gds/conveyor.gds
+
 # device table from the kit's models at every corner, rerun after a size of MR, M2 or M3 changes
 devices:
 	$(PYTHON) -m pixel_sizer.cli extract --corners all
@@ -52,6 +61,7 @@ signoff: netlist layout
 	signoff run signoff/column.toml
 
 test: netlist layout
+	$(PYTHON) checks/guard_ring.py build/gds/conveyor.gds
 	$(PYTHON) -m pytest -q tests
 	signoff run signoff/column.toml
 

@@ -26,3 +26,77 @@ proc pin {name index layer x1 y1 x2 y2} {
     label $name c $layer
     port make $index
 }
+
+# Draw a device with the kit generator into a cell of its own
+# The kit's draw procedures ignore the box and always draw around the origin,
+# so each device is drawn alone and placed afterwards. The result holds the
+# centre of the first named layer and, relative to it, the bounding box of
+# each named layer in um, in the generator's frame (channel length along x).
+proc generate {cell device options layers} {
+    if {[file exists $cell.mag]} {
+        fail "$cell.mag in the working folder would be read instead of a new cell"
+    }
+    puts "$::layout_name: drawing $cell with sky130::${device}_draw"
+    load $cell
+    sky130::${device}_draw [dict merge [sky130::${device}_defaults] $options]
+    set scale [per_um]
+    set found {}
+    foreach {name layer} $layers {
+        select top cell
+        select area $layer
+        set bounds [select bbox]
+        if {[llength $bounds] != 4 || [lindex $bounds 0] >= [lindex $bounds 2]} {
+            fail "the $device generator drew no $layer"
+        }
+        dict set found $name [lmap value $bounds {expr {$value / double($scale)}}]
+    }
+    select clear
+    lassign [dict get $found [lindex $layers 0]] x1 y1 x2 y2
+    set cx [expr {($x1 + $x2) / 2.0}]
+    set cy [expr {($y1 + $y2) / 2.0}]
+    dict for {name bounds} $found {
+        lassign $bounds x1 y1 x2 y2
+        dict set found $name [list [expr {$x1 - $cx}] [expr {$y1 - $cy}] [expr {$x2 - $cx}] [expr {$y2 - $cy}]]
+    }
+    dict set found centre [list $cx $cy]
+    return $found
+}
+
+# Place a generated cell flat in the edit cell with its centre at (x, y)
+# Orientation 90 turns the generator's west side to the north.
+proc place {cell device orientation x y} {
+    lassign [dict get $device centre] cx cy
+    box values [um $x] [um $y] [um $x] [um $y]
+    getcell $cell $orientation child [um $cx] [um $cy] parent [um $x] [um $y]
+    identify ${cell}_0
+    flatten -doinplace ${cell}_0
+    select clear
+}
+
+# Build a cell with its build proc, save it and run Magic's full DRC on it
+# Any error stops Magic with exit status 1, so make sees the failure.
+proc build_cell {name} {
+    if {[catch {
+        drc off
+        if {[file exists $name.mag]} {
+            fail "$name.mag in the working folder would be read instead of a new cell"
+        }
+        build
+        select top cell
+        file mkdir build/mag build/gds
+        set root [pwd]
+        cd build/mag
+        save $name
+        cd $root
+        gds write build/gds/$name.gds
+        drc on
+        drc style drc(full)
+        drc check
+        drc catchup
+        set errors [drc list count total]
+        puts "$name: Magic DRC (full) finds $errors errors"
+    } message]} {
+        puts stderr $message
+        exit 1
+    }
+}

@@ -1,4 +1,4 @@
-"""Pixel layout generator on bad sizes"""
+"""Layout generators on bad sizes"""
 import os
 import shutil
 import subprocess
@@ -10,16 +10,20 @@ ROOT = Path(__file__).resolve().parent.parent
 MAGICRC = Path(os.environ["PDK_ROOT"]) / "sky130A/libs.tech/magic/sky130A.magicrc"
 
 
-def run_pixel(folder, params_text):
+def run_layout(folder, params_text, cell):
     shutil.copytree(ROOT / "layout", folder / "layout")
     (folder / "design").mkdir()
     (folder / "design/params.tcl").write_text(params_text)
     result = subprocess.run(
-        ["magic", "-dnull", "-noconsole", "-rcfile", str(MAGICRC), "layout/pixel.tcl"],
+        ["magic", "-dnull", "-noconsole", "-rcfile", str(MAGICRC), f"layout/{cell}.tcl"],
         cwd=folder, stdin=subprocess.DEVNULL, capture_output=True, text=True,
     )
-    print(f"magic exit {result.returncode}")
-    return result, (folder / "build/mag/pixel.mag").exists()
+    print(f"magic exit {result.returncode} on {cell}")
+    return result, (folder / f"build/mag/{cell}.mag").exists()
+
+
+def run_pixel(folder, params_text):
+    return run_layout(folder, params_text, "pixel")
 
 
 def committed_with(name, value):
@@ -63,4 +67,26 @@ def test_missing_size_stops(tmp_path):
 def test_garbled_params_stop(tmp_path):
     result, written = run_pixel(tmp_path, "set vdd 3.3\nset mr_w {0.42\n")
     assert result.returncode != 0
+    assert not written
+
+
+@pytest.mark.parametrize("name, value, message", [
+    ("cv_pair_l", 0.49, "cv_pair_l = 0.49 um is below the kit's 0.5"),
+    ("cv_mf_w", 0.41, "cv_mf_w = 0.41 um is below the kit's 0.42"),
+    ("cv_cc_w", 30.01, "cv_cc_w = 30.01 um is outside the kit's"),
+    ("cv_sink_n", 2.5, "cv_sink_n = 2.5 is not a whole count"),
+])
+def test_conveyor_size_past_a_limit_stops(tmp_path, name, value, message):
+    result, written = run_layout(tmp_path, committed_with(name, value), "conveyor")
+    assert result.returncode != 0
+    assert message in result.stdout + result.stderr
+    assert not written
+
+
+def test_conveyor_missing_size_stops(tmp_path):
+    text = "".join(line for line in (ROOT / "design/params.tcl").read_text().splitlines(True)
+                   if not line.startswith("set cv_std_n "))
+    result, written = run_layout(tmp_path, text, "conveyor")
+    assert result.returncode != 0
+    assert "does not set cv_std_n" in result.stdout + result.stderr
     assert not written
