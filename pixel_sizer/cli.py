@@ -48,9 +48,13 @@ def run(arguments):
     from . import spice
 
     name = Path(arguments.deck).stem
-    folder = Path(arguments.folder or f"build/run/{name}_{arguments.section}_{arguments.temp:g}")
-    print(spice.run_deck(arguments.deck, folder, arguments.section, arguments.temp), end="")
-    print(f"pixel-sizer: ran {arguments.deck} at {arguments.section}, {arguments.temp:g} C in {folder}")
+    cells = "extracted" if arguments.extracted else "schematic"
+    folder = Path(arguments.folder or f"build/run/{name}_{cells}_{arguments.models}_{arguments.section}_{arguments.temp:g}")
+    extracted = spice.EXTRACTED if arguments.extracted else None
+    print(spice.run_deck(arguments.deck, folder, arguments.section, arguments.temp, models=arguments.models,
+                         extracted=extracted), end="")
+    print(f"pixel-sizer: ran {arguments.deck} on the {cells} cells with the {arguments.models} model set at "
+          f"{arguments.section}, {arguments.temp:g} C in {folder}")
 
 
 def main(argv=None):
@@ -78,9 +82,13 @@ def main(argv=None):
     # one deck by hand
     command = commands.add_parser("run", help="run a deck of the project with the kit, a corner and the parameter file")
     command.add_argument("deck")
-    command.add_argument("--section", default="tt", help="section of the kit's combined sky130.lib.spice, such as tt or tt_mm")
+    command.add_argument("--section", default="tt", help="section of the kit's sky130.lib.spice, such as tt or tt_mm")
     command.add_argument("--temp", type=float, default=27.0)
-    command.add_argument("--folder", help="run folder, build/run/DECK_SECTION_TEMP unless given")
+    command.add_argument("--models", choices=("combined", "ngspice"), default="combined",
+                         help="the kit's model set; the project signs off on combined and runs ngspice only as a crossing")
+    command.add_argument("--extracted", action="store_true",
+                         help="swap an xschem testbench's cells for build/extracted/CELL.spice from signoff extract")
+    command.add_argument("--folder", help="run folder, build/run/DECK_CELLS_MODELS_SECTION_TEMP unless given")
     command.set_defaults(action=run)
 
     arguments = parser.parse_args(argv)

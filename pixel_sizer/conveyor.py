@@ -34,15 +34,21 @@ def gm_weak(i, n, temp_k):
     return i / (n * thermal_voltage(temp_k))
 
 
+def table_points(x_name, xs, y_name, ys, positive_x=False):
+    """Two lists of one table, checked: same length, at least 2 points, x strictly rising."""
+    xs = np.asarray(checked(x_name, xs, positive=positive_x), dtype=float)
+    ys = np.asarray(checked(y_name, ys, positive=True), dtype=float)
+    if xs.ndim != 1 or xs.shape != ys.shape or len(xs) < 2:
+        raise SizerError(f"{x_name} and {y_name} must be two lists of the same length, at least 2 points")
+    if not np.all(np.diff(xs) > 0.0):
+        raise SizerError(f"{x_name} = {xs.tolist()} is not strictly rising")
+    return xs, ys
+
+
 def vtn_at(vsb, vsb_v, vt_v):
     """VtN at one source-bulk voltage, linear between the table's points."""
     vsb = checked("vsb", vsb)
-    vsb_v = np.asarray(checked("vsb_v", vsb_v), dtype=float)
-    vt_v = np.asarray(checked("vt_v", vt_v, positive=True), dtype=float)
-    if vsb_v.ndim != 1 or vsb_v.shape != vt_v.shape or len(vsb_v) < 2:
-        raise SizerError("vsb_v and vt_v must be two lists of the same length, at least 2 points")
-    if not np.all(np.diff(vsb_v) > 0.0):
-        raise SizerError(f"vsb_v = {vsb_v.tolist()} is not strictly rising")
+    vsb_v, vt_v = table_points("vsb_v", vsb_v, "vt_v", vt_v)
     if not vsb_v[0] <= vsb <= vsb_v[-1]:
         raise SizerError(f"vsb = {vsb:.3f} V is outside the body-effect table, {vsb_v[0]} to {vsb_v[-1]} V")
     return float(np.interp(vsb, vsb_v, vt_v))
@@ -86,3 +92,30 @@ def input_headroom(vcol, vdd, vtp, vtn_at_vsb, vov_n=0.15, vov_p=0.2, vov_tail=0
     pair = mirror - (vcol - vtn)
     tail = source - vov_tail
     return min(pair, tail)
+
+
+def open_loop_gain(gm_pair, gds_pair, gds_load, gm_drive, gds_drive, gds_sink):
+    """DC gain of the two-stage op-amp, first stage into its mirror, second into its sink."""
+    values = [checked(name, value, positive=True) for name, value in
+              (("gm_pair", gm_pair), ("gds_pair", gds_pair), ("gds_load", gds_load), ("gm_drive", gm_drive),
+               ("gds_drive", gds_drive), ("gds_sink", gds_sink))]
+    gm_pair, gds_pair, gds_load, gm_drive, gds_drive, gds_sink = values
+    return gm_pair / (gds_pair + gds_load) * gm_drive / (gds_drive + gds_sink)
+
+
+def input_resistance(gm_f, a0, g_x=0.0):
+    """Resistance at X with the loop closed: MF's gm times the loop gain, plus what else loads X."""
+    gm_f = checked("gm_f", gm_f, positive=True)
+    a0 = checked("a0", a0, positive=True)
+    g_x = checked("g_x", g_x, nonnegative=True)
+    return 1.0 / (gm_f * (1.0 + a0) + g_x)
+
+
+def at_current(current, currents, values):
+    """A figure tabulated against MF's current, interpolated on log scales."""
+    current = checked("current", current, positive=True)
+    currents, values = table_points("currents", currents, "values", values, positive_x=True)
+    if not currents[0] <= current <= currents[-1]:
+        raise SizerError(f"MF's current {current * 1e6:.3f} uA is outside the table, "
+                         f"{currents[0] * 1e6:g} to {currents[-1] * 1e6:g} uA")
+    return float(np.exp(np.interp(np.log(current), np.log(currents), np.log(values))))

@@ -54,8 +54,18 @@ AVT_SAMPLES = 300
 AVT_SEED = 20240611
 NFET_AVT_SIZE = (1.0, 1.0)
 
+# conveyor operating points: MF at a few currents, the rest at the bias that design/params.tcl sets
+MF_CURRENTS = (0.25e-6, 0.5e-6, 1e-6, 2e-6, 4e-6)
+MF_GATE_CURRENT = 1e-6
+CONVEYOR_PARAMS = ("vcol", "cv_ibias", "cv_bias_w", "cv_bias_l", "cv_tail_n", "cv_sink_n", "cv_pair_w", "cv_pair_l",
+                   "cv_load_w", "cv_load_l", "cv_drive_w", "cv_drive_l", "cv_mf_w", "cv_mf_l", "cv_std_w",
+                   "cv_std_l", "cv_std_n")
+CONVEYOR_KEYS = ("i_tail_a", "i_sink_a", "i_leg_a", "i_std_a", "gm_pair_s", "gds_pair_s", "gds_load_s", "gm_drive_s",
+                 "gds_drive_s", "gds_sink_s", "gds_std_s", "v_tail_v", "v_mirror_v", "v_gate_v")
+MF_KEYS = ("mf_gm_s", "mf_gmb_s", "mf_gds_s", "mf_vsg_v")
+
 CONDITION_KEYS = ("vds_triode_v", "vsb_v", "fit_vsg_v", "fit_vsd_v", "diode_reverse_v", "gmin_s", "reset_bias_v",
-                  "overlap_gate_v", "mr_w_um", "mr_l_um")
+                  "overlap_gate_v", "mr_w_um", "mr_l_um", "mf_i_a")
 DEVICE_KEYS = ("model", "w_min_um", "w_max_um", "l_min_um", "l_max_um")
 FET_KEYS = ("vt_v", "cox_f_m2", "mu0_m2_v_s", "theta_1_v", "fit_w_um", "fit_l_um", "fit_rms_pct")
 NFET_KEYS = ("vt_vsb_v", "cgd_f_um", "i_off_a")
@@ -145,6 +155,120 @@ def sweeps_deck(corner, library, m2_size, mr_size):
     lines += save_lines(sources)
     lines += [f".dc vg 0 {vdd:g} {GATE_STEP:g}", f".ac lin 1 {AC_FREQUENCY:g} {AC_FREQUENCY:g}", ".end"]
     return "\n".join(lines) + "\n"
+
+
+def probe(name, kind, parameter):
+    return f"@m.x{name}.m{PREFIX}{kind}[{parameter}]"
+
+
+def conveyor_deck(corner, library, p):
+    """The conveyor cut open at MF's gate: each stage biased as in the loop, for currents and small-signal figures.
+
+    X and VREF both sit at vcol. MF is diode-connected at each current of MF_CURRENTS, and the second stage's
+    drain follows MF's gate at MF_GATE_CURRENT.
+    """
+    vdd = corner.vdd
+    ibias = p["cv_ibias"] * 1e-6
+    unit = (p["cv_bias_w"], p["cv_bias_l"])
+    pair = (p["cv_pair_w"], p["cv_pair_l"])
+    load = (p["cv_load_w"], p["cv_load_l"])
+    drive = (p["cv_drive_w"], p["cv_drive_l"])
+    feedback = (p["cv_mf_w"], p["cv_mf_l"])
+    standing = (p["cv_std_w"], p["cv_std_l"])
+    lines = deck_lines(f"conveyor operating points at {corner.name}", library, corner.process, corner.temp_c)
+    lines += [f"vdd vdd 0 {vdd:g}", f"vref ref 0 {p['vcol']:g}", f"ib vdd nb {ibias:g}"]
+    lines.append(fet_line("b", "nb", "nb", "0", "0", NFET, *unit))
+
+    # first-stage half at half the ideal tail current
+    lines.append(fet_line("l", "mir", "mir", "vdd", "vdd", PFET, *load))
+    lines.append(fet_line("p", "mir", "ref", "tail", "0", NFET, *pair))
+    lines.append(f"it tail 0 {ibias * p['cv_tail_n'] / 2:g}")
+
+    # tail units at the pair's source
+    lines.append("et td 0 tail 0 1")
+    for index in range(int(p["cv_tail_n"])):
+        lines.append(f"vt{index} td t{index} 0")
+        lines.append(fet_line(f"t{index}", f"t{index}", "nb", "0", "0", NFET, *unit))
+
+    # MF diode-connected from X at each current
+    for index, current in enumerate(MF_CURRENTS):
+        lines.append(fet_line(f"f{index}", f"g{index}", f"g{index}", "ref", "vdd", PFET, *feedback))
+        lines.append(f"if{index} g{index} 0 {current:g}")
+    gate = MF_CURRENTS.index(MF_GATE_CURRENT)
+
+    # second stage with its drain at MF's gate
+    lines.append(f"eg gc 0 g{gate} 0 1")
+    lines.append(fet_line("dd", "dg", "dg", "vdd", "vdd", PFET, *drive))
+    lines.append(f"idd dg 0 {ibias * p['cv_sink_n']:g}")
+    lines.append(fet_line("d", "gc", "dg", "vdd", "vdd", PFET, *drive))
+    for index in range(int(p["cv_sink_n"])):
+        lines.append(f"vk{index} gc k{index} 0")
+        lines.append(fet_line(f"k{index}", f"k{index}", "nb", "0", "0", NFET, *unit))
+
+    # standing current: leg, diode and sources into X
+    lines.append("vg pbias pg 0")
+    lines.append(fet_line("g", "pg", "nb", "0", "0", NFET, *unit))
+    lines.append(fet_line("m", "pbias", "pbias", "vdd", "vdd", PFET, *standing))
+    for index in range(int(p["cv_std_n"])):
+        lines.append(f"vs{index} s{index} ref 0")
+        lines.append(fet_line(f"s{index}", f"s{index}", "pbias", "vdd", "vdd", PFET, *standing))
+
+    saves = ["v(tail)", "v(mir)", f"v(g{gate})"]
+    saves += [probe("p", NFET, "gm"), probe("p", NFET, "gds"), probe("l", PFET, "gds"), probe("d", PFET, "gm"),
+              probe("d", PFET, "gds")]
+    saves += [probe(f"k{index}", NFET, "gds") for index in range(int(p["cv_sink_n"]))]
+    saves += [probe(f"s{index}", PFET, "gds") for index in range(int(p["cv_std_n"]))]
+    for index in range(len(MF_CURRENTS)):
+        saves += [f"v(g{index})", probe(f"f{index}", PFET, "gm"), probe(f"f{index}", PFET, "gmbs"),
+                  probe(f"f{index}", PFET, "gds")]
+    saves += [f"i(vt{index})" for index in range(int(p["cv_tail_n"]))]
+    saves += [f"i(vk{index})" for index in range(int(p["cv_sink_n"]))]
+    saves += [f"i(vs{index})" for index in range(int(p["cv_std_n"]))] + ["i(vg)"]
+    lines += [".save " + " ".join(saves[start:start + 8]) for start in range(0, len(saves), 8)]
+    lines += [".op", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def analyse_conveyor(raw, corner, p, run):
+    point = plot_of(raw, "operating", run)
+    tails, sinks, sources = (range(int(p[name])) for name in ("cv_tail_n", "cv_sink_n", "cv_std_n"))
+    gate = MF_CURRENTS.index(MF_GATE_CURRENT)
+    names = ["v(tail)", "v(mir)", f"v(g{gate})", probe("p", NFET, "gm"), probe("p", NFET, "gds"),
+             probe("l", PFET, "gds"), probe("d", PFET, "gm"), probe("d", PFET, "gds"), "i(vg)"]
+    names += [probe(f"k{index}", NFET, "gds") for index in sinks] + [probe(f"s{index}", PFET, "gds") for index in sources]
+    names += [f"i(vt{index})" for index in tails] + [f"i(vk{index})" for index in sinks]
+    names += [f"i(vs{index})" for index in sources]
+    for index in range(len(MF_CURRENTS)):
+        names += [f"v(g{index})", probe(f"f{index}", PFET, "gm"), probe(f"f{index}", PFET, "gmbs"),
+                  probe(f"f{index}", PFET, "gds")]
+    data = {name: float(np.real(value[0])) for name, value in traces(point, names, run).items()}
+
+    entry = {
+        "i_tail_a": sum(data[f"i(vt{index})"] for index in tails),
+        "i_sink_a": sum(data[f"i(vk{index})"] for index in sinks),
+        "i_leg_a": data["i(vg)"],
+        "i_std_a": sum(data[f"i(vs{index})"] for index in sources),
+        "gm_pair_s": data[probe("p", NFET, "gm")],
+        "gds_pair_s": data[probe("p", NFET, "gds")],
+        "gds_load_s": data[probe("l", PFET, "gds")],
+        "gm_drive_s": data[probe("d", PFET, "gm")],
+        "gds_drive_s": data[probe("d", PFET, "gds")],
+        "gds_sink_s": sum(data[probe(f"k{index}", NFET, "gds")] for index in sinks),
+        "gds_std_s": sum(data[probe(f"s{index}", PFET, "gds")] for index in sources),
+        "v_tail_v": data["v(tail)"],
+        "v_mirror_v": data["v(mir)"],
+        "v_gate_v": data[f"v(g{gate})"],
+        "mf_gm_s": [data[probe(f"f{index}", PFET, "gm")] for index in range(len(MF_CURRENTS))],
+        "mf_gmb_s": [data[probe(f"f{index}", PFET, "gmbs")] for index in range(len(MF_CURRENTS))],
+        "mf_gds_s": [data[probe(f"f{index}", PFET, "gds")] for index in range(len(MF_CURRENTS))],
+        "mf_vsg_v": [p["vcol"] - data[f"v(g{index})"] for index in range(len(MF_CURRENTS))],
+    }
+    for key in CONVEYOR_KEYS:
+        if key.startswith(("i_", "g")) and not entry[key] > 0:
+            raise SizerError(f"run {run}: conveyor figure {key} = {entry[key]:.4g} is not positive")
+    if min(entry["mf_gm_s"]) <= 0:
+        raise SizerError(f"run {run}: MF's gm is not positive")
+    return entry
 
 
 def full_scale_bias(vdd, vcol, m2_size, m3_size):
@@ -502,7 +626,7 @@ def extract(corners="all", output=TABLE, work=Path("build/devices"), params=PARA
         raise SizerError(f"the corners use different supplies ({sorted(supplies)}), but the table holds one set of conditions")
     vdd = supplies.pop()
     library = spice.kit_library()
-    values = read_params(params, required=("m2_w", "m2_l", "m3_w", "m3_l", "mr_w", "mr_l", "vcol"))
+    values = read_params(params, required=("m2_w", "m2_l", "m3_w", "m3_l", "mr_w", "mr_l") + CONVEYOR_PARAMS)
     sizes = {"m2": (values["m2_w"], values["m2_l"]), "m3": (values["m3_w"], values["m3_l"]), "nfet": NFET_AVT_SIZE}
     mr_size = (values["mr_w"], values["mr_l"])
     bias = full_scale_bias(vdd, values["vcol"], sizes["m2"], sizes["m3"])
@@ -519,7 +643,10 @@ def extract(corners="all", output=TABLE, work=Path("build/devices"), params=PARA
 
     def sweeps(corner):
         raw = run(sweeps_deck(corner, library, sizes["m2"], mr_size), work / corner.name, "sweeps")
-        return analyse_sweeps(raw, corner, sizes["m2"], mr_size, f"{corner.name}/sweeps")
+        entry = analyse_sweeps(raw, corner, sizes["m2"], mr_size, f"{corner.name}/sweeps")
+        raw = run(conveyor_deck(corner, library, values), work / corner.name, "conveyor")
+        entry["conveyor"] = analyse_conveyor(raw, corner, values, f"{corner.name}/conveyor")
+        return entry
 
     def mismatch():
         raw = run(mismatch_deck(reference, library, sizes["m2"], sizes["m3"], bias), work / reference.name, "mismatch")
@@ -554,6 +681,8 @@ def extract(corners="all", output=TABLE, work=Path("build/devices"), params=PARA
             "overlap_gate_v": list(OVERLAP_GATE),
             "mr_w_um": mr_size[0],
             "mr_l_um": mr_size[1],
+            "mf_i_a": list(MF_CURRENTS),
+            "conveyor": {name: values[name] for name in CONVEYOR_PARAMS},
         },
         "devices": {kind: {"model": f"{PREFIX}{kind}", **limits[kind]} for kind in (PFET, NFET)},
         "mismatch": {"section": f"{reference.process}_mm", "seed": AVT_SEED, "samples": AVT_SAMPLES, **spread.result()},
@@ -622,6 +751,10 @@ def check(table, source):
         else:
             number(value, f"conditions.{key}", source)
 
+    sizes = field(conditions, "conveyor", "conditions", source)
+    for key in CONVEYOR_PARAMS:
+        number(field(sizes, key, "conditions.conveyor", source), f"conditions.conveyor.{key}", source)
+
     devices = field(table, "devices", "", source)
     for kind in (PFET, NFET):
         check_entry(field(devices, kind, "devices", source), DEVICE_KEYS, f"devices.{kind}", source)
@@ -658,6 +791,14 @@ def check(table, source):
                         number(item, f"{prefix}.{kind}.{key}[{index}]", source)
                 else:
                     number(value, f"{prefix}.{kind}.{key}", source)
+        conveyor = field(entry, "conveyor", prefix, source)
+        check_entry(conveyor, CONVEYOR_KEYS, f"{prefix}.conveyor", source)
+        for key in MF_KEYS:
+            value = field(conveyor, key, f"{prefix}.conveyor", source)
+            if not isinstance(value, list) or len(value) != len(conditions["mf_i_a"]):
+                raise SizerError(f"{source}: field {prefix}.conveyor.{key} needs one value for each conditions.mf_i_a")
+            for index, item in enumerate(value):
+                number(item, f"{prefix}.conveyor.{key}[{index}]", source)
     return table
 
 

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import SizerError, devices, noise, pixel
+from . import SizerError, conveyor, devices, noise, pixel
 from .arguments import output_folder
 from .corners import select
 from .devices import DIODE, NFET, PFET
@@ -14,7 +14,7 @@ from .params import read_params
 
 PREDICTED = Path("design/predicted.csv")
 PARAMS_NEEDED = ("vdd", "vreset", "vcol", "mr_w", "mr_l", "m2_w", "m2_l", "m3_w", "m3_l", "d1_area", "d1_perim",
-                 "c_rst_wire")
+                 "c_rst_wire") + devices.CONVEYOR_PARAMS
 INTEGRATION_TIME_S = 33e-3
 WINDOW_POINTS = 41
 NOTES = (
@@ -22,6 +22,8 @@ NOTES = (
     "range_v and reset_loss_mv include the RST wire of the tile (c_rst_wire); the schematic pixel has none",
     "dark_reset_v is the diode's dark signal from the reset level and dark_fs_v MR's leak into a pixel at 0 V, "
     "both over the integration time",
+    "iq_ua, rcol_ohm and rin_ratio come from the conveyor's stages biased apart in the device table, with MF at "
+    "the pixel current at the reset level plus the standing current",
 )
 
 
@@ -57,6 +59,47 @@ def mr_leak(p, table, nfet):
     """MR's leak from the reset level into a pixel at 0 V, scaled from the size the table was taken at."""
     conditions = table["conditions"]
     return nfet["i_off_a"] * (p["mr_w"] / p["mr_l"]) / (conditions["mr_w_um"] / conditions["mr_l_um"])
+
+
+def conveyor_figures(p, table, corner, pfet, i_reset):
+    """Quiescent current, loop gain and the input-resistance ratio at the reset level."""
+    stages = table["corners"][corner.name]["conveyor"]
+    currents = table["conditions"]["mf_i_a"]
+    iq = p["cv_ibias"] * 1e-6 + stages["i_tail_a"] + stages["i_sink_a"] + stages["i_leg_a"] + stages["i_std_a"]
+    a0 = conveyor.open_loop_gain(stages["gm_pair_s"], stages["gds_pair_s"], stages["gds_load_s"],
+                                 stages["gm_drive_s"], stages["gds_drive_s"], stages["gds_sink_s"])
+
+    # load X with MF's body and output conductance and the standing source
+    i_f = i_reset + stages["i_std_a"]
+    gm_f = conveyor.at_current(i_f, currents, stages["mf_gm_s"])
+    g_x = (conveyor.at_current(i_f, currents, stages["mf_gmb_s"]) + conveyor.at_current(i_f, currents, stages["mf_gds_s"])
+           + stages["gds_std_s"])
+    r_col = conveyor.input_resistance(gm_f, a0, g_x)
+
+    # take M3's drop from the exact transfer at the reset level
+    vtp = pfet["vt_v"]
+    vreset = p["vreset"]
+    beta2 = pfet_beta(pfet, p["m2_w"], p["m2_l"], p["vdd"] - vreset - vtp)
+    beta3 = pfet_beta(pfet, p["m3_w"], p["m3_l"], p["vcol"] - vtp)
+    vsd2 = float(pixel.vsd2_exact(vreset, p["vdd"], p["vcol"], vtp, beta2, beta3))
+    r_on3 = (p["vdd"] - p["vcol"] - vsd2) / i_reset
+    return {
+        "iq_ua": iq * 1e6,
+        "i_std_ua": stages["i_std_a"] * 1e6,
+        "a0_db": 20.0 * np.log10(a0),
+        "gm_f_us": gm_f * 1e6,
+        "rcol_ohm": r_col,
+        "ron3_kohm": r_on3 * 1e-3,
+        "rin_ratio": r_col / r_on3,
+    }
+
+
+def check_conveyor_sizes(p, table):
+    recorded = table["conditions"]["conveyor"]
+    stale = [name for name in devices.CONVEYOR_PARAMS if abs(recorded[name] - p[name]) > 1e-9 * max(1.0, abs(p[name]))]
+    if stale:
+        raise SizerError(f"the device table was extracted with other conveyor values ({', '.join(stale)}); "
+                         "run make devices")
 
 
 def corner_figures(p, table, corner):
@@ -129,6 +172,7 @@ def corner_figures(p, table, corner):
         "dark_fs_v": noise.dark_signal_v(i_leak, INTEGRATION_TIME_S, cpix_fs),
         "t_int_bound_s": noise.integration_time_bound(cpix, temp_k, i_dark),
         "dr_pixel_db": noise.dynamic_range_db(integration_range, cpix, temp_k, i_dark, INTEGRATION_TIME_S, 0.0),
+        **conveyor_figures(p, table, corner, pfet, float(current[0])),
     }
 
 
@@ -139,6 +183,7 @@ def predict(params=None, table=None, corners="all"):
     if missing:
         raise SizerError(f"parameters lack {', '.join(missing)}")
     table = table if table is not None else devices.load(devices.TABLE)
+    check_conveyor_sizes(p, table)
     return [corner_figures(p, table, corner) for corner in select(corners)]
 
 

@@ -11,14 +11,17 @@ from . import SizerError
 from .params import read_params
 
 KIT_LIBRARY = "sky130A/libs.tech/combined/sky130.lib.spice"
+MODEL_SETS = {"combined": KIT_LIBRARY, "ngspice": "sky130A/libs.tech/ngspice/sky130.lib.spice"}
 PROBLEM = re.compile(r"^.*(error|could not|cannot|aborted|singular matrix|timestep too small).*$", re.I | re.M)
 
 
-def kit_library():
+def kit_library(models="combined"):
+    if models not in MODEL_SETS:
+        raise SizerError(f"unknown model set {models}; the kit has {', '.join(MODEL_SETS)}")
     root = os.environ.get("PDK_ROOT")
     if not root:
         raise SizerError("PDK_ROOT is not set, so the kit's sky130.lib.spice cannot be found")
-    library = Path(root) / KIT_LIBRARY
+    library = Path(root) / MODEL_SETS[models]
     if not library.is_file():
         raise SizerError(f"{library}: the kit library is missing")
     return library
@@ -59,16 +62,44 @@ def run(deck, folder, name):
     return raw, log
 
 
-def deck_text(deck, section, temp_c, params):
+EXTRACTED = Path("build/extracted")
+INNER_NET = re.compile(r"\b(x\w+)\.(x\w+)\.(\w+)\b")
+
+
+def on_extracted(lines, path, extracted=EXTRACTED):
+    """A testbench's top level with its xschem cells swapped for the extracted ones.
+
+    An extracted cell is flat, so an inner net xtile.xr0c0.A becomes xtile.xr0c0_a there.
+    """
+    if "**.ends" not in lines:
+        raise SizerError(f"{path}: no **.ends line, so this is not an xschem testbench with cells to swap")
+    top = lines[:lines.index("**.ends")]
+    cells = [line.split()[1] for line in lines[lines.index("**.ends"):] if line.lower().startswith(".subckt ")]
+    used = [cell for cell in cells if any(line.split() and line.split()[-1] == cell for line in top)]
+    if not used:
+        raise SizerError(f"{path}: the testbench instantiates none of its cells")
+    includes = []
+    for cell in used:
+        netlist = Path(extracted) / f"{cell}.spice"
+        if not netlist.is_file():
+            raise SizerError(f"{netlist}: no extracted netlist of {cell}; run signoff extract signoff/column.toml {cell}")
+        includes.append(f".include {netlist.resolve()}")
+    top = [INNER_NET.sub(lambda match: f"{match.group(1)}.{match.group(2)}_{match.group(3).lower()}", line) for line in top]
+    return top + includes + [".end"]
+
+
+def deck_text(deck, section, temp_c, params, models="combined", extracted=None):
     """A project deck with the kit at one section, the temperature and every size as .param lines."""
     path = Path(deck)
     try:
         lines = path.read_text().splitlines()
     except OSError as error:
         raise SizerError(f"{path}: cannot read the deck ({error.strerror})") from None
+    if extracted is not None:
+        lines = on_extracted(lines, path, extracted)
     if not lines or not lines[0].startswith("*"):
         raise SizerError(f"{path}: a deck starts with a title line beginning with *")
-    header = [lines[0], f".lib {kit_library()} {section}", f".temp {temp_c:g}"]
+    header = [lines[0], f".lib {kit_library(models)} {section}", f".temp {temp_c:g}"]
     header += [f".param {name}={value!r}" for name, value in sorted(params.items())]
 
     # resolve includes from the current folder
@@ -81,12 +112,12 @@ def deck_text(deck, section, temp_c, params):
     return "\n".join(header + body) + "\n"
 
 
-def run_deck(deck, folder, section="tt", temp_c=27.0, params=None):
+def run_deck(deck, folder, section="tt", temp_c=27.0, params=None, models="combined", extracted=None):
     """Run a project deck on one thread in its own folder and return what ngspice printed."""
     values = read_params() if params is None else params
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / "deck.spice").write_text(deck_text(deck, section, temp_c, values))
+    (folder / "deck.spice").write_text(deck_text(deck, section, temp_c, values, models, extracted))
     (folder / ".spiceinit").write_text("set num_threads=1\n")
     try:
         result = subprocess.run(["ngspice", "-b", "deck.spice"], cwd=folder, capture_output=True, text=True)

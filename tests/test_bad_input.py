@@ -170,6 +170,25 @@ def test_extraction_into_a_missing_folder(tmp_path, capsys):
     assert not (tmp_path / "work").exists()
 
 
+def test_model_sets():
+    # the crossing set sits beside the combined one; any other name stops
+    assert spice.kit_library().parent.name == "combined"
+    assert spice.kit_library("ngspice").parent.name == "ngspice"
+    assert spice.kit_library("ngspice").is_file()
+    with pytest.raises(SizerError, match="unknown model set nokit"):
+        spice.kit_library("nokit")
+    print("test_bad_input: combined and ngspice model sets found, nokit refused")
+
+
+def test_run_with_the_other_model_set(tmp_path, capsys):
+    deck = tmp_path / "divider.spice"
+    deck.write_text("* divider\nV1 a 0 1\nR1 a b 1k\nR2 b 0 1k\n.control\nop\necho vb = $&v(b)\n.endc\n.end\n")
+    status = cli.main(["run", str(deck), "--models", "ngspice", "--folder", str(tmp_path / "run")])
+    assert status == 0
+    assert "vb = 0.5" in capsys.readouterr().out
+    assert "libs.tech/ngspice/sky130.lib.spice tt" in (tmp_path / "run/deck.spice").read_text()
+
+
 def test_unset_kit_stops_the_tool(monkeypatch):
     monkeypatch.delenv("PDK_ROOT", raising=False)
     with pytest.raises(SizerError, match="PDK_ROOT is not set"):
@@ -188,3 +207,52 @@ def test_run_bad_deck(tmp_path, capsys, text, message):
     status = cli.main(["run", str(deck), "--folder", str(tmp_path / "run")])
     assert status == 1
     assert message in capsys.readouterr().err
+
+
+BENCH = """* two cells
+xtile a b pixel_tile
+xcv a c conveyor
+.control
+op
+echo va = $&v(xtile.xr0c0.A)
+.endc
+**.ends
+.subckt pixel_tile a b
+R1 a b 1k
+.ends
+.subckt conveyor a c
+R1 a c 1k
+.ends
+.subckt unused a
+.ends
+.end
+"""
+
+
+def test_deck_on_extracted_cells(tmp_path):
+    extracted = tmp_path / "extracted"
+    extracted.mkdir()
+    for cell in ("pixel_tile", "conveyor"):
+        (extracted / f"{cell}.spice").write_text(f".subckt {cell} a b\n.ends\n")
+    lines = spice.on_extracted(BENCH.splitlines(), "bench.spice", extracted)
+    print("test_bad_input: " + " | ".join(lines))
+    assert "echo va = $&v(xtile.xr0c0_a)" in lines
+    assert lines[-3:] == [f".include {extracted.resolve() / 'pixel_tile.spice'}",
+                          f".include {extracted.resolve() / 'conveyor.spice'}", ".end"]
+    assert not any(line.startswith(".subckt") for line in lines)
+
+
+@pytest.mark.parametrize("text, cells, message", [
+    (BENCH.replace("**.ends\n", ""), ("pixel_tile", "conveyor"), "no \\*\\*.ends line"),
+    (BENCH, ("pixel_tile",), "no extracted netlist of conveyor"),
+    (BENCH.replace("pixel_tile\n", "nokit\n").replace("conveyor\n.control", "nokit\n.control"), ("pixel_tile",),
+     "instantiates none of its cells"),
+], ids=["not_xschem", "missing_cell", "no_cell_used"])
+def test_deck_on_extracted_cells_stops(tmp_path, text, cells, message):
+    extracted = tmp_path / "extracted"
+    extracted.mkdir()
+    for cell in cells:
+        (extracted / f"{cell}.spice").write_text(f".subckt {cell} a b\n.ends\n")
+    with pytest.raises(SizerError, match=message):
+        spice.on_extracted(text.splitlines(), "bench.spice", extracted)
+    print(f"test_bad_input: deck on extracted cells stops: {message}")

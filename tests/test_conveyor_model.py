@@ -111,3 +111,55 @@ def test_bad_input_names_the_argument(call, name):
     with pytest.raises(SizerError, match=name):
         call()
     print(f"test_conveyor_model: bad {name} stops")
+
+
+def test_open_loop_gain_hand():
+    # 3e-6 / (1e-8 + 2e-8) = 100 and 12e-6 / (8e-8 + 4e-8) = 100, so 1e4 (80 dB)
+    value = conveyor.open_loop_gain(3e-6, 1e-8, 2e-8, 12e-6, 8e-8, 4e-8)
+    print(f"test_conveyor_model: A0 = {value:.1f}, hand 10000")
+    assert value == pytest.approx(1e4, rel=1e-12)
+
+
+def test_open_loop_gain_order_of_stages():
+    # a weak first stage and a strong second give the same product as the other way round
+    first = conveyor.open_loop_gain(1e-6, 1e-8, 1e-8, 40e-6, 1e-7, 1e-7)
+    second = conveyor.open_loop_gain(4e-6, 1e-8, 1e-8, 10e-6, 1e-7, 1e-7)
+    assert first == pytest.approx(second, rel=1e-12) == pytest.approx(1e4, rel=1e-12)
+
+
+def test_input_resistance_hand():
+    # 1 / (20e-6 * 10001 + 1e-6) = 1 / 0.200021 = 4.99948 Ohm
+    value = conveyor.input_resistance(20e-6, 1e4, 1e-6)
+    print(f"test_conveyor_model: r_col = {value:.5f} Ohm, hand 4.99948")
+    assert value == pytest.approx(4.99948, rel=1e-5)
+
+    # MF's gm alone: 1 / 20e-6 = 50 kOhm when the loop has no gain left
+    assert conveyor.input_resistance(20e-6, 1e-12) == pytest.approx(5e4, rel=1e-6)
+
+
+def test_at_current_hand():
+    # gm in proportion to current gives a straight line on log scales: 15 uS at 1.5 uA
+    currents, gms = [1e-6, 2e-6, 4e-6], [10e-6, 20e-6, 40e-6]
+    assert conveyor.at_current(1.5e-6, currents, gms) == pytest.approx(15e-6, rel=1e-12)
+    assert conveyor.at_current(4e-6, currents, gms) == pytest.approx(40e-6, rel=1e-12)
+    with pytest.raises(SizerError, match="outside the table"):
+        conveyor.at_current(4.001e-6, currents, gms)
+    with pytest.raises(SizerError, match="outside the table"):
+        conveyor.at_current(0.999e-6, currents, gms)
+    with pytest.raises(SizerError, match="not strictly rising"):
+        conveyor.at_current(1.5e-6, [2e-6, 1e-6, 4e-6], gms)
+    print("test_conveyor_model: MF table read inside its range only")
+
+
+@pytest.mark.parametrize("call, name", [
+    (lambda: conveyor.open_loop_gain(3e-6, 0.0, 2e-8, 12e-6, 8e-8, 4e-8), "gds_pair"),
+    (lambda: conveyor.open_loop_gain(3e-6, 1e-8, 2e-8, "12 uS", 8e-8, 4e-8), "gm_drive"),
+    (lambda: conveyor.input_resistance(20e-6, 1e4, -1e-6), "g_x"),
+    (lambda: conveyor.input_resistance(float("inf"), 1e4), "gm_f"),
+    (lambda: conveyor.at_current(1e-6, [1e-6, 2e-6], [1e-6]), "same length"),
+    (lambda: conveyor.at_current(1e-6, [1e-6, 2e-6], [1e-6, -2e-6]), "values"),
+])
+def test_bad_loop_input_names_the_argument(call, name):
+    with pytest.raises(SizerError, match=name):
+        call()
+    print(f"test_conveyor_model: bad {name} stops")

@@ -79,6 +79,12 @@ def test_tt_extraction_matches_committed_table(fresh, committed):
             assert now["di_dvt_a_v"] == pytest.approx(then["di_dvt_a_v"], rel=0.05), f"{role} dI/dVt"
             assert now["i_a"] == pytest.approx(then["i_a"], rel=0.01), f"{role} current"
 
+    # compare the conveyor's stages
+    for key in devices.CONVEYOR_KEYS + devices.MF_KEYS:
+        assert new["conveyor"][key] == pytest.approx(old["conveyor"][key], rel=0.01), f"conveyor {key}"
+    print(f"test_devices: conveyor standing current {new['conveyor']['i_std_a'] * 1e6:.4f} uA, "
+          f"committed {old['conveyor']['i_std_a'] * 1e6:.4f} uA")
+
 
 def test_cox_against_oxide_thickness(committed):
     library = spice.kit_library()
@@ -254,3 +260,48 @@ def test_loader_missing_mismatch_role(tmp_path, committed):
     del table["mismatch"]["m3"]
     with pytest.raises(SizerError, match=r"missing field mismatch\.m3"):
         devices.load(write(tmp_path / "no_m3.json", table))
+
+
+def test_conveyor_currents_against_the_mirror_ratios(committed):
+    # every stage copies IBIAS by its unit count, so at tt the currents sit within 10 % of
+    # 2 x 0.25 = 0.5 uA (tail), 4 x 0.25 = 1.0 uA (sink), 0.25 uA (leg) and 4 x 0.25 = 1.0 uA (standing)
+    sizes = committed["conditions"]["conveyor"]
+    stages = committed["corners"]["tt"]["conveyor"]
+    ibias = sizes["cv_ibias"] * 1e-6
+    for key, units in (("i_tail_a", sizes["cv_tail_n"]), ("i_sink_a", sizes["cv_sink_n"]), ("i_leg_a", 1),
+                       ("i_std_a", sizes["cv_std_n"])):
+        print(f"test_devices: conveyor {key} {stages[key] * 1e6:.4f} uA, mirror ratio {units * ibias * 1e6:.4f} uA")
+        assert stages[key] == pytest.approx(units * ibias, rel=0.10), key
+
+
+def test_mf_gm_against_weak_inversion(committed):
+    # gm / I of MF at 1 uA lies between strong inversion (about 2 / (Vsg - |VtP|)) and the weak-inversion
+    # ceiling 1 / (n Ut) with n >= 1, that is below 1 / 25.85 mV = 38.7 per V at tt
+    stages = committed["corners"]["tt"]["conveyor"]
+    index = committed["conditions"]["mf_i_a"].index(1e-6)
+    ratio = stages["mf_gm_s"][index] / 1e-6
+    overdrive = stages["mf_vsg_v"][index] - committed["corners"]["tt"][devices.PFET]["vt_v"]
+    print(f"test_devices: MF gm/I at 1 uA {ratio:.2f} per V, Vsg - |VtP| {overdrive * 1e3:.1f} mV")
+    assert 10.0 < ratio < 38.7
+    assert abs(overdrive) < 0.15, "MF at 1 uA should sit near its threshold"
+
+
+def test_loader_missing_conveyor_entry(tmp_path, committed):
+    table = json.loads(json.dumps(committed))
+    del table["corners"]["sf_cold"]["conveyor"]["gds_sink_s"]
+    with pytest.raises(SizerError, match=r"missing field corners\.sf_cold\.conveyor\.gds_sink_s"):
+        devices.load(write(tmp_path / "no_sink.json", table))
+
+
+def test_loader_short_mf_list(tmp_path, committed):
+    table = json.loads(json.dumps(committed))
+    table["corners"]["tt"]["conveyor"]["mf_gm_s"].pop()
+    with pytest.raises(SizerError, match="mf_gm_s needs one value for each conditions.mf_i_a"):
+        devices.load(write(tmp_path / "short_mf.json", table))
+
+
+def test_loader_missing_conveyor_sizes(tmp_path, committed):
+    table = json.loads(json.dumps(committed))
+    del table["conditions"]["conveyor"]["cv_mf_w"]
+    with pytest.raises(SizerError, match=r"missing field conditions\.conveyor\.cv_mf_w"):
+        devices.load(write(tmp_path / "no_mf_w.json", table))

@@ -7,7 +7,7 @@ import numpy as np
 import pytest
 from bench import run_bench
 
-from pixel_sizer import predict
+from pixel_sizer import SizerError, predict
 from pixel_sizer.params import read_params
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -116,13 +116,8 @@ def test_rst_wire_matches_the_extracted_tile(params, extracted_tile):
 
 
 def test_reset_loss_on_the_extracted_tile(params, extracted_tile, predicted, tmp_path):
-    # keep the reset testbench's top level and put the extracted tile in place of the schematic cells,
-    # whose inner nets it names xr0c0_pix in place of xr0c0.PIX
-    bench = (ROOT / "benches/reset.spice").read_text().splitlines()
-    top = [re.sub(r"(xdut\.xr\dc\d)\.PIX", r"\1_pix", line) for line in bench[:bench.index("**.ends")]]
-    (tmp_path / "reset_extracted.spice").write_text("\n".join(top + [f".include {extracted_tile}", ".end"]) + "\n")
     print("test_prediction: running the reset testbench at tt on the extracted tile")
-    figures = run_bench(tmp_path / "reset_extracted.spice", tmp_path / "run")
+    figures = run_bench(ROOT / "benches/reset.spice", tmp_path / "run", extracted=extracted_tile.parent)
     assert len(figures.get("range_v", [])) == 4, "the reset testbench printed no range_v for each corner pixel"
     spice = (params["vreset"] - min(figures["range_v"])) * 1e3
     report("reset loss on the tile (mV)", predicted["reset_loss_mv"], spice)
@@ -147,3 +142,36 @@ def test_fpn_against_monte_carlo(tmp_path, predicted):
     sigma = float(np.std(pairs, ddof=1))
     report("FPN (%)", predicted["fpn_pct"], sigma)
     assert predicted["fpn_pct"] == pytest.approx(sigma, rel=TOLERANCE)
+
+
+@pytest.fixture(scope="module")
+def conveyor_measured(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("conveyor")
+    print("test_prediction: running the quiescent and rin testbenches at tt on the schematic netlists")
+    figures = run_bench(ROOT / "benches/quiescent.spice", folder / "quiescent")
+    figures.update(run_bench(ROOT / "benches/rin.spice", folder / "rin"))
+    for name in ("iq_ua", "rcol_ohm", "ron3_ohm", "ratio"):
+        assert len(figures.get(name, [])) == 1, f"the conveyor testbenches printed no single {name}"
+    return {name: values[0] for name, values in figures.items()}
+
+
+def test_quiescent_current(conveyor_measured, predicted):
+    report("conveyor quiescent current (uA)", predicted["iq_ua"], conveyor_measured["iq_ua"])
+    assert predicted["iq_ua"] == pytest.approx(conveyor_measured["iq_ua"], rel=TOLERANCE)
+
+
+def test_input_resistance(conveyor_measured, predicted):
+    report("r_col at the reset level (Ohm)", predicted["rcol_ohm"], conveyor_measured["rcol_ohm"])
+    report("M3 on-resistance (kOhm)", predicted["ron3_kohm"], conveyor_measured["ron3_ohm"] * 1e-3)
+    report("input-resistance ratio", predicted["rin_ratio"], conveyor_measured["ratio"])
+    assert predicted["rcol_ohm"] == pytest.approx(conveyor_measured["rcol_ohm"], rel=TOLERANCE)
+    assert predicted["ron3_kohm"] == pytest.approx(conveyor_measured["ron3_ohm"] * 1e-3, rel=TOLERANCE)
+    assert predicted["rin_ratio"] == pytest.approx(conveyor_measured["ratio"], rel=TOLERANCE)
+
+
+def test_stale_conveyor_table_stops(params):
+    # a conveyor size that differs from the one the table was extracted at
+    changed = dict(params, cv_mf_w=params["cv_mf_w"] / 2.0)
+    with pytest.raises(SizerError, match=r"other conveyor values \(cv_mf_w\); run make devices"):
+        predict.predict(params=changed, corners="tt")
+    print("test_prediction: a conveyor size unlike the device table's stops the prediction")
