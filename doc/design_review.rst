@@ -32,7 +32,10 @@ Serious findings
        headroom with the body-effect VtN at sf -20 C and VREF = 3.1 V is
        tests/test_conveyor_model.py::test_headroom_at_sf_cold_needs_body_effect,
        which also shows the zero-Vsb VtN giving the wrong answer. The
-       quiescent and rin rows are open until the conveyor (plan step 4).
+       conveyor's nfet_g5v0d10v5 pair keeps 213 mV of saturation margin there
+       (Conveyor design, section Input-pair headroom, from
+       scripts/conveyor_handcalc.py), and the quiescent and rin rows pass at
+       all 11 corners on the extracted cells in ``signoff run``.
    * - R2
      - feedback_narrowed cannot push rin_ratio past 0.25, because MF runs in
        weak inversion at the minimum pixel current.
@@ -84,7 +87,11 @@ Serious findings
      - serious
      - r_col comes from .tf at the reset-level operating point, and the ratio
        is printed only when both values are positive.
-     - Open. rin testbench (plan step 4).
+     - xschem/tb_rin.sch reads r_col with ``.tf`` at X and Ron3 from the same
+       operating point, and prints the three figures only when both are
+       positive. tests/test_prediction.py::test_input_resistance holds the
+       tool's r_col (1 / (gm_F (1 + A0) + g_X) from the device table) against
+       it at tt, 3.40 against 3.49 Ohm.
    * - R8
      - A standing current into X is counted as pixel current, so FPN reads low
        and a low full-scale current reads high.
@@ -168,8 +175,9 @@ Minor findings
      - minor
      - The standing current is a sized part of the conveyor inside the 5 uA
        budget, and its extra MF noise is in the noise budget.
-     - Open. Conveyor and settle testbench (plan steps 4 and 7), pending row
-       stretch:settling.
+     - The conveyor carries about 1.0 uA of standing current inside a 3.0 uA
+       quiescent current (Conveyor design). The settle testbench is open (plan
+       step 7), pending row stretch:settling.
 
 Second round: serious findings
 ------------------------------
@@ -205,13 +213,18 @@ Second round: serious findings
      - MF's polarity, the output node and the standing source were not fixed.
      - serious
      - MF is a pfet with its source on X and drain on Z, Z held at 1.5 V.
-     - Open. Conveyor schematic, LVS and benches (plan step 4).
+     - xschem/conveyor.sch (MF Z GATE X VDD), matched by lvs in ``signoff
+       run``. The quiescent and rin testbenches hold Z with a 1.5 V source and
+       pass at all 11 corners; the X pole is in Conveyor design, section X
+       pole, crossover and overshoot.
    * - R20
      - A 0.25 uA standing current cannot meet stability and settling together.
      - serious
      - About 0.75 uA standing current with Cc about 2 pF, and the overshoot
        estimate I_tail C_col / (2 n^2 Cc I_F).
-     - Open. Conveyor and step testbench (plan steps 4 and 5).
+     - The conveyor has about 1.0 uA of standing current and a 2.02 pF Miller
+       capacitor, and scripts/conveyor_handcalc.py gives the estimate at every
+       corner (Conveyor design). The step testbench is open (plan step 5).
    * - R21
      - Overshoot and settling can read falsely small.
      - serious
@@ -244,7 +257,10 @@ Second round: serious findings
        margins down to 0.14 uA.
      - The README and Pixel design name libs.tech/combined/sky130.lib.spice,
        which pixel_sizer.spice loads and signoff's run decks include. The
-       crossing with the other set is open (plan step 4).
+       conveyor's loop figures are taken at 0.14 uA (Conveyor design, section
+       Hand calculation), and ``pixel-sizer run --models ngspice --extracted``
+       ran the quiescent, rin and reset testbenches with the other set at
+       sf -20 C (Conveyor design and Pixel design, sections Corner crossings).
 
 Second round: minor findings
 ----------------------------

@@ -1,6 +1,6 @@
 # rim-pixel-sizer
 
-rim-pixel-sizer holds the column of a current-mode event-driven imager on sky130A: a 4x4 tile of linear current-mode pixels, each a photodiode read by a pMOS transistor in triode, and the column current conveyor (CCII+) that holds the column line at a fixed voltage and copies the pixel current. Every device is a 3.3 V thick-oxide device (nfet_g5v0d10v5, pfet_g5v0d10v5, diode_pw2nd_05v5). The design follows "Linear Current-Mode Active Pixel Sensor" (IEEE Journal of Solid-State Circuits, November 2007). A Python sizing tool, `pixel-sizer`, will choose the sizes; until it does, design/params.tcl holds a first cut from the hand calculation in Pixel design (section Hand calculation).
+rim-pixel-sizer holds the column of a current-mode event-driven imager on sky130A: a 4x4 tile of linear current-mode pixels, each a photodiode read by a pMOS transistor in triode, and the column current conveyor (CCII+) that holds the column line at a fixed voltage and copies the pixel current. Every device is a 3.3 V thick-oxide device (nfet_g5v0d10v5, pfet_g5v0d10v5, diode_pw2nd_05v5). The design follows "Linear Current-Mode Active Pixel Sensor" (IEEE Journal of Solid-State Circuits, November 2007). A Python sizing tool, `pixel-sizer`, will choose the sizes; until it does, design/params.tcl holds a first cut from the hand calculations in Pixel design and Conveyor design (sections Hand calculation).
 
 ## Set-up
 
@@ -23,7 +23,7 @@ The project needs these tools on the PATH, with the sky130A PDK under `$PDK_ROOT
 | ngspice | simulation, one thread a run |
 | Magic | layout generation, DRC and extraction |
 | Netgen | LVS |
-| KLayout | the kit's DRC deck |
+| KLayout | the kit's DRC deck, and its Python module (the klayout package from PyPI, pinned in pyproject.toml) for the guard-ring check |
 | signoff | the project's sign-off |
 
 `signoff` is the sign-off of this project. It runs the kit's DRC and LVS, extracts parasitics, runs the testbenches on the extracted netlists at every corner of the specification, and holds each figure against signoff/column.limits.toml. Only a run whose last line is `SIGNOFF PASS` is signed off. A run that ends `SIGNOFF OPEN` has every failing item on signoff/pending, which is the one list of what is not built or not met yet.
@@ -36,6 +36,7 @@ Every simulation uses the kit's combined model set, `libs.tech/combined/sky130.l
 |---|---|---|---|
 | netlist | `make netlist` | xschem/*.sch, design/params.tcl | netlist/*.spice, benches/*.spice |
 | layout | `make layout` | layout/*.tcl, design/params.tcl | build/mag/*.mag, build/gds/*.gds |
+| guard ring | `make guard-ring` | build/gds/conveyor.gds | nothing; prints the ring it found or the fault |
 | predict | `make predict` | design/params.tcl, data/devices.json | design/predicted.csv |
 | device table | `make devices` | the PDK, design/params.tcl | data/devices.json |
 | sign-off | `make signoff` | all of the above | build/signoff/column/ |
@@ -43,22 +44,26 @@ Every simulation uses the kit's combined model set, `libs.tech/combined/sky130.l
 
 Every size is set in design/params.tcl and read from there by the schematics (through `tcleval`), the layout generators, the testbenches and the sizing tool. The column voltage is `vcol` everywhere, and the conveyor's port that takes it is VREF. Netlists and testbench decks are written by xschem and committed, and a test fails when a fresh netlist differs from the committed one. Layouts are generated from Tcl on every build, and only the Tcl is committed.
 
-data/devices.json is generated and committed, and `make` only reads it. Rebuild it with `make devices` (45 s on 2 cores) after you change the size of MR, M2 or M3 or the value of vcol in design/params.tcl, after a change to pixel_sizer/devices.py, or when the kit changes, and commit the result. tests/test_devices.py extracts tt again on every run and fails when the committed table no longer matches.
+data/devices.json is generated and committed, and `make` only reads it. Rebuild it with `make devices` after you change the size of MR, M2 or M3, a conveyor value other than the Miller capacitor, or the value of vcol in design/params.tcl (`pixel-sizer predict` stops when the table's conveyor values differ from the parameter file's), after a change to pixel_sizer/devices.py, or when the kit changes, and commit the result. tests/test_devices.py extracts tt again on every run and fails when the committed table no longer matches.
 
 ## Running a deck by hand
 
-`pixel-sizer run DECK` runs any deck of the project the way the tests do. It adds the kit's combined model set at a section (`--section`, tt unless given), the temperature (`--temp`, 27 C unless given) and every value of design/params.tcl as a `.param`, names included files from the project's root, and runs ngspice on one thread in build/run/DECK_SECTION_TEMP/, where it leaves the deck it ran.
+`pixel-sizer run DECK` runs any deck of the project the way the tests do. It adds the kit's combined model set at a section (`--section`, tt unless given), the temperature (`--temp`, 27 C unless given) and every value of design/params.tcl as a `.param`, names included files from the project's root, and runs ngspice on one thread in build/run/DECK_CELLS_MODELS_SECTION_TEMP/, where it leaves the deck it ran. `--models ngspice` takes the kit's other model set instead, for a corner crossing. `--extracted` keeps an xschem testbench's top level and includes build/extracted/CELL.spice in place of each cell it instantiates (write those with `signoff extract signoff/column.toml CELL`), renaming inner nets such as xtile.xr0c0.A to the extracted xtile.xr0c0_a.
 
 | Deck | Command |
 |---|---|
 | benches/reset.spice, on the schematic | `pixel-sizer run benches/reset.spice` |
 | benches/reset.spice, on the extracted tile at one corner | `signoff sim signoff/column.toml reset --corner sf_hot` |
+| benches/quiescent.spice and benches/rin.spice | `pixel-sizer run benches/rin.spice`, or `signoff sim signoff/column.toml rin --corner sf_cold --at vdd=3.0,3.6` on the extracted cells |
+| any of these with the other model set on the extracted cells | `pixel-sizer run benches/rin.spice --extracted --models ngspice --section sf --temp -20` |
+| design/handcalc/conveyor_step.spice | `pixel-sizer run design/handcalc/conveyor_step.spice --section sf --temp -20` |
+| the conveyor's hand calculation at every corner | `python3 scripts/conveyor_handcalc.py` |
 | tests/cases/pixel_predict.spice | `pixel-sizer run tests/cases/pixel_predict.spice` |
 | tests/cases/fpn_pairs.spice | `pixel-sizer run tests/cases/fpn_pairs.spice --section tt_mm` |
 | tests/cases/mr_leak.spice | `pixel-sizer run tests/cases/mr_leak.spice --section ff --temp 85` |
 | tests/cases/nfet_vth.spice | `pixel-sizer run tests/cases/nfet_vth.spice` |
 | design/handcalc/vtp.spice, design/handcalc/fullscale.spice | `pixel-sizer run design/handcalc/fullscale.spice --section sf --temp -20`, or every corner with `python3 scripts/handcalc.py` |
-| build/devices/CORNER/sweeps.spice and build/devices/tt/mismatch.spice, written by `make devices` | `ngspice -b -r sweeps.raw sweeps.spice` in that folder, because these decks are complete |
+| build/devices/CORNER/sweeps.spice, build/devices/CORNER/conveyor.spice and build/devices/tt/mismatch.spice, written by `make devices` | `ngspice -b -r sweeps.raw sweeps.spice` in that folder, because these decks are complete |
 
 ## Sizing tool
 
@@ -66,19 +71,19 @@ data/devices.json is generated and committed, and `make` only reads it. Rebuild 
 
 | Command | What it does |
 |---|---|
-| `pixel-sizer extract` (or `make devices`) | runs ngspice through spicelib at all 11 corners and writes data/devices.json: VtP and VtN, VtN against source-bulk voltage, mobility with its degradation term at M2's own bias, Cox, MR's overlap capacitance and its leak into a discharged pixel, the photodiode's dark current and junction capacitance, each model's W and L limits, and from tt_mm the Avt of M2 and M3 at their own sizes with the slope of each one's current against its threshold at its full-scale bias |
-| `pixel-sizer predict` (or `make predict`) | reads design/params.tcl and data/devices.json and writes design/predicted.csv, one row of predicted figures for each corner; with `--targets design/targets.toml` it sizes M2's length for the full-scale target at tt and predicts with that length |
+| `pixel-sizer extract` (or `make devices`) | runs ngspice through spicelib at all 11 corners and writes data/devices.json: VtP and VtN, VtN against source-bulk voltage, mobility with its degradation term at M2's own bias, Cox, MR's overlap capacitance and its leak into a discharged pixel, the photodiode's dark current and junction capacitance, each model's W and L limits, from tt_mm the Avt of M2 and M3 at their own sizes with the slope of each one's current against its threshold at its full-scale bias, and each stage of the conveyor biased apart (mirror currents, gm and gds, MF at 0.25 to 4 uA) |
+| `pixel-sizer predict` (or `make predict`) | reads design/params.tcl and data/devices.json and writes design/predicted.csv, one row of predicted figures for each corner, the conveyor's quiescent current and input resistance among them; with `--targets design/targets.toml` it sizes M2's length for the full-scale target at tt and predicts with that length |
 | `pixel-sizer run DECK` | runs one deck by hand (see above) |
 
 Bad input stops each command with a message that names the field, corner, folder or ngspice run, and nothing is written. The equations are listed, with their derivations, in Equations of the sizing tool.
 
 ## Results
 
-The pixel is 15.000 x 15.000 um with a fill factor of 76.2 % (a 13.06 x 13.13 um photodiode), and the 4x4 tile is 60 x 60 um. In `signoff run signoff/column.toml`, drc, lvs and pex pass for pixel and pixel_tile, the integration_range row is met at all 11 corners on the extracted tile (worst 1.7828 V at sf 85 C against at least 1.6 V), and pitch_x and pitch_y are met. The run ends `SIGNOFF OPEN` because the rows measured through the conveyor have no testbench yet. Pixel design gives the hand calculation, the layout, the reset loss, the dark current and the results by corner.
+The pixel is 15.000 x 15.000 um with a fill factor of 76.2 % (a 13.06 x 13.13 um photodiode), and the 4x4 tile is 60 x 60 um. In `signoff run signoff/column.toml`, drc, lvs and pex pass for pixel and pixel_tile, the integration_range row is met at all 11 corners on the extracted tile (worst 1.7828 V at sf 85 C against at least 1.6 V), and pitch_x and pitch_y are met. The conveyor is 15.000 x 88.745 um, set by its 2 pF Miller capacitor, and drc, lvs and pex pass for it too. Its conveyor_iq row is met at all 11 corners (worst 3.064 uA at ff 85 C against at most 5 uA) and its rin_ratio row too (worst 2.64e-4 at ff 85 C against at most 0.25). The run ends `SIGNOFF OPEN` because the rows measured through the tile and the conveyor together (transfer, fpn, step) have no testbench yet. Pixel design and Conveyor design give the hand calculations, the layouts and the results by corner.
 
 ## Faults
 
-Each planted fault is a patch in tests/faults/ that `signoff run` applies to a copy of the project before it rebuilds the layout with `make -B layout` or runs the named test.
+Each planted fault is a patch in tests/faults/ that `signoff run` applies to a copy of the project before it rebuilds the layout with `make -B layout`, runs the named test or check, or both.
 
 | Fault | Patch | Must fail |
 |---|---|---|
@@ -86,6 +91,7 @@ Each planted fault is a patch in tests/faults/ that `signoff run` applies to a c
 | select_open | SELB[2] is cut between columns 1 and 2 of the tile | lvs |
 | diode_well_spacing | the photodiode moves 0.15 um toward the n-well | drc |
 | gpix_sense | Vcol in place of Vdd - Vcol in the tool's G_pix | tests/test_prediction.py::test_gpix_sign_and_size |
+| guard_ring_gap | 0.6 um of the conveyor's p+ ring is erased on its right side | checks/guard_ring.py, which must say `the p+ ring has a gap` |
 
 ## CI budget
 
@@ -112,9 +118,10 @@ Three figures of the sizing tool were measured on the same machine and are not p
 | xschem/ | schematics, symbols and testbench schematics |
 | netlist/, benches/ | xschem output, committed |
 | layout/ | Magic Tcl generators |
+| checks/ | the guard-ring check in KLayout Python |
 | scripts/ | netlisting and hand-calculation scripts |
 | signoff/ | column.toml, column.limits.toml (a locked copy of the specification) and pending |
 | tests/ | pytest, tests/cases/ for the project's own inputs, tests/fixtures/ for files from elsewhere, tests/faults/ for planted patches |
 | pixel_sizer/ | the sizing tool |
 | data/ | device table extracted from the kit, generated |
-| doc/ | pixel design notes, equations of the sizing tool and design review table |
+| doc/ | pixel and conveyor design notes, equations of the sizing tool and design review table |

@@ -139,7 +139,9 @@ The reset bench was run once more outside CI at the supply crossings that the sp
 | ff 85 C | 1.7855 / 1.7840 / 1.7826 | 127.1 / 127.9 / 128.4 |
 | fs 85 C | 1.7900 / 1.7888 / 1.7877 | 178.0 / 179.7 / 180.0 |
 
-The range stays within 8 mV of its nominal value everywhere. At ss -20 C and 3.0 V the measured capacitance drops to 150.8 fF because RST at 3.0 V leaves MR barely on during the 50 mV step, so part of the charge does not reach the pixel in the 1 us window. This is a limit of the capacitance measurement, not of the reset, and the reset level at that crossing is still 1.7898 V. The conveyor's crossings wait for the conveyor.
+The range stays within 8 mV of its nominal value everywhere. At ss -20 C and 3.0 V the measured capacitance drops to 150.8 fF because RST at 3.0 V leaves MR barely on during the 50 mV step, so part of the charge does not reach the pixel in the 1 us window. This is a limit of the capacitance measurement, not of the reset, and the reset level at that crossing is still 1.7898 V.
+
+With the kit's other model set, `pixel-sizer run benches/reset.spice --extracted --models ngspice --section sf --temp -20` gives a least range_v of 1.7833 V and 114.4 fF on the extracted tile, against 1.7833 V and 115.8 fF from the combined set in the same command. The conveyor's crossings are in Conveyor design, section Corner crossings.
 
 ## Dark current and dynamic range
 

@@ -1,0 +1,162 @@
+# Conveyor design
+
+The conveyor is the column's second-generation current conveyor (CCII+) of "Linear Current-Mode Active Pixel Sensor" (section III.B, Fig. 3). It holds the column line X at VREF and passes the pixel current to its output Z. A two-stage Miller op-amp compares X with VREF and drives the gate of the feedback transistor MF, a pfet_g5v0d10v5 with its source on X and its drain on Z. The selected pixel's M3 sources current into X, and that current leaves through MF to Z, where the next stage holds the voltage (a 1.5 V testbench source for now).
+
+A rise of X turns on the X side of the nfet input pair harder, which lifts the first-stage output OUT1 through the pMOS mirror. The second stage, a pMOS common-source stage MD, then pulls GATE down, MF conducts more and X falls back. A standing current from four long pfet units flows into X and through MF to Z, so MF stays on with the least pixel current and the pole at X stays high. Every pixel-current figure subtracts it, because the benches take the output less the output with every SELB high.
+
+| Device | Model | Terminals (d g s b) | Units | W (um) | L (um) | Role |
+|---|---|---|---|---|---|---|
+| MB | nfet_g5v0d10v5 | IBIAS IBIAS GND GND | 1 | 1.0 | 2.0 | bias diode |
+| MT | nfet_g5v0d10v5 | TAIL IBIAS GND GND | 2 | 1.0 | 2.0 | tail |
+| MX | nfet_g5v0d10v5 | MIR X TAIL GND | 1 | 1.0 | 4.0 | input pair, X side |
+| MV | nfet_g5v0d10v5 | OUT1 VREF TAIL GND | 1 | 1.0 | 4.0 | input pair, VREF side |
+| ML1, ML2 | pfet_g5v0d10v5 | MIR/OUT1 MIR VDD VDD | 1 each | 1.0 | 2.0 | mirror load |
+| MD | pfet_g5v0d10v5 | GATE OUT1 VDD VDD | 1 | 2.0 | 1.0 | second stage |
+| MK | nfet_g5v0d10v5 | GATE IBIAS GND GND | 4 | 1.0 | 2.0 | second-stage sink |
+| C | cap_mim_m3_1 | GATE (top) OUT1 (bottom) | 3 | 11.94 | 27.5 | Miller capacitor, 2.02 pF |
+| MF | pfet_g5v0d10v5 | Z GATE X VDD | 1 | 10.0 | 0.5 | feedback transistor |
+| MG | nfet_g5v0d10v5 | PBIAS IBIAS GND GND | 1 | 1.0 | 2.0 | leg into the standing-current diode |
+| MP | pfet_g5v0d10v5 | PBIAS PBIAS VDD VDD | 1 | 3.0 | 2.0 | standing-current diode |
+| MS | pfet_g5v0d10v5 | X PBIAS VDD VDD | 4 | 3.0 | 2.0 | standing current into X |
+
+A repeated unit is drawn as separate single-finger instances, and tests/test_netlist.py holds the drawn counts to cv_tail_n, cv_sink_n, cv_std_n and cv_cc_n in design/params.tcl. The Miller capacitor's bottom plate (met3) sits on the high-impedance node OUT1, where its parasitic capacitance to the substrate adds to the Miller capacitance, and its top plate on GATE. No zero-nulling resistor is placed (see Hand calculation).
+
+| Port | Direction | Description |
+|---|---|---|
+| VDD | supply | 3.3 V |
+| GND | supply | ground and the p+ guard ring |
+| IBIAS | input | 0.25 uA sunk into MB (cv_ibias) |
+| VREF | input | column voltage vcol, 3.0 V at 3.3 V, VDD - 0.5 V to VDD - 0.2 V |
+| X | input | column line |
+| Z | output | copy of the column current plus the standing current, held at most VREF - 0.3 V |
+
+These sizes are a first cut from the hand calculation below, set in design/params.tcl until the sizing tool writes them.
+
+## Hand calculation
+
+The figures of this section come from `python3 scripts/conveyor_handcalc.py`, which reads design/params.tcl, the device table data/devices.json and the tool's predictions. The device table holds each stage of the conveyor biased apart at every corner (pixel_sizer.devices, the conveyor operating points), with MF diode-connected from X at 0.25 to 4 uA.
+
+### Bias and quiescent current
+
+IBIAS sets every current through nfet units of one size, so the tail carries 2 x 0.25 = 0.5 uA, the second stage 4 x 0.25 = 1.0 uA and the leg into the standing-current diode 0.25 uA. The diode MP mirrors that leg into four units MS, about 1.0 uA into X. The quiescent current is therefore 0.25 x (1 + 2 + 4 + 1) + 1.0 = 3.0 uA, against the limit of 5 uA. The device table gives 3.00 to 3.06 uA over the corners, because the units' drains sit at other voltages than their diodes.
+
+The standing current and the Miller capacitor follow the second design-review round (R20), not the first (R16): a 0.2 to 0.25 uA standing current cannot meet the stability and settling rows together. The standing current is about 1.0 uA, a little above R20's 0.75 uA, because the four MS units have only VDD - VREF across them (0.2 V at VREF = 3.1 V) and lose a few percent of their current there. The Miller capacitor is 2.02 pF (three MIM units of 11.94 x 27.5 um, 2.0 fF/um2 plus 0.19 fF/um of perimeter).
+
+### Input-pair headroom
+
+The input pair's drain sits at the mirror node, VDD less the mirror's Vsg, and its gate at VREF. The pair stays saturated while the mirror node lies above VREF - VtN, with VtN taken at the pair's own source-bulk voltage (about 1.6 V, which lifts VtN to 1.1 to 1.4 V). The worst case is sf -20 C, which has the largest |VtP| (so the lowest mirror node) and VREF at its top of 3.1 V. There the margin is 213 mV. Every other corner has 265 to 599 mV. With VtN at zero source-bulk voltage the same check reads negative, which is why the device table holds VtN against Vsb (design review, R1).
+
+### MF's operating region
+
+MF carries the pixel current plus the standing current. The least pixel current is 0.14 uA, the figure of the kit's other model set at sf -20 C (design review, R24), below the 0.19 uA that the combined set gives there, so every loop figure below is taken at 0.14 uA plus the standing current. MF then carries 1.09 to 1.13 uA with 20 to 91 mV of overdrive, and at full scale 1.76 to 2.35 uA with 52 to 124 mV. It stays in moderate inversion over the whole range, and its ratio I / (gm Ut), which the overshoot estimate takes as n, is 2.0 to 2.2 at the least current.
+
+### X pole, crossover and overshoot
+
+MF is driven at its source, so the pole at X is gm_F / (2 pi C_col). The op-amp's unity-gain frequency is gm_pair / (2 pi Cc). The current also passes from X to Z through MF as a common-gate stage, which puts a zero near the crossover. The overshoot estimate is I_tail C_col / (2 n^2 Cc I_F), with n the ratio I / (gm Ut) of MF from the previous section.
+
+| Corner | Pair margin, VREF 3.1 V (mV) | MF current, least (uA) | MF overdrive, least (mV) | MF I / (gm Ut), least | MF current, full scale (uA) | MF overdrive, full scale (mV) | X pole, 10 fF (MHz) | X pole, 1 pF (MHz) | Crossover (MHz) | Overshoot estimate, 10 fF (%) | Overshoot estimate, 1 pF (%) | Iq (uA) |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt 27 C | 403 | 1.11 | 58.6 | 2.08 | 2.02 | 90.5 | 329 | 3.29 | 0.246 | 0.0264 | 2.64 | 3.03 |
+| tt -20 C | 380 | 1.1 | 63.9 | 2.18 | 2.21 | 97.6 | 368 | 3.68 | 0.284 | 0.0243 | 2.43 | 3.01 |
+| tt 85 C | 432 | 1.13 | 47.7 | 2.01 | 1.86 | 78.5 | 289 | 2.89 | 0.211 | 0.0281 | 2.81 | 3.05 |
+| ss -20 C | 373 | 1.09 | 87.6 | 2.18 | 2.07 | 118 | 365 | 3.65 | 0.277 | 0.0246 | 2.46 | 3 |
+| ss 85 C | 424 | 1.12 | 71.1 | 2.01 | 1.76 | 99.2 | 287 | 2.87 | 0.206 | 0.0281 | 2.81 | 3.04 |
+| ff -20 C | 386 | 1.1 | 39.8 | 2.18 | 2.35 | 76.4 | 369 | 3.69 | 0.291 | 0.0242 | 2.42 | 3.02 |
+| ff 85 C | 440 | 1.13 | 24.1 | 2.01 | 1.96 | 57.6 | 291 | 2.91 | 0.216 | 0.0281 | 2.81 | 3.06 |
+| sf -20 C | 213 | 1.09 | 91.1 | 2.18 | 2.15 | 124 | 365 | 3.65 | 0.284 | 0.0244 | 2.44 | 3.01 |
+| sf 85 C | 265 | 1.12 | 75 | 2.01 | 1.82 | 105 | 288 | 2.88 | 0.211 | 0.0282 | 2.82 | 3.06 |
+| fs -20 C | 547 | 1.1 | 36.7 | 2.17 | 2.26 | 71.5 | 370 | 3.7 | 0.283 | 0.0242 | 2.42 | 3.01 |
+| fs 85 C | 599 | 1.13 | 20.5 | 2.01 | 1.9 | 52.2 | 291 | 2.91 | 0.21 | 0.0279 | 2.79 | 3.05 |
+
+With 1 pF on the column the X pole sits 12 to 14 times above the crossover, and the estimate gives 2.4 to 2.8 % overshoot. A transient of the schematic conveyor with an ideal pixel current, `pixel-sizer run design/handcalc/conveyor_step.spice --section sf --temp -20` (a 5 % step of 0.14 uA into X), gives 5.4 % at sf -20 C with 1 pF, 5.5 % at ss -20 C, 5.0 % at tt 27 C and 4.7 % at ff 85 C, and no overshoot with 10 fF. The estimate reads about half of the transient, because it counts the zero alone and leaves out the phase lag of the second stage, so the stability row is judged by the step testbench and never by the estimate.
+
+The input pair is long (L = 4 um at W = 1 um) to lower its transconductance and with it the crossover, which keeps the crossover well below both the X pole and the right-half-plane zero of the Miller capacitor (gm_drive / Cc, about 1 MHz). With the long pair the transient stays near 5 % without a zero-nulling resistor, so none is placed.
+
+### Input resistance
+
+With the loop closed, the resistance at X is 1 / (gm_F (1 + A0) + g_X), where A0 is the op-amp's gain, gm_pair / (gds_pair + gds_load) times gm_drive / (gds_drive + gds_sink), and g_X holds MF's body and output conductance and the standing source. The device table gives A0 of 79 to 85 dB over the corners, so r_col is 2.3 to 5.6 Ohm at the reset level. The tool puts M3's on-resistance there at 13 to 24 kOhm, so the ratio is about 2e-4 against the limit of 0.25.
+
+## Testbenches
+
+xschem/tb_quiescent.sch and xschem/tb_rin.sch, netlisted to benches/quiescent.spice and benches/rin.spice, hold the tile and the conveyor. The conveyor has a VDD source of its own, IBIAS comes from a 0.25 uA source fed from another, and Z is held at 1.5 V. COL[0] reaches X through a 0 V source that reads the pixel current, and COL[1] to COL[3] are held at VREF. VREF and VRESET follow the supply, at VDD less 0.3 V and VDD less 1.5 V (the nominal differences of design/params.tcl), so a supply crossing moves them with it. Every RST is high, so every pixel sits at the reset level and no node floats.
+
+| Testbench | Select | Prints |
+|---|---|---|
+| quiescent | every SELB high | iq_ua, the conveyor's supply current plus its IBIAS current |
+| rin | SELB[0] low, pixel (row 0, column 0) at the reset level | rcol_ohm from `.tf` at X, ron3_ohm as M3's source-drain voltage over its current, and their ratio |
+
+The rin testbench prints its three figures only when r_col and Ron3 are both defined and positive, because a negative ratio would pass a lone maximum (design review, R7).
+
+## Layout
+
+layout/conveyor.tcl draws the conveyor in Magic from design/params.tcl, with every transistor from the kit's generators for nfet_g5v0d10v5 and pfet_g5v0d10v5 and the Miller capacitor from the generator for cap_mim_m3_1. The transistors fill the bottom of the cell in rows, wired on li1, met1 and met2. From the bottom up, the bias row holds MG and the diode MB, then come the tail and sink banks, then the input pair with MV and MX on one shared source, and above them one n-well that holds MD, the mirror ML1 and ML2, MP, the MS bank and, across the top, MF. A repeated unit is drawn as one multi-finger device, which wraps onto another row when a row is full. The three MIM units stand in a column over the whole cell on met3 and met4, above the transistors.
+
+A continuous p+ substrate-tap ring on GND runs along the cell's edge and is the cell's only substrate tie. The n-well has its own n+ tap ring on VDD. Every port is labelled on met1 in the top cell, because the MIM array covers the cell on met3 and met4, so a cell above reaches the ports on met1 or met2.
+
+| Figure | Value |
+|---|---|
+| Cell | 15.000 x 88.745 um, 1331.2 um2 (as drawn) |
+| Area in sign-off | 1375.5 um2 (the GDS bounding box, with the thick-oxide marker that Magic grows 0.215 um past the ring) |
+| Miller capacitor | 3 x 11.94 x 27.50 um, 2.015 pF by the kit's model |
+| Extracted wiring capacitance | 193.9 fF, of which 94.5 fF from GATE to OUT1 (the MIM array's fringe, which adds to Cc) |
+
+The cell is as wide as the pixel, so one conveyor can stand under each column of a larger array. The MIM array sets both the width and the height. Each bottom plate stays 0.6 um inside the cell's sides, half the plate-to-plate spacing, so that two conveyors abut at a 15 um pitch without a spacing error, and that leaves 11.94 um for the plate. The transistors need only the bottom 25 um, and the rest of the height is the 2 pF capacitor at 2 fF/um2. The ring sits on the cell's edge, so neighbouring conveyors share it.
+
+`make layout` prints the cell size and the capacitor. In `signoff run signoff/column.toml`, drc, lvs and pex pass for the conveyor (22 devices and 6 ports matched).
+
+### Guard-ring check
+
+checks/guard_ring.py reads build/gds/conveyor.gds with KLayout's Python module and checks that one closed p+ tap ring (tap with psdm, outside the n-well) holds every diffusion, n-tap, MIM capacitor and poly resistor of the flattened cell. `make test` runs it before pytest. It exits 1 with the cause on a gap (with the side and the box of the missing stretch), on a missing ring and on a device outside the ring (with its place), and 2 on a missing, empty or unreadable file. On the conveyor it prints:
+
+```
+guard ring: pass, cell conveyor, p+ ring 15.000 x 88.745 um outside, 14.180 x 87.925 um inside, 14 device shapes enclosed
+```
+
+tests/test_guard_ring.py builds small layouts with klayout.db and runs the check on each: a good ring, a ring one 0.29 um tap short of closing, a ring with a side missing, no ring, a device overlapping the ring's inner edge by 5 nm, a device wholly outside, two rings each holding part of the devices in both drawing orders, and missing, empty and garbled files. The planted fault guard_ring_gap erases 0.6 um of the ring's right side in layout/conveyor.tcl, and the check reports `the p+ ring has a gap on the right side` on the rebuilt layout.
+
+## Results by corner
+
+The figures below come from `signoff run signoff/column.toml` on the extracted tile and conveyor at every corner of the specification.
+
+| Corner | iq_ua (uA) | rcol_ohm (Ohm) | ron3_ohm (kOhm) | ratio |
+|---|---|---|---|---|
+| tt 27 C | 3.032 | 3.48 | 19.46 | 1.79e-4 |
+| tt -20 C | 3.012 | 2.48 | 17.11 | 1.45e-4 |
+| tt 85 C | 3.054 | 5.31 | 22.17 | 2.40e-4 |
+| ss -20 C | 2.996 | 2.64 | 19.58 | 1.35e-4 |
+| ss 85 C | 3.041 | 5.53 | 25.36 | 2.18e-4 |
+| ff -20 C | 3.022 | 2.35 | 15.09 | 1.56e-4 |
+| ff 85 C | 3.064 | 5.15 | 19.53 | 2.64e-4 |
+| sf -20 C | 3.011 | 3.09 | 18.32 | 1.68e-4 |
+| sf 85 C | 3.055 | 5.84 | 23.63 | 2.47e-4 |
+| fs -20 C | 3.013 | 2.29 | 16.05 | 1.43e-4 |
+| fs 85 C | 3.053 | 5.36 | 20.87 | 2.57e-4 |
+
+The conveyor_iq row (at most 5 uA) is met at every corner with 1.94 uA to spare, and the rin_ratio row (at most 0.25) with a ratio about a thousand times below its limit. r_col roughly doubles from -20 C to 85 C, because the op-amp's gain and MF's gm both fall with temperature (a0_db and gm_f_us in design/predicted.csv).
+
+## Tool predictions
+
+`pixel-sizer predict` writes iq_ua, rcol_ohm, ron3_kohm and rin_ratio at every corner to design/predicted.csv, together with the standing current, the op-amp gain a0_db and MF's gm at the reset level. tests/test_prediction.py runs the quiescent and rin testbenches at tt on the schematic netlists and holds each prediction within 30 %. The figures below are printed by `python3 -m pytest -s tests/test_prediction.py`.
+
+| Figure | Tool | ngspice | Tolerance in the test |
+|---|---|---|---|
+| Quiescent current (uA) | 3.032 | 3.032 | 30 % |
+| r_col at the reset level (Ohm) | 3.404 | 3.487 | 30 % |
+| M3 on-resistance (kOhm) | 17.8 | 21.1 | 30 % |
+| Input-resistance ratio | 1.91e-4 | 1.65e-4 | 30 % |
+
+The quiescent current agrees to the digit, because the device table measures each mirror leg at its own drain voltage. The tool's M3 on-resistance comes from the pixel's exact transfer with the triode law and reads 16 % low, and the ratio 16 % high with it.
+
+## Corner crossings
+
+The quiescent and rin testbenches were run once outside CI at the crossings that the specification allows, on the extracted cells, with `signoff sim signoff/column.toml BENCH --corner NAME --at vdd=3.0,3.6` for the combined model set and `pixel-sizer run benches/BENCH.spice --extracted --models ngspice --section sf --temp -20` for the kit's other set. VREF and VRESET follow the supply in both testbenches (VDD - 0.3 V and VDD - 1.5 V).
+
+| Crossing | iq_ua (uA) | rcol_ohm (Ohm) | ron3_ohm (kOhm) | ratio |
+|---|---|---|---|---|
+| sf -20 C, 3.0 V | 2.991 | 3.83 | 20.87 | 1.83e-4 |
+| sf -20 C, 3.6 V | 3.030 | 2.67 | 16.46 | 1.62e-4 |
+| ff 85 C, 3.0 V | 3.047 | 5.52 | 21.66 | 2.55e-4 |
+| ff 85 C, 3.6 V | 3.080 | 4.91 | 17.86 | 2.75e-4 |
+| sf -20 C, 3.3 V, other model set | 3.011 | 3.08 | 23.11 | 1.33e-4 |
+
+Both rows hold at every crossing, so no crossing of these two testbenches is kept as a row. With the other model set M3's on-resistance is 26 % higher, as its lower pixel current at the reset level leads one to expect (design review, R24), and the ratio is lower. The stability and settling rows, which the least pixel current sets, are not run at the crossings yet, because their testbenches are not written.
