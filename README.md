@@ -99,16 +99,17 @@ CI must finish within 60 minutes on a 2-core machine, which is 120 core-minutes.
 
 | Step | Command | Wall time on 2 cores (s) | Core-minutes | Budget (core-minutes) |
 |---|---|---|---|---|
-| apt packages | `apt-get install make patch rsync` | 2.1 | 0.07 | 10, with pip |
-| Python packages | `python3 -m pip install ".[test]"` | 5.5 | 0.18 | |
-| netlists, layouts and predictions | `make -B netlist layout predict` | 2.4 | 0.08 | 5 |
-| pytest, with device extraction at tt | `python3 -m pytest -q tests` | 73.0 | 2.43 | 15 |
-| sign-off with 4 faults | `signoff run signoff/column.toml` | 56.5 | 1.88 | 60 |
-| whole CI | `bash .ci/run` on a clean clone, empty HOME | 141.7 | 4.72 | 120 |
+| apt packages | `apt-get install make patch rsync` | 1.4 | 0.05 | 10, with pip |
+| Python packages | `python3 -m pip install ".[test]"` | 4.0 | 0.13 | |
+| netlists, layouts and predictions | `make -B netlist layout predict` | 3.4 | 0.11 | 5, with the guard-ring check |
+| guard-ring check | `python3 checks/guard_ring.py build/gds/conveyor.gds` | 0.3 | 0.01 | |
+| pytest, with device extraction at tt | `python3 -m pytest -q tests` | 106.5 | 3.55 | 15 |
+| sign-off with 5 faults | `signoff run signoff/column.toml` | 73.7 | 2.46 | 60 |
+| whole CI | `bash .ci/run` on a clean clone, empty HOME | 180.1 | 6.00 | 120 |
 
-These times come from one run on a clean clone of commit 502e505 with a copy of the shared folder beside it. The Python packages were already installed on that machine, so pip only checked them, and a first install on a fresh machine, which downloads them, takes longer. pytest grew from 40 to 73 s with the tile extraction, the two reset runs, the 40-pair Monte Carlo and the larger tt mismatch deck, and the gpix_sense fault runs the whole prediction test twice, which took the sign-off from 20 to 57 s.
+These times come from one run on a clean clone of commit ef49614 with a copy of the shared folder beside it, the whole CI first and then each step again in the same clone. The Python packages were already installed on that machine, so pip only checked them, and a first install on a fresh machine, which downloads them (klayout among them), takes longer. pytest grew from 73 to 107 s with the conveyor's testbenches at tt, the conveyor stages in the tt extraction, the layout-generator cases of the conveyor and the guard-ring cases, and the sign-off from 57 to 74 s with the conveyor's layout checks, its two testbenches at 11 corners and the guard_ring_gap fault.
 
-Three figures of the sizing tool were measured on the same machine and are not part of CI. Device extraction (`pixel-sizer extract`) takes 44.6 s on 2 cores at all 11 corners (1.5 core-minutes) and 27.8 s at tt only (0.93 core-minutes), and the all-corner run reproduces the committed data/devices.json byte for byte. One evaluation of every predicted figure at all 11 corners (`pixel_sizer.predict.predict`) takes 96 ms.
+Three figures of the sizing tool were measured on the same machine and are not part of CI. Device extraction (`pixel-sizer extract`) takes 63.3 s on 2 cores at all 11 corners (2.1 core-minutes) and 23.7 s at tt only (0.79 core-minutes), and the all-corner run reproduces the committed data/devices.json byte for byte. One evaluation of every predicted figure at all 11 corners (`pixel_sizer.predict.predict`) takes 100 ms.
 
 ## Repository
 
