@@ -39,16 +39,20 @@ def test_committed_sizes_build(tmp_path):
     assert written
 
 
-@pytest.mark.parametrize("name, value, message", [
-    ("mr_w", 0.41, "mr_w = 0.41 um is below the kit's 0.42"),
-    ("m2_l", 0.49, "m2_l = 0.49 um is below the kit's 0.5"),
-    ("m3_w", 0.41, "m3_w = 0.41 um is below the kit's 0.42"),
-    ("m2_nf", 2, "m2_nf = 2"),
-    ("m3_w", 0.5, "M2 and M3 share one diffusion column"),
-    ("d1_l", 8.0, "does not fit below the band"),
+@pytest.mark.parametrize("cell, name, value, message", [
+    ("pixel", "mr_w", 0.41, "mr_w = 0.41 um is below the kit's 0.42"),
+    ("pixel", "m2_l", 0.49, "m2_l = 0.49 um is below the kit's 0.5"),
+    ("pixel", "m3_w", 0.41, "m3_w = 0.41 um is below the kit's 0.42"),
+    ("pixel", "m2_nf", 2, "m2_nf = 2"),
+    ("pixel", "m3_w", 0.5, "M2 and M3 share one diffusion column"),
+    ("pixel", "d1_l", 8.0, "does not fit below the band"),
+    ("conveyor", "cv_pair_l", 0.49, "cv_pair_l = 0.49 um is below the kit's 0.5"),
+    ("conveyor", "cv_mf_w", 0.41, "cv_mf_w = 0.41 um is below the kit's 0.42"),
+    ("conveyor", "cv_cc_w", 30.01, "cv_cc_w = 30.01 um is outside the kit's"),
+    ("conveyor", "cv_sink_n", 2.5, "cv_sink_n = 2.5 is not a whole count"),
 ])
-def test_size_past_a_limit_stops(tmp_path, name, value, message):
-    result, written = run_pixel(tmp_path, committed_with(name, value))
+def test_size_past_a_limit_stops(tmp_path, cell, name, value, message):
+    result, written = run_layout(tmp_path, committed_with(name, value), cell)
     assert result.returncode != 0
     assert message in result.stdout + result.stderr
     assert not written
@@ -67,19 +71,6 @@ def test_missing_size_stops(tmp_path):
 def test_garbled_params_stop(tmp_path):
     result, written = run_pixel(tmp_path, "set vdd 3.3\nset mr_w {0.42\n")
     assert result.returncode != 0
-    assert not written
-
-
-@pytest.mark.parametrize("name, value, message", [
-    ("cv_pair_l", 0.49, "cv_pair_l = 0.49 um is below the kit's 0.5"),
-    ("cv_mf_w", 0.41, "cv_mf_w = 0.41 um is below the kit's 0.42"),
-    ("cv_cc_w", 30.01, "cv_cc_w = 30.01 um is outside the kit's"),
-    ("cv_sink_n", 2.5, "cv_sink_n = 2.5 is not a whole count"),
-])
-def test_conveyor_size_past_a_limit_stops(tmp_path, name, value, message):
-    result, written = run_layout(tmp_path, committed_with(name, value), "conveyor")
-    assert result.returncode != 0
-    assert message in result.stdout + result.stderr
     assert not written
 
 
