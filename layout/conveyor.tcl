@@ -158,13 +158,6 @@ proc via1_at {x y} {
     rect m2 [expr {$x - 0.15}] [expr {$y - 0.16}] [expr {$x + 0.15}] [expr {$y + 0.16}]
 }
 
-# Drop via2 from met3 onto met2
-proc via2_at {x y} {
-    rect m2 [expr {$x - 0.185}] [expr {$y - 0.14}] [expr {$x + 0.185}] [expr {$y + 0.14}]
-    rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
-    rect m3 [expr {$x - 0.37}] [expr {$y - 0.17}] [expr {$x + 0.37}] [expr {$y + 0.17}]
-}
-
 # Paint a tap ring with its contacts, li1 and met1
 # Each side gets its own contact strip, kept clear of the corners, so that
 # Magic cuts every strip into a regular contact array.

@@ -27,6 +27,13 @@ proc pin {name index layer x1 y1 x2 y2} {
     port make $index
 }
 
+# Drop via2 from met3 onto met2
+proc via2_at {x y} {
+    rect m2 [expr {$x - 0.185}] [expr {$y - 0.14}] [expr {$x + 0.185}] [expr {$y + 0.14}]
+    rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
+    rect m3 [expr {$x - 0.37}] [expr {$y - 0.17}] [expr {$x + 0.37}] [expr {$y + 0.17}]
+}
+
 # Draw a device with the kit generator into a cell of its own
 # The kit's draw procedures ignore the box and always draw around the origin,
 # so each device is drawn alone and placed afterwards. The result holds the

@@ -22,9 +22,7 @@ proc poly_contact {cx cy} {
 proc via_stack {cx cy} {
     rect m1 [expr {$cx - 0.145}] [expr {$cy - 0.16}] [expr {$cx + 0.145}] [expr {$cy + 0.16}]
     rect via1 [expr {$cx - 0.13}] [expr {$cy - 0.13}] [expr {$cx + 0.13}] [expr {$cy + 0.13}]
-    rect m2 [expr {$cx - 0.185}] [expr {$cy - 0.14}] [expr {$cx + 0.185}] [expr {$cy + 0.14}]
-    rect via2 [expr {$cx - 0.14}] [expr {$cy - 0.14}] [expr {$cx + 0.14}] [expr {$cy + 0.14}]
-    rect m3 [expr {$cx - 0.37}] [expr {$cy - 0.17}] [expr {$cx + 0.37}] [expr {$cy + 0.17}]
+    via2_at $cx $cy
 }
 
 proc build {} {
