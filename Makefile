@@ -9,10 +9,10 @@ MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
 
 CELLS := pixel pixel_tile conveyor
 SCHEMATICS := $(CELLS:%=netlist/%.spice)
-BENCHES := benches/reset.spice benches/quiescent.spice benches/rin.spice
+BENCHES := $(addprefix benches/,reset.spice quiescent.spice rin.spice transfer.spice fpn.spice step.spice)
 LAYOUTS := $(CELLS:%=build/mag/%.mag)
 
-.PHONY: all netlist layout devices predict guard-ring signoff test clean
+.PHONY: all netlist layout devices predict guard-ring signoff report test clean
 
 all: netlist layout predict
 
@@ -60,10 +60,15 @@ design/predicted.csv: design/params.tcl data/devices.json $(wildcard pixel_sizer
 signoff: netlist layout
 	signoff run signoff/column.toml
 
+# worst point of each measured row beside its prediction
+report: signoff
+	$(PYTHON) -m pixel_sizer.cli worst --output build/report/worst.md
+
 test: netlist layout
 	$(PYTHON) checks/guard_ring.py build/gds/conveyor.gds
 	$(PYTHON) -m pytest -q tests
 	signoff run signoff/column.toml
+	$(PYTHON) -m pixel_sizer.cli worst --output build/report/worst.md
 
 clean:
 	rm -rf build

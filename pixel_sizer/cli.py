@@ -57,6 +57,17 @@ def run(arguments):
           f"{arguments.section}, {arguments.temp:g} C in {folder}")
 
 
+def worst(arguments):
+    from . import worst as reporter
+
+    text = reporter.report(Path(arguments.values), Path(arguments.predicted), Path(arguments.limits))
+    if arguments.output:
+        reporter.write_report(text, Path(arguments.output), arguments.values)
+    print(text, end="")
+    if arguments.output:
+        print(f"pixel-sizer: wrote {arguments.output}")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="pixel-sizer", description="Size the linear current-mode pixel and its column conveyor.")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -90,6 +101,14 @@ def main(argv=None):
                          help="swap an xschem testbench's cells for build/extracted/CELL.spice from signoff extract")
     command.add_argument("--folder", help="run folder, build/run/DECK_CELLS_MODELS_SECTION_TEMP unless given")
     command.set_defaults(action=run)
+
+    # worst point of each row against its prediction
+    command = commands.add_parser("worst", help="report each measured row's worst point beside its prediction")
+    command.add_argument("--values", default="build/signoff/column/spec/values.csv", help="signoff's measured values")
+    command.add_argument("--predicted", default="design/predicted.csv")
+    command.add_argument("--limits", default="signoff/column.limits.toml")
+    command.add_argument("--output", help="also write the report to this file, creating its folder")
+    command.set_defaults(action=worst)
 
     arguments = parser.parse_args(argv)
     try:

@@ -119,3 +119,65 @@ def at_current(current, currents, values):
         raise SizerError(f"MF's current {current * 1e6:.3f} uA is outside the table, "
                          f"{currents[0] * 1e6:g} to {currents[-1] * 1e6:g} uA")
     return float(np.exp(np.interp(np.log(current), np.log(currents), np.log(values))))
+
+
+MIM_AREA_F_UM2 = 2.0e-15
+MIM_PERIMETER_F_UM = 0.19e-15
+
+
+def mim_capacitance(w_um, l_um, units):
+    """The kit's cap_mim_m3_1 model, area and perimeter terms, for units in parallel."""
+    w_um = checked("w_um", w_um, positive=True)
+    l_um = checked("l_um", l_um, positive=True)
+    units = checked("units", units, positive=True)
+    return units * (MIM_AREA_F_UM2 * w_um * l_um + MIM_PERIMETER_F_UM * 2.0 * (w_um + l_um))
+
+
+def overshoot_estimate(i_tail, c_col, n, cc, i_f):
+    """Design-review estimate of the step overshoot, a fraction: both stages in weak inversion, one slope factor."""
+    values = [checked(name, value, positive=True) for name, value in
+              (("i_tail", i_tail), ("c_col", c_col), ("n", n), ("cc", cc), ("i_f", i_f))]
+    i_tail, c_col, n, cc, i_f = values
+    return i_tail * c_col / (2.0 * n * n * cc * i_f)
+
+
+def step_response(gm_f, g_source, g_load, c_col, gm_pair, gm_drive, cc):
+    """Numerator and denominator in s of the Z current over a current step into X, loop closed.
+
+    The op-amp is taken as the integrator gm_pair/Cc with the Miller zero at +gm_drive/Cc, which the
+    conveyor has because it carries no nulling resistor. X sees MF's source conductance, the load's
+    conductance (the selected pixel's) and c_col.
+    """
+    values = [checked(name, value, positive=True) for name, value in
+              (("gm_f", gm_f), ("g_source", g_source), ("c_col", c_col), ("gm_pair", gm_pair),
+               ("gm_drive", gm_drive), ("cc", cc))]
+    gm_f, g_source, c_col, gm_pair, gm_drive, cc = values
+    g_load = checked("g_load", g_load, nonnegative=True)
+    unity = gm_pair / cc
+    zero_term = gm_f * gm_pair / gm_drive
+    return [g_source - zero_term, gm_f * unity], [c_col, g_source + g_load - zero_term, gm_f * unity]
+
+
+def overshoot(numerator, denominator, points=20001):
+    """Overshoot in % of the step response of a second-order N(s)/D(s) with N(0) = D(0), inf when unstable."""
+    numerator = np.asarray(numerator, dtype=float)
+    denominator = np.asarray(denominator, dtype=float)
+    if numerator.shape != (2,) or denominator.shape != (3,) or denominator[0] <= 0.0:
+        raise SizerError("the step response needs a first-order numerator and a second-order denominator")
+    if not np.isclose(numerator[-1], denominator[-1], rtol=1e-9):
+        raise SizerError("the step response must settle to 1, so N(0) must equal D(0)")
+    poles = np.roots(denominator)
+    if np.any(poles.real >= 0.0):
+        return math.inf
+
+    # split a double pole, whose residues the formula below cannot take
+    if abs(poles[0] - poles[1]) < 1e-9 * abs(poles[0]):
+        poles = poles * np.array([1.0 + 1e-6, 1.0 - 1e-6])
+
+    # sum the residues of N(s) / (s D(s)) over a log grid from the fast pole to the slow one
+    fast, slow = np.max(np.abs(poles.real)), np.min(np.abs(poles.real))
+    times = np.geomspace(1e-3 / fast, 60.0 / slow, points)
+    derivative = np.polyval(np.polyder(denominator), poles)
+    residues = np.polyval(numerator, poles) / (poles * derivative)
+    response = 1.0 + np.real(np.exp(np.outer(times, poles)) @ residues)
+    return max(0.0, float(response.max() - 1.0) * 100.0)

@@ -14,9 +14,10 @@ from .params import read_params
 
 PREDICTED = Path("design/predicted.csv")
 PARAMS_NEEDED = ("vdd", "vreset", "vcol", "mr_w", "mr_l", "m2_w", "m2_l", "m3_w", "m3_l", "d1_area", "d1_perim",
-                 "c_rst_wire") + devices.CONVEYOR_PARAMS
+                 "c_rst_wire", "cv_cc_w", "cv_cc_l", "cv_cc_n") + devices.CONVEYOR_PARAMS
 INTEGRATION_TIME_S = 33e-3
 WINDOW_POINTS = 41
+STEP_LOADS = (("10f", 10e-15), ("1p", 1e-12))
 NOTES = (
     "fpn_pct counts threshold mismatch of M2 and M3 only, the one mismatch the kit models for these devices",
     "range_v and reset_loss_mv include the RST wire of the tile (c_rst_wire); the schematic pixel has none",
@@ -24,6 +25,9 @@ NOTES = (
     "both over the integration time",
     "iq_ua, rcol_ohm and rin_ratio come from the conveyor's stages biased apart in the device table, with MF at "
     "the pixel current at the reset level plus the standing current",
+    "i_fs_ua, gpix_ua_v and linearity_pct hold the column line at vcol plus the pixel current times r_col",
+    "overshoot_*_pct take the op-amp as gm_pair/Cc with its Miller zero, and X loaded by MF's source, the "
+    "selected pixel and ccol",
 )
 
 
@@ -31,16 +35,53 @@ def pfet_beta(device, w_um, l_um, vov):
     return pixel.beta(device["mu0_m2_v_s"], device["theta_1_v"], device["cox_f_m2"], w_um, l_um, vov)
 
 
-def full_scale_current(p, device, vpix):
-    """Pixel current with M3's drop, for one or more Vpix."""
+def full_scale_current(p, device, vpix, vcol=None):
+    """Pixel current with M3's drop, for one or more Vpix, with the column line at vcol unless given."""
     vtp = device["vt_v"]
     vpix = np.atleast_1d(np.asarray(vpix, dtype=float))
+    columns = np.broadcast_to(np.asarray(p["vcol"] if vcol is None else vcol, dtype=float), vpix.shape)
     currents = []
-    for value in vpix:
+    for value, column in zip(vpix, columns):
         beta2 = pfet_beta(device, p["m2_w"], p["m2_l"], p["vdd"] - value - vtp)
-        beta3 = pfet_beta(device, p["m3_w"], p["m3_l"], p["vcol"] - vtp)
-        currents.append(pixel.transfer_exact(value, p["vdd"], p["vcol"], vtp, beta2, beta3))
+        beta3 = pfet_beta(device, p["m3_w"], p["m3_l"], column - vtp)
+        currents.append(pixel.transfer_exact(value, p["vdd"], column, vtp, beta2, beta3))
     return np.asarray(currents, dtype=float).ravel()
+
+
+def loop_gain(stages):
+    return conveyor.open_loop_gain(stages["gm_pair_s"], stages["gds_pair_s"], stages["gds_load_s"],
+                                   stages["gm_drive_s"], stages["gds_drive_s"], stages["gds_sink_s"])
+
+
+def mf_conductances(stages, currents, i_pix):
+    """MF's gm and the rest of X's conductance (MF's body and output, the standing source) at one pixel current."""
+    i_f = i_pix + stages["i_std_a"]
+    gm_f = conveyor.at_current(i_f, currents, stages["mf_gm_s"])
+    g_x = (conveyor.at_current(i_f, currents, stages["mf_gmb_s"]) + conveyor.at_current(i_f, currents, stages["mf_gds_s"])
+           + stages["gds_std_s"])
+    return gm_f, g_x
+
+
+def column_current(p, device, stages, currents, vpix):
+    """Pixel current read through the conveyor, the column line raised by the current times r_col."""
+    return full_scale_current(p, device, vpix, vcol=column_voltage(p, device, stages, currents, vpix))
+
+
+def column_voltage(p, device, stages, currents, vpix):
+    """X at each Vpix: vcol plus the pixel current times r_col at that current."""
+    a0 = loop_gain(stages)
+    drops = []
+    for value in full_scale_current(p, device, vpix):
+        gm_f, g_x = mf_conductances(stages, currents, value)
+        drops.append(value * conveyor.input_resistance(gm_f, a0, g_x))
+    return p["vcol"] + np.asarray(drops)
+
+
+def pixel_conductance(p, device, vpix):
+    """Conductance of the selected pixel seen from the column line, from the exact transfer."""
+    delta = 1e-3
+    higher, lower = (full_scale_current(p, device, vpix, vcol=p["vcol"] + sign * delta)[0] for sign in (1.0, -1.0))
+    return (lower - higher) / (2.0 * delta)
 
 
 def pixel_capacitance(p, pfet, diode, unbiased=False):
@@ -66,15 +107,19 @@ def conveyor_figures(p, table, corner, pfet, i_reset):
     stages = table["corners"][corner.name]["conveyor"]
     currents = table["conditions"]["mf_i_a"]
     iq = p["cv_ibias"] * 1e-6 + stages["i_tail_a"] + stages["i_sink_a"] + stages["i_leg_a"] + stages["i_std_a"]
-    a0 = conveyor.open_loop_gain(stages["gm_pair_s"], stages["gds_pair_s"], stages["gds_load_s"],
-                                 stages["gm_drive_s"], stages["gds_drive_s"], stages["gds_sink_s"])
+    a0 = loop_gain(stages)
 
     # load X with MF's body and output conductance and the standing source
-    i_f = i_reset + stages["i_std_a"]
-    gm_f = conveyor.at_current(i_f, currents, stages["mf_gm_s"])
-    g_x = (conveyor.at_current(i_f, currents, stages["mf_gmb_s"]) + conveyor.at_current(i_f, currents, stages["mf_gds_s"])
-           + stages["gds_std_s"])
+    gm_f, g_x = mf_conductances(stages, currents, i_reset)
     r_col = conveyor.input_resistance(gm_f, a0, g_x)
+
+    # step 5 % of the least current into X at each column load
+    cc = conveyor.mim_capacitance(p["cv_cc_w"], p["cv_cc_l"], p["cv_cc_n"])
+    g_pixel = pixel_conductance(p, pfet, p["vreset"])
+    overshoots = {}
+    for label, c_col in STEP_LOADS:
+        response = conveyor.step_response(gm_f, gm_f + g_x, g_pixel, c_col, stages["gm_pair_s"], stages["gm_drive_s"], cc)
+        overshoots[f"overshoot_{label}_pct"] = conveyor.overshoot(*response)
 
     # take M3's drop from the exact transfer at the reset level
     vtp = pfet["vt_v"]
@@ -91,6 +136,8 @@ def conveyor_figures(p, table, corner, pfet, i_reset):
         "rcol_ohm": r_col,
         "ron3_kohm": r_on3 * 1e-3,
         "rin_ratio": r_col / r_on3,
+        "g_pixel_us": g_pixel * 1e6,
+        **overshoots,
     }
 
 
@@ -111,17 +158,18 @@ def corner_figures(p, table, corner):
     vdd, vreset, vcol = p["vdd"], p["vreset"], p["vcol"]
     vtp = pfet["vt_v"]
 
-    # sweep the linearity window
+    # sweep the linearity window through the conveyor
+    stages = table["corners"][corner.name]["conveyor"]
     window = np.linspace(vreset, vreset / 2.0, WINDOW_POINTS)
-    current = full_scale_current(p, pfet, window)
-    i_fs = float(full_scale_current(p, pfet, 0.0)[0])
+    current = column_current(p, pfet, stages, conditions["mf_i_a"], window)
+    i_fs = float(column_current(p, pfet, stages, conditions["mf_i_a"], 0.0)[0])
     slope, offset = np.polyfit(window, current, 1)
     linearity = float(np.max(np.abs(current - (slope * window + offset))) / i_fs * 100.0)
 
-    # take G_pix mid-window
+    # take G_pix mid-window, at the column voltage there
     middle = 0.75 * vreset
     beta2 = pfet_beta(pfet, p["m2_w"], p["m2_l"], vdd - middle - vtp)
-    gpix = pixel.gpix(beta2, vdd, vcol)
+    gpix = pixel.gpix(beta2, vdd, float(column_voltage(p, pfet, stages, conditions["mf_i_a"], middle)[0]))
 
     # add up the pixel capacitance
     cpix = pixel_capacitance(p, pfet, diode)

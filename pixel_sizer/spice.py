@@ -88,8 +88,8 @@ def on_extracted(lines, path, extracted=EXTRACTED):
     return top + includes + [".end"]
 
 
-def deck_text(deck, section, temp_c, params, models="combined", extracted=None):
-    """A project deck with the kit at one section, the temperature and every size as .param lines."""
+def deck_text(deck, section, temp_c, params, models="combined", extracted=None, seed=None):
+    """A project deck with the kit at one section, the temperature, the seed and every size as .param lines."""
     path = Path(deck)
     try:
         lines = path.read_text().splitlines()
@@ -100,6 +100,8 @@ def deck_text(deck, section, temp_c, params, models="combined", extracted=None):
     if not lines or not lines[0].startswith("*"):
         raise SizerError(f"{path}: a deck starts with a title line beginning with *")
     header = [lines[0], f".lib {kit_library(models)} {section}", f".temp {temp_c:g}"]
+    if seed is not None:
+        header.append(f".options seed={int(seed)}")
     header += [f".param {name}={value!r}" for name, value in sorted(params.items())]
 
     # resolve includes from the current folder
@@ -112,12 +114,12 @@ def deck_text(deck, section, temp_c, params, models="combined", extracted=None):
     return "\n".join(header + body) + "\n"
 
 
-def run_deck(deck, folder, section="tt", temp_c=27.0, params=None, models="combined", extracted=None):
+def run_deck(deck, folder, section="tt", temp_c=27.0, params=None, models="combined", extracted=None, seed=None):
     """Run a project deck on one thread in its own folder and return what ngspice printed."""
     values = read_params() if params is None else params
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / "deck.spice").write_text(deck_text(deck, section, temp_c, values, models, extracted))
+    (folder / "deck.spice").write_text(deck_text(deck, section, temp_c, values, models, extracted, seed))
     (folder / ".spiceinit").write_text("set num_threads=1\n")
     try:
         result = subprocess.run(["ngspice", "-b", "deck.spice"], cwd=folder, capture_output=True, text=True)

@@ -17,14 +17,6 @@ from pixel_sizer.params import read_params
 VREF_HIGH = 3.1
 I_MIN_REVIEW = 0.14e-6
 C_COL = (10e-15, 1e-12)
-MIM_AREA_F_UM2 = 2.0e-15
-MIM_PERIMETER_F_UM = 0.19e-15
-
-
-def miller_capacitance(p):
-    """Kit MIM model: area and perimeter of each unit."""
-    unit = MIM_AREA_F_UM2 * p["cv_cc_w"] * p["cv_cc_l"] + MIM_PERIMETER_F_UM * 2 * (p["cv_cc_w"] + p["cv_cc_l"])
-    return p["cv_cc_n"] * unit
 
 
 def corner_row(p, table, corner, row, cc):
@@ -62,7 +54,7 @@ def corner_row(p, table, corner, row, cc):
     for c_col in C_COL:
         label = f"{c_col * 1e15:g}f" if c_col < 1e-12 else f"{c_col * 1e12:g}p"
         figures[f"x_pole_{label}_mhz"] = conveyor.x_pole_hz(figures["gm_f_least_us"] * 1e-6, c_col) * 1e-6
-        figures[f"overshoot_{label}_pct"] = i_tail * c_col / (2 * n * n * cc * i_least) * 100
+        figures[f"overshoot_{label}_pct"] = conveyor.overshoot_estimate(i_tail, c_col, n, cc, i_least) * 100
     figures["crossover_mhz"] = stages["gm_pair_s"] / (2 * math.pi * cc) * 1e-6
     figures["iq_ua"] = row["iq_ua"]
     return figures
@@ -70,12 +62,12 @@ def corner_row(p, table, corner, row, cc):
 
 def main():
     try:
-        p = read_params(ROOT / "design/params.tcl", required=predict.PARAMS_NEEDED + ("cv_cc_w", "cv_cc_l", "cv_cc_n"))
+        p = read_params(ROOT / "design/params.tcl", required=predict.PARAMS_NEEDED)
         table = devices.load(ROOT / "data/devices.json")
         rows = {row["corner"]: row for row in predict.predict(params=p, table=table)}
     except SizerError as error:
         sys.exit(f"conveyor_handcalc: {error}")
-    cc = miller_capacitance(p)
+    cc = conveyor.mim_capacitance(p["cv_cc_w"], p["cv_cc_l"], p["cv_cc_n"])
     print(f"conveyor_handcalc: Miller capacitor {cc * 1e12:.3f} pF from {p['cv_cc_n']:g} units of "
           f"{p['cv_cc_w']:g} x {p['cv_cc_l']:g} um")
 

@@ -1,5 +1,6 @@
 """Conveyor equations against hand calculations"""
 import json
+import math
 from pathlib import Path
 
 import pytest
@@ -163,3 +164,64 @@ def test_bad_loop_input_names_the_argument(call, name):
     with pytest.raises(SizerError, match=name):
         call()
     print(f"test_conveyor_model: bad {name} stops")
+
+
+def test_miller_capacitor_against_hand_calculation():
+    print("test_conveyor_model: three 11.94 x 27.5 um MIM units at 2.0 fF/um2 and 0.19 fF/um")
+    unit = 2.0e-15 * 11.94 * 27.5 + 0.19e-15 * 2 * (11.94 + 27.5)
+    assert conveyor.mim_capacitance(11.94, 27.5, 3) == pytest.approx(3 * unit, rel=1e-12)
+    assert conveyor.mim_capacitance(11.94, 27.5, 3) == pytest.approx(2.015e-12, rel=1e-3)
+
+
+@pytest.mark.parametrize("zeta", [0.3, 0.5, 0.7])
+def test_overshoot_of_a_second_order_loop(zeta):
+    print(f"test_conveyor_model: a second-order step with damping {zeta} against exp(-pi zeta / sqrt(1 - zeta^2))")
+    omega = 2e6
+    expected = 100.0 * math.exp(-math.pi * zeta / math.sqrt(1.0 - zeta**2))
+    assert conveyor.overshoot([0.0, omega**2], [1.0, 2.0 * zeta * omega, omega**2]) == pytest.approx(expected, rel=1e-4)
+
+
+def test_overdamped_loop_has_no_overshoot():
+    print("test_conveyor_model: an overdamped loop without a zero settles from below")
+    assert conveyor.overshoot([0.0, 1e12], [1.0, 3e6, 1e12]) == 0.0
+
+
+def test_doublet_overshoot_against_its_residue():
+    # a slow pole just faster than a zero leaves a tail of gm_f wu C / g_s^2 of the step, while that is small
+    print("test_conveyor_model: the X pole far above the loop's crossover leaves a doublet tail")
+    gm_f, g_source, c_col, gm_pair, cc = 20e-6, 100e-6, 1e-12, 3e-6, 2e-12
+    response = conveyor.step_response(gm_f, g_source, 0.0, c_col, gm_pair, 1.0, cc)
+    tail = gm_f * (gm_pair / cc) * c_col / g_source**2 * 100.0
+    assert conveyor.overshoot(*response) == pytest.approx(tail, rel=0.05)
+
+
+def test_pixel_load_and_miller_zero_move_the_overshoot_in_opposite_senses():
+    print("test_conveyor_model: a pixel conductance damps the step and the Miller zero rings it")
+    base = dict(gm_f=20e-6, g_source=25e-6, g_load=0.0, c_col=1e-12, gm_pair=3e-6, gm_drive=12e-6, cc=2e-12)
+    plain = conveyor.overshoot(*conveyor.step_response(**base))
+    loaded = conveyor.overshoot(*conveyor.step_response(**dict(base, g_load=0.5e-6)))
+    no_zero = conveyor.overshoot(*conveyor.step_response(**dict(base, gm_drive=1.0)))
+    assert loaded < plain
+    assert no_zero < plain
+
+
+def test_unstable_loop_reads_infinite():
+    print("test_conveyor_model: a loop with a right-half-plane pole has no finite overshoot")
+    assert conveyor.overshoot([1.0, 1e12], [1.0, -1e6, 1e12]) == math.inf
+
+
+@pytest.mark.parametrize("numerator, denominator, message", [
+    ([1.0, 2.0], [1.0, 1.0, 1.0], "settle to 1"),
+    ([1.0], [1.0, 1.0, 1.0], "second-order denominator"),
+    ([1.0, 1.0], [0.0, 1.0, 1.0], "second-order denominator"),
+])
+def test_bad_step_response_fails(numerator, denominator, message):
+    print(f"test_conveyor_model: step response {numerator} / {denominator} is refused")
+    with pytest.raises(SizerError, match=message):
+        conveyor.overshoot(numerator, denominator)
+
+
+def test_step_response_refuses_a_negative_conductance():
+    print("test_conveyor_model: a negative pixel conductance is refused")
+    with pytest.raises(SizerError, match="g_load"):
+        conveyor.step_response(20e-6, 25e-6, -1e-6, 1e-12, 3e-6, 12e-6, 2e-12)

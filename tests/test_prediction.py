@@ -1,4 +1,5 @@
 """Tool predictions against ngspice"""
+import csv
 import re
 import subprocess
 from pathlib import Path
@@ -7,7 +8,8 @@ import numpy as np
 import pytest
 from bench import run_bench
 
-from pixel_sizer import SizerError, predict
+from pixel_sizer import SizerError, conveyor, devices, predict, transfer
+from pixel_sizer.constants import thermal_voltage
 from pixel_sizer.params import read_params
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -27,21 +29,17 @@ def measured(tmp_path_factory, params):
     folder = tmp_path_factory.mktemp("predict")
     print("test_prediction: running the pixel testbench at tt on the schematic netlist")
     figures = {name: values[0] for name, values in run_bench(CASES / "pixel_predict.spice", folder).items()}
-    for name in ("i_fullscale", "range_v", "cpix"):
+    for name in ("range_v", "cpix"):
         assert name in figures, f"the prediction testbench printed no {name}"
-    transfer = np.loadtxt(folder / "transfer.txt")
-    assert transfer.ndim == 2 and len(transfer) > 100, "the transfer sweep wrote too few points"
-
-    # G_pix from a straight line over the linearity window
-    vpix, current = transfer[:, 0], transfer[:, 1]
-    inside = (vpix >= params["vreset"] / 2.0 - 1e-9) & (vpix <= params["vreset"] + 1e-9)
-    slope, offset = np.polyfit(vpix[inside], current[inside], 1)
-    figures["gpix_ua_v"] = slope * 1e6
-
-    # largest deviation from that line, in % of the full-scale current
-    deviation = np.max(np.abs(current[inside] - (slope * vpix[inside] + offset)))
-    figures["linearity_pct"] = deviation / figures["i_fullscale"] * 100.0
     return figures
+
+
+@pytest.fixture(scope="module")
+def column(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("transfer")
+    print("test_prediction: running the transfer testbench through the conveyor at tt on the schematic netlists")
+    run_bench(ROOT / "benches/transfer.spice", folder)
+    return transfer.reduce(*transfer.read_sweep(folder / "transfer.txt"))
 
 
 @pytest.fixture(scope="module")
@@ -55,16 +53,16 @@ def report(name, tool, spice):
     print(f"test_prediction: {name}: tool {tool:.4g}, ngspice {spice:.4g}, ratio {tool / spice:.3f}")
 
 
-def test_gpix_sign_and_size(measured, predicted):
-    report("G_pix (uA/V)", predicted["gpix_ua_v"], measured["gpix_ua_v"])
-    assert measured["gpix_ua_v"] < 0, "the pixel current should fall as Vpix rises"
-    assert np.sign(predicted["gpix_ua_v"]) == np.sign(measured["gpix_ua_v"])
-    assert predicted["gpix_ua_v"] == pytest.approx(measured["gpix_ua_v"], rel=TOLERANCE)
+def test_gpix_sign_and_size(column, predicted):
+    report("G_pix through the conveyor (uA/V)", predicted["gpix_ua_v"], column["gpix_ua_per_v"])
+    assert column["gpix_ua_per_v"] < 0, "the pixel current should fall as Vpix rises"
+    assert np.sign(predicted["gpix_ua_v"]) == np.sign(column["gpix_ua_per_v"])
+    assert predicted["gpix_ua_v"] == pytest.approx(column["gpix_ua_per_v"], rel=TOLERANCE)
 
 
-def test_full_scale_current(measured, predicted):
-    report("I_fs (uA)", predicted["i_fs_ua"], measured["i_fullscale"] * 1e6)
-    assert predicted["i_fs_ua"] == pytest.approx(measured["i_fullscale"] * 1e6, rel=0.25)
+def test_full_scale_current(column, predicted):
+    report("I_fs through the conveyor (uA)", predicted["i_fs_ua"], column["i_fs_ua"])
+    assert predicted["i_fs_ua"] == pytest.approx(column["i_fs_ua"], rel=0.25)
 
 
 def test_pixel_capacitance(measured, predicted):
@@ -81,9 +79,9 @@ def test_reset_loss(measured, predicted, params):
     assert tool == pytest.approx(spice, rel=TOLERANCE)
 
 
-def test_linearity(measured, predicted):
-    report("linearity (%)", predicted["linearity_pct"], measured["linearity_pct"])
-    assert predicted["linearity_pct"] == pytest.approx(measured["linearity_pct"], rel=TOLERANCE)
+def test_linearity(column, predicted):
+    report("linearity through the conveyor (%)", predicted["linearity_pct"], column["linearity_pct"])
+    assert predicted["linearity_pct"] == pytest.approx(column["linearity_pct"], rel=TOLERANCE)
 
 
 def coupling(netlist, first, second):
@@ -134,14 +132,18 @@ def test_mr_leak_at_ff_hot(tmp_path):
     assert row["i_mr_leak_pa"] == pytest.approx(figures["i_leak_pa"][0], rel=TOLERANCE)
 
 
-def test_fpn_against_monte_carlo(tmp_path, predicted):
-    print("test_prediction: running 40 pixel pairs at full scale under tt_mm")
-    figures = run_bench(CASES / "fpn_pairs.spice", tmp_path, "tt_mm", 27.0)
-    pairs = figures.get("pair_pct", [])
-    assert len(pairs) == 40, f"the testbench printed {len(pairs)} pair_pct values, 40 expected"
-    sigma = float(np.std(pairs, ddof=1))
-    report("FPN (%)", predicted["fpn_pct"], sigma)
-    assert predicted["fpn_pct"] == pytest.approx(sigma, rel=TOLERANCE)
+def test_fpn_against_the_column_monte_carlo(predicted):
+    print("test_prediction: running the fpn testbench's 40 samples at tt on the schematic netlists with signoff sim")
+    done = subprocess.run(["signoff", "sim", "signoff/column.toml", "fpn", "--schematic"], cwd=ROOT,
+                          capture_output=True, text=True)
+    assert done.returncode == 0, done.stdout[-2000:] + done.stderr[-2000:]
+    values = ROOT / "build/signoff/column.sim.fpn/spec/values.csv"
+    with values.open(newline="") as handle:
+        rows = list(csv.DictReader(handle))
+    sigmas = [float(row["value"]) for row in rows if row["row"] == "fpn" and row["where"] == "tt, sigma of 40 samples"]
+    assert len(sigmas) == 1, f"{values} holds {len(sigmas)} sigma of the fpn row over 40 samples, 1 expected"
+    report("FPN through the conveyor (%)", predicted["fpn_pct"], sigmas[0])
+    assert predicted["fpn_pct"] == pytest.approx(sigmas[0], rel=TOLERANCE)
 
 
 @pytest.fixture(scope="module")
@@ -175,3 +177,46 @@ def test_stale_conveyor_table_stops(params):
     with pytest.raises(SizerError, match=r"other conveyor values \(cv_mf_w\); run make devices"):
         predict.predict(params=changed, corners="tt")
     print("test_prediction: a conveyor size unlike the device table's stops the prediction")
+
+
+@pytest.fixture(scope="module")
+def step(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("step")
+    deck = (ROOT / "benches/step.spice").read_text()
+    assert "ccol=1p" in deck, "the step testbench no longer sets ccol=1p by default"
+    figures = {}
+    for label in ("1p", "10f"):
+        print(f"test_prediction: running the step testbench at tt on the schematic netlists with {label} on X")
+        bench = folder / f"step_{label}.spice"
+        bench.write_text(deck.replace("ccol=1p", f"ccol={label}"))
+        printed = run_bench(bench, folder / label)
+        assert len(printed.get("overshoot_pct", [])) == 1, f"the step testbench printed no overshoot with {label}"
+        figures[label] = printed["overshoot_pct"][0]
+    return figures
+
+
+def test_overshoot_at_1p(step, predicted):
+    report("overshoot with 1 pF (%)", predicted["overshoot_1p_pct"], step["1p"])
+    assert step["1p"] > 0.5, "a 1 pF column should leave a visible overshoot"
+    assert predicted["overshoot_1p_pct"] == pytest.approx(step["1p"], rel=TOLERANCE)
+
+
+def test_overshoot_at_10f(step, predicted):
+    # both sit at the 0 % floor, so compare their distance from it in points of percent
+    print(f"test_prediction: overshoot with 10 fF: tool {predicted['overshoot_10f_pct']:.4g} %, "
+          f"ngspice {step['10f']:.4g} %")
+    assert predicted["overshoot_10f_pct"] == pytest.approx(step["10f"], abs=0.3)
+
+
+def test_overshoot_against_the_review_estimate(step, params):
+    # I_tail C_col / (2 n^2 Cc I_F), with n = I_F / (gm_f Ut) of MF at the least current
+    table = devices.load(ROOT / "data/devices.json")
+    stages = table["corners"]["tt"]["conveyor"]
+    (row,) = predict.predict(corners="tt")
+    i_f = row["i_reset_ua"] * 1e-6 + stages["i_std_a"]
+    gm_f = conveyor.at_current(i_f, table["conditions"]["mf_i_a"], stages["mf_gm_s"])
+    n = i_f / (gm_f * thermal_voltage(300.15))
+    cc = conveyor.mim_capacitance(params["cv_cc_w"], params["cv_cc_l"], params["cv_cc_n"])
+    estimate = conveyor.overshoot_estimate(stages["i_tail_a"], 1e-12, n, cc, i_f) * 100.0
+    report("overshoot with 1 pF, review estimate (%)", estimate, step["1p"])
+    assert estimate == pytest.approx(step["1p"], rel=TOLERANCE)

@@ -59,7 +59,6 @@ data/devices.json is generated and committed, and `make` only reads it. Rebuild 
 | design/handcalc/conveyor_step.spice | `pixel-sizer run design/handcalc/conveyor_step.spice --section sf --temp -20` |
 | the conveyor's hand calculation at every corner | `python3 scripts/conveyor_handcalc.py` |
 | tests/cases/pixel_predict.spice | `pixel-sizer run tests/cases/pixel_predict.spice` |
-| tests/cases/fpn_pairs.spice | `pixel-sizer run tests/cases/fpn_pairs.spice --section tt_mm` |
 | tests/cases/mr_leak.spice | `pixel-sizer run tests/cases/mr_leak.spice --section ff --temp 85` |
 | tests/cases/nfet_vth.spice | `pixel-sizer run tests/cases/nfet_vth.spice` |
 | design/handcalc/vtp.spice, design/handcalc/fullscale.spice | `pixel-sizer run design/handcalc/fullscale.spice --section sf --temp -20`, or every corner with `python3 scripts/handcalc.py` |
