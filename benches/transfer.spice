@@ -30,15 +30,20 @@ op
 let top = v(vreset)
 let high = v(selbn)
 let step = -top / 180
+let stop = step / 2
 set top_value = $&top
 set high_value = $&high
 set step_value = $&step
-dc vvreset $top_value 0 $step_value
+set stop_value = $&stop
+
+* Stop half a step below 0 V, because ngspice drops the last point of a sweep
+* that rounding carries past its stop.
+dc vvreset $top_value $stop_value $step_value
 let i_selected = i(vz)
 
 * sweep again with every SELB high
 alter vsel0 dc = $high_value
-dc vvreset $top_value 0 $step_value
+dc vvreset $top_value $stop_value $step_value
 let ipix = dc1.i_selected - i(vz)
 let vpix = v(vreset)
 wrdata transfer.txt vpix ipix

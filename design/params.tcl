@@ -67,3 +67,6 @@ set cv_std_n 4
 set cv_cc_w 11.94
 set cv_cc_l 27.5
 set cv_cc_n 3
+
+# wiring across the Miller capacitor (GATE to OUT1), read from the extracted conveyor
+set c_cc_wire 94.7

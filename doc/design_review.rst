@@ -98,13 +98,22 @@ Serious findings
      - serious
      - Every pixel-current figure subtracts the output with every SELB high in
        the same run and sample.
-     - Open. transfer and fpn testbenches (plan step 5).
+     - xschem/tb_transfer.sch sweeps VRESET twice in one run, row 0 selected
+       and then every SELB high, and reduces the difference;
+       xschem/tb_fpn.sch and xschem/tb_step.sch take the same difference from
+       operating points of one run and sample. The prediction reads the same
+       quantity, and tests/test_prediction.py holds the full-scale current,
+       G_pix, linearity and FPN against the schematic testbenches at tt.
+       ``signoff run`` measures linearity, fullscale_current and fpn this way
+       on the extracted cells.
    * - R9
      - Nothing judged the conveyor's stability, and a small tail current gave
        52 % overshoot at sf -20 C with 1 pF on X.
      - serious
      - Binding row stability, at 10 fF and 1 pF on the column.
-     - Open. step testbench (plan step 5), row spec:stability.
+     - xschem/tb_step.sch, row spec:stability in ``signoff run`` at all 11
+       corners on the extracted cells, with ccol of 10 fF and 1 pF: at most
+       4.46 % (sf -20 C, 1 pF) and none with 10 fF.
    * - R10
      - Mobility taken at the gm peak predicts 1.2 to 1.6 times too much
        current.
@@ -222,15 +231,20 @@ Second round: serious findings
      - serious
      - About 0.75 uA standing current with Cc about 2 pF, and the overshoot
        estimate I_tail C_col / (2 n^2 Cc I_F).
-     - The conveyor has about 1.0 uA of standing current and a 2.02 pF Miller
+     - The conveyor has about 1.0 uA of standing current and a 2.01 pF Miller
        capacitor, and scripts/conveyor_handcalc.py gives the estimate at every
-       corner (Conveyor design). The step testbench is open (plan step 5).
+       corner (Conveyor design). tests/test_prediction.py holds the estimate
+       (2.40 %) and the tool's loop prediction (3.18 %) against the step
+       testbench at tt with 1 pF (3.20 %). Settling is still open (plan
+       step 7).
    * - R21
      - Overshoot and settling can read falsely small.
      - serious
      - Overshoot against the step with reltol at most 1e-5, and settling on
        the pixel current.
-     - Open. step and settle testbenches (plan steps 5 and 7).
+     - xschem/tb_step.sch sets reltol 1e-5 and abstol 1 fA and prints
+       (peak - final) / (final - initial) of the Z current. The settle
+       testbench is open (plan step 7).
    * - R22
      - The integration-range test could not fail, and two tolerances were
        above 1/3.
@@ -247,9 +261,12 @@ Second round: serious findings
      - Fixed VREF and VRESET break the supply crossings.
      - serious
      - VREF = VDD - 0.3 V and VRESET = VDD - 1.5 V at the crossings.
-     - Open. Conveyor crossings (plan step 4) and the rest (plan step 7),
-       pending row study:corner_crossings. The reset crossings in Pixel
-       design held VRESET at 1.8 V.
+     - Partly. The conveyor's quiescent, rin, transfer and step testbenches
+       tie VREF and VRESET to VDD and meet every row at 3.0 and 3.6 V
+       (Conveyor design, section Corner crossings); the full-scale current
+       at ff -20 C and 3.6 V is 1.50 uA, inside the row. Open: the reset
+       crossings in Pixel design held VRESET at 1.8 V (plan step 7, pending
+       row study:corner_crossings).
    * - R24
      - The model set was never named.
      - serious

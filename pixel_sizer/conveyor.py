@@ -121,16 +121,14 @@ def at_current(current, currents, values):
     return float(np.exp(np.interp(np.log(current), np.log(currents), np.log(values))))
 
 
-MIM_AREA_F_UM2 = 2.0e-15
-MIM_PERIMETER_F_UM = 0.19e-15
-
-
-def mim_capacitance(w_um, l_um, units):
-    """The kit's cap_mim_m3_1 model, area and perimeter terms, for units in parallel."""
+def mim_capacitance(w_um, l_um, units, ca_f_um2, dw_um):
+    """The kit's cap_mim_m3_1 model, ca (W + dw) (L + dw), for units in parallel."""
     w_um = checked("w_um", w_um, positive=True)
     l_um = checked("l_um", l_um, positive=True)
     units = checked("units", units, positive=True)
-    return units * (MIM_AREA_F_UM2 * w_um * l_um + MIM_PERIMETER_F_UM * 2.0 * (w_um + l_um))
+    ca_f_um2 = checked("ca_f_um2", ca_f_um2, positive=True)
+    dw_um = checked("dw_um", dw_um)
+    return units * ca_f_um2 * (w_um + dw_um) * (l_um + dw_um)
 
 
 def overshoot_estimate(i_tail, c_col, n, cc, i_f):

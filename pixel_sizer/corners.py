@@ -6,6 +6,7 @@ from . import SizerError
 from .arguments import read_toml
 
 LIMITS = Path("signoff/column.limits.toml")
+CAP_CORNERS = {"high": "high", "low": "low", None: "nom"}
 
 
 @dataclass(frozen=True)
@@ -14,6 +15,7 @@ class Corner:
     process: str
     temp_c: float
     vdd: float
+    cap: str = "nom"
 
 
 def read_corners(path=LIMITS):
@@ -21,9 +23,10 @@ def read_corners(path=LIMITS):
     corners = []
     for entry in table.get("corner", []):
         try:
-            corners.append(Corner(entry["name"], entry["process"], float(entry["temp"]), float(entry["vdd"])))
+            corners.append(Corner(entry["name"], entry["process"], float(entry["temp"]), float(entry["vdd"]),
+                                  CAP_CORNERS[entry.get("cap")]))
         except (KeyError, TypeError, ValueError) as error:
-            raise SizerError(f"{path}: corner entry {entry!r} lacks a field or has a bad one ({error})") from None
+            raise SizerError(f"{path}: corner entry {entry!r} lacks a field or has a bad one ({error!r})") from None
     if not corners:
         raise SizerError(f"{path}: no [[corner]] entries")
     return corners

@@ -63,6 +63,9 @@ CONVEYOR_PARAMS = ("vcol", "cv_ibias", "cv_bias_w", "cv_bias_l", "cv_tail_n", "c
 CONVEYOR_KEYS = ("i_tail_a", "i_sink_a", "i_leg_a", "i_std_a", "gm_pair_s", "gds_pair_s", "gds_load_s", "gm_drive_s",
                  "gds_drive_s", "gds_sink_s", "gds_std_s", "v_tail_v", "v_mirror_v", "v_gate_v")
 MF_KEYS = ("mf_gm_s", "mf_gmb_s", "mf_gds_s", "mf_vsg_v")
+MIM_KEYS = ("ca_f_um2", "dw_um")
+MIM_PARAMETER = re.compile(r"^\.param\s+(sw_cap_mim_ca|sw_cap_mim_dw)\s*=\s*\{\s*([-+0-9.eE]+)\s*\+\s*corner_factor\s*\*"
+                           r"\s*([-+0-9.eE]+)\s*\}", re.M)
 
 CONDITION_KEYS = ("vds_triode_v", "vsb_v", "fit_vsg_v", "fit_vsd_v", "diode_reverse_v", "gmin_s", "reset_bias_v",
                   "overlap_gate_v", "mr_w_um", "mr_l_um", "mf_i_a")
@@ -601,6 +604,25 @@ def run(deck, folder, name):
     return raw
 
 
+# MIM capacitor model
+
+def mim_model(library, cap):
+    """Area capacitance and edge growth of cap_mim_m3_1 at one capacitor corner, from the kit's parameter file.
+
+    The model is C = ca (W + dw) (L + dw). Every section of the kit's library sets corner_factor to 1.
+    """
+    path = Path(library).parent / "continuous" / f"parameters_cap_{cap}.spice"
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise SizerError(f"{path}: cannot read the MIM capacitor parameters ({error.strerror})") from None
+    found = {name: float(base) + float(step) for name, base, step in MIM_PARAMETER.findall(text)}
+    lacking = [name for name in ("sw_cap_mim_ca", "sw_cap_mim_dw") if name not in found]
+    if lacking:
+        raise SizerError(f"{path}: no {', '.join(lacking)} in the form {{A+corner_factor*B}}")
+    return {"cap": cap, "ca_f_um2": found["sw_cap_mim_ca"], "dw_um": found["sw_cap_mim_dw"] * 1e6}
+
+
 # table assembly
 
 def rounded(value):
@@ -646,6 +668,7 @@ def extract(corners="all", output=TABLE, work=Path("build/devices"), params=PARA
         entry = analyse_sweeps(raw, corner, sizes["m2"], mr_size, f"{corner.name}/sweeps")
         raw = run(conveyor_deck(corner, library, values), work / corner.name, "conveyor")
         entry["conveyor"] = analyse_conveyor(raw, corner, values, f"{corner.name}/conveyor")
+        entry["mim"] = mim_model(library, corner.cap)
         return entry
 
     def mismatch():
@@ -799,6 +822,10 @@ def check(table, source):
                 raise SizerError(f"{source}: field {prefix}.conveyor.{key} needs one value for each conditions.mf_i_a")
             for index, item in enumerate(value):
                 number(item, f"{prefix}.conveyor.{key}[{index}]", source)
+        mim = field(entry, "mim", prefix, source)
+        if not isinstance(field(mim, "cap", f"{prefix}.mim", source), str):
+            raise SizerError(f"{source}: field {prefix}.mim.cap is not text")
+        check_entry(mim, MIM_KEYS, f"{prefix}.mim", source)
     return table
 
 

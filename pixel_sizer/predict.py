@@ -14,7 +14,7 @@ from .params import read_params
 
 PREDICTED = Path("design/predicted.csv")
 PARAMS_NEEDED = ("vdd", "vreset", "vcol", "mr_w", "mr_l", "m2_w", "m2_l", "m3_w", "m3_l", "d1_area", "d1_perim",
-                 "c_rst_wire", "cv_cc_w", "cv_cc_l", "cv_cc_n") + devices.CONVEYOR_PARAMS
+                 "c_rst_wire", "cv_cc_w", "cv_cc_l", "cv_cc_n", "c_cc_wire") + devices.CONVEYOR_PARAMS
 INTEGRATION_TIME_S = 33e-3
 WINDOW_POINTS = 41
 STEP_LOADS = (("10f", 10e-15), ("1p", 1e-12))
@@ -27,7 +27,8 @@ NOTES = (
     "the pixel current at the reset level plus the standing current",
     "i_fs_ua, gpix_ua_v and linearity_pct hold the column line at vcol plus the pixel current times r_col",
     "overshoot_*_pct take the op-amp as gm_pair/Cc with its Miller zero, and X loaded by MF's source, the "
-    "selected pixel and ccol",
+    "selected pixel and ccol; Cc is the kit's MIM model at the corner's capacitor corner plus the wiring "
+    "across it in the conveyor's layout (c_cc_wire)",
 )
 
 
@@ -114,7 +115,8 @@ def conveyor_figures(p, table, corner, pfet, i_reset):
     r_col = conveyor.input_resistance(gm_f, a0, g_x)
 
     # step 5 % of the least current into X at each column load
-    cc = conveyor.mim_capacitance(p["cv_cc_w"], p["cv_cc_l"], p["cv_cc_n"])
+    mim = table["corners"][corner.name]["mim"]
+    cc = miller_capacitance(p, mim)
     g_pixel = pixel_conductance(p, pfet, p["vreset"])
     overshoots = {}
     for label, c_col in STEP_LOADS:
@@ -136,9 +138,16 @@ def conveyor_figures(p, table, corner, pfet, i_reset):
         "rcol_ohm": r_col,
         "ron3_kohm": r_on3 * 1e-3,
         "rin_ratio": r_col / r_on3,
+        "cc_pf": cc * 1e12,
         "g_pixel_us": g_pixel * 1e6,
         **overshoots,
     }
+
+
+def miller_capacitance(p, mim):
+    """The MIM units at one capacitor corner plus the layout's wiring across them."""
+    units = conveyor.mim_capacitance(p["cv_cc_w"], p["cv_cc_l"], p["cv_cc_n"], mim["ca_f_um2"], mim["dw_um"])
+    return units + p["c_cc_wire"] * 1e-15
 
 
 def check_conveyor_sizes(p, table):

@@ -67,9 +67,10 @@ def main():
         rows = {row["corner"]: row for row in predict.predict(params=p, table=table)}
     except SizerError as error:
         sys.exit(f"conveyor_handcalc: {error}")
-    cc = conveyor.mim_capacitance(p["cv_cc_w"], p["cv_cc_l"], p["cv_cc_n"])
+    # take the typical MIM model, without the layout's wiring
+    cc = predict.miller_capacitance(dict(p, c_cc_wire=0.0), table["corners"]["tt"]["mim"])
     print(f"conveyor_handcalc: Miller capacitor {cc * 1e12:.3f} pF from {p['cv_cc_n']:g} units of "
-          f"{p['cv_cc_w']:g} x {p['cv_cc_l']:g} um")
+          f"{p['cv_cc_w']:g} x {p['cv_cc_l']:g} um, typical MIM model")
 
     columns = (("corner", "Corner"), ("headroom_mv", "Pair margin, VREF 3.1 V (mV)"),
                ("i_least_ua", "MF current, least (uA)"), ("vov_f_least_mv", "MF overdrive, least (mV)"),

@@ -167,10 +167,9 @@ def test_bad_loop_input_names_the_argument(call, name):
 
 
 def test_miller_capacitor_against_hand_calculation():
-    print("test_conveyor_model: three 11.94 x 27.5 um MIM units at 2.0 fF/um2 and 0.19 fF/um")
-    unit = 2.0e-15 * 11.94 * 27.5 + 0.19e-15 * 2 * (11.94 + 27.5)
-    assert conveyor.mim_capacitance(11.94, 27.5, 3) == pytest.approx(3 * unit, rel=1e-12)
-    assert conveyor.mim_capacitance(11.94, 27.5, 3) == pytest.approx(2.015e-12, rel=1e-3)
+    # 3 x 2.0 fF/um2 x 12.09 um x 27.65 um
+    print("test_conveyor_model: three 11.94 x 27.5 um MIM units at 2.0 fF/um2 with 0.15 um of edge growth")
+    assert conveyor.mim_capacitance(11.94, 27.5, 3, 2.0e-15, 0.15) == pytest.approx(2.00574e-12, rel=1e-5)
 
 
 @pytest.mark.parametrize("zeta", [0.3, 0.5, 0.7])

@@ -84,6 +84,7 @@ def test_tt_extraction_matches_committed_table(fresh, committed):
         assert new["conveyor"][key] == pytest.approx(old["conveyor"][key], rel=0.01), f"conveyor {key}"
     print(f"test_devices: conveyor standing current {new['conveyor']['i_std_a'] * 1e6:.4f} uA, "
           f"committed {old['conveyor']['i_std_a'] * 1e6:.4f} uA")
+    assert new["mim"] == old["mim"]
 
 
 def test_cox_against_oxide_thickness(committed):
@@ -305,3 +306,44 @@ def test_loader_missing_conveyor_sizes(tmp_path, committed):
     del table["conditions"]["conveyor"]["cv_mf_w"]
     with pytest.raises(SizerError, match=r"missing field conditions\.conveyor\.cv_mf_w"):
         devices.load(write(tmp_path / "no_mf_w.json", table))
+
+
+def test_mim_model_follows_the_capacitor_corner(committed):
+    # ss corners take the kit's high capacitors and ff the low ones; the others are nominal
+    print("test_devices: MIM model at tt, ss -20 C and ff 85 C")
+    assert committed["corners"]["tt"]["mim"] == {"cap": "nom", "ca_f_um2": 2.0e-15, "dw_um": 0.15}
+    assert committed["corners"]["ss_cold"]["mim"]["cap"] == "high"
+    assert committed["corners"]["ff_hot"]["mim"]["cap"] == "low"
+    assert committed["corners"]["ss_cold"]["mim"]["ca_f_um2"] > 2.0e-15 > committed["corners"]["ff_hot"]["mim"]["ca_f_um2"]
+
+
+def kit_copy(tmp_path, text):
+    folder = tmp_path / "kit" / "continuous"
+    folder.mkdir(parents=True)
+    (folder / "parameters_cap_high.spice").write_text(text)
+    return tmp_path / "kit" / "sky130.lib.spice"
+
+
+def test_mim_model_reads_both_parameters(tmp_path):
+    print("test_devices: MIM parameters {A+corner_factor*B} read as A + B")
+    library = kit_copy(tmp_path, ".param sw_cap_mim_ca = {2e-15+corner_factor*2.3e-16} + x\n"
+                                 ".param sw_cap_mim_dw = {1.5e-07+corner_factor*9.5e-08} + y\n")
+    model = devices.mim_model(library, "high")
+    assert model["ca_f_um2"] == pytest.approx(2.23e-15, rel=1e-12)
+    assert model["dw_um"] == pytest.approx(0.245, rel=1e-12)
+
+
+def test_mim_model_missing_or_garbled_file_fails(tmp_path):
+    print("test_devices: a missing MIM parameter file, or one without sw_cap_mim_dw, stops the extraction")
+    with pytest.raises(SizerError, match="cannot read the MIM capacitor parameters"):
+        devices.mim_model(tmp_path / "nokit" / "sky130.lib.spice", "high")
+    library = kit_copy(tmp_path, ".param sw_cap_mim_ca = {2e-15+corner_factor*2.3e-16}\n.param sw_cap_mim_dw = 0.15\n")
+    with pytest.raises(SizerError, match="no sw_cap_mim_dw"):
+        devices.mim_model(library, "high")
+
+
+def test_loader_missing_mim_entry(tmp_path, committed):
+    table = json.loads(json.dumps(committed))
+    del table["corners"]["ff_hot"]["mim"]["dw_um"]
+    with pytest.raises(SizerError, match=r"missing field corners\.ff_hot\.mim\.dw_um"):
+        devices.load(write(tmp_path / "no_dw.json", table))

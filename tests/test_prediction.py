@@ -195,17 +195,36 @@ def step(tmp_path_factory):
     return figures
 
 
-def test_overshoot_at_1p(step, predicted):
-    report("overshoot with 1 pF (%)", predicted["overshoot_1p_pct"], step["1p"])
+@pytest.fixture(scope="module")
+def predicted_schematic(params):
+    # the schematic conveyor has no wiring across its Miller capacitor
+    (row,) = predict.predict(params=dict(params, c_cc_wire=0.0), corners="tt")
+    return row
+
+
+def test_overshoot_at_1p(step, predicted_schematic):
+    report("overshoot with 1 pF (%)", predicted_schematic["overshoot_1p_pct"], step["1p"])
     assert step["1p"] > 0.5, "a 1 pF column should leave a visible overshoot"
-    assert predicted["overshoot_1p_pct"] == pytest.approx(step["1p"], rel=TOLERANCE)
+    assert predicted_schematic["overshoot_1p_pct"] == pytest.approx(step["1p"], rel=TOLERANCE)
 
 
-def test_overshoot_at_10f(step, predicted):
+def test_overshoot_at_10f(step, predicted_schematic):
     # both sit at the 0 % floor, so compare their distance from it in points of percent
-    print(f"test_prediction: overshoot with 10 fF: tool {predicted['overshoot_10f_pct']:.4g} %, "
+    print(f"test_prediction: overshoot with 10 fF: tool {predicted_schematic['overshoot_10f_pct']:.4g} %, "
           f"ngspice {step['10f']:.4g} %")
-    assert predicted["overshoot_10f_pct"] == pytest.approx(step["10f"], abs=0.3)
+    assert predicted_schematic["overshoot_10f_pct"] == pytest.approx(step["10f"], abs=0.3)
+
+
+def test_cc_wire_matches_the_extracted_conveyor(params):
+    print("test_prediction: extracting the conveyor with signoff extract")
+    done = subprocess.run(["signoff", "extract", "signoff/column.toml", "conveyor"], cwd=ROOT,
+                          capture_output=True, text=True)
+    assert done.returncode == 0, done.stdout[-2000:] + done.stderr[-2000:]
+    extracted = coupling((ROOT / "build/extracted/conveyor.spice").read_text(), "gate", "out1")
+    assert extracted is not None, "the extracted conveyor has no wiring capacitance from GATE to OUT1"
+    print(f"test_prediction: GATE to OUT1 {extracted * 1e15:.2f} fF extracted, {params['c_cc_wire']} fF in "
+          "design/params.tcl")
+    assert params["c_cc_wire"] == pytest.approx(extracted * 1e15, rel=0.05)
 
 
 def test_overshoot_against_the_review_estimate(step, params):
@@ -216,7 +235,7 @@ def test_overshoot_against_the_review_estimate(step, params):
     i_f = row["i_reset_ua"] * 1e-6 + stages["i_std_a"]
     gm_f = conveyor.at_current(i_f, table["conditions"]["mf_i_a"], stages["mf_gm_s"])
     n = i_f / (gm_f * thermal_voltage(300.15))
-    cc = conveyor.mim_capacitance(params["cv_cc_w"], params["cv_cc_l"], params["cv_cc_n"])
+    cc = predict.miller_capacitance(dict(params, c_cc_wire=0.0), table["corners"]["tt"]["mim"])
     estimate = conveyor.overshoot_estimate(stages["i_tail_a"], 1e-12, n, cc, i_f) * 100.0
     report("overshoot with 1 pF, review estimate (%)", estimate, step["1p"])
     assert estimate == pytest.approx(step["1p"], rel=TOLERANCE)

@@ -103,3 +103,13 @@ def test_missing_or_garbled_specification(tmp_path):
     garbled.write_text("[[corner]\nname = 'tt'\n")
     with pytest.raises(SizerError, match="unreadable"):
         read_corners(garbled)
+
+
+def test_capacitor_corner_of_each_corner(tmp_path):
+    print("test_targets: the capacitor corner follows cap, nominal where it is not given")
+    assert {corner.name: corner.cap for corner in select("tt,ss_cold,ff_hot")} == {
+        "tt": "nom", "ss_cold": "high", "ff_hot": "low"}
+    odd = tmp_path / "odd.toml"
+    odd.write_text('[[corner]]\nname = "tt"\nprocess = "tt"\nvdd = 3.3\ntemp = 27\ncap = "mid"\n')
+    with pytest.raises(SizerError, match="mid"):
+        read_corners(odd)

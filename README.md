@@ -40,7 +40,8 @@ Every simulation uses the kit's combined model set, `libs.tech/combined/sky130.l
 | predict | `make predict` | design/params.tcl, data/devices.json | design/predicted.csv |
 | device table | `make devices` | the PDK, design/params.tcl | data/devices.json |
 | sign-off | `make signoff` | all of the above | build/signoff/column/ |
-| test | `make test` | everything | pytest, then `signoff run` |
+| worst-corner report | `make report` | build/signoff/column/spec/values.csv, design/predicted.csv, signoff/column.limits.toml | build/report/worst.md |
+| test | `make test` | everything | pytest, then `signoff run`, then the worst-corner report |
 
 Every size is set in design/params.tcl and read from there by the schematics (through `tcleval`), the layout generators, the testbenches and the sizing tool. The column voltage is `vcol` everywhere, and the conveyor's port that takes it is VREF. Netlists and testbench decks are written by xschem and committed, and a test fails when a fresh netlist differs from the committed one. Layouts are generated from Tcl on every build, and only the Tcl is committed.
 
@@ -56,6 +57,9 @@ data/devices.json is generated and committed, and `make` only reads it. Rebuild 
 | benches/reset.spice, on the extracted tile at one corner | `signoff sim signoff/column.toml reset --corner sf_hot` |
 | benches/quiescent.spice and benches/rin.spice | `pixel-sizer run benches/rin.spice`, or `signoff sim signoff/column.toml rin --corner sf_cold --at vdd=3.0,3.6` on the extracted cells |
 | any of these with the other model set on the extracted cells | `pixel-sizer run benches/rin.spice --extracted --models ngspice --section sf --temp -20` |
+| benches/transfer.spice, which writes transfer.txt in its run folder | `pixel-sizer run benches/transfer.spice`, then `python3 -m pixel_sizer.transfer build/run/transfer_schematic_combined_tt_27/transfer.txt`; `signoff sim signoff/column.toml transfer` runs the reduction itself |
+| benches/step.spice, 1 pF on X unless signoff sets ccol | `pixel-sizer run benches/step.spice --section sf --temp -20`, or `signoff sim signoff/column.toml step --corner sf_cold` for 10 fF and 1 pF |
+| benches/fpn.spice, one mismatch sample | `pixel-sizer run benches/fpn.spice --section tt_mm`, or `signoff sim signoff/column.toml fpn` for the row's 40 samples on the extracted cells (`--schematic` on the schematic netlists) |
 | design/handcalc/conveyor_step.spice | `pixel-sizer run design/handcalc/conveyor_step.spice --section sf --temp -20` |
 | the conveyor's hand calculation at every corner | `python3 scripts/conveyor_handcalc.py` |
 | tests/cases/pixel_predict.spice | `pixel-sizer run tests/cases/pixel_predict.spice` |
@@ -73,6 +77,7 @@ data/devices.json is generated and committed, and `make` only reads it. Rebuild 
 | `pixel-sizer extract` (or `make devices`) | runs ngspice through spicelib at all 11 corners and writes data/devices.json: VtP and VtN, VtN against source-bulk voltage, mobility with its degradation term at M2's own bias, Cox, MR's overlap capacitance and its leak into a discharged pixel, the photodiode's dark current and junction capacitance, each model's W and L limits, from tt_mm the Avt of M2 and M3 at their own sizes with the slope of each one's current against its threshold at its full-scale bias, and each stage of the conveyor biased apart (mirror currents, gm and gds, MF at 0.25 to 4 uA) |
 | `pixel-sizer predict` (or `make predict`) | reads design/params.tcl and data/devices.json and writes design/predicted.csv, one row of predicted figures for each corner, the conveyor's quiescent current and input resistance among them; with `--targets design/targets.toml` it sizes M2's length for the full-scale target at tt and predicts with that length |
 | `pixel-sizer run DECK` | runs one deck by hand (see above) |
+| `pixel-sizer worst` (or `make report` after a sign-off) | reads signoff's spec/values.csv, design/predicted.csv and the specification, and prints for each measured row its worst point (the least value of a min row, the greatest of a max row, the one nearest either limit of a two-limit row) with the prediction there, the limit, the margin and the prediction error in %; a corner in one table and not the other is reported as missing, never as met; `--output FILE` also writes the table |
 
 Bad input stops each command with a message that names the field, corner, folder or ngspice run, and nothing is written. The equations are listed, with their derivations, in Equations of the sizing tool.
 
@@ -86,10 +91,11 @@ Each planted fault is a patch in tests/faults/ that `signoff run` applies to a c
 
 | Fault | Patch | Must fail |
 |---|---|---|
+| m2_length_halved | M2's length is halved in design/params.tcl, and the netlists and layouts are rebuilt | spec:fullscale_current |
 | vpix_vreset_short | a met1 bar across MR joins PIX to VRESET | lvs |
 | select_open | SELB[2] is cut between columns 1 and 2 of the tile | lvs |
 | diode_well_spacing | the photodiode moves 0.15 um toward the n-well | drc |
-| gpix_sense | Vcol in place of Vdd - Vcol in the tool's G_pix | tests/test_prediction.py::test_gpix_sign_and_size |
+| gpix_sense | Vcol in place of Vdd - Vcol in the tool's G_pix | tests/test_prediction.py::test_gpix_sign_and_size, run alone |
 | guard_ring_gap | 0.6 um of the conveyor's p+ ring is erased on its right side | checks/guard_ring.py, which must say `the p+ ring has a gap` |
 
 ## CI budget

@@ -13,7 +13,7 @@ A rise of X turns on the X side of the nfet input pair harder, which lifts the f
 | ML1, ML2 | pfet_g5v0d10v5 | MIR/OUT1 MIR VDD VDD | 1 each | 1.0 | 2.0 | mirror load |
 | MD | pfet_g5v0d10v5 | GATE OUT1 VDD VDD | 1 | 2.0 | 1.0 | second stage |
 | MK | nfet_g5v0d10v5 | GATE IBIAS GND GND | 4 | 1.0 | 2.0 | second-stage sink |
-| C | cap_mim_m3_1 | GATE (top) OUT1 (bottom) | 3 | 11.94 | 27.5 | Miller capacitor, 2.02 pF |
+| C | cap_mim_m3_1 | GATE (top) OUT1 (bottom) | 3 | 11.94 | 27.5 | Miller capacitor, 2.01 pF |
 | MF | pfet_g5v0d10v5 | Z GATE X VDD | 1 | 10.0 | 0.5 | feedback transistor |
 | MG | nfet_g5v0d10v5 | PBIAS IBIAS GND GND | 1 | 1.0 | 2.0 | leg into the standing-current diode |
 | MP | pfet_g5v0d10v5 | PBIAS PBIAS VDD VDD | 1 | 3.0 | 2.0 | standing-current diode |
@@ -40,7 +40,7 @@ The figures of this section come from `python3 scripts/conveyor_handcalc.py`, wh
 
 IBIAS sets every current through nfet units of one size, so the tail carries 2 x 0.25 = 0.5 uA, the second stage 4 x 0.25 = 1.0 uA and the leg into the standing-current diode 0.25 uA. The diode MP mirrors that leg into four units MS, about 1.0 uA into X. The quiescent current is therefore 0.25 x (1 + 2 + 4 + 1) + 1.0 = 3.0 uA, against the limit of 5 uA. The device table gives 3.00 to 3.06 uA over the corners, because the units' drains sit at other voltages than their diodes.
 
-The standing current and the Miller capacitor follow the second design-review round (R20), not the first (R16): a 0.2 to 0.25 uA standing current cannot meet the stability and settling rows together. The standing current is about 1.0 uA, a little above R20's 0.75 uA, because the four MS units have only VDD - VREF across them (0.2 V at VREF = 3.1 V) and lose a few percent of their current there. The Miller capacitor is 2.02 pF (three MIM units of 11.94 x 27.5 um, 2.0 fF/um2 plus 0.19 fF/um of perimeter).
+The standing current and the Miller capacitor follow the second design-review round (R20), not the first (R16): a 0.2 to 0.25 uA standing current cannot meet the stability and settling rows together. The standing current is about 1.0 uA, a little above R20's 0.75 uA, because the four MS units have only VDD - VREF across them (0.2 V at VREF = 3.1 V) and lose a few percent of their current there. The Miller capacitor is 2.01 pF at the typical corners: three MIM units of 11.94 x 27.5 um in the kit's model, which takes 2.0 fF/um2 over the plate with each side grown by 0.15 um. The kit's high-capacitance parameters, which the ss corners use, give 2.26 pF and the low ones, at the ff corners, 1.77 pF. The layout adds 94.7 fF of wiring from GATE to OUT1 in parallel (c_cc_wire in design/params.tcl), and tests/test_prediction.py holds that value within 5 % of the extracted conveyor.
 
 ### Input-pair headroom
 
@@ -56,21 +56,27 @@ MF is driven at its source, so the pole at X is gm_F / (2 pi C_col). The op-amp'
 
 | Corner | Pair margin, VREF 3.1 V (mV) | MF current, least (uA) | MF overdrive, least (mV) | MF I / (gm Ut), least | MF current, full scale (uA) | MF overdrive, full scale (mV) | X pole, 10 fF (MHz) | X pole, 1 pF (MHz) | Crossover (MHz) | Overshoot estimate, 10 fF (%) | Overshoot estimate, 1 pF (%) | Iq (uA) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt 27 C | 403 | 1.11 | 58.6 | 2.08 | 2.02 | 90.5 | 329 | 3.29 | 0.246 | 0.0264 | 2.64 | 3.03 |
-| tt -20 C | 380 | 1.1 | 63.9 | 2.18 | 2.21 | 97.6 | 368 | 3.68 | 0.284 | 0.0243 | 2.43 | 3.01 |
-| tt 85 C | 432 | 1.13 | 47.7 | 2.01 | 1.86 | 78.5 | 289 | 2.89 | 0.211 | 0.0281 | 2.81 | 3.05 |
-| ss -20 C | 373 | 1.09 | 87.6 | 2.18 | 2.07 | 118 | 365 | 3.65 | 0.277 | 0.0246 | 2.46 | 3 |
-| ss 85 C | 424 | 1.12 | 71.1 | 2.01 | 1.76 | 99.2 | 287 | 2.87 | 0.206 | 0.0281 | 2.81 | 3.04 |
-| ff -20 C | 386 | 1.1 | 39.8 | 2.18 | 2.35 | 76.4 | 369 | 3.69 | 0.291 | 0.0242 | 2.42 | 3.02 |
-| ff 85 C | 440 | 1.13 | 24.1 | 2.01 | 1.96 | 57.6 | 291 | 2.91 | 0.216 | 0.0281 | 2.81 | 3.06 |
-| sf -20 C | 213 | 1.09 | 91.1 | 2.18 | 2.15 | 124 | 365 | 3.65 | 0.284 | 0.0244 | 2.44 | 3.01 |
-| sf 85 C | 265 | 1.12 | 75 | 2.01 | 1.82 | 105 | 288 | 2.88 | 0.211 | 0.0282 | 2.82 | 3.06 |
-| fs -20 C | 547 | 1.1 | 36.7 | 2.17 | 2.26 | 71.5 | 370 | 3.7 | 0.283 | 0.0242 | 2.42 | 3.01 |
-| fs 85 C | 599 | 1.13 | 20.5 | 2.01 | 1.9 | 52.2 | 291 | 2.91 | 0.21 | 0.0279 | 2.79 | 3.05 |
+| tt 27 C | 403 | 1.11 | 58.6 | 2.08 | 2.02 | 90.5 | 329 | 3.29 | 0.247 | 0.0266 | 2.66 | 3.03 |
+| tt -20 C | 380 | 1.1 | 63.9 | 2.18 | 2.21 | 97.6 | 368 | 3.68 | 0.285 | 0.0244 | 2.44 | 3.01 |
+| tt 85 C | 432 | 1.13 | 47.7 | 2.01 | 1.86 | 78.5 | 289 | 2.89 | 0.212 | 0.0282 | 2.82 | 3.05 |
+| ss -20 C | 373 | 1.09 | 87.6 | 2.18 | 2.07 | 118 | 365 | 3.65 | 0.278 | 0.0247 | 2.47 | 3 |
+| ss 85 C | 424 | 1.12 | 71.1 | 2.01 | 1.76 | 99.2 | 287 | 2.87 | 0.207 | 0.0282 | 2.82 | 3.04 |
+| ff -20 C | 386 | 1.1 | 39.8 | 2.18 | 2.35 | 76.4 | 369 | 3.69 | 0.292 | 0.0243 | 2.43 | 3.02 |
+| ff 85 C | 440 | 1.13 | 24.1 | 2.01 | 1.96 | 57.6 | 291 | 2.91 | 0.217 | 0.0282 | 2.82 | 3.06 |
+| sf -20 C | 213 | 1.09 | 91.1 | 2.18 | 2.15 | 124 | 365 | 3.65 | 0.285 | 0.0245 | 2.45 | 3.01 |
+| sf 85 C | 265 | 1.12 | 75 | 2.01 | 1.82 | 105 | 288 | 2.88 | 0.212 | 0.0283 | 2.83 | 3.06 |
+| fs -20 C | 547 | 1.1 | 36.7 | 2.17 | 2.26 | 71.5 | 370 | 3.7 | 0.285 | 0.0243 | 2.43 | 3.01 |
+| fs 85 C | 599 | 1.13 | 20.5 | 2.01 | 1.9 | 52.2 | 291 | 2.91 | 0.211 | 0.0281 | 2.81 | 3.05 |
 
-With 1 pF on the column the X pole sits 12 to 14 times above the crossover, and the estimate gives 2.4 to 2.8 % overshoot. A transient of the schematic conveyor with an ideal pixel current, `pixel-sizer run design/handcalc/conveyor_step.spice --section sf --temp -20` (a 5 % step of 0.14 uA into X), gives 5.4 % at sf -20 C with 1 pF, 5.5 % at ss -20 C, 5.0 % at tt 27 C and 4.7 % at ff 85 C, and no overshoot with 10 fF. The estimate reads about half of the transient, because it counts the zero alone and leaves out the phase lag of the second stage, so the stability row is judged by the step testbench and never by the estimate.
+With 1 pF on the column the X pole sits 12 to 14 times above the crossover, and the estimate gives 2.4 to 2.8 % overshoot. A transient of the schematic conveyor with an ideal pixel current, `pixel-sizer run design/handcalc/conveyor_step.spice --section sf --temp -20` (a 5 % step of 0.14 uA into X), gives 5.4 % at sf -20 C with 1 pF, 5.5 % at ss -20 C, 5.0 % at tt 27 C and 4.7 % at ff 85 C, and no overshoot with 10 fF.
 
-The input pair is long (L = 4 um at W = 1 um) to lower its transconductance and with it the crossover, which keeps the crossover well below both the X pole and the right-half-plane zero of the Miller capacitor (gm_drive / Cc, about 1 MHz). With the long pair the transient stays near 5 % without a zero-nulling resistor, so none is placed.
+The estimate reads about half of that transient for two reasons. MF in moderate inversion has an I / (gm Ut) near 2.1 while its slope factor, the ratio of its source conductance to its gate transconductance (gm + gmb + gds over gm), is only about 1.3, and the input pair is not in weak inversion either. The Miller capacitor also puts a right-half-plane zero at gm_drive / Cc (about 1 MHz, four times the crossover) into the op-amp, which the estimate leaves out. The tool therefore predicts the step from the small-signal loop itself. With the op-amp taken as gm_pair / (s Cc) times (1 - s Cc / gm_drive), X loaded by MF's source conductance g_s = gm_F + gmb_F + gds_F + gds_MS, the selected pixel's own conductance g_pix and C_col, the Z current follows a step into X as
+
+    Iz / Ix = ((g_s - k) s + gm_F wu) / (C_col s^2 + (g_s + g_pix - k) s + gm_F wu),   wu = gm_pair / Cc,   k = gm_F gm_pair / gm_drive
+
+and the overshoot is the peak of its step response, summed from the residues of its two poles (pixel_sizer.conveyor, `step_response` and `overshoot`). The pixel's conductance at the reset level (0.28 to 0.66 uS, from the exact transfer) damps the loop's slow doublet, so the step with the pixel rings less than the one with an ideal source: 3.2 % against 4.7 % at tt 27 C with 1 pF. The prediction is overshoot_10f_pct and overshoot_1p_pct in design/predicted.csv, 2.1 to 4.5 % with 1 pF and none with 10 fF.
+
+The input pair is long (L = 4 um at W = 1 um) to lower its transconductance and with it the crossover, which keeps the crossover well below both the X pole and the right-half-plane zero. With the long pair the step stays under 5 % without a zero-nulling resistor, so none is placed.
 
 ### Input resistance
 
@@ -84,8 +90,17 @@ xschem/tb_quiescent.sch and xschem/tb_rin.sch, netlisted to benches/quiescent.sp
 |---|---|---|
 | quiescent | every SELB high | iq_ua, the conveyor's supply current plus its IBIAS current |
 | rin | SELB[0] low, pixel (row 0, column 0) at the reset level | rcol_ohm from `.tf` at X, ron3_ohm as M3's source-drain voltage over its current, and their ratio |
+| transfer | SELB[0] low, then every SELB high, VRESET swept from the reset level to 0 V | linearity_pct, i_fs_ua and gpix_ua_per_v, through `python3 -m pixel_sizer.transfer` |
+| fpn | SELB[0] low, then SELB[1] low, then every SELB high, VRESET at 0 V | pair_pct, with ia_ua and ib_ua |
+| step | SELB[0] low at the reset level, 5 % of its current stepped into X, ccol on X | overshoot_pct and step_na |
 
 The rin testbench prints its three figures only when r_col and Ron3 are both defined and positive, because a negative ratio would pass a lone maximum (design review, R7).
+
+The transfer, fpn and step testbenches count as pixel current only the Z current less the Z current with every SELB high, taken in the same run (design review, R8), so the standing current and the leakage of the deselected pixels drop out. In the transfer testbench RST is high, so MR forces Vpix of every pixel to VRESET, which is swept from the reset level to 0 V in 10 mV steps, first with row 0 selected and then with every SELB high. The difference goes to transfer.txt in the run folder, and signoff runs `python3 -m pixel_sizer.transfer` after each run, which fits a straight line from the reset level down to half of it and prints the largest deviation in % of the current at 0 V (linearity_pct), that current (i_fs_ua) and the line's slope (gpix_ua_per_v). On a run by hand, give it the file: `python3 -m pixel_sizer.transfer build/run/transfer_schematic_combined_tt_27/transfer.txt`. The script stops with a message on a missing or empty file, a line that is not numbers, fewer than 21 points, a sweep that does not fall to 0 V, or no current at 0 V.
+
+The fpn testbench holds every pixel at 0 V and takes three operating points in one run: pixel (row 0, column 0) selected, then pixel (row 1, column 0), then neither. Both pixels pass the same conveyor, so its offset drops out of (Ia - Ib) / (sqrt(2) mean). signoff runs it over the 40 fixed-seed mismatch samples of the fpn row at tt.
+
+The step testbench first takes the least pixel current from two operating points (row 0 selected and then deselected), sets ISTEP to 5 % of it with `alterparam`, and runs a 10 us transient with the step at 2 us. The deck sets reltol to 1e-5 and abstol to 1 fA, because the step is about 10 nA on a Z current of 1.2 uA (design review, R21). The overshoot is (peak - final) / (final - initial) of the Z current, with the initial value averaged over 1.5 to 2 us and the final one over 9.5 to 10 us, so it is judged against the step and never against the whole output. The row's `at` table runs it with ccol of 10 fF and 1 pF on X, and it prints nothing unless the Z current rose.
 
 ## Layout
 
@@ -97,7 +112,7 @@ A continuous p+ substrate-tap ring on GND runs along the cell's edge and is the 
 |---|---|
 | Cell | 15.000 x 88.745 um, 1331.2 um2 (as drawn) |
 | Area in sign-off | 1375.5 um2 (the GDS bounding box, with the thick-oxide marker that Magic grows 0.215 um past the ring) |
-| Miller capacitor | 3 x 11.94 x 27.50 um, 2.015 pF by the kit's model |
+| Miller capacitor | 3 x 11.94 x 27.50 um, 2.006 pF in the kit's typical SPICE model (`make layout` prints 2015 fF from the layout generator's area and perimeter figures) |
 | Extracted wiring capacitance | 193.9 fF, of which 94.5 fF from GATE to OUT1 (the MIM array's fringe, which adds to Cc) |
 
 The cell is as wide as the pixel, so one conveyor can stand under each column of a larger array. The MIM array sets both the width and the height. Each bottom plate stays 0.6 um inside the cell's sides, half the plate-to-plate spacing, so that two conveyors abut at a 15 um pitch without a spacing error, and that leaves 11.94 um for the plate. The transistors need only the bottom 25 um, and the rest of the height is the 2 pF capacitor at 2 fF/um2. The ring sits on the cell's edge, so neighbouring conveyors share it.
@@ -159,4 +174,23 @@ The quiescent and rin testbenches were run once outside CI at the crossings that
 | ff 85 C, 3.6 V | 3.080 | 4.91 | 17.86 | 2.75e-4 |
 | sf -20 C, 3.3 V, other model set | 3.011 | 3.08 | 23.11 | 1.33e-4 |
 
-Both rows hold at every crossing, so no crossing of these two testbenches is kept as a row. With the other model set M3's on-resistance is 26 % higher, as its lower pixel current at the reset level leads one to expect (design review, R24), and the ratio is lower. The stability and settling rows, which the least pixel current sets, are not run at the crossings yet, because their testbenches are not written.
+Both rows hold at every crossing, so no crossing of these two testbenches is kept as a row. With the other model set M3's on-resistance is 26 % higher, as its lower pixel current at the reset level leads one to expect (design review, R24), and the ratio is lower.
+
+The transfer and step testbenches were run the same way at sf and ss -20 C and ff and fs 85 C, and the transfer testbench also at ff -20 C and 3.6 V, where the plan expected the largest full-scale current. The passives-against-transistors crossings ran both testbenches and the quiescent and rin ones on a scratch configuration (build/cross/cross.toml, not committed) whose corners set ss devices with the kit's low resistance and capacitance parameters and ff devices with the high ones.
+
+| Crossing | linearity_pct (%) | i_fs_ua (uA) | overshoot_pct, 1 pF (%) |
+|---|---|---|---|
+| sf -20 C, 3.0 V | 0.803 | 1.034 | 4.35 |
+| sf -20 C, 3.6 V | 1.133 | 1.308 | 4.55 |
+| ss -20 C, 3.0 V | 0.774 | 0.969 | 3.53 |
+| ss -20 C, 3.6 V | 1.089 | 1.221 | 3.68 |
+| ff 85 C, 3.0 V | 0.573 | 0.861 | 2.50 |
+| ff 85 C, 3.6 V | 0.827 | 1.062 | 2.64 |
+| fs 85 C, 3.0 V | 0.549 | 0.809 | 1.80 |
+| fs 85 C, 3.6 V | 0.794 | 0.996 | 1.92 |
+| ff -20 C, 3.6 V | 1.143 | 1.504 | not run |
+| ss -20 C devices, low R and C | 0.944 | 1.099 | 4.69 |
+| ff 85 C devices, high R and C | 0.709 | 0.964 | 1.57 |
+| sf -20 C, 3.3 V, other model set | 0.876 | 0.944 | 5.09 |
+
+With 10 fF on X no crossing shows any overshoot. Every figure meets its row, so no crossing is kept as a row. The full-scale current at ff -20 C and 3.6 V is 1.50 uA, well below the 2.8 uA the plan expected there, because VREF follows the supply and M2's source-drain voltage stays at 0.3 V, so only its gate drive grows. The low-capacitance parameters shrink the Miller capacitor by 22 % against the ss corners' own high ones, which raises the overshoot at ss -20 C from 3.6 to 4.7 %. The other model set gives the largest overshoot, 5.1 %, because its least pixel current is the smallest (0.141 uA, from the 7.03 nA step). The quiescent and rin figures of the two passive crossings equal those of the ss -20 C and ff 85 C corners to the digits printed, because no resistor or capacitor of the kit's models sits in their path. The fpn testbench was not run at any crossing.

@@ -169,21 +169,21 @@ The hot-corner result is the first of the three attempts that the row stretch:dy
 
 ## Tool predictions
 
-`pixel-sizer predict` computes the pixel's figures from design/params.tcl and the device table at every corner, and writes them to design/predicted.csv. tests/test_prediction.py runs the same prediction at tt and measures the schematic pixel with ngspice, with the column held at Vcol by a source. Every relative tolerance is at most 0.30, because a symmetric tolerance above 1/3 cannot catch a factor of 2 in both directions. The figures below are printed by `python3 -m pytest -s tests/test_prediction.py`.
+`pixel-sizer predict` computes the pixel's figures from design/params.tcl and the device table at every corner, and writes them to design/predicted.csv. The column figures (G_pix, full-scale current, linearity and FPN) are read through the conveyor, with the column line at vcol plus the pixel current times the conveyor's r_col. tests/test_prediction.py runs the same prediction at tt and measures the schematic netlists with ngspice: the transfer testbench (tile and conveyor) for the column figures, the fpn testbench's 40 samples for the FPN, and a pixel with its column held at Vcol by a source for the capacitance and the reset loss. Every relative tolerance is at most 0.30, because a symmetric tolerance above 1/3 cannot catch a factor of 2 in both directions. The figures below are printed by `python3 -m pytest -s tests/test_prediction.py`.
 
 | Figure | Tool | ngspice | Tolerance in the test |
 |---|---|---|---|
-| G_pix, slope over the linearity window (uA/V) | -0.547 | -0.490 | 30 %, same sign |
-| Full-scale current (uA) | 1.043 | 1.019 | 25 % |
+| G_pix through the conveyor, slope over the linearity window (uA/V) | -0.547 | -0.490 | 30 %, same sign |
+| Full-scale current through the conveyor (uA) | 1.043 | 1.020 | 25 % |
 | Pixel capacitance (fF) | 145.4 | 144.2 | 25 % |
 | Reset loss, schematic pixel (mV) | 3.99 | 4.07 | 30 % |
 | Reset loss, extracted tile (mV) | 12.81 | 12.97 | 30 % |
-| Linearity over the window (% of full scale) | 0.64 | 0.87 | 30 % |
+| Linearity through the conveyor (% of full scale) | 0.64 | 0.88 | 30 % |
 | MR leak at ff 85 C (pA) | 121.3 | 121.3 | 30 % |
-| FPN at full scale, 40 pairs under tt_mm (%) | 0.389 | 0.365 | 30 % |
+| FPN at full scale, fpn testbench, 40 samples at tt (%) | 0.389 | 0.387 | 30 % |
 
-The tool's G_pix is eq. (5) at the middle of the window, which leaves out the drop across M3 and the square term of eq. (2), so it reads about 12 % high. The full-scale current uses the exact transfer with M3, which is why it agrees more closely. The linearity is a small difference of large currents and reads 27 % low, close to its tolerance.
+The tool's G_pix is eq. (5) at the middle of the window, which leaves out the drop across M3 and the square term of eq. (2), so it reads about 12 % high. The full-scale current uses the exact transfer with M3, which is why it agrees more closely. The linearity is a small difference of large currents and reads 27 % low, close to its tolerance. The tool's current is 1.8 % high at the reset level and 0.1 % off in the middle of the window, where the fitted triode law departs least from the kit's model, so the line through the predicted points bends less than the measured one. The conveyor's r_col moves the column line by a few microvolts over the whole range, so it changes none of these figures in the digits shown.
 
 The reset loss is compared by itself rather than through the range, because 5 % of 1.8 V would hide the whole loss. The schematic pixel has no RST wire, so its loss is MR's channel and overlap alone. The extracted tile comes from `signoff extract signoff/column.toml pixel_tile`, and the same test holds `c_rst_wire` within 5 % of its extracted coupling. The channel term is about a tenth of the schematic loss, so the test catches that term multiplied by 10 but not that term with its sign flipped.
 
-The FPN is threshold mismatch only, because the kit models no other mismatch for these devices. The device table takes Avt at M2's and M3's own sizes (12.8 and 12.3 mV um) and the slope of each device's current against its own threshold at its full-scale bias, which is 1.30 times what eq. (2) gives for M2. tests/cases/fpn_pairs.spice holds 40 pairs of schematic pixels at full scale in one tt_mm run with a fixed seed, each pixel drawing its own mismatch, and the test takes the sigma of (Ia - Ib) / (sqrt(2) mean) over the pairs. With 40 pairs that sigma is itself uncertain by about 11 %.
+The FPN is threshold mismatch only, because the kit models no other mismatch for these devices. The device table takes Avt at M2's and M3's own sizes (12.8 and 12.3 mV um) and the slope of each device's current against its own threshold at its full-scale bias, which is 1.30 times what eq. (2) gives for M2. The test runs `signoff sim signoff/column.toml fpn --schematic`, which draws the 40 fixed-seed samples of the fpn row on the schematic netlists, and compares the sigma of pair_pct with the prediction. With 40 samples that sigma is itself uncertain by about 11 %.
