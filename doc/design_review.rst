@@ -234,7 +234,7 @@ Second round: serious findings
      - The conveyor has about 1.0 uA of standing current and a 2.01 pF Miller
        capacitor, and scripts/conveyor_handcalc.py gives the estimate at every
        corner (Conveyor design). tests/test_prediction.py holds the estimate
-       (2.40 %) and the tool's loop prediction (3.18 %) against the step
+       (2.41 %) and the tool's loop prediction (2.80 %) against the step
        testbench at tt with 1 pF (3.20 %). Settling is still open (plan
        step 7).
    * - R21

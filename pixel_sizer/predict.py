@@ -118,9 +118,11 @@ def conveyor_figures(p, table, corner, pfet, i_reset):
     mim = table["corners"][corner.name]["mim"]
     cc = miller_capacitance(p, mim)
     g_pixel = pixel_conductance(p, pfet, p["vreset"])
+    g_source = gm_f + g_x - stages["gds_std_s"]
     overshoots = {}
     for label, c_col in STEP_LOADS:
-        response = conveyor.step_response(gm_f, gm_f + g_x, g_pixel, c_col, stages["gm_pair_s"], stages["gm_drive_s"], cc)
+        response = conveyor.step_response(gm_f, g_source, g_pixel + stages["gds_std_s"], c_col, stages["gm_pair_s"],
+                                          stages["gm_drive_s"], cc)
         overshoots[f"overshoot_{label}_pct"] = conveyor.overshoot(*response)
 
     # take M3's drop from the exact transfer at the reset level

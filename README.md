@@ -61,6 +61,7 @@ data/devices.json is generated and committed, and `make` only reads it. Rebuild 
 | benches/step.spice, 1 pF on X unless signoff sets ccol | `pixel-sizer run benches/step.spice --section sf --temp -20`, or `signoff sim signoff/column.toml step --corner sf_cold` for 10 fF and 1 pF |
 | benches/fpn.spice, one mismatch sample | `pixel-sizer run benches/fpn.spice --section tt_mm`, or `signoff sim signoff/column.toml fpn` for the row's 40 samples on the extracted cells (`--schematic` on the schematic netlists) |
 | design/handcalc/conveyor_step.spice | `pixel-sizer run design/handcalc/conveyor_step.spice --section sf --temp -20` |
+| design/handcalc/pixel_conductance.spice, the selected pixel's conductance at the column line | `pixel-sizer run design/handcalc/pixel_conductance.spice` |
 | the conveyor's hand calculation at every corner | `python3 scripts/conveyor_handcalc.py` |
 | tests/cases/pixel_predict.spice | `pixel-sizer run tests/cases/pixel_predict.spice` |
 | tests/cases/mr_leak.spice | `pixel-sizer run tests/cases/mr_leak.spice --section ff --temp 85` |

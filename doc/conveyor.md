@@ -70,11 +70,11 @@ MF is driven at its source, so the pole at X is gm_F / (2 pi C_col). The op-amp'
 
 With 1 pF on the column the X pole sits 12 to 14 times above the crossover, and the estimate gives 2.4 to 2.8 % overshoot. A transient of the schematic conveyor with an ideal pixel current, `pixel-sizer run design/handcalc/conveyor_step.spice --section sf --temp -20` (a 5 % step of 0.14 uA into X), gives 5.4 % at sf -20 C with 1 pF, 5.5 % at ss -20 C, 5.0 % at tt 27 C and 4.7 % at ff 85 C, and no overshoot with 10 fF.
 
-The estimate reads about half of that transient for two reasons. MF in moderate inversion has an I / (gm Ut) near 2.1 while its slope factor, the ratio of its source conductance to its gate transconductance (gm + gmb + gds over gm), is only about 1.3, and the input pair is not in weak inversion either. The Miller capacitor also puts a right-half-plane zero at gm_drive / Cc (about 1 MHz, four times the crossover) into the op-amp, which the estimate leaves out. The tool therefore predicts the step from the small-signal loop itself. With the op-amp taken as gm_pair / (s Cc) times (1 - s Cc / gm_drive), X loaded by MF's source conductance g_s = gm_F + gmb_F + gds_F + gds_MS, the selected pixel's own conductance g_pix and C_col, the Z current follows a step into X as
+The estimate reads about half of that transient for two reasons. MF in moderate inversion has an I / (gm Ut) near 2.1 while its slope factor, the ratio of its source conductance to its gate transconductance (gm + gmb + gds over gm), is only about 1.3, and the input pair is not in weak inversion either. The Miller capacitor also puts a right-half-plane zero at gm_drive / Cc (about 1 MHz, four times the crossover) into the op-amp, which the estimate leaves out. The tool therefore predicts the step from the small-signal loop itself. With the op-amp taken as gm_pair / (s Cc) times (1 - s Cc / gm_drive), X loaded by MF's source conductance g_s = gm_F + gmb_F + gds_F, the standing source's gds_MS, the selected pixel's own conductance g_pix and C_col, the Z current follows a step into X as
 
-    Iz / Ix = ((g_s - k) s + gm_F wu) / (C_col s^2 + (g_s + g_pix - k) s + gm_F wu),   wu = gm_pair / Cc,   k = gm_F gm_pair / gm_drive
+    Iz / Ix = ((g_s - k) s + gm_F wu) / (C_col s^2 + (g_s + gds_MS + g_pix - k) s + gm_F wu),   wu = gm_pair / Cc,   k = gm_F gm_pair / gm_drive
 
-and the overshoot is the peak of its step response, summed from the residues of its two poles (pixel_sizer.conveyor, `step_response` and `overshoot`). The pixel's conductance at the reset level (0.28 to 0.66 uS, from the exact transfer) damps the loop's slow doublet, so the step with the pixel rings less than the one with an ideal source: 3.2 % against 4.7 % at tt 27 C with 1 pF. The prediction is overshoot_10f_pct and overshoot_1p_pct in design/predicted.csv, 2.1 to 4.5 % with 1 pF and none with 10 fF.
+and the overshoot is the peak of its step response, summed from the residues of its two poles (pixel_sizer.conveyor, `step_response` and `overshoot`). The pixel's conductance at the reset level (0.28 to 0.66 uS, from the exact transfer) damps the loop's slow doublet, so the step with the pixel rings less than the one with an ideal source: 3.2 % against 4.7 % at tt 27 C with 1 pF. The prediction takes Cc from the kit's MIM model at each corner's capacitor corner plus the layout's wiring across it (cc_pf, 1.86 to 2.36 pF), and gives overshoot_10f_pct and overshoot_1p_pct in design/predicted.csv, 1.5 to 3.9 % with 1 pF and none with 10 fF.
 
 The input pair is long (L = 4 um at W = 1 um) to lower its transconductance and with it the crossover, which keeps the crossover well below both the X pole and the right-half-plane zero. With the long pair the step stays under 5 % without a zero-nulling resistor, so none is placed.
 
@@ -151,7 +151,7 @@ The conveyor_iq row (at most 5 uA) is met at every corner with 1.94 uA to spare,
 
 ## Tool predictions
 
-`pixel-sizer predict` writes iq_ua, rcol_ohm, ron3_kohm and rin_ratio at every corner to design/predicted.csv, together with the standing current, the op-amp gain a0_db and MF's gm at the reset level. tests/test_prediction.py runs the quiescent and rin testbenches at tt on the schematic netlists and holds each prediction within 30 %. The figures below are printed by `python3 -m pytest -s tests/test_prediction.py`.
+`pixel-sizer predict` writes iq_ua, rcol_ohm, ron3_kohm, rin_ratio, overshoot_10f_pct and overshoot_1p_pct at every corner to design/predicted.csv, together with the standing current, the op-amp gain a0_db, MF's gm at the reset level, the Miller capacitance cc_pf and the selected pixel's conductance g_pixel_us. tests/test_prediction.py runs the quiescent, rin and step testbenches at tt on the schematic netlists and holds each prediction within 30 %. The figures below are printed by `python3 -m pytest -s tests/test_prediction.py`.
 
 | Figure | Tool | ngspice | Tolerance in the test |
 |---|---|---|---|
@@ -161,6 +161,17 @@ The conveyor_iq row (at most 5 uA) is met at every corner with 1.94 uA to spare,
 | Input-resistance ratio | 1.91e-4 | 1.65e-4 | 30 % |
 
 The quiescent current agrees to the digit, because the device table measures each mirror leg at its own drain voltage. The tool's M3 on-resistance comes from the pixel's exact transfer with the triode law and reads 16 % low, and the ratio 16 % high with it.
+
+The step prediction is held against the step testbench at tt on the schematic netlists, where the conveyor has no wiring across its Miller capacitor, so the test predicts with c_cc_wire set to 0. The design-review estimate is held against the same measurement.
+
+| Figure | Tool | ngspice | Tolerance in the test |
+|---|---|---|---|
+| Overshoot with 1 pF (%) | 2.80 | 3.20 | 30 % |
+| Overshoot with 10 fF (%) | 0 | 0 | 0.3 points of percent, because both sit at the floor |
+| Overshoot with 1 pF, estimate I_tail C_col / (2 n^2 Cc I_F) (%) | 2.41 | 3.20 | 30 % |
+| Wiring from GATE to OUT1 in the extracted conveyor (fF) | 94.7 | 94.74 | 5 % |
+
+The estimate passes at 25 % low, close to its tolerance, for the reasons given in the hand calculation. The tool's loop model reads 12.5 % low. Most of that comes from the pixel's conductance at the reset level, which the fitted triode law puts at 0.508 uS and a 2 mV step of the column line on the schematic tile at 0.428 uS (`pixel-sizer run design/handcalc/pixel_conductance.spice`). Each 1 % of MF's source conductance that the load takes from the loop removes about one point of overshoot, so the 0.08 uS difference alone lowers the prediction by about 0.3 points.
 
 ## Corner crossings
 
