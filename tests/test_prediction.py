@@ -239,3 +239,12 @@ def test_overshoot_against_the_review_estimate(step, params):
     estimate = conveyor.overshoot_estimate(stages["i_tail_a"], 1e-12, n, cc, i_f) * 100.0
     report("overshoot with 1 pF, review estimate (%)", estimate, step["1p"])
     assert estimate == pytest.approx(step["1p"], rel=TOLERANCE)
+
+
+def test_pixel_conductance(tmp_path, predicted):
+    print("test_prediction: stepping the column line of the schematic tile at tt for the pixel's conductance")
+    figures = run_bench(ROOT / "design/handcalc/pixel_conductance.spice", tmp_path)
+    assert len(figures.get("g_pixel_us", [])) == 1, "the conductance deck printed no g_pixel_us"
+    report("pixel conductance at the reset level (uS)", predicted["g_pixel_us"], figures["g_pixel_us"][0])
+    assert figures["g_pixel_us"][0] > 0, "the pixel current should fall as the column line rises"
+    assert predicted["g_pixel_us"] == pytest.approx(figures["g_pixel_us"][0], rel=TOLERANCE)

@@ -256,3 +256,22 @@ def test_committed_predictions_and_limits():
     assert results["rin_ratio"].status == "met"
     assert results["pitch_x"].column is None
     assert {"linearity", "stability", "settling"} <= set(unmeasured)
+
+
+# check the percentages against hand calculations
+MARGIN_CASES = [
+    # (5 - 4) / 5 = 20 %, and (2.9956 - 4) / 4 = -25.11 %
+    ("conveyor_iq", [("tt", 3.0), ("ss_cold", 4.0), ("ff_hot", 3.5)], 20.0, -25.11),
+    # (1.65 - 1.6) / 1.6 = 3.125 %, and (1.7872 - 1.65) / 1.65 = 8.315 %
+    ("integration_range", [("tt", 1.65), ("ss_cold", 1.75), ("ff_hot", 1.72)], 3.125, 8.315),
+    # (2 - 1.9) / 2 = 5 %, and (0.9647 - 1.9) / 1.9 = -49.23 %
+    ("fullscale_current", [("tt", 1.2), ("ss_cold", 1.0), ("ff_hot", 1.9)], 5.0, -49.23),
+]
+
+
+@pytest.mark.parametrize("name, points, margin, error", MARGIN_CASES)
+def test_margin_and_error_against_hand_calculation(tmp_path, name, points, margin, error):
+    print(f"test_worst: {name} margin {margin} % and prediction error {error} % at its worst point")
+    result = judged(with_row(tmp_path, name, points))[0][name]
+    assert result.margin_pct == pytest.approx(margin, abs=0.01)
+    assert result.error_pct == pytest.approx(error, abs=0.01)

@@ -76,7 +76,7 @@ data/devices.json is generated and committed, and `make` only reads it. Rebuild 
 | Command | What it does |
 |---|---|
 | `pixel-sizer extract` (or `make devices`) | runs ngspice through spicelib at all 11 corners and writes data/devices.json: VtP and VtN, VtN against source-bulk voltage, mobility with its degradation term at M2's own bias, Cox, MR's overlap capacitance and its leak into a discharged pixel, the photodiode's dark current and junction capacitance, each model's W and L limits, from tt_mm the Avt of M2 and M3 at their own sizes with the slope of each one's current against its threshold at its full-scale bias, and each stage of the conveyor biased apart (mirror currents, gm and gds, MF at 0.25 to 4 uA) |
-| `pixel-sizer predict` (or `make predict`) | reads design/params.tcl and data/devices.json and writes design/predicted.csv, one row of predicted figures for each corner, the conveyor's quiescent current and input resistance among them; with `--targets design/targets.toml` it sizes M2's length for the full-scale target at tt and predicts with that length |
+| `pixel-sizer predict` (or `make predict`) | reads design/params.tcl and data/devices.json and writes design/predicted.csv, one row of predicted figures for each corner, the column's transfer through the conveyor, the conveyor's quiescent current, input resistance and step overshoot among them; with `--targets design/targets.toml` it sizes M2's length for the full-scale target at tt and predicts with that length |
 | `pixel-sizer run DECK` | runs one deck by hand (see above) |
 | `pixel-sizer worst` (or `make report` after a sign-off) | reads signoff's spec/values.csv, design/predicted.csv and the specification, and prints for each measured row its worst point (the least value of a min row, the greatest of a max row, the one nearest either limit of a two-limit row) with the prediction there, the limit, the margin and the prediction error in %; a corner in one table and not the other is reported as missing, never as met; `--output FILE` also writes the table |
 
@@ -84,7 +84,19 @@ Bad input stops each command with a message that names the field, corner, folder
 
 ## Results
 
-The pixel is 15.000 x 15.000 um with a fill factor of 76.2 % (a 13.06 x 13.13 um photodiode), and the 4x4 tile is 60 x 60 um. In `signoff run signoff/column.toml`, drc, lvs and pex pass for pixel and pixel_tile, the integration_range row is met at all 11 corners on the extracted tile (worst 1.7828 V at sf 85 C against at least 1.6 V), and pitch_x and pitch_y are met. The conveyor is 15.000 x 88.745 um, set by its 2 pF Miller capacitor, and drc, lvs and pex pass for it too. Its conveyor_iq row is met at all 11 corners (worst 3.064 uA at ff 85 C against at most 5 uA) and its rin_ratio row too (worst 2.64e-4 at ff 85 C against at most 0.25). The run ends `SIGNOFF OPEN` because the rows measured through the tile and the conveyor together (transfer, fpn, step) have no testbench yet. Pixel design and Conveyor design give the hand calculations, the layouts and the results by corner.
+The pixel is 15.000 x 15.000 um with a fill factor of 76.2 % (a 13.06 x 13.13 um photodiode), and the 4x4 tile is 60 x 60 um. The conveyor is 15.000 x 88.745 um, set by its 2 pF Miller capacitor. In `signoff run signoff/column.toml`, drc, lvs and pex pass for pixel, pixel_tile and conveyor, every binding row of the specification is met at all 11 corners on the extracted cells, and the six planted faults are caught. The worst corners are:
+
+| Row | Worst | Where | Limit |
+|---|---|---|---|
+| linearity | 0.980 % | sf -20 C | at most 3 % |
+| integration_range | 1.7828 V | sf 85 C | at least 1.6 V |
+| fullscale_current | 0.780 and 1.362 uA | ss 85 C and ff -20 C | 0.5 to 2 uA |
+| conveyor_iq | 3.064 uA | ff 85 C | at most 5 uA |
+| rin_ratio | 2.64e-4 | ff 85 C | at most 0.25 |
+| fpn | 0.331 % sigma over 40 samples | tt | at most 1.5 % |
+| stability | 4.46 % with 1 pF, none with 10 fF | sf -20 C | at most 10 % |
+
+The run ends `SIGNOFF PASS`. signoff/pending still lists the stretch rows (settling, temporal noise, dynamic range), the views, the feedback_narrowed fault and the studies that are not built, so no release is cut. Pixel design and Conveyor design give the hand calculations, the layouts, the results by corner and the worst-corner report beside the tool's predictions.
 
 ## Faults
 

@@ -169,6 +169,7 @@ The step prediction is held against the step testbench at tt on the schematic ne
 | Overshoot with 1 pF (%) | 2.80 | 3.20 | 30 % |
 | Overshoot with 10 fF (%) | 0 | 0 | 0.3 points of percent, because both sit at the floor |
 | Overshoot with 1 pF, estimate I_tail C_col / (2 n^2 Cc I_F) (%) | 2.41 | 3.20 | 30 % |
+| Selected pixel's conductance at the reset level (uS) | 0.508 | 0.428 | 30 % |
 | Wiring from GATE to OUT1 in the extracted conveyor (fF) | 94.7 | 94.74 | 5 % |
 
 The estimate passes at 25 % low, close to its tolerance, for the reasons given in the hand calculation. The tool's loop model reads 12.5 % low. Most of that comes from the pixel's conductance at the reset level, which the fitted triode law puts at 0.508 uS and a 2 mV step of the column line on the schematic tile at 0.428 uS (`pixel-sizer run design/handcalc/pixel_conductance.spice`). Each 1 % of MF's source conductance that the load takes from the loop removes about one point of overshoot, so the 0.08 uS difference alone lowers the prediction by about 0.3 points.
