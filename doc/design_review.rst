@@ -298,9 +298,10 @@ Second round: minor findings
        bias.
      - data/devices.json holds Avt and the full-scale slope of M2 and M3 at
        their own sizes (tests/test_devices.py).
-       tests/test_prediction.py::test_fpn_against_monte_carlo holds the
-       prediction against 40 tt_mm pixel pairs of the schematic (0.389
-       against 0.365 %).
+       tests/test_prediction.py::test_fpn_against_the_column_monte_carlo
+       holds the prediction against the fpn row's 40 samples on the
+       schematic netlists of the tile and the conveyor (0.389 against
+       0.387 %).
    * - R26
      - ``pixel-sizer predict --targets`` printed the sized M2 and predicted
        the old one.

@@ -117,17 +117,26 @@ CI must finish within 60 minutes on a 2-core machine, which is 120 core-minutes.
 
 | Step | Command | Wall time on 2 cores (s) | Core-minutes | Budget (core-minutes) |
 |---|---|---|---|---|
-| apt packages | `apt-get install make patch rsync` | 1.4 | 0.05 | 10, with pip |
-| Python packages | `python3 -m pip install ".[test]"` | 4.0 | 0.13 | |
-| netlists, layouts and predictions | `make -B netlist layout predict` | 3.4 | 0.11 | 5, with the guard-ring check |
-| guard-ring check | `python3 checks/guard_ring.py build/gds/conveyor.gds` | 0.3 | 0.01 | |
-| pytest, with device extraction at tt | `python3 -m pytest -q tests` | 106.5 | 3.55 | 15 |
-| sign-off with 5 faults | `signoff run signoff/column.toml` | 73.7 | 2.46 | 60 |
-| whole CI | `bash .ci/run` on a clean clone, empty HOME | 180.1 | 6.00 | 120 |
+| apt packages | `apt-get install make patch rsync` | 3.8 | 0.13 | 10, with pip |
+| Python packages | `python3 -m pip install ".[test]"` | 5.9 | 0.20 | |
+| netlists, layouts and predictions | `make -B netlist layout predict` | 5.9 | 0.20 | 5, with the guard-ring check |
+| guard-ring check | `python3 checks/guard_ring.py build/gds/conveyor.gds` | 0.4 | 0.01 | |
+| pytest, with device extraction at tt and the fpn row's 40 samples on the schematic | `python3 -m pytest -q tests` | 168.5 | 5.62 | 15 |
+| sign-off with 6 faults | `signoff run signoff/column.toml` | 246.4 | 8.21 | 60 |
+| worst-corner report | `python3 -m pixel_sizer.cli worst --output build/report/worst.md` | 0.6 | 0.02 | |
+| whole CI | `bash .ci/run` on a clean clone, empty HOME | 416.1 | 13.87 | 120 |
 
-These times come from one run on a clean clone of commit ef49614 with a copy of the shared folder beside it, the whole CI first and then each step again in the same clone. The Python packages were already installed on that machine, so pip only checked them, and a first install on a fresh machine, which downloads them (klayout among them), takes longer. pytest grew from 73 to 107 s with the conveyor's testbenches at tt, the conveyor stages in the tt extraction, the layout-generator cases of the conveyor and the guard-ring cases, and the sign-off from 57 to 74 s with the conveyor's layout checks, its two testbenches at 11 corners and the guard_ring_gap fault.
+These times come from one run on a clean clone of commit 14bea17 with a copy of the shared folder beside it, the whole CI first and then each step again in the same clone. The Python packages were already installed on that machine, so pip only checked them, and a first install on a fresh machine, which downloads them (klayout and pandas among them), takes longer. pytest grew from 107 to 169 s with the transfer and step testbenches at tt and the 40 fpn samples that the FPN prediction test draws through `signoff sim --schematic`. The sign-off grew from 74 to 246 s with the three new testbenches at every corner and the m2_length_halved fault, which rebuilds the netlists and layouts and runs the fullscale_current row again.
 
-Three figures of the sizing tool were measured on the same machine and are not part of CI. Device extraction (`pixel-sizer extract`) takes 63.3 s on 2 cores at all 11 corners (2.1 core-minutes) and 23.7 s at tt only (0.79 core-minutes), and the all-corner run reproduces the committed data/devices.json byte for byte. One evaluation of every predicted figure at all 11 corners (`pixel_sizer.predict.predict`) takes 100 ms.
+The new testbenches were also timed alone on the extracted cells, each with `signoff sim signoff/column.toml BENCH` in the same clone:
+
+| Testbench | Runs | Wall time on 2 cores (s) | Core-minutes |
+|---|---|---|---|
+| transfer | 11 corners, two sweeps of 181 points each | 67.9 | 2.26 |
+| step | 11 corners at 10 fF and 1 pF, 10 us each | 14.1 | 0.47 |
+| fpn | 40 mismatch samples at tt, three operating points each | 9.5 | 0.32 |
+
+Three figures of the sizing tool were measured on the same machine and are not part of CI. Device extraction (`pixel-sizer extract`) takes 68.9 s on 2 cores at all 11 corners (2.3 core-minutes) and 37.3 s at tt only (1.2 core-minutes), and the all-corner run reproduces the committed data/devices.json byte for byte. One evaluation of every predicted figure at all 11 corners (`pixel_sizer.predict.predict`) takes 310 ms, most of it in the step responses.
 
 ## Repository
 
