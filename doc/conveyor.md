@@ -131,7 +131,7 @@ tests/test_guard_ring.py builds small layouts with klayout.db and runs the check
 
 ## Results by corner
 
-The figures below come from `signoff run signoff/column.toml` on the extracted tile and conveyor at every corner of the specification.
+The figures below come from `signoff run signoff/column.toml` on the extracted tile and conveyor at every corner of the specification, in the clean-clone CI run of commit 14bea17.
 
 | Corner | iq_ua (uA) | rcol_ohm (Ohm) | ron3_ohm (kOhm) | ratio |
 |---|---|---|---|---|
@@ -148,6 +148,42 @@ The figures below come from `signoff run signoff/column.toml` on the extracted t
 | fs 85 C | 3.053 | 5.36 | 20.87 | 2.57e-4 |
 
 The conveyor_iq row (at most 5 uA) is met at every corner with 1.94 uA to spare, and the rin_ratio row (at most 0.25) with a ratio about a thousand times below its limit. r_col roughly doubles from -20 C to 85 C, because the op-amp's gain and MF's gm both fall with temperature (a0_db and gm_f_us in design/predicted.csv).
+
+The column rows read through the tile and the conveyor together. The table below gives the transfer and step figures at every corner, with the tool's step prediction beside the measurement.
+
+| Corner | linearity_pct (%) | i_fs_ua (uA) | gpix_ua_per_v (uA/V) | overshoot_pct, 10 fF (%) | overshoot_pct, 1 pF (%) | Predicted, 1 pF (%) |
+|---|---|---|---|---|---|---|
+| tt 27 C | 0.835 | 1.031 | -0.495 | 0 | 3.08 | 2.60 |
+| tt -20 C | 0.955 | 1.228 | -0.626 | 0 | 3.80 | 3.25 |
+| tt 85 C | 0.703 | 0.870 | -0.390 | 0 | 2.37 | 1.96 |
+| ss -20 C | 0.944 | 1.099 | -0.570 | 0 | 3.61 | 3.12 |
+| ss 85 C | 0.692 | 0.780 | -0.356 | 0 | 2.21 | 1.84 |
+| ff -20 C | 0.971 | 1.362 | -0.681 | 0 | 4.02 | 3.44 |
+| ff 85 C | 0.709 | 0.964 | -0.424 | 0 | 2.57 | 2.13 |
+| sf -20 C | 0.980 | 1.175 | -0.625 | 0 | 4.46 | 3.93 |
+| sf 85 C | 0.727 | 0.837 | -0.390 | 0 | 2.88 | 2.46 |
+| fs -20 C | 0.944 | 1.281 | -0.626 | 0 | 3.12 | 2.61 |
+| fs 85 C | 0.679 | 0.904 | -0.390 | 0 | 1.87 | 1.48 |
+
+The linearity row (at most 3 %) holds with the worst corner at 0.98 %, and the full-scale current stays between 0.78 and 1.36 uA against 0.5 to 2 uA. The largest overshoot is 4.46 % at sf -20 C with 1 pF, against at most 10 %, and no corner overshoots with 10 fF. The extracted conveyor adds 94.7 fF of wiring across the Miller capacitor, and the ss corners take the kit's high MIM capacitance and the ff corners the low one, so the ff corners ring a little more than the ss ones at the same temperature. The tool reads the overshoot 12 to 21 % low at every corner, for the reason given under Tool predictions. The fpn row gives a sigma of 0.331 % over its 40 samples at tt (at most 1.5 %), with pair_pct between -0.75 and 0.77 %.
+
+### Worst corners
+
+The worst point of each measured row, beside the tool's prediction at that corner, is printed by `pixel-sizer worst` (`make report` after a sign-off). The table below is its output for the sign-off of the clean-clone CI run of commit 14bea17 and design/predicted.csv as committed since 4866a9b.
+
+| Row | Where | Measured | Predicted | Limit | Margin % | Error % | Status |
+|---|---|---|---|---|---|---|---|
+| linearity | sf_cold | 0.980355 | 0.719588 | at most 3 % | +67.32 | -26.60 | met |
+| integration_range | sf_hot | 1.78284 | 1.7841 | at least 1.6 V | +11.43 | +0.07 | met |
+| fullscale_current | ff_cold | 1.36198 | 1.3832 | 0.5 to 2 uA | +31.90 | +1.56 | met |
+| conveyor_iq | ff_hot | 3.064 | 3.06358 | at most 5 uA | +38.72 | -0.01 | met |
+| rin_ratio | ff_hot | 0.000263757 | 0.000263963 | at most 0.25 | +99.89 | +0.08 | met |
+| fpn | tt, sigma of 40 samples | 0.330957 | 0.389194 | at most 1.5 % | +77.94 | +17.60 | met |
+| stability | sf_cold ccol=1p | 4.46419 | 3.93165 | at most 10 % | +55.36 | -11.93 | met |
+| pitch_x | the bounding box of pixel | 15 | not predicted | at most 15 um | +0.00 |  | met |
+| pitch_y | the bounding box of pixel | 15 | not predicted | at most 15 um | +0.00 |  | met |
+
+Settling, temporal noise and dynamic range are not measured yet (signoff/pending). The margin of a two-limit row is taken against the nearer limit in % of that limit, so the report names ff -20 C for the full-scale current (31.9 % below 2 uA), while the least current, 0.780 uA at ss 85 C, sits 56 % above 0.5 uA. The linearity prediction reads 27 % low, close to the 30 % that its test allows, for the reason given in Pixel design, section Tool predictions.
 
 ## Tool predictions
 
