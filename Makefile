@@ -7,10 +7,17 @@ MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 PYTHON ?= python3
 MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
 
+# parameter file, and a folder for a candidate's netlists, testbenches and layouts
+PARAMS ?= design/params.tcl
+OUT ?=
+VIEWS := $(if $(strip $(OUT)),$(OUT)/)
+LAYOUT_OUT := $(if $(strip $(OUT)),$(OUT),build)
+SHARED := $(PARAMS) design/layout.tcl
+
 CELLS := pixel pixel_tile conveyor
-SCHEMATICS := $(CELLS:%=netlist/%.spice)
-BENCHES := $(addprefix benches/,reset.spice quiescent.spice rin.spice transfer.spice fpn.spice step.spice)
-LAYOUTS := $(CELLS:%=build/mag/%.mag)
+SCHEMATICS := $(CELLS:%=$(VIEWS)netlist/%.spice)
+BENCHES := $(addprefix $(VIEWS)benches/,reset.spice quiescent.spice rin.spice transfer.spice fpn.spice step.spice)
+LAYOUTS := $(CELLS:%=$(LAYOUT_OUT)/mag/%.mag)
 
 .PHONY: all netlist layout devices predict guard-ring signoff report test clean
 
@@ -19,33 +26,25 @@ all: netlist layout predict
 # schematics and testbenches through xschem
 netlist: $(SCHEMATICS) $(BENCHES)
 
-netlist/%.spice: xschem/%.sch xschem/%.sym $(filter-out xschem/tb_%,$(wildcard xschem/*.sch xschem/*.sym)) design/params.tcl scripts/netlist.sh
-	sh scripts/netlist.sh $< $@
+$(VIEWS)netlist/%.spice: xschem/%.sch xschem/%.sym $(filter-out xschem/tb_%,$(wildcard xschem/*.sch xschem/*.sym)) $(SHARED) scripts/netlist.sh
+	sh scripts/netlist.sh $< $@ $(PARAMS)
 
-benches/%.spice: xschem/tb_%.sch $(filter-out xschem/tb_%,$(wildcard xschem/*.sch xschem/*.sym)) design/params.tcl scripts/netlist.sh
-	sh scripts/netlist.sh $< $@
+$(VIEWS)benches/%.spice: xschem/tb_%.sch $(filter-out xschem/tb_%,$(wildcard xschem/*.sch xschem/*.sym)) $(SHARED) scripts/netlist.sh
+	sh scripts/netlist.sh $< $@ $(PARAMS)
 
-# Magic layouts from Tcl
+# Magic layouts from Tcl, which read PARAMS and OUT from the environment
 layout: $(LAYOUTS)
 
-build/mag/pixel.mag: layout/pixel.tcl layout/draw.tcl design/params.tcl
-	mkdir -p build/mag build/gds
-	$(MAGIC) layout/pixel.tcl </dev/null
-	@echo "layout: wrote build/mag/pixel.mag and build/gds/pixel.gds"
+$(LAYOUT_OUT)/mag/%.mag: layout/%.tcl layout/draw.tcl $(SHARED)
+	mkdir -p $(LAYOUT_OUT)/mag $(LAYOUT_OUT)/gds
+	PARAMS=$(PARAMS) OUT=$(LAYOUT_OUT) $(MAGIC) layout/$*.tcl </dev/null
+	@echo "layout: wrote $(LAYOUT_OUT)/mag/$*.mag and $(LAYOUT_OUT)/gds/$*.gds"
 
-build/mag/pixel_tile.mag: layout/pixel_tile.tcl layout/draw.tcl build/mag/pixel.mag
-	mkdir -p build/mag build/gds
-	$(MAGIC) layout/pixel_tile.tcl </dev/null
-	@echo "layout: wrote build/mag/pixel_tile.mag and build/gds/pixel_tile.gds"
-
-build/mag/conveyor.mag: layout/conveyor.tcl layout/draw.tcl design/params.tcl
-	mkdir -p build/mag build/gds
-	$(MAGIC) layout/conveyor.tcl </dev/null
-	@echo "layout: wrote build/mag/conveyor.mag and build/gds/conveyor.gds"
+$(LAYOUT_OUT)/mag/pixel_tile.mag: $(LAYOUT_OUT)/mag/pixel.mag
 
 # p+ guard ring of the conveyor on the GDS that Magic wrote
-guard-ring: build/mag/conveyor.mag
-	$(PYTHON) checks/guard_ring.py build/gds/conveyor.gds
+guard-ring: $(LAYOUT_OUT)/mag/conveyor.mag
+	$(PYTHON) checks/guard_ring.py $(LAYOUT_OUT)/gds/conveyor.gds
 
 # device table from the kit's models at every corner, rerun after a size of MR, M2 or M3 changes
 devices:
@@ -54,7 +53,7 @@ devices:
 # predicted figures from the parameter file and the device table
 predict: design/predicted.csv
 
-design/predicted.csv: design/params.tcl data/devices.json $(wildcard pixel_sizer/*.py)
+design/predicted.csv: design/params.tcl design/layout.tcl data/devices.json $(wildcard pixel_sizer/*.py)
 	$(PYTHON) -m pixel_sizer.cli predict
 
 signoff: netlist layout

@@ -243,21 +243,27 @@ proc draw_band {name y pieces} {
 proc build {} {
     global licon tap_w mv_tap tap_tap nw_mv nw_ndiff nw_edge row_poly dev_gap m1_space band stub \
         trunk trunk_pitch plate_edge plate_gap metal_edge
-    uplevel #0 {source design/params.tcl}
+    read_params
     set sizes {cv_bias_w cv_bias_l cv_tail_n cv_sink_n cv_pair_w cv_pair_l cv_load_w cv_load_l
         cv_drive_w cv_drive_l cv_mf_w cv_mf_l cv_std_w cv_std_l cv_std_n cv_cc_w cv_cc_l cv_cc_n}
     foreach name $sizes {
         upvar #0 $name $name
         if {![info exists $name]} {
-            fail "design/params.tcl does not set $name"
+            fail "$::params_file does not set $name"
         }
         if {![string is double -strict [set $name]] || [set $name] <= 0} {
             fail "$name = [set $name] is not a positive number"
         }
     }
-    foreach name {cv_tail_n cv_sink_n cv_std_n cv_cc_n} {
+    read_layout {cv_tail_max cv_sink_max cv_std_max cv_cc_max gate_grid}
+    foreach bank {tail sink std cc} {
+        set name cv_${bank}_n
         if {![string is integer -strict [set $name]]} {
             fail "$name = [set $name] is not a whole count"
+        }
+        set most [set cv_${bank}_max]
+        if {[set $name] > $most} {
+            fail "$name = [set $name] is above the $most units that xschem/conveyor.sch holds (cv_${bank}_max in $::layout_file)"
         }
     }
     foreach {prefix device} {cv_bias nfet cv_pair nfet cv_load pfet cv_drive pfet cv_mf pfet cv_std pfet} {
@@ -270,6 +276,8 @@ proc build {} {
             }
         }
     }
+    check_grid {cv_bias_w cv_bias_l cv_pair_w cv_pair_l cv_load_w cv_load_l cv_drive_w cv_drive_l cv_mf_w cv_mf_l
+        cv_std_w cv_std_l} $gate_grid
     set defaults [sky130::sky130_fd_pr__cap_mim_m3_1_defaults]
     foreach {size least most} {w wmin wmax l lmin lmax} {
         set name cv_cc_$size

@@ -1,5 +1,17 @@
 # Layout drawing helpers
 
+# Take the parameter file and the output folder from the environment
+# Magic's batch mode passes a script no arguments, so make sets PARAMS and OUT.
+set params_file design/params.tcl
+if {[info exists env(PARAMS)] && $env(PARAMS) ne ""} {
+    set params_file $env(PARAMS)
+}
+set out_folder build
+if {[info exists env(OUT)] && $env(OUT) ne ""} {
+    set out_folder $env(OUT)
+}
+set layout_file design/layout.tcl
+
 # Snap a length in um to the 5 nm grid
 proc um {value} {
     return [format "%.3fum" [expr {round($value / 0.005) * 0.005}]]
@@ -32,6 +44,52 @@ proc via2_at {x y} {
     rect m2 [expr {$x - 0.185}] [expr {$y - 0.14}] [expr {$x + 0.185}] [expr {$y + 0.14}]
     rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
     rect m3 [expr {$x - 0.37}] [expr {$y - 0.17}] [expr {$x + 0.37}] [expr {$y + 0.17}]
+}
+
+# Source the parameter file into the global scope
+proc read_params {} {
+    if {![file isfile $::params_file]} {
+        fail "no parameter file $::params_file"
+    }
+    if {[catch {uplevel #0 [list source $::params_file]} message]} {
+        fail "$::params_file: $message"
+    }
+}
+
+# Read the named figures of design/layout.tcl into the caller's variables
+# The file is sourced in an interpreter of its own, because the conveyor's
+# rules reuse some of the pixel's names (tap_w, mv_tap) with other values.
+proc read_layout {names} {
+    if {![file isfile $::layout_file]} {
+        fail "no layout figures $::layout_file"
+    }
+    set reader [interp create]
+    set status [catch {$reader eval [list source $::layout_file]} message]
+    if {!$status} {
+        foreach name $names {
+            if {![$reader eval [list info exists $name]]} {
+                set status 1
+                set message "$::layout_file does not set $name"
+                break
+            }
+            uplevel 1 [list set $name [$reader eval [list set $name]]]
+        }
+    }
+    interp delete $reader
+    if {$status} {
+        fail $message
+    }
+}
+
+# Refuse a transistor size that the kit's generator would draw larger
+proc check_grid {names grid} {
+    foreach name $names {
+        set value [uplevel 1 [list set $name]]
+        set steps [expr {$value / $grid}]
+        if {abs($steps - round($steps)) > 1e-6} {
+            fail "$name = $value um is off the $grid um grid of the kit's transistor generator"
+        }
+    }
 }
 
 # Draw a device with the kit generator into a cell of its own
@@ -90,12 +148,12 @@ proc build_cell {name} {
         }
         build
         select top cell
-        file mkdir build/mag build/gds
+        file mkdir $::out_folder/mag $::out_folder/gds
         set root [pwd]
-        cd build/mag
+        cd $::out_folder/mag
         save $name
         cd $root
-        gds write build/gds/$name.gds
+        gds write $::out_folder/gds/$name.gds
         drc on
         drc style drc(full)
         drc check

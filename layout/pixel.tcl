@@ -26,13 +26,15 @@ proc via_stack {cx cy} {
 }
 
 proc build {} {
-    uplevel #0 {source design/params.tcl}
+    read_params
     foreach name {mr_w mr_l mr_nf m2_w m2_l m2_nf m3_w m3_l m3_nf d1_w d1_l} {
         upvar #0 $name $name
         if {![info exists $name]} {
-            fail "design/params.tcl does not set $name"
+            fail "$::params_file does not set $name"
         }
     }
+    read_layout {nw_mv hvnw_n hvnw_p mv_tap endcap pc_p mv_lv tap_h tap_w liw yd0 tap_lift m3_space col_pad
+        rst_pad gate_grid pfet_extension pfet_reach cy_selb li_gnd m_rail cy_rst strip_overhead_y strip_equal_width}
     foreach name {mr_nf m2_nf m3_nf} {
         if {[set $name] != 1} {
             fail "$name = [set $name]: the pixel has room for one finger"
@@ -48,22 +50,10 @@ proc build {} {
             }
         }
     }
-    if {$m2_w != $m3_w} {
+    if {$strip_equal_width && $m2_w != $m3_w} {
         fail "m2_w = $m2_w and m3_w = $m3_w: M2 and M3 share one diffusion column of one width"
     }
-
-    # Set the design rules (um)
-    set nw_mv 0.33      ;# n-well enclosure of MV p+ diffusion and MV n-tap (diff/tap.17, .19)
-    set hvnw_n 0.43     ;# HV n-well to n+ diffusion (hvdifftap.18)
-    set hvnw_p 0.43     ;# HV n-well to p+ tap (hvdifftap.20)
-    set mv_tap 0.27     ;# MV diffusion to MV tap (diff/tap.3)
-    set endcap 0.13     ;# poly past diffusion (poly.8)
-    set pc_p 0.25       ;# poly contact to p+ diffusion (licon.9 + psdm.5a 0.235)
-    set mv_lv 0.40      ;# MV n+ diffusion to thin-oxide diffusion, after HVI and HVNTM grow 0.185
-    set tap_h 0.41      ;# tap height, licon 0.17 enclosed by 0.12 (licon.7)
-    set tap_w 0.42      ;# n-tap width
-    set liw 0.17        ;# li1 width and spacing (li.1, li.3)
-    set yd0 0.13        ;# keeps the photodiode's nsdm (0.125 around it) inside the cell
+    check_grid {mr_w mr_l m2_w m2_l m3_w m3_l} $gate_grid
 
     # Generate the transistors
     # Single minimum S/D contacts keep their li1 clear of the GND rail at the
@@ -87,6 +77,17 @@ proc build {} {
         set reach($name) [expr {$x2 - ($y2 - $y1) / 2.0}]
     }
 
+    # Hold the strip's figures in design/layout.tcl to the generator
+    # strip_overhead_y is built from them, so a kit whose generator draws
+    # otherwise would give the sizer a wrong length budget.
+    foreach name {m2 m3} {
+        set past [expr {$reach($name) - [set ${name}_l] / 2.0}]
+        if {abs($extension($name) - $pfet_extension) > 1e-6 || abs($past - $pfet_reach) > 1e-6} {
+            fail [format "the kit draws %s with %.3f um of diffusion past the gate and its contact %.3f um from it, not %.3f and %.3f um as in %s" \
+                [string toupper $name] $extension($name) $past $pfet_extension $pfet_reach $::layout_file]
+        }
+    }
+
     load pixel
 
     # Size the cell from the photodiode
@@ -97,18 +98,21 @@ proc build {} {
     set W [expr {$xd0 + $d1_w + $hvnw_n}]
 
     # Measure the top band down from the upper edge
-    set cy_selb 0.35
-    set li_gnd {0.62 0.79}
-    set m_rail {0.69 0.83}
-    set cy_rst 1.13
     set H [expr {$yd0 + $d1_l + $mv_lv + $cy_rst + $mr_w / 2.0}]
     set W [expr {round($W / 0.005) * 0.005}]
     set H [expr {round($H / 0.005) * 0.005}]
     set yd1 [expr {$yd0 + $d1_l}]
 
+    # Check M2 and M3 against the strip's length budget
+    set budget [expr {$H - $strip_overhead_y}]
+    if {$m2_l + $m3_l > $budget + 1e-6} {
+        fail [format "the M2/M3 strip does not fit below the band: m2_l + m3_l = %.3f um is over the length budget of %.3f um in a pixel %.3f um high; enlarge d1_l or shorten M2 or M3" \
+            [expr {$m2_l + $m3_l}] $budget $H]
+    }
+
     # Paint the n-well strip and n-tap
     rect nwell 0 0 $xn1 $H
-    set yt0 [expr {$nw_mv + 0.02}]
+    set yt0 [expr {$nw_mv + $tap_lift}]
     set yt1 [expr {$yt0 + $tap_h}]
     rect mvnsd [expr {$xcm - $tap_w / 2}] $yt0 [expr {$xcm + $tap_w / 2}] $yt1
     rect mvnsc [expr {$xcm - 0.085}] [expr {$yt0 + 0.12}] [expr {$xcm + 0.085}] [expr {$yt1 - 0.12}]
@@ -132,7 +136,7 @@ proc build {} {
 
     # Take M3's drain up to the COL line on met4
     via_stack $xcm $ydc
-    rect m3 [expr {$xcm - 0.245}] [expr {$ydc - 0.245}] [expr {$xcm + 0.245}] [expr {$ydc + 0.245}]
+    rect m3 [expr {$xcm - $col_pad}] [expr {$ydc - $col_pad}] [expr {$xcm + $col_pad}] [expr {$ydc + $col_pad}]
     rect via3 [expr {$xcm - 0.16}] [expr {$ydc - 0.16}] [expr {$xcm + 0.16}] [expr {$ydc + 0.16}]
     rect m4 [expr {$xcm - 0.17}] 0 [expr {$xcm + 0.17}] $H
 
@@ -214,7 +218,7 @@ proc build {} {
     rect li $xv0 [expr {$cyr - 0.165}] $pix_end [expr {$cyr + 0.165}]
 
     # Check the floorplan
-    if {$ytop + 0.245 + 0.3 > $cyr - 0.17} {
+    if {$ytop + $col_pad + $m3_space > $cyr - $rst_pad} {
         fail "the M2/M3 column (top at $ytop um) does not fit below the band; enlarge d1_l"
     }
     if {$yl1 > $H - 0.2} {

@@ -24,14 +24,17 @@ proc build {} {
     set scale [per_um]
 
     # read the pitch and pad positions from the pixel
+    if {![file isfile $::out_folder/mag/pixel.mag]} {
+        fail "no pixel in $::out_folder/mag; draw layout/pixel.tcl into the same folder first"
+    }
     load pixel
     select top cell
     lassign [box values] x1 y1 x2 y2
     if {$x1 != 0 || $y1 != 0} {
         fail "the pixel's lower left corner is not at the origin"
     }
-    set W [expr {$x2 / $scale}]
-    set H [expr {$y2 / $scale}]
+    set W [expr {double($x2) / $scale}]
+    set H [expr {double($y2) / $scale}]
     foreach name {VDD GND VRESET RST SELB COL} {
         set at($name) [label_at $name $scale]
     }
@@ -86,14 +89,15 @@ if {[catch {
         fail "pixel_tile.mag in the working folder would be read instead of a new cell"
     }
     load pixel_tile
-    path search build/mag
+    path search $out_folder/mag
     build
     select top cell
+    file mkdir $out_folder/mag $out_folder/gds
     set root [pwd]
-    cd build/mag
+    cd $out_folder/mag
     save pixel_tile
     cd $root
-    gds write build/gds/pixel_tile.gds
+    gds write $out_folder/gds/pixel_tile.gds
 } message]} {
     puts stderr $message
     exit 1
