@@ -23,11 +23,12 @@ def committed_netlist(schematic):
 SCHEMATICS = sorted((ROOT / "xschem").glob("*.sch"))
 
 
-def netlist(schematic, output, home):
+def netlist(schematic, output, home, params=None):
     # run with an empty HOME, as on a fresh machine
     home.mkdir(exist_ok=True)
     environment = dict(os.environ, HOME=str(home))
-    return subprocess.run(["sh", str(SCRIPT), str(schematic), str(output)], cwd=ROOT, env=environment,
+    extra = [] if params is None else [str(params)]
+    return subprocess.run(["sh", str(SCRIPT), str(schematic), str(output), *extra], cwd=ROOT, env=environment,
                           capture_output=True, text=True)
 
 
@@ -64,10 +65,10 @@ UNITS = (("MT", "cv_tail_n", ("TAIL", "IBIAS")), ("MK", "cv_sink_n", ("GATE", "I
 
 
 def unit_problems(text, params):
-    """Repeated units of the conveyor's netlist whose count or nodes differ from design/params.tcl."""
+    """Repeated units of the conveyor's netlist whose count or nodes differ from the parameter file."""
     units = {}
     for line in text.splitlines():
-        match = re.match(r"^X(MT|MK|MS|C)\[(\d+)\] (\S+) (\S+)", line)
+        match = re.match(r"^X(MT|MK|MS|C)(\d+) (\S+) (\S+)", line)
         if match:
             units.setdefault(match.group(1), []).append((match.group(3), match.group(4)))
     problems = []
@@ -80,8 +81,8 @@ def unit_problems(text, params):
     return problems
 
 
-TAIL = "XMT[{}] TAIL IBIAS GND GND nfet\n"
-OTHERS = "XMK[1] GATE IBIAS GND GND nfet\nXMS[1] X PBIAS VDD VDD pfet\nXC[1] GATE OUT1 mim\n"
+TAIL = "XMT{} TAIL IBIAS GND GND nfet\n"
+OTHERS = "XMK1 GATE IBIAS GND GND nfet\nXMS1 X PBIAS VDD VDD pfet\nXC1 GATE OUT1 mim\n"
 
 
 @pytest.mark.parametrize("text, expected", [
@@ -97,8 +98,55 @@ def test_unit_check_on_small_netlists(text, expected):
 
 
 def test_conveyor_unit_counts_match_params():
-    # xschem cannot take an instance count from tcleval, so the drawn counts are held to design/params.tcl
+    # each unit is its own instance, dropped by spice_ignore above its count
     params = read_params(ROOT / "design/params.tcl")
     problems = unit_problems((ROOT / "netlist/conveyor.spice").read_text(), params)
     print(f"netlist/conveyor.spice: units against design/params.tcl: {problems or 'all match'}")
     assert not problems, "; ".join(problems)
+
+
+def params_with(folder, name, value):
+    lines = (ROOT / "design/params.tcl").read_text().splitlines()
+    changed = [f"set {name} {value}" if line.startswith(f"set {name} ") else line for line in lines]
+    assert changed != lines, f"design/params.tcl has no line for {name}"
+    path = folder / "params.tcl"
+    path.write_text("\n".join(changed) + "\n")
+    return path
+
+
+@pytest.mark.parametrize("name, value", [("cv_cc_n", 2), ("cv_tail_n", 8), ("cv_std_n", 1)])
+def test_candidate_parameter_file(tmp_path, capsys, name, value):
+    params = params_with(tmp_path, name, value)
+    output = tmp_path / "conveyor.spice"
+    with capsys.disabled():
+        print(f"\nnetlisting xschem/conveyor.sch from a parameter file with {name} = {value}", flush=True)
+    done = netlist("xschem/conveyor.sch", output, tmp_path / "home", params)
+    assert done.returncode == 0, done.stderr
+    text = output.read_text()
+    assert text.splitlines()[0].endswith(f"from xschem/conveyor.sch and {params}")
+    problems = unit_problems(text, read_params(params))
+    print(f"units against the candidate: {problems or 'all match'}")
+    assert not problems, "; ".join(problems)
+
+
+@pytest.mark.parametrize("name, value, message", [
+    ("cv_cc_n", 7, "cv_cc_n = 7 is not a count from 1 to the 6 units"),
+    ("cv_sink_n", 9, "cv_sink_n = 9 is not a count from 1 to the 8 units"),
+    ("cv_tail_n", 0, "cv_tail_n = 0 is not a count from 1"),
+    ("cv_std_n", 2.5, "cv_std_n = 2.5 is not a count"),
+])
+def test_count_the_schematic_cannot_hold_stops(tmp_path, name, value, message):
+    output = tmp_path / "conveyor.spice"
+    done = netlist("xschem/conveyor.sch", output, tmp_path / "home", params_with(tmp_path, name, value))
+    print(f"netlist.sh exit {done.returncode}: {done.stderr.strip().splitlines()[-1] if done.stderr else ''}")
+    assert done.returncode != 0
+    assert message in done.stderr
+    assert not output.exists()
+
+
+def test_missing_parameter_file_stops(tmp_path):
+    output = tmp_path / "conveyor.spice"
+    done = netlist("xschem/conveyor.sch", output, tmp_path / "home", tmp_path / "params.tcl")
+    assert done.returncode != 0
+    assert "no parameter file" in done.stderr
+    assert not output.exists()
