@@ -3,7 +3,7 @@
 # First cut from the hand calculations in Pixel design, section Hand
 # calculation, and Conveyor design, section Hand calculation, kept here until
 # the sizing tool (pixel-sizer) writes this file.
-# Lengths and widths in um, areas in um2, voltages in V, currents in uA, capacitances in fF.
+# Lengths and widths in um, areas in um2, voltages in V, currents in uA.
 
 # supply and references
 set vdd 3.3
@@ -30,9 +30,6 @@ set d1_w 13.06
 set d1_l 13.13
 set d1_area [expr {$d1_w * $d1_l}]
 set d1_perim [expr {2.0 * ($d1_w + $d1_l)}]
-
-# RST row wire to PIX in the tile, coupling read from the extracted layout
-set c_rst_wire 0.412
 
 # conveyor bias: nfet_g5v0d10v5 units mirrored from IBIAS
 set cv_ibias 0.25
@@ -67,6 +64,3 @@ set cv_std_n 4
 set cv_cc_w 11.94
 set cv_cc_l 27.5
 set cv_cc_n 3
-
-# wiring across the Miller capacitor (GATE to OUT1), read from the extracted conveyor
-set c_cc_wire 94.7

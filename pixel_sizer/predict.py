@@ -10,11 +10,12 @@ from . import SizerError, conveyor, devices, noise, pixel
 from .arguments import output_folder
 from .corners import select
 from .devices import DIODE, NFET, PFET
-from .params import read_params
+from .params import LAYOUT, read_layout, read_params
 
 PREDICTED = Path("design/predicted.csv")
 PARAMS_NEEDED = ("vdd", "vreset", "vcol", "mr_w", "mr_l", "m2_w", "m2_l", "m3_w", "m3_l", "d1_area", "d1_perim",
-                 "c_rst_wire", "cv_cc_w", "cv_cc_l", "cv_cc_n", "c_cc_wire") + devices.CONVEYOR_PARAMS
+                 "cv_cc_w", "cv_cc_l", "cv_cc_n") + devices.CONVEYOR_PARAMS
+LAYOUT_NEEDED = ("c_rst_wire", "c_cc_wire_unit")
 INTEGRATION_TIME_S = 33e-3
 WINDOW_POINTS = 41
 STEP_LOADS = (("10f", 10e-15), ("1p", 1e-12))
@@ -28,7 +29,7 @@ NOTES = (
     "i_fs_ua, gpix_ua_v and linearity_pct hold the column line at vcol plus the pixel current times r_col",
     "overshoot_*_pct take the op-amp as gm_pair/Cc with its Miller zero, and X loaded by MF's source, the "
     "selected pixel and ccol; Cc is the kit's MIM model at the corner's capacitor corner plus the wiring "
-    "across it in the conveyor's layout (c_cc_wire)",
+    "across it in the conveyor's layout (c_cc_wire_unit for each MIM unit)",
 )
 
 
@@ -149,7 +150,7 @@ def conveyor_figures(p, table, corner, pfet, i_reset):
 def miller_capacitance(p, mim):
     """The MIM units at one capacitor corner plus the layout's wiring across them."""
     units = conveyor.mim_capacitance(p["cv_cc_w"], p["cv_cc_l"], p["cv_cc_n"], mim["ca_f_um2"], mim["dw_um"])
-    return units + p["c_cc_wire"] * 1e-15
+    return units + p["c_cc_wire_unit"] * p["cv_cc_n"] * 1e-15
 
 
 def check_conveyor_sizes(p, table):
@@ -235,10 +236,12 @@ def corner_figures(p, table, corner):
     }
 
 
-def predict(params=None, table=None, corners="all"):
-    """One row of predicted figures for each corner."""
+def predict(params=None, table=None, corners="all", layout=LAYOUT):
+    """One row of predicted figures for each corner, with the wiring from the layout file unless params holds it."""
     p = params if params is not None else read_params(required=PARAMS_NEEDED)
-    missing = [name for name in PARAMS_NEEDED if name not in p]
+    if any(name not in p for name in LAYOUT_NEEDED):
+        p = {**read_layout(layout, required=LAYOUT_NEEDED), **p}
+    missing = [name for name in PARAMS_NEEDED + LAYOUT_NEEDED if name not in p]
     if missing:
         raise SizerError(f"parameters lack {', '.join(missing)}")
     table = table if table is not None else devices.load(devices.TABLE)

@@ -68,7 +68,7 @@ def main():
     except SizerError as error:
         sys.exit(f"conveyor_handcalc: {error}")
     # take the typical MIM model, without the layout's wiring
-    cc = predict.miller_capacitance(dict(p, c_cc_wire=0.0), table["corners"]["tt"]["mim"])
+    cc = predict.miller_capacitance(dict(p, c_cc_wire_unit=0.0), table["corners"]["tt"]["mim"])
     print(f"conveyor_handcalc: Miller capacitor {cc * 1e12:.3f} pF from {p['cv_cc_n']:g} units of "
           f"{p['cv_cc_w']:g} x {p['cv_cc_l']:g} um, typical MIM model")
 

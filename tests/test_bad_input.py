@@ -6,10 +6,10 @@ from pathlib import Path
 
 import pytest
 
-from pixel_sizer import SizerError, cli, devices, sizing, spice
-from pixel_sizer.params import read_params
+from pixel_sizer import SizerError, cli, devices, predict, sizing, spice
+from pixel_sizer.params import read_layout, read_params
 from pixel_sizer.devices import PFET
-from pixel_sizer.predict import PARAMS_NEEDED, full_scale_current
+from pixel_sizer.predict import LAYOUT_NEEDED, PARAMS_NEEDED, full_scale_current
 
 ROOT = Path(__file__).resolve().parent.parent
 TARGETS = ROOT / "design/targets.toml"
@@ -87,6 +87,45 @@ def test_garbled_parameter_file(tmp_path, capsys):
     status, output = predict_command(tmp_path, "--params", str(params))
     assert status == 1
     assert not output.exists()
+
+
+def test_missing_layout_file(tmp_path):
+    with pytest.raises(SizerError, match=r"layout\.tcl: the layout file is missing"):
+        read_layout(tmp_path / "layout.tcl")
+
+
+def test_garbled_layout_file(tmp_path):
+    path = tmp_path / "layout.tcl"
+    path.write_text("set c_rst_wire {0.412\nset c_cc_wire_unit 31.6\n")
+    with pytest.raises(SizerError, match=f"{path}: missing close-brace"):
+        read_layout(path)
+
+
+def test_prediction_without_its_layout_file(tmp_path):
+    params = read_params(required=PARAMS_NEEDED)
+    with pytest.raises(SizerError, match=r"layout\.tcl: the layout file is missing"):
+        predict.predict(params=params, corners="tt", layout=tmp_path / "layout.tcl")
+    print("test_bad_input: a prediction without design/layout.tcl stops and names it")
+
+
+def test_layout_file_lacking_a_wiring_figure(tmp_path):
+    path = tmp_path / "layout.tcl"
+    path.write_text((ROOT / "design/layout.tcl").read_text().replace("set c_cc_wire_unit ", "set c_cc_wire_per_unit "))
+    with pytest.raises(SizerError, match="no value for c_cc_wire_unit"):
+        predict.predict(params=read_params(required=PARAMS_NEEDED), corners="tt", layout=path)
+
+
+def test_prediction_takes_the_wiring_from_its_parameters(tmp_path):
+    # a caller that passes the wiring figures needs no layout file
+    params = read_params(required=PARAMS_NEEDED)
+    wiring = read_layout(required=LAYOUT_NEEDED)
+    (given,) = predict.predict(params={**params, **{name: wiring[name] for name in LAYOUT_NEEDED}}, corners="tt",
+                               layout=tmp_path / "layout.tcl")
+    (read,) = predict.predict(corners="tt")
+    assert given == read
+    (doubled,) = predict.predict(params=dict(params, c_cc_wire_unit=2 * wiring["c_cc_wire_unit"]), corners="tt")
+    print(f"test_bad_input: Cc {read['cc_pf']:.5f} pF, {doubled['cc_pf']:.5f} pF with the wiring doubled")
+    assert doubled["cc_pf"] == pytest.approx(read["cc_pf"] + wiring["c_cc_wire_unit"] * params["cv_cc_n"] * 1e-3)
 
 
 def test_reset_level_above_2v1_writes_nothing(tmp_path, capsys):

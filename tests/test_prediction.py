@@ -10,7 +10,7 @@ from bench import run_bench
 
 from pixel_sizer import SizerError, conveyor, devices, predict, transfer
 from pixel_sizer.constants import thermal_voltage
-from pixel_sizer.params import read_params
+from pixel_sizer.params import read_layout, read_params
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests/cases"
@@ -22,6 +22,11 @@ TOLERANCE = 0.30
 @pytest.fixture(scope="module")
 def params():
     return read_params(ROOT / "design/params.tcl", required=predict.PARAMS_NEEDED)
+
+
+@pytest.fixture(scope="module")
+def layout():
+    return read_layout(ROOT / "design/layout.tcl", required=predict.LAYOUT_NEEDED)
 
 
 @pytest.fixture(scope="module")
@@ -102,15 +107,16 @@ def extracted_tile():
     return ROOT / "build/extracted/pixel_tile.spice"
 
 
-def test_rst_wire_matches_the_extracted_tile(params, extracted_tile):
+def test_rst_wire_matches_the_extracted_tile(layout, extracted_tile):
     netlist = extracted_tile.read_text()
 
     # take each row line's coupling to the pixels of its own row
     couplings = [coupling(netlist, f"RST[{row}]", f"xr{row}c{column}_pix") for row in range(4) for column in range(4)]
     assert None not in couplings, "a pixel of the tile has no RST to PIX coupling"
     extracted = max(couplings) * 1e15
-    print(f"test_prediction: RST to PIX {extracted:.4f} fF extracted, {params['c_rst_wire']} fF in design/params.tcl")
-    assert params["c_rst_wire"] == pytest.approx(extracted, rel=0.05)
+    print(f"test_prediction: RST to PIX {extracted:.4f} fF extracted, {layout['c_rst_wire']} fF a pixel in "
+          "design/layout.tcl")
+    assert layout["c_rst_wire"] == pytest.approx(extracted, rel=0.05)
 
 
 def test_reset_loss_on_the_extracted_tile(params, extracted_tile, predicted, tmp_path):
@@ -198,7 +204,7 @@ def step(tmp_path_factory):
 @pytest.fixture(scope="module")
 def predicted_schematic(params):
     # the schematic conveyor has no wiring across its Miller capacitor
-    (row,) = predict.predict(params=dict(params, c_cc_wire=0.0), corners="tt")
+    (row,) = predict.predict(params=dict(params, c_cc_wire_unit=0.0), corners="tt")
     return row
 
 
@@ -215,16 +221,40 @@ def test_overshoot_at_10f(step, predicted_schematic):
     assert predicted_schematic["overshoot_10f_pct"] == pytest.approx(step["10f"], abs=0.3)
 
 
-def test_cc_wire_matches_the_extracted_conveyor(params):
+def test_cc_wire_matches_the_extracted_conveyor(params, layout):
     print("test_prediction: extracting the conveyor with signoff extract")
     done = subprocess.run(["signoff", "extract", "signoff/column.toml", "conveyor"], cwd=ROOT,
                           capture_output=True, text=True)
     assert done.returncode == 0, done.stdout[-2000:] + done.stderr[-2000:]
     extracted = coupling((ROOT / "build/extracted/conveyor.spice").read_text(), "gate", "out1")
     assert extracted is not None, "the extracted conveyor has no wiring capacitance from GATE to OUT1"
-    print(f"test_prediction: GATE to OUT1 {extracted * 1e15:.2f} fF extracted, {params['c_cc_wire']} fF in "
-          "design/params.tcl")
-    assert params["c_cc_wire"] == pytest.approx(extracted * 1e15, rel=0.05)
+    wiring = layout["c_cc_wire_unit"] * params["cv_cc_n"]
+    print(f"test_prediction: GATE to OUT1 {extracted * 1e15:.2f} fF extracted, {wiring:.2f} fF from "
+          f"{layout['c_cc_wire_unit']} fF a unit in design/layout.tcl times cv_cc_n = {params['cv_cc_n']:g}")
+    assert wiring == pytest.approx(extracted * 1e15, rel=0.05)
+
+
+def test_cc_wire_per_unit_holds_at_another_count(tmp_path, params, layout):
+    # one MIM unit less, netlisted, drawn and extracted in a folder of its own
+    count = int(params["cv_cc_n"]) - 1
+    lines = (ROOT / "design/params.tcl").read_text().splitlines()
+    candidate = tmp_path / "params.tcl"
+    candidate.write_text("".join(f"set cv_cc_n {count}\n" if line.startswith("set cv_cc_n ") else f"{line}\n"
+                                 for line in lines))
+    print(f"test_prediction: drawing and extracting the conveyor with cv_cc_n = {count} in {tmp_path}")
+    built = subprocess.run(["make", f"PARAMS={candidate}", f"OUT={tmp_path}", f"{tmp_path}/netlist/conveyor.spice",
+                            f"{tmp_path}/mag/conveyor.mag"], cwd=ROOT, capture_output=True, text=True)
+    assert built.returncode == 0, built.stdout[-2000:] + built.stderr[-2000:]
+    done = subprocess.run(["signoff", "extract", "signoff/column.toml", "conveyor", "-D", f"layouts={tmp_path}",
+                           "-D", f"netlists={tmp_path}/netlist", "--to", str(tmp_path / "extracted"),
+                           "--out", str(tmp_path / "signoff")], cwd=ROOT, capture_output=True, text=True)
+    assert done.returncode == 0, done.stdout[-2000:] + done.stderr[-2000:]
+    extracted = coupling((tmp_path / "extracted/conveyor.spice").read_text(), "gate", "out1")
+    assert extracted is not None, "the extracted candidate has no wiring capacitance from GATE to OUT1"
+    wiring = layout["c_cc_wire_unit"] * count
+    print(f"test_prediction: GATE to OUT1 {extracted * 1e15:.2f} fF extracted with {count} units, {wiring:.2f} fF "
+          "from design/layout.tcl")
+    assert wiring == pytest.approx(extracted * 1e15, rel=0.05)
 
 
 def test_overshoot_against_the_review_estimate(step, params):
@@ -235,7 +265,7 @@ def test_overshoot_against_the_review_estimate(step, params):
     i_f = row["i_reset_ua"] * 1e-6 + stages["i_std_a"]
     gm_f = conveyor.at_current(i_f, table["conditions"]["mf_i_a"], stages["mf_gm_s"])
     n = i_f / (gm_f * thermal_voltage(300.15))
-    cc = predict.miller_capacitance(dict(params, c_cc_wire=0.0), table["corners"]["tt"]["mim"])
+    cc = predict.miller_capacitance(dict(params, c_cc_wire_unit=0.0), table["corners"]["tt"]["mim"])
     estimate = conveyor.overshoot_estimate(stages["i_tail_a"], 1e-12, n, cc, i_f) * 100.0
     report("overshoot with 1 pF, review estimate (%)", estimate, step["1p"])
     assert estimate == pytest.approx(step["1p"], rel=TOLERANCE)
