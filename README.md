@@ -34,16 +34,19 @@ Every simulation uses the kit's combined model set, `libs.tech/combined/sky130.l
 
 | Step | Command | Reads | Writes |
 |---|---|---|---|
-| netlist | `make netlist` | xschem/*.sch, design/params.tcl | netlist/*.spice, benches/*.spice |
-| layout | `make layout` | layout/*.tcl, design/params.tcl | build/mag/*.mag, build/gds/*.gds |
+| netlist | `make netlist` | xschem/*.sch, design/params.tcl, design/layout.tcl | netlist/*.spice, benches/*.spice |
+| layout | `make layout` | layout/*.tcl, design/params.tcl, design/layout.tcl | build/mag/*.mag, build/gds/*.gds |
+| candidate | `make netlist layout PARAMS=FILE OUT=DIR` | xschem/*.sch, layout/*.tcl, FILE, design/layout.tcl | DIR/netlist/, DIR/benches/, DIR/mag/, DIR/gds/ |
 | guard ring | `make guard-ring` | build/gds/conveyor.gds | nothing; prints the ring it found or the fault |
-| predict | `make predict` | design/params.tcl, data/devices.json | design/predicted.csv |
+| predict | `make predict` | design/params.tcl, design/layout.tcl, data/devices.json | design/predicted.csv |
 | device table | `make devices` | the PDK, design/params.tcl | data/devices.json |
 | sign-off | `make signoff` | all of the above | build/signoff/column/ |
 | worst-corner report | `make report` | build/signoff/column/spec/values.csv, design/predicted.csv, signoff/column.limits.toml | build/report/worst.md |
 | test | `make test` | everything | pytest, then `signoff run`, then the worst-corner report |
 
-Every size is set in design/params.tcl and read from there by the schematics (through `tcleval`), the layout generators, the testbenches and the sizing tool. The column voltage is `vcol` everywhere, and the conveyor's port that takes it is VREF. Netlists and testbench decks are written by xschem and committed, and a test fails when a fresh netlist differs from the committed one. Layouts are generated from Tcl on every build, and only the Tcl is committed.
+Every size and unit count is set in design/params.tcl and read from there by the schematics (through `tcleval`), the layout generators, the testbenches and the sizing tool. What the layout imposes is set in design/layout.tcl: the pixel's rule figures, its strip budget, the most units of each conveyor bank and the wiring capacitances read from the extracted cells (c_rst_wire per pixel, c_cc_wire_unit per MIM unit). The column voltage is `vcol` everywhere, and the conveyor's port that takes it is VREF. Netlists and testbench decks are written by xschem and committed, and a test fails when a fresh netlist differs from the committed one. Layouts are generated from Tcl on every build, and only the Tcl is committed.
+
+To netlist and draw a candidate parameter file without touching the committed views, give make the file and an output folder (`make netlist layout PARAMS=build/size/params.tcl OUT=build/size`). `scripts/netlist.sh` takes the parameter file as its third argument and names it in each netlist's header, and the layout generators read it from PARAMS and their output folder from OUT in the environment, because Magic's batch mode passes a script no arguments. Without PARAMS and OUT, make writes the committed netlists and build/ as before. You judge a candidate with the project's own configuration by pointing its folders at the candidate, for example `signoff run signoff/column.toml --only lvs -D layouts=build/size -D netlists=build/size/netlist -D benches=build/size/benches --out build/size/signoff`.
 
 data/devices.json is generated and committed, and `make` only reads it. Rebuild it with `make devices` after you change the size of MR, M2 or M3, a conveyor value other than the Miller capacitor, or the value of vcol in design/params.tcl (`pixel-sizer predict` stops when the table's conveyor values differ from the parameter file's), after a change to pixel_sizer/devices.py, or when the kit changes, and commit the result. tests/test_devices.py extracts tt again on every run and fails when the committed table no longer matches.
 

@@ -19,7 +19,16 @@ A rise of X turns on the X side of the nfet input pair harder, which lifts the f
 | MP | pfet_g5v0d10v5 | PBIAS PBIAS VDD VDD | 1 | 3.0 | 2.0 | standing-current diode |
 | MS | pfet_g5v0d10v5 | X PBIAS VDD VDD | 4 | 3.0 | 2.0 | standing current into X |
 
-A repeated unit is drawn as separate single-finger instances, and tests/test_netlist.py holds the drawn counts to cv_tail_n, cv_sink_n, cv_std_n and cv_cc_n in design/params.tcl. The Miller capacitor's bottom plate (met3) sits on the high-impedance node OUT1, where its parasitic capacitance to the substrate adds to the Miller capacitance, and its top plate on GATE. No zero-nulling resistor is placed (see Hand calculation).
+The unit counts come from the parameter file (cv_tail_n, cv_sink_n, cv_std_n and cv_cc_n). Each unit is drawn as its own single-finger instance (MT1 to MT8, MK1 to MK8, MS1 to MS8 and C1 to C6), and an instance whose index lies above its count carries `spice_ignore`, so xschem leaves it out of the netlist. The schematic holds at most the counts below, which design/layout.tcl sets, and scripts/netlist.sh and layout/conveyor.tcl stop on a count above them. tests/test_netlist.py holds the netlisted units to the parameter file.
+
+| Bank | Count | Most units |
+|---|---|---|
+| tail, MT | cv_tail_n | 8 (cv_tail_max) |
+| sink, MK | cv_sink_n | 8 (cv_sink_max) |
+| standing current, MS | cv_std_n | 8 (cv_std_max) |
+| Miller capacitor, C | cv_cc_n | 6 (cv_cc_max) |
+
+With the most units of every bank the conveyor is 15.000 x 176.045 um, and `signoff run signoff/column.toml --only drc,lvs` passes on that build (39 devices matched). The Miller capacitor's bottom plate (met3) sits on the high-impedance node OUT1, where its parasitic capacitance to the substrate adds to the Miller capacitance, and its top plate on GATE. No zero-nulling resistor is placed (see Hand calculation).
 
 | Port | Direction | Description |
 |---|---|---|
@@ -40,7 +49,7 @@ The figures of this section come from `python3 scripts/conveyor_handcalc.py`, wh
 
 IBIAS sets every current through nfet units of one size, so the tail carries 2 x 0.25 = 0.5 uA, the second stage 4 x 0.25 = 1.0 uA and the leg into the standing-current diode 0.25 uA. The diode MP mirrors that leg into four units MS, about 1.0 uA into X. The quiescent current is therefore 0.25 x (1 + 2 + 4 + 1) + 1.0 = 3.0 uA, against the limit of 5 uA. The device table gives 3.00 to 3.06 uA over the corners, because the units' drains sit at other voltages than their diodes.
 
-The standing current and the Miller capacitor follow the second design-review round (R20), not the first (R16): a 0.2 to 0.25 uA standing current cannot meet the stability and settling rows together. The standing current is about 1.0 uA, a little above R20's 0.75 uA, because the four MS units have only VDD - VREF across them (0.2 V at VREF = 3.1 V) and lose a few percent of their current there. The Miller capacitor is 2.01 pF at the typical corners: three MIM units of 11.94 x 27.5 um in the kit's model, which takes 2.0 fF/um2 over the plate with each side grown by 0.15 um. The kit's high-capacitance parameters, which the ss corners use, give 2.26 pF and the low ones, at the ff corners, 1.77 pF. The layout adds 94.7 fF of wiring from GATE to OUT1 in parallel (c_cc_wire in design/params.tcl), and tests/test_prediction.py holds that value within 5 % of the extracted conveyor.
+The standing current and the Miller capacitor follow the second design-review round (R20), not the first (R16): a 0.2 to 0.25 uA standing current cannot meet the stability and settling rows together. The standing current is about 1.0 uA, a little above R20's 0.75 uA, because the four MS units have only VDD - VREF across them (0.2 V at VREF = 3.1 V) and lose a few percent of their current there. The Miller capacitor is 2.01 pF at the typical corners: three MIM units of 11.94 x 27.5 um in the kit's model, which takes 2.0 fF/um2 over the plate with each side grown by 0.15 um. The kit's high-capacitance parameters, which the ss corners use, give 2.26 pF and the low ones, at the ff corners, 1.77 pF. The layout adds wiring from GATE to OUT1 in parallel, 31.6 fF for each MIM unit (c_cc_wire_unit in design/layout.tcl), and tests/test_prediction.py holds 3 x 31.6 fF within 5 % of the extracted conveyor. `signoff extract` gives 94.74 fF with three units and 64.13 fF with two.
 
 ### Input-pair headroom
 
@@ -104,7 +113,7 @@ The step testbench first takes the least pixel current from two operating points
 
 ## Layout
 
-layout/conveyor.tcl draws the conveyor in Magic from design/params.tcl, with every transistor from the kit's generators for nfet_g5v0d10v5 and pfet_g5v0d10v5 and the Miller capacitor from the generator for cap_mim_m3_1. The transistors fill the bottom of the cell in rows, wired on li1, met1 and met2. From the bottom up, the bias row holds MG and the diode MB, then come the tail and sink banks, then the input pair with MV and MX on one shared source, and above them one n-well that holds MD, the mirror ML1 and ML2, MP, the MS bank and, across the top, MF. A repeated unit is drawn as one multi-finger device, which wraps onto another row when a row is full. The three MIM units stand in a column over the whole cell on met3 and met4, above the transistors.
+layout/conveyor.tcl draws the conveyor in Magic from the parameter file, with every transistor from the kit's generators for nfet_g5v0d10v5 and pfet_g5v0d10v5 and the Miller capacitor from the generator for cap_mim_m3_1. The transistors fill the bottom of the cell in rows, wired on li1, met1 and met2. From the bottom up, the bias row holds MG and the diode MB, then come the tail and sink banks, then the input pair with MV and MX on one shared source, and above them one n-well that holds MD, the mirror ML1 and ML2, MP, the MS bank and, across the top, MF. A repeated unit is drawn as one multi-finger device of as many fingers as the parameter file's count, which wraps onto another row when a row is full. The MIM units stand in a column over the whole cell on met3 and met4, above the transistors.
 
 A continuous p+ substrate-tap ring on GND runs along the cell's edge and is the cell's only substrate tie. The n-well has its own n+ tap ring on VDD. Every port is labelled on met1 in the top cell, because the MIM array covers the cell on met3 and met4, so a cell above reaches the ports on met1 or met2.
 
@@ -198,7 +207,7 @@ Settling, temporal noise and dynamic range are not measured yet (signoff/pending
 
 The quiescent current agrees to the digit, because the device table measures each mirror leg at its own drain voltage. The tool's M3 on-resistance comes from the pixel's exact transfer with the triode law and reads 16 % low, and the ratio 16 % high with it.
 
-The step prediction is held against the step testbench at tt on the schematic netlists, where the conveyor has no wiring across its Miller capacitor, so the test predicts with c_cc_wire set to 0. The design-review estimate is held against the same measurement.
+The step prediction is held against the step testbench at tt on the schematic netlists, where the conveyor has no wiring across its Miller capacitor, so the test predicts with c_cc_wire_unit set to 0. The design-review estimate is held against the same measurement.
 
 | Figure | Tool | ngspice | Tolerance in the test |
 |---|---|---|---|
@@ -206,7 +215,7 @@ The step prediction is held against the step testbench at tt on the schematic ne
 | Overshoot with 10 fF (%) | 0 | 0 | 0.3 points of percent, because both sit at the floor |
 | Overshoot with 1 pF, estimate I_tail C_col / (2 n^2 Cc I_F) (%) | 2.41 | 3.20 | 30 % |
 | Selected pixel's conductance at the reset level (uS) | 0.508 | 0.428 | 30 % |
-| Wiring from GATE to OUT1 in the extracted conveyor (fF) | 94.7 | 94.74 | 5 % |
+| Wiring from GATE to OUT1 in the extracted conveyor (fF) | 94.8 | 94.74 | 5 % |
 
 The estimate passes at 25 % low, close to its tolerance, for the reasons given in the hand calculation. The tool's loop model reads 12.5 % low. Most of that comes from the pixel's conductance at the reset level, which the fitted triode law puts at 0.508 uS and a 2 mV step of the column line on the schematic tile at 0.428 uS (`pixel-sizer run design/handcalc/pixel_conductance.spice`). Each 1 % of MF's source conductance that the load takes from the loop removes about one point of overshoot, so the 0.08 uS difference alone lowers the prediction by about 0.3 points.
 

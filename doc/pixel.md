@@ -61,7 +61,7 @@ For the 13.06 x 13.13 um diode (171.5 um2, 52.4 um perimeter) at Vpix = 1.8 V th
 
 ## Layout
 
-layout/pixel.tcl draws the pixel in Magic from design/params.tcl. MR, M2 and M3 come from the kit's generators for nfet_g5v0d10v5 and pfet_g5v0d10v5. M2 and M3 stand in one column inside an n-well strip along the left edge, with M3's source on M2's drain, so node A is one diffusion. The photodiode is a painted n+ rectangle with a single contact in its upper left corner, because the kit's diode generator covers the whole junction with contacts and li1. MR, its RST contact and the rails run in a band along the top edge.
+layout/pixel.tcl draws the pixel in Magic from the parameter file (design/params.tcl, or the file that PARAMS names) and the layout rules in design/layout.tcl. MR, M2 and M3 come from the kit's generators for nfet_g5v0d10v5 and pfet_g5v0d10v5. M2 and M3 stand in one column inside an n-well strip along the left edge, with M3's source on M2's drain, so node A is one diffusion. The photodiode is a painted n+ rectangle with a single contact in its upper left corner, because the kit's diode generator covers the whole junction with contacts and li1. MR, its RST contact and the rails run in a band along the top edge.
 
 | Figure | Value |
 |---|---|
@@ -70,7 +70,21 @@ layout/pixel.tcl draws the pixel in Magic from design/params.tcl. MR, M2 and M3 
 | Fill factor | 76.2 % (photodiode area over cell area) |
 | Tile | 60.000 x 60.000 um, 16 pixels |
 
-The cell size follows from the photodiode, so you change the pitch through d1_w and d1_l. The n-well strip is continuous between vertically abutted pixels, and the VDD (met1), GND (li1) and VRESET (met2) rails cross both cell edges, so abutment joins them. layout/pixel_tile.tcl places the 16 pixels on this pitch and draws the row lines RST[3:0] and SELB[3:0] on met3 across pads in each pixel. Each column line COL[3:0] is the pixels' own met4 strip. Every port is labelled on metal in the top cell of both layouts.
+The cell size follows from the photodiode, so you change the pitch through d1_w and d1_l.
+
+Every rule figure of the floorplan (well and diffusion spacings, the tap, the top band and the kit generator's diffusion extension of 0.29 um and contact reach of 0.145 um for pfet_g5v0d10v5) is set once in design/layout.tcl. The same file derives from them the figures that the sizing tool reads:
+
+| Figure | Value | Use |
+|---|---|---|
+| pixel_gap_x | 1.52 um | d1_w = W - m2_w - pixel_gap_x for a pixel W wide |
+| pixel_gap_y | 1.66 um | d1_l = H - mr_w / 2 - pixel_gap_y for a pixel H high |
+| strip_overhead_y | 3.745 um | M2 and M3 fit while m2_l + m3_l <= H - strip_overhead_y, 11.255 um at a 15 um pitch |
+| strip_equal_width | 1 | M2 and M3 share one width |
+| gate_grid | 0.01 um | every W and L is a multiple of it |
+
+layout/pixel.tcl stops with a message that names the length budget and the pixel height when M2 and M3 are too long, before it checks the drawn floorplan. It also stops when the kit's generator draws another diffusion extension or contact reach than design/layout.tcl holds, because the budget would then be wrong. The kit's generators centre each gate and snap each half to the 5 nm grid, so a W or L off the 10 nm grid would come out 5 nm larger than asked, and the layout generators refuse it. At a 15 um pitch the longest M2 and M3 on that grid therefore add up to 11.25 um.
+
+The n-well strip is continuous between vertically abutted pixels, and the VDD (met1), GND (li1) and VRESET (met2) rails cross both cell edges, so abutment joins them. layout/pixel_tile.tcl places the 16 pixels on this pitch and draws the row lines RST[3:0] and SELB[3:0] on met3 across pads in each pixel. Each column line COL[3:0] is the pixels' own met4 strip. Every port is labelled on metal in the top cell of both layouts.
 
 | Port | Layer | Direction |
 |---|---|---|
@@ -107,7 +121,7 @@ The integration_range row needs at least 1.6 V, and the worst corner, sf at 85 C
 
 ## Reset loss
 
-Three charges reach the pixel when RST falls from 3.3 V to 0 V. MR stays on until RST reaches VRESET + VtN, about 3.1 V at tt with VtN at MR's own source-bulk voltage of 1.8 V. Half of the channel charge left at that point lands on the pixel. Below it, RST couples to PIX through MR's overlap capacitance, which the kit models as bias dependent (0.29 fF/um with the gate at 0 V, 0.82 fF/um near turn-off), and in the tile through the RST row wire, which runs on met3 across each pixel of its row. The extracted tile holds 0.412 fF from each RST line to each pixel of its row, against 0.061 fF in the lone pixel. The tool sums the three terms (Equations of the sizing tool, section Reset loss), taking the wire coupling from `c_rst_wire` in design/params.tcl.
+Three charges reach the pixel when RST falls from 3.3 V to 0 V. MR stays on until RST reaches VRESET + VtN, about 3.1 V at tt with VtN at MR's own source-bulk voltage of 1.8 V. Half of the channel charge left at that point lands on the pixel. Below it, RST couples to PIX through MR's overlap capacitance, which the kit models as bias dependent (0.29 fF/um with the gate at 0 V, 0.82 fF/um near turn-off), and in the tile through the RST row wire, which runs on met3 across each pixel of its row. The extracted tile holds 0.412 fF from each RST line to each pixel of its row, against 0.061 fF in the lone pixel. The tool sums the three terms (Equations of the sizing tool, section Reset loss), taking the wire coupling from `c_rst_wire` in design/layout.tcl.
 
 Feedthrough, not charge injection, sets the loss. The table below compares the tool's terms from `pixel-sizer predict` with the least range_v of the sign-off run above (`signoff run signoff/column.toml`, extracted tile).
 
