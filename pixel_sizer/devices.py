@@ -1,26 +1,21 @@
 """Device table extraction"""
 import json
 import math
-import os
-import re
-import tempfile
 from concurrent.futures import FIRST_EXCEPTION, ThreadPoolExecutor, wait
-from functools import lru_cache
 from pathlib import Path
 
 import numpy as np
-from scipy.optimize import least_squares
 
 from . import SizerError, spice
 from .arguments import output_folder
 from .corners import select
+from .kit import DIODE, NFET, PFET, PREFIX, mim_model, narrowest_limits
 from .params import PARAMS, read_params
+from .sweeps import (GMIN, check_entry, deck_lines, fet_line, field, fit_columns, fit_mobility, number,
+                     oxide_capacitance, plot_of, probe, read_json, rounded, run, save_lines, threshold, traces,
+                     write_through)
 
-PFET = "pfet_g5v0d10v5"
-NFET = "nfet_g5v0d10v5"
-DIODE = "diode_pw2nd_05v5"
 KINDS = (PFET, NFET, DIODE)
-PREFIX = "sky130_fd_pr__"
 
 TABLE = Path("data/devices.json")
 GENERATOR = "pixel_sizer.devices, generated file, do not edit"
@@ -37,10 +32,8 @@ NFET_VDS = (0.05, 0.1, 0.15, 0.2, 0.25, 0.3)
 NFET_SIZE = (1.0, 1.0)
 COX_SIZE = (10.0, 10.0)
 COX_GATE = (0.0, 0.3, 0.6, 0.9, 1.2, 1.5, 1.8, 2.1, 2.4, 2.7, 3.0, 3.3)
-COX_FLAT = 0.02
 AC_FREQUENCY = 1e6
 DIODE_REVERSE = 1.8
-GMIN = 1e-18
 
 # MR held off at the reset level
 RESET_BIAS = 1.8
@@ -64,8 +57,6 @@ CONVEYOR_KEYS = ("i_tail_a", "i_sink_a", "i_leg_a", "i_std_a", "gm_pair_s", "gds
                  "gds_drive_s", "gds_sink_s", "gds_std_s", "v_tail_v", "v_mirror_v", "v_gate_v")
 MF_KEYS = ("mf_gm_s", "mf_gmb_s", "mf_gds_s", "mf_vsg_v")
 MIM_KEYS = ("ca_f_um2", "dw_um")
-MIM_PARAMETER = re.compile(r"^\.param\s+(sw_cap_mim_ca|sw_cap_mim_dw)\s*=\s*\{\s*([-+0-9.eE]+)\s*\+\s*corner_factor\s*\*"
-                           r"\s*([-+0-9.eE]+)\s*\}", re.M)
 
 CONDITION_KEYS = ("vds_triode_v", "vsb_v", "fit_vsg_v", "fit_vsd_v", "diode_reverse_v", "gmin_s", "reset_bias_v",
                   "overlap_gate_v", "mr_w_um", "mr_l_um", "mf_i_a")
@@ -76,29 +67,6 @@ DIODE_KEYS = ("dark_a_um2", "dark_a_um", "cj_f_um2", "cjsw_f_um", "cj0_f_um2", "
 MISMATCH_ROLES = ("m2", "m3", "nfet")
 ROLE_KEYS = ("model", "w_um", "l_um", "vt_v", "avt_v_um")
 BIAS_KEYS = ("vsg_v", "vsd_v", "vsb_v", "i_a", "di_dvt_a_v")
-
-
-def fet_line(name, drain, gate, source, bulk, kind, width, length):
-    # use the diffusion geometry of the kit's xschem symbols
-    return (f"x{name} {drain} {gate} {source} {bulk} {PREFIX}{kind} w={width:g} l={length:g} nf=1 "
-            f"ad={0.29 * width:g} as={0.29 * width:g} pd={2 * (width + 0.29):g} ps={2 * (width + 0.29):g} "
-            f"nrd={0.29 / width:g} nrs={0.29 / width:g}")
-
-
-def deck_lines(title, library, section, temp_c):
-    return [
-        f"* {title}",
-        f".lib {library} {section}",
-        f".temp {temp_c:g}",
-        f".options gmin={GMIN:g}",
-    ]
-
-
-def save_lines(names):
-    """Keep only the gate voltage and the source currents, so the raw file stays small."""
-    names = ["v(g)"] + [f"i({name})" for name in names]
-    return [".save " + " ".join(names[start:start + 12]) for start in range(0, len(names), 12)]
-
 
 def sweeps_deck(corner, library, m2_size, mr_size):
     """Every sweep of one corner on one gate sweep, plus the capacitances from one AC point."""
@@ -160,8 +128,6 @@ def sweeps_deck(corner, library, m2_size, mr_size):
     return "\n".join(lines) + "\n"
 
 
-def probe(name, kind, parameter):
-    return f"@m.x{name}.m{PREFIX}{kind}[{parameter}]"
 
 
 def conveyor_deck(corner, library, p):
@@ -314,74 +280,6 @@ def mismatch_deck(corner, library, m2_size, m3_size, bias):
     return "\n".join(lines) + "\n"
 
 
-def plot_of(raw, kind, run):
-    for plot in raw.plots:
-        if plot.get_plot_name().lower().startswith(kind):
-            return plot
-    raise SizerError(f"run {run}: the raw file holds no {kind} analysis")
-
-
-def traces(plot, names, run):
-    """Read the named traces in one pass, since spicelib otherwise reads the file once for each."""
-    complex_data = plot.get_plot_name().lower().startswith("ac")
-    known = set(plot.get_trace_names())
-    missing = [name for name in names if name not in known]
-    if missing:
-        raise SizerError(f"run {run}: no trace {', '.join(missing)} in the raw file")
-    plot.read_trace_data(list(names))
-    return {name: np.asarray(plot.get_wave(name), dtype=complex if complex_data else float) for name in names}
-
-
-def threshold(vgs, current, vds, run):
-    """Vt by linear extrapolation at the gm peak, less half of Vds (magnitudes)."""
-    order = np.argsort(vgs)
-    vgs, current = vgs[order], np.abs(current[order])
-    gm = np.gradient(current, vgs)
-    peak = int(np.argmax(gm))
-    if gm[peak] <= 0 or peak in (0, len(vgs) - 1):
-        raise SizerError(f"run {run}: no gm peak inside the gate sweep")
-    return float(vgs[peak] - current[peak] / gm[peak] - vds / 2)
-
-
-def fit_mobility(vgs, vds, current, vt, width, length, cox, run):
-    """Fit mu0 and theta of the triode law on the points where the channel is not pinched off."""
-    overdrive = vgs - vt
-    keep = overdrive > vds
-    if keep.sum() < 10:
-        raise SizerError(f"run {run}: too few triode points for the mobility fit")
-    overdrive, vds, current = overdrive[keep], vds[keep], np.abs(current[keep])
-    shape = overdrive * vds - vds ** 2 / 2
-
-    # Fit relative errors so the small currents near reset weigh as much as full scale.
-    def residual(x):
-        gain, theta = x
-        return gain / (1 + theta * overdrive) * shape / current - 1
-
-    start = float(np.median(current / shape))
-    result = least_squares(residual, [start, 0.1], x_scale=[start, 0.1])
-    if not result.success:
-        raise SizerError(f"run {run}: mobility fit failed ({result.message})")
-    gain, theta = result.x
-    rms = float(np.sqrt(np.mean(result.fun ** 2)) * 100)
-    return float(gain / (cox * width / length)), float(theta), rms
-
-
-def fit_columns(vgs, currents, drains, low, high):
-    """Stack the sweep points of several drain voltages inside one gate window."""
-    window = (vgs >= low - 1e-9) & (vgs <= high + 1e-9)
-    vgs_points = np.concatenate([vgs[window]] * len(drains))
-    vds_points = np.concatenate([np.full(window.sum(), vds) for vds in drains])
-    current_points = np.concatenate([current[window] for current in currents])
-    return vgs_points, vds_points, current_points
-
-
-def oxide_capacitance(sweep, area, run):
-    """Cox from the top of the gate-capacitance sweep, which must have flattened in strong inversion."""
-    top, below = sweep[-1], sweep[-2]
-    if not top > 0 or abs(top - below) > COX_FLAT * top:
-        raise SizerError(f"run {run}: the gate capacitance is still changing at the top of the sweep "
-                         f"({below:.4g} F, then {top:.4g} F), so it has not reached strong inversion")
-    return float(top / area)
 
 
 def analyse_sweeps(raw, corner, m2_size, mr_size, run):
@@ -481,159 +379,7 @@ def analyse_mismatch(raw, corner, sizes, bias, run):
     return result
 
 
-# model-card parse
-
-@lru_cache(maxsize=None)
-def statements(path):
-    """Logical lines of a SPICE file, with comments dropped and continuations joined."""
-    try:
-        text = Path(path).read_text(errors="replace")
-    except OSError as error:
-        raise SizerError(f"{path}: cannot read the model file ({error.strerror})") from None
-    lines = []
-    for line in text.splitlines():
-        line = line.strip()
-        if not line or line.startswith("*"):
-            continue
-        line = re.split(r"\s;|\s\$\s", line)[0].rstrip()
-        if line.startswith("+"):
-            if lines:
-                lines[-1] += " " + line[1:].strip()
-            continue
-        lines.append(line)
-    return tuple(lines)
-
-
-def section_statements(library, section, depth=0):
-    """Statements of one .lib section with every .include and nested .lib expanded."""
-    if depth > 20:
-        raise SizerError(f"{library}: .include chain deeper than 20 files")
-    library = Path(library)
-    found = False
-    inside = False
-    result = []
-    for line in statements(library):
-        words = line.split()
-        keyword = words[0].lower()
-        if not inside:
-            if keyword == ".lib" and len(words) == 2 and words[1].lower() == section.lower():
-                inside = found = True
-            continue
-        if keyword == ".endl":
-            break
-        result.extend(expand(line, library.parent, depth))
-    if not found:
-        raise SizerError(f"{library}: no section {section}")
-    return result
-
-
-def file_statements(path, depth):
-    if depth > 20:
-        raise SizerError(f"{path}: .include chain deeper than 20 files")
-    result = []
-    for line in statements(path):
-        result.extend(expand(line, Path(path).parent, depth))
-    return result
-
-
-def expand(line, folder, depth):
-    words = line.split()
-    keyword = words[0].lower()
-    if keyword in (".include", ".inc") and len(words) >= 2:
-        return file_statements((folder / words[1].strip("\"'")).resolve(), depth + 1)
-    if keyword == ".lib" and len(words) == 3:
-        return section_statements((folder / words[1].strip("\"'")).resolve(), words[2], depth + 1)
-    return [line]
-
-
-def model_bins(library, section, kind):
-    """Parameters of every binned model card behind the kit's subcircuit for one device."""
-    lines = section_statements(library, section)
-    subckt = f"{PREFIX}{kind}".lower()
-    model = None
-    inside = False
-    for line in lines:
-        words = line.split()
-        keyword = words[0].lower()
-        if keyword == ".subckt" and len(words) > 1 and words[1].lower() == subckt:
-            inside = True
-        elif inside and keyword == ".ends":
-            break
-        elif inside and keyword.startswith("m") and len(words) > 5:
-            model = words[5].lower()
-    if model is None:
-        raise SizerError(f"{library} section {section}: no subcircuit {subckt} with a transistor inside")
-
-    bins = []
-    for line in lines:
-        words = line.split()
-        if words[0].lower() != ".model" or len(words) < 3:
-            continue
-        name = words[1].lower()
-        if name != model and not re.fullmatch(re.escape(model) + r"\.\d+", name):
-            continue
-        card = {"name": name}
-        for key, value in re.findall(r"(\w+)\s*=\s*(\{[^}]*\}|[^\s=]+)", line.split(None, 3)[3] if len(words) > 3 else ""):
-            try:
-                card[key.lower()] = float(value)
-            except ValueError:
-                card[key.lower()] = value
-        bins.append(card)
-    if not bins:
-        raise SizerError(f"{library} section {section}: no model cards {model}")
-    return bins
-
-
-def size_limits(library, section, kind):
-    """W and L limits over the model bins, in um."""
-    bins = model_bins(library, section, kind)
-    limits = {}
-    for key, pick in (("wmin", min), ("wmax", max), ("lmin", min), ("lmax", max)):
-        values = [card[key] for card in bins if isinstance(card.get(key), float)]
-        if len(values) != len(bins):
-            raise SizerError(f"{library} section {section}: a {kind} model card lacks a numeric {key}")
-        limits[key] = pick(values) * 1e6
-    return {"w_min_um": limits["wmin"], "w_max_um": limits["wmax"], "l_min_um": limits["lmin"], "l_max_um": limits["lmax"]}
-
-
-def run(deck, folder, name):
-    try:
-        raw, _ = spice.run(deck, folder, name)
-    except SizerError as error:
-        raise SizerError(f"{folder.name}: {error}") from None
-    return raw
-
-
-# MIM capacitor model
-
-def mim_model(library, cap):
-    """Area capacitance and edge growth of cap_mim_m3_1 at one capacitor corner, from the kit's parameter file.
-
-    The model is C = ca (W + dw) (L + dw). Every section of the kit's library sets corner_factor to 1.
-    """
-    path = Path(library).parent / "continuous" / f"parameters_cap_{cap}.spice"
-    try:
-        text = path.read_text()
-    except OSError as error:
-        raise SizerError(f"{path}: cannot read the MIM capacitor parameters ({error.strerror})") from None
-    found = {name: float(base) + float(step) for name, base, step in MIM_PARAMETER.findall(text)}
-    lacking = [name for name in ("sw_cap_mim_ca", "sw_cap_mim_dw") if name not in found]
-    if lacking:
-        raise SizerError(f"{path}: no {', '.join(lacking)} in the form {{A+corner_factor*B}}")
-    return {"cap": cap, "ca_f_um2": found["sw_cap_mim_ca"], "dw_um": found["sw_cap_mim_dw"] * 1e6}
-
-
 # table assembly
-
-def rounded(value):
-    if isinstance(value, float):
-        return float(f"{value:.7g}")
-    if isinstance(value, dict):
-        return {key: rounded(item) for key, item in value.items()}
-    if isinstance(value, list):
-        return [rounded(item) for item in value]
-    return value
-
 
 def extract(corners="all", output=TABLE, work=Path("build/devices"), params=PARAMS, jobs=2):
     """Run every sweep of the corners named and write the device table."""
@@ -655,13 +401,7 @@ def extract(corners="all", output=TABLE, work=Path("build/devices"), params=PARA
     work = Path(work).resolve()
 
     # read model limits, narrowest over sections
-    limits = {}
-    for kind in (PFET, NFET):
-        found = [size_limits(library, section, kind) for section in sorted({corner.process for corner in selected} | {"tt_mm"})]
-        limits[kind] = {
-            "w_min_um": max(item["w_min_um"] for item in found), "w_max_um": min(item["w_max_um"] for item in found),
-            "l_min_um": max(item["l_min_um"] for item in found), "l_max_um": min(item["l_max_um"] for item in found),
-        }
+    limits = narrowest_limits(library, {corner.process for corner in selected} | {"tt_mm"})
 
     def sweeps(corner):
         raw = run(sweeps_deck(corner, library, sizes["m2"], mr_size), work / corner.name, "sweeps")
@@ -715,49 +455,11 @@ def extract(corners="all", output=TABLE, work=Path("build/devices"), params=PARA
     check(table, output)
 
     # write through a temporary file
-    handle, temporary = tempfile.mkstemp(prefix=output.name, suffix=".tmp", dir=output.parent)
-    try:
-        with os.fdopen(handle, "w") as stream:
-            json.dump(table, stream, indent=2)
-            stream.write("\n")
-        os.chmod(temporary, 0o644)
-        os.replace(temporary, output)
-    except BaseException:
-        Path(temporary).unlink(missing_ok=True)
-        raise
+    write_through(json.dumps(table, indent=2) + "\n", output)
     return table
 
 
 # loader
-
-def number(value, field, source, kind=float):
-    if isinstance(value, bool) or not isinstance(value, (int, float)):
-        raise SizerError(f"{source}: field {field} is not a number")
-    if not math.isfinite(value):
-        raise SizerError(f"{source}: field {field} is not finite")
-    if kind is int and value != int(value):
-        raise SizerError(f"{source}: field {field} is not a whole number")
-    return value
-
-
-def field(mapping, key, path, source):
-    if not isinstance(mapping, dict):
-        raise SizerError(f"{source}: field {path or '(top level)'} is not a table")
-    if key not in mapping:
-        raise SizerError(f"{source}: missing field {path}.{key}" if path else f"{source}: missing field {key}")
-    return mapping[key]
-
-
-def check_entry(entry, keys, path, source):
-    """Check one entry of model names and numbers."""
-    for key in keys:
-        value = field(entry, key, path, source)
-        if key == "model":
-            if not isinstance(value, str):
-                raise SizerError(f"{source}: field {path}.model is not text")
-        else:
-            number(value, f"{path}.{key}", source)
-
 
 def check(table, source):
     """Check a device table against the schema and raise SizerError naming the first bad field."""
@@ -829,22 +531,10 @@ def check(table, source):
     return table
 
 
-
 def load(path):
     """Read and check a device table."""
     path = Path(path)
-    try:
-        text = path.read_text()
-    except FileNotFoundError:
-        raise SizerError(f"{path}: the device table is missing; run pixel-sizer extract") from None
-    except OSError as error:
-        raise SizerError(f"{path}: cannot read the device table ({error.strerror})") from None
-
-    try:
-        table = json.loads(text)
-    except json.JSONDecodeError as error:
-        raise SizerError(f"{path}: garbled JSON ({error})") from None
-    return check(table, path)
+    return check(read_json(path, "device table", "pixel-sizer extract"), path)
 
 
 def device(table, corner_name, kind):

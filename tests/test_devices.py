@@ -8,7 +8,7 @@ from pathlib import Path
 import pytest
 from bench import run_bench
 
-from pixel_sizer import SizerError, cli, devices, spice
+from pixel_sizer import SizerError, cli, devices, kit, spice, sweeps
 from pixel_sizer.constants import EPSILON_0
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -90,7 +90,7 @@ def test_tt_extraction_matches_committed_table(fresh, committed):
 def test_cox_against_oxide_thickness(committed):
     library = spice.kit_library()
     for kind in (devices.PFET, devices.NFET):
-        cards = devices.model_bins(library, "tt", kind)
+        cards = kit.model_bins(library, "tt", kind)
         thickness = {card["toxe"] for card in cards}
         permittivity = {card["epsrox"] for card in cards}
         assert len(thickness) == 1 and len(permittivity) == 1, f"{kind} bins disagree on toxe or epsrox"
@@ -134,7 +134,7 @@ def test_pfet_length_limit(committed):
     limit = committed["devices"][devices.PFET]["l_max_um"]
     print(f"test_devices: pfet_g5v0d10v5 L limit {limit} um")
     assert 20.0 <= limit < 25.0
-    assert devices.size_limits(spice.kit_library(), "tt", devices.PFET) == pytest.approx(
+    assert kit.size_limits(spice.kit_library(), "tt", devices.PFET) == pytest.approx(
         {key: committed["devices"][devices.PFET][key] for key in ("w_min_um", "w_max_um", "l_min_um", "l_max_um")})
 
 
@@ -209,13 +209,13 @@ def test_failed_run_keeps_old_table(tmp_path, monkeypatch):
 def test_oxide_capacitance_needs_a_flat_top():
     area = 100e-12
     print("test_devices: Cox from the top of a gate-capacitance sweep")
-    assert devices.oxide_capacitance([1e-13, 2.9e-13, 2.95e-13], area, "cox") == pytest.approx(2.95e-3)
+    assert sweeps.oxide_capacitance([1e-13, 2.9e-13, 2.95e-13], area, "cox") == pytest.approx(2.95e-3)
     # just inside and just past the 2 % flatness limit
-    devices.oxide_capacitance([1e-13, 0.981 * 3e-13, 3e-13], area, "cox")
+    sweeps.oxide_capacitance([1e-13, 0.981 * 3e-13, 3e-13], area, "cox")
     with pytest.raises(SizerError, match="run cox: the gate capacitance is still changing"):
-        devices.oxide_capacitance([1e-13, 0.979 * 3e-13, 3e-13], area, "cox")
+        sweeps.oxide_capacitance([1e-13, 0.979 * 3e-13, 3e-13], area, "cox")
     with pytest.raises(SizerError, match="still changing"):
-        devices.oxide_capacitance([1e-13, 3e-13, 0.979 * 3e-13], area, "cox")
+        sweeps.oxide_capacitance([1e-13, 3e-13, 0.979 * 3e-13], area, "cox")
 
 
 def test_junction_against_the_model(committed):
@@ -231,7 +231,7 @@ def test_junction_against_the_model(committed):
 
 def test_overlap_against_the_model(committed):
     # the card's cgdo carries a thickness ratio that is 1 at tt, so its leading number is the overlap per metre
-    cards = devices.model_bins(spice.kit_library(), "tt", devices.NFET)
+    cards = kit.model_bins(spice.kit_library(), "tt", devices.NFET)
     width, length = committed["conditions"]["mr_w_um"], committed["conditions"]["mr_l_um"]
     card = next(card for card in cards
                 if card["wmin"] * 1e6 <= width < card["wmax"] * 1e6 and card["lmin"] * 1e6 <= length < card["lmax"] * 1e6)
@@ -328,7 +328,7 @@ def test_mim_model_reads_both_parameters(tmp_path):
     print("test_devices: MIM parameters {A+corner_factor*B} read as A + B")
     library = kit_copy(tmp_path, ".param sw_cap_mim_ca = {2e-15+corner_factor*2.3e-16} + x\n"
                                  ".param sw_cap_mim_dw = {1.5e-07+corner_factor*9.5e-08} + y\n")
-    model = devices.mim_model(library, "high")
+    model = kit.mim_model(library, "high")
     assert model["ca_f_um2"] == pytest.approx(2.23e-15, rel=1e-12)
     assert model["dw_um"] == pytest.approx(0.245, rel=1e-12)
 
@@ -336,10 +336,10 @@ def test_mim_model_reads_both_parameters(tmp_path):
 def test_mim_model_missing_or_garbled_file_fails(tmp_path):
     print("test_devices: a missing MIM parameter file, or one without sw_cap_mim_dw, stops the extraction")
     with pytest.raises(SizerError, match="cannot read the MIM capacitor parameters"):
-        devices.mim_model(tmp_path / "nokit" / "sky130.lib.spice", "high")
+        kit.mim_model(tmp_path / "nokit" / "sky130.lib.spice", "high")
     library = kit_copy(tmp_path, ".param sw_cap_mim_ca = {2e-15+corner_factor*2.3e-16}\n.param sw_cap_mim_dw = 0.15\n")
     with pytest.raises(SizerError, match="no sw_cap_mim_dw"):
-        devices.mim_model(library, "high")
+        kit.mim_model(library, "high")
 
 
 def test_loader_missing_mim_entry(tmp_path, committed):
