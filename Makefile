@@ -12,7 +12,7 @@ SCHEMATICS := $(CELLS:%=netlist/%.spice)
 BENCHES := $(addprefix benches/,reset.spice quiescent.spice rin.spice transfer.spice fpn.spice step.spice)
 LAYOUTS := $(CELLS:%=build/mag/%.mag)
 
-.PHONY: all netlist layout devices predict guard-ring signoff report test clean
+.PHONY: all netlist layout devices lookup predict guard-ring signoff report test clean
 
 all: netlist layout predict
 
@@ -50,6 +50,10 @@ guard-ring: build/mag/conveyor.mag
 # device table from the kit's models at every corner, rerun after a size of MR, M2 or M3 changes
 devices:
 	$(PYTHON) -m pixel_sizer.cli extract --corners all
+
+# size-independent look-up table for the sizer at every corner, rerun after the kit or pixel_sizer/lookup*.py changes
+lookup:
+	$(PYTHON) -m pixel_sizer.cli lookup --corners all --jobs 2
 
 # predicted figures from the parameter file and the device table
 predict: design/predicted.csv

@@ -19,6 +19,14 @@ def extract(arguments):
     print(f"pixel-sizer: wrote {arguments.output}")
 
 
+def lookup(arguments):
+    from . import lookup as table
+
+    table.extract(corners=arguments.corners, output=Path(arguments.output), work=Path(arguments.work),
+                  jobs=arguments.jobs, report=lambda line: print(f"pixel-sizer: {line}", flush=True))
+    print(f"pixel-sizer: wrote {arguments.output}")
+
+
 def predict(arguments):
     from . import devices, predict as prediction, sizing
     from .arguments import output_folder
@@ -80,6 +88,14 @@ def main(argv=None):
     command.add_argument("--params", default="design/params.tcl")
     command.add_argument("--jobs", type=int, default=2, help="ngspice runs at once, each on one thread")
     command.set_defaults(action=extract)
+
+    # size-independent look-up table
+    command = commands.add_parser("lookup", help="extract the size-independent look-up table that the sizer interpolates")
+    command.add_argument("--corners", default="all", help="comma-separated corner names of the specification, or all")
+    command.add_argument("--output", default="data/lookup.json")
+    command.add_argument("--work", default="build/lookup", help="run folders, one for each ngspice run")
+    command.add_argument("--jobs", type=int, default=2, help="ngspice runs at once, each on one thread")
+    command.set_defaults(action=lookup)
 
     # predictions on the parameter file
     command = commands.add_parser("predict", help="predict every figure at each corner from the parameter file")

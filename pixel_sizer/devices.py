@@ -68,8 +68,16 @@ MISMATCH_ROLES = ("m2", "m3", "nfet")
 ROLE_KEYS = ("model", "w_um", "l_um", "vt_v", "avt_v_um")
 BIAS_KEYS = ("vsg_v", "vsd_v", "vsb_v", "i_a", "di_dvt_a_v")
 
-def sweeps_deck(corner, library, m2_size, mr_size):
-    """Every sweep of one corner on one gate sweep, plus the capacitances from one AC point."""
+def bias_tag(index):
+    """Name part of the MR and photodiode devices at the reset bias of that position; the first has none."""
+    return f"r{index}_" if index else ""
+
+
+def sweeps_deck(corner, library, m2_size, mr_size, biases=((RESET_BIAS, DIODE_REVERSE),)):
+    """Every sweep of one corner on one gate sweep, plus the capacitances from one AC point.
+
+    MR and the photodiodes are repeated for each pair of MR reset level and diode reverse bias in biases.
+    """
     vdd = corner.vdd
     lines = deck_lines(f"device sweeps at {corner.name}", library, corner.process, corner.temp_c)
     lines += ["vg g 0 0", f"vdd vdd 0 {vdd:g}"]
@@ -102,32 +110,34 @@ def sweeps_deck(corner, library, m2_size, mr_size):
         lines.append(fet_line(f"cn{index}", "0", f"cn{index}", "0", "0", NFET, *COX_SIZE))
         sources += [f"vcp{index}", f"vcn{index}"]
 
-    # hold MR off at the reset level
-    for index, vg in enumerate(OVERLAP_GATE):
-        lines.append(f"vog{index} og{index} 0 dc {vg:g} ac 1")
-        lines.append(f"vod{index} od{index} 0 {RESET_BIAS:g}")
-        lines.append(f"vos{index} os{index} 0 {RESET_BIAS:g}")
-        lines.append(fet_line(f"ov{index}", f"od{index}", f"og{index}", f"os{index}", "0", NFET, *mr_size))
-        sources.append(f"vod{index}")
+    for position, (reset_v, diode_v) in enumerate(biases):
+        tag = bias_tag(position)
 
-    # leak MR into a pixel at 0 V
-    lines.append(f"vlk lk 0 {RESET_BIAS:g}")
-    lines.append("vls ls 0 0")
-    lines.append(fet_line("lk", "lk", "g", "ls", "0", NFET, *mr_size))
-    sources.append("vls")
+        # hold MR off at the reset level
+        for index, vg in enumerate(OVERLAP_GATE):
+            lines.append(f"vog{tag}{index} og{tag}{index} 0 dc {vg:g} ac 1")
+            lines.append(f"vod{tag}{index} od{tag}{index} 0 {reset_v:g}")
+            lines.append(f"vos{tag}{index} os{tag}{index} 0 {reset_v:g}")
+            lines.append(fet_line(f"ov{tag}{index}", f"od{tag}{index}", f"og{tag}{index}", f"os{tag}{index}", "0", NFET,
+                                  *mr_size))
+            sources.append(f"vod{tag}{index}")
 
-    # bias photodiodes at reset and full scale
-    for index, (width, length) in enumerate(DIODE_SHAPES):
-        for name, bias in ((f"k{index}", DIODE_REVERSE), (f"z{index}", 0.0)):
-            lines.append(f"v{name} {name} 0 dc {bias:g} ac 1")
-            lines.append(f"xd{name} 0 {name} {PREFIX}{DIODE} area={width * length:g} perim={2 * (width + length):g}")
-            sources.append(f"v{name}")
+        # leak MR into a pixel at 0 V
+        lines.append(f"vlk{tag} lk{tag} 0 {reset_v:g}")
+        lines.append(f"vls{tag} ls{tag} 0 0")
+        lines.append(fet_line(f"lk{tag}", f"lk{tag}", "g", f"ls{tag}", "0", NFET, *mr_size))
+        sources.append(f"vls{tag}")
+
+        # bias photodiodes at reset and full scale
+        for index, (width, length) in enumerate(DIODE_SHAPES):
+            for name, bias in ((f"k{tag}{index}", diode_v), (f"z{tag}{index}", 0.0)):
+                lines.append(f"v{name} {name} 0 dc {bias:g} ac 1")
+                lines.append(f"xd{name} 0 {name} {PREFIX}{DIODE} area={width * length:g} perim={2 * (width + length):g}")
+                sources.append(f"v{name}")
 
     lines += save_lines(sources)
     lines += [f".dc vg 0 {vdd:g} {GATE_STEP:g}", f".ac lin 1 {AC_FREQUENCY:g} {AC_FREQUENCY:g}", ".end"]
     return "\n".join(lines) + "\n"
-
-
 
 
 def conveyor_deck(corner, library, p):
@@ -280,6 +290,11 @@ def mismatch_deck(corner, library, m2_size, m3_size, bias):
     return "\n".join(lines) + "\n"
 
 
+def capacitances(small, sources, run):
+    """Capacitance of each source's load from the imaginary part of its current at the AC point."""
+    currents = traces(small, [f"i({source})" for source in sources], run)
+    omega = 2 * math.pi * AC_FREQUENCY
+    return {source: abs(float(np.imag(currents[f"i({source})"][0]))) / omega for source in sources}
 
 
 def analyse_sweeps(raw, corner, m2_size, mr_size, run):
@@ -287,45 +302,59 @@ def analyse_sweeps(raw, corner, m2_size, mr_size, run):
     sweep = plot_of(raw, "dc", run)
     small = plot_of(raw, "ac", run)
     dc = traces(sweep, ["v(g)"] + [f"i(vpd{index})" for index in range(len(PFET_VSD) + 1)]
-                + [f"i(vnbd{index})" for index in range(len(VSB))] + [f"i(vnd{index})" for index in range(len(NFET_VDS))]
-                + [f"i(vk{index})" for index in range(len(DIODE_SHAPES))] + ["i(vls)"], run)
-    ac = traces(small, [f"i(vc{kind}{index})" for kind in "pn" for index in range(len(COX_GATE))]
-                + [f"i(v{name}{index})" for name in "kz" for index in range(len(DIODE_SHAPES))]
-                + [f"i(vod{index})" for index in range(len(OVERLAP_GATE))], run)
+                + [f"i(vnbd{index})" for index in range(len(VSB))] + [f"i(vnd{index})" for index in range(len(NFET_VDS))],
+                run)
+    capacitance = capacitances(small, [f"vc{kind}{index}" for kind in "pn" for index in range(len(COX_GATE))], run)
     gate = dc["v(g)"]
-    omega = 2 * math.pi * AC_FREQUENCY
     cox_area = COX_SIZE[0] * COX_SIZE[1] * 1e-12
-
-    def capacitance(source):
-        return abs(float(np.imag(ac[f"i({source})"][0]))) / omega
 
     # fit the pfet at the pixel's Vsg and Vsd
     vsg = vdd - gate
     vtp = threshold(vsg, dc["i(vpd0)"], VDS_TRIODE, run)
-    cox_p = oxide_capacitance([capacitance(f"vcp{index}") for index in range(len(COX_GATE))], cox_area, run)
+    cox_p = oxide_capacitance([capacitance[f"vcp{index}"] for index in range(len(COX_GATE))], cox_area, run)
     points = fit_columns(vsg, [dc[f"i(vpd{index + 1})"] for index in range(len(PFET_VSD))], PFET_VSD, vdd - VPIX_MAX, vdd)
     mu_p, theta_p, rms_p = fit_mobility(*points, vtp, *m2_size, cox_p, run)
 
     # extract nfet threshold against Vsb
     vt_vsb = [threshold(gate, dc[f"i(vnbd{index})"], VDS_TRIODE, run) for index in range(len(VSB))]
-    cox_n = oxide_capacitance([capacitance(f"vcn{index}") for index in range(len(COX_GATE))], cox_area, run)
+    cox_n = oxide_capacitance([capacitance[f"vcn{index}"] for index in range(len(COX_GATE))], cox_area, run)
     points = fit_columns(gate, [dc[f"i(vnd{index})"] for index in range(len(NFET_VDS))], NFET_VDS, *NFET_VGS)
     mu_n, theta_n, rms_n = fit_mobility(*points, vt_vsb[0], *NFET_SIZE, cox_n, run)
 
+    reset = reset_figures(raw, mr_size, 0, run)
+    return {
+        "process": corner.process,
+        "temp_c": corner.temp_c,
+        PFET: {"vt_v": vtp, "cox_f_m2": cox_p, "mu0_m2_v_s": mu_p, "theta_1_v": theta_p,
+               "fit_w_um": m2_size[0], "fit_l_um": m2_size[1], "fit_rms_pct": rms_p},
+        NFET: {"vt_v": vt_vsb[0], "vt_vsb_v": vt_vsb, "cox_f_m2": cox_n, "mu0_m2_v_s": mu_n, "theta_1_v": theta_n,
+               "fit_w_um": NFET_SIZE[0], "fit_l_um": NFET_SIZE[1], "fit_rms_pct": rms_n, **reset[NFET]},
+        DIODE: reset[DIODE],
+    }
+
+
+def reset_figures(raw, mr_size, position, run):
+    """MR's overlap and leak and the photodiode's dark current and capacitance at one bias of the sweeps deck."""
+    tag = bias_tag(position)
+    dc = traces(plot_of(raw, "dc", run), ["v(g)", f"i(vls{tag})"] + [f"i(vk{tag}{index})" for index in range(len(DIODE_SHAPES))],
+                run)
+    capacitance = capacitances(plot_of(raw, "ac", run), [f"v{name}{tag}{index}" for name in "kz" for index in range(len(DIODE_SHAPES))]
+                               + [f"vod{tag}{index}" for index in range(len(OVERLAP_GATE))], run)
+
     # read MR's overlap and leak
-    overlap = [capacitance(f"vod{index}") / mr_size[0] for index in range(len(OVERLAP_GATE))]
+    overlap = [capacitance[f"vod{tag}{index}"] / mr_size[0] for index in range(len(OVERLAP_GATE))]
     if min(overlap) <= 0:
         raise SizerError(f"run {run}: MR's gate-drain capacitance is not positive")
-    if abs(gate[0]) > 1e-9:
+    if abs(dc["v(g)"][0]) > 1e-9:
         raise SizerError(f"run {run}: the gate sweep does not start at 0 V, so MR's leak is not read off")
-    leak = float(dc["i(vls)"][0])
+    leak = float(dc[f"i(vls{tag})"][0])
 
     # split diode leakage and capacitance
     area = np.array([width * length for width, length in DIODE_SHAPES])
     perimeter = np.array([2 * (width + length) for width, length in DIODE_SHAPES])
-    leakage = np.array([-dc[f"i(vk{index})"][0] for index in range(len(DIODE_SHAPES))])
-    junction = np.array([capacitance(f"vk{index}") for index in range(len(DIODE_SHAPES))])
-    unbiased = np.array([capacitance(f"vz{index}") for index in range(len(DIODE_SHAPES))])
+    leakage = np.array([-dc[f"i(vk{tag}{index})"][0] for index in range(len(DIODE_SHAPES))])
+    junction = np.array([capacitance[f"vk{tag}{index}"] for index in range(len(DIODE_SHAPES))])
+    unbiased = np.array([capacitance[f"vz{tag}{index}"] for index in range(len(DIODE_SHAPES))])
 
     # Solve with a constant column for the gmin leak, because it does not scale with the diode.
     dark_area, dark_perimeter, _ = np.linalg.solve(np.column_stack([area, perimeter, np.ones(len(area))]), leakage)
@@ -335,13 +364,7 @@ def analyse_sweeps(raw, corner, m2_size, mr_size, run):
         raise SizerError(f"run {run}: diode leakage or capacitance per area or perimeter is not positive")
 
     return {
-        "process": corner.process,
-        "temp_c": corner.temp_c,
-        PFET: {"vt_v": vtp, "cox_f_m2": cox_p, "mu0_m2_v_s": mu_p, "theta_1_v": theta_p,
-               "fit_w_um": m2_size[0], "fit_l_um": m2_size[1], "fit_rms_pct": rms_p},
-        NFET: {"vt_v": vt_vsb[0], "vt_vsb_v": vt_vsb, "cox_f_m2": cox_n, "mu0_m2_v_s": mu_n, "theta_1_v": theta_n,
-               "fit_w_um": NFET_SIZE[0], "fit_l_um": NFET_SIZE[1], "fit_rms_pct": rms_n,
-               "cgd_f_um": overlap, "i_off_a": leak},
+        NFET: {"cgd_f_um": overlap, "i_off_a": leak},
         DIODE: {"dark_a_um2": float(dark_area), "dark_a_um": float(dark_perimeter),
                 "cj_f_um2": float(cj_area), "cjsw_f_um": float(cj_perimeter),
                 "cj0_f_um2": float(cj0_area), "cjsw0_f_um": float(cj0_perimeter)},
