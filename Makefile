@@ -19,9 +19,24 @@ SCHEMATICS := $(CELLS:%=$(VIEWS)netlist/%.spice)
 BENCHES := $(addprefix $(VIEWS)benches/,reset.spice quiescent.spice rin.spice transfer.spice fpn.spice step.spice)
 LAYOUTS := $(CELLS:%=$(LAYOUT_OUT)/mag/%.mag)
 
-.PHONY: all netlist layout devices lookup predict guard-ring signoff report test clean
+# Python packages of pyproject.toml, installed again when it or the package changes
+PYTHON_STAMP := build/python.stamp
 
-all: netlist layout predict
+.PHONY: all size netlist layout devices lookup predict guard-ring signoff report test clean
+
+# size the column from its targets, then netlist, draw and predict what was sized
+all: $(PYTHON_STAMP)
+	$(MAKE) size
+	$(MAKE) netlist layout predict
+
+$(PYTHON_STAMP): pyproject.toml $(wildcard pixel_sizer/*.py)
+	mkdir -p build
+	$(PYTHON) -m pip install -q --disable-pip-version-check ".[test]"
+	touch $@
+
+# design/params.tcl from design/targets.toml, the look-up table and the layout's figures; an equal file is left untouched
+size: $(PYTHON_STAMP)
+	$(PYTHON) -m pixel_sizer.cli size
 
 # schematics and testbenches through xschem
 netlist: $(SCHEMATICS) $(BENCHES)
@@ -46,18 +61,18 @@ $(LAYOUT_OUT)/mag/pixel_tile.mag: $(LAYOUT_OUT)/mag/pixel.mag
 guard-ring: $(LAYOUT_OUT)/mag/conveyor.mag
 	$(PYTHON) checks/guard_ring.py $(LAYOUT_OUT)/gds/conveyor.gds
 
-# device table from the kit's models at every corner, rerun after a size of MR, M2 or M3 changes
-devices:
+# device table from the kit's models at every corner at the sizes and biases of design/params.tcl, rerun after any of them changes
+devices: $(PYTHON_STAMP)
 	$(PYTHON) -m pixel_sizer.cli extract --corners all
 
 # size-independent look-up table for the sizer at every corner, rerun after the kit or pixel_sizer/lookup*.py changes
-lookup:
+lookup: $(PYTHON_STAMP)
 	$(PYTHON) -m pixel_sizer.cli lookup --corners all --jobs 2
 
 # predicted figures from the parameter file and the device table
 predict: design/predicted.csv
 
-design/predicted.csv: design/params.tcl design/layout.tcl data/devices.json $(wildcard pixel_sizer/*.py)
+design/predicted.csv: design/params.tcl design/layout.tcl data/devices.json $(PYTHON_STAMP)
 	$(PYTHON) -m pixel_sizer.cli predict
 
 signoff: netlist layout
@@ -67,7 +82,7 @@ signoff: netlist layout
 report: signoff
 	$(PYTHON) -m pixel_sizer.cli worst --output build/report/worst.md
 
-test: netlist layout
+test: $(PYTHON_STAMP) netlist layout
 	$(PYTHON) checks/guard_ring.py build/gds/conveyor.gds
 	$(PYTHON) -m pytest -q tests
 	signoff run signoff/column.toml

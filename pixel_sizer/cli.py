@@ -28,28 +28,48 @@ def lookup(arguments):
 
 
 def predict(arguments):
-    from . import devices, predict as prediction, sizing
+    from . import devices, predict as prediction
     from .arguments import output_folder
     from .params import read_params
-    from .targets import read_targets
 
     output = Path(arguments.output)
     output_folder(output)
     params = read_params(arguments.params, required=prediction.PARAMS_NEEDED)
     table = devices.load(Path(arguments.devices))
-
-    # size M2 for the targets
-    if arguments.targets:
-        targets = read_targets(Path(arguments.targets))
-        length = sizing.m2_length_for(params, table, targets)
-        params = dict(params, m2_l=length, vcol=targets["vcol"], vreset=targets["vreset"])
-        print(f"pixel-sizer: the targets need M2 = {params['m2_w']} x {length:.2f} um at tt")
     rows = prediction.predict(params, table, arguments.corners)
     prediction.write_csv(rows, output)
     for row in rows:
         print(f"pixel-sizer: {row['corner']}: I_fs {row['i_fs_ua']:.3f} uA, G_pix {row['gpix_ua_v']:.3f} uA/V, "
               f"Cpix {row['cpix_ff']:.1f} fF, range {row['range_v']:.4f} V, FPN {row['fpn_pct']:.3f} %")
     print(f"pixel-sizer: wrote {output}")
+
+
+def size(arguments):
+    from . import lookup, paramfile, sizing
+    from .arguments import output_folder
+    from .params import read_layout
+    from .targets import read_targets
+
+    if not arguments.window:
+        output_folder(Path(arguments.output) / paramfile.NAME)
+    targets = read_targets(Path(arguments.targets))
+    table = lookup.load(Path(arguments.lookup))
+    layout = read_layout(Path(arguments.layout))
+    sizer = sizing.Sizer(targets, table, layout, Path(arguments.limits))
+
+    # print the full-scale window and stop
+    if arguments.window:
+        found = sizing.window(sizer)
+        print(f"pixel-sizer: full-scale window at vcol = {targets['vcol']} V: {found.least_ua:.3f} to "
+              f"{found.greatest_ua:.3f} uA at tt")
+        print(f"pixel-sizer: low edge: {found.low_reason}")
+        print(f"pixel-sizer: high edge: {found.high_reason}")
+        return
+
+    design = sizer.size()
+    inputs = (arguments.targets, arguments.lookup, arguments.layout, arguments.limits)
+    path, changed = paramfile.write(paramfile.text(design, inputs, sizing.CONVEYOR), Path(arguments.output))
+    print(f"pixel-sizer: {'wrote' if changed else 'kept, unchanged,'} {path}")
 
 
 def run(arguments):
@@ -102,9 +122,19 @@ def main(argv=None):
     command.add_argument("--corners", default="all")
     command.add_argument("--params", default="design/params.tcl")
     command.add_argument("--devices", default="data/devices.json")
-    command.add_argument("--targets", help="a targets file: M2 is sized for it, and its bias replaces the parameter file's")
     command.add_argument("--output", default="design/predicted.csv")
     command.set_defaults(action=predict)
+
+    # sizes from the targets
+    command = commands.add_parser("size", help="size the pixel from the targets and write the parameter file")
+    command.add_argument("--targets", default="design/targets.toml")
+    command.add_argument("--lookup", default="data/lookup.json")
+    command.add_argument("--layout", default="design/layout.tcl", help="the layout's rule and wiring figures")
+    command.add_argument("--limits", default="signoff/column.limits.toml")
+    command.add_argument("--output", default="design", help="folder of the parameter file params.tcl")
+    command.add_argument("--window", action="store_true",
+                         help="print the full-scale targets that fit at the targets' vcol, and write nothing")
+    command.set_defaults(action=size)
 
     # one deck by hand
     command = commands.add_parser("run", help="run a deck of the project with the kit, a corner and the parameter file")

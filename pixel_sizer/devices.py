@@ -33,10 +33,8 @@ NFET_SIZE = (1.0, 1.0)
 COX_SIZE = (10.0, 10.0)
 COX_GATE = (0.0, 0.3, 0.6, 0.9, 1.2, 1.5, 1.8, 2.1, 2.4, 2.7, 3.0, 3.3)
 AC_FREQUENCY = 1e6
-DIODE_REVERSE = 1.8
 
-# MR held off at the reset level
-RESET_BIAS = 1.8
+# MR held off, and the photodiode reverse-biased, at the parameter file's reset level
 OVERLAP_GATE = (0.0, 0.5, 1.0, 1.5, 2.0, 2.25, 2.5, 2.75, 3.0)
 
 # one square, one strip and one large square, so area and perimeter separate
@@ -50,6 +48,7 @@ NFET_AVT_SIZE = (1.0, 1.0)
 # conveyor operating points: MF at a few currents, the rest at the bias that design/params.tcl sets
 MF_CURRENTS = (0.25e-6, 0.5e-6, 1e-6, 2e-6, 4e-6)
 MF_GATE_CURRENT = 1e-6
+PIXEL_PARAMS = ("vreset", "mr_w", "mr_l", "m2_w", "m2_l", "m3_w", "m3_l")
 CONVEYOR_PARAMS = ("vcol", "cv_ibias", "cv_bias_w", "cv_bias_l", "cv_tail_n", "cv_sink_n", "cv_pair_w", "cv_pair_l",
                    "cv_load_w", "cv_load_l", "cv_drive_w", "cv_drive_l", "cv_mf_w", "cv_mf_l", "cv_std_w",
                    "cv_std_l", "cv_std_n")
@@ -73,7 +72,7 @@ def bias_tag(index):
     return f"r{index}_" if index else ""
 
 
-def sweeps_deck(corner, library, m2_size, mr_size, biases=((RESET_BIAS, DIODE_REVERSE),)):
+def sweeps_deck(corner, library, m2_size, mr_size, biases):
     """Every sweep of one corner on one gate sweep, plus the capacitances from one AC point.
 
     MR and the photodiodes are repeated for each pair of MR reset level and diode reverse bias in biases.
@@ -417,7 +416,8 @@ def extract(corners="all", output=TABLE, work=Path("build/devices"), params=PARA
         raise SizerError(f"the corners use different supplies ({sorted(supplies)}), but the table holds one set of conditions")
     vdd = supplies.pop()
     library = spice.kit_library()
-    values = read_params(params, required=("m2_w", "m2_l", "m3_w", "m3_l", "mr_w", "mr_l") + CONVEYOR_PARAMS)
+    values = read_params(params, required=PIXEL_PARAMS + CONVEYOR_PARAMS)
+    reset = values["vreset"]
     sizes = {"m2": (values["m2_w"], values["m2_l"]), "m3": (values["m3_w"], values["m3_l"]), "nfet": NFET_AVT_SIZE}
     mr_size = (values["mr_w"], values["mr_l"])
     bias = full_scale_bias(vdd, values["vcol"], sizes["m2"], sizes["m3"])
@@ -427,7 +427,7 @@ def extract(corners="all", output=TABLE, work=Path("build/devices"), params=PARA
     limits = narrowest_limits(library, {corner.process for corner in selected} | {"tt_mm"})
 
     def sweeps(corner):
-        raw = run(sweeps_deck(corner, library, sizes["m2"], mr_size), work / corner.name, "sweeps")
+        raw = run(sweeps_deck(corner, library, sizes["m2"], mr_size, ((reset, reset),)), work / corner.name, "sweeps")
         entry = analyse_sweeps(raw, corner, sizes["m2"], mr_size, f"{corner.name}/sweeps")
         raw = run(conveyor_deck(corner, library, values), work / corner.name, "conveyor")
         entry["conveyor"] = analyse_conveyor(raw, corner, values, f"{corner.name}/conveyor")
@@ -461,13 +461,14 @@ def extract(corners="all", output=TABLE, work=Path("build/devices"), params=PARA
             "vsb_v": list(VSB),
             "fit_vsg_v": [round(vdd - VPIX_MAX, 6), vdd],
             "fit_vsd_v": [PFET_VSD[0], PFET_VSD[-1]],
-            "diode_reverse_v": DIODE_REVERSE,
+            "diode_reverse_v": reset,
             "gmin_s": GMIN,
-            "reset_bias_v": RESET_BIAS,
+            "reset_bias_v": reset,
             "overlap_gate_v": list(OVERLAP_GATE),
             "mr_w_um": mr_size[0],
             "mr_l_um": mr_size[1],
             "mf_i_a": list(MF_CURRENTS),
+            "pixel": {name: values[name] for name in PIXEL_PARAMS},
             "conveyor": {name: values[name] for name in CONVEYOR_PARAMS},
         },
         "devices": {kind: {"model": f"{PREFIX}{kind}", **limits[kind]} for kind in (PFET, NFET)},
@@ -499,9 +500,10 @@ def check(table, source):
         else:
             number(value, f"conditions.{key}", source)
 
-    sizes = field(conditions, "conveyor", "conditions", source)
-    for key in CONVEYOR_PARAMS:
-        number(field(sizes, key, "conditions.conveyor", source), f"conditions.conveyor.{key}", source)
+    for group, keys in (("pixel", PIXEL_PARAMS), ("conveyor", CONVEYOR_PARAMS)):
+        sizes = field(conditions, group, "conditions", source)
+        for key in keys:
+            number(field(sizes, key, f"conditions.{group}", source), f"conditions.{group}.{key}", source)
 
     devices = field(table, "devices", "", source)
     for kind in (PFET, NFET):

@@ -375,6 +375,22 @@ def diode(table, corner, reset_v):
     return result
 
 
+_RATIOS = {}
+
+
+def ratio_grid(entry, conditions, widths, lengths):
+    """The sensitivity ratio at each grid point, worked out once for each table entry."""
+    cached = _RATIOS.get(id(entry))
+    if cached is None or cached[0] is not entry:
+        ratios = [[[pixel.sensitivity_ratio(entry["i_a"][row][column][index], entry["di_dvt_a_v"][row][column][index],
+                                            conditions["vsg_v"], entry["vt_v"][row][column], vsd)
+                    for index, vsd in enumerate(conditions["vsd_v"])] for column in range(lengths)]
+                  for row in range(widths)]
+        # the entry is held with its ratios, so its id cannot pass to another table while cached
+        cached = _RATIOS[id(entry)] = (entry, ratios)
+    return cached[1]
+
+
 def mismatch_role(table, kind, w_um, l_um, vsd_v=None):
     """Mean threshold and Avt at one size from tt_mm, and for the pfet at a source-drain voltage the ratio
     of the kit's threshold sensitivity to eq. (2)'s at Vsg = vdd."""
@@ -389,11 +405,8 @@ def mismatch_role(table, kind, w_um, l_um, vsd_v=None):
     if kind != PFET:
         raise SizerError(f"the look-up table holds the current's slope against the threshold for {PFET} only")
 
-    # take the ratio at each grid point, then interpolate it
     drains = conditions["vsd_v"]
-    ratios = [[[pixel.sensitivity_ratio(entry["i_a"][row][column][index], entry["di_dvt_a_v"][row][column][index],
-                                        conditions["vsg_v"], entry["vt_v"][row][column], vsd)
-                for index, vsd in enumerate(drains)] for column in range(len(lengths))] for row in range(len(widths))]
+    ratios = ratio_grid(entry, conditions, len(widths), len(lengths))
     result["ratio"] = float(interpolate(f"{kind} threshold sensitivity ratio", axes + [("Vsd", drains, vsd_v, False)], ratios))
     return result
 

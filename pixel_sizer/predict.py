@@ -153,35 +153,45 @@ def miller_capacitance(p, mim):
     return units + p["c_cc_wire_unit"] * p["cv_cc_n"] * 1e-15
 
 
-def check_conveyor_sizes(p, table):
-    recorded = table["conditions"]["conveyor"]
-    stale = [name for name in devices.CONVEYOR_PARAMS if abs(recorded[name] - p[name]) > 1e-9 * max(1.0, abs(p[name]))]
+def check_sizes(p, table):
+    """Stop when the device table was extracted at other sizes or biases than p holds."""
+    stale = []
+    for group, names in (("pixel", devices.PIXEL_PARAMS), ("conveyor", devices.CONVEYOR_PARAMS)):
+        recorded = table["conditions"][group]
+        stale += [f"{name} {recorded[name]:g} against {p[name]:g}" for name in names
+                  if abs(recorded[name] - p[name]) > 1e-9 * max(1.0, abs(p[name]))]
     if stale:
-        raise SizerError(f"the device table was extracted with other conveyor values ({', '.join(stale)}); "
+        raise SizerError(f"the device table was extracted at other sizes or biases ({', '.join(stale)}); "
                          "run make devices")
 
 
-def corner_figures(p, table, corner):
-    pfet = devices.device(table, corner.name, PFET)
-    nfet = devices.device(table, corner.name, NFET)
-    diode = devices.device(table, corner.name, DIODE)
-    conditions = table["conditions"]
-    temp_k = corner.temp_c + 273.15
+def constant_column(p):
+    """Column line held at vcol, whatever the pixel current."""
+    return lambda vpix: np.full(np.shape(np.atleast_1d(vpix)), p["vcol"], dtype=float)
+
+
+def pixel_figures(p, pfet, nfet, diode, conditions, m2, m3, temp_c, i_leak, column=None):
+    """The pixel's figures at one corner from one set of device entries.
+
+    m2 and m3 hold each device's Avt and its threshold-sensitivity ratio. column gives the column
+    line's voltage at each Vpix, vcol unless given.
+    """
+    temp_k = temp_c + 273.15
     vdd, vreset, vcol = p["vdd"], p["vreset"], p["vcol"]
     vtp = pfet["vt_v"]
+    column = column or constant_column(p)
 
-    # sweep the linearity window through the conveyor
-    stages = table["corners"][corner.name]["conveyor"]
+    # sweep the linearity window
     window = np.linspace(vreset, vreset / 2.0, WINDOW_POINTS)
-    current = column_current(p, pfet, stages, conditions["mf_i_a"], window)
-    i_fs = float(column_current(p, pfet, stages, conditions["mf_i_a"], 0.0)[0])
+    current = full_scale_current(p, pfet, window, vcol=column(window))
+    i_fs = float(full_scale_current(p, pfet, 0.0, vcol=column(0.0))[0])
     slope, offset = np.polyfit(window, current, 1)
     linearity = float(np.max(np.abs(current - (slope * window + offset))) / i_fs * 100.0)
 
     # take G_pix mid-window, at the column voltage there
     middle = 0.75 * vreset
     beta2 = pfet_beta(pfet, p["m2_w"], p["m2_l"], vdd - middle - vtp)
-    gpix = pixel.gpix(beta2, vdd, float(column_voltage(p, pfet, stages, conditions["mf_i_a"], middle)[0]))
+    gpix = pixel.gpix(beta2, vdd, float(column(middle)[0]))
 
     # add up the pixel capacitance
     cpix = pixel_capacitance(p, pfet, diode)
@@ -193,21 +203,17 @@ def corner_figures(p, table, corner):
                             conditions["overlap_gate_v"], nfet["cgd_f_um"], p["c_rst_wire"] * 1e-15)
     integration_range = vreset - loss.total_v
 
-    # add dark current and MR's leak
+    # add dark current
     i_dark = noise.dark_current(p["d1_area"], p["d1_perim"], diode["dark_a_um2"], diode["dark_a_um"])
-    i_leak = mr_leak(p, table, nfet)
 
     # predict FPN from threshold mismatch
-    mismatch = table["mismatch"]
     fpn = pixel.fpn_prediction(
-        pfet_beta(pfet, p["m2_w"], p["m2_l"], vdd - vtp), vdd, vcol, vtp, p["m2_w"], p["m2_l"],
-        mismatch["m2"]["avt_v_um"], beta3=pfet_beta(pfet, p["m3_w"], p["m3_l"], vcol - vtp),
-        w3_um=p["m3_w"], l3_um=p["m3_l"], avt3_v_um=mismatch["m3"]["avt_v_um"],
-        ratio2=mismatch_ratio(table, "m2"), ratio3=mismatch_ratio(table, "m3"),
+        pfet_beta(pfet, p["m2_w"], p["m2_l"], vdd - vtp), vdd, vcol, vtp, p["m2_w"], p["m2_l"], m2["avt_v_um"],
+        beta3=pfet_beta(pfet, p["m3_w"], p["m3_l"], vcol - vtp), w3_um=p["m3_w"], l3_um=p["m3_l"],
+        avt3_v_um=m3["avt_v_um"], ratio2=m2["ratio"], ratio3=m3["ratio"],
     )
 
     return {
-        "corner": corner.name,
         "vtp_v": vtp,
         "reset_margin_v": pixel.reset_margin(vreset, vdd, vtp),
         "i_fs_ua": i_fs * 1e6,
@@ -232,8 +238,25 @@ def corner_figures(p, table, corner):
         "dark_fs_v": noise.dark_signal_v(i_leak, INTEGRATION_TIME_S, cpix_fs),
         "t_int_bound_s": noise.integration_time_bound(cpix, temp_k, i_dark),
         "dr_pixel_db": noise.dynamic_range_db(integration_range, cpix, temp_k, i_dark, INTEGRATION_TIME_S, 0.0),
-        **conveyor_figures(p, table, corner, pfet, float(current[0])),
     }
+
+
+def corner_figures(p, table, corner):
+    pfet = devices.device(table, corner.name, PFET)
+    nfet = devices.device(table, corner.name, NFET)
+    diode = devices.device(table, corner.name, DIODE)
+    conditions = table["conditions"]
+    stages = table["corners"][corner.name]["conveyor"]
+    currents = conditions["mf_i_a"]
+
+    # read the pixel through the conveyor
+    roles = {role: {"avt_v_um": table["mismatch"][role]["avt_v_um"], "ratio": mismatch_ratio(table, role)}
+             for role in ("m2", "m3")}
+    figures = pixel_figures(p, pfet, nfet, diode, conditions, roles["m2"], roles["m3"], corner.temp_c,
+                            mr_leak(p, table, nfet),
+                            column=lambda vpix: column_voltage(p, pfet, stages, currents, vpix))
+    return {"corner": corner.name, **figures,
+            **conveyor_figures(p, table, corner, pfet, figures["i_reset_ua"] * 1e-6)}
 
 
 def predict(params=None, table=None, corners="all", layout=LAYOUT):
@@ -245,7 +268,7 @@ def predict(params=None, table=None, corners="all", layout=LAYOUT):
     if missing:
         raise SizerError(f"parameters lack {', '.join(missing)}")
     table = table if table is not None else devices.load(devices.TABLE)
-    check_conveyor_sizes(p, table)
+    check_sizes(p, table)
     return [corner_figures(p, table, corner) for corner in select(corners)]
 
 

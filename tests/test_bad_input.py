@@ -1,37 +1,21 @@
 """Bad input to pixel-sizer"""
-import csv
 import json
-import re
 from pathlib import Path
 
 import pytest
 
-from pixel_sizer import SizerError, cli, devices, predict, sizing, spice
+from pixel_sizer import SizerError, cli, devices, predict, spice
 from pixel_sizer.params import read_layout, read_params
 from pixel_sizer.devices import PFET
-from pixel_sizer.predict import LAYOUT_NEEDED, PARAMS_NEEDED, full_scale_current
+from pixel_sizer.predict import LAYOUT_NEEDED, PARAMS_NEEDED
 
 ROOT = Path(__file__).resolve().parent.parent
-TARGETS = ROOT / "design/targets.toml"
 
 
 def predict_command(folder, *extra):
     output = folder / "predicted.csv"
     status = cli.main(["predict", "--corners", "tt", "--output", str(output), *extra])
     return status, output
-
-
-def write_targets(folder, **changes):
-    lines = []
-    for line in TARGETS.read_text().splitlines():
-        name = line.split("=")[0].strip()
-        if name in changes:
-            line = f"{name} = {changes.pop(name)}"
-        lines.append(line)
-    assert not changes, f"design/targets.toml has no line for {', '.join(changes)}"
-    path = folder / "targets.toml"
-    path.write_text("\n".join(lines) + "\n")
-    return path
 
 
 def test_predict_writes_a_table(tmp_path):
@@ -126,58 +110,6 @@ def test_prediction_takes_the_wiring_from_its_parameters(tmp_path):
     (doubled,) = predict.predict(params=dict(params, c_cc_wire_unit=2 * wiring["c_cc_wire_unit"]), corners="tt")
     print(f"test_bad_input: Cc {read['cc_pf']:.5f} pF, {doubled['cc_pf']:.5f} pF with the wiring doubled")
     assert doubled["cc_pf"] == pytest.approx(read["cc_pf"] + wiring["c_cc_wire_unit"] * params["cv_cc_n"] * 1e-3)
-
-
-def test_reset_level_above_2v1_writes_nothing(tmp_path, capsys):
-    status, output = predict_command(tmp_path, "--targets", str(write_targets(tmp_path, vreset=2.11)))
-    assert status == 1
-    assert "vreset = 2.11" in capsys.readouterr().err
-    assert not output.exists()
-
-
-def model_edge(bound, vcol):
-    """The full-scale target that needs exactly M2's shortest or longest bin at one Vcol."""
-    params = read_params(required=PARAMS_NEEDED)
-    table = devices.load(devices.TABLE)
-    targets = {"vcol": vcol, "vreset": 1.8, "fullscale_current_ua": 1.0}
-    edge = dict(params, vcol=vcol, m2_l=table["devices"][PFET][bound])
-    current = float(full_scale_current(edge, devices.device(table, "tt", PFET), 0.0)[0]) * 1e6
-    print(f"test_bad_input: {bound} is reached at {current:.3f} uA with Vcol = {vcol} V")
-    return params, table, targets, current
-
-
-def test_target_just_past_the_longest_model():
-    params, table, targets, edge = model_edge("l_max_um", 2.8)
-    with pytest.raises(SizerError, match="fullscale_current_ua .* above the model"):
-        sizing.m2_length_for(params, table, dict(targets, fullscale_current_ua=edge * 0.99))
-    assert sizing.m2_length_for(params, table, dict(targets, fullscale_current_ua=edge * 1.01)) < 20.2
-
-
-def test_target_past_the_shortest_model():
-    params, table, targets, edge = model_edge("l_min_um", 3.1)
-    with pytest.raises(SizerError, match="fullscale_current_ua .* below the model"):
-        sizing.m2_length_for(params, table, dict(targets, fullscale_current_ua=edge * 1.01))
-    assert sizing.m2_length_for(params, table, dict(targets, fullscale_current_ua=edge * 0.99)) > 0.5
-
-
-def test_sized_prediction_lands_on_the_target(tmp_path, capsys):
-    for target in (0.8, 1.6):
-        status, output = predict_command(tmp_path, "--targets", str(write_targets(tmp_path, fullscale_current_ua=target)))
-        printed = capsys.readouterr().out
-        assert status == 0
-        length = float(re.search(r"M2 = \S+ x (\S+) um", printed).group(1))
-        rows = list(csv.DictReader(line for line in output.read_text().splitlines() if not line.startswith("#")))
-        current = float(rows[0]["i_fs_ua"])
-        print(f"test_bad_input: target {target} uA: M2 length {length:.2f} um, predicted {current:.4f} uA")
-        assert current == pytest.approx(target, rel=0.05)
-
-
-def test_target_outside_the_model_stops_the_command(tmp_path, capsys):
-    # 0.5 uA at Vcol = 2.8 V needs M2 longer than any model bin
-    status, output = predict_command(tmp_path, "--targets", str(write_targets(tmp_path, fullscale_current_ua=0.5, vcol=2.8)))
-    assert status == 1
-    assert "fullscale_current_ua" in capsys.readouterr().err
-    assert not output.exists()
 
 
 def test_ngspice_failure_names_the_run(tmp_path):

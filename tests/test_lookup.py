@@ -169,9 +169,11 @@ def test_gmid_nfet_saturation_against_ngspice(committed, tmp_path):
     assert predicted == pytest.approx(simulated, rel=0.05)
 
 
-def test_pixel_figures_at_1v8_against_device_table(committed, device_table):
+def test_pixel_figures_at_the_reset_level_against_device_table(committed, device_table):
+    # the device table holds MR and the photodiode at the parameter file's reset level, between grid points
     reset = device_table["conditions"]["reset_bias_v"]
-    assert reset == device_table["conditions"]["diode_reverse_v"] == 1.8
+    assert reset == device_table["conditions"]["diode_reverse_v"]
+    assert reset not in committed["conditions"]["reset_v"]
     assert committed["conditions"]["vsb_v"] == device_table["conditions"]["vsb_v"]
     assert committed["conditions"]["overlap_gate_v"] == device_table["conditions"]["overlap_gate_v"]
     nfet, old = lookup.nfet_pixel(committed, "tt", reset), devices.device(device_table, "tt", NFET)

@@ -177,12 +177,13 @@ def test_input_resistance(conveyor_measured, predicted):
     assert predicted["rin_ratio"] == pytest.approx(conveyor_measured["ratio"], rel=TOLERANCE)
 
 
-def test_stale_conveyor_table_stops(params):
-    # a conveyor size that differs from the one the table was extracted at
-    changed = dict(params, cv_mf_w=params["cv_mf_w"] / 2.0)
-    with pytest.raises(SizerError, match=r"other conveyor values \(cv_mf_w\); run make devices"):
+@pytest.mark.parametrize("name", devices.PIXEL_PARAMS + devices.CONVEYOR_PARAMS)
+def test_stale_table_stops(params, name):
+    # one size or bias that differs from the one the table was extracted at
+    changed = dict(params, **{name: params[name] * 0.999})
+    with pytest.raises(SizerError, match=rf"other sizes or biases \({name} \S+ against \S+\); run make devices"):
         predict.predict(params=changed, corners="tt")
-    print("test_prediction: a conveyor size unlike the device table's stops the prediction")
+    print(f"test_prediction: {name} 0.1 % off the device table's stops the prediction")
 
 
 @pytest.fixture(scope="module")

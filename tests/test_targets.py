@@ -3,57 +3,69 @@ import pytest
 
 from pixel_sizer import SizerError
 from pixel_sizer.corners import read_corners, select
-from pixel_sizer.targets import RANGES, read_targets
+from pixel_sizer.targets import GOALS, RANGES, read_targets
 
 GOOD = {
     "fullscale_current_ua": 1.0,
     "vcol": 3.0,
-    "vreset": 1.8,
     "integration_range_v": 1.6,
     "c_col_pf": 1.0,
+    "pitch_um": 15.0,
 }
 
 
-def write(folder, values):
+def write(folder, values, goals=None):
     path = folder / "targets.toml"
-    path.write_text("".join(f"{key} = {value!r}\n" for key, value in values.items()))
+    text = "".join(f"{key} = {value!r}\n" for key, value in values.items())
+    if goals is not None:
+        text += "[goals]\n" + "".join(f"{key} = {value!r}\n" for key, value in goals.items())
+    path.write_text(text)
     return path
 
 
 def test_good_targets_read(tmp_path):
-    assert read_targets(write(tmp_path, GOOD)) == GOOD
+    assert read_targets(write(tmp_path, GOOD)) == dict(GOOD, goals={})
+    assert read_targets(write(tmp_path, GOOD, {"fpn_pct": 0.5}))["goals"] == {"fpn_pct": 0.5}
 
 
 @pytest.mark.parametrize("field", sorted(RANGES))
 def test_each_field_just_past_its_limits(tmp_path, field):
     least, greatest = RANGES[field]
     for value in (least * 0.995, greatest * 1.005):
-        values = dict(GOOD, **{field: value})
-        if field == "integration_range_v":
-            values["vreset"] = 2.1
         print(f"test_targets: {field} = {value}")
         with pytest.raises(SizerError, match=field):
-            read_targets(write(tmp_path, values))
+            read_targets(write(tmp_path, dict(GOOD, **{field: value})))
 
 
 @pytest.mark.parametrize("field", sorted(RANGES))
 def test_each_field_at_its_limits(tmp_path, field):
     for value in RANGES[field]:
-        values = dict(GOOD, **{field: value})
-        if field == "integration_range_v":
-            values["vreset"] = 2.1
-        values["integration_range_v"] = min(values["integration_range_v"], values["vreset"])
-        assert read_targets(write(tmp_path, values))[field] == value
+        assert read_targets(write(tmp_path, dict(GOOD, **{field: value})))[field] == value
 
 
-def test_reset_level_just_above_2v1(tmp_path):
-    with pytest.raises(SizerError, match="vreset = 2.11"):
-        read_targets(write(tmp_path, dict(GOOD, vreset=2.11)))
+@pytest.mark.parametrize("goal", sorted(GOALS))
+def test_goal_only_tightens_its_row(tmp_path, goal):
+    row, greatest = GOALS[goal]
+    assert read_targets(write(tmp_path, GOOD, {goal: greatest}))["goals"][goal] == greatest
+    for value in (greatest * 1.005, 0.0):
+        print(f"test_targets: goal {goal} = {value} against the {row} row's {greatest}")
+        with pytest.raises(SizerError, match=f"goal {goal}"):
+            read_targets(write(tmp_path, GOOD, {goal: value}))
 
 
-def test_range_above_reset_level(tmp_path):
-    with pytest.raises(SizerError, match="integration_range_v"):
-        read_targets(write(tmp_path, dict(GOOD, vreset=1.7, integration_range_v=1.75)))
+def test_unknown_or_garbled_goal(tmp_path):
+    with pytest.raises(SizerError, match="unknown goal settle_us"):
+        read_targets(write(tmp_path, GOOD, {"settle_us": 1.0}))
+    with pytest.raises(SizerError, match="goals.fpn_pct is not a number"):
+        read_targets(write(tmp_path, GOOD, {"fpn_pct": "0.5"}))
+    with pytest.raises(SizerError, match=r"\[goals\] is not a table"):
+        read_targets(write(tmp_path, dict(GOOD, goals=0.5)))
+
+
+def test_reset_level_is_the_sizer_s(tmp_path):
+    # the sizer chooses the reset level, so a targets file that sets it is refused
+    with pytest.raises(SizerError, match="unknown field vreset"):
+        read_targets(write(tmp_path, dict(GOOD, vreset=1.8)))
 
 
 def test_missing_file(tmp_path):
