@@ -4,7 +4,8 @@ Design review findings
 The column plan was reviewed before any design work by reviewers who had only
 the requirements and the plan. A second round (R17 to R30) reviewed the pixel,
 the tile and the equation engine as built, together with the conveyor part of
-the plan. Each finding below was fixed in the plan, and no requirement or limit
+the plan. A third round (R31 to R39) reviewed the plan of the sizing tool, the
+column offset and the views. Each finding below was fixed in the plan, and no requirement or limit
 was eased. These tables track the test or run that covers each finding in the
 project. A finding marked open is not covered yet, and the step of the plan
 that will cover it is named.
@@ -307,9 +308,10 @@ Second round: minor findings
        the old one.
      - minor
      - The predictions use the sized parameters.
-     - tests/test_bad_input.py::test_sized_prediction_lands_on_the_target
-       holds the predicted full-scale current within 5 % of 0.8 and 1.6 uA
-       targets.
+     - ``predict --targets`` was removed when ``pixel-sizer size`` took over
+       sizing. The sizer writes the whole parameter file, and predict reads
+       only that file (tests/test_sizing.py::test_committed_params_equal_a_fresh_sizing
+       and test_sized_pixel_meets_its_targets).
    * - R27
      - MR leaks 2.3 pA into a discharged pixel at tt 27 C and 121 pA at
        ff 85 C.
@@ -343,3 +345,95 @@ Second round: minor findings
      - pixel_sizer.pixel.saturation_charge and conversion_gain_v, with
        tests/test_pixel_model.py::test_conversion_gain_in_volts_and_saturation_charge_hand,
        and columns of design/predicted.csv. The datasheet is plan step 8.
+
+Third round: sizing tool, column offset and views
+--------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R31
+     - The conveyor's input offset sets a column-to-column FPN about ten
+       times the pixel FPN, and no row measured it.
+     - serious
+     - A stretch row, column_fpn (sigma/mean of one pixel's full-scale
+       current through its own conveyor, at most 0.015).
+     - The fpn testbench measures it (0.036 on the sign-off of the sized
+       design). Open: signoff/pending row stretch:column_fpn until the
+       op-amp sizing step sizes the pair and the load for it.
+   * - R32
+     - Unit counts chosen by the sizer never reached the schematic, the
+       candidate netlists or the wiring figures.
+     - serious
+     - Every unit count comes from the parameter file, netlist.sh and the
+       generators take the parameter file, and design/layout.tcl holds the
+       Miller wiring per MIM unit.
+     - tests/test_netlist.py::test_conveyor_unit_counts_match_params and
+       test_candidate_parameter_file,
+       tests/test_prediction.py::test_cc_wire_matches_the_extracted_conveyor
+       and test_cc_wire_per_unit_holds_at_another_count. LVS of a
+       candidate with two MIM units passes (Sizing guide and README,
+       section Design flow).
+   * - R33
+     - The 33 ms dark signal in step 2 refused every target.
+     - serious
+     - Step 2 counts the dark signal of the row's own 1 us window only.
+     - tests/test_sizing.py::test_sized_pixel_meets_its_targets sizes the
+       default targets (vreset 1.618 V).
+   * - R34
+     - Step 3 ignored the strip's length budget and the shared M2 and M3
+       width.
+     - serious
+     - design/layout.tcl carries the budget and the equal-width rule, and
+       step 3 sizes both widths together and refuses a strip that does not
+       fit.
+     - tests/test_sizing.py::test_m2_past_the_strip,
+       test_fpn_goal_past_the_widest_m2_the_strip_holds and
+       test_fpn_goal_widens_the_readout_to_the_least_area;
+       tests/test_layout_params.py::test_strip_past_its_length_budget_stops.
+   * - R35
+     - The first sizing step depended on parts that land later, and read
+       the op-amp sizes back from the parameter file.
+     - serious
+     - Settling waits on pending, and the conveyor's values are a fixed
+       table in pixel_sizer/sizing.py.
+     - tests/test_sizing.py::test_committed_params_equal_a_fresh_sizing.
+       Open: the feedback_narrowed fault is the next sizing step.
+   * - R36
+     - The look-up and the re-extracted predictions could not agree within
+       5 %.
+     - serious
+     - The look-up table holds dI/dVt against size and bias, tolerances
+       are set per row, and each margin is measured on the look-up table's
+       own prediction.
+     - tests/test_sizing.py::test_lookup_estimate_against_the_device_table_at_tt
+       and test_margins_cover_the_measured_departures;
+       tests/test_lookup.py::test_mismatch_at_m2_against_device_table.
+   * - R37
+     - The full-scale window was stated without the margins.
+     - minor
+     - The window comes from the margins table, and ``pixel-sizer size
+       --window`` prints it.
+     - tests/test_sizing.py::test_window_against_a_hand_calculation and
+       test_full_scale_target_just_inside_and_past_the_window.
+   * - R38
+     - A generated parameter file inside the make graph would erase fault
+       patches, and the staleness check covered the conveyor only.
+     - minor
+     - ``make size`` is phony and outside the netlist and layout graph, and
+       the staleness check covers every size and bias.
+     - The m2_length_halved fault in ``signoff run``, and
+       tests/test_prediction.py::test_stale_table_stops for each size and
+       bias.
+   * - R39
+     - The speed claim did not say what is timed.
+     - minor
+     - A fixed, named grid, run outside CI, and a benchmark that reports
+       the search alone and the whole sizing.
+     - Open: the benchmark comes with the conveyor sizing steps.

@@ -122,12 +122,32 @@ def test_committed_table_layout(committed):
 
 # second simulations
 
-@pytest.mark.parametrize("w_um, l_um", [(0.42, 7.0), (0.6, 2.5)])
-def test_triode_off_grid_against_ngspice(committed, tmp_path, w_um, l_um):
-    vsg, vsd = 3.3, 0.28
-    lines = [f"vdd vdd 0 {vsg:g}", "vg g 0 0", f"vd d 0 {vsg - vsd:g}", "vm d dm 0",
-             fet_line("m", "dm", "g", "vdd", "vdd", PFET, w_um, l_um)]
-    simulated = abs(operating_point(tmp_path, "triode", lines, ["i(vm)"])["i(vm)"])
+TRIODE_POINTS = ((0.42, 7.0), (0.6, 2.5))
+TRIODE_BIAS = (3.3, 0.28)
+GMID_POINT = (2.0, 1.25, 1.2)
+
+
+@pytest.fixture(scope="module")
+def second_simulation(committed, tmp_path_factory):
+    """One operating point at tt of the off-grid pfets in triode and an nfet in saturation, so the kit loads once."""
+    vsg, vsd = TRIODE_BIAS
+    lines = [f"vdd vdd 0 {vsg:g}", "vg g 0 0", f"vd d 0 {vsg - vsd:g}"]
+    saves = []
+    for index, (w_um, l_um) in enumerate(TRIODE_POINTS):
+        lines += [f"vm{index} d dm{index} 0", fet_line(f"m{index}", f"dm{index}", "g", "vdd", "vdd", PFET, w_um, l_um)]
+        saves.append(f"i(vm{index})")
+    length, vgs, vds = GMID_POINT
+    width = committed["conditions"]["gmid"]["W"]
+    lines += [f"vng ng 0 {vgs:g}", f"vnd nd 0 {vds:g}", fet_line("n", "nd", "ng", "0", "0", NFET, width, length)]
+    saves += ["i(vnd)", probe("n", NFET, "gm")]
+    return operating_point(tmp_path_factory.mktemp("second"), "second", lines, saves)
+
+
+@pytest.mark.parametrize("index", range(len(TRIODE_POINTS)), ids=[f"{w}x{l}" for w, l in TRIODE_POINTS])
+def test_triode_off_grid_against_ngspice(committed, second_simulation, index):
+    w_um, l_um = TRIODE_POINTS[index]
+    vsg, vsd = TRIODE_BIAS
+    simulated = abs(second_simulation[f"i(vm{index})"])
     predicted = triode_current(lookup.triode(committed, "tt", PFET, w_um, l_um), w_um, l_um, vsg, vsd)
     print(f"test_lookup: pfet {w_um} x {l_um} um at Vsg {vsg} V, Vsd {vsd} V: {predicted * 1e6:.4f} uA from the table, "
           f"{simulated * 1e6:.4f} uA from ngspice")
@@ -156,12 +176,9 @@ def test_mismatch_at_m2_against_device_table(committed, device_table):
     assert new["ratio"] == pytest.approx(ratio, rel=0.10)
 
 
-def test_gmid_nfet_saturation_against_ngspice(committed, tmp_path):
-    length, vgs, vds = 2.0, 1.25, 1.2
-    width = committed["conditions"]["gmid"]["W"]
-    lines = [f"vg g 0 {vgs:g}", f"vd d 0 {vds:g}", fet_line("n", "d", "g", "0", "0", NFET, width, length)]
-    point = operating_point(tmp_path, "gmid", lines, ["i(vd)", probe("n", NFET, "gm")])
-    simulated = point[probe("n", NFET, "gm")] / abs(point["i(vd)"])
+def test_gmid_nfet_saturation_against_ngspice(committed, second_simulation):
+    length, vgs, vds = GMID_POINT
+    simulated = second_simulation[probe("n", NFET, "gm")] / abs(second_simulation["i(vnd)"])
     predicted = (lookup.gmid(committed, "tt", NFET, "GM", length, vgs, vds)
                  / lookup.gmid(committed, "tt", NFET, "ID", length, vgs, vds))
     print(f"test_lookup: nfet gm/ID at L {length} um, VGS {vgs} V, VDS {vds} V: {predicted:.3f} per V from the table, "

@@ -1,6 +1,6 @@
 # rim-pixel-sizer
 
-rim-pixel-sizer holds the column of a current-mode event-driven imager on sky130A: a 4x4 tile of linear current-mode pixels, each a photodiode read by a pMOS transistor in triode, and the column current conveyor (CCII+) that holds the column line at a fixed voltage and copies the pixel current. Every device is a 3.3 V thick-oxide device (nfet_g5v0d10v5, pfet_g5v0d10v5, diode_pw2nd_05v5). The design follows "Linear Current-Mode Active Pixel Sensor" (IEEE Journal of Solid-State Circuits, November 2007). A Python sizing tool, `pixel-sizer`, will choose the sizes; until it does, design/params.tcl holds a first cut from the hand calculations in Pixel design and Conveyor design (sections Hand calculation).
+rim-pixel-sizer holds the column of a current-mode event-driven imager on sky130A: a 4x4 tile of linear current-mode pixels, each a photodiode read by a pMOS transistor in triode, and the column current conveyor (CCII+) that holds the column line at a fixed voltage and copies the pixel current. Every device is a 3.3 V thick-oxide device (nfet_g5v0d10v5, pfet_g5v0d10v5, diode_pw2nd_05v5). The design follows "Linear Current-Mode Active Pixel Sensor" (IEEE Journal of Solid-State Circuits, November 2007). A Python sizing tool, `pixel-sizer`, sizes the pixel from the targets in design/targets.toml and writes design/params.tcl (Sizing guide). The conveyor's values in that file are still the hand calculation's first cut (Conveyor design, section Hand calculation), carried from a fixed table in the tool until it sizes the conveyor too.
 
 ## Set-up
 
@@ -8,10 +8,10 @@ You need two commands on a fresh machine:
 
 | Command | What it does |
 |---|---|
-| `make` | netlists the schematics and testbenches with xschem, generates the Magic layouts of the default design into build/, and writes design/predicted.csv from the committed device table; each step prints the file it writes |
-| `make test` | builds the same, runs pytest, then runs `signoff run signoff/column.toml` on what it has just built |
+| `make` | sizes the default design from design/targets.toml into design/params.tcl, netlists the schematics and testbenches with xschem, generates the Magic layouts into build/, and writes design/predicted.csv from the committed device table; each step prints the file it writes |
+| `make test` | netlists and draws the committed design, runs pytest, then runs `signoff run signoff/column.toml` on what it has just built |
 
-Both need `PDK_ROOT` set to the folder that holds the sky130A kit, and stop with a message that names it when it is not set. `.ci/run` installs the apt and pip packages first (`python3 -m pip install ".[test]"`) and then calls `make test`. It works with an empty HOME.
+Both need `PDK_ROOT` set to the folder that holds the sky130A kit, and stop with a message that names it when it is not set. Both install the Python package with its pinned dependencies first (`python3 -m pip install ".[test]"`), and again whenever pyproject.toml or a module of pixel_sizer changes, through the stamp file build/python.stamp. `.ci/run` installs the apt packages and then calls `make test`. It works with an empty HOME.
 
 ## Tools
 
@@ -34,12 +34,14 @@ Every simulation uses the kit's combined model set, `libs.tech/combined/sky130.l
 
 | Step | Command | Reads | Writes |
 |---|---|---|---|
+| size | `make size` | design/targets.toml, data/lookup.json, design/layout.tcl, signoff/column.limits.toml | design/params.tcl |
 | netlist | `make netlist` | xschem/*.sch, design/params.tcl, design/layout.tcl | netlist/*.spice, benches/*.spice |
 | layout | `make layout` | layout/*.tcl, design/params.tcl, design/layout.tcl | build/mag/*.mag, build/gds/*.gds |
 | candidate | `make netlist layout PARAMS=FILE OUT=DIR` | xschem/*.sch, layout/*.tcl, FILE, design/layout.tcl | DIR/netlist/, DIR/benches/, DIR/mag/, DIR/gds/ |
 | guard ring | `make guard-ring` | build/gds/conveyor.gds | nothing; prints the ring it found or the fault |
 | predict | `make predict` | design/params.tcl, design/layout.tcl, data/devices.json | design/predicted.csv |
 | device table | `make devices` | the PDK, design/params.tcl | data/devices.json |
+| look-up table | `make lookup` | the PDK | data/lookup.json |
 | sign-off | `make signoff` | all of the above | build/signoff/column/ |
 | worst-corner report | `make report` | build/signoff/column/spec/values.csv, design/predicted.csv, signoff/column.limits.toml | build/report/worst.md |
 | test | `make test` | everything | pytest, then `signoff run`, then the worst-corner report |
@@ -48,7 +50,9 @@ Every size and unit count is set in design/params.tcl and read from there by the
 
 To netlist and draw a candidate parameter file without touching the committed views, give make the file and an output folder (`make netlist layout PARAMS=build/size/params.tcl OUT=build/size`). `scripts/netlist.sh` takes the parameter file as its third argument and names it in each netlist's header, and the layout generators read it from PARAMS and their output folder from OUT in the environment, because Magic's batch mode passes a script no arguments. Without PARAMS and OUT, make writes the committed netlists and build/ as before. You judge a candidate with the project's own configuration by pointing its folders at the candidate, for example `signoff run signoff/column.toml --only lvs -D layouts=build/size -D netlists=build/size/netlist -D benches=build/size/benches --out build/size/signoff`.
 
-data/devices.json is generated and committed, and `make` only reads it. Rebuild it with `make devices` after you change the size of MR, M2 or M3, a conveyor value other than the Miller capacitor, or the value of vcol in design/params.tcl (`pixel-sizer predict` stops when the table's conveyor values differ from the parameter file's), after a change to pixel_sizer/devices.py, or when the kit changes, and commit the result. tests/test_devices.py extracts tt again on every run and fails when the committed table no longer matches.
+`make size` is phony and stays outside the netlist and layout graph, so a rebuild never re-sizes a parameter file that a fault has patched. Sizing, its targets and its refusals are described in Sizing guide.
+
+data/devices.json is generated and committed, and `make` only reads it. It is extracted at the sizes and biases of design/params.tcl, so rebuild it with `make devices` after every sizing that changes MR, M2, M3, vreset, vcol or a conveyor value other than the Miller capacitor (`pixel-sizer predict` stops and names each one that differs), after a change to pixel_sizer/devices.py, or when the kit changes, and commit the result. data/lookup.json, the size-independent table that the sizer interpolates, is rebuilt with `make lookup` after a change to pixel_sizer/lookup.py or the kit. tests/test_devices.py and tests/test_lookup.py extract tt again on every run and fail when the committed table no longer matches.
 
 ## Running a deck by hand
 
@@ -74,12 +78,14 @@ data/devices.json is generated and committed, and `make` only reads it. Rebuild 
 
 ## Sizing tool
 
-`pixel-sizer` is the Python package pixel_sizer, installed by `python3 -m pip install ".[test]"`. Run it from the project's root, because every default path is relative to the current folder.
+`pixel-sizer` is the Python package pixel_sizer, installed by `make` or `python3 -m pip install ".[test]"`. Run it from the project's root, because every default path is relative to the current folder.
 
 | Command | What it does |
 |---|---|
+| `pixel-sizer size` (or `make size`) | sizes MR, vreset, M2, M3 and the photodiode from design/targets.toml with data/lookup.json and design/layout.tcl, prints each step, and writes the whole design/params.tcl (`--output DIR` writes DIR/params.tcl instead); `--window` prints the full-scale targets that fit at the targets' vcol and writes nothing |
+| `pixel-sizer lookup` (or `make lookup`) | runs ngspice at all 11 corners and from tt_mm, `--jobs` runs at once on one thread each, and writes data/lookup.json: current per width, gm, gmb, gds and gate capacitance against Vgs at four Vds over lengths from 0.5 to 20.2 um, the pfet's triode fit against W and L, VtN against Vsb, MR and the photodiode against the reset level, and Avt and dI/dVt against size and bias |
 | `pixel-sizer extract` (or `make devices`) | runs ngspice through spicelib at all 11 corners and writes data/devices.json: VtP and VtN, VtN against source-bulk voltage, mobility with its degradation term at M2's own bias, Cox, MR's overlap capacitance and its leak into a discharged pixel, the photodiode's dark current and junction capacitance, each model's W and L limits, from tt_mm the Avt of M2 and M3 at their own sizes with the slope of each one's current against its threshold at its full-scale bias, and each stage of the conveyor biased apart (mirror currents, gm and gds, MF at 0.25 to 4 uA) |
-| `pixel-sizer predict` (or `make predict`) | reads design/params.tcl and data/devices.json and writes design/predicted.csv, one row of predicted figures for each corner, the column's transfer through the conveyor, the conveyor's quiescent current, input resistance and step overshoot among them; with `--targets design/targets.toml` it sizes M2's length for the full-scale target at tt and predicts with that length |
+| `pixel-sizer predict` (or `make predict`) | reads design/params.tcl and data/devices.json and writes design/predicted.csv, one row of predicted figures for each corner, the column's transfer through the conveyor, the conveyor's quiescent current, input resistance and step overshoot among them |
 | `pixel-sizer run DECK` | runs one deck by hand (see above) |
 | `pixel-sizer worst` (or `make report` after a sign-off) | reads signoff's spec/values.csv, design/predicted.csv and the specification, and prints for each measured row its worst point (the least value of a min row, the greatest of a max row, the one nearest either limit of a two-limit row) with the prediction there, the limit, the margin and the prediction error in %; a corner in one table and not the other is reported as missing, never as met; `--output FILE` also writes the table |
 
@@ -87,19 +93,21 @@ Bad input stops each command with a message that names the field, corner, folder
 
 ## Results
 
-The pixel is 15.000 x 15.000 um with a fill factor of 76.2 % (a 13.06 x 13.13 um photodiode), and the 4x4 tile is 60 x 60 um. The conveyor is 15.000 x 88.745 um, set by its 2 pF Miller capacitor. In `signoff run signoff/column.toml`, drc, lvs and pex pass for pixel, pixel_tile and conveyor, every binding row of the specification is met at all 11 corners on the extracted cells, and the six planted faults are caught. The worst corners are:
+The sized pixel has M2 = 0.42 x 8.37 um, M3 = 0.42 x 0.5 um, MR = 0.42 x 0.5 um and a reset level of 1.618 V (Sizing guide). It is 15.000 x 15.000 um with a fill factor of 76.2 % (a 13.06 x 13.13 um photodiode), and the 4x4 tile is 60 x 60 um. The conveyor is 15.000 x 88.745 um, set by its 2 pF Miller capacitor. In `signoff run signoff/column.toml` on the sized design (the clean-clone CI run of commit cc33168 below), drc, lvs and pex pass for pixel, pixel_tile and conveyor, every binding row of the specification is met at all 11 corners on the extracted cells, and the six planted faults are caught. The worst corners, beside those of the first cut (M2 L = 8 um, reset level 1.8 V, the sign-off of commit 4f94662), are:
 
-| Row | Worst | Where | Limit |
-|---|---|---|---|
-| linearity | 0.980 % | sf -20 C | at most 3 % |
-| integration_range | 1.7828 V | sf 85 C | at least 1.6 V |
-| fullscale_current | 0.780 and 1.362 uA | ss 85 C and ff -20 C | 0.5 to 2 uA |
-| conveyor_iq | 3.064 uA | ff 85 C | at most 5 uA |
-| rin_ratio | 2.64e-4 | ff 85 C | at most 0.25 |
-| fpn | 0.331 % sigma over 40 samples | tt | at most 1.5 % |
-| stability | 4.46 % with 1 pF, none with 10 fF | sf -20 C | at most 10 % |
+| Row | Sized design | First cut | Where (sized) | Limit |
+|---|---|---|---|---|
+| linearity | 0.777 % | 0.980 % | sf -20 C | at most 3 % |
+| integration_range | 1.6013 V | 1.7828 V | sf 85 C | at least 1.6 V |
+| fullscale_current | 0.748 and 1.306 uA | 0.780 and 1.362 uA | ss 85 C and ff -20 C | 0.5 to 2 uA |
+| conveyor_iq | 3.064 uA | 3.064 uA | ff 85 C | at most 5 uA |
+| rin_ratio | 2.51e-4 | 2.64e-4 | ff 85 C | at most 0.25 |
+| fpn | 0.305 % sigma over 40 samples | 0.331 % | tt | at most 1.5 % |
+| stability | 3.05 % with 1 pF, none with 10 fF | 4.46 % | sf -20 C | at most 10 % |
 
-The run ends `SIGNOFF PASS`. signoff/pending still lists the stretch rows (settling, temporal noise, dynamic range), the views, the feedback_narrowed fault and the studies that are not built, so no release is cut. Pixel design and Conveyor design give the hand calculations, the layouts, the results by corner and the worst-corner report beside the tool's predictions.
+The sizer puts the integration range on its limit on purpose: the reset level is the least that leaves 1.6 V after the predicted reset loss with its 12.3 % margin, and the measurement lands 1.3 mV above the limit. The lower reset level raises the least pixel current, the current at the reset level, so MF is biased harder and the overshoot falls, and the linearity window moves to a lower Vpix, where it bends less. The stretch row column_fpn reads 0.036 against 0.015 (signoff/pending).
+
+The run ends `SIGNOFF PASS`. signoff/pending still lists the stretch rows (settling, temporal noise, dynamic range, column FPN), the views, the feedback_narrowed fault, the conveyor sizing and the studies that are not built, so no release is cut. Pixel design and Conveyor design give the hand calculations of the first cut, the layouts, the results by corner and the worst-corner report beside the tool's predictions.
 
 ## Faults
 
@@ -107,7 +115,7 @@ Each planted fault is a patch in tests/faults/ that `signoff run` applies to a c
 
 | Fault | Patch | Must fail |
 |---|---|---|
-| m2_length_halved | M2's length is halved in design/params.tcl, and the netlists and layouts are rebuilt | spec:fullscale_current |
+| m2_length_halved | M2's length is cut from 8.37 to 4.18 um in design/params.tcl, and the netlists and layouts are rebuilt | spec:fullscale_current |
 | vpix_vreset_short | a met1 bar across MR joins PIX to VRESET | lvs |
 | select_open | SELB[2] is cut between columns 1 and 2 of the tile | lvs |
 | diode_well_spacing | the photodiode moves 0.15 um toward the n-well | drc |
@@ -120,18 +128,20 @@ CI must finish within 60 minutes on a 2-core machine, which is 120 core-minutes.
 
 | Step | Command | Wall time on 2 cores (s) | Core-minutes | Budget (core-minutes) |
 |---|---|---|---|---|
-| apt packages | `apt-get install make patch rsync` | 3.8 | 0.13 | 10, with pip |
-| Python packages | `python3 -m pip install ".[test]"` | 5.9 | 0.20 | |
-| netlists, layouts and predictions | `make -B netlist layout predict` | 5.9 | 0.20 | 5, with the guard-ring check |
-| guard-ring check | `python3 checks/guard_ring.py build/gds/conveyor.gds` | 0.4 | 0.01 | |
-| pytest, with device extraction at tt and the fpn row's 40 samples on the schematic | `python3 -m pytest -q tests` | 168.5 | 5.62 | 15 |
-| sign-off with 6 faults | `signoff run signoff/column.toml` | 246.4 | 8.21 | 60 |
-| worst-corner report | `python3 -m pixel_sizer.cli worst --output build/report/worst.md` | 0.6 | 0.02 | |
-| whole CI | `bash .ci/run` on a clean clone, empty HOME | 416.1 | 13.87 | 120 |
+| apt packages | `apt-get install make patch rsync` | 2.7 | 0.09 | 10, with pip |
+| Python packages, through build/python.stamp | `make build/python.stamp` | 9.9 | 0.33 | |
+| netlists, layouts and predictions | `make -B netlist layout predict` (-B also reinstalls the package, because predict depends on the stamp) | 13.8 | 0.46 | 5, with the guard-ring check |
+| guard-ring check | `python3 checks/guard_ring.py build/gds/conveyor.gds` | 0.3 | 0.01 | |
+| pytest, with device and look-up extraction at tt, the sizer's tests and the fpn row's 40 samples on the schematic | `python3 -m pytest -q tests` | 447.3 | 14.91 | 15 |
+| sign-off with 6 faults | `signoff run signoff/column.toml` | 446.5 | 14.88 | 60 |
+| worst-corner report | `python3 -m pixel_sizer.cli worst --output build/report/worst.md` | 1.0 | 0.03 | |
+| whole CI | `bash .ci/run` on a clean clone, empty HOME | 943.4 | 31.45 | 120 |
 
-These times come from one run on a clean clone of commit 14bea17 with a copy of the shared folder beside it, the whole CI first and then each step again in the same clone. The Python packages were already installed on that machine, so pip only checked them, and a first install on a fresh machine, which downloads them (klayout and pandas among them), takes longer. pytest grew from 107 to 169 s with the transfer and step testbenches at tt and the 40 fpn samples that the FPN prediction test draws through `signoff sim --schematic`. The sign-off grew from 74 to 246 s with the three new testbenches at every corner and the m2_length_halved fault, which rebuilds the netlists and layouts and runs the fullscale_current row again.
+These times come from one run on a clean clone of commit cc33168 with a copy of the shared folder beside it, the whole CI first and then each step again in the same clone. The Python packages were already installed on that machine, so pip only checked them. On a fresh virtual environment with no packages, `make` on the same commit downloaded and installed them through the stamp and then sized, netlisted, drew and predicted in 62.5 s on 2 cores.
 
-The new testbenches were also timed alone on the extracted cells, each with `signoff sim signoff/column.toml BENCH` in the same clone:
+pytest takes 447 s alone and 492 s inside the whole CI, just under and just over its 15 core-minutes. The look-up table's tt extraction (119 s) and the device table's (62 s) are its largest parts. Since that run, the three operating points that tests/test_lookup.py checks against ngspice share one run, which saved about 18 s in a run on the same machine. The sign-off grew from 246 to 447 s between the runs on commits 14bea17 and cc33168. On 4 cores the spec group of the first cut (commit 4f94662) took 82 s and that of the sized design 95 s, so most of that growth is the measurement on 2 cores rather than the sizing.
+
+The testbenches were timed alone on the extracted cells of commit 14bea17, each with `signoff sim signoff/column.toml BENCH`:
 
 | Testbench | Runs | Wall time on 2 cores (s) | Core-minutes |
 |---|---|---|---|
@@ -139,13 +149,21 @@ The new testbenches were also timed alone on the extracted cells, each with `sig
 | step | 11 corners at 10 fF and 1 pF, 10 us each | 14.1 | 0.47 |
 | fpn | 40 mismatch samples at tt, three operating points each | 9.5 | 0.32 |
 
-Three figures of the sizing tool were measured on the same machine and are not part of CI. Device extraction (`pixel-sizer extract`) takes 68.9 s on 2 cores at all 11 corners (2.3 core-minutes) and 37.3 s at tt only (1.2 core-minutes), and the all-corner run reproduces the committed data/devices.json byte for byte. One evaluation of every predicted figure at all 11 corners (`pixel_sizer.predict.predict`) takes 310 ms, most of it in the step responses.
+The sizing tool's own commands were timed on the same machine and are not part of CI:
+
+| Command | Wall time on 2 cores (s) | Core-minutes |
+|---|---|---|
+| `pixel-sizer size` (or `make size`), the default targets, two passes of steps 2 to 5 | 5.0 | 0.17 |
+| `pixel-sizer lookup --corners all --jobs 2` (or `make lookup`), 11 corners and tt_mm | 402.3 | 13.4 |
+| `pixel-sizer lookup --corners tt --jobs 2`, as the test runs it | 112.4 | 3.7 |
+
+Both look-up runs reproduce the committed data/lookup.json, the all-corner run byte for byte and the tt run in every tt and tt_mm entry. Device extraction (`pixel-sizer extract`) took 68.9 s on 2 cores at all 11 corners and 37.3 s at tt only on commit 14bea17. One evaluation of every predicted figure at all 11 corners (`pixel_sizer.predict.predict`) takes 310 ms, most of it in the step responses.
 
 ## Repository
 
 | Folder | Content |
 |---|---|
-| design/ | parameter file, targets, predictions and hand-calculation decks |
+| design/ | parameter file (written by the sizer), targets, layout figures, predictions and hand-calculation decks |
 | xschem/ | schematics, symbols and testbench schematics |
 | netlist/, benches/ | xschem output, committed |
 | layout/ | Magic Tcl generators |
@@ -154,5 +172,5 @@ Three figures of the sizing tool were measured on the same machine and are not p
 | signoff/ | column.toml, column.limits.toml (a locked copy of the specification) and pending |
 | tests/ | pytest, tests/cases/ for the project's own inputs, tests/fixtures/ for files from elsewhere, tests/faults/ for planted patches |
 | pixel_sizer/ | the sizing tool |
-| data/ | device table extracted from the kit, generated |
-| doc/ | pixel and conveyor design notes, equations of the sizing tool and design review table |
+| data/ | device table and look-up table extracted from the kit, generated |
+| doc/ | pixel and conveyor design notes, the sizing guide, equations of the sizing tool and design review table |

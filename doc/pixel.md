@@ -5,17 +5,17 @@ The pixel is the linear current-mode pixel of "Linear Current-Mode Active Pixel 
 | Device | Model | Terminals (d g s b) | W (um) | L (um) |
 |---|---|---|---|---|
 | MR | nfet_g5v0d10v5 | PIX RST VRESET GND | 0.42 | 0.5 |
-| M2 | pfet_g5v0d10v5 | A PIX VDD VDD | 0.42 | 8.0 |
+| M2 | pfet_g5v0d10v5 | A PIX VDD VDD | 0.42 | 8.37 |
 | M3 | pfet_g5v0d10v5 | COL SELB A VDD | 0.42 | 0.5 |
 | D1 | diode_pw2nd_05v5 | GND PIX | see below | |
 
 | Bias | Value |
 |---|---|
 | VDD | 3.3 V |
-| VRESET | 1.8 V |
+| VRESET | 1.618 V |
 | Vcol (vcol, the conveyor's VREF) | 3.0 V |
 
-These values are a first cut from the hand calculation below, set in design/params.tcl until the sizing tool writes that file. The photodiode size is set by the layout pitch (see Layout).
+`pixel-sizer size` chooses these values from design/targets.toml and writes them to design/params.tcl (Sizing guide). The hand calculation below and the results by corner in the sections that follow were made on the first cut, which had M2 = 0.42 x 8.0 um and VRESET = 1.8 V. The sized pixel's worst corners are in the README, section Results. The photodiode size is set by the layout pitch (see Layout).
 
 ## Hand calculation
 

@@ -1,0 +1,136 @@
+# Sizing guide
+
+`pixel-sizer size` sizes the pixel from a handful of targets and writes the whole parameter file, design/params.tcl, which the schematics, the layout generators, the testbenches and the predictions read. It chooses MR, the reset level, M2 and M3 and the photodiode. The conveyor's values are carried unchanged from a fixed table in pixel_sizer/sizing.py (the hand calculation of Conveyor design) until the sizer sizes the conveyor too, and they are never read back from design/params.tcl.
+
+The sizer never runs ngspice. It interpolates a size-independent look-up table, data/lookup.json, and predicts each figure at every corner of the specification with the same equations as `pixel-sizer predict`. Once the sizes are chosen, you re-extract the fixed-size device table at those sizes and judge the result with `signoff run`.
+
+## Sizing a column
+
+| Step | Command | Writes |
+|---|---|---|
+| size | `make size` (or `pixel-sizer size`) | design/params.tcl |
+| device table at the new sizes | `make devices` | data/devices.json |
+| netlists, layouts, predictions | `make netlist layout predict` | netlist/, benches/, build/mag/, build/gds/, design/predicted.csv |
+| sign-off | `signoff run signoff/column.toml` | build/signoff/column/ |
+| worst corners | `pixel-sizer worst` | the worst point of each row beside its prediction |
+
+`make` alone runs the sizer and then netlists, draws and predicts the default design. The sizer leaves an unchanged parameter file untouched, so a second `make` rebuilds nothing. `pixel-sizer predict` stops and names every size or bias of design/params.tcl that differs from the one data/devices.json was extracted at (MR, M2, M3, vreset, vcol and the conveyor's values), so run `make devices` after every sizing that changes one of them and commit both files.
+
+To try targets without touching the committed design, give the sizer another targets file and an output folder, then netlist and draw the candidate from its own parameter file:
+
+```
+mkdir -p build/size
+pixel-sizer size --targets my_targets.toml --output build/size
+make netlist layout PARAMS=build/size/params.tcl OUT=build/size
+```
+
+The candidate's predictions need a device table at its sizes. `pixel-sizer extract --params build/size/params.tcl --output build/size/devices.json` writes one, and `pixel-sizer predict --params build/size/params.tcl --devices build/size/devices.json --output build/size/predicted.csv` predicts from it.
+
+## Targets
+
+design/targets.toml holds the targets of the requirements, the pitch and optional goals. A value outside its range, an unknown name or a missing one stops the sizer and names the field.
+
+| Target | Default | Range | Meaning |
+|---|---|---|---|
+| fullscale_current_ua | 1.0 | 0.5 to 2.0 | pixel current at Vpix = 0 V at tt 27 C, uA |
+| vcol | 3.0 | 2.8 to 3.1 | column voltage that the conveyor holds at VREF, V |
+| integration_range_v | 1.6 | 1.6 to 2.1 | integration range below the reset level, V |
+| c_col_pf | 1.0 | 0.01 to 1.0 | column-line capacitance, pF (the conveyor sizing will use it) |
+| pitch_um | 15.0 | 5.0 to 15.0 | pixel pitch in both directions, um |
+
+A goal in the `[goals]` table tightens its own row and never loosens it. The sizer takes the tighter of the goal and the specification's limit, less the row's margin.
+
+| Goal | Row |
+|---|---|
+| fpn_pct | fpn |
+| linearity_pct | linearity |
+
+The reset level is the sizer's choice, not a target.
+
+## Procedure
+
+Each row is sized at its worst predicted corner to its limit less a margin. The margin is the largest departure of the look-up table's prediction from a sign-off measurement of that row at any corner, plus 5 points, and each entry of the margins table (MARGINS in pixel_sizer/sizing.py) names the run that measured it.
+
+| Step | Chooses | How |
+|---|---|---|
+| 1 | MR | the kit's least W and L, because charge injection, overlap feedthrough and leakage all grow with its size |
+| 2 | vreset | the least level, on a 1 mV grid, that leaves the integration range below it after the reset loss and the dark signal of the row's own 1 us window at the worst corner, with the margin on that loss; refused above 2.1 V or where MR cannot pass it (RST at VDD less VtN at Vsb = vreset) |
+| 3 | M2 and M3 width, M2 length | M2's length from the full-scale target at tt with M3 in series (a root search on the exact transfer); the least width that meets the FPN target at the worst corner, with Avt and dI/dVt at the device's own size; the strip's length budget must hold M2 and M3 |
+| 4 | M3 length | the shortest device, because a longer M3 only adds drop; its predicted linearity must meet the target |
+| 5 | D1 | the largest rectangle that the pitch leaves beside the strip, on a 5 nm grid |
+
+Steps 2 to 5 repeat until the sizes settle, because the pixel capacitance ties them together (two passes for the default targets). Widths and lengths are snapped to the 10 nm grid that the layout generators accept. The sizer then checks that every corner's full-scale current lies inside 0.5 to 2 uA with the margin, and that M2 stays in triode at the reset level at every corner.
+
+Each step prints its choice and the figure that set it. `make size` on commit cc33168 prints, for the default targets:
+
+```
+pixel-sizer: step 1: MR = 0.42 x 0.5 um, the kit minimum
+pixel-sizer: pass 1
+pixel-sizer: step 2: vreset = 1.618 V: the 1.6 V range plus the reset loss and 1 us of dark signal, 15.79 mV at sf_hot, with a 12.3 % margin
+pixel-sizer: step 3: M2 and M3 W = 0.42 um, M2 L = 8.37 um: 1.000 uA at tt for the 1.0 uA target; FPN 0.393 % at sf_cold against 1.221 %; strip 8.87 of 11.255 um
+pixel-sizer: step 4: M3 L = 0.50 um, the shortest: linearity 0.545 % at sf_cold against 1.986 %
+pixel-sizer: step 5: D1 = 13.060 x 13.130 um: C_pix 150.3 fF, 1.066 uV per electron, saturation 1507 ke, kT/C 166 uV rms, dark current 360.9 fA at tt, dark saturation 2.05 ms at the hot corners
+pixel-sizer: pass 2
+pixel-sizer: step 2: vreset = 1.618 V: the 1.6 V range plus the reset loss and 1 us of dark signal, 15.73 mV at sf_hot, with a 12.3 % margin
+pixel-sizer: step 3: M2 and M3 W = 0.42 um, M2 L = 8.37 um: 1.000 uA at tt for the 1.0 uA target; FPN 0.393 % at sf_cold against 1.221 %; strip 8.87 of 11.255 um
+pixel-sizer: step 4: M3 L = 0.50 um, the shortest: linearity 0.545 % at sf_cold against 1.986 %
+pixel-sizer: step 5: D1 = 13.060 x 13.130 um: C_pix 150.3 fF, 1.066 uV per electron, saturation 1507 ke, kT/C 166 uV rms, dark current 360.9 fA at tt, dark saturation 2.05 ms at the hot corners
+pixel-sizer: kept, unchanged, design/params.tcl
+```
+
+### Margins
+
+The margins were measured on the sign-off of the first-cut design (commit 4f94662, SIGNOFF PASS), whose parameter file and spec/values.csv are kept in tests/fixtures/sizing/. tests/test_sizing.py recomputes each departure from those files and checks the table against it.
+
+| Row | Largest departure | Where | Margin |
+|---|---|---|---|
+| fullscale_current | 1.93 % | ss -20 C | 6.93 % of the limit |
+| integration_range | 7.33 % of the reset loss | sf 85 C | 12.33 % of the reset loss |
+| fpn | 13.59 % | tt, sigma of 40 samples | 18.59 % of the limit |
+| linearity | 28.81 % | ss -20 C | 33.81 % of the limit |
+
+The linearity departure is large because the look-up prediction holds the column line at vcol, while the testbench's column line moves with the pixel current through the conveyor's input resistance. The same departures on the sign-off of the sized design (a clean clone of commit cc33168, SIGNOFF PASS) are 1.91 %, 11.06 %, 20.41 % and 31.65 %. The FPN estimate there reads 20 % above the measurement, on the safe side. The next sizing step checks candidates in ngspice and rescales a margin that a measurement exceeds.
+
+## Full-scale window
+
+A full-scale target at tt meets the 0.5 to 2 uA row at every corner only inside a window, because the corners spread the current from about 0.75 to 1.33 times its tt value. At low targets the strip's length budget also bounds it, because M2 must grow longer. `pixel-sizer size --window` prints the window for the targets' vcol and writes nothing. On commit cc33168 with the default targets, and with vcol changed in a copy of design/targets.toml for the table:
+
+```
+pixel-sizer: full-scale window at vcol = 3.0 V: 0.789 to 1.416 uA at tt
+pixel-sizer: low edge: the strip's length budget: M2 = 0.42 x 10.76 um beside M3's 0.5 um at pitch_um = 15.0
+pixel-sizer: high edge: ff_cold reaches 1.861 uA, the row's 2 uA less its 6.9 % margin
+```
+
+| vcol (V) | Window at tt (uA) | Low edge |
+|---|---|---|
+| 2.8 | 1.257 to 1.405 | strip |
+| 2.9 | 1.029 to 1.406 | strip |
+| 3.0 | 0.789 to 1.416 | strip |
+| 3.1 | 0.711 to 1.436 | ss 85 C |
+
+The high edge is ff -20 C at every vcol. A target outside the window stops the sizer with the corner or the strip that it misses.
+
+## Refusals
+
+The sizer stops with a message and leaves design/params.tcl as it was when:
+
+- a target is outside its range, unknown or missing, or the targets file or the look-up table is missing or garbled;
+- the full-scale target puts a corner outside 0.5 to 2 uA with the margin (the message names the corner and points at `--window`);
+- M2 does not fit the strip's length budget, or the widest M2 that fits misses the FPN goal (the message names the pitch and the target);
+- the integration range needs a reset level above 2.1 V, or one that MR cannot pass at some corner;
+- the specification names a corner that the look-up table does not hold.
+
+## Look-up table
+
+data/lookup.json is written by `make lookup` (`pixel-sizer lookup --corners all`) and committed. It holds, for pfet_g5v0d10v5 and nfet_g5v0d10v5 at each of the 11 corners:
+
+| Part | Grid |
+|---|---|
+| ID, GM, GMB, GDS and CGG per um of width, magnitudes, indexed [L][VGS][VDS] as in the gm/ID starter kit | W = 4 um, L from 0.5 to 20.2 um (11 points), VGS 0 to 3.3 V in 0.1 V steps, VDS 0.05, 0.3, 0.8 and 1.65 V, Vsb = 0 |
+| pfet triode fit (VtP, mu0, theta, Cox) as the device table fits M2 | W 0.42 to 1.5 um, L 0.5 to 20.2 um |
+| VtN against Vsb, MR's overlap capacitance and leak, the photodiode's dark current and junction capacitance | reset level 1.4 to 2.2 V |
+| from tt_mm, mean threshold and Avt; for the pfet also the current and dI/dVt | pfet W 0.42 to 1.5 um and L 0.5 to 20 um, Vsd 0.01 to 0.4 V; nfet W 0.42 to 4 um, L 0.5 to 8 um |
+
+An accessor asked for a point outside its grid stops and names the quantity and the range. The triode fit is interpolated in 1 / (mu0 Cox) and theta / (mu0 Cox), in which the predicted current is linear. Rebuild the table after the kit or pixel_sizer/lookup.py changes. tests/test_lookup.py extracts tt again on every run and compares it with the committed table.
+
+At the sized design, the look-up prediction at tt agrees with the one from the re-extracted device table within 5 % for currents, capacitances and voltages, 17 % for FPN and 0.05 points for linearity (tests/test_sizing.py).
