@@ -1,17 +1,15 @@
 """Device table extraction"""
 import json
 import math
-from concurrent.futures import FIRST_EXCEPTION, ThreadPoolExecutor, wait
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
 
 from . import SizerError, spice
-from .arguments import output_folder
-from .corners import select
 from .kit import DIODE, NFET, PFET, PREFIX, mim_model, narrowest_limits
 from .params import PARAMS, read_params
-from .sweeps import (GMIN, check_entry, deck_lines, fet_line, field, fit_columns, fit_mobility, number,
+from .sweeps import (GMIN, check_entry, deck_lines, extraction, first_failure, fet_line, field, fit_columns, fit_mobility, number,
                      oxide_capacitance, plot_of, probe, read_json, rounded, run, save_lines, threshold, traces,
                      write_through)
 
@@ -405,17 +403,7 @@ def analyse_mismatch(raw, corner, sizes, bias, run):
 
 def extract(corners="all", output=TABLE, work=Path("build/devices"), params=PARAMS, jobs=2):
     """Run every sweep of the corners named and write the device table."""
-    if jobs < 1:
-        raise SizerError(f"jobs must be at least 1, not {jobs}")
-    output = Path(output)
-    output_folder(output)
-    selected = select(corners)
-    reference = select(["tt"])[0]
-    supplies = {corner.vdd for corner in selected + [reference]}
-    if len(supplies) != 1:
-        raise SizerError(f"the corners use different supplies ({sorted(supplies)}), but the table holds one set of conditions")
-    vdd = supplies.pop()
-    library = spice.kit_library()
+    output, selected, reference, vdd, library = extraction(corners, output, jobs)
     values = read_params(params, required=PIXEL_PARAMS + CONVEYOR_PARAMS)
     reset = values["vreset"]
     sizes = {"m2": (values["m2_w"], values["m2_l"]), "m3": (values["m3_w"], values["m3_l"]), "nfet": NFET_AVT_SIZE}
@@ -442,15 +430,7 @@ def extract(corners="all", output=TABLE, work=Path("build/devices"), params=PARA
     with ThreadPoolExecutor(max_workers=jobs) as pool:
         spread = pool.submit(mismatch)
         tables = {corner.name: pool.submit(sweeps, corner) for corner in selected}
-        done, pending = wait([spread, *tables.values()], return_when=FIRST_EXCEPTION)
-        for future in done:
-            if future.exception() is not None:
-                for other in pending:
-                    other.cancel()
-                error = future.exception()
-                if isinstance(error, SizerError):
-                    raise error
-                raise SizerError(f"device extraction: {error}") from error
+        first_failure([spread, *tables.values()], "device extraction")
 
     table = {
         "generator": GENERATOR,

@@ -3,7 +3,7 @@ import json
 import math
 import threading
 import time
-from concurrent.futures import FIRST_EXCEPTION, ThreadPoolExecutor, wait
+from concurrent.futures import ThreadPoolExecutor
 from functools import partial
 from pathlib import Path
 
@@ -11,15 +11,14 @@ import numpy as np
 from scipy.interpolate import RegularGridInterpolator
 
 from . import SizerError, devices, pixel, spice
-from .arguments import checked, output_folder
-from .corners import select
+from .arguments import checked
 from .devices import GATE_STEP, OVERLAP_GATE, PFET_VSD, VDS_TRIODE, VPIX_MAX, VSB
 from .kit import DIODE, NFET, PFET, PREFIX, narrowest_limits
 from .lookup_decks import (DIODE_KEYS, DIODE_UNBIASED, GMID_L, GMID_NAMES, GMID_VDS, GMID_VGS_STEP, GMID_W, KINDS,
                            MISMATCH_GATE, MISMATCH_GRID, MISMATCH_VSD, RESET_V, SWEEPS_PFET, TRIODE_KEYS,
                            TRIODE_L, TRIODE_W, analyse_gmid, analyse_mismatch, analyse_pixel, analyse_triode, gmid_deck,
                            grid, mismatch_deck, mismatch_decks, triode_deck)
-from .sweeps import GMIN, field, number, read_json, rounded, write_through
+from .sweeps import GMIN, extraction, field, first_failure, number, read_json, rounded, write_through
 
 TABLE = Path("data/lookup.json")
 GENERATOR = "pixel_sizer.lookup, generated file, do not edit"
@@ -62,17 +61,7 @@ def conditions(vdd, mr_size):
 
 def extract(corners="all", output=TABLE, work=Path("build/lookup"), jobs=2, report=print):
     """Run every sweep of the corners named and write the look-up table."""
-    if jobs < 1:
-        raise SizerError(f"jobs must be at least 1, not {jobs}")
-    output = Path(output)
-    output_folder(output)
-    selected = select(corners)
-    reference = select(["tt"])[0]
-    supplies = {corner.vdd for corner in selected + [reference]}
-    if len(supplies) != 1:
-        raise SizerError(f"the corners use different supplies ({sorted(supplies)}), but the table holds one set of conditions")
-    vdd = supplies.pop()
-    library = spice.kit_library()
+    output, selected, reference, vdd, library = extraction(corners, output, jobs)
     work = Path(work).resolve()
 
     # read model limits, narrowest over sections
@@ -117,15 +106,7 @@ def extract(corners="all", output=TABLE, work=Path("build/lookup"), jobs=2, repo
     # start the longest run first
     with ThreadPoolExecutor(max_workers=jobs) as pool:
         futures = {label: pool.submit(execute, label, deck, analyse) for label, deck, _, analyse in runs}
-        done, pending = wait(futures.values(), return_when=FIRST_EXCEPTION)
-        for future in done:
-            if future.exception() is not None:
-                for other in pending:
-                    other.cancel()
-                error = future.exception()
-                if isinstance(error, SizerError):
-                    raise error
-                raise SizerError(f"look-up extraction: {error}") from error
+        first_failure(futures.values(), "look-up extraction")
     results = {label: future.result() for label, future in futures.items()}
 
     table = {

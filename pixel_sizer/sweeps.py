@@ -3,12 +3,15 @@ import json
 import math
 import os
 import tempfile
+from concurrent.futures import FIRST_EXCEPTION, wait
 from pathlib import Path
 
 import numpy as np
 from scipy.optimize import least_squares
 
 from . import SizerError, spice
+from .arguments import output_folder
+from .corners import select
 from .kit import PREFIX
 
 GMIN = 1e-18
@@ -127,6 +130,35 @@ def rounded(value, digits=7):
     if isinstance(value, list):
         return [rounded(item, digits) for item in value]
     return value
+
+
+def extraction(corners, output, jobs):
+    """Check an extraction's arguments: the output path, the corners with tt beside them, their one supply and the kit."""
+    if jobs < 1:
+        raise SizerError(f"jobs must be at least 1, not {jobs}")
+    output = Path(output)
+    output_folder(output)
+    selected = select(corners)
+    reference = select(["tt"])[0]
+    supplies = {corner.vdd for corner in selected + [reference]}
+    if len(supplies) != 1:
+        raise SizerError(f"the corners use different supplies ({sorted(supplies)}), but the table holds one set of conditions")
+    return output, selected, reference, supplies.pop(), spice.kit_library()
+
+
+def first_failure(futures, what):
+    """Wait for the runs, and when any fails cancel those not started and raise the error of the first failed
+    one in the order given, so the run named does not hang on which thread finished first."""
+    futures = list(futures)
+    done, pending = wait(futures, return_when=FIRST_EXCEPTION)
+    for future in futures:
+        if future in done and future.exception() is not None:
+            for other in pending:
+                other.cancel()
+            error = future.exception()
+            if isinstance(error, SizerError):
+                raise error
+            raise SizerError(f"{what}: {error}") from error
 
 
 def write_through(text, output):

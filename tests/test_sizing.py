@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from pixel_sizer import SizerError, cli, lookup, predict, sizing
+from pixel_sizer import cli, lookup, predict, sizing
 from pixel_sizer.corners import select
 from pixel_sizer.params import read_layout, read_params
 from pixel_sizer.targets import RANGES, read_targets
