@@ -64,6 +64,12 @@ def mf_conductances(stages, currents, i_pix):
     return gm_f, g_x
 
 
+def input_resistance_at(stages, currents, i_pix):
+    """r_col at one pixel current, the loop closed around MF."""
+    gm_f, g_x = mf_conductances(stages, currents, i_pix)
+    return conveyor.input_resistance(gm_f, loop_gain(stages), g_x)
+
+
 def column_current(p, device, stages, currents, vpix):
     """Pixel current read through the conveyor, the column line raised by the current times r_col."""
     return full_scale_current(p, device, vpix, vcol=column_voltage(p, device, stages, currents, vpix))
@@ -71,11 +77,7 @@ def column_current(p, device, stages, currents, vpix):
 
 def column_voltage(p, device, stages, currents, vpix):
     """X at each Vpix: vcol plus the pixel current times r_col at that current."""
-    a0 = loop_gain(stages)
-    drops = []
-    for value in full_scale_current(p, device, vpix):
-        gm_f, g_x = mf_conductances(stages, currents, value)
-        drops.append(value * conveyor.input_resistance(gm_f, a0, g_x))
+    drops = [value * input_resistance_at(stages, currents, value) for value in full_scale_current(p, device, vpix)]
     return p["vcol"] + np.asarray(drops)
 
 

@@ -473,3 +473,13 @@ def measured_departures(values, params, table, limits=LIMITS):
                 worst = (departure, line.where)
         departures[row] = worst
     return departures
+
+
+def conveyor_values(sections=CONVEYOR):
+    return {name: value for _, pairs in sections for name, value in pairs}
+
+
+def sized_params(targets, table, layout, limits=LIMITS, report=print):
+    """Every value the sizer would write for these targets, with the layout's figures, sized in-process."""
+    design = Sizer(targets, table, layout, limits, report=report).size()
+    return {**layout, **design.params(), **conveyor_values()}

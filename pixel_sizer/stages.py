@@ -1,0 +1,159 @@
+"""Conveyor stages from the look-up table"""
+import numpy as np
+
+from . import SizerError, lookup
+from .devices import MF_CURRENTS, MF_GATE_CURRENT
+from .kit import NFET, PFET
+
+# a diode settles in a few passes, because its Vds follows its own Vgs
+DIODE_PASSES = 8
+QUANTITIES = ("ID", "GM", "GMB", "GDS")
+
+_SLICES = {}
+
+
+class Slice:
+    """One device's gm/ID arrays at one corner and one length of the table's grid, on log scales."""
+
+    def __init__(self, table, corner, kind, l_um):
+        grids = table["conditions"]["gmid"]
+        if l_um not in grids["L"]:
+            raise SizerError(f"{kind} at L = {l_um:g} um: the conveyor's devices must sit on the look-up table's "
+                             f"lengths ({', '.join(f'{value:g}' for value in grids['L'])} um)")
+        row = grids["L"].index(l_um)
+        entry = lookup.corner_entry(table, corner)[lookup.device_kind(kind)]["gmid"]
+        self.name = f"{kind} at L = {l_um:g} um"
+        self.vgs = np.asarray(grids["VGS"], dtype=float)
+        self.vds = np.asarray(grids["VDS"], dtype=float)
+        self.logs = {name: np.log(np.maximum(np.asarray(entry[name][row], dtype=float), 1e-30)) for name in QUANTITIES}
+
+    def column(self, name, vds):
+        """One quantity against Vgs at one Vds, linear in Vds between the grid's drain voltages."""
+        vds = min(max(vds, self.vds[0]), self.vds[-1])
+        upper = int(min(max(np.searchsorted(self.vds, vds), 1), len(self.vds) - 1))
+        weight = (vds - self.vds[upper - 1]) / (self.vds[upper] - self.vds[upper - 1])
+        values = self.logs[name]
+        return (1.0 - weight) * values[:, upper - 1] + weight * values[:, upper]
+
+    def vgs_for(self, current_per_um, vds):
+        """Vgs that carries one current per um at one Vds, on the rising part of the sweep."""
+        logs = self.column("ID", vds)
+        target = np.log(current_per_um)
+        flat = np.flatnonzero(np.diff(logs) <= 0.0)
+        start = int(flat[-1]) + 1 if flat.size else 0
+        rising = logs[start:]
+        if len(rising) < 2 or not rising[0] <= target <= rising[-1]:
+            raise SizerError(f"{self.name}: {current_per_um * 1e6:.4g} uA per um lies outside the table's Vgs range "
+                             f"at Vds = {vds:.3f} V")
+        return float(np.interp(target, rising, self.vgs[start:]))
+
+    def at(self, name, vgs, vds):
+        return float(np.exp(np.interp(vgs, self.vgs, self.column(name, vds))))
+
+
+def slice_of(table, corner, kind, l_um):
+    key = (id(table), corner, kind, l_um)
+    cached = _SLICES.get(key)
+    if cached is None or cached[0] is not table:
+        cached = _SLICES[key] = (table, Slice(table, corner, kind, l_um))
+    return cached[1]
+
+
+def point(device, w_um, current, vds):
+    """Vgs, gm, gmb and gds of one device at one current and Vds, magnitudes."""
+    vgs = device.vgs_for(current / w_um, vds)
+    return {"vgs": vgs, **{name.lower(): device.at(name, vgs, vds) * w_um for name in ("GM", "GMB", "GDS")}}
+
+
+def diode(device, w_um, current):
+    """Vgs of a diode-connected device, whose Vds is its Vgs."""
+    vgs = 1.0
+    for _ in range(DIODE_PASSES):
+        vgs = device.vgs_for(current / w_um, vgs)
+    return vgs
+
+
+def mirrored(device, vgs, vds_diode, vds_out):
+    """Output over input current of one unit of a simple mirror, from the unit's Vds against its diode's."""
+    return device.at("ID", vgs, vds_out) / device.at("ID", vgs, vds_diode)
+
+
+def body_shift(table, corner, vsb):
+    """VtN rise at one source-bulk voltage over its value at 0 V."""
+    nfet = lookup.nfet_pixel(table, corner, table["conditions"]["reset_v"][0])
+    return float(np.interp(vsb, nfet["vsb_v"], nfet["vt_vsb_v"])) - nfet["vt_vsb_v"][0]
+
+
+def estimate(p, table, corner):
+    """The conveyor's stages at one corner, in the form of a device table's conveyor entry.
+
+    The look-up table holds every device at W = 4 um and Vsb = 0, so each device is scaled by its width,
+    the pair's body effect is added to its Vgs from VtN against Vsb, and MF's figures are taken at its
+    current density without its 0.3 V source-bulk bias.
+    """
+    vdd, vcol = p["vdd"], p["vcol"]
+    ibias = p["cv_ibias"] * 1e-6
+
+    def device(kind, prefix):
+        return slice_of(table, corner, kind, p[f"{prefix}_l"]), p[f"{prefix}_w"]
+
+    unit, unit_w = device(NFET, "cv_bias")
+    pair, pair_w = device(NFET, "cv_pair")
+    load, load_w = device(PFET, "cv_load")
+    drive, drive_w = device(PFET, "cv_drive")
+    feedback, feedback_w = device(PFET, "cv_mf")
+    standing, standing_w = device(PFET, "cv_std")
+
+    # bias diode and its mirrored units
+    vgs_bias = diode(unit, unit_w, ibias)
+
+    def unit_current(vds_out):
+        return ibias * mirrored(unit, vgs_bias, vgs_bias, vds_out)
+
+    # pair and its tail, iterated because the tail's Vds is the pair's source
+    tail = vcol - 1.0
+    for _ in range(DIODE_PASSES):
+        i_tail = p["cv_tail_n"] * unit_current(tail)
+        vsg_load = diode(load, load_w, i_tail / 2.0)
+        mirror = vdd - vsg_load
+        first = point(pair, pair_w, i_tail / 2.0, mirror - tail)
+        tail = vcol - first["vgs"] - body_shift(table, corner, tail)
+    mirror_load = point(load, load_w, i_tail / 2.0, vsg_load)
+
+    # MF at each tabulated current, diode-connected from X
+    mf = [point(feedback, feedback_w, current, diode(feedback, feedback_w, current)) for current in MF_CURRENTS]
+    gate = vcol - mf[MF_CURRENTS.index(MF_GATE_CURRENT)]["vgs"]
+
+    # second stage and its sink, the sink's Vds at MF's gate
+    i_sink = p["cv_sink_n"] * unit_current(gate)
+    second = point(drive, drive_w, i_sink, vdd - gate)
+    sink = point(unit, unit_w, i_sink / p["cv_sink_n"], gate)
+
+    # standing current: one bias unit into a pfet diode, mirrored into X at vdd - vcol
+    i_leg = ibias
+    for _ in range(DIODE_PASSES):
+        vsg_std = diode(standing, standing_w, i_leg)
+        i_leg = unit_current(vdd - vsg_std)
+    i_std = p["cv_std_n"] * i_leg * mirrored(standing, vsg_std, vsg_std, vdd - vcol)
+    source = point(standing, standing_w, i_std / p["cv_std_n"], vdd - vcol)
+
+    return {
+        "i_tail_a": i_tail,
+        "i_sink_a": i_sink,
+        "i_leg_a": i_leg,
+        "i_std_a": i_std,
+        "gm_pair_s": first["gm"],
+        "gds_pair_s": first["gds"],
+        "gds_load_s": mirror_load["gds"],
+        "gm_drive_s": second["gm"],
+        "gds_drive_s": second["gds"],
+        "gds_sink_s": sink["gds"] * p["cv_sink_n"],
+        "gds_std_s": source["gds"] * p["cv_std_n"],
+        "v_tail_v": tail,
+        "v_mirror_v": mirror,
+        "v_gate_v": gate,
+        "mf_gm_s": [entry["gm"] for entry in mf],
+        "mf_gmb_s": [entry["gmb"] for entry in mf],
+        "mf_gds_s": [entry["gds"] for entry in mf],
+        "mf_vsg_v": [entry["vgs"] for entry in mf],
+    }
