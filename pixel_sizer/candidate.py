@@ -1,0 +1,265 @@
+"""Candidate checks in ngspice"""
+import math
+import re
+import shutil
+import subprocess
+import threading
+import time
+from concurrent.futures import FIRST_EXCEPTION, ThreadPoolExecutor, wait
+from dataclasses import dataclass
+from pathlib import Path
+
+from . import SizerError, spice, transfer
+from .arguments import read_toml
+from .corners import LIMITS, Corner, select
+from .params import read_params
+
+ROOT = Path(__file__).resolve().parent.parent
+STEP = "step corner"
+CCOL = "1p"
+
+# bench, corner and the specification rows each run measures
+CHECKS = (
+    ("transfer", "tt", ("linearity", "fullscale_current")),
+    ("step", STEP, ("stability",)),
+    ("quiescent", "tt", ("conveyor_iq",)),
+    ("rin", "tt", ("rin_ratio",)),
+)
+
+# settings of an at table that a run fixes, by bench
+SETTINGS = {"step": {"ccol": CCOL}}
+
+TARGET = re.compile(r"\*\*\* \[[^\]]*?(\S+\.spice)\] Error")
+
+
+@dataclass(frozen=True)
+class Run:
+    name: str
+    bench: str
+    corner: Corner
+    figures: tuple
+    point: str
+    folder: Path
+
+
+@dataclass(frozen=True)
+class Measurement:
+    row: str
+    value: float
+    corner: str
+    point: str
+    folder: Path
+
+    @property
+    def where(self):
+        return f"{self.corner} {self.point}".strip()
+
+
+@dataclass(frozen=True)
+class Miss:
+    row: str
+    where: str
+    value: float
+    bound: float
+    past_pct: float
+
+
+def schematic_of(target):
+    target = Path(target)
+    if target.parent.name == "benches":
+        return f"xschem/tb_{target.stem}.sch"
+    return f"xschem/{target.stem}.sch"
+
+
+def netlist(params_path, out_dir):
+    """Netlist the schematics and testbenches of a parameter file into out_dir/netlist and out_dir/benches."""
+    params_path, out_dir = Path(params_path).resolve(), Path(out_dir).resolve()
+    if not params_path.is_file():
+        raise SizerError(f"{params_path}: the parameter file is missing")
+    try:
+        result = subprocess.run(["make", "netlist", f"PARAMS={params_path}", f"OUT={out_dir}"], cwd=ROOT,
+                                capture_output=True, text=True)
+    except FileNotFoundError:
+        raise SizerError("make is not on the PATH") from None
+    if result.returncode != 0:
+        lines = [line for line in result.stderr.splitlines() if line.strip()]
+        failed = TARGET.findall(result.stderr)
+        what = f"netlisting {schematic_of(failed[-1])}" if failed else "make netlist"
+        raise SizerError(f"{what} from {params_path} failed (make exit {result.returncode}): "
+                         + " | ".join(lines[-4:]))
+
+
+def spec_figures(limits):
+    """The bench and figure of each specification row, and the settings of its at table."""
+    entries = read_toml(limits, "specification file").get("spec", [])
+    figures = {}
+    for entry in entries:
+        if isinstance(entry, dict) and isinstance(entry.get("figure"), str):
+            bench, _, figure = entry["figure"].partition(".")
+            figures[entry.get("name")] = (bench, figure, entry.get("at", {}))
+    return figures
+
+
+def plan(benches, folder, step_corner, limits):
+    """One run for each bench, with the figures of its rows from the specification."""
+    (step,) = select([step_corner], limits)
+    (typical,) = select(["tt"], limits)
+    figures = spec_figures(limits)
+    runs = []
+    for bench, corner_name, rows in CHECKS:
+        corner = step if corner_name == STEP else typical
+        names = []
+        for row in rows:
+            if row not in figures:
+                raise SizerError(f"{limits}: the specification has no row {row} with a figure")
+            row_bench, figure, _ = figures[row]
+            if row_bench != bench:
+                raise SizerError(f"{limits}: row {row} is measured by bench {row_bench}, and the check runs {bench}")
+            names.append((row, figure))
+
+        # take the at-point that the run fixes, which must be one of the row's
+        settings = SETTINGS.get(bench, {})
+        for row in rows:
+            at = figures[row][2]
+            for key, value in settings.items():
+                allowed = at.get(key, []) if isinstance(at.get(key), list) else [at.get(key)]
+                if value not in allowed:
+                    raise SizerError(f"{limits}: row {row} is not measured at {key}={value}")
+        point = " ".join(f"{key}={value}" for key, value in sorted(settings.items()))
+
+        deck = Path(benches) / f"{bench}.spice"
+        if not deck.is_file():
+            raise SizerError(f"{deck}: no testbench {bench}; netlist the candidate first")
+        name = f"{bench}_{corner.name}"
+        runs.append(Run(name, bench, corner, tuple(names), point, Path(folder) / name))
+    return runs
+
+
+def corner_deck(bench, run):
+    """The bench with the run's settings and the corner's capacitor parameters placed last, where they win."""
+    lines = Path(bench).read_text().splitlines()
+    ends = [number for number, line in enumerate(lines) if line.strip().lower() == ".end"]
+    if not ends:
+        raise SizerError(f"{bench}: no .end line")
+    added = [f".param {key}={value}" for key, value in sorted(SETTINGS.get(run.bench, {}).items())]
+
+    # The combined library's ss and ff sections load the nominal MIM capacitor, so include the
+    # corner's own parameters after them, as the sign-off does.
+    if run.corner.cap != "nom":
+        parameters = spice.kit_library().parent / "continuous" / f"parameters_cap_{run.corner.cap}.spice"
+        if not parameters.is_file():
+            raise SizerError(f"{parameters}: the kit's {run.corner.cap} capacitor parameters are missing")
+        added.append(f".include {parameters}")
+    lines[ends[-1]:ends[-1]] = added
+    return "\n".join(lines) + "\n"
+
+
+def printed(text, name, run):
+    """The one value printed as name = number, or stop."""
+    found = [line.split("=", 1)[1].strip() for line in text.splitlines()
+             if re.match(rf"^\s*{re.escape(name)}\s*=", line)]
+    if not found:
+        raise SizerError(f"run {run.name} printed no {name}; see {run.folder / 'ngspice.out'}")
+    if len(found) > 1:
+        raise SizerError(f"run {run.name} printed {name} {len(found)} times, once expected")
+    try:
+        value = float(found[0])
+    except ValueError:
+        value = math.nan
+    if not math.isfinite(value):
+        raise SizerError(f"run {run.name} printed {name} = {found[0]!r}, not a finite number")
+    return value
+
+
+def execute(run, bench, params, report):
+    report(f"pixel-sizer: check: {run.name} started in {run.folder}")
+    started = time.monotonic()
+    try:
+        # clear the folder, so a sweep file left by an earlier run is never read
+        shutil.rmtree(run.folder, ignore_errors=True)
+        run.folder.mkdir(parents=True)
+        deck = run.folder / "bench.spice"
+        deck.write_text(corner_deck(bench, run))
+        text = spice.run_deck(deck, run.folder, run.corner.process, run.corner.temp_c, params)
+
+        if run.bench == "transfer":
+            figures = transfer.reduce(*transfer.read_sweep(run.folder / transfer.SWEEP_FILE))
+            missing = [name for _, name in run.figures if name not in figures]
+            if missing:
+                raise SizerError(f"the transfer reduction gives no {', '.join(missing)}")
+        else:
+            figures = {name: printed(text, name, run) for _, name in run.figures}
+    except SizerError as error:
+        report(f"pixel-sizer: check: {run.name} failed")
+        raise SizerError(f"check run {run.name} in {run.folder}: {error}") from None
+    report(f"pixel-sizer: check: {run.name} done in {time.monotonic() - started:.1f} s")
+    return figures
+
+
+def first_failure(futures):
+    """On a failure, cancel the runs not started, let the running ones end, and raise the error of the first
+    failed run in the order given, so the run named never depends on which thread finished first."""
+    _, pending = wait(futures, return_when=FIRST_EXCEPTION)
+    for future in pending:
+        future.cancel()
+    wait(futures)
+    failed = [future for future in futures if not future.cancelled() and future.exception() is not None]
+    if failed:
+        error = failed[0].exception()
+        if isinstance(error, SizerError):
+            raise error
+        raise SizerError(f"check runs: {error!r}") from error
+
+
+def measure(params_path, out_dir, step_corner, jobs=4, report=print, limits=LIMITS):
+    """Run the candidate's own testbenches on one thread each and return the measured figure of each row.
+
+    transfer, quiescent and rin run at tt and step at step_corner with ccol = 1p, each in its own folder
+    out_dir/check/BENCH_CORNER. The result maps each row to a Measurement.
+    """
+    if isinstance(jobs, bool) or not isinstance(jobs, int) or jobs < 1:
+        raise SizerError(f"jobs must be a whole number of at least 1, not {jobs!r}")
+    out_dir = Path(out_dir)
+    runs = plan(out_dir / "benches", out_dir / "check", step_corner, limits)
+    params = read_params(params_path)
+
+    # keep each progress line whole, since the runs report from their own threads
+    lock = threading.Lock()
+
+    def locked(line):
+        with lock:
+            report(line)
+
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        futures = [pool.submit(execute, run, out_dir / "benches" / f"{run.bench}.spice", params, locked)
+                   for run in runs]
+        first_failure(futures)
+        results = [future.result() for future in futures]
+
+    measured = {}
+    for run, values in zip(runs, results):
+        for row, figure in run.figures:
+            measured[row] = Measurement(row, values[figure], run.corner.name, run.point, run.folder)
+    return measured
+
+
+def misses(measured, rows, margins=None):
+    """The measurements past their row's limit, the limit first tightened by the row's margin in %."""
+    margins = margins or {}
+    found = []
+    for measurement in measured.values():
+        if measurement.row not in rows:
+            raise SizerError(f"the specification has no row {measurement.row}")
+        row = rows[measurement.row]
+        share = margins.get(row.name, 0.0) / 100.0
+        bounds = []
+        if row.least is not None:
+            bound = row.least * (1.0 + share)
+            bounds.append((bound, (bound - measurement.value) / abs(bound) * 100.0))
+        if row.greatest is not None:
+            bound = row.greatest * (1.0 - share)
+            bounds.append((bound, (measurement.value - bound) / abs(bound) * 100.0))
+        bound, past = max(bounds, key=lambda pair: pair[1])
+        if past > 0.0:
+            found.append(Miss(row.name, measurement.where, measurement.value, bound, past))
+    return found
