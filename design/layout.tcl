@@ -45,10 +45,10 @@ set strip_equal_width 1
 
 # wiring read from the extracted cells
 # The Miller wiring is held per MIM unit, because the sizer changes the unit
-# count. signoff extract gives 94.74 fF from GATE to OUT1 at cv_cc_n = 3 and
-# 64.13 fF at cv_cc_n = 2, so 31.6 fF a unit is 0.1 % and 1.5 % off them.
+# count. signoff extract gives 33.39 fF from GATE to OUT1 at cv_cc_n = 1, 64.13 fF
+# at 2 and 94.74 fF at 3, so 32.0 fF a unit is 4.2 %, 0.2 % and 1.3 % off them.
 set c_rst_wire 0.412        ;# RST row wire to PIX, per pixel of the tile
-set c_cc_wire_unit 31.6     ;# GATE to OUT1 across the Miller capacitor, per MIM unit
+set c_cc_wire_unit 32.0     ;# GATE to OUT1 across the Miller capacitor, per MIM unit
 
 # most units of each conveyor bank that xschem/conveyor.sch holds
 set cv_tail_max 8

@@ -5,7 +5,7 @@ import shutil
 import subprocess
 import threading
 import time
-from concurrent.futures import FIRST_EXCEPTION, ThreadPoolExecutor, wait
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -13,6 +13,7 @@ from . import SizerError, spice, transfer
 from .arguments import read_toml
 from .corners import LIMITS, Corner, select
 from .params import read_params
+from .sweeps import first_failure
 
 ROOT = Path(__file__).resolve().parent.parent
 STEP = "step corner"
@@ -196,21 +197,6 @@ def execute(run, bench, params, report):
     return figures
 
 
-def first_failure(futures):
-    """On a failure, cancel the runs not started, let the running ones end, and raise the error of the first
-    failed run in the order given, so the run named never depends on which thread finished first."""
-    _, pending = wait(futures, return_when=FIRST_EXCEPTION)
-    for future in pending:
-        future.cancel()
-    wait(futures)
-    failed = [future for future in futures if not future.cancelled() and future.exception() is not None]
-    if failed:
-        error = failed[0].exception()
-        if isinstance(error, SizerError):
-            raise error
-        raise SizerError(f"check runs: {error!r}") from error
-
-
 def measure(params_path, out_dir, step_corner, jobs=4, report=print, limits=LIMITS):
     """Run the candidate's own testbenches on one thread each and return the measured figure of each row.
 
@@ -233,7 +219,7 @@ def measure(params_path, out_dir, step_corner, jobs=4, report=print, limits=LIMI
     with ThreadPoolExecutor(max_workers=jobs) as pool:
         futures = [pool.submit(execute, run, out_dir / "benches" / f"{run.bench}.spice", params, locked)
                    for run in runs]
-        first_failure(futures)
+        first_failure(futures, "check runs")
         results = [future.result() for future in futures]
 
     measured = {}

@@ -45,7 +45,7 @@ def predict(arguments):
 
 
 def size(arguments):
-    from . import lookup, paramfile, sizing
+    from . import lookup, loop, paramfile, sizing
     from .arguments import output_folder
     from .params import read_layout
     from .targets import read_targets
@@ -66,9 +66,10 @@ def size(arguments):
         print(f"pixel-sizer: high edge: {found.high_reason}")
         return
 
-    design = sizer.size()
     inputs = (arguments.targets, arguments.lookup, arguments.layout, arguments.limits)
-    path, changed = paramfile.write(paramfile.text(design, inputs, sizing.CONVEYOR), Path(arguments.output))
+    text = loop.size(targets, table, layout, Path(arguments.limits), inputs, jobs=arguments.jobs,
+                     checks=not arguments.no_checks, report=lambda line: print(line, flush=True))
+    path, changed = paramfile.write(text, Path(arguments.output))
     print(f"pixel-sizer: {'wrote' if changed else 'kept, unchanged,'} {path}")
 
 
@@ -132,6 +133,9 @@ def main(argv=None):
     command.add_argument("--layout", default="design/layout.tcl", help="the layout's rule and wiring figures")
     command.add_argument("--limits", default="signoff/column.limits.toml")
     command.add_argument("--output", default="design", help="folder of the parameter file params.tcl")
+    command.add_argument("--no-checks", action="store_true",
+                         help="write the sizes of steps 1 to 8 without step 9's ngspice checks of the candidate")
+    command.add_argument("--jobs", type=int, default=4, help="step 9's ngspice runs at once, each on one thread")
     command.add_argument("--window", action="store_true",
                          help="print the full-scale targets that fit at the targets' vcol, and write nothing")
     command.set_defaults(action=size)

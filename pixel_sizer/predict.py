@@ -106,10 +106,11 @@ def mr_leak(p, table, nfet):
     return nfet["i_off_a"] * (p["mr_w"] / p["mr_l"]) / (conditions["mr_w_um"] / conditions["mr_l_um"])
 
 
-def conveyor_figures(p, table, corner, pfet, i_reset):
-    """Quiescent current, loop gain and the input-resistance ratio at the reset level."""
-    stages = table["corners"][corner.name]["conveyor"]
-    currents = table["conditions"]["mf_i_a"]
+def conveyor_figures(p, stages, currents, mim, pfet, i_reset, loads=STEP_LOADS):
+    """Quiescent current, loop gain and the input-resistance ratio at the reset level.
+
+    stages holds the conveyor's stages as a device table's conveyor entry does, with MF at each of currents.
+    """
     iq = p["cv_ibias"] * 1e-6 + stages["i_tail_a"] + stages["i_sink_a"] + stages["i_leg_a"] + stages["i_std_a"]
     a0 = loop_gain(stages)
 
@@ -118,12 +119,11 @@ def conveyor_figures(p, table, corner, pfet, i_reset):
     r_col = conveyor.input_resistance(gm_f, a0, g_x)
 
     # step 5 % of the least current into X at each column load
-    mim = table["corners"][corner.name]["mim"]
     cc = miller_capacitance(p, mim)
     g_pixel = pixel_conductance(p, pfet, p["vreset"])
     g_source = gm_f + g_x - stages["gds_std_s"]
     overshoots = {}
-    for label, c_col in STEP_LOADS:
+    for label, c_col in loads:
         response = conveyor.step_response(gm_f, g_source, g_pixel + stages["gds_std_s"], c_col, stages["gm_pair_s"],
                                           stages["gm_drive_s"], cc)
         overshoots[f"overshoot_{label}_pct"] = conveyor.overshoot(*response)
@@ -258,7 +258,8 @@ def corner_figures(p, table, corner):
                             mr_leak(p, table, nfet),
                             column=lambda vpix: column_voltage(p, pfet, stages, currents, vpix))
     return {"corner": corner.name, **figures,
-            **conveyor_figures(p, table, corner, pfet, figures["i_reset_ua"] * 1e-6)}
+            **conveyor_figures(p, stages, currents, table["corners"][corner.name]["mim"], pfet,
+                               figures["i_reset_ua"] * 1e-6)}
 
 
 def predict(params=None, table=None, corners="all", layout=LAYOUT):

@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 from scipy.optimize import brentq
 
-from . import SizerError, lookup, pixel, predict
+from . import SizerError, column, lookup, pixel, predict
 from .corners import LIMITS, select
 from .devices import NFET, PFET
 from .worst import read_limits, read_values
@@ -31,10 +31,13 @@ MARGINS = {
     "integration_range": Margin(12.33, f"{FIRST_CUT_RUN}: 7.33 % of the reset loss at sf_hot"),
     "fpn": Margin(18.59, f"{FIRST_CUT_RUN}: 13.59 % at tt, sigma of 40 samples"),
     "linearity": Margin(33.81, f"{FIRST_CUT_RUN}: 28.81 % at ss_cold"),
+    "conveyor_iq": Margin(7.25, f"{FIRST_CUT_RUN}: 2.25 % at ff_hot"),
+    "rin_ratio": Margin(5.57, f"{FIRST_CUT_RUN}: 0.57 % at sf_hot"),
+    "stability": Margin(40.32, f"{FIRST_CUT_RUN}: 35.32 % at fs_hot with 1 pF"),
 }
 
-# Conveyor values carried unchanged from the hand calculation of Conveyor design until the sizer
-# sizes the conveyor; never read back from a parameter file.
+# The conveyor's device sizes, kept from the hand calculation of Conveyor design until the op-amp is sized
+# by gm/ID, and the starting values of what steps 6 and 8 size; never read back from a parameter file.
 CONVEYOR = (
     ("conveyor bias: nfet_g5v0d10v5 units mirrored from IBIAS",
      (("cv_ibias", 0.25), ("cv_bias_w", 1.0), ("cv_bias_l", 2.0), ("cv_tail_n", 2), ("cv_sink_n", 4))),
@@ -55,6 +58,10 @@ RESET_WINDOW_S = 1e-6
 RESET_TOP_V = 2.1
 PASSES = 6
 ROWS = ("fullscale_current", "integration_range", "fpn", "linearity")
+CONVEYOR_ROWS = ("conveyor_iq", "rin_ratio", "stability")
+
+# a departure is taken against at least this share of the limit, so an overshoot of 0 % has a floor
+FLOOR_SHARE = 0.1
 
 
 @dataclass
@@ -150,7 +157,7 @@ class Sizer:
         self.corners = corners
         self.tt = next(corner for corner in corners if corner.name == "tt")
         _, self.rows = read_limits(limits)
-        for name in ROWS:
+        for name in ROWS + CONVEYOR_ROWS:
             if name not in self.rows:
                 raise SizerError(f"{limits}: the specification has no row {name}, which the sizer sizes to")
         self.pfet_limits = lookup.limits(table, PFET)
@@ -370,7 +377,17 @@ class Sizer:
         p = design.params()
         self.check_full_scale(p)
         self.check_triode(p)
+
+        # steps 6 and 8 on the sized pixel
+        resets = {corner.name: estimate(p, self.table, corner)["i_reset_ua"] * 1e-6 for corner in self.corners}
+        conveyor = column.ConveyorSizer(self, conveyor_values(), resets)
+        self.step_corner = conveyor.size(design)
+        self.conveyor = conveyor.values
         return design
+
+    def sections(self):
+        """The conveyor's part of the parameter file, the fixed table with the sized values."""
+        return [(title, [(name, self.conveyor.get(name, value)) for name, value in pairs]) for title, pairs in CONVEYOR]
 
     def report_photodiode(self, design):
         figures = estimate(design.params(), self.table, self.tt)
@@ -450,25 +467,42 @@ def window(sizer):
     return Window(low[0] * 1e6, high[0] * 1e6, low[1], high[1])
 
 
-def measured_departures(values, params, table, limits=LIMITS):
-    """Largest departure in % of each sized row's look-up prediction from a sign-off run's values."""
-    corners, rows = read_limits(limits)
-    measured = read_values(values, corners, rows)
+def tool_figure(row, line, params, table, corner):
+    """The look-up prediction of one measured line, and the measurement it compares with."""
+    if row in ROWS:
+        figures = estimate(params, table, corner)
+        if row == "integration_range":
+            return figures["reset_loss_mv"] * 1e-3, params["vreset"] - line.value
+        key = {"fullscale_current": "i_fs_ua", "fpn": "fpn_pct", "linearity": "linearity_pct"}[row]
+        return figures[key], line.value
+    i_reset = estimate(params, table, corner)["i_reset_ua"] * 1e-6
+    load = line.point.split("=")[-1] if row == "stability" else None
+    loads = column.step_loads(float(load[:-1]) * (1e-3 if load.endswith("f") else 1.0)) if load else predict.STEP_LOADS
+    _, figures = column.figures(params, table, corner, i_reset, loads)
+    key = {"conveyor_iq": "iq_ua", "rin_ratio": "rin_ratio"}.get(row, f"overshoot_{load}_pct")
+    return figures[key], line.value
+
+
+def measured_departures(values, params, table, limits=LIMITS, rows=ROWS + CONVEYOR_ROWS):
+    """Largest departure in % of each sized row's look-up prediction from a sign-off run's values.
+
+    Each departure is taken against the measurement, or against FLOOR_SHARE of the limit when the
+    measurement lies below that.
+    """
+    corners, specification = read_limits(limits)
+    measured = read_values(values, corners, specification)
     by_name = {corner.name: corner for corner in select("all", limits)}
     departures = {}
-    for row in ROWS:
+    for row in rows:
         lines = measured[(measured["row"] == row) & measured["value"].notna()]
         if lines.empty:
             raise SizerError(f"{values}: no value of row {row}")
+        limit = specification[row].greatest if row != "integration_range" else None
         worst = None
         for line in lines.itertuples(index=False):
-            figures = estimate(params, table, by_name[line.corner])
-            if row == "integration_range":
-                tool, spice = figures["reset_loss_mv"] * 1e-3, params["vreset"] - line.value
-            else:
-                column = {"fullscale_current": "i_fs_ua", "fpn": "fpn_pct", "linearity": "linearity_pct"}[row]
-                tool, spice = figures[column], line.value
-            departure = float(abs(tool - spice) / abs(spice) * 100.0)
+            tool, spice = tool_figure(row, line, params, table, by_name[line.corner])
+            scale = abs(spice) if limit is None else max(abs(spice), FLOOR_SHARE * limit)
+            departure = float(abs(tool - spice) / scale * 100.0)
             if worst is None or departure > worst[0]:
                 worst = (departure, line.where)
         departures[row] = worst
@@ -481,5 +515,6 @@ def conveyor_values(sections=CONVEYOR):
 
 def sized_params(targets, table, layout, limits=LIMITS, report=print):
     """Every value the sizer would write for these targets, with the layout's figures, sized in-process."""
-    design = Sizer(targets, table, layout, limits, report=report).size()
-    return {**layout, **design.params(), **conveyor_values()}
+    sizer = Sizer(targets, table, layout, limits, report=report)
+    design = sizer.size()
+    return {**layout, **design.params(), **conveyor_values(sizer.sections())}

@@ -2,12 +2,15 @@
 import numpy as np
 
 from . import SizerError, lookup
-from .devices import MF_CURRENTS, MF_GATE_CURRENT
+from .devices import MF_GATE_CURRENT
 from .kit import NFET, PFET
 
 # a diode settles in a few passes, because its Vds follows its own Vgs
 DIODE_PASSES = 8
 QUANTITIES = ("ID", "GM", "GMB", "GDS")
+
+# MF's currents, wider than the device table's, because the sizer tries standing currents down to 0.1 uA
+MF_CURRENTS = (0.05e-6, 0.1e-6, 0.25e-6, 0.5e-6, 1e-6, 2e-6, 4e-6, 8e-6)
 
 _SLICES = {}
 
@@ -84,6 +87,77 @@ def body_shift(table, corner, vsb):
     return float(np.interp(vsb, nfet["vsb_v"], nfet["vt_vsb_v"])) - nfet["vt_vsb_v"][0]
 
 
+_PARTS = {}
+
+
+def cached(function):
+    """Keep each part of the estimate per table and arguments, because the sizer asks for the same parts often."""
+    def wrapper(table, *arguments):
+        key = (function.__name__, id(table), arguments)
+        hit = _PARTS.get(key)
+        if hit is None or hit[0] is not table:
+            hit = _PARTS[key] = (table, function(table, *arguments))
+        return hit[1]
+    wrapper.__name__ = function.__name__
+    return wrapper
+
+
+@cached
+def bias_unit(table, corner, ibias, w_um, l_um):
+    """The bias diode's Vgs, and the current of one mirrored unit against its Vds."""
+    device = slice_of(table, corner, NFET, l_um)
+    return device, diode(device, w_um, ibias)
+
+
+def unit_current(table, corner, ibias, unit, vds_out):
+    device, vgs = bias_unit(table, corner, ibias, *unit)
+    return ibias * mirrored(device, vgs, vgs, vds_out)
+
+
+@cached
+def first_stage(table, corner, vdd, vcol, ibias, unit, tail_n, pair_size, load_size):
+    """The pair and its mirror load, iterated because the tail's Vds is the pair's source."""
+    pair = slice_of(table, corner, NFET, pair_size[1])
+    load = slice_of(table, corner, PFET, load_size[1])
+    tail = vcol - 1.0
+    for _ in range(DIODE_PASSES):
+        i_tail = tail_n * unit_current(table, corner, ibias, unit, tail)
+        vsg_load = diode(load, load_size[0], i_tail / 2.0)
+        mirror = vdd - vsg_load
+        first = point(pair, pair_size[0], i_tail / 2.0, mirror - tail)
+        tail = vcol - first["vgs"] - body_shift(table, corner, tail)
+    return i_tail, tail, mirror, first, point(load, load_size[0], i_tail / 2.0, vsg_load)
+
+
+@cached
+def feedback_transistor(table, corner, vcol, size):
+    """MF at each tabulated current, diode-connected from X, and its gate at MF_GATE_CURRENT."""
+    device = slice_of(table, corner, PFET, size[1])
+    mf = [point(device, size[0], current, diode(device, size[0], current)) for current in MF_CURRENTS]
+    return mf, vcol - mf[MF_CURRENTS.index(MF_GATE_CURRENT)]["vgs"]
+
+
+@cached
+def second_stage(table, corner, vdd, gate, ibias, unit, sink_n, drive_size):
+    """The second stage and its sink, the sink's Vds at MF's gate."""
+    i_sink = sink_n * unit_current(table, corner, ibias, unit, gate)
+    drive = point(slice_of(table, corner, PFET, drive_size[1]), drive_size[0], i_sink, vdd - gate)
+    sink = point(slice_of(table, corner, NFET, unit[1]), unit[0], i_sink / sink_n, gate)
+    return i_sink, drive, sink
+
+
+@cached
+def standing_source(table, corner, vdd, vcol, ibias, unit, std_n, size):
+    """One bias unit into a pfet diode, mirrored into X at vdd - vcol."""
+    device = slice_of(table, corner, PFET, size[1])
+    i_leg = ibias
+    for _ in range(DIODE_PASSES):
+        vsg = diode(device, size[0], i_leg)
+        i_leg = unit_current(table, corner, ibias, unit, vdd - vsg)
+    i_std = std_n * i_leg * mirrored(device, vsg, vsg, vdd - vcol)
+    return i_leg, i_std, point(device, size[0], i_std / std_n, vdd - vcol)
+
+
 def estimate(p, table, corner):
     """The conveyor's stages at one corner, in the form of a device table's conveyor entry.
 
@@ -93,50 +167,16 @@ def estimate(p, table, corner):
     """
     vdd, vcol = p["vdd"], p["vcol"]
     ibias = p["cv_ibias"] * 1e-6
+    unit = (p["cv_bias_w"], p["cv_bias_l"])
 
-    def device(kind, prefix):
-        return slice_of(table, corner, kind, p[f"{prefix}_l"]), p[f"{prefix}_w"]
+    def size(prefix):
+        return p[f"{prefix}_w"], p[f"{prefix}_l"]
 
-    unit, unit_w = device(NFET, "cv_bias")
-    pair, pair_w = device(NFET, "cv_pair")
-    load, load_w = device(PFET, "cv_load")
-    drive, drive_w = device(PFET, "cv_drive")
-    feedback, feedback_w = device(PFET, "cv_mf")
-    standing, standing_w = device(PFET, "cv_std")
-
-    # bias diode and its mirrored units
-    vgs_bias = diode(unit, unit_w, ibias)
-
-    def unit_current(vds_out):
-        return ibias * mirrored(unit, vgs_bias, vgs_bias, vds_out)
-
-    # pair and its tail, iterated because the tail's Vds is the pair's source
-    tail = vcol - 1.0
-    for _ in range(DIODE_PASSES):
-        i_tail = p["cv_tail_n"] * unit_current(tail)
-        vsg_load = diode(load, load_w, i_tail / 2.0)
-        mirror = vdd - vsg_load
-        first = point(pair, pair_w, i_tail / 2.0, mirror - tail)
-        tail = vcol - first["vgs"] - body_shift(table, corner, tail)
-    mirror_load = point(load, load_w, i_tail / 2.0, vsg_load)
-
-    # MF at each tabulated current, diode-connected from X
-    mf = [point(feedback, feedback_w, current, diode(feedback, feedback_w, current)) for current in MF_CURRENTS]
-    gate = vcol - mf[MF_CURRENTS.index(MF_GATE_CURRENT)]["vgs"]
-
-    # second stage and its sink, the sink's Vds at MF's gate
-    i_sink = p["cv_sink_n"] * unit_current(gate)
-    second = point(drive, drive_w, i_sink, vdd - gate)
-    sink = point(unit, unit_w, i_sink / p["cv_sink_n"], gate)
-
-    # standing current: one bias unit into a pfet diode, mirrored into X at vdd - vcol
-    i_leg = ibias
-    for _ in range(DIODE_PASSES):
-        vsg_std = diode(standing, standing_w, i_leg)
-        i_leg = unit_current(vdd - vsg_std)
-    i_std = p["cv_std_n"] * i_leg * mirrored(standing, vsg_std, vsg_std, vdd - vcol)
-    source = point(standing, standing_w, i_std / p["cv_std_n"], vdd - vcol)
-
+    i_tail, tail, mirror, first, load = first_stage(table, corner, vdd, vcol, ibias, unit, int(p["cv_tail_n"]),
+                                                    size("cv_pair"), size("cv_load"))
+    mf, gate = feedback_transistor(table, corner, vcol, size("cv_mf"))
+    i_sink, drive, sink = second_stage(table, corner, vdd, gate, ibias, unit, int(p["cv_sink_n"]), size("cv_drive"))
+    i_leg, i_std, source = standing_source(table, corner, vdd, vcol, ibias, unit, int(p["cv_std_n"]), size("cv_std"))
     return {
         "i_tail_a": i_tail,
         "i_sink_a": i_sink,
@@ -144,9 +184,9 @@ def estimate(p, table, corner):
         "i_std_a": i_std,
         "gm_pair_s": first["gm"],
         "gds_pair_s": first["gds"],
-        "gds_load_s": mirror_load["gds"],
-        "gm_drive_s": second["gm"],
-        "gds_drive_s": second["gds"],
+        "gds_load_s": load["gds"],
+        "gm_drive_s": drive["gm"],
+        "gds_drive_s": drive["gds"],
         "gds_sink_s": sink["gds"] * p["cv_sink_n"],
         "gds_std_s": source["gds"] * p["cv_std_n"],
         "v_tail_v": tail,

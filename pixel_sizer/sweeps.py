@@ -151,10 +151,13 @@ def first_failure(futures, what):
     one in the order given, so the run named does not hang on which thread finished first."""
     futures = list(futures)
     done, pending = wait(futures, return_when=FIRST_EXCEPTION)
+    if any(future.exception() is not None for future in done):
+        # cancel the runs not started, and let the running ones end before one is named
+        for other in pending:
+            other.cancel()
+        wait([future for future in futures if not future.cancelled()])
     for future in futures:
-        if future in done and future.exception() is not None:
-            for other in pending:
-                other.cancel()
+        if not future.cancelled() and future.exception() is not None:
             error = future.exception()
             if isinstance(error, SizerError):
                 raise error

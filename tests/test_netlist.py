@@ -108,13 +108,13 @@ def test_conveyor_unit_counts_match_params():
 def params_with(folder, name, value):
     lines = (ROOT / "design/params.tcl").read_text().splitlines()
     changed = [f"set {name} {value}" if line.startswith(f"set {name} ") else line for line in lines]
-    assert changed != lines, f"design/params.tcl has no line for {name}"
+    assert changed != lines, f"design/params.tcl has no line for {name}, or holds {name} = {value} already"
     path = folder / "params.tcl"
     path.write_text("\n".join(changed) + "\n")
     return path
 
 
-@pytest.mark.parametrize("name, value", [("cv_cc_n", 2), ("cv_tail_n", 8), ("cv_std_n", 1)])
+@pytest.mark.parametrize("name, value", [("cv_cc_n", 1), ("cv_tail_n", 8), ("cv_std_n", 1)])
 def test_candidate_parameter_file(tmp_path, capsys, name, value):
     params = params_with(tmp_path, name, value)
     output = tmp_path / "conveyor.spice"
