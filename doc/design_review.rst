@@ -44,8 +44,9 @@ Serious findings
      - The sizer predicts the ratio with MF at the kit minimum before the fault
        is written, and an own r_col check or a listed miss takes its place if
        the row cannot fail.
-     - Open. Conveyor and sizing tool (plan steps 4 and 6), fault
-       feedback_narrowed.
+     - The ratio cannot fail: on the rin testbench at tt it moves from
+       0.000155 to 0.000339 with MF at 0.42 um. The r_col prediction test
+       (R18) catches the fault instead.
    * - R3
      - MF channel noise reaches Z above the loop bandwidth and dominates the
        input-referred noise over a 1 GHz band.
@@ -218,7 +219,13 @@ Second round: serious findings
        from the patched file moves with the patch.
      - serious
      - The r_col prediction test sizes from design/targets.toml in-process.
-     - Open. Sizing tool (plan step 6), pending row fault:feedback_narrowed.
+     - tests/test_rcol.py::test_rcol_against_the_sizer sizes the column
+       in-process from design/targets.toml, extracts the conveyor's stages
+       at the sized values at tt and holds r_col against .tf on the
+       schematic netlists at the reset level and at full scale within 0.30
+       (3.21 against 3.27 Ohm and 2.18 against 2.23 Ohm). With MF at
+       0.42 um the netlists give 7.17 and 5.88 Ohm, and the
+       feedback_narrowed fault of ``signoff run`` fails the test.
    * - R19
      - MF's polarity, the output node and the standing source were not fixed.
      - serious
@@ -236,8 +243,11 @@ Second round: serious findings
        capacitor, and scripts/conveyor_handcalc.py gives the estimate at every
        corner (Conveyor design). tests/test_prediction.py holds the estimate
        (2.41 %) and the tool's loop prediction (2.80 %) against the step
-       testbench at tt with 1 pF (3.20 %). Settling is still open (plan
-       step 7).
+       testbench at tt with 1 pF (3.20 %). The sizer now chooses the
+       standing units for the X pole (step 6) and the fewest MIM units for
+       the overshoot (step 8): three standing units and two MIM units for
+       the default targets (tests/test_column.py). Settling is still open
+       (pending row stretch:settling).
    * - R21
      - Overshoot and settling can read falsely small.
      - serious
@@ -377,9 +387,10 @@ Third round: sizing tool, column offset and views
      - tests/test_netlist.py::test_conveyor_unit_counts_match_params and
        test_candidate_parameter_file,
        tests/test_prediction.py::test_cc_wire_matches_the_extracted_conveyor
-       and test_cc_wire_per_unit_holds_at_another_count. LVS of a
-       candidate with two MIM units passes (Sizing guide and README,
-       section Design flow).
+       and test_cc_wire_per_unit_holds_at_another_count. The sized design
+       itself now has five sink, three standing and two MIM units, and
+       ``signoff run`` passes LVS on it; step 9 netlists each candidate
+       from its own parameter file (tests/test_candidate.py).
    * - R33
      - The 33 ms dark signal in step 2 refused every target.
      - serious
@@ -403,8 +414,10 @@ Third round: sizing tool, column offset and views
      - serious
      - Settling waits on pending, and the conveyor's values are a fixed
        table in pixel_sizer/sizing.py.
-     - tests/test_sizing.py::test_committed_params_equal_a_fresh_sizing.
-       Open: the feedback_narrowed fault is the next sizing step.
+     - tests/test_sizing.py::test_committed_params_equal_a_fresh_sizing,
+       and the feedback_narrowed fault through tests/test_rcol.py (R18),
+       whose prediction reads the sizer's own table and never
+       design/params.tcl.
    * - R36
      - The look-up and the re-extracted predictions could not agree within
        5 %.
@@ -415,6 +428,9 @@ Third round: sizing tool, column offset and views
      - tests/test_sizing.py::test_lookup_estimate_against_the_device_table_at_tt
        and test_margins_cover_the_measured_departures;
        tests/test_lookup.py::test_mismatch_at_m2_against_device_table.
+       The conveyor's stages from the look-up table are held against the
+       device table at tt (tests/test_column.py), and the margins table
+       covers conveyor_iq, rin_ratio and stability too.
    * - R37
      - The full-scale window was stated without the margins.
      - minor

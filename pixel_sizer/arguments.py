@@ -1,4 +1,5 @@
 """Argument and path checks"""
+import math
 import tomllib
 from pathlib import Path
 
@@ -9,6 +10,15 @@ from . import SizerError
 
 def checked(name, value, positive=False, nonnegative=False):
     """Return value as a float or an array, or stop on NaN, infinity or a bad sign."""
+    if isinstance(value, (float, int)) and not isinstance(value, bool):
+        # take the common scalar case without numpy, which the sizer's searches call often
+        if not math.isfinite(value):
+            raise SizerError(f"{name} = {value!r} is not a finite number")
+        if positive and not value > 0.0:
+            raise SizerError(f"{name} = {value!r} must be positive")
+        if nonnegative and not value >= 0.0:
+            raise SizerError(f"{name} = {value!r} must not be negative")
+        return float(value)
     try:
         array = np.asarray(value, dtype=float)
     except (TypeError, ValueError):

@@ -114,7 +114,7 @@ class ConveyorSizer:
             if overshoot <= target:
                 self.values["cv_cc_n"] = count
                 self.sizer.report(f"pixel-sizer: step 8: Miller capacitor of {count} MIM units: overshoot "
-                                  f"{overshoot:.2f} % at {corner} with {key[10:-4]}F against {target:.2f} %")
+                                  f"{overshoot:.2f} % at {corner} with {key[10:-5]} {key[-5]}F against {target:.2f} %")
                 return corner
         raise SizerError(f"the overshoot target of {target:.2f} % is missed with the most MIM units "
                          f"({self.maxima['cv_cc_n']}): {overshoot:.2f} % at {corner}")

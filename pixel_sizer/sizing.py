@@ -33,7 +33,7 @@ MARGINS = {
     "linearity": Margin(33.81, f"{FIRST_CUT_RUN}: 28.81 % at ss_cold"),
     "conveyor_iq": Margin(7.25, f"{FIRST_CUT_RUN}: 2.25 % at ff_hot"),
     "rin_ratio": Margin(5.57, f"{FIRST_CUT_RUN}: 0.57 % at sf_hot"),
-    "stability": Margin(40.32, f"{FIRST_CUT_RUN}: 35.32 % at fs_hot with 1 pF"),
+    "stability": Margin(40.43, f"{FIRST_CUT_RUN}: 35.43 % at fs_hot with 1 pF"),
 }
 
 # The conveyor's device sizes, kept from the hand calculation of Conveyor design until the op-amp is sized

@@ -12,7 +12,7 @@ RANGES = {
     "fullscale_current_ua": (0.5, 2.0),
     "vcol": (2.8, 3.1),
     "integration_range_v": (1.6, 2.1),
-    "c_col_pf": (0.01, 1.0),
+    "c_col_pf": (0.01, 2.0),
     "pitch_um": (5.0, 15.0),
 }
 

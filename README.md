@@ -1,6 +1,6 @@
 # rim-pixel-sizer
 
-rim-pixel-sizer holds the column of a current-mode event-driven imager on sky130A: a 4x4 tile of linear current-mode pixels, each a photodiode read by a pMOS transistor in triode, and the column current conveyor (CCII+) that holds the column line at a fixed voltage and copies the pixel current. Every device is a 3.3 V thick-oxide device (nfet_g5v0d10v5, pfet_g5v0d10v5, diode_pw2nd_05v5). The design follows "Linear Current-Mode Active Pixel Sensor" (IEEE Journal of Solid-State Circuits, November 2007). A Python sizing tool, `pixel-sizer`, sizes the pixel from the targets in design/targets.toml and writes design/params.tcl (Sizing guide). The conveyor's values in that file are still the hand calculation's first cut (Conveyor design, section Hand calculation), carried from a fixed table in the tool until it sizes the conveyor too.
+rim-pixel-sizer holds the column of a current-mode event-driven imager on sky130A: a 4x4 tile of linear current-mode pixels, each a photodiode read by a pMOS transistor in triode, and the column current conveyor (CCII+) that holds the column line at a fixed voltage and copies the pixel current. Every device is a 3.3 V thick-oxide device (nfet_g5v0d10v5, pfet_g5v0d10v5, diode_pw2nd_05v5). The design follows "Linear Current-Mode Active Pixel Sensor" (IEEE Journal of Solid-State Circuits, November 2007). A Python sizing tool, `pixel-sizer`, sizes the pixel and the conveyor's bias, unit counts and Miller capacitor from the targets in design/targets.toml, checks the candidate in ngspice and writes design/params.tcl (Sizing guide). The conveyor's device sizes in that file are still the hand calculation's first cut (Conveyor design, section Hand calculation), carried from a fixed table in the tool until the op-amp is sized by gm/ID.
 
 ## Set-up
 
@@ -34,7 +34,7 @@ Every simulation uses the kit's combined model set, `libs.tech/combined/sky130.l
 
 | Step | Command | Reads | Writes |
 |---|---|---|---|
-| size | `make size` | design/targets.toml, data/lookup.json, design/layout.tcl, signoff/column.limits.toml | design/params.tcl |
+| size | `make size` | design/targets.toml, data/lookup.json, design/layout.tcl, signoff/column.limits.toml | design/params.tcl, and the checked candidates in build/size/ |
 | netlist | `make netlist` | xschem/*.sch, design/params.tcl, design/layout.tcl | netlist/*.spice, benches/*.spice |
 | layout | `make layout` | layout/*.tcl, design/params.tcl, design/layout.tcl | build/mag/*.mag, build/gds/*.gds |
 | candidate | `make netlist layout PARAMS=FILE OUT=DIR` | xschem/*.sch, layout/*.tcl, FILE, design/layout.tcl | DIR/netlist/, DIR/benches/, DIR/mag/, DIR/gds/ |
@@ -82,7 +82,7 @@ data/devices.json is generated and committed, and `make` only reads it. It is ex
 
 | Command | What it does |
 |---|---|
-| `pixel-sizer size` (or `make size`) | sizes MR, vreset, M2, M3 and the photodiode from design/targets.toml with data/lookup.json and design/layout.tcl, prints each step, and writes the whole design/params.tcl (`--output DIR` writes DIR/params.tcl instead); `--window` prints the full-scale targets that fit at the targets' vcol and writes nothing |
+| `pixel-sizer size` (or `make size`) | sizes MR, vreset, M2, M3 and the photodiode, then the conveyor's bias unit, unit counts and MIM units, from design/targets.toml with data/lookup.json and design/layout.tcl, checks the candidate with four ngspice runs (`--jobs` at once, `--no-checks` skips them), prints each step, and writes the whole design/params.tcl (`--output DIR` writes DIR/params.tcl instead); `--window` prints the full-scale targets that fit at the targets' vcol and writes nothing |
 | `pixel-sizer lookup` (or `make lookup`) | runs ngspice at all 11 corners and from tt_mm, `--jobs` runs at once on one thread each, and writes data/lookup.json: current per width, gm, gmb, gds and gate capacitance against Vgs at four Vds over lengths from 0.5 to 20.2 um, the pfet's triode fit against W and L, VtN against Vsb, MR and the photodiode against the reset level, and Avt and dI/dVt against size and bias |
 | `pixel-sizer extract` (or `make devices`) | runs ngspice through spicelib at all 11 corners and writes data/devices.json: VtP and VtN, VtN against source-bulk voltage, mobility with its degradation term at M2's own bias, Cox, MR's overlap capacitance and its leak into a discharged pixel, the photodiode's dark current and junction capacitance, each model's W and L limits, from tt_mm the Avt of M2 and M3 at their own sizes with the slope of each one's current against its threshold at its full-scale bias, and each stage of the conveyor biased apart (mirror currents, gm and gds, MF at 0.25 to 4 uA) |
 | `pixel-sizer predict` (or `make predict`) | reads design/params.tcl and data/devices.json and writes design/predicted.csv, one row of predicted figures for each corner, the column's transfer through the conveyor, the conveyor's quiescent current, input resistance and step overshoot among them |
@@ -93,25 +93,25 @@ Bad input stops each command with a message that names the field, corner, folder
 
 ## Results
 
-The sized pixel has M2 = 0.42 x 8.37 um, M3 = 0.42 x 0.5 um, MR = 0.42 x 0.5 um and a reset level of 1.618 V (Sizing guide). It is 15.000 x 15.000 um with a fill factor of 76.2 % (a 13.06 x 13.13 um photodiode), and the 4x4 tile is 60 x 60 um. The conveyor is 15.000 x 88.745 um, set by its 2 pF Miller capacitor. In `signoff run signoff/column.toml` on the sized design (the clean-clone CI run of commit cc33168 below), drc, lvs and pex pass for pixel, pixel_tile and conveyor, every binding row of the specification is met at all 11 corners on the extracted cells, and the six planted faults are caught. The worst corners, beside those of the first cut (M2 L = 8 um, reset level 1.8 V, the sign-off of commit 4f94662), are:
+The sized pixel has M2 = 0.42 x 8.37 um, M3 = 0.42 x 0.5 um, MR = 0.42 x 0.5 um and a reset level of 1.618 V. The sized conveyor has a 0.25 uA bias unit, two tail, five sink and three standing units and two MIM units (1.34 pF), with the first cut's device sizes (Sizing guide). The pixel is 15.000 x 15.000 um with a fill factor of 76.2 % (a 13.06 x 13.13 um photodiode), the 4x4 tile is 60 x 60 um and the conveyor is 15.000 x 59.645 um, set by its Miller capacitor. In `signoff run signoff/column.toml` on a clean clone of commit 41b5293, drc, lvs and pex pass for pixel, pixel_tile and conveyor, every binding row of the specification is met at all 11 corners on the extracted cells, and the seven planted faults are caught. The worst corners, beside those of the pixel sized alone (the sign-off of commit cc33168) and of the first cut (M2 L = 8 um, reset level 1.8 V, the sign-off of commit 4f94662), are:
 
-| Row | Sized design | First cut | Where (sized) | Limit |
-|---|---|---|---|---|
-| linearity | 0.777 % | 0.980 % | sf -20 C | at most 3 % |
-| integration_range | 1.6013 V | 1.7828 V | sf 85 C | at least 1.6 V |
-| fullscale_current | 0.748 and 1.306 uA | 0.780 and 1.362 uA | ss 85 C and ff -20 C | 0.5 to 2 uA |
-| conveyor_iq | 3.064 uA | 3.064 uA | ff 85 C | at most 5 uA |
-| rin_ratio | 2.51e-4 | 2.64e-4 | ff 85 C | at most 0.25 |
-| fpn | 0.305 % sigma over 40 samples | 0.331 % | tt | at most 1.5 % |
-| stability | 3.05 % with 1 pF, none with 10 fF | 4.46 % | sf -20 C | at most 10 % |
+| Row | Sized column | Pixel sized alone | First cut | Where (sized column) | Limit |
+|---|---|---|---|---|---|
+| linearity | 0.777 % | 0.777 % | 0.980 % | sf -20 C | at most 3 % |
+| integration_range | 1.6013 V | 1.6013 V | 1.7828 V | sf 85 C | at least 1.6 V |
+| fullscale_current | 0.748 and 1.306 uA | 0.748 and 1.306 uA | 0.780 and 1.362 uA | ss 85 C and ff -20 C | 0.5 to 2 uA |
+| conveyor_iq | 3.077 uA | 3.064 uA | 3.064 uA | ff 85 C | at most 5 uA |
+| rin_ratio | 3.31e-4 | 2.51e-4 | 2.64e-4 | ff 85 C | at most 0.25 |
+| fpn | 0.304 % sigma over 40 samples | 0.305 % | 0.331 % | tt | at most 1.5 % |
+| stability | 5.60 % with 1 pF, none with 10 fF | 3.05 % | 4.46 % | sf -20 C | at most 10 % |
 
-The sizer puts the integration range on its limit on purpose: the reset level is the least that leaves 1.6 V after the predicted reset loss with its 12.3 % margin, and the measurement lands 1.3 mV above the limit. The lower reset level raises the least pixel current, the current at the reset level, so MF is biased harder and the overshoot falls, and the linearity window moves to a lower Vpix, where it bends less. The stretch row column_fpn reads 0.036 against 0.015 (signoff/pending).
+The sizer puts the integration range on its limit on purpose: the reset level is the least that leaves 1.6 V after the predicted reset loss with its 12.3 % margin, and the measurement lands 1.3 mV above the limit. The lower reset level raises the least pixel current, the current at the reset level, so MF is biased harder, and the linearity window moves to a lower Vpix, where it bends less. Sizing the conveyor took one MIM unit and one standing unit away and added a sink unit: the Miller capacitor falls from 2.01 to 1.34 pF and the conveyor from 88.745 to 59.645 um, the overshoot with 1 pF rises from 3.05 to 5.60 % (the step-8 target is 5.96 % predicted, the row's 10 % less its 40.4 % margin) and the input-resistance ratio from 2.51e-4 to 3.31e-4, while the quiescent current moves only from 3.064 to 3.077 uA. The stretch row column_fpn reads 0.035 against 0.015 (signoff/pending).
 
-The run ends `SIGNOFF PASS`. signoff/pending still lists the stretch rows (settling, temporal noise, dynamic range, column FPN), the views, the feedback_narrowed fault, the conveyor sizing and the studies that are not built, so no release is cut. Pixel design and Conveyor design give the hand calculations of the first cut, the layouts, the results by corner and the worst-corner report beside the tool's predictions.
+The run ends `SIGNOFF PASS`. signoff/pending still lists the stretch rows (settling, temporal noise, dynamic range, column FPN), the views, step 7 of the sizer and the studies that are not built, so no release is cut. Pixel design and Conveyor design give the hand calculations of the first cut, the layouts, the results by corner and the worst-corner report beside the tool's predictions.
 
 ## Faults
 
-Each planted fault is a patch in tests/faults/ that `signoff run` applies to a copy of the project before it rebuilds the layout with `make -B layout`, runs the named test or check, or both.
+Each planted fault is a patch in tests/faults/ that `signoff run` applies to a copy of the project. It rebuilds what the patch touches (`make -B netlist` for the netlists, `make -B layout` for the layouts) and runs the named test or check, or both.
 
 | Fault | Patch | Must fail |
 |---|---|---|
@@ -120,6 +120,7 @@ Each planted fault is a patch in tests/faults/ that `signoff run` applies to a c
 | select_open | SELB[2] is cut between columns 1 and 2 of the tile | lvs |
 | diode_well_spacing | the photodiode moves 0.15 um toward the n-well | drc |
 | gpix_sense | Vcol in place of Vdd - Vcol in the tool's G_pix | tests/test_prediction.py::test_gpix_sign_and_size, run alone |
+| feedback_narrowed | MF's width is cut from 10 to 0.42 um in design/params.tcl, and the netlists are rebuilt | tests/test_rcol.py::test_rcol_against_the_sizer, run alone |
 | guard_ring_gap | 0.6 um of the conveyor's p+ ring is erased on its right side | checks/guard_ring.py, which must say `the p+ ring has a gap` |
 
 ## CI budget
@@ -149,11 +150,13 @@ The testbenches were timed alone on the extracted cells of commit 14bea17, each 
 | step | 11 corners at 10 fF and 1 pF, 10 us each | 14.1 | 0.47 |
 | fpn | 40 mismatch samples at tt, three operating points each | 9.5 | 0.32 |
 
-The sizing tool's own commands were timed on the same machine and are not part of CI:
+The sizing tool's own commands were timed on the same machine and are not part of CI, each as one benchmark run under `taskset` on 2 cores. The two runs on commit 41b5293 shared the machine with a pytest run on two other cores.
 
 | Command | Wall time on 2 cores (s) | Core-minutes |
 |---|---|---|
-| `pixel-sizer size` (or `make size`), the default targets, two passes of steps 2 to 5 | 5.0 | 0.17 |
+| `pixel-sizer size` (or `make size`), the default targets, two passes of steps 2 to 5, pixel only (commit cc33168) | 5.0 | 0.17 |
+| `pixel-sizer size --jobs 2`, the default targets, steps 1 to 9 with the four ngspice runs of step 9 (commit 41b5293) | 40.7 | 1.36 |
+| `pixel-sizer size --no-checks`, the same without step 9 (commit 41b5293) | 15.2 | 0.51 |
 | `pixel-sizer lookup --corners all --jobs 2` (or `make lookup`), 11 corners and tt_mm | 402.3 | 13.4 |
 | `pixel-sizer lookup --corners tt --jobs 2`, as the test runs it | 112.4 | 3.7 |
 

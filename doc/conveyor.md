@@ -12,12 +12,12 @@ A rise of X turns on the X side of the nfet input pair harder, which lifts the f
 | MV | nfet_g5v0d10v5 | OUT1 VREF TAIL GND | 1 | 1.0 | 4.0 | input pair, VREF side |
 | ML1, ML2 | pfet_g5v0d10v5 | MIR/OUT1 MIR VDD VDD | 1 each | 1.0 | 2.0 | mirror load |
 | MD | pfet_g5v0d10v5 | GATE OUT1 VDD VDD | 1 | 2.0 | 1.0 | second stage |
-| MK | nfet_g5v0d10v5 | GATE IBIAS GND GND | 4 | 1.0 | 2.0 | second-stage sink |
-| C | cap_mim_m3_1 | GATE (top) OUT1 (bottom) | 3 | 11.94 | 27.5 | Miller capacitor, 2.01 pF |
+| MK | nfet_g5v0d10v5 | GATE IBIAS GND GND | 5 | 1.0 | 2.0 | second-stage sink |
+| C | cap_mim_m3_1 | GATE (top) OUT1 (bottom) | 2 | 11.94 | 27.5 | Miller capacitor, 1.34 pF |
 | MF | pfet_g5v0d10v5 | Z GATE X VDD | 1 | 10.0 | 0.5 | feedback transistor |
 | MG | nfet_g5v0d10v5 | PBIAS IBIAS GND GND | 1 | 1.0 | 2.0 | leg into the standing-current diode |
 | MP | pfet_g5v0d10v5 | PBIAS PBIAS VDD VDD | 1 | 3.0 | 2.0 | standing-current diode |
-| MS | pfet_g5v0d10v5 | X PBIAS VDD VDD | 4 | 3.0 | 2.0 | standing current into X |
+| MS | pfet_g5v0d10v5 | X PBIAS VDD VDD | 3 | 3.0 | 2.0 | standing current into X |
 
 The unit counts come from the parameter file (cv_tail_n, cv_sink_n, cv_std_n and cv_cc_n). Each unit is drawn as its own single-finger instance (MT1 to MT8, MK1 to MK8, MS1 to MS8 and C1 to C6), and an instance whose index lies above its count carries `spice_ignore`, so xschem leaves it out of the netlist. The schematic holds at most the counts below, which design/layout.tcl sets, and scripts/netlist.sh and layout/conveyor.tcl stop on a count above them. tests/test_netlist.py holds the netlisted units to the parameter file.
 
@@ -39,7 +39,7 @@ With the most units of every bank the conveyor is 15.000 x 176.045 um, and `sign
 | X | input | column line |
 | Z | output | copy of the column current plus the standing current, held at most VREF - 0.3 V |
 
-These sizes are a first cut from the hand calculation below, set in design/params.tcl until the sizing tool writes them.
+`pixel-sizer size` chooses the bias unit current and the tail, sink, standing and MIM unit counts (steps 6 and 8 of Sizing guide) and writes them to design/params.tcl. The device sizes are the first cut from the hand calculation below, carried in a fixed table of the tool until the op-amp is sized by gm/ID. The hand calculation, the testbench results and the results by corner in the sections below were made on the first cut, which had four sink, four standing and three MIM units (2.01 pF). The sized conveyor's worst corners are in the README, section Results.
 
 ## Hand calculation
 

@@ -1,8 +1,8 @@
 # Sizing guide
 
-`pixel-sizer size` sizes the pixel from a handful of targets and writes the whole parameter file, design/params.tcl, which the schematics, the layout generators, the testbenches and the predictions read. It chooses MR, the reset level, M2 and M3 and the photodiode. The conveyor's values are carried unchanged from a fixed table in pixel_sizer/sizing.py (the hand calculation of Conveyor design) until the sizer sizes the conveyor too, and they are never read back from design/params.tcl.
+`pixel-sizer size` sizes the column from a handful of targets and writes the whole parameter file, design/params.tcl, which the schematics, the layout generators, the testbenches and the predictions read. It chooses MR, the reset level, M2 and M3 and the photodiode, then the conveyor's bias unit current, its tail, sink and standing unit counts and the MIM units of its Miller capacitor. The conveyor's device sizes (the op-amp, MF and the units) are carried from a fixed table in pixel_sizer/sizing.py (the hand calculation of Conveyor design) until the op-amp is sized by gm/ID, and they are never read back from design/params.tcl.
 
-The sizer never runs ngspice. It interpolates a size-independent look-up table, data/lookup.json, and predicts each figure at every corner of the specification with the same equations as `pixel-sizer predict`. Once the sizes are chosen, you re-extract the fixed-size device table at those sizes and judge the result with `signoff run`.
+While it searches, the sizer interpolates a size-independent look-up table, data/lookup.json, and predicts each figure at every corner of the specification with the same equations as `pixel-sizer predict`. It then writes the candidate's netlists and runs four short testbenches in ngspice (step 9) before it writes design/params.tcl. Once the sizes are chosen, you re-extract the fixed-size device table at those sizes and judge the result with `signoff run`.
 
 ## Sizing a column
 
@@ -35,7 +35,7 @@ design/targets.toml holds the targets of the requirements, the pitch and optiona
 | fullscale_current_ua | 1.0 | 0.5 to 2.0 | pixel current at Vpix = 0 V at tt 27 C, uA |
 | vcol | 3.0 | 2.8 to 3.1 | column voltage that the conveyor holds at VREF, V |
 | integration_range_v | 1.6 | 1.6 to 2.1 | integration range below the reset level, V |
-| c_col_pf | 1.0 | 0.01 to 1.0 | column-line capacitance, pF (the conveyor sizing will use it) |
+| c_col_pf | 1.0 | 0.01 to 2.0 | column-line capacitance, pF; the X pole of step 6 is placed with the larger of this and 1 pF, and step 8 also holds the overshoot at this load |
 | pitch_um | 15.0 | 5.0 to 15.0 | pixel pitch in both directions, um |
 
 A goal in the `[goals]` table tightens its own row and never loosens it. The sizer takes the tighter of the goal and the specification's limit, less the row's margin.
@@ -58,10 +58,15 @@ Each row is sized at its worst predicted corner to its limit less a margin. The 
 | 3 | M2 and M3 width, M2 length | M2's length from the full-scale target at tt with M3 in series (a root search on the exact transfer); the least width that meets the FPN target at the worst corner, with Avt and dI/dVt at the device's own size; the strip's length budget must hold M2 and M3 |
 | 4 | M3 length | the shortest device, because a longer M3 only adds drop; its predicted linearity must meet the target |
 | 5 | D1 | the largest rectangle that the pitch leaves beside the strip, on a 5 nm grid |
+| 6 | IBIAS unit, tail, sink and standing units | for each unit current of 0.1 to 0.5 uA, the fewest tail units that keep the first cut's 0.5 uA tail, the fewest sink units that put the Miller zero at least 4 times above the crossover, and the fewest standing units that put MF's X pole at least 5 times above the crossover with 1 pF at the least pixel current (0.14 uA, design review R24), at every corner; of these, the unit current with the least worst-corner quiescent current inside its target |
+| 8 | MIM units of the Miller capacitor | the fewest units that hold the predicted overshoot within its target at 10 fF, 1 pF and the targets' c_col, at every corner |
+| 9 | checks | the candidate's own netlists, written from build/size/candidate1/params.tcl, run in ngspice on one thread each and in parallel: transfer, quiescent and rin at tt, step with 1 pF at the corner of the worst predicted overshoot |
 
-Steps 2 to 5 repeat until the sizes settle, because the pixel capacitance ties them together (two passes for the default targets). Widths and lengths are snapped to the 10 nm grid that the layout generators accept. The sizer then checks that every corner's full-scale current lies inside 0.5 to 2 uA with the margin, and that M2 stays in triode at the reset level at every corner.
+Steps 2 to 5 repeat until the sizes settle, because the pixel capacitance ties them together (two passes for the default targets). Widths and lengths are snapped to the 10 nm grid that the layout generators accept. The sizer then checks that every corner's full-scale current lies inside 0.5 to 2 uA with the margin, and that M2 stays in triode at the reset level at every corner. Steps 6 and 8 repeat in the same way, because the crossover moves with the Miller capacitor and the X pole with the standing current. Step 7, the op-amp's and MF's sizes by gm/ID, is not built, so the sizer goes from step 6 to step 8.
 
-Each step prints its choice and the figure that set it. `make size` on commit cc33168 prints, for the default targets:
+Step 9 judges each measured row against its limit in the specification. A row that misses has its margin set to its measured departure from the look-up prediction plus 5 points, and steps 1 to 8 run once more on a second candidate in build/size/candidate2/. A second miss stops the sizer with the row, its corner and the better of the two figures, and design/params.tcl is left as it was, as it is when an ngspice run fails. `pixel-sizer size --no-checks` skips step 9, and `--jobs` sets how many of its runs go at once (4 unless given).
+
+Each step prints its choice and the figure that set it, and step 9 also prints one line as each ngspice run starts and ends (left out here). For the default targets, `pixel-sizer size --jobs 2` on the commit that added steps 6, 8 and 9 prints:
 
 ```
 pixel-sizer: step 1: MR = 0.42 x 0.5 um, the kit minimum
@@ -75,6 +80,18 @@ pixel-sizer: step 2: vreset = 1.618 V: the 1.6 V range plus the reset loss and 1
 pixel-sizer: step 3: M2 and M3 W = 0.42 um, M2 L = 8.37 um: 1.000 uA at tt for the 1.0 uA target; FPN 0.393 % at sf_cold against 1.221 %; strip 8.87 of 11.255 um
 pixel-sizer: step 4: M3 L = 0.50 um, the shortest: linearity 0.545 % at sf_cold against 1.986 %
 pixel-sizer: step 5: D1 = 13.060 x 13.130 um: C_pix 150.3 fF, 1.066 uV per electron, saturation 1507 ke, kT/C 166 uV rms, dark current 360.9 fA at tt, dark saturation 2.05 ms at the hot corners
+pixel-sizer: step 6: IBIAS unit 0.25 uA, 2 tail, 5 sink and 2 standing units: Iq 2.770 uA at sf_hot against 4.638 uA
+pixel-sizer: step 8: Miller capacitor of 2 MIM units: overshoot 5.46 % at sf_cold with 1 pF against 5.96 %
+pixel-sizer: step 6: IBIAS unit 0.25 uA, 2 tail, 5 sink and 3 standing units: Iq 3.010 uA at sf_hot against 4.638 uA
+pixel-sizer: step 8: Miller capacitor of 2 MIM units: overshoot 4.49 % at sf_cold with 1 pF against 5.96 %
+pixel-sizer: step 6: IBIAS unit 0.25 uA, 2 tail, 5 sink and 3 standing units: Iq 3.010 uA at sf_hot against 4.638 uA
+pixel-sizer: step 8: Miller capacitor of 2 MIM units: overshoot 4.49 % at sf_cold with 1 pF against 5.96 %
+pixel-sizer: step 9: candidate 1 in build/size/candidate1
+pixel-sizer: step 9: linearity 0.67067 at tt, 27.61 % from the look-up prediction
+pixel-sizer: step 9: fullscale_current 0.97844 at tt, 2.19 % from the look-up prediction
+pixel-sizer: step 9: stability 5.7839 at sf_cold ccol=1p, 22.40 % from the look-up prediction
+pixel-sizer: step 9: conveyor_iq 3.0483 at tt, 1.82 % from the look-up prediction
+pixel-sizer: step 9: rin_ratio 0.00020529 at tt, 51.42 % from the look-up prediction
 pixel-sizer: kept, unchanged, design/params.tcl
 ```
 
@@ -88,8 +105,13 @@ The margins were measured on the sign-off of the first-cut design (commit 4f9466
 | integration_range | 7.33 % of the reset loss | sf 85 C | 12.33 % of the reset loss |
 | fpn | 13.59 % | tt, sigma of 40 samples | 18.59 % of the limit |
 | linearity | 28.81 % | ss -20 C | 33.81 % of the limit |
+| conveyor_iq | 2.25 % | ff 85 C | 7.25 % of the limit |
+| rin_ratio | 0.57 % | sf 85 C | 5.57 % of the limit |
+| stability | 35.43 % | fs 85 C with 1 pF | 40.43 % of the limit |
 
-The linearity departure is large because the look-up prediction holds the column line at vcol, while the testbench's column line moves with the pixel current through the conveyor's input resistance. The same departures on the sign-off of the sized design (a clean clone of commit cc33168, SIGNOFF PASS) are 1.91 %, 11.06 %, 20.41 % and 31.65 %. The FPN estimate there reads 20 % above the measurement, on the safe side. The next sizing step checks candidates in ngspice and rescales a margin that a measurement exceeds.
+The stability departure is taken against the measurement, or against a tenth of the limit where the measurement lies below it, so that an overshoot of 0 % with 10 fF gives no division by zero.
+
+The linearity departure is large because the look-up prediction holds the column line at vcol, while the testbench's column line moves with the pixel current through the conveyor's input resistance. The same departures on the sign-off of the pixel sized alone (a clean clone of commit cc33168, SIGNOFF PASS) are 1.91 %, 11.06 %, 20.41 % and 31.65 %. The FPN estimate there reads 20 % above the measurement, on the safe side.
 
 ## Full-scale window
 
@@ -118,7 +140,9 @@ The sizer stops with a message and leaves design/params.tcl as it was when:
 - the full-scale target puts a corner outside 0.5 to 2 uA with the margin (the message names the corner and points at `--window`);
 - M2 does not fit the strip's length budget, or the widest M2 that fits misses the FPN goal (the message names the pitch and the target);
 - the integration range needs a reset level above 2.1 V, or one that MR cannot pass at some corner;
-- the specification names a corner that the look-up table does not hold.
+- the specification names a corner that the look-up table does not hold;
+- no bias unit keeps the worst-corner quiescent current within its target with the X pole and the Miller zero placed, or the most MIM units that the layout holds miss the overshoot target;
+- an ngspice run of step 9 fails, or a row misses in step 9 a second time.
 
 ## Look-up table
 
