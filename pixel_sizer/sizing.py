@@ -379,8 +379,8 @@ class Sizer:
         self.check_triode(p)
 
         # steps 6 and 8 on the sized pixel
-        resets = {corner.name: estimate(p, self.table, corner)["i_reset_ua"] * 1e-6 for corner in self.corners}
-        conveyor = column.ConveyorSizer(self, conveyor_values(), resets)
+        self.resets = {corner.name: estimate(p, self.table, corner)["i_reset_ua"] * 1e-6 for corner in self.corners}
+        conveyor = column.ConveyorSizer(self, conveyor_values(), self.resets)
         self.step_corner = conveyor.size(design)
         self.conveyor = conveyor.values
         return design

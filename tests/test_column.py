@@ -70,9 +70,7 @@ def test_step_6_takes_the_fewest_units(sized, table):
 
 def test_step_8_takes_the_fewest_mim_units(sized):
     sizer, design = sized
-    conveyor = column.ConveyorSizer(sizer, sizer.conveyor, {
-        corner.name: sizing.estimate(design.params(), sizer.table, corner)["i_reset_ua"] * 1e-6
-        for corner in sizer.corners})
+    conveyor = column.ConveyorSizer(sizer, sizer.conveyor, sizer.resets)
     target = sizer.target("stability", None)
     keys = [f"overshoot_{label}_pct" for label, _ in conveyor.loads]
     worst = {}
@@ -96,9 +94,7 @@ def tightened(tmp_path, row, value):
 def test_quiescent_budget_just_past_the_least_bias(sized, tmp_path):
     sizer, design = sized
     margin = sizer.margin("conveyor_iq")
-    conveyor = column.ConveyorSizer(sizer, sizer.conveyor, {
-        corner.name: sizing.estimate(design.params(), sizer.table, corner)["i_reset_ua"] * 1e-6
-        for corner in sizer.corners})
+    conveyor = column.ConveyorSizer(sizer, sizer.conveyor, sizer.resets)
     iq = max(row["iq_ua"] for row in conveyor.at_corners(conveyor.params(design)).values())
 
     # a budget 1 % below the chosen bias's worst Iq leaves no bias unit
@@ -111,9 +107,7 @@ def test_quiescent_budget_just_past_the_least_bias(sized, tmp_path):
 
 def test_overshoot_target_just_below_the_chosen_units_takes_one_more(sized, tmp_path):
     sizer, design = sized
-    conveyor = column.ConveyorSizer(sizer, sizer.conveyor, {
-        corner.name: sizing.estimate(design.params(), sizer.table, corner)["i_reset_ua"] * 1e-6
-        for corner in sizer.corners})
+    conveyor = column.ConveyorSizer(sizer, sizer.conveyor, sizer.resets)
     keys = [f"overshoot_{label}_pct" for label, _ in conveyor.loads]
     results = conveyor.at_corners(conveyor.params(design))
     worst = max(results[name][key] for name in results for key in keys)
