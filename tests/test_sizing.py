@@ -15,21 +15,22 @@ ROOT = Path(__file__).resolve().parent.parent
 PARAMS = ROOT / "design/params.tcl"
 TARGETS = ROOT / "design/targets.toml"
 FIXTURES = ROOT / "tests/fixtures/sizing"
+SETS = ROOT / "tests/cases/sizing"
 
 
 def digest(path=PARAMS):
     return hashlib.sha256(path.read_bytes()).hexdigest()
 
 
-def write_targets(folder, **changes):
+def write_targets(folder, base=TARGETS, **changes):
     lines = []
-    for line in TARGETS.read_text().splitlines():
+    for line in base.read_text().splitlines():
         name = line.split("=")[0].strip()
         if name in changes:
             line = f"{name} = {changes.pop(name)}"
         lines.append(line)
     goals = changes.pop("goals", None)
-    assert not changes, f"design/targets.toml has no line for {', '.join(changes)}"
+    assert not changes, f"{base.name} has no line for {', '.join(changes)}"
     if goals:
         lines += [f"{name} = {value}" for name, value in goals.items()]
     path = folder / "targets.toml"
@@ -193,6 +194,25 @@ def test_full_scale_target_just_inside_and_past_the_window(table, layout, tmp_pa
     print(error)
     assert status == 1
     assert f"at {corner}" in error
+
+
+def test_set_b_just_past_the_high_edge(table, layout, tmp_path, capsys):
+    targets = read_targets(SETS / "set_b.toml")
+    sizer = sizing.Sizer(targets, table, layout, ROOT / "signoff/column.limits.toml", report=lambda line: None)
+    found = sizing.window(sizer)
+    corner = found.high_reason.split()[0]
+    print(f"test_sizing: set B window at vcol = {targets['vcol']} V: {found.least_ua:.4f} to "
+          f"{found.greatest_ua:.4f} uA; high edge: {found.high_reason}")
+    assert corner in [corner.name for corner in sizer.corners], found.high_reason
+    assert found.least_ua < targets["fullscale_current_ua"] < found.greatest_ua
+
+    # ask for 1 % above the high edge, which must stop and name the corner
+    outside = round(found.greatest_ua * 1.01, 4)
+    status = size_command("--targets", write_targets(tmp_path, SETS / "set_b.toml", fullscale_current_ua=outside))
+    error = capsys.readouterr().err
+    print(error)
+    assert status == 1
+    assert f"fullscale_current_ua = {outside} gives" in error and f"at {corner}," in error
 
 
 @pytest.mark.parametrize("changes", [{"fullscale_current_ua": 0.75}, {"pitch_um": 10.0}], ids=["target", "pitch"])
