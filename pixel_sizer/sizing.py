@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 from scipy.optimize import brentq
 
-from . import SizerError, column, lookup, pixel, predict
+from . import SizerError, column, lookup, noise, pixel, predict
 from .corners import LIMITS, select
 from .devices import NFET, PFET
 from .worst import read_limits, read_values
@@ -128,6 +128,39 @@ def estimate(p, table, corner):
     return predict.pixel_figures(p, pfet, nfet, diode, conditions, m2, m3, corner.temp_c, leak)
 
 
+def fpn_at(p, table, corner):
+    """The FPN in % at one corner, as estimate() gives it, without the rest of the pixel's figures."""
+    pfet = lookup.triode(table, corner.name, PFET, p["m2_w"], p["m2_l"])
+    vsd2, vsd3 = full_scale_bias(p, pfet)
+    m2 = mismatch_at(table, p["m2_w"], p["m2_l"], vsd2)
+    m3 = mismatch_at(table, p["m3_w"], p["m3_l"], vsd3)
+    vdd, vcol, vtp = p["vdd"], p["vcol"], pfet["vt_v"]
+    return pixel.fpn_prediction(
+        predict.pfet_beta(pfet, p["m2_w"], p["m2_l"], vdd - vtp), vdd, vcol, vtp, p["m2_w"], p["m2_l"], m2["avt_v_um"],
+        beta3=predict.pfet_beta(pfet, p["m3_w"], p["m3_l"], vcol - vtp), w3_um=p["m3_w"], l3_um=p["m3_l"],
+        avt3_v_um=m3["avt_v_um"], ratio2=m2["ratio"], ratio3=m3["ratio"]).pct
+
+
+def reset_current(p, table, corner):
+    """The pixel current at the reset level in A, with the column line at vcol."""
+    pfet = lookup.triode(table, corner.name, PFET, p["m2_w"], p["m2_l"])
+    return float(predict.full_scale_current(p, pfet, p["vreset"])[0])
+
+
+def reset_figures(p, table, corner):
+    """The reset loss in V, the pixel capacitance in F and the dark current in A at one corner, as estimate()
+    gives them, without the rest of the pixel's figures."""
+    pfet = lookup.triode(table, corner.name, PFET, p["m2_w"], p["m2_l"])
+    nfet = lookup.nfet_pixel(table, corner.name, p["vreset"])
+    diode = lookup.diode(table, corner.name, p["vreset"])
+    conditions = table["conditions"]
+    cpix = predict.pixel_capacitance(p, pfet, diode)
+    vtn = float(np.interp(p["vreset"], conditions["vsb_v"], nfet["vt_vsb_v"]))
+    loss = pixel.reset_loss(cpix, p["vdd"], p["vreset"], vtn, nfet["cox_f_m2"], p["mr_w"], p["mr_l"],
+                            conditions["overlap_gate_v"], nfet["cgd_f_um"], p["c_rst_wire"] * 1e-15)
+    return loss.total_v, cpix, noise.dark_current(p["d1_area"], p["d1_perim"], diode["dark_a_um2"], diode["dark_a_um"])
+
+
 def full_scale_at(p, table, corner="tt"):
     """Pixel current at Vpix = 0 V with the column line at vcol, in A."""
     pfet = lookup.triode(table, corner, PFET, p["m2_w"], p["m2_l"])
@@ -139,7 +172,10 @@ def full_scale_at_tt(p, table):
 
 
 def worst_of(p, table, corners, figure, pick=max):
-    values = {corner.name: estimate(p, table, corner)[figure] for corner in corners}
+    if figure == "fpn_pct":
+        values = {corner.name: fpn_at(p, table, corner) for corner in corners}
+    else:
+        values = {corner.name: estimate(p, table, corner)[figure] for corner in corners}
     name = pick(values, key=values.get)
     return name, values[name]
 
@@ -209,9 +245,8 @@ class Sizer:
         for _ in range(30):
             departures = {}
             for corner in self.corners:
-                figures = estimate(dict(design.params(), vreset=level), self.table, corner)
-                dark = figures["i_dark_fa"] * 1e-15 * RESET_WINDOW_S / (figures["cpix_ff"] * 1e-15)
-                departures[corner.name] = figures["reset_loss_mv"] * 1e-3 + dark
+                loss, cpix, i_dark = reset_figures(dict(design.params(), vreset=level), self.table, corner)
+                departures[corner.name] = loss + i_dark * RESET_WINDOW_S / cpix
             worst = max(departures, key=departures.get)
             wanted = target + departures[worst] * (1.0 + margin)
             if abs(wanted - level) < 1e-6:
@@ -379,7 +414,7 @@ class Sizer:
         self.check_triode(p)
 
         # steps 6 and 8 on the sized pixel
-        self.resets = {corner.name: estimate(p, self.table, corner)["i_reset_ua"] * 1e-6 for corner in self.corners}
+        self.resets = {corner.name: reset_current(p, self.table, corner) for corner in self.corners}
         conveyor = column.ConveyorSizer(self, conveyor_values(), self.resets)
         self.step_corner = conveyor.size(design)
         self.conveyor = conveyor.values

@@ -80,6 +80,15 @@ def test_committed_design_against_signoff(committed, row):
     assert result.value == pytest.approx(expected, rel=TOLERANCES[row])
 
 
+def test_committed_design_misses_no_row(committed):
+    # step 9 keeps a design whose checks miss nothing, so the committed one must pass them as they stand
+    _, _, measured = committed
+    _, rows = read_limits(LIMITS)
+    found = candidate.misses(measured, rows)
+    print(f"test_candidate: step 9 on design/params.tcl: {found or 'no row misses'}")
+    assert not found
+
+
 def test_each_run_has_its_own_folder(committed):
     folder, corner, measured = committed
     print("test_candidate: four runs in four folders, each on one thread")

@@ -67,7 +67,7 @@ def test_committed_params_equal_a_fresh_sizing(capsys):
     printed = capsys.readouterr().out
     print(printed)
     assert status == 0
-    for step in range(1, 6):
+    for step in (1, 2, 3, 4, 5, 6, 8, 9):
         assert f"step {step}:" in printed, f"pixel-sizer size printed no step {step}"
     assert (output / "params.tcl").read_text() == PARAMS.read_text(), \
         "design/params.tcl differs from a fresh pixel-sizer size; run make size and commit it"

@@ -9,8 +9,8 @@ vcol = 2.95
 # integration range below the reset level, V
 integration_range_v = 1.6
 
-# column line capacitance, pF; 1.0 is the largest the sizer accepts, so a 2 pF column cannot be asked for
-c_col_pf = 1.0
+# column line capacitance, pF
+c_col_pf = 2.0
 
 # pixel pitch in both directions, um
 pitch_um = 15.0

@@ -134,13 +134,13 @@ CI must finish within 60 minutes on a 2-core machine, which is 120 core-minutes.
 | netlists, layouts and predictions | `make -B netlist layout predict` (-B also reinstalls the package, because predict depends on the stamp) | 13.8 | 0.46 | 5, with the guard-ring check |
 | guard-ring check | `python3 checks/guard_ring.py build/gds/conveyor.gds` | 0.3 | 0.01 | |
 | pytest, with device and look-up extraction at tt, the sizer's tests and the fpn row's 40 samples on the schematic | `python3 -m pytest -q tests` | 447.3 | 14.91 | 15 |
-| sign-off with 6 faults | `signoff run signoff/column.toml` | 446.5 | 14.88 | 60 |
+| sign-off with 6 faults (7 since the conveyor sizing) | `signoff run signoff/column.toml` | 446.5 | 14.88 | 60 |
 | worst-corner report | `python3 -m pixel_sizer.cli worst --output build/report/worst.md` | 1.0 | 0.03 | |
 | whole CI | `bash .ci/run` on a clean clone, empty HOME | 943.4 | 31.45 | 120 |
 
 These times come from one run on a clean clone of commit cc33168 with a copy of the shared folder beside it, the whole CI first and then each step again in the same clone. The Python packages were already installed on that machine, so pip only checked them. On a fresh virtual environment with no packages, `make` on the same commit downloaded and installed them through the stamp and then sized, netlisted, drew and predicted in 62.5 s on 2 cores.
 
-pytest takes 447 s alone and 492 s inside the whole CI, just under and just over its 15 core-minutes. The look-up table's tt extraction (119 s) and the device table's (62 s) are its largest parts. Since that run, the three operating points that tests/test_lookup.py checks against ngspice share one run, which saved about 18 s in a run on the same machine. The sign-off grew from 246 to 447 s between the runs on commits 14bea17 and cc33168. On 4 cores the spec group of the first cut (commit 4f94662) took 82 s and that of the sized design 95 s, so most of that growth is the measurement on 2 cores rather than the sizing.
+The conveyor sizing added the tests of steps 6, 8 and 9 and of the feedback_narrowed fault, and a seventh fault to the sign-off. On a clean clone of commit 5c3b1c0, `bash .ci/run` with an empty HOME took 894 s on 2 cores (29.8 of 120 core-minutes). Inside it pytest reported 499 passed in 562.6 s (18.8 core-minutes, over its 15, signoff/pending row ci:pytest_budget), and the sign-off's groups took 128 s for spec and 178 s for the seven faults. Each step was not timed alone on that commit. The sizer was made about a third faster after that run, which cuts its share of pytest (about 16 sizings) by about 50 s, and this was not re-timed either.
 
 The testbenches were timed alone on the extracted cells of commit 14bea17, each with `signoff sim signoff/column.toml BENCH`:
 

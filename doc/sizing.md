@@ -134,23 +134,21 @@ The high edge is ff -20 C at every vcol. A target outside the window stops the s
 
 ## Two more target sets
 
-Two target sets apart from the default were sized, netlisted and simulated on the schematic, to see how the look-up predictions hold away from the default design. Their targets files are tests/cases/sizing/set_a.toml and set_b.toml, copies of design/targets.toml with the full-scale target and vcol changed:
+Two target sets apart from the default were sized, netlisted and simulated on the schematic, to see how the look-up predictions hold away from the default design. Their targets files are tests/cases/sizing/set_a.toml and set_b.toml, copies of design/targets.toml with these changes:
 
 | Set | fullscale_current_ua | vcol (V) | c_col_pf | Window at tt (uA) |
 |---|---|---|---|---|
 | A | 0.8 | 3.05 | 1.0 | 0.711 to 1.425 |
-| B | 1.3 | 2.95 | 1.0 | 0.911 to 1.411 |
+| B | 1.3 | 2.95 | 2.0 | 0.911 to 1.411 |
 
-A 2 pF column is outside the c_col_pf range of 0.01 to 1.0 pF, so set B keeps 1.0 pF, the largest value that the sizer accepts. The window is the one that `pixel-sizer size --window` prints for each file.
-
-Both sets pass step 9 with the first candidate. They share MR, the reset level, M3, the photodiode and the conveyor, and differ only in M2's length:
+Both sets pass step 9 with the first candidate. They share MR, the reset level, M3 and the photodiode. Set B's 2 pF column needs a fourth standing unit for the X pole and a third MIM unit for the overshoot at 2 pF:
 
 | Set | vreset (V) | M2 (um) | Conveyor | Worst predicted overshoot (step 8) |
 |---|---|---|---|---|
 | A | 1.618 | 0.42 x 8.84 | IBIAS unit 0.25 uA, 2 tail, 5 sink and 3 standing units, 2 MIM units | 4.11 % at sf -20 C with 1 pF |
-| B | 1.618 | 0.42 x 7.39 | the same as set A | 4.40 % at sf -20 C with 1 pF |
+| B | 1.618 | 0.42 x 7.39 | IBIAS unit 0.25 uA, 2 tail, 5 sink and 4 standing units, 3 MIM units | 5.35 % at sf -20 C with 2 pF |
 
-Every figure below was made on commit 41b5293 with these commands, run from the project's root with set B's files and folders in place of set A's:
+Set A's figures were made on commit 41b5293 and set B's on commit b8673c3 with its c_col_pf at 2 pF, with these commands, run from the project's root with set B's files and folders in place of set A's:
 
 ```
 python3 -m pixel_sizer.cli size --targets tests/cases/sizing/set_a.toml --output build/sets/A --jobs 2
@@ -158,33 +156,36 @@ make netlist PARAMS=build/sets/A/params.tcl OUT=build/sets/A
 signoff sim signoff/column.toml BENCH --schematic --corner CORNERS -j 2 -D netlists=build/sets/A/netlist -D benches=build/sets/A/benches --out build/sets/A/sim/BENCH
 ```
 
-Each bench was run at tt and at sf -20 C, the corner of the worst predicted overshoot and linearity of both sets. transfer was also run at ss 85 C and ff -20 C, the predicted edges of the full-scale current, quiescent at ff 85 C and sf 85 C, and rin at sf 85 C, the worst predicted corner of its ratio. The prediction is the sizer's own look-up figure for the same line (`tool_figure` of pixel_sizer.sizing, which step 9 also prints) at the set's params.tcl with data/lookup.json. The departure is the difference in % of the measurement. The look-up reads below the measurement for the linearity, the overshoot and the quiescent current, and above it for the full-scale current and rin_ratio.
+Each bench was run at tt and at sf -20 C, the corner of the worst predicted overshoot and linearity of both sets. For set A, transfer was also run at ss 85 C and ff -20 C, the predicted edges of the full-scale current, quiescent at ff 85 C and sf 85 C, and rin at sf 85 C, the worst predicted corner of its ratio. Set B's step bench was also run with 2 pF, with ccol=2p in a copy of its benches/step.spice run through `pixel_sizer.spice.run_deck` with the set's parameters. The prediction is the sizer's own look-up figure for the same line (`tool_figure` of pixel_sizer.sizing, which step 9 also prints) at the set's params.tcl with data/lookup.json. The departure is the difference in % of the measurement.
 
 | Row | Bench | Corner | A predicted | A measured | A departure | B predicted | B measured | B departure |
 |---|---|---|---|---|---|---|---|---|
 | fullscale_current (uA) | transfer | tt | 0.800 | 0.786 | 1.9 % | 1.299 | 1.266 | 2.6 % |
 | | | sf -20 C | 0.919 | 0.896 | 2.6 % | 1.486 | 1.436 | 3.4 % |
-| | | ss 85 C | 0.602 | 0.596 | 1.0 % | 0.979 | 0.961 | 1.9 % |
-| | | ff -20 C | 1.062 | 1.035 | 2.6 % | 1.719 | 1.663 | 3.3 % |
+| | | ss 85 C | 0.602 | 0.596 | 1.0 % | not run | | |
+| | | ff -20 C | 1.062 | 1.035 | 2.6 % | not run | | |
 | linearity (%) | transfer | tt | 0.466 | 0.651 | 28.4 % | 0.517 | 0.709 | 27.1 % |
-| | | sf -20 C | 0.522 | 0.795 | 34.4 % | 0.588 | 0.858 | 31.5 % |
-| | | ss 85 C | 0.424 | 0.523 | 18.9 % | 0.464 | 0.572 | 18.8 % |
-| | | ff -20 C | 0.516 | 0.774 | 33.4 % | 0.575 | 0.842 | 31.7 % |
-| stability, 1 pF (%) | step | tt | 2.96 | 4.33 | 31.6 % | 3.15 | 4.37 | 27.9 % |
-| | | sf -20 C | 4.11 | 5.56 | 26.2 % | 4.40 | 5.82 | 24.4 % |
+| | | sf -20 C | 0.522 | 0.795 | 34.4 % | 0.588 | 0.858 | 31.4 % |
+| | | ss 85 C | 0.424 | 0.523 | 18.9 % | not run | | |
+| | | ff -20 C | 0.516 | 0.774 | 33.4 % | not run | | |
+| stability, 1 pF (%) | step | tt | 2.96 | 4.33 | 31.6 % | 1.01 | 1.93 | 47.7 % |
+| | | sf -20 C | 4.11 | 5.56 | 26.2 % | 2.01 | 3.08 | 34.9 % |
+| stability, 2 pF (%) | step | tt | | | | 4.21 | 5.32 | 21.0 % |
+| | | sf -20 C | | | | 5.35 | 6.66 | 19.8 % |
 | stability, 10 fF (%) | step | tt and sf -20 C | 0 | 0 | | 0 | 0 | |
-| conveyor_iq (uA) | quiescent | tt | 2.934 | 3.046 | 3.7 % | 2.996 | 3.050 | 1.8 % |
-| | | sf -20 C | 2.932 | 3.029 | 3.2 % | 2.985 | 3.034 | 1.6 % |
-| | | ff 85 C | 2.943 | 3.074 | 4.3 % | 3.012 | 3.080 | 2.2 % |
-| | | sf 85 C | 2.941 | 3.068 | 4.1 % | 3.013 | 3.073 | 1.9 % |
-| rin_ratio | rin | tt | 4.05e-4 | 2.40e-4 | 68.5 % | 2.50e-4 | 1.74e-4 | 43.8 % |
-| | | sf -20 C | 4.36e-4 | 2.44e-4 | 78.8 % | 2.64e-4 | 1.57e-4 | 67.8 % |
-| | | sf 85 C | 6.68e-4 | 3.69e-4 | 81.3 % | 3.86e-4 | 2.48e-4 | 55.9 % |
+| conveyor_iq (uA) | quiescent | tt | 2.934 | 3.046 | 3.7 % | 3.234 | 3.295 | 1.8 % |
+| | | sf -20 C | 2.932 | 3.029 | 3.2 % | 3.219 | 3.273 | 1.7 % |
+| | | ff 85 C | 2.943 | 3.074 | 4.3 % | not run | | |
+| | | sf 85 C | 2.941 | 3.068 | 4.1 % | not run | | |
+| rin_ratio | rin | tt | 4.05e-4 | 2.40e-4 | 68.5 % | 2.11e-4 | 1.45e-4 | 45.7 % |
+| | | sf -20 C | 4.36e-4 | 2.44e-4 | 78.8 % | 2.21e-4 | 1.31e-4 | 69.1 % |
+| | | sf 85 C | 6.68e-4 | 3.69e-4 | 81.3 % | not run | | |
 
-Every measured figure meets its row of the specification. The full-scale current, the quiescent current and the 1 pF overshoot depart from the look-up by less than their margins (6.93, 7.25 and 40.32 %). Two departures go past what the margins table shows, and you should keep them in mind when you size a set close to a limit:
+Every measured figure meets its row of the specification, and set B's overshoot with its own 2 pF column stays under 10 %. The full-scale current, the quiescent current and the 1 pF overshoot of set A depart from the look-up by less than their margins (6.93, 7.25 and 40.43 %). The look-up reads low for the linearity, the overshoot and the quiescent current, and high for the full-scale current and rin_ratio. Three departures go past what the margins table shows, and you should keep them in mind when you size a set close to a limit:
 
 - At sf -20 C the linearity look-up falls 34.4 % short of set A's schematic measurement, more than the row's 33.81 % margin. The margin was taken on extracted cells. Set A's own extracted cells (`make layout PARAMS=build/sets/A/params.tcl OUT=build/sets/A`, then the transfer command above without `--schematic` and with `-D layouts=build/sets/A`) read 0.760 % at sf -20 C and 0.626 % at tt, which the look-up falls 31.3 and 25.5 % short of, inside the margin. Step 9 runs transfer at tt only, so it never sees this corner. Both sets predict about 0.5 % against a target of 1.986 %, so their sizes are not affected.
-- The rin_ratio look-up reads 1.4 to 1.8 times the measurement, which is on the safe side of a maximum. The margins table takes this row's departure against a tenth of the 0.25 limit, where it is at most 1.2 %, because the measured ratio is about a thousand times below the limit. Note that set A's look-up at sf 85 C, 1.81 times the measurement, is close to the factor of 2 that a prediction must catch.
+- Set B's 1 pF overshoot at tt departs 47.7 % from the look-up, more than the 40.43 % margin, though at 1.93 % against a 10 % limit. The margin was taken where the overshoot is largest (fs 85 C on the first cut), and the relative error grows where the overshoot is small.
+- The rin_ratio look-up reads 1.4 to 1.8 times the measurement, which is on the safe side of a maximum. The margins table takes this row's departure against a tenth of the 0.25 limit, where it is at most 1.2 %, because the measured ratio is about a thousand times below the limit. Set A's look-up at sf 85 C, 1.81 times the measurement, is close to the factor of 2 that a prediction must catch.
 
 A third set, set B with its full-scale target 1 % above the 1.411 uA high edge (1.425 uA at vcol = 2.95 V), is refused with `fullscale_current_ua = 1.425 gives 1.880 uA at ff_cold, outside 0.5 to 2 uA less the 6.9 % margin (0.535 to 1.861 uA)`, and test_set_b_just_past_the_high_edge in tests/test_sizing.py repeats that case on every pytest run with the edge taken from the window.
 
