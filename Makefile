@@ -16,7 +16,7 @@ SHARED := $(PARAMS) design/layout.tcl
 
 CELLS := pixel pixel_tile conveyor
 SCHEMATICS := $(CELLS:%=$(VIEWS)netlist/%.spice)
-BENCHES := $(addprefix $(VIEWS)benches/,reset.spice quiescent.spice rin.spice transfer.spice fpn.spice step.spice)
+BENCHES := $(addprefix $(VIEWS)benches/,reset.spice quiescent.spice rin.spice transfer.spice fpn.spice step.spice settle.spice)
 LAYOUTS := $(CELLS:%=$(LAYOUT_OUT)/mag/%.mag)
 
 # Python packages of pyproject.toml, installed again when it or the package changes

@@ -156,8 +156,8 @@ def step_response(gm_f, g_source, g_load, c_col, gm_pair, gm_drive, cc):
     return [g_source - zero_term, gm_f * unity], [c_col, g_source + g_load - zero_term, gm_f * unity]
 
 
-def overshoot(numerator, denominator, points=20001):
-    """Overshoot in % of the step response of a second-order N(s)/D(s) with N(0) = D(0), inf when unstable."""
+def stable_poles(numerator, denominator):
+    """Poles of a second-order N(s)/D(s) with N(0) = D(0), None when one is not in the left half-plane."""
     numerator = np.asarray(numerator, dtype=float)
     denominator = np.asarray(denominator, dtype=float)
     if numerator.shape != (2,) or denominator.shape != (3,) or denominator[0] <= 0.0:
@@ -166,16 +166,56 @@ def overshoot(numerator, denominator, points=20001):
         raise SizerError("the step response must settle to 1, so N(0) must equal D(0)")
     poles = np.roots(denominator)
     if np.any(poles.real >= 0.0):
-        return math.inf
+        return None
 
     # split a double pole, whose residues the formula below cannot take
     if abs(poles[0] - poles[1]) < 1e-9 * abs(poles[0]):
         poles = poles * np.array([1.0 + 1e-6, 1.0 - 1e-6])
+    return poles
 
-    # sum the residues of N(s) / (s D(s)) over a log grid from the fast pole to the slow one
-    fast, slow = np.max(np.abs(poles.real)), np.min(np.abs(poles.real))
-    times = np.geomspace(1e-3 / fast, 60.0 / slow, points)
+
+def unit_step(numerator, denominator, poles, times):
+    """Step response at each time, from the residues of N(s) / (s D(s))."""
     derivative = np.polyval(np.polyder(denominator), poles)
     residues = np.polyval(numerator, poles) / (poles * derivative)
-    response = 1.0 + np.real(np.exp(np.outer(times, poles)) @ residues)
+    return 1.0 + np.real(np.exp(np.outer(times, poles)) @ residues)
+
+
+def overshoot(numerator, denominator, points=20001):
+    """Overshoot in % of the step response of a second-order N(s)/D(s) with N(0) = D(0), inf when unstable."""
+    poles = stable_poles(numerator, denominator)
+    if poles is None:
+        return math.inf
+
+    # sample a log grid from the fast pole to the slow one
+    fast, slow = np.max(np.abs(poles.real)), np.min(np.abs(poles.real))
+    times = np.geomspace(1e-3 / fast, 60.0 / slow, points)
+    response = unit_step(numerator, denominator, poles, times)
     return max(0.0, float(response.max() - 1.0) * 100.0)
+
+
+def settling_time(numerator, denominator, band, points=20001):
+    """Time in s after which the step response of N(s)/D(s) stays within band of 1, inf when unstable.
+
+    band is a fraction of the step. The grid is linear, because the last exit from the band can fall
+    late on a slow tail or early between fast rings.
+    """
+    band = checked("band", band, positive=True)
+    poles = stable_poles(numerator, denominator)
+    if poles is None:
+        return math.inf
+
+    # sample out to where the slowest pole has decayed far below any band
+    slow = np.min(np.abs(poles.real))
+    times = np.linspace(0.0, 60.0 / slow, points)
+    error = np.abs(unit_step(numerator, denominator, poles, times) - 1.0)
+    outside = np.flatnonzero(error > band)
+    if len(outside) == 0:
+        return 0.0
+    last = outside[-1]
+    if last == len(times) - 1:
+        raise SizerError(f"the step response is still outside {band:g} of its final value at the end of its grid")
+
+    # interpolate the exit between the two samples around it
+    before, after = error[last], error[last + 1]
+    return float(times[last] + (times[last + 1] - times[last]) * (before - band) / (before - after))

@@ -30,7 +30,12 @@ NOTES = (
     "overshoot_*_pct take the op-amp as gm_pair/Cc with its Miller zero, and X loaded by MF's source, the "
     "selected pixel and ccol; Cc is the kit's MIM model at the corner's capacitor corner plus the wiring "
     "across it in the conveyor's layout (c_cc_wire_unit for each MIM unit)",
+    "settle_us is the same loop, small-signal at the full-scale current with the pixel at 0 V loading X and "
+    "1 pF on it, stepped from the reset-level current to full scale without slewing, to 0.5 % of the full-scale "
+    "current",
 )
+SETTLE_LOAD = 1e-12
+SETTLE_BAND = 0.005
 
 
 def pfet_beta(device, w_um, l_um, vov):
@@ -149,6 +154,25 @@ def conveyor_figures(p, stages, currents, mim, pfet, i_reset, loads=STEP_LOADS):
     }
 
 
+def settling_figure(p, stages, currents, mim, pfet, i_reset, i_fs):
+    """Time in us for the pixel current to stay within 0.5 % of full scale after the select moves from a pixel
+    at the reset level to one at 0 V, with 1 pF on X."""
+    if not i_fs > i_reset > 0.0:
+        raise SizerError(f"the full-scale current {i_fs * 1e6:.3f} uA must exceed the reset-level current "
+                         f"{i_reset * 1e6:.3f} uA, which must be positive")
+
+    # linearize MF and the pixel at the final current
+    gm_f, g_x = mf_conductances(stages, currents, i_fs)
+    g_source = gm_f + g_x - stages["gds_std_s"]
+    g_pixel = pixel_conductance(p, pfet, 0.0)
+    response = conveyor.step_response(gm_f, g_source, g_pixel + stages["gds_std_s"], SETTLE_LOAD,
+                                      stages["gm_pair_s"], stages["gm_drive_s"], miller_capacitance(p, mim))
+
+    # take the band of the final current as a fraction of the step
+    band = SETTLE_BAND * i_fs / (i_fs - i_reset)
+    return conveyor.settling_time(*response, band) * 1e6
+
+
 def miller_capacitance(p, mim):
     """The MIM units at one capacitor corner plus the layout's wiring across them."""
     units = conveyor.mim_capacitance(p["cv_cc_w"], p["cv_cc_l"], p["cv_cc_n"], mim["ca_f_um2"], mim["dw_um"])
@@ -257,9 +281,11 @@ def corner_figures(p, table, corner):
     figures = pixel_figures(p, pfet, nfet, diode, conditions, roles["m2"], roles["m3"], corner.temp_c,
                             mr_leak(p, table, nfet),
                             column=lambda vpix: column_voltage(p, pfet, stages, currents, vpix))
+    mim = table["corners"][corner.name]["mim"]
+    i_reset, i_fs = figures["i_reset_ua"] * 1e-6, figures["i_fs_ua"] * 1e-6
     return {"corner": corner.name, **figures,
-            **conveyor_figures(p, stages, currents, table["corners"][corner.name]["mim"], pfet,
-                               figures["i_reset_ua"] * 1e-6)}
+            **conveyor_figures(p, stages, currents, mim, pfet, i_reset),
+            "settle_us": settling_figure(p, stages, currents, mim, pfet, i_reset, i_fs)}
 
 
 def predict(params=None, table=None, corners="all", layout=LAYOUT):

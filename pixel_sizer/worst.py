@@ -25,6 +25,7 @@ PREDICTIONS = {
     ("fpn", ""): "fpn_pct",
     ("stability", "ccol=10f"): "overshoot_10f_pct",
     ("stability", "ccol=1p"): "overshoot_1p_pct",
+    ("settling", ""): "settle_us",
 }
 
 # Signoff measures these figures on a cell's bounding box, once and at no corner.

@@ -4,6 +4,7 @@ import math
 from pathlib import Path
 
 import pytest
+from scipy.optimize import brentq
 
 from pixel_sizer import SizerError, conveyor
 
@@ -224,3 +225,55 @@ def test_step_response_refuses_a_negative_conductance():
     print("test_conveyor_model: a negative pixel conductance is refused")
     with pytest.raises(SizerError, match="g_load"):
         conveyor.step_response(20e-6, 25e-6, -1e-6, 1e-12, 3e-6, 12e-6, 2e-12)
+
+
+def test_settling_of_two_real_poles_against_their_sum():
+    # 1 - (b exp(-a t) - a exp(-b t)) / (b - a), solved for the exit from the band
+    slow, fast, band = 2e6, 3e7, 0.005
+    print("test_conveyor_model: two real poles settle where their exact response leaves the 0.5 % band")
+    exact = brentq(lambda t: (fast * math.exp(-slow * t) - slow * math.exp(-fast * t)) / (fast - slow) - band,
+                   1e-9, 1e-5)
+    settled = conveyor.settling_time([0.0, slow * fast], [1.0, slow + fast, slow * fast], band)
+    assert settled == pytest.approx(exact, rel=1e-4)
+
+
+def test_settling_band_just_past_the_overshoot():
+    # a loop with damping 0.5 peaks 16.3 % over at pi / omega_d
+    omega, zeta = 2e6, 0.5
+    peak = math.exp(-math.pi * zeta / math.sqrt(1.0 - zeta**2))
+    response = ([0.0, omega**2], [1.0, 2.0 * zeta * omega, omega**2])
+    peak_time = math.pi / (omega * math.sqrt(1.0 - zeta**2))
+    above = conveyor.settling_time(*response, peak * 1.01)
+    below = conveyor.settling_time(*response, peak * 0.99)
+    print(f"test_conveyor_model: band 1 % above the overshoot settles at {above * 1e6:.3f} us, "
+          f"1 % below at {below * 1e6:.3f} us, peak at {peak_time * 1e6:.3f} us")
+    assert above < peak_time < below
+
+
+def test_wider_band_settles_sooner():
+    response = ([0.0, 6e13], [1.0, 3.2e7, 6e13])
+    narrow, wide = (conveyor.settling_time(*response, band) for band in (0.004, 0.006))
+    print(f"test_conveyor_model: 0.4 % band {narrow * 1e6:.3f} us, 0.6 % band {wide * 1e6:.3f} us")
+    assert wide < narrow
+
+
+def test_unstable_loop_never_settles():
+    print("test_conveyor_model: a loop with a right-half-plane pole never settles")
+    assert conveyor.settling_time([1.0, 1e12], [1.0, -1e6, 1e12], 0.005) == math.inf
+
+
+@pytest.mark.parametrize("band", [0.0, -0.005, float("nan"), "wide"])
+def test_bad_settling_band_fails(band):
+    print(f"test_conveyor_model: settling band {band!r} is refused")
+    with pytest.raises(SizerError, match="band"):
+        conveyor.settling_time([0.0, 1e12], [1.0, 3e6, 1e12], band)
+
+
+@pytest.mark.parametrize("numerator, denominator, message", [
+    ([1.0, 2.0], [1.0, 1.0, 1.0], "settle to 1"),
+    ([1.0], [1.0, 1.0, 1.0], "second-order denominator"),
+])
+def test_bad_step_response_fails_to_settle(numerator, denominator, message):
+    print(f"test_conveyor_model: step response {numerator} / {denominator} has no settling time")
+    with pytest.raises(SizerError, match=message):
+        conveyor.settling_time(numerator, denominator, 0.005)

@@ -279,3 +279,29 @@ def test_pixel_conductance(tmp_path, predicted):
     report("pixel conductance at the reset level (uS)", predicted["g_pixel_us"], figures["g_pixel_us"][0])
     assert figures["g_pixel_us"][0] > 0, "the pixel current should fall as the column line rises"
     assert predicted["g_pixel_us"] == pytest.approx(figures["g_pixel_us"][0], rel=TOLERANCE)
+
+
+@pytest.fixture(scope="module")
+def settle(tmp_path_factory):
+    deck = ROOT / "benches/settle.spice"
+    assert "ccol=1p" in deck.read_text(), "the settle testbench no longer sets ccol=1p by default"
+    print("test_prediction: running the settle testbench at tt on the schematic netlists with 1 pF on X")
+    printed = run_bench(deck, tmp_path_factory.mktemp("settle"))
+    assert len(printed.get("t_settle_us", [])) == 1, "the settle testbench printed no single t_settle_us"
+    return printed["t_settle_us"][0]
+
+
+def test_settling_at_1p(settle, predicted_schematic):
+    report("settling to 0.5 % with 1 pF (us)", predicted_schematic["settle_us"], settle)
+    assert predicted_schematic["settle_us"] == pytest.approx(settle, rel=TOLERANCE)
+
+
+@pytest.mark.parametrize("i_reset, i_fs", [(1.0e-6, 0.3e-6), (0.3e-6, 0.3e-6), (-0.1e-6, 1.0e-6)])
+def test_settling_needs_a_rising_step(params, i_reset, i_fs):
+    table = devices.load(ROOT / "data/devices.json")
+    corner = table["corners"]["tt"]
+    print(f"test_prediction: a step from {i_reset * 1e6:g} to {i_fs * 1e6:g} uA has no settling prediction")
+    with pytest.raises(SizerError, match="must exceed the reset-level current"):
+        predict.settling_figure(dict(params, **read_layout(ROOT / "design/layout.tcl", required=predict.LAYOUT_NEEDED)),
+                                corner["conveyor"], table["conditions"]["mf_i_a"], corner["mim"],
+                                devices.device(table, "tt", devices.PFET), i_reset, i_fs)
