@@ -254,8 +254,9 @@ Second round: serious findings
      - Overshoot against the step with reltol at most 1e-5, and settling on
        the pixel current.
      - xschem/tb_step.sch sets reltol 1e-5 and abstol 1 fA and prints
-       (peak - final) / (final - initial) of the Z current. The settle
-       testbench is open (plan step 7).
+       (peak - final) / (final - initial) of the Z current.
+       xschem/tb_settle.sch uses the same reltol and abstol and judges
+       t_settle_us on the Z current less its value with every SELB high.
    * - R22
      - The integration-range test could not fail, and two tolerances were
        above 1/3.

@@ -66,6 +66,7 @@ data/devices.json is generated and committed, and `make` only reads it. It is ex
 | any of these with the other model set on the extracted cells | `pixel-sizer run benches/rin.spice --extracted --models ngspice --section sf --temp -20` |
 | benches/transfer.spice, which writes transfer.txt in its run folder | `pixel-sizer run benches/transfer.spice`, then `python3 -m pixel_sizer.transfer build/run/transfer_schematic_combined_tt_27/transfer.txt`; `signoff sim signoff/column.toml transfer` runs the reduction itself |
 | benches/step.spice, 1 pF on X unless signoff sets ccol | `pixel-sizer run benches/step.spice --section sf --temp -20`, or `signoff sim signoff/column.toml step --corner sf_cold` for 10 fF and 1 pF |
+| benches/settle.spice, 1 pF on X unless ccol is set | `pixel-sizer run benches/settle.spice --section ss --temp 85`, or `signoff sim signoff/column.toml settle` at every corner on the extracted cells (`--schematic` on the schematic netlists) |
 | benches/fpn.spice, one mismatch sample | `pixel-sizer run benches/fpn.spice --section tt_mm`, or `signoff sim signoff/column.toml fpn` for the row's 40 samples on the extracted cells (`--schematic` on the schematic netlists) |
 | design/handcalc/conveyor_step.spice | `pixel-sizer run design/handcalc/conveyor_step.spice --section sf --temp -20` |
 | design/handcalc/pixel_conductance.spice, the selected pixel's conductance at the column line | `pixel-sizer run design/handcalc/pixel_conductance.spice` |
@@ -107,7 +108,7 @@ The sized pixel has M2 = 0.42 x 8.37 um, M3 = 0.42 x 0.5 um, MR = 0.42 x 0.5 um 
 
 The sizer puts the integration range on its limit on purpose: the reset level is the least that leaves 1.6 V after the predicted reset loss with its 12.3 % margin, and the measurement lands 1.3 mV above the limit. The lower reset level raises the least pixel current, the current at the reset level, so MF is biased harder, and the linearity window moves to a lower Vpix, where it bends less. Sizing the conveyor took one MIM unit and one standing unit away and added a sink unit: the Miller capacitor falls from 2.01 to 1.34 pF and the conveyor from 88.745 to 59.645 um, the overshoot with 1 pF rises from 3.05 to 5.60 % (the step-8 target is 5.96 % predicted, the row's 10 % less its 40.4 % margin) and the input-resistance ratio from 2.51e-4 to 3.31e-4, while the quiescent current moves only from 3.064 to 3.077 uA. The stretch row column_fpn reads 0.035 against 0.015 (signoff/pending).
 
-The run ends `SIGNOFF PASS`. signoff/pending still lists the stretch rows (settling, temporal noise, dynamic range, column FPN), the views, step 7 of the sizer and the studies that are not built, so no release is cut. Pixel design and Conveyor design give the hand calculations of the first cut, the layouts, the results by corner and the worst-corner report beside the tool's predictions.
+The run ends `SIGNOFF PASS`. signoff/pending still lists the stretch rows (temporal noise, dynamic range, column FPN), the views, step 7 of the sizer and the studies that are not built, so no release is cut. Pixel design and Conveyor design give the hand calculations of the first cut, the layouts, the results by corner and the worst-corner report beside the tool's predictions.
 
 ## Faults
 
@@ -148,6 +149,7 @@ The testbenches were timed alone on the extracted cells of commit 14bea17, each 
 |---|---|---|---|
 | transfer | 11 corners, two sweeps of 181 points each | 67.9 | 2.26 |
 | step | 11 corners at 10 fF and 1 pF, 10 us each | 14.1 | 0.47 |
+| settle | 11 corners at 1 pF, 13 us each (commit b257ed8 on `taskset -c 2,3`, extracted cells already written; 22.2 s when the run extracts them first) | 13.9 | 0.46 |
 | fpn | 40 mismatch samples at tt, three operating points each | 9.5 | 0.32 |
 
 The sizing tool's own commands were timed on the same machine and are not part of CI, each as one benchmark run under `taskset` on 2 cores. The two runs on commit 41b5293 shared the machine with a pytest run on two other cores.

@@ -102,6 +102,7 @@ xschem/tb_quiescent.sch and xschem/tb_rin.sch, netlisted to benches/quiescent.sp
 | transfer | SELB[0] low, then every SELB high, VRESET swept from the reset level to 0 V | linearity_pct, i_fs_ua and gpix_ua_per_v, through `python3 -m pixel_sizer.transfer` |
 | fpn | SELB[0] low, then SELB[1] low, then every SELB high, VRESET at 0 V | pair_pct, with ia_ua and ib_ua |
 | step | SELB[0] low at the reset level, 5 % of its current stepped into X, ccol on X | overshoot_pct and step_na |
+| settle | SELB[0] low at the reset level, then SELB[1] low at 0 V, ccol on X | t_settle_us |
 
 The rin testbench prints its three figures only when r_col and Ron3 are both defined and positive, because a negative ratio would pass a lone maximum (design review, R7).
 
@@ -110,6 +111,8 @@ The transfer, fpn and step testbenches count as pixel current only the Z current
 The fpn testbench holds every pixel at 0 V and takes three operating points in one run: pixel (row 0, column 0) selected, then pixel (row 1, column 0), then neither. Both pixels pass the same conveyor, so its offset drops out of (Ia - Ib) / (sqrt(2) mean). signoff runs it over the 40 fixed-seed mismatch samples of the fpn row at tt.
 
 The step testbench first takes the least pixel current from two operating points (row 0 selected and then deselected), sets ISTEP to 5 % of it with `alterparam`, and runs a 10 us transient with the step at 2 us. The deck sets reltol to 1e-5 and abstol to 1 fA, because the step is about 10 nA on a Z current of 1.2 uA (design review, R21). The overshoot is (peak - final) / (final - initial) of the Z current, with the initial value averaged over 1.5 to 2 us and the final one over 9.5 to 10 us, so it is judged against the step and never against the whole output. The row's `at` table runs it with ccol of 10 fF and 1 pF on X, and it prints nothing unless the Z current rose.
+
+The settle testbench holds row 1 in reset throughout and releases row 0 at 0.5 us, so pixel (row 0, column 0) floats at the reset level. VRESET then falls to 0 V at 1 us, which pulls pixel (row 1, column 0) to 0 V through its own reset switch. At 3 us SELB[0] rises and SELB[1] falls, with 1 pF on X (ccol), and the transient runs to 13 us. Row 1 is held at 0 V rather than left floating, because MR's leak would charge a floating pixel by tens of millivolts within the window at the hot corners. The pixel current is the Z current less the Z current of an operating point taken first in the same run, in which every SELB is high at its source's dc value. t_settle_us is the time from the select edge to the last exit of the pixel current from 0.5 % of its final value, which is averaged over 12.5 to 13 us. The deck uses the step testbench's reltol and abstol, and prints nothing unless the current rose and stayed in its band from before 12.5 us (design review, R21).
 
 ## Layout
 
@@ -192,7 +195,7 @@ The worst point of each measured row, beside the tool's prediction at that corne
 | pitch_x | the bounding box of pixel | 15 | not predicted | at most 15 um | +0.00 |  | met |
 | pitch_y | the bounding box of pixel | 15 | not predicted | at most 15 um | +0.00 |  | met |
 
-Settling, temporal noise and dynamic range are not measured yet (signoff/pending). The margin of a two-limit row is taken against the nearer limit in % of that limit, so the report names ff -20 C for the full-scale current (31.9 % below 2 uA), while the least current, 0.780 uA at ss 85 C, sits 56 % above 0.5 uA. The linearity prediction reads 27 % low, close to the 30 % that its test allows, for the reason given in Pixel design, section Tool predictions.
+Temporal noise and dynamic range are not measured yet (signoff/pending), and settling is given under Settling. The margin of a two-limit row is taken against the nearer limit in % of that limit, so the report names ff -20 C for the full-scale current (31.9 % below 2 uA), while the least current, 0.780 uA at ss 85 C, sits 56 % above 0.5 uA. The linearity prediction reads 27 % low, close to the 30 % that its test allows, for the reason given in Pixel design, section Tool predictions.
 
 ## Tool predictions
 
@@ -218,6 +221,28 @@ The step prediction is held against the step testbench at tt on the schematic ne
 | Wiring from GATE to OUT1 in the extracted conveyor (fF) | 94.8 | 94.74 | 5 % |
 
 The estimate passes at 25 % low, close to its tolerance, for the reasons given in the hand calculation. The tool's loop model reads 12.5 % low. Most of that comes from the pixel's conductance at the reset level, which the fitted triode law puts at 0.508 uS and a 2 mV step of the column line on the schematic tile at 0.428 uS (`pixel-sizer run design/handcalc/pixel_conductance.spice`). Each 1 % of MF's source conductance that the load takes from the loop removes about one point of overshoot, so the 0.08 uS difference alone lowers the prediction by about 0.3 points.
+
+## Settling
+
+The settling row (at most 2 us, stretch) is met at every corner. The figures below come from `signoff sim signoff/column.toml settle` on the extracted tile and conveyor of commit b257ed8 and, with `--schematic`, on the schematic netlists of the same commit. The prediction is settle_us in design/predicted.csv.
+
+| Corner | Extracted (us) | Schematic (us) | Predicted (us) |
+|---|---|---|---|
+| tt 27 C | 0.800 | 0.731 | 0.795 |
+| tt -20 C | 0.713 | 0.654 | 0.700 |
+| tt 85 C | 0.932 | 0.852 | 0.929 |
+| ss -20 C | 0.843 | 0.786 | 0.819 |
+| ss 85 C | 1.101 | 1.024 | 1.088 |
+| ff -20 C | 0.584 | 0.520 | 0.584 |
+| ff 85 C | 0.761 | 0.674 | 0.771 |
+| sf -20 C | 0.670 | 0.608 | 0.671 |
+| sf 85 C | 0.868 | 0.785 | 0.889 |
+| fs -20 C | 0.750 | 0.693 | 0.725 |
+| fs 85 C | 0.987 | 0.909 | 0.964 |
+
+The worst corner is ss 85 C at 1.101 us on the extracted cells, 45 % inside the limit. The current does not overshoot. Most of the step arrives within about 0.1 us, set by the X pole gm_F / C_col, but while X sits above VREF the selected pixel's own conductance keeps a few percent of its current, and that share returns only as the op-amp pulls X back. This tail decays at about the op-amp's unity-gain rate gm_pair / Cc and sets the figure, so the hot corners, with less gm in the input pair, settle slowest. The extracted cells read 7 to 13 % slower than the schematic. The wiring across the Miller capacitor accounts for most of it in the tool, which gives 0.795 us at tt with that wiring and 0.716 us without.
+
+The tool linearizes the loop of the step prediction at the full-scale current, with the selected pixel's conductance at Vpix = 0 V on X and 1 pF, applies the step from the reset-level current to full scale and reads the last exit from a band of 0.5 % of the full-scale current. It assumes no slewing. X moves by about 20 mV at tt on the schematic (a copy of the deck that also wrote v(x)), well inside the input pair's linear range. tests/test_prediction.py runs the settle testbench at tt on the schematic netlists and holds the prediction, with c_cc_wire_unit set to 0, within 30 %: 0.716 us against 0.731 us.
 
 ## Corner crossings
 
