@@ -70,6 +70,7 @@ data/devices.json is generated and committed, and `make` only reads it. It is ex
 | design/handcalc/conveyor_step.spice | `pixel-sizer run design/handcalc/conveyor_step.spice --section sf --temp -20` |
 | design/handcalc/pixel_conductance.spice, the selected pixel's conductance at the column line | `pixel-sizer run design/handcalc/pixel_conductance.spice` |
 | the conveyor's hand calculation at every corner | `python3 scripts/conveyor_handcalc.py` |
+| the dark-limited dynamic range at 85 C, its attempts and the runs against temperature (build/dark_range/) | `python3 scripts/dark_range.py`, or `--skip-temperature` for the look-up figures alone |
 | tests/cases/pixel_predict.spice | `pixel-sizer run tests/cases/pixel_predict.spice` |
 | tests/cases/mr_leak.spice | `pixel-sizer run tests/cases/mr_leak.spice --section ff --temp 85` |
 | tests/cases/nfet_vth.spice | `pixel-sizer run tests/cases/nfet_vth.spice` |

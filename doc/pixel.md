@@ -159,27 +159,97 @@ With the kit's other model set, `pixel-sizer run benches/reset.spice --extracted
 
 ## Dark current and dynamic range
 
-The photodiode's dark current at the reset level is 0.36 pA at tt 27 C in the full-pitch pixel and 93.3 pA at every 85 C corner (the kit's diode model, taken into the device table with gmin at 1e-18 S). At 85 C it fills the whole integration range in 2.2 to 3.4 ms, so a pixel left in the dark for the specification's 33 ms is saturated by its own leakage and its dynamic range is 0 dB. The tool reports the saturation time at every corner. At 27 C and below, the dark signal over 33 ms is 82 mV at tt and under 1 mV at -20 C.
+The photodiode's dark current at the reset level is 0.36 pA at tt 27 C in the full-pitch pixel and 93.3 pA at every 85 C corner (the kit's diode model, taken into the device table with gmin at 1e-18 S). The leakage does not depend on the reset level, because the model's saturation current dominates far below breakdown. At 85 C it fills the whole integration range in 2.05 to 3.15 ms, so a pixel left in the dark for the specification's 33 ms is saturated by its own leakage and its dynamic range is 0 dB.
 
-MR leaks from the reset level into a pixel that light has discharged to 0 V. The leak flows against the photocurrent, so it is the dark signal near full scale: 2.3 pA at tt 27 C and 121 pA at ff 85 C. tests/test_prediction.py holds the tool's figure at ff 85 C against an ngspice operating point of MR with PIX held at 0 V (tests/cases/mr_leak.spice).
+MR leaks from the reset level into a pixel that light has discharged to 0 V. The leak flows against the photocurrent, so it is the dark signal near full scale: 2.1 pA at tt 27 C, 111 pA at ff 85 C and 315 pA at sf 85 C. tests/test_prediction.py holds the tool's figure at ff 85 C against an ngspice operating point of MR with PIX held at 0 V (tests/cases/mr_leak.spice).
 
-The figures below are from `pixel-sizer predict` on the committed design. The dynamic range counts kT/C and the dark shot noise only, because the readout noise waits for the noise testbench.
+The figures below are from `pixel-sizer predict` on the committed design (design/predicted.csv, VRESET = 1.618 V). The dynamic range counts kT/C and the dark shot noise only, because the readout noise waits for the noise testbench, and it takes the diode's dark signal, not MR's leak, off the swing.
 
 | Corner | Dark current (pA) | Saturation time (ms) | MR leak at Vpix = 0 V (pA) | Pixel dynamic range (dB) |
 |---|---|---|---|---|
-| tt 27 C | 0.361 | 720 | 2.28 | 73.9 |
-| tt -20 C | 0.0008 | 330000 | 0.084 | 81.1 |
-| tt 85 C | 93.3 | 2.8 | 40.3 | 0 |
-| ss -20 C | 0.0008 | 376000 | 0.019 | 81.7 |
-| ss 85 C | 93.3 | 3.2 | 13.4 | 0 |
-| ff -20 C | 0.0008 | 280000 | 0.37 | 80.4 |
-| ff 85 C | 93.3 | 2.4 | 121 | 0 |
-| sf -20 C | 0.0008 | 259000 | 1.70 | 80.1 |
-| sf 85 C | 93.3 | 2.2 | 343 | 0 |
-| fs -20 C | 0.0008 | 397000 | 0.004 | 82.0 |
-| fs 85 C | 93.3 | 3.4 | 4.7 | 0 |
+| tt 27 C | 0.361 | 669 | 2.09 | 73.2 |
+| tt -20 C | 0.0008 | 307000 | 0.077 | 80.4 |
+| tt 85 C | 93.3 | 2.62 | 37.0 | 0 |
+| ss -20 C | 0.0008 | 349000 | 0.018 | 80.9 |
+| ss 85 C | 93.3 | 2.98 | 12.4 | 0 |
+| ff -20 C | 0.0008 | 260000 | 0.34 | 79.6 |
+| ff 85 C | 93.3 | 2.22 | 111 | 0 |
+| sf -20 C | 0.0008 | 241000 | 1.55 | 79.3 |
+| sf 85 C | 93.3 | 2.05 | 315 | 0 |
+| fs -20 C | 0.0008 | 369000 | 0.004 | 81.2 |
+| fs 85 C | 93.3 | 3.15 | 4.3 | 0 |
 
-The hot-corner result is the first of the three attempts that the row stretch:dynamic_range needs before it can stand as out of reach (signoff/pending says what the next two try). Because both the leakage and the junction capacitance scale with the diode's area, a smaller or larger photodiode hardly moves the saturation time.
+### Attempts at 85 C
+
+The row stretch:dynamic_range needs at least 60 dB at every corner. Three attempts were made at the 85 C corners. The first is the committed design above. The second and third are analysis only, made by `python3 scripts/dark_range.py` from the look-up table (data/lookup.json) with the same formula as the prediction: the swing left after 33 ms in the dark over kT/C and the dark shot noise, and 0 dB once the swing is below that floor. The script reports each condition at the hot corner with the least range, and also the range with MR's leak taken off the swing (design review R27). tests/test_dark_range.py holds its floorplan, MIM and range arithmetic against hand calculations.
+
+The diode model gives 0.42 pA/um2 over the area and 0.40 pA/um along the perimeter at 85 C, against about 0.8 fF/um2 and 0.036 fF/um of junction capacitance. The perimeter therefore leaks about 20 times more per fF than the area, and M2's gate (about 10 fF) adds capacitance without leakage. A higher reset level helps only a little, because the range grows with VRESET while the junction capacitance falls as (1 + V/0.73)^-0.44. M2 leaves triode at sf -20 C above a reset level of 1.90 V (of the levels swept in 0.05 V steps), so 1.90 V is the highest usable level.
+
+The second attempt swept VRESET over 1.6 to 2.1 V and the photodiode's shape inside the 15 um pixel:
+
+| Photodiode | Area (um2) | Drawable today | Saturation time, VRESET = 1.90 V (ms) | Saturation time, VRESET = 2.10 V (ms) |
+|---|---|---|---|---|
+| Full rectangle, 13.06 x 13.13 um | 171.5 | yes | 2.30 | 2.47 |
+| Strip, 6 x 13.13 um | 78.8 | no | | 2.41 |
+| Strip, 3 x 13.13 um | 39.4 | no | | 2.33 |
+| Strip, 1.5 x 13.13 um | 19.7 | no | | 2.23 |
+| Square, 8 x 8 um | 64.0 | no | | 2.48 |
+| Square, 4 x 4 um | 16.0 | no | | 3.00 |
+| Square, 2 x 2 um | 4.0 | no | 4.52 | 4.99 |
+| 2 x 2 rectangles at 0.27 um spacing (diff/tap.3) | 164.5 | no | | 2.04 |
+| 3 x 3 rectangles | 157.6 | no | | 1.73 |
+| 4 x 4 rectangles | 150.9 | no | | 1.50 |
+
+Every saturation time is at sf 85 C, the corner with the least junction capacitance, and every condition gives 0 dB at 33 ms. Strips and split rectangles add perimeter and saturate sooner. Only a small photodiode lengthens the time, because M2's gate then holds much of the charge, and a 2 x 2 um diode still saturates in 5 ms. layout/pixel.tcl draws the photodiode as one rectangle and derives the cell from it, so at a 15 um pitch only the full rectangle is drawable. The other shapes would need the generator to hold the pitch and fill the rest of the cell. The best figure of attempt 2 is therefore 0 dB, with the longest saturation time 4.5 ms (2 x 2 um square at 1.90 V, analysis only) and 2.3 ms for the drawable full rectangle at 1.90 V.
+
+The third attempt added a cap_mim_m3_1 capacitor on PIX (the kit's model, 2.0 fF/um2 with 0.15 um edge growth at the nominal capacitor corner, 1.78 fF/um2 at ff and 2.23 fF/um2 at ss), which adds capacitance without leakage. The MIM must not cover the photodiode, because it would shade it. Its met3 plate keeps 1.34 um (capm.11) from the neighbours' plates and from the RST and SELB row wires of the pixel and of the pixel below, and the MIM sits 0.14 um (capm.3) inside its plate. A 15 um pixel thus holds a MIM of at most 13.38 x 10.96 um (147 um2) over the strip and the photodiode's area. The full-pitch photodiode leaves no plate at least 1 um wide (capm.1) beside it, so the photodiode was shrunk to a square in the lower right corner and the MIM fills the L beside it. The MIM would sit on the met3 level that the tile's row wires use, so this layout is analysis only.
+
+| Photodiode square (um) | Fill factor (%) | MIM (um2) | Pixel capacitance at ff 85 C (fF) | Dark current (pA) | Saturation time (ms) | Dynamic range at 33 ms (dB) |
+|---|---|---|---|---|---|---|
+| 0.5 | 0.1 | 146.6 | 273.7 | 0.91 | 570 | 75.9 |
+| 1 | 0.4 | 146.6 | 274.2 | 2.03 | 256 | 72.3 |
+| 2 | 1.8 | 145.3 | 274.8 | 4.90 | 106 | 66.7 |
+| 3 | 4.0 | 141.8 | 271.9 | 8.61 | 59.8 | 60.5 |
+| 4 | 7.1 | 136.3 | 266.8 | 13.2 | 38.3 | 48.4 |
+| 5 | 11.1 | 128.9 | 259.3 | 18.6 | 26.4 | 0 |
+| 8 | 28.4 | 94.4 | 223.5 | 39.8 | 10.6 | 0 |
+| 10 | 44.4 | 61.5 | 188.4 | 58.2 | 6.1 | 0 |
+
+The rows are at VRESET = 1.90 V, which gives the longest times within the triode limit, and at ff 85 C, the hot corner with the least range once the MIM dominates. A 15 um pixel therefore reaches 33 ms at 85 C with a photodiode of up to 4.25 um square (8.0 % fill, 34.8 ms), and 60 dB at 33 ms with one of up to 3 um square (4.0 % fill, 60.5 dB at ff 85 C and 62.9 to 65.0 dB at the other hot corners). The best figure of attempt 3 is 75.9 dB, with a 0.5 um photodiode that collects almost no light.
+
+The MIM costs signal and noise in electrons. At the 3 um point the pixel holds 272 fF at ff 85 C against 129 fF in the committed pixel, so the conversion gain falls from 1.24 to 0.59 uV per electron. kT/C falls from 196 to 135 uV but rises from 158 to 229 electrons, and the photocurrent falls with the fill factor from 76 % to 4 %, so the signal for a given light level is about 40 times smaller on the node.
+
+The third attempt does not survive MR's leak. Taken off the swing as R27 asks, the leak gives 0 dB at every hot corner except fs (56.7 dB at the 3 um point), because MR carries 42 pA at tt, 127 pA at ff and 358 pA at sf 85 C at VRESET = 1.90 V, which lifts a discharged 300 fF pixel by 4.6 to 39 V in 33 ms. Keeping that lift under 0.2 V at sf 85 C needs MR's leak about 200 times lower.
+
+All three attempts fail at 85 C, so the row stays out of reach with a best figure of 0 dB for the committed, drawable pixel (signoff/pending). None of the attempts was simulated as a whole pixel in ngspice.
+
+### Range against temperature and integration time
+
+The look-up table holds only -20, 27 and 85 C. For the table below `python3 scripts/dark_range.py` runs one ngspice deck for each process and temperature (build/dark_range/PROCESS_TEMP, one thread) with three diode shapes at the committed reset level (1.618 V) and gmin at 1e-18 S, and splits the leakage and the junction capacitance into area and perimeter parts as the device table does. The same deck measures MR's leak at Vpix = 0 V. The integration range is taken linearly in temperature between the look-up table's corners of the same process, and M2's gate from the table. At -20, 27 and 85 C the runs reproduce the prediction's dark current and saturation time to the digits shown. The dark current does not depend on the process corner.
+
+| Temperature (C) | Dark current (pA) | Saturation time, tt (ms) | Saturation time, sf, the shortest (ms) | Dynamic range at 33 ms, tt / sf (dB) | MR leak at Vpix = 0 V, tt / sf (pA) |
+|---|---|---|---|---|---|
+| -20 | 0.00078 | 307000 | 241000 | 80.4 / 79.3 | 0.077 / 1.55 |
+| 0 | 0.0135 | 17700 | 13900 | 79.6 / 78.4 | 0.36 / 5.84 |
+| 27 | 0.361 | 669 | 525 | 73.2 / 71.2 | 2.09 / 26.5 |
+| 50 | 4.00 | 60.8 | 47.6 | 57.5 / 52.0 | 7.39 / 78.6 |
+| 70 | 25.8 | 9.46 | 7.41 | 0 / 0 | 19.3 / 180 |
+| 85 | 93.3 | 2.62 | 2.05 | 0 / 0 | 37.0 / 315 |
+
+The pixel reaches 60 dB at 33 ms up to 27 C at every process, and at 50 C only at fs (60.7 dB, 59.8 dB at ss). Taken exponentially between 50 and 70 C, the saturation time falls to 33 ms at about 54 C at sf and 58 C at fs.
+
+At 85 C the committed pixel holds its range for short integration times, from the same script:
+
+| Integration time (ms) | tt (dB) | ss (dB) | ff (dB) | sf (dB) | fs (dB) |
+|---|---|---|---|---|---|
+| 0.1 | 73.9 | 74.9 | 72.6 | 72.0 | 75.3 |
+| 0.3 | 69.5 | 70.7 | 68.0 | 67.2 | 71.2 |
+| 1 | 61.6 | 63.4 | 59.2 | 57.9 | 64.0 |
+| 2 | 50.4 | 54.4 | 41.3 | 29.0 | 55.7 |
+| 3 | 0 | 0 | 0 | 0 | 36.2 |
+| 10 | 0 | 0 | 0 | 0 | 0 |
+
+At 85 C you get 60 dB at every corner with 0.3 ms of integration but not with 1 ms (57.9 dB at sf). These figures take the diode's dark signal only, as the prediction does.
 
 ## Tool predictions
 
