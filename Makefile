@@ -16,7 +16,7 @@ SHARED := $(PARAMS) design/layout.tcl
 
 CELLS := pixel pixel_tile conveyor
 SCHEMATICS := $(CELLS:%=$(VIEWS)netlist/%.spice)
-BENCHES := $(addprefix $(VIEWS)benches/,reset.spice quiescent.spice rin.spice transfer.spice fpn.spice step.spice)
+BENCHES := $(addprefix $(VIEWS)benches/,reset.spice quiescent.spice rin.spice transfer.spice fpn.spice step.spice noise.spice)
 LAYOUTS := $(CELLS:%=$(LAYOUT_OUT)/mag/%.mag)
 
 # Python packages of pyproject.toml, installed again when it or the package changes
@@ -72,7 +72,7 @@ lookup: $(PYTHON_STAMP)
 # predicted figures from the parameter file and the device table
 predict: design/predicted.csv
 
-design/predicted.csv: design/params.tcl design/layout.tcl data/devices.json $(PYTHON_STAMP)
+design/predicted.csv: design/params.tcl design/layout.tcl data/devices.json data/lookup.json $(PYTHON_STAMP)
 	$(PYTHON) -m pixel_sizer.cli predict
 
 signoff: netlist layout

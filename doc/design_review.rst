@@ -211,9 +211,11 @@ Second round: serious findings
      - pixel_sizer.noise.dynamic_range_db and saturation_time_s, with
        tests/test_noise.py::test_dynamic_range_just_below_and_past_saturation
        and test_saturation_time_hand. design/predicted.csv gives t_sat_ms and
-       dr_pixel_db at every corner. The hot-corner figure is the first
+       dr_db at every corner. The hot-corner figure is the first
        attempt on the pending row stretch:dynamic_range. The noise testbench
-       is plan step 7.
+       (xschem/tb_noise.sch) measures dr_db at every corner and prints 0 dB
+       for a saturated pixel, and tests/test_noise.py::test_dynamic_range
+       holds the prediction against it at tt.
    * - R18
      - feedback_narrowed cannot fail rin_ratio, and an r_col check predicted
        from the patched file moves with the patch.
@@ -330,7 +332,8 @@ Second round: minor findings
      - data/devices.json holds MR's leak at its own size, design/predicted.csv
        gives i_mr_leak_pa and dark_fs_v, and
        tests/test_prediction.py::test_mr_leak_at_ff_hot holds it against an
-       ngspice operating point. The dark transient is plan step 7.
+       ngspice operating point. The dark transient of the noise testbench
+       (xschem/tb_noise.sch) measures it in the same run, and its dr_db counts it.
    * - R28
      - The reset loss was credited to charge injection alone.
      - minor

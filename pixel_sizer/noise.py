@@ -150,6 +150,40 @@ def conveyor_noise_parts_a2(gm_f, r_col, c_col, opamp_vn2_per_hz, loop_bandwidth
     return float(mf), float(amplifier)
 
 
+def conveyor_sources_a2(gm_f, r_col, c_col, loop_bandwidth_hz, mf_a2_per_hz, x_a2_per_hz, f_low=10.0, f_high=10e6,
+                        g_pixel=0.0):
+    """White current noise in MF's channel and into X, each carried to Z, in A^2 as a pair.
+
+    A noise voltage on MF's gate enters as gm_f^2 times its density in mf_a2_per_hz. Current into X
+    leaves at Z except for the part that C_col and the pixel take, the complement of MF's own transfer.
+    """
+    gm_f = checked("gm_f", gm_f, positive=True)
+    r_col = checked("r_col", r_col, positive=True)
+    c_col = checked("c_col", c_col, positive=True)
+    loop_bandwidth_hz = checked("loop_bandwidth_hz", loop_bandwidth_hz, positive=True)
+    mf_a2_per_hz = checked("mf_a2_per_hz", mf_a2_per_hz, nonnegative=True)
+    x_a2_per_hz = checked("x_a2_per_hz", x_a2_per_hz, nonnegative=True)
+    g_pixel = checked("g_pixel", g_pixel, nonnegative=True)
+    f_low, f_high = _band(f_low, f_high)
+    if f_low == 0.0:
+        raise SizerError("f_low = 0 Hz: the conveyor noise integral needs a positive lower edge")
+    gain = 1.0 / (gm_f * r_col) - 1.0
+    if not gain > 0.0:
+        raise SizerError(f"r_col = {r_col} Ohm is not below 1/gm_f = {1.0 / gm_f:.4g} Ohm, so the op-amp has no gain")
+
+    # carry both sources to Z on a log grid
+    decades = math.log10(f_high / f_low)
+    frequency = np.geomspace(f_low, f_high, max(int(decades * POINTS_PER_DECADE), 2) + 1)
+    s = 2j * math.pi * frequency
+    opamp = gain / (1.0 + s * gain / (2.0 * math.pi * loop_bandwidth_hz))
+    load = g_pixel + s * c_col
+    from_mf = load / (load + gm_f * (1.0 + opamp))
+    logf = np.log(frequency)
+    mf = mf_a2_per_hz * np.trapezoid(np.abs(from_mf) ** 2 * frequency, logf)
+    into_x = x_a2_per_hz * np.trapezoid(np.abs(1.0 - from_mf) ** 2 * frequency, logf)
+    return float(mf), float(into_x)
+
+
 def conveyor_noise_a2(gm_f, r_col, c_col, opamp_vn2_per_hz, loop_bandwidth_hz, f_low=10.0, f_high=10e6,
                       temp_k=300.0, gamma=2.0 / 3.0, g_pixel=0.0):
     return sum(conveyor_noise_parts_a2(gm_f, r_col, c_col, opamp_vn2_per_hz, loop_bandwidth_hz, f_low, f_high,
@@ -195,10 +229,14 @@ def noise_floor_v(cpix, temp_k, i_dark, t_int, readout_noise_reset_v):
     return math.sqrt(reset_noise_v2(cpix, temp_k) + shot_noise_v2(0.0, i_dark, cpix, t_int) + readout_noise_reset_v**2)
 
 
-def dynamic_range_db(integration_range_v, cpix, temp_k, i_dark, t_int, readout_noise_reset_v):
-    """Swing left after t_int in the dark over the dark noise floor; 0 dB once the dark signal fills the range."""
+def dynamic_range_db(integration_range_v, cpix, temp_k, i_dark, t_int, readout_noise_reset_v, leak_signal_v=0.0):
+    """Swing left after t_int in the dark over the dark noise floor; 0 dB once the dark signal fills the range.
+
+    leak_signal_v is what MR's leak adds to a pixel near full scale in t_int, which the swing loses as well.
+    """
     integration_range_v = checked("integration_range_v", integration_range_v, positive=True)
-    swing = integration_range_v - dark_signal_v(i_dark, t_int, cpix)
+    leak_signal_v = checked("leak_signal_v", leak_signal_v, nonnegative=True)
+    swing = integration_range_v - dark_signal_v(i_dark, t_int, cpix) - leak_signal_v
     floor = noise_floor_v(cpix, temp_k, i_dark, t_int, readout_noise_reset_v)
 
     # stop at 0 dB, because a swing under the floor resolves nothing

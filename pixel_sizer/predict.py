@@ -1,13 +1,15 @@
 """Predicted figures at each corner"""
 import csv
 import io
+import math
 import os
 from pathlib import Path
 
 import numpy as np
 
-from . import SizerError, conveyor, devices, noise, pixel
+from . import SizerError, conveyor, devices, lookup, noise, pixel, stages as stage_models
 from .arguments import output_folder
+from .constants import BOLTZMANN
 from .corners import select
 from .devices import DIODE, NFET, PFET
 from .params import LAYOUT, read_layout, read_params
@@ -17,6 +19,9 @@ PARAMS_NEEDED = ("vdd", "vreset", "vcol", "mr_w", "mr_l", "m2_w", "m2_l", "m3_w"
                  "cv_cc_w", "cv_cc_l", "cv_cc_n") + devices.CONVEYOR_PARAMS
 LAYOUT_NEEDED = ("c_rst_wire", "c_cc_wire_unit")
 INTEGRATION_TIME_S = 33e-3
+NOISE_C_COL = 1e-12
+NOISE_STEP_V = 0.01
+GAMMA = 2.0 / 3.0
 WINDOW_POINTS = 41
 STEP_LOADS = (("10f", 10e-15), ("1p", 1e-12))
 NOTES = (
@@ -27,6 +32,12 @@ NOTES = (
     "iq_ua, rcol_ohm and rin_ratio come from the conveyor's stages biased apart in the device table, with MF at "
     "the pixel current at the reset level plus the standing current",
     "i_fs_ua, gpix_ua_v and linearity_pct hold the column line at vcol plus the pixel current times r_col",
+    "vn_in_mv and vn_reset_mv are M2 and M3 by eqs. (14) to (17), MF with the second stage's noise on its gate, "
+    "the op-amp's pair and load, and the bias chain of the standing current into X, all thermal at gamma 2/3 from "
+    "the look-up table's gm, carried to Z over 10 Hz to 10 MHz with 1 pF on X, over |G_pix| from a 10 mV step, "
+    "plus kT/C of cpix_ff; MR's own noise is left out, because kT/C counts it",
+    "dr_db is range_v less dark_reset_v and dark_fs_v over kT/C, the dark current's shot noise and the readout "
+    "noise at the reset level, all over the integration time; 0 dB once the dark signal fills the range",
     "overshoot_*_pct take the op-amp as gm_pair/Cc with its Miller zero, and X loaded by MF's source, the "
     "selected pixel and ccol; Cc is the kit's MIM model at the corner's capacitor corner plus the wiring "
     "across it in the conveyor's layout (c_cc_wire_unit for each MIM unit)",
@@ -239,11 +250,10 @@ def pixel_figures(p, pfet, nfet, diode, conditions, m2, m3, temp_c, i_leak, colu
         "i_mr_leak_pa": i_leak * 1e12,
         "dark_fs_v": noise.dark_signal_v(i_leak, INTEGRATION_TIME_S, cpix_fs),
         "t_int_bound_s": noise.integration_time_bound(cpix, temp_k, i_dark),
-        "dr_pixel_db": noise.dynamic_range_db(integration_range, cpix, temp_k, i_dark, INTEGRATION_TIME_S, 0.0),
     }
 
 
-def corner_figures(p, table, corner):
+def corner_figures(p, table, corner, lookup_table):
     pfet = devices.device(table, corner.name, PFET)
     nfet = devices.device(table, corner.name, NFET)
     diode = devices.device(table, corner.name, DIODE)
@@ -257,13 +267,18 @@ def corner_figures(p, table, corner):
     figures = pixel_figures(p, pfet, nfet, diode, conditions, roles["m2"], roles["m3"], corner.temp_c,
                             mr_leak(p, table, nfet),
                             column=lambda vpix: column_voltage(p, pfet, stages, currents, vpix))
-    return {"corner": corner.name, **figures,
-            **conveyor_figures(p, stages, currents, table["corners"][corner.name]["mim"], pfet,
-                               figures["i_reset_ua"] * 1e-6)}
+    convey = conveyor_figures(p, stages, currents, table["corners"][corner.name]["mim"], pfet,
+                              figures["i_reset_ua"] * 1e-6)
+    sources = conveyor_noise_sources(p, lookup_table, corner.name, corner.temp_c + 273.15, convey["cc_pf"] * 1e-12)
+    return {"corner": corner.name, **figures, **convey,
+            **noise_figures(p, pfet, stages, currents, sources, figures, corner.temp_c)}
 
 
-def predict(params=None, table=None, corners="all", layout=LAYOUT):
-    """One row of predicted figures for each corner, with the wiring from the layout file unless params holds it."""
+def predict(params=None, table=None, corners="all", layout=LAYOUT, lookup_table=None):
+    """One row of predicted figures for each corner, with the wiring from the layout file unless params holds it.
+
+    The conveyor's noise takes each device's gm from the look-up table (data/lookup.json unless given).
+    """
     p = params if params is not None else read_params(required=PARAMS_NEEDED)
     if any(name not in p for name in LAYOUT_NEEDED):
         p = {**read_layout(layout, required=LAYOUT_NEEDED), **p}
@@ -272,7 +287,8 @@ def predict(params=None, table=None, corners="all", layout=LAYOUT):
         raise SizerError(f"parameters lack {', '.join(missing)}")
     table = table if table is not None else devices.load(devices.TABLE)
     check_sizes(p, table)
-    return [corner_figures(p, table, corner) for corner in select(corners)]
+    lookup_table = lookup_table if lookup_table is not None else lookup.load(lookup.TABLE)
+    return [corner_figures(p, table, corner, lookup_table) for corner in select(corners)]
 
 
 def write_csv(rows, path=PREDICTED, command="pixel-sizer predict"):
@@ -291,3 +307,91 @@ def write_csv(rows, path=PREDICTED, command="pixel-sizer predict"):
     partial = path.with_suffix(".partial")
     partial.write_text(text.getvalue())
     os.replace(partial, path)
+
+
+def conveyor_noise_sources(p, table, corner, temp_k, cc):
+    """Thermal noise densities of the conveyor's devices from the look-up table's gm at their own bias.
+
+    Returns the op-amp's input noise in V^2/Hz, the noise on MF's gate in V^2/Hz and the standing current's
+    noise into X in A^2/Hz, with the op-amp's bandwidth in Hz.
+    """
+    vdd, vcol = p["vdd"], p["vcol"]
+    ibias = p["cv_ibias"] * 1e-6
+    unit = (p["cv_bias_w"], p["cv_bias_l"])
+    four_kt = 4.0 * BOLTZMANN * temp_k * GAMMA
+
+    # take the pair, its load and the second stage
+    _, _, _, pair, load = stage_models.first_stage(table, corner, vdd, vcol, ibias, unit, int(p["cv_tail_n"]),
+                                                   (p["cv_pair_w"], p["cv_pair_l"]), (p["cv_load_w"], p["cv_load_l"]))
+    _, gate = stage_models.feedback_transistor(table, corner, vcol, (p["cv_mf_w"], p["cv_mf_l"]))
+    _, drive, sink = stage_models.second_stage(table, corner, vdd, gate, ibias, unit, int(p["cv_sink_n"]),
+                                               (p["cv_drive_w"], p["cv_drive_l"]))
+    i_leg, i_std, source = stage_models.standing_source(table, corner, vdd, vcol, ibias, unit, int(p["cv_std_n"]),
+                                                        (p["cv_std_w"], p["cv_std_l"]))
+
+    # take the bias diode, the leg into the standing diode and that diode
+    bias_device, bias_vgs = stage_models.bias_unit(table, corner, ibias, *unit)
+    bias = stage_models.point(bias_device, unit[0], ibias, bias_vgs)
+    std_device = stage_models.slice_of(table, corner, PFET, p["cv_std_l"])
+    diode_vsg = stage_models.diode(std_device, p["cv_std_w"], i_leg)
+    diode = stage_models.point(std_device, p["cv_std_w"], i_leg, diode_vsg)
+    leg = stage_models.point(bias_device, unit[0], i_leg, vdd - diode_vsg)
+
+    opamp = four_kt * 2.0 * (pair["gm"] + load["gm"]) / pair["gm"] ** 2
+    sink_units = int(p["cv_sink_n"])
+    gate_current = four_kt * (drive["gm"] + sink_units * sink["gm"] + (sink_units * sink["gm"] / bias["gm"]) ** 2
+                              * bias["gm"])
+    std_units = int(p["cv_std_n"])
+    mirror = std_units * source["gm"] / diode["gm"]
+    leg_noise = four_kt * (leg["gm"] + (leg["gm"] / bias["gm"]) ** 2 * bias["gm"])
+    standing = mirror**2 * (leg_noise + four_kt * diode["gm"]) + four_kt * std_units * source["gm"]
+    return opamp, gate_current / drive["gm"] ** 2, standing, pair["gm"] / (2.0 * math.pi * cc)
+
+
+def readout_noise_a2(p, pfet, stages, currents, sources, vpix, temp_k):
+    """Noise at Z over 10 Hz to 10 MHz in A^2 and |G_pix| in A/V, with the pixel at one Vpix."""
+    opamp, gate, standing, bandwidth = sources
+    vdd, vtp = p["vdd"], pfet["vt_v"]
+
+    # take |G_pix| from a step of 10 mV, as the testbench does
+    low, high = column_current(p, pfet, stages, currents, [vpix, vpix + NOISE_STEP_V])
+    gpix = abs(low - high) / NOISE_STEP_V
+    gm_f, _ = mf_conductances(stages, currents, low)
+    r_col = input_resistance_at(stages, currents, low)
+
+    # add M2 and M3, eqs. (14) to (17)
+    column = float(column_voltage(p, pfet, stages, currents, [vpix])[0])
+    beta2 = pfet_beta(pfet, p["m2_w"], p["m2_l"], vdd - vpix - vtp)
+    beta3 = pfet_beta(pfet, p["m3_w"], p["m3_l"], column - vtp)
+    vsd2 = float(pixel.vsd2_exact(vpix, vdd, column, vtp, beta2, beta3))
+    gds2 = noise.gds2(beta2, vdd, vpix, vtp, vdd - vsd2)
+    gds3 = noise.gds3(beta3, column, vtp)
+    readout = (noise.m2_noise_a2(gds2, gds3, r_col, NOISE_C_COL, temp_k)
+               + noise.m3_noise_a2(gds2, gds3, r_col, NOISE_C_COL, temp_k))
+
+    # add the conveyor's own noise at Z
+    g_pixel = pixel_conductance(p, pfet, vpix)
+    channel = 4.0 * BOLTZMANN * temp_k * GAMMA * gm_f + gm_f**2 * gate
+    readout += sum(noise.conveyor_sources_a2(gm_f, r_col, NOISE_C_COL, bandwidth, channel, standing,
+                                             g_pixel=g_pixel))
+    readout += noise.conveyor_noise_parts_a2(gm_f, r_col, NOISE_C_COL, opamp, bandwidth, temp_k=temp_k,
+                                             g_pixel=g_pixel)[1]
+    return readout, gpix
+
+
+def noise_figures(p, pfet, stages, currents, sources, figures, temp_c):
+    """Input-referred noise at full scale and at the reset level, and the dynamic range."""
+    temp_k = temp_c + 273.15
+    cpix = figures["cpix_ff"] * 1e-15
+    result = {}
+    for label, vpix in (("fs", 0.0), ("reset", p["vreset"])):
+        readout, gpix = readout_noise_a2(p, pfet, stages, currents, sources, vpix, temp_k)
+        result[f"zn_{label}_na"] = math.sqrt(readout) * 1e9
+        result[f"gpix_{label}_ua_v"] = gpix * 1e6
+        result[f"vn_{label}_mv"] = noise.input_referred_noise_v(readout, gpix, cpix, temp_k) * 1e3
+    readout_reset = result["zn_reset_na"] * 1e-9 / (result["gpix_reset_ua_v"] * 1e-6)
+    result["ktc_mv"] = math.sqrt(noise.reset_noise_v2(cpix, temp_k)) * 1e3
+    result["vn_in_mv"] = result.pop("vn_fs_mv")
+    result["dr_db"] = noise.dynamic_range_db(figures["range_v"], cpix, temp_k, figures["i_dark_fa"] * 1e-15,
+                                             INTEGRATION_TIME_S, readout_reset, leak_signal_v=figures["dark_fs_v"])
+    return result

@@ -25,6 +25,8 @@ PREDICTIONS = {
     ("fpn", ""): "fpn_pct",
     ("stability", "ccol=10f"): "overshoot_10f_pct",
     ("stability", "ccol=1p"): "overshoot_1p_pct",
+    ("temporal_noise", ""): "vn_in_mv",
+    ("dynamic_range", ""): "dr_db",
 }
 
 # Signoff measures these figures on a cell's bounding box, once and at no corner.

@@ -5,14 +5,18 @@ from pathlib import Path
 
 import numpy as np
 import pytest
+from bench import run_bench
 from scipy.integrate import quad
 
-from pixel_sizer import SizerError, noise
+from pixel_sizer import SizerError, noise, predict
 from pixel_sizer.constants import BOLTZMANN
 
 ROOT = Path(__file__).resolve().parent.parent
 TABLE = ROOT / "tests/cases/devices_tt.json"
 CPIX = 150e-15
+
+# every relative tolerance against ngspice stays below 1/3, so a factor of 2 either way fails
+TOLERANCE = 0.30
 
 
 def brute_force_readout(device, gds2, gds3, r_col, c_col, temp_k, f_low, f_high):
@@ -234,3 +238,81 @@ def test_bad_input_names_the_argument(call, name):
     with pytest.raises(SizerError, match=name):
         call()
     print(f"test_noise: bad {name} stops")
+
+
+def test_leak_signal_narrows_the_swing():
+    # 1.78 - 0.760364 - 0.5 = 0.519636 V over the same 0.921831 mV floor: 20 log10(563.70) = 55.021 dB
+    value = noise.dynamic_range_db(1.78, CPIX, 300.0, 3.4562e-12, 33e-3, 0.1e-3, leak_signal_v=0.5)
+    print(f"test_noise: DR with 0.5 V of MR's leak {value:.3f} dB, hand 55.021")
+    assert value == pytest.approx(55.021, abs=2e-3)
+
+    # a leak that takes the rest of the swing leaves 0 dB
+    assert noise.dynamic_range_db(1.78, CPIX, 300.0, 3.4562e-12, 33e-3, 0.1e-3, leak_signal_v=1.02) == 0.0
+    with pytest.raises(SizerError, match="leak_signal_v"):
+        noise.dynamic_range_db(1.78, CPIX, 300.0, 3.4562e-12, 33e-3, 0.1e-3, leak_signal_v=-0.1)
+
+
+def test_current_into_x_reaches_z():
+    # below the op-amp's bandwidth the loop passes current into X on to Z, so the band is white
+    mf, into_x = noise.conveyor_sources_a2(20e-6, 5.0, 1e-12, 100e3, 0.0, 1e-24, f_high=1e3)
+    print(f"test_noise: 1e-24 A2/Hz into X gives {into_x:.5e} A2 at Z over 10 Hz to 1 kHz, hand 9.9e-22")
+    assert mf == 0.0
+    assert into_x == pytest.approx(1e-24 * (1e3 - 10.0), rel=1e-3)
+
+    # above the loop C_col takes part of each source, so neither reaches the white total
+    mf, into_x = noise.conveyor_sources_a2(20e-6, 5.0, 1e-12, 100e3, 1e-24, 1e-24)
+    assert 0.0 < mf < 1e-24 * 1e7 and 0.0 < into_x < 1e-24 * 1e7
+
+
+@pytest.fixture(scope="module")
+def measured(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("noise")
+    print("test_noise: running the noise testbench at tt on the schematic netlists")
+    figures = run_bench(ROOT / "benches/noise.spice", folder)
+    names = ("vn_in_mv", "vn_reset_mv", "ktc_mv", "idark_fa", "cpix_ff", "dr_db")
+    for name in names:
+        assert len(figures.get(name, [])) == 1, f"the noise testbench printed no single {name}"
+    return {name: values[0] for name, values in figures.items()}
+
+
+@pytest.fixture(scope="module")
+def predicted():
+    print("test_noise: predicting at tt from design/params.tcl, data/devices.json and data/lookup.json")
+    (row,) = predict.predict(corners="tt")
+    return row
+
+
+def report(name, tool, spice):
+    print(f"test_noise: {name}: tool {tool:.4g}, ngspice {spice:.4g}, ratio {tool / spice:.3f}")
+
+
+def test_noise_at_full_scale(measured, predicted):
+    report("input-referred noise at full scale (mV)", predicted["vn_in_mv"], measured["vn_in_mv"])
+    report("noise at Z at full scale (nA)", predicted["zn_fs_na"], measured["zn_fs_na"])
+    report("|G_pix| at full scale (uA/V)", predicted["gpix_fs_ua_v"], measured["gpix_fs_ua_v"])
+    assert predicted["vn_in_mv"] == pytest.approx(measured["vn_in_mv"], rel=TOLERANCE)
+
+
+def test_noise_at_the_reset_level(measured, predicted):
+    report("input-referred noise at the reset level (mV)", predicted["vn_reset_mv"], measured["vn_reset_mv"])
+    report("noise at Z at the reset level (nA)", predicted["zn_reset_na"], measured["zn_reset_na"])
+    assert predicted["vn_reset_mv"] == pytest.approx(measured["vn_reset_mv"], rel=TOLERANCE)
+
+
+def test_reset_noise_against_the_measured_capacitance(measured, predicted):
+    report("kT/C (mV)", predicted["ktc_mv"], measured["ktc_mv"])
+    report("C_pix from the dark transient (fF)", predicted["cpix_ff"], measured["cpix_ff"])
+    assert predicted["ktc_mv"] == pytest.approx(measured["ktc_mv"], rel=TOLERANCE)
+
+
+def test_dark_current(measured, predicted):
+    report("dark current at the reset level (fA)", predicted["i_dark_fa"], measured["idark_fa"])
+    assert measured["idark_fa"] > 0, "the released pixel should fall in the dark"
+    assert predicted["i_dark_fa"] == pytest.approx(measured["idark_fa"], rel=TOLERANCE)
+
+
+def test_dynamic_range(measured, predicted):
+    # compare the swing over the floor in dB, 3 dB being a factor of about 1.4
+    print(f"test_noise: dynamic range at tt: tool {predicted['dr_db']:.2f} dB, ngspice {measured['dr_db']:.2f} dB")
+    assert measured["dr_db"] > 0, "the pixel should not saturate in the dark at 27 C"
+    assert predicted["dr_db"] == pytest.approx(measured["dr_db"], abs=3.0)

@@ -67,6 +67,7 @@ data/devices.json is generated and committed, and `make` only reads it. It is ex
 | benches/transfer.spice, which writes transfer.txt in its run folder | `pixel-sizer run benches/transfer.spice`, then `python3 -m pixel_sizer.transfer build/run/transfer_schematic_combined_tt_27/transfer.txt`; `signoff sim signoff/column.toml transfer` runs the reduction itself |
 | benches/step.spice, 1 pF on X unless signoff sets ccol | `pixel-sizer run benches/step.spice --section sf --temp -20`, or `signoff sim signoff/column.toml step --corner sf_cold` for 10 fF and 1 pF |
 | benches/fpn.spice, one mismatch sample | `pixel-sizer run benches/fpn.spice --section tt_mm`, or `signoff sim signoff/column.toml fpn` for the row's 40 samples on the extracted cells (`--schematic` on the schematic netlists) |
+| benches/noise.spice, the temporal noise, dark current and dynamic range | `pixel-sizer run benches/noise.spice --section ff --temp 85`, or `signoff sim signoff/column.toml noise` at every corner on the extracted cells |
 | design/handcalc/conveyor_step.spice | `pixel-sizer run design/handcalc/conveyor_step.spice --section sf --temp -20` |
 | design/handcalc/pixel_conductance.spice, the selected pixel's conductance at the column line | `pixel-sizer run design/handcalc/pixel_conductance.spice` |
 | the conveyor's hand calculation at every corner | `python3 scripts/conveyor_handcalc.py` |
@@ -85,7 +86,7 @@ data/devices.json is generated and committed, and `make` only reads it. It is ex
 | `pixel-sizer size` (or `make size`) | sizes MR, vreset, M2, M3 and the photodiode, then the conveyor's bias unit, unit counts and MIM units, from design/targets.toml with data/lookup.json and design/layout.tcl, checks the candidate with four ngspice runs (`--jobs` at once, `--no-checks` skips them), prints each step, and writes the whole design/params.tcl (`--output DIR` writes DIR/params.tcl instead); `--window` prints the full-scale targets that fit at the targets' vcol and writes nothing |
 | `pixel-sizer lookup` (or `make lookup`) | runs ngspice at all 11 corners and from tt_mm, `--jobs` runs at once on one thread each, and writes data/lookup.json: current per width, gm, gmb, gds and gate capacitance against Vgs at four Vds over lengths from 0.5 to 20.2 um, the pfet's triode fit against W and L, VtN against Vsb, MR and the photodiode against the reset level, and Avt and dI/dVt against size and bias |
 | `pixel-sizer extract` (or `make devices`) | runs ngspice through spicelib at all 11 corners and writes data/devices.json: VtP and VtN, VtN against source-bulk voltage, mobility with its degradation term at M2's own bias, Cox, MR's overlap capacitance and its leak into a discharged pixel, the photodiode's dark current and junction capacitance, each model's W and L limits, from tt_mm the Avt of M2 and M3 at their own sizes with the slope of each one's current against its threshold at its full-scale bias, and each stage of the conveyor biased apart (mirror currents, gm and gds, MF at 0.25 to 4 uA) |
-| `pixel-sizer predict` (or `make predict`) | reads design/params.tcl and data/devices.json and writes design/predicted.csv, one row of predicted figures for each corner, the column's transfer through the conveyor, the conveyor's quiescent current, input resistance and step overshoot among them |
+| `pixel-sizer predict` (or `make predict`) | reads design/params.tcl, data/devices.json and data/lookup.json (for the conveyor's noise) and writes design/predicted.csv, one row of predicted figures for each corner, the column's transfer through the conveyor, the conveyor's quiescent current, input resistance and step overshoot among them |
 | `pixel-sizer run DECK` | runs one deck by hand (see above) |
 | `pixel-sizer worst` (or `make report` after a sign-off) | reads signoff's spec/values.csv, design/predicted.csv and the specification, and prints for each measured row its worst point (the least value of a min row, the greatest of a max row, the one nearest either limit of a two-limit row) with the prediction there, the limit, the margin and the prediction error in %; a corner in one table and not the other is reported as missing, never as met; `--output FILE` also writes the table |
 
@@ -121,6 +122,7 @@ Each planted fault is a patch in tests/faults/ that `signoff run` applies to a c
 | diode_well_spacing | the photodiode moves 0.15 um toward the n-well | drc |
 | gpix_sense | Vcol in place of Vdd - Vcol in the tool's G_pix | tests/test_prediction.py::test_gpix_sign_and_size, run alone |
 | feedback_narrowed | MF's width is cut from 10 to 0.42 um in design/params.tcl, and the netlists are rebuilt | tests/test_rcol.py::test_rcol_against_the_sizer, run alone |
+| noise_gain_unsquared | the tool divides the noise power at Z by \|G_pix\| once, not by its square | tests/test_noise.py::test_noise_at_full_scale, run alone |
 | guard_ring_gap | 0.6 um of the conveyor's p+ ring is erased on its right side | checks/guard_ring.py, which must say `the p+ ring has a gap` |
 
 ## CI budget
@@ -149,6 +151,7 @@ The testbenches were timed alone on the extracted cells of commit 14bea17, each 
 | transfer | 11 corners, two sweeps of 181 points each | 67.9 | 2.26 |
 | step | 11 corners at 10 fF and 1 pF, 10 us each | 14.1 | 0.47 |
 | fpn | 40 mismatch samples at tt, three operating points each | 9.5 | 0.32 |
+| noise (commit of the noise testbench, timed with `taskset -c 4,5`) | 11 corners, six operating points, two .noise sweeps and a 1.02 ms transient each | 10.6 | 0.35 |
 
 The sizing tool's own commands were timed on the same machine and are not part of CI, each as one benchmark run under `taskset` on 2 cores. The two runs on commit 41b5293 shared the machine with a pytest run on two other cores.
 

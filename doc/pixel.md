@@ -163,7 +163,7 @@ The photodiode's dark current at the reset level is 0.36 pA at tt 27 C in the fu
 
 MR leaks from the reset level into a pixel that light has discharged to 0 V. The leak flows against the photocurrent, so it is the dark signal near full scale: 2.3 pA at tt 27 C and 121 pA at ff 85 C. tests/test_prediction.py holds the tool's figure at ff 85 C against an ngspice operating point of MR with PIX held at 0 V (tests/cases/mr_leak.spice).
 
-The figures below are from `pixel-sizer predict` on the committed design. The dynamic range counts kT/C and the dark shot noise only, because the readout noise waits for the noise testbench.
+The figures below are from `pixel-sizer predict` on the committed design before the noise testbench was written, so their dynamic range counts kT/C and the dark shot noise only. The section Temporal noise and dynamic range gives the figures with the readout noise and MR's leak counted.
 
 | Corner | Dark current (pA) | Saturation time (ms) | MR leak at Vpix = 0 V (pA) | Pixel dynamic range (dB) |
 |---|---|---|---|---|
@@ -180,6 +180,39 @@ The figures below are from `pixel-sizer predict` on the committed design. The dy
 | fs 85 C | 93.3 | 3.4 | 4.7 | 0 |
 
 The hot-corner result is the first of the three attempts that the row stretch:dynamic_range needs before it can stand as out of reach (signoff/pending says what the next two try). Because both the leakage and the junction capacitance scale with the diode's area, a smaller or larger photodiode hardly moves the saturation time.
+
+## Temporal noise and dynamic range
+
+xschem/tb_noise.sch (benches/noise.spice) reads pixel (row 0, column 0) through the conveyor with 1 pF on X. HNZ turns the Z current into a voltage for `.noise`, which is integrated from 10 Hz to 10 MHz and referred to PIX by |G_pix| from two operating points 10 mV apart. At full scale RST and VRESET are both at 0 V, so MR is off and PIX sits at 0 V, because a fully-on nfet_g5v0d10v5 gives negative thermal noise in the kit's model. At the reset level RST is high, and MR's share is taken out as G_pix^2 kT/C, the whole of MR's noise at PIX over every frequency, because the extracted netlist renumbers MR and its own term cannot be named (on the schematic its term in the band is 0.015 nA of the 5.76 nA at Z). A dark transient with gmin at 1e-18 S then resets every pixel to 0 V, releases rows 1 to 3 there and row 0 at the reset level, and takes Cpix from a 50 mV step of VRESET with row 0 held and again with every row released. The slopes of the two released pixels over 1 ms give the diode's dark current at the reset level and MR's leak into a pixel at 0 V.
+
+| Figure | Meaning |
+|---|---|
+| vn_in_mv | noise at Z at full scale over \|G_pix\|, added in power to kT/C |
+| vn_reset_mv | the same at the reset level, MR's share left out |
+| ktc_mv, cpix_ff | kT/C of the measured Cpix, and Cpix |
+| idark_fa | the released pixel's slope at the reset level times Cpix |
+| dr_db | the range 1 us after release less both dark signals over 33 ms, over kT/C, the dark shot noise and the readout noise at the reset level; 0 dB when the swing does not clear the floor |
+| zn_fs_na, zn_reset_na, gpix_fs_ua_v, gpix_reset_ua_v, dark_mv | the parts, for the prediction test |
+
+The figures below are from `signoff sim signoff/column.toml noise` on the extracted tile and conveyor of this design, with the prediction of `pixel-sizer predict` beside each.
+
+| Corner | vn_in_mv | predicted | vn_reset_mv | dr_db | predicted | idark_fa | cpix_ff |
+|---|---|---|---|---|---|---|---|
+| tt 27 C | 20.8 | 17.1 | 10.9 | 41.5 | 42.0 | 350 | 151.4 |
+| tt -20 C | 17.9 | 13.8 | 8.8 | 45.2 | 46.2 | 0.74 | 148.8 |
+| tt 85 C | 23.8 | 21.4 | 13.6 | 0 | 0 | 87050 | 156.0 |
+| ss -20 C | 18.9 | 14.7 | 9.4 | 44.6 | 45.7 | 0.85 | 170.4 |
+| ss 85 C | 25.1 | 21.9 | 14.5 | 0 | 0 | 88270 | 178.0 |
+| ff -20 C | 16.9 | 13.3 | 8.3 | 45.5 | 46.4 | 0.77 | 128.5 |
+| ff 85 C | 22.6 | 20.0 | 12.8 | 0 | 0 | 85600 | 132.1 |
+| sf -20 C | 17.7 | 13.5 | 8.6 | 44.1 | 44.9 | 0.84 | 119.4 |
+| sf 85 C | 23.6 | 20.9 | 13.3 | 0 | 0 | 85880 | 123.8 |
+| fs -20 C | 18.0 | 13.9 | 9.0 | 45.0 | 46.2 | 0.72 | 180.7 |
+| fs 85 C | 24.0 | 21.4 | 13.8 | 0 | 0 | 88480 | 187.5 |
+
+The temporal noise misses the specification's 6 mV at every corner, worst 25.1 mV at ss 85 C. kT/C is only 0.17 mV, and M2 and M3 put about 0.5 nA at Z. The rest is the conveyor's own noise at Z, about 7 nA rms on the schematic at tt. Most of it comes from the bias diode, the leg and diode that feed the standing current into X, and the second stage and its sink on MF's gate, whose noise passes to Z above the loop's bandwidth. Divided by |G_pix| of about 0.33 uA/V at full scale, 1 nA at Z is 3 mV at PIX. The dynamic range is 0 dB at every 85 C corner, because the dark current fills the range well within 33 ms, and 41.5 dB at tt 27 C, where MR's leak near full scale (272 mV in 33 ms on the schematic) and the readout noise at the reset level set it.
+
+The prediction adds eqs. (14) to (17) for M2 and M3, MF's channel noise with the second stage's noise on its gate, the op-amp's pair and load, and the standing current's bias chain into X, all as thermal noise at gamma 2/3 with each device's gm from the look-up table at its own bias, carried to Z with 1 pF on X. tests/test_noise.py runs the testbench once at tt on the schematic netlists and holds the prediction of vn_in_mv, vn_reset_mv, ktc_mv and idark_fa within 0.30 of it, and dr_db within 3 dB. At tt the tool reads the noise at Z 16 % low (6.2 against 7.4 nA), because it leaves out the flicker noise and the correlation of the bias diode's noise between the standing current and the sink.
 
 ## Tool predictions
 
