@@ -110,6 +110,8 @@ The sized pixel has M2 = 0.42 x 8.37 um, M3 = 0.42 x 0.5 um, MR = 0.42 x 0.5 um 
 
 The sizer puts the integration range on its limit on purpose: the reset level is the least that leaves 1.6 V after the predicted reset loss with its 12.3 % margin, and the measurement lands 1.3 mV above the limit. The lower reset level raises the least pixel current, the current at the reset level, so MF is biased harder, and the linearity window moves to a lower Vpix, where it bends less. Sizing the conveyor took one MIM unit and one standing unit away and added a sink unit: the Miller capacitor falls from 2.01 to 1.34 pF and the conveyor from 88.745 to 59.645 um, the overshoot with 1 pF rises from 3.05 to 5.60 % (the step-8 target is 5.96 % predicted, the row's 10 % less its 40.4 % margin) and the input-resistance ratio from 2.51e-4 to 3.31e-4, while the quiescent current moves only from 3.064 to 3.077 uA. The stretch row column_fpn reads 0.035 against 0.015 (signoff/pending).
 
+With the settle and noise testbenches (commit 523d210), `signoff run` also catches the eighth fault, noise_gain_unsquared, and judges three more stretch rows on the extracted cells: settling is met at every corner (worst 1.101 us at ss 85 C against 2 us), temporal noise is missed at every corner (worst 25.1 mV at ss 85 C against 6 mV, the conveyor's own noise at Z) and dynamic range too (0 dB at every 85 C corner, 41.5 dB at tt, against 60 dB). Pixel design and Conveyor design give these by corner.
+
 The run ends `SIGNOFF PASS`. signoff/pending still lists the stretch rows (temporal noise, dynamic range, column FPN), the views, step 7 of the sizer and the studies that are not built, so no release is cut. Pixel design and Conveyor design give the hand calculations of the first cut, the layouts, the results by corner and the worst-corner report beside the tool's predictions.
 
 ## Faults
@@ -144,7 +146,7 @@ CI must finish within 60 minutes on a 2-core machine, which is 120 core-minutes.
 
 These times come from one run on a clean clone of commit cc33168 with a copy of the shared folder beside it, the whole CI first and then each step again in the same clone. The Python packages were already installed on that machine, so pip only checked them. On a fresh virtual environment with no packages, `make` on the same commit downloaded and installed them through the stamp and then sized, netlisted, drew and predicted in 62.5 s on 2 cores.
 
-The conveyor sizing added the tests of steps 6, 8 and 9 and of the feedback_narrowed fault, and a seventh fault to the sign-off. On a clean clone of commit 5c3b1c0, `bash .ci/run` with an empty HOME took 894 s on 2 cores (29.8 of 120 core-minutes). Inside it pytest reported 499 passed in 562.6 s (18.8 core-minutes, over its 15, signoff/pending row ci:pytest_budget), and the sign-off's groups took 128 s for spec and 178 s for the seven faults. Each step was not timed alone on that commit. The sizer was made about a third faster after that run, which cuts its share of pytest (about 16 sizings) by about 50 s, and this was not re-timed either.
+The conveyor sizing added the tests of steps 6, 8 and 9 and of the feedback_narrowed fault, and a seventh fault to the sign-off. On a clean clone of commit 5c3b1c0, `bash .ci/run` with an empty HOME took 894 s on 2 cores (29.8 of 120 core-minutes). Inside it pytest reported 499 passed in 562.6 s (18.8 core-minutes, over its 15, signoff/pending row ci:pytest_budget), and the sign-off's groups took 128 s for spec and 178 s for the seven faults. Each step was not timed alone on that commit. The sizer was then made about a third faster. On a clean clone of commit 523d210, with the settle and noise testbenches and their tests, `bash .ci/run` took 808 s (26.9 core-minutes) and pytest 527.3 s inside it (536 passed, 17.6 core-minutes, still over its 15), and the sign-off's faults group 140 s for eight faults.
 
 The testbenches were timed alone on the extracted cells of commit 14bea17, each with `signoff sim signoff/column.toml BENCH`:
 
