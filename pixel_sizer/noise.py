@@ -113,6 +113,22 @@ def m3_noise_a2(gds2, gds3, r_col, c_col, temp_k, gamma=1.0, g_noise=None, f_low
     return _readout_noise("M3", gds2, gds3, r_col, c_col, temp_k, gamma, g_noise, f_low, f_high)
 
 
+def loop_response(gm_f, r_col, c_col, loop_bandwidth_hz, f_low, f_high, g_pixel):
+    """A log frequency grid over the band, X's load and the op-amp's gain on it, for the noise transfers to Z."""
+    f_low, f_high = _band(f_low, f_high)
+    if f_low == 0.0:
+        raise SizerError("f_low = 0 Hz: the conveyor noise integral needs a positive lower edge")
+
+    # take A0 from eq. (7) with the exact 1 + A0, so the model's input resistance is r_col
+    gain = 1.0 / (gm_f * r_col) - 1.0
+    if not gain > 0.0:
+        raise SizerError(f"r_col = {r_col} Ohm is not below 1/gm_f = {1.0 / gm_f:.4g} Ohm, so the op-amp has no gain")
+    decades = math.log10(f_high / f_low)
+    frequency = np.geomspace(f_low, f_high, max(int(decades * POINTS_PER_DECADE), 2) + 1)
+    s = 2j * math.pi * frequency
+    return frequency, g_pixel + s * c_col, gain / (1.0 + s * gain / (2.0 * math.pi * loop_bandwidth_hz))
+
+
 def conveyor_noise_parts_a2(gm_f, r_col, c_col, opamp_vn2_per_hz, loop_bandwidth_hz, f_low=10.0, f_high=10e6,
                             temp_k=300.0, gamma=2.0 / 3.0, g_pixel=0.0):
     """MF's channel noise and the op-amp's input noise at Z, in A^2, as a pair."""
@@ -124,21 +140,7 @@ def conveyor_noise_parts_a2(gm_f, r_col, c_col, opamp_vn2_per_hz, loop_bandwidth
     temp_k = checked("temp_k", temp_k, positive=True)
     gamma = checked("gamma", gamma, positive=True)
     g_pixel = checked("g_pixel", g_pixel, nonnegative=True)
-    f_low, f_high = _band(f_low, f_high)
-    if f_low == 0.0:
-        raise SizerError("f_low = 0 Hz: the conveyor noise integral needs a positive lower edge")
-
-    # take A0 from eq. (7) with the exact 1 + A0, so the model's input resistance is r_col
-    gain = 1.0 / (gm_f * r_col) - 1.0
-    if not gain > 0.0:
-        raise SizerError(f"r_col = {r_col} Ohm is not below 1/gm_f = {1.0 / gm_f:.4g} Ohm, so the op-amp has no gain")
-
-    # evaluate both transfers to Z on a log grid
-    decades = math.log10(f_high / f_low)
-    frequency = np.geomspace(f_low, f_high, max(int(decades * POINTS_PER_DECADE), 2) + 1)
-    s = 2j * math.pi * frequency
-    opamp = gain / (1.0 + s * gain / (2.0 * math.pi * loop_bandwidth_hz))
-    load = g_pixel + s * c_col
+    frequency, load, opamp = loop_response(gm_f, r_col, c_col, loop_bandwidth_hz, f_low, f_high, g_pixel)
     denominator = load + gm_f * (1.0 + opamp)
     from_mf = np.abs(load / denominator) ** 2
     from_opamp = np.abs(load * gm_f * opamp / denominator) ** 2
@@ -164,19 +166,7 @@ def conveyor_sources_a2(gm_f, r_col, c_col, loop_bandwidth_hz, mf_a2_per_hz, x_a
     mf_a2_per_hz = checked("mf_a2_per_hz", mf_a2_per_hz, nonnegative=True)
     x_a2_per_hz = checked("x_a2_per_hz", x_a2_per_hz, nonnegative=True)
     g_pixel = checked("g_pixel", g_pixel, nonnegative=True)
-    f_low, f_high = _band(f_low, f_high)
-    if f_low == 0.0:
-        raise SizerError("f_low = 0 Hz: the conveyor noise integral needs a positive lower edge")
-    gain = 1.0 / (gm_f * r_col) - 1.0
-    if not gain > 0.0:
-        raise SizerError(f"r_col = {r_col} Ohm is not below 1/gm_f = {1.0 / gm_f:.4g} Ohm, so the op-amp has no gain")
-
-    # carry both sources to Z on a log grid
-    decades = math.log10(f_high / f_low)
-    frequency = np.geomspace(f_low, f_high, max(int(decades * POINTS_PER_DECADE), 2) + 1)
-    s = 2j * math.pi * frequency
-    opamp = gain / (1.0 + s * gain / (2.0 * math.pi * loop_bandwidth_hz))
-    load = g_pixel + s * c_col
+    frequency, load, opamp = loop_response(gm_f, r_col, c_col, loop_bandwidth_hz, f_low, f_high, g_pixel)
     from_mf = load / (load + gm_f * (1.0 + opamp))
     logf = np.log(frequency)
     mf = mf_a2_per_hz * np.trapezoid(np.abs(from_mf) ** 2 * frequency, logf)
