@@ -17,12 +17,14 @@ from .sweeps import first_failure
 
 ROOT = Path(__file__).resolve().parent.parent
 STEP = "step corner"
+SETTLE = "settle corner"
 CCOL = "1p"
 
 # bench, corner and the specification rows each run measures
 CHECKS = (
     ("transfer", "tt", ("linearity", "fullscale_current")),
     ("step", STEP, ("stability",)),
+    ("settle", SETTLE, ("settling",)),
     ("quiescent", "tt", ("conveyor_iq",)),
     ("rin", "tt", ("rin_ratio",)),
 )
@@ -101,14 +103,15 @@ def spec_figures(limits):
     return figures
 
 
-def plan(benches, folder, step_corner, limits):
+def plan(benches, folder, step_corner, limits, settle_corner=None):
     """One run for each bench, with the figures of its rows from the specification."""
     (step,) = select([step_corner], limits)
+    (settle,) = select([settle_corner or step_corner], limits)
     (typical,) = select(["tt"], limits)
     figures = spec_figures(limits)
     runs = []
     for bench, corner_name, rows in CHECKS:
-        corner = step if corner_name == STEP else typical
+        corner = {STEP: step, SETTLE: settle}.get(corner_name, typical)
         names = []
         for row in rows:
             if row not in figures:
@@ -197,16 +200,17 @@ def execute(run, bench, params, report):
     return figures
 
 
-def measure(params_path, out_dir, step_corner, jobs=4, report=print, limits=LIMITS):
+def measure(params_path, out_dir, step_corner, jobs=4, report=print, limits=LIMITS, settle_corner=None):
     """Run the candidate's own testbenches on one thread each and return the measured figure of each row.
 
-    transfer, quiescent and rin run at tt and step at step_corner with ccol = 1p, each in its own folder
-    out_dir/check/BENCH_CORNER. The result maps each row to a Measurement.
+    transfer, quiescent and rin run at tt, step at step_corner with ccol = 1p and settle at settle_corner
+    (step_corner unless given) with the bench's own 1 pF, each in its own folder out_dir/check/BENCH_CORNER.
+    The result maps each row to a Measurement.
     """
     if isinstance(jobs, bool) or not isinstance(jobs, int) or jobs < 1:
         raise SizerError(f"jobs must be a whole number of at least 1, not {jobs!r}")
     out_dir = Path(out_dir)
-    runs = plan(out_dir / "benches", out_dir / "check", step_corner, limits)
+    runs = plan(out_dir / "benches", out_dir / "check", step_corner, limits, settle_corner)
     params = read_params(params_path)
 
     # keep each progress line whole, since the runs report from their own threads

@@ -31,11 +31,16 @@ def step_loads(c_col_pf):
     return tuple(loads)
 
 
-def figures(p, table, corner, i_reset, loads=predict.STEP_LOADS):
-    """The conveyor's stages and predicted figures at one corner from the look-up table."""
+def figures(p, table, corner, i_reset, loads=predict.STEP_LOADS, i_fs=None):
+    """The conveyor's stages and predicted figures at one corner from the look-up table, with the settling
+    time at 1 pF when the full-scale current is given."""
     stage = stages.estimate(p, table, corner.name)
     pfet = lookup.triode(table, corner.name, PFET, p["m2_w"], p["m2_l"])
-    return stage, predict.conveyor_figures(p, stage, list(stages.MF_CURRENTS), mim_at(corner.cap), pfet, i_reset, loads)
+    currents, mim = list(stages.MF_CURRENTS), mim_at(corner.cap)
+    results = predict.conveyor_figures(p, stage, currents, mim, pfet, i_reset, loads)
+    if i_fs is not None:
+        results["settle_us"] = predict.settling_figure(p, stage, currents, mim, pfet, i_reset, i_fs)
+    return stage, results
 
 
 def pole_and_zero(p, stage, cap, c_col):
@@ -49,10 +54,11 @@ def pole_and_zero(p, stage, cap, c_col):
 class ConveyorSizer:
     """Steps 6 and 8: the bias unit and unit counts, then the Miller capacitor, at every corner."""
 
-    def __init__(self, sizer, values, resets):
+    def __init__(self, sizer, values, resets, full_scales=None):
         self.sizer = sizer
         self.values = dict(values)
         self.resets = resets
+        self.full_scales = sizer.full_scales if full_scales is None else full_scales
         self.maxima = {name: int(sizer.layout[name.replace("_n", "_max")]) for name in COUNTS}
         self.loads = step_loads(sizer.targets["c_col_pf"])
 
@@ -60,7 +66,8 @@ class ConveyorSizer:
         return {**self.sizer.layout, **design.params(), **self.values, **changes}
 
     def at_corners(self, p):
-        return {corner.name: figures(p, self.sizer.table, corner, self.resets[corner.name], self.loads)[1]
+        return {corner.name: figures(p, self.sizer.table, corner, self.resets[corner.name], self.loads,
+                                     self.full_scales.get(corner.name))[1]
                 for corner in self.sizer.corners}
 
     def least_ratio(self, p, index):
@@ -106,28 +113,39 @@ class ConveyorSizer:
 
     # step 8
     def miller(self, design):
+        """The fewest MIM units that hold the overshoot; returns the corners of the worst predicted overshoot
+        and the worst predicted settling time at 1 pF."""
         target = self.sizer.target("stability", None)
         keys = [f"overshoot_{label}_pct" for label, _ in self.loads]
         for count in range(1, self.maxima["cv_cc_n"] + 1):
             results = self.at_corners(self.params(design, cv_cc_n=count))
             overshoot, corner, key = max((results[name][key], name, key) for name in results for key in keys)
             if overshoot <= target:
-                self.values["cv_cc_n"] = count
-                self.sizer.report(f"pixel-sizer: step 8: Miller capacitor of {count} MIM units: overshoot "
-                                  f"{overshoot:.2f} % at {corner} with {key[10:-5]} {key[-5]}F against {target:.2f} %")
-                return corner
-        raise SizerError(f"the overshoot target of {target:.2f} % is missed with the most MIM units "
-                         f"({self.maxima['cv_cc_n']}): {overshoot:.2f} % at {corner}")
+                break
+        else:
+            raise SizerError(f"the overshoot target of {target:.2f} % is missed with the most MIM units "
+                             f"({self.maxima['cv_cc_n']}): {overshoot:.2f} % at {corner}")
+
+        # Report the settling time without holding it. Its margin from the sign-off of this design puts the
+        # target below the look-up prediction at ss_hot, so holding it would refuse the default targets.
+        settle_corner = max(results, key=lambda name: results[name]["settle_us"])
+        settle = results[settle_corner]["settle_us"]
+        self.values["cv_cc_n"] = count
+        self.sizer.report(f"pixel-sizer: step 8: Miller capacitor of {count} MIM units: overshoot {overshoot:.2f} % "
+                          f"at {corner} with {key[10:-5]} {key[-5]}F against {target:.2f} %; settling "
+                          f"{settle:.3f} us at {settle_corner} with 1 pF, not held")
+        return corner, settle_corner
 
     def size(self, design):
         """Steps 6 and 8 until the counts settle, because the crossover moves with the Miller capacitor.
 
-        Returns the corner of the worst predicted overshoot, where step 9 runs its step testbench.
+        Returns the corners of the worst predicted overshoot and settling time, where step 9 runs its step
+        and settle testbenches.
         """
         for _ in range(PASSES):
             before = dict(self.values)
             self.bias(design)
-            corner = self.miller(design)
+            corners = self.miller(design)
             if self.values == before:
-                return corner
+                return corners
         raise SizerError(f"the conveyor's counts did not settle in {PASSES} passes of steps 6 and 8")

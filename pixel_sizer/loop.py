@@ -60,7 +60,8 @@ def size(targets, table, layout, limits, inputs, folder=CHECK_FOLDER, jobs=4, ch
         (Path(folder) / f"candidate{attempt}").mkdir(parents=True, exist_ok=True)
         path, _ = paramfile.write(text, Path(folder) / f"candidate{attempt}")
         candidate.netlist(path, path.parent)
-        measured = candidate.measure(path, path.parent, sizer.step_corner, jobs=jobs, report=report, limits=limits)
+        measured = candidate.measure(path, path.parent, sizer.step_corner, jobs=jobs, report=report, limits=limits,
+                                     settle_corner=sizer.settle_corner)
         params = {**layout, **design.params(), **sizing.conveyor_values(sizer.sections())}
         for measurement in measured.values():
             error = departure(measurement, params, table, corners[measurement.corner])

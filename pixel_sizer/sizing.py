@@ -34,6 +34,8 @@ MARGINS = {
     "conveyor_iq": Margin(7.25, f"{FIRST_CUT_RUN}: 2.25 % at ff_hot"),
     "rin_ratio": Margin(5.57, f"{FIRST_CUT_RUN}: 0.57 % at sf_hot"),
     "stability": Margin(40.43, f"{FIRST_CUT_RUN}: 35.43 % at fs_hot with 1 pF"),
+    "settling": Margin(39.17, "sign-off spec of commit 4446da4 at its committed design (tests/fixtures/settling): "
+                              "34.17 % at ff_cold"),
 }
 
 # The conveyor's device sizes, kept from the hand calculation of Conveyor design until the op-amp is sized
@@ -58,7 +60,7 @@ RESET_WINDOW_S = 1e-6
 RESET_TOP_V = 2.1
 PASSES = 6
 ROWS = ("fullscale_current", "integration_range", "fpn", "linearity")
-CONVEYOR_ROWS = ("conveyor_iq", "rin_ratio", "stability")
+CONVEYOR_ROWS = ("conveyor_iq", "rin_ratio", "stability", "settling")
 
 # a departure is taken against at least this share of the limit, so an overshoot of 0 % has a floor
 FLOOR_SHARE = 0.1
@@ -415,8 +417,9 @@ class Sizer:
 
         # steps 6 and 8 on the sized pixel
         self.resets = {corner.name: reset_current(p, self.table, corner) for corner in self.corners}
-        conveyor = column.ConveyorSizer(self, conveyor_values(), self.resets)
-        self.step_corner = conveyor.size(design)
+        self.full_scales = {corner.name: full_scale_at(p, self.table, corner.name) for corner in self.corners}
+        conveyor = column.ConveyorSizer(self, conveyor_values(), self.resets, self.full_scales)
+        self.step_corner, self.settle_corner = conveyor.size(design)
         self.conveyor = conveyor.values
         return design
 
@@ -510,11 +513,12 @@ def tool_figure(row, line, params, table, corner):
             return figures["reset_loss_mv"] * 1e-3, params["vreset"] - line.value
         key = {"fullscale_current": "i_fs_ua", "fpn": "fpn_pct", "linearity": "linearity_pct"}[row]
         return figures[key], line.value
-    i_reset = estimate(params, table, corner)["i_reset_ua"] * 1e-6
+    pixel_figures = estimate(params, table, corner)
+    i_reset, i_fs = pixel_figures["i_reset_ua"] * 1e-6, pixel_figures["i_fs_ua"] * 1e-6
     load = line.point.split("=")[-1] if row == "stability" else None
     loads = column.step_loads(float(load[:-1]) * (1e-3 if load.endswith("f") else 1.0)) if load else predict.STEP_LOADS
-    _, figures = column.figures(params, table, corner, i_reset, loads)
-    key = {"conveyor_iq": "iq_ua", "rin_ratio": "rin_ratio"}.get(row, f"overshoot_{load}_pct")
+    _, figures = column.figures(params, table, corner, i_reset, loads, i_fs if row == "settling" else None)
+    key = {"conveyor_iq": "iq_ua", "rin_ratio": "rin_ratio", "settling": "settle_us"}.get(row, f"overshoot_{load}_pct")
     return figures[key], line.value
 
 

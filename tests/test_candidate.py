@@ -16,7 +16,7 @@ ROOT = Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff/column.limits.toml"
 PARAMS = ROOT / "design/params.tcl"
 FIXTURES = ROOT / "tests/fixtures/candidate"
-BENCHES = ("transfer", "step", "quiescent", "rin")
+BENCHES = ("transfer", "step", "settle", "quiescent", "rin")
 
 # Signoff measured the extracted cells, which carry the wiring parasitics that the schematic lacks. On
 # commit ea66f11 the schematic read the full-scale current 1.1 % low, the linearity 4.3 % and the
@@ -32,10 +32,10 @@ TOLERANCES = {
 }
 
 
-def worst_predicted_step_corner():
+def worst_predicted_corner(figure):
     corners, _ = read_limits(LIMITS)
     table = read_predicted(ROOT / "design/predicted.csv", corners)
-    return str(table["overshoot_1p_pct"].idxmax())
+    return str(table[figure].idxmax())
 
 
 @pytest.fixture(scope="module")
@@ -47,14 +47,15 @@ def committed():
 
     (ROOT / "build").mkdir(exist_ok=True)
     folder = Path(tempfile.mkdtemp(prefix="test_candidate.", dir=ROOT / "build"))
-    corner = worst_predicted_step_corner()
+    corner = worst_predicted_corner("overshoot_1p_pct")
+    settle_corner = worst_predicted_corner("settle_us")
     started = time.monotonic()
     print(f"test_candidate: netlisting design/params.tcl into {folder}")
     candidate.netlist(PARAMS, folder)
-    print(f"test_candidate: measuring with step at {corner}, the worst predicted corner")
-    measured = candidate.measure(PARAMS, folder, corner, jobs=2, limits=LIMITS)
-    print(f"test_candidate: netlist and four runs took {time.monotonic() - started:.1f} s")
-    yield folder, corner, measured
+    print(f"test_candidate: measuring with step at {corner} and settle at {settle_corner}, the worst predicted corners")
+    measured = candidate.measure(PARAMS, folder, corner, jobs=2, limits=LIMITS, settle_corner=settle_corner)
+    print(f"test_candidate: netlist and five runs took {time.monotonic() - started:.1f} s")
+    yield folder, (corner, settle_corner), measured
     shutil.rmtree(folder, ignore_errors=True)
 
 
@@ -68,7 +69,7 @@ def signoff_value(row, where):
 
 @pytest.mark.parametrize("row", list(TOLERANCES))
 def test_committed_design_against_signoff(committed, row):
-    folder, corner, measured = committed
+    folder, (corner, _), measured = committed
     result = measured[row]
     expected = signoff_value(row, result.where)
     print(f"test_candidate: {row} at {result.where}: {result.value:.6g} on the schematic, {expected:.6g} "
@@ -90,13 +91,28 @@ def test_committed_design_misses_no_row(committed):
 
 
 def test_each_run_has_its_own_folder(committed):
-    folder, corner, measured = committed
-    print("test_candidate: four runs in four folders, each on one thread")
+    folder, (corner, settle_corner), measured = committed
+    print("test_candidate: five runs in five folders, each on one thread")
     runs = sorted({result.folder.name for result in measured.values()})
-    assert runs == sorted(["transfer_tt", f"step_{corner}", "quiescent_tt", "rin_tt"])
+    assert runs == sorted(["transfer_tt", f"step_{corner}", f"settle_{settle_corner}", "quiescent_tt", "rin_tt"])
     for name in runs:
         assert (folder / "check" / name / ".spiceinit").read_text() == "set num_threads=1\n"
-    assert set(measured) == set(TOLERANCES)
+    assert set(measured) == set(TOLERANCES) | {"settling"}
+
+
+def test_committed_settling_against_signoff(committed):
+    # the settle bench's sign-off values belong to the settling fixture, taken on the same design
+    _, (_, settle_corner), measured = committed
+    result = measured["settling"]
+    fixture = ROOT / "tests/fixtures/settling"
+    assert read_params(PARAMS) == read_params(fixture / "params.tcl")
+    corners, rows = read_limits(LIMITS)
+    values = read_values(fixture / "values.csv", corners, rows)
+    expected = float(values[(values["row"] == "settling") & (values["where"] == settle_corner)]["value"].iloc[0])
+    print(f"test_candidate: settling at {settle_corner}: {result.value:.4g} us on the schematic, {expected:.4g} us "
+          f"signed off")
+    assert result.corner == settle_corner and result.point == ""
+    assert result.value == pytest.approx(expected, rel=0.10)
 
 
 # fake runs
@@ -111,6 +127,7 @@ PRINTED = {
     "step": "overshoot_pct = 3.1\nstep_na = 2.5\n",
     "quiescent": "iq_ua = 3.03\n",
     "rin": "ratio = 0.00016\nrcol_ohm = 0.1\nron3_ohm = 600\n",
+    "settle": "t_settle_us = 0.91\n",
 }
 
 
@@ -139,12 +156,22 @@ def candidate_folder(tmp_path):
 def test_fake_runs_give_every_row(candidate_folder, monkeypatch):
     print("test_candidate: fake runs give each row its printed figure")
     monkeypatch.setattr(spice, "run_deck", fake_runner({}))
-    measured = candidate.measure(PARAMS, candidate_folder, "sf_cold", jobs=2, limits=LIMITS)
+    measured = candidate.measure(PARAMS, candidate_folder, "sf_cold", jobs=2, limits=LIMITS, settle_corner="ss_hot")
     # the straight sweep is written to 9 digits, so its linearity is near 0 rather than exactly 0
     assert measured["linearity"].value == pytest.approx(0.0, abs=1e-5)
     assert {row: result.value for row, result in measured.items() if row != "linearity"} == pytest.approx(
-        {"fullscale_current": 1.0, "stability": 3.1, "conveyor_iq": 3.03, "rin_ratio": 0.00016}, rel=1e-9)
+        {"fullscale_current": 1.0, "stability": 3.1, "conveyor_iq": 3.03, "rin_ratio": 0.00016, "settling": 0.91},
+        rel=1e-9)
     assert measured["stability"].where == "sf_cold ccol=1p"
+    assert measured["settling"].where == "ss_hot"
+    assert measured["settling"].folder == candidate_folder / "check" / "settle_ss_hot"
+
+
+def test_settle_run_defaults_to_the_step_corner(candidate_folder, monkeypatch):
+    print("test_candidate: without a settle corner the settle run goes at the step corner")
+    monkeypatch.setattr(spice, "run_deck", fake_runner({}))
+    measured = candidate.measure(PARAMS, candidate_folder, "sf_cold", jobs=2, report=lambda line: None, limits=LIMITS)
+    assert measured["settling"].where == "sf_cold"
 
 
 def test_ngspice_failure_names_the_run(candidate_folder, monkeypatch):
@@ -175,6 +202,7 @@ def test_first_failure_in_run_order(candidate_folder, monkeypatch, late):
     ("rin", "ratio = nan\n", r"printed ratio = 'nan', not a finite number"),
     ("rin", "ratio = 1.6e-4x\n", r"printed ratio = '1.6e-4x', not a finite number"),
     ("quiescent", "iq_ua = 3.0\niq_ua = 3.1\n", "printed iq_ua 2 times"),
+    ("settle", "", "settle_sf_cold printed no t_settle_us"),
 ])
 def test_missing_or_garbled_figure_fails(candidate_folder, monkeypatch, bench, output, message):
     shown = "no sweep file" if output is None else repr(output)
@@ -280,6 +308,7 @@ def measurement(row, value):
 
 @pytest.mark.parametrize("row, value, missed", [
     ("linearity", 2.97, False), ("linearity", 3.03, True),
+    ("settling", 1.98, False), ("settling", 2.02, True),
     ("fullscale_current", 0.505, False), ("fullscale_current", 0.495, True),
     ("fullscale_current", 1.98, False), ("fullscale_current", 2.02, True),
 ])

@@ -133,3 +133,14 @@ def test_a_column_load_beyond_1_pf_is_checked_too():
     loads = column.step_loads(2.0)
     assert [label for label, _ in loads] == ["10f", "1p", "2p"]
     assert column.step_loads(1.0) == column.step_loads(0.01)
+
+
+def test_step_8_names_the_corner_of_the_worst_settling(sized):
+    sizer, design = sized
+    conveyor = column.ConveyorSizer(sizer, sizer.conveyor, sizer.resets)
+    results = conveyor.at_corners(conveyor.params(design))
+    settling = {name: row["settle_us"] for name, row in results.items()}
+    print(f"test_column: predicted settling {settling[sizer.settle_corner]:.3f} us at {sizer.settle_corner}; "
+          f"least {min(settling.values()):.3f} us")
+    assert settling[sizer.settle_corner] == max(settling.values())
+    assert all(0.0 < value < 5.0 for value in settling.values())

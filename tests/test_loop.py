@@ -28,12 +28,13 @@ def planted(values):
     """A stand-in for the ngspice checks that returns the committed design's figures with some replaced."""
     calls = []
 
-    def measure(params_path, out_dir, step_corner, jobs=4, report=print, limits=None):
+    def measure(params_path, out_dir, step_corner, jobs=4, report=print, limits=None, settle_corner=None):
         calls.append(Path(params_path))
         figures = {"linearity": 0.67, "fullscale_current": 0.98, "stability": 5.8, "conveyor_iq": 3.05,
-                   "rin_ratio": 2.05e-4}
+                   "rin_ratio": 2.05e-4, "settling": 1.1}
         figures.update(values(len(calls)))
-        return {row: candidate.Measurement(row, value, step_corner if row == "stability" else "tt",
+        corners = {"stability": step_corner, "settling": settle_corner}
+        return {row: candidate.Measurement(row, value, corners.get(row) or "tt",
                                            "ccol=1p" if row == "stability" else "", Path(out_dir))
                 for row, value in figures.items()}
 
@@ -59,6 +60,20 @@ def test_second_miss_stops_with_row_corner_and_best_figure(capsys, monkeypatch):
     assert len(calls) == 2 and calls[0].parent.name == "candidate1" and calls[1].parent.name == "candidate2"
     assert "rin_ratio misses again at tt" in printed.err
     assert "best figure 0.3 against 0.25" in printed.err
+
+
+def test_settling_miss_is_judged_at_the_worst_predicted_corner(capsys, monkeypatch):
+    # the settle run measures 2.3 us and then 2.2 us, both past the 2 us limit
+    measure, calls = planted(lambda attempt: {"settling": 2.3 if attempt == 1 else 2.2})
+    monkeypatch.setattr(candidate, "measure", measure)
+    status, printed = size_command(capsys)
+    assert status == 1
+    assert len(calls) == 2
+    corner = printed.out.split("settling ")[1].split(" at ")[1].split(" with")[0]
+    print(f"test_loop: step 8 predicts the worst settling at {corner}")
+    assert f"settling misses at {corner} (2.3)" in printed.out
+    assert f"settling misses again at {corner}" in printed.err
+    assert "best figure 2.2 against 2" in printed.err
 
 
 def test_one_miss_rescales_its_margin_and_sizes_again(tmp_path, capsys, monkeypatch):

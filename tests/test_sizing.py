@@ -276,12 +276,20 @@ def test_output_in_a_missing_folder(tmp_path, capsys):
     assert not (tmp_path / "absent").exists()
 
 
-def test_margins_cover_the_measured_departures(table):
-    # the sign-off run that measured the margins, kept with the first-cut sizes it ran on
-    params = read_params(FIXTURES / "first_cut_params.tcl")
+def departures_of(folder, params_name, table, rows):
+    params = read_params(folder / params_name)
     params.update({name: value for name, value in read_layout(ROOT / "design/layout.tcl").items()
                    if name not in params})
-    departures = sizing.measured_departures(FIXTURES / "values.csv", params, table, ROOT / "signoff/column.limits.toml")
+    return sizing.measured_departures(folder / "values.csv", params, table, ROOT / "signoff/column.limits.toml",
+                                      rows)
+
+
+def test_margins_cover_the_measured_departures(table):
+    # the first-cut sign-off for every row but settling, which the first cut did not measure
+    first_cut = [row for row in sizing.ROWS + sizing.CONVEYOR_ROWS if row != "settling"]
+    departures = departures_of(FIXTURES, "first_cut_params.tcl", table, first_cut)
+    departures.update(departures_of(ROOT / "tests/fixtures/settling", "params.tcl", table, ("settling",)))
+    assert set(departures) == set(sizing.MARGINS)
     for row, (departure, where) in departures.items():
         margin = sizing.MARGINS[row]
         print(f"test_sizing: {row}: look-up prediction {departure:.2f} % from the measurement at {where}; "

@@ -2,7 +2,7 @@
 
 `pixel-sizer size` sizes the column from a handful of targets and writes the whole parameter file, design/params.tcl, which the schematics, the layout generators, the testbenches and the predictions read. It chooses MR, the reset level, M2 and M3 and the photodiode, then the conveyor's bias unit current, its tail, sink and standing unit counts and the MIM units of its Miller capacitor. The conveyor's device sizes (the op-amp, MF and the units) are carried from a fixed table in pixel_sizer/sizing.py (the hand calculation of Conveyor design) until the op-amp is sized by gm/ID, and they are never read back from design/params.tcl.
 
-While it searches, the sizer interpolates a size-independent look-up table, data/lookup.json, and predicts each figure at every corner of the specification with the same equations as `pixel-sizer predict`. It then writes the candidate's netlists and runs four short testbenches in ngspice (step 9) before it writes design/params.tcl. Once the sizes are chosen, you re-extract the fixed-size device table at those sizes and judge the result with `signoff run`.
+While it searches, the sizer interpolates a size-independent look-up table, data/lookup.json, and predicts each figure at every corner of the specification with the same equations as `pixel-sizer predict`. It then writes the candidate's netlists and runs five short testbenches in ngspice (step 9) before it writes design/params.tcl. Once the sizes are chosen, you re-extract the fixed-size device table at those sizes and judge the result with `signoff run`.
 
 ## Sizing a column
 
@@ -59,8 +59,8 @@ Each row is sized at its worst predicted corner to its limit less a margin. The 
 | 4 | M3 length | the shortest device, because a longer M3 only adds drop; its predicted linearity must meet the target |
 | 5 | D1 | the largest rectangle that the pitch leaves beside the strip, on a 5 nm grid |
 | 6 | IBIAS unit, tail, sink and standing units | for each unit current of 0.1 to 0.5 uA, the fewest tail units that keep the first cut's 0.5 uA tail, the fewest sink units that put the Miller zero at least 4 times above the crossover, and the fewest standing units that put MF's X pole at least 5 times above the crossover with 1 pF at the least pixel current (0.14 uA, design review R24), at every corner; of these, the unit current with the least worst-corner quiescent current inside its target |
-| 8 | MIM units of the Miller capacitor | the fewest units that hold the predicted overshoot within its target at 10 fF, 1 pF and the targets' c_col, at every corner |
-| 9 | checks | the candidate's own netlists, written from build/size/candidate1/params.tcl, run in ngspice on one thread each and in parallel: transfer, quiescent and rin at tt, step with 1 pF at the corner of the worst predicted overshoot |
+| 8 | MIM units of the Miller capacitor | the fewest units that hold the predicted overshoot within its target at 10 fF, 1 pF and the targets' c_col, at every corner; the predicted settling time at 1 pF is printed with its worst corner, but not held (see below) |
+| 9 | checks | the candidate's own netlists, written from build/size/candidate1/params.tcl, run in ngspice on one thread each and in parallel: transfer, quiescent and rin at tt, step with 1 pF at the corner of the worst predicted overshoot, settle with 1 pF at the corner of the worst predicted settling time |
 
 Steps 2 to 5 repeat until the sizes settle, because the pixel capacitance ties them together (two passes for the default targets). Widths and lengths are snapped to the 10 nm grid that the layout generators accept. The sizer then checks that every corner's full-scale current lies inside 0.5 to 2 uA with the margin, and that M2 stays in triode at the reset level at every corner. Steps 6 and 8 repeat in the same way, because the crossover moves with the Miller capacitor and the X pole with the standing current. Step 7, the op-amp's and MF's sizes by gm/ID, is not built, so the sizer goes from step 6 to step 8.
 
@@ -108,6 +108,9 @@ The margins were measured on the sign-off of the first-cut design (commit 4f9466
 | conveyor_iq | 2.25 % | ff 85 C | 7.25 % of the limit |
 | rin_ratio | 0.57 % | sf 85 C | 5.57 % of the limit |
 | stability | 35.43 % | fs 85 C with 1 pF | 40.43 % of the limit |
+| settling | 34.17 % | ff -20 C | 39.17 % of the limit |
+
+The first cut had no settle testbench, so the settling margin was measured on the sign-off of the design of commit 4446da4 (`signoff run signoff/column.toml --only spec` after `make layout`, spec passed), whose parameter file and spec/values.csv are kept in tests/fixtures/settling/. The look-up prediction reads 15 to 34 % above the measured settling time at every corner, on the safe side of a maximum. With this margin the target is 1.217 us, and the committed design's worst prediction is 1.267 us at ss 85 C against a measured 1.101 us, so step 8 would refuse the default targets if it held the row. Step 8 therefore prints the settling time without holding it, and step 9 judges the measured figure against the 2 us limit, as it does every row.
 
 The stability departure is taken against the measurement, or against a tenth of the limit where the measurement lies below it, so that an overshoot of 0 % with 10 fF gives no division by zero.
 
