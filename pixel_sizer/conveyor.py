@@ -103,6 +103,22 @@ def open_loop_gain(gm_pair, gds_pair, gds_load, gm_drive, gds_drive, gds_sink):
     return gm_pair / (gds_pair + gds_load) * gm_drive / (gds_drive + gds_sink)
 
 
+def input_offset_sigma(pair_avt, pair_w, pair_l, load_avt, load_w, load_l, gm_pair, gm_load):
+    """Sigma of the op-amp's input offset in V, from each device's Avt (V um) at its own W x L (um).
+
+    Each matched pair adds sqrt(2) times one device's threshold sigma, and the load's is carried to the input
+    by gm_load / gm_pair.
+    """
+    names = ("pair_avt", "pair_w", "pair_l", "load_avt", "load_w", "load_l", "gm_pair", "gm_load")
+    values = (pair_avt, pair_w, pair_l, load_avt, load_w, load_l, gm_pair, gm_load)
+    pair_avt, pair_w, pair_l, load_avt, load_w, load_l, gm_pair, gm_load = (
+        checked(name, value, positive=True) for name, value in zip(names, values))
+
+    pair = math.sqrt(2.0) * pair_avt / math.sqrt(pair_w * pair_l)
+    load = math.sqrt(2.0) * load_avt / math.sqrt(load_w * load_l) * gm_load / gm_pair
+    return math.hypot(pair, load)
+
+
 def input_resistance(gm_f, a0, g_x=0.0):
     """Resistance at X with the loop closed: MF's gm times the loop gain, plus what else loads X."""
     gm_f = checked("gm_f", gm_f, positive=True)

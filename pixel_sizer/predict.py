@@ -44,6 +44,9 @@ NOTES = (
     "settle_us is the same loop, small-signal at the full-scale current with the pixel at 0 V loading X and "
     "1 pF on it, stepped from the reset-level current to full scale without slewing, to 0.5 % of the full-scale "
     "current",
+    "column_fpn counts the op-amp's input offset alone, from Avt of the pair and of the mirror load at their "
+    "own sizes, the load's share carried to the input by gm_load/gm_pair from the look-up table, times the full-scale "
+    "current's relative slope against the column voltage; the pixel's own mismatch (fpn_pct) is left out",
 )
 SETTLE_LOAD = 1e-12
 SETTLE_BAND = 0.005
@@ -297,6 +300,7 @@ def corner_figures(p, table, corner, lookup_table):
     sources = conveyor_noise_sources(p, lookup_table, corner.name, corner.temp_c + 273.15, convey["cc_pf"] * 1e-12)
     return {"corner": corner.name, **figures, **convey,
             "settle_us": settling_figure(p, stages, currents, mim, pfet, i_reset, i_fs),
+            "column_fpn": column_fpn(p, pfet, lookup_table, corner.name),
             **noise_figures(p, pfet, stages, currents, sources, figures, corner.temp_c)}
 
 
@@ -335,6 +339,31 @@ def write_csv(rows, path=PREDICTED, command="pixel-sizer predict"):
     os.replace(partial, path)
 
 
+def input_stage(p, table, corner):
+    """The pair's and the load's operating points from the look-up table at one corner."""
+    unit = (p["cv_bias_w"], p["cv_bias_l"])
+    *_, pair, load = stage_models.first_stage(table, corner, p["vdd"], p["vcol"], p["cv_ibias"] * 1e-6, unit,
+                                              int(p["cv_tail_n"]), (p["cv_pair_w"], p["cv_pair_l"]),
+                                              (p["cv_load_w"], p["cv_load_l"]))
+    return pair, load
+
+
+def column_fpn(p, pfet, table, corner):
+    """Sigma over mean of one pixel's full-scale current from its own conveyor's input offset.
+
+    The offset moves X, so the pixel's current moves by its slope against the column voltage.
+    """
+    pair, load = input_stage(p, table, corner)
+    pair_avt = lookup.mismatch_role(table, NFET, p["cv_pair_w"], p["cv_pair_l"])["avt_v_um"]
+    load_avt = lookup.mismatch_role(table, PFET, p["cv_load_w"], p["cv_load_l"])["avt_v_um"]
+    offset = conveyor.input_offset_sigma(pair_avt, p["cv_pair_w"], p["cv_pair_l"], load_avt, p["cv_load_w"],
+                                         p["cv_load_l"], pair["gm"], load["gm"])
+
+    # take the current's relative slope at full scale from the exact transfer
+    i_fs = float(full_scale_current(p, pfet, 0.0)[0])
+    return offset * pixel_conductance(p, pfet, 0.0) / i_fs
+
+
 def conveyor_noise_sources(p, table, corner, temp_k, cc):
     """Thermal noise densities of the conveyor's devices from the look-up table's gm at their own bias.
 
@@ -347,8 +376,7 @@ def conveyor_noise_sources(p, table, corner, temp_k, cc):
     four_kt = 4.0 * BOLTZMANN * temp_k * GAMMA
 
     # take the pair, its load and the second stage
-    _, _, _, pair, load = stage_models.first_stage(table, corner, vdd, vcol, ibias, unit, int(p["cv_tail_n"]),
-                                                   (p["cv_pair_w"], p["cv_pair_l"]), (p["cv_load_w"], p["cv_load_l"]))
+    pair, load = input_stage(p, table, corner)
     _, gate = stage_models.feedback_transistor(table, corner, vcol, (p["cv_mf_w"], p["cv_mf_l"]))
     _, drive, sink = stage_models.second_stage(table, corner, vdd, gate, ibias, unit, int(p["cv_sink_n"]),
                                                (p["cv_drive_w"], p["cv_drive_l"]))

@@ -277,3 +277,32 @@ def test_bad_step_response_fails_to_settle(numerator, denominator, message):
     print(f"test_conveyor_model: step response {numerator} / {denominator} has no settling time")
     with pytest.raises(SizerError, match=message):
         conveyor.settling_time(numerator, denominator, 0.005)
+
+
+def test_input_offset_hand():
+    # pair: sqrt(2) * 8 mV um / sqrt(1 * 4) um = 5.657 mV; load: sqrt(2) * 12 mV um / sqrt(1 * 2) um * 0.75 = 9 mV
+    value = conveyor.input_offset_sigma(8e-3, 1.0, 4.0, 12e-3, 1.0, 2.0, 4e-6, 3e-6)
+    print(f"test_conveyor_model: input offset sigma = {value * 1e3:.4f} mV, hand 10.630")
+    assert value == pytest.approx(math.hypot(5.6569e-3, 9e-3), rel=1e-4)
+
+
+def test_input_offset_load_follows_its_gm():
+    # a load with twice the pair's gm weighs four times as much in the variance as one with the same gm
+    even = conveyor.input_offset_sigma(10e-3, 1.0, 1.0, 10e-3, 1.0, 1.0, 4e-6, 4e-6)
+    heavy = conveyor.input_offset_sigma(10e-3, 1.0, 1.0, 10e-3, 1.0, 1.0, 4e-6, 8e-6)
+    light = conveyor.input_offset_sigma(10e-3, 1.0, 1.0, 10e-3, 1.0, 1.0, 8e-6, 4e-6)
+    print(f"test_conveyor_model: offset {light * 1e3:.3f}, {even * 1e3:.3f}, {heavy * 1e3:.3f} mV as gm_load/gm_pair "
+          "rises from 0.5 to 2")
+    assert even == pytest.approx(20e-3, rel=1e-12)
+    assert heavy**2 - 2e-4 == pytest.approx(4.0 * (even**2 - 2e-4), rel=1e-12)
+    assert light < even < heavy
+
+
+@pytest.mark.parametrize("position, name", [(0, "pair_avt"), (2, "pair_l"), (4, "load_w"), (7, "gm_load")])
+@pytest.mark.parametrize("bad", [0.0, -1.0, float("nan"), "wide"])
+def test_bad_offset_input_names_the_argument(position, name, bad):
+    values = [8e-3, 1.0, 4.0, 12e-3, 1.0, 2.0, 4e-6, 3e-6]
+    values[position] = bad
+    with pytest.raises(SizerError, match=name):
+        conveyor.input_offset_sigma(*values)
+    print(f"test_conveyor_model: {name} = {bad!r} stops the offset")

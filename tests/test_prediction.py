@@ -138,18 +138,36 @@ def test_mr_leak_at_ff_hot(tmp_path):
     assert row["i_mr_leak_pa"] == pytest.approx(figures["i_leak_pa"][0], rel=TOLERANCE)
 
 
-def test_fpn_against_the_column_monte_carlo(predicted):
+FPN_VALUES = ROOT / "build/signoff/column.sim.fpn/spec/values.csv"
+
+
+@pytest.fixture(scope="module")
+def fpn_rows():
     print("test_prediction: running the fpn testbench's 40 samples at tt on the schematic netlists with signoff sim")
     done = subprocess.run(["signoff", "sim", "signoff/column.toml", "fpn", "--schematic"], cwd=ROOT,
                           capture_output=True, text=True)
     assert done.returncode == 0, done.stdout[-2000:] + done.stderr[-2000:]
-    values = ROOT / "build/signoff/column.sim.fpn/spec/values.csv"
-    with values.open(newline="") as handle:
-        rows = list(csv.DictReader(handle))
-    sigmas = [float(row["value"]) for row in rows if row["row"] == "fpn" and row["where"] == "tt, sigma of 40 samples"]
-    assert len(sigmas) == 1, f"{values} holds {len(sigmas)} sigma of the fpn row over 40 samples, 1 expected"
-    report("FPN through the conveyor (%)", predicted["fpn_pct"], sigmas[0])
-    assert predicted["fpn_pct"] == pytest.approx(sigmas[0], rel=TOLERANCE)
+    with FPN_VALUES.open(newline="") as handle:
+        return list(csv.DictReader(handle))
+
+
+def one_value(rows, name, where):
+    values = [float(row["value"]) for row in rows if row["row"] == name and row["where"] == where]
+    assert len(values) == 1, f"{FPN_VALUES} holds {len(values)} values of the {name} row at {where}, 1 expected"
+    return values[0]
+
+
+def test_fpn_against_the_column_monte_carlo(fpn_rows, predicted):
+    sigma = one_value(fpn_rows, "fpn", "tt, sigma of 40 samples")
+    report("FPN through the conveyor (%)", predicted["fpn_pct"], sigma)
+    assert predicted["fpn_pct"] == pytest.approx(sigma, rel=TOLERANCE)
+
+
+def test_column_fpn_against_the_column_monte_carlo(fpn_rows, predicted):
+    measured = one_value(fpn_rows, "column_fpn", "tt, sigma/mean of 40 samples")
+    report("column FPN of ia_ua, sigma/mean", predicted["column_fpn"], measured)
+    assert measured > 0, "the 40 samples should spread the pixel current"
+    assert predicted["column_fpn"] == pytest.approx(measured, rel=TOLERANCE)
 
 
 @pytest.fixture(scope="module")

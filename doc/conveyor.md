@@ -222,6 +222,8 @@ The step prediction is held against the step testbench at tt on the schematic ne
 
 The estimate passes at 25 % low, close to its tolerance, for the reasons given in the hand calculation. The tool's loop model reads 12.5 % low. Most of that comes from the pixel's conductance at the reset level, which the fitted triode law puts at 0.508 uS and a 2 mV step of the column line on the schematic tile at 0.428 uS (`pixel-sizer run design/handcalc/pixel_conductance.spice`). Each 1 % of MF's source conductance that the load takes from the loop removes about one point of overshoot, so the 0.08 uS difference alone lowers the prediction by about 0.3 points.
 
+The op-amp's input offset moves X, and with it every pixel current of its column, so column_fpn in design/predicted.csv is the offset's sigma times the full-scale current's relative slope against the column voltage. At tt the offset is 12.8 mV, from Avt at each device's own size in the look-up table. The input pair gives 5.9 mV of it and the mirror load 11.4 mV, referred to the input by gm_load/gm_pair = 0.90, so the load is four fifths of the variance. The slope is 3.11 per V from the exact transfer, against 1 / (VDD - vcol) = 3.33 per V. The prediction is 0.0400 at tt and 0.0428 at ff 85 C, the worst corner. The 40 samples of `signoff sim signoff/column.toml fpn --schematic` at tt, on the schematic netlists of commit 4446da4, give 0.0368 as sigma/mean of ia_ua. tests/test_prediction.py holds the prediction within 30 % of that run. The pixel's own mismatch (0.38 % in the same run) is left out of the prediction.
+
 ## Settling
 
 The settling row (at most 2 us, stretch) is met at every corner. The figures below come from `signoff sim signoff/column.toml settle` on the extracted tile and conveyor of commit b257ed8 and, with `--schematic`, on the schematic netlists of the same commit. The prediction is settle_us in design/predicted.csv.
