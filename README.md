@@ -170,7 +170,7 @@ The sizing tool's own commands were timed on the same machine and are not part o
 
 Both look-up runs reproduce the committed data/lookup.json, the all-corner run byte for byte and the tt run in every tt and tt_mm entry. Device extraction (`pixel-sizer extract`) took 68.9 s on 2 cores at all 11 corners and 37.3 s at tt only on commit 14bea17. One evaluation of every predicted figure at all 11 corners (`pixel_sizer.predict.predict`) takes 310 ms, most of it in the step responses.
 
-The sizer's speed claim is measured by `taskset -c 4,5 python3 scripts/race.py --jobs 2`, a benchmark that is not part of CI. In one run it times the sizer's search (steps 1 to 8 in-process), then the whole `pixel-sizer size --jobs 2` with step 9, and then a named part of an ngspice grid search of the same sizes to the same rows at all 11 corners, and it extrapolates the whole grid's time by count. The grid runs in two stages, as the sizer does. The pixel stage has 66220 candidates (vreset 1.600 to 1.660 V in 6 mV steps, M2 and M3 W at 0.42, 0.5, 0.63, 0.79 and 1.0 um, M2 L 7.00 to 10.00 um in 0.01 um steps, M3 L at 0.5, 1.0, 1.5 and 2.0 um), each judged by the transfer and reset testbenches at every corner. The conveyor stage has 3072 candidates (the eight bias units of step 6, 1 to 8 sink and standing units, 1 to 6 MIM units), each judged by the quiescent, rin and step testbenches at every corner, the step testbench at 10 fF and 1 pF. The grid leaves out the fpn row's 40 samples and the product of the two stages. On commit 65bc7d8 the search took 3.59 s and the whole sizing 23.56 s. The part that was run (three pixel and two conveyor candidates through the sizer's own choice) took 273.7 s and 397.1 s, so the whole grid would take about 6.65e6 s (1847 h) on 2 cores. The search is 1.85e6 times faster and the whole sizing 2.82e5 times, against the goal of 100 for the search. The grid's part found a design that meets every row it runs, with M2 L = 8.19 um (0.998 uA at tt in ngspice, where the sizer's 8.37 um gives 0.978 uA in the same run) and the sizer's conveyor counts. One MIM unit fails stability (10.84 % at ff_cold with 1 pF).
+The sizer's speed claim is measured by `taskset -c 4,5 python3 scripts/race.py --jobs 2`, a benchmark that is not part of CI. In one run it times the sizer's search (steps 1 to 8 in-process), then the whole `pixel-sizer size --jobs 2` with step 9, and then a named part of an ngspice grid search of the same sizes to the same rows at all 11 corners, and it extrapolates the whole grid's time by count. The grid runs in two stages, as the sizer does. The pixel stage has 66220 candidates (vreset 1.600 to 1.660 V in 6 mV steps, M2 and M3 W at 0.42, 0.5, 0.63, 0.79 and 1.0 um, M2 L 7.00 to 10.00 um in 0.01 um steps, M3 L at 0.5, 1.0, 1.5 and 2.0 um), each judged by the transfer and reset testbenches at every corner. The conveyor stage has 3072 candidates (the eight bias units of step 6, 1 to 8 sink and standing units, 1 to 6 MIM units), each judged by the quiescent, rin and step testbenches at every corner, the step testbench at 10 fF and 1 pF. The grid leaves out the fpn row's 40 samples and the product of the two stages. On commit 65bc7d8 the search took 3.59 s and the whole sizing 23.56 s. The part that was run (three pixel and two conveyor candidates through the sizer's own choice) took 273.7 s and 397.1 s, so the whole grid would take about 6.65e6 s (1847 h) on 2 cores. The search is 1.85e6 times faster and the whole sizing 2.82e5 times, against the goal of 100 for the search. The part of the grid that was run was picked around the sizer's answer (8.19 um after step 9 had measured 8.37 um at 0.978 uA), so what it found does not stand for a blind grid search; the time estimate is by count only. The grid's part found a design that meets every row it runs, with M2 L = 8.19 um (0.998 uA at tt in ngspice, where the sizer's 8.37 um gives 0.978 uA in the same run) and the sizer's conveyor counts. One MIM unit fails stability (10.84 % at ff_cold with 1 pF).
 
 ## Repository
 
