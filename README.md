@@ -112,7 +112,7 @@ The sizer puts the integration range on its limit on purpose: the reset level is
 
 With the settle and noise testbenches (commit 523d210), `signoff run` also catches the eighth fault, noise_gain_unsquared, and judges three more stretch rows on the extracted cells: settling is met at every corner (worst 1.101 us at ss 85 C against 2 us), temporal noise is missed at every corner (worst 25.1 mV at ss 85 C against 6 mV, the conveyor's own noise at Z) and dynamic range too (0 dB at every 85 C corner, 41.5 dB at tt, against 60 dB). Pixel design and Conveyor design give these by corner.
 
-The run ends `SIGNOFF PASS`. signoff/pending still lists the stretch rows (temporal noise, dynamic range, column FPN), the views, step 7 of the sizer and the studies that are not built, so no release is cut. Pixel design and Conveyor design give the hand calculations of the first cut, the layouts, the results by corner and the worst-corner report beside the tool's predictions.
+That run ends `SIGNOFF PASS`. Since then two faults were added with the column-offset prediction and the sizer's settling margin: column_fpn_load_dropped is caught, and lookup_length_shifted (a length axis of the look-up interpolation read one grid point off) is not, because the look-up estimates at tt move by at most 6.5 % against their tolerances; it stands on signoff/pending as a listed miss, so `signoff run` now ends `SIGNOFF OPEN`. signoff/pending also lists the stretch rows (temporal noise, dynamic range, column FPN), the views, step 7 of the sizer and the studies that are not built, so no release is cut. Pixel design and Conveyor design give the hand calculations of the first cut, the layouts, the results by corner and the worst-corner report beside the tool's predictions.
 
 ## Faults
 
