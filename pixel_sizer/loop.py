@@ -62,7 +62,7 @@ def size(targets, table, layout, limits, inputs, folder=CHECK_FOLDER, jobs=4, ch
         candidate.netlist(path, path.parent)
         measured = candidate.measure(path, path.parent, sizer.step_corner, jobs=jobs, report=report, limits=limits,
                                      settle_corner=sizer.settle_corner)
-        params = {**layout, **design.params(), **sizing.conveyor_values(sizer.sections())}
+        params = sizer.values(design)
         for measurement in measured.values():
             error = departure(measurement, params, table, corners[measurement.corner])
             report(f"pixel-sizer: step 9: {measurement.row} {measurement.value:.5g} at {measurement.where}, "

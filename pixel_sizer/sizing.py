@@ -423,6 +423,10 @@ class Sizer:
         self.conveyor = conveyor.values
         return design
 
+    def values(self, design):
+        """Every value of the parameter file for a sized design, with the layout's figures."""
+        return {**self.layout, **design.params(), **conveyor_values(self.sections())}
+
     def sections(self):
         """The conveyor's part of the parameter file, the fixed table with the sized values."""
         return [(title, [(name, self.conveyor.get(name, value)) for name, value in pairs]) for title, pairs in CONVEYOR]
@@ -555,5 +559,4 @@ def conveyor_values(sections=CONVEYOR):
 def sized_params(targets, table, layout, limits=LIMITS, report=print):
     """Every value the sizer would write for these targets, with the layout's figures, sized in-process."""
     sizer = Sizer(targets, table, layout, limits, report=report)
-    design = sizer.size()
-    return {**layout, **design.params(), **conveyor_values(sizer.sections())}
+    return sizer.values(sizer.size())
