@@ -45,10 +45,27 @@ set strip_equal_width 1
 
 # wiring read from the extracted cells
 # The Miller wiring is held per MIM unit, because the sizer changes the unit
-# count. signoff extract gives 33.39 fF from GATE to OUT1 at cv_cc_n = 1, 64.13 fF
-# at 2 and 94.74 fF at 3, so 32.0 fF a unit is 4.2 %, 0.2 % and 1.3 % off them.
+# count. On the conveyor that step 7 sized, signoff extract gives 36.24 fF from
+# GATE to OUT1 at cv_cc_n = 1, 69.91 fF at 2 and 100.74 fF at 3, so 34.9 fF a unit
+# is 3.7 %, 0.2 % and 3.9 % off them.
 set c_rst_wire 0.412        ;# RST row wire to PIX, per pixel of the tile
-set c_cc_wire_unit 32.0     ;# GATE to OUT1 across the Miller capacitor, per MIM unit
+set c_cc_wire_unit 34.9     ;# GATE to OUT1 across the Miller capacitor, per MIM unit
+
+# conveyor rules and floorplan, read by layout/conveyor.tcl and by the sizer
+# A row of devices spans, for each device, fingers x L + (fingers + 1) x cv_sd
+# across the column; the n-well row holds the drive, the mirror load and the
+# standing diode between cv_px0 from each edge, and the input pair sits under
+# the mirror with its X gate one trunk left of the mirror's drain.
+set cv_ring 0.41        ;# tap ring width, licon enclosed by 0.12 (licon.7)
+set cv_mv_tap 0.37      ;# MV diffusion to MV tap of the other type (diff/tap.15b)
+set cv_tap_tap 0.76     ;# MV n-tap to MV p+ tap (diff/tap.20 with diff/tap.19)
+set cv_nw_edge 1.00     ;# n-well to the cell edge, half the HV n-well spacing (nwell.8)
+set cv_dev_gap 0.50     ;# diffusion gap between devices in a row
+set cv_trunk_pitch 0.50 ;# met2 trunk to trunk, centre to centre
+set cv_sd 0.29          ;# MV diffusion at each end and between fingers, as the kit's generators draw it
+set cv_mf_reach 0.315   ;# MF turned: the GATE trunk's centre to the start of its cv_mf_w of diffusion
+set cv_nx0 [expr {$cv_ring + $cv_mv_tap}]
+set cv_px0 [expr {max($cv_nw_edge, $cv_ring + $cv_tap_tap - $nw_mv) + $nw_mv + $cv_ring + $cv_mv_tap}]
 
 # most units of each conveyor bank that xschem/conveyor.sch holds
 set cv_tail_max 8

@@ -379,8 +379,12 @@ Third round: sizing tool, column offset and views
      - A stretch row, column_fpn (sigma/mean of one pixel's full-scale
        current through its own conveyor, at most 0.015).
      - The fpn testbench measures it (0.036 on the sign-off of the sized
-       design). Open: signoff/pending row stretch:column_fpn until the
-       op-amp sizing step sizes the pair and the load for it.
+       design before step 7). Step 7 sizes the pair and the load for it,
+       from Avt at their own sizes, and the sign-off of the default design
+       after step 7 measures 0.0097 (0.0108 and 0.0102 for target sets A
+       and B); tests/test_prediction.py::test_column_fpn_against_the_column_monte_carlo
+       holds the prediction within 0.30 and catches column_fpn_load_dropped
+       on the default design.
    * - R32
      - Unit counts chosen by the sizer never reached the schematic, the
        candidate netlists or the wiring figures.
@@ -417,11 +421,14 @@ Third round: sizing tool, column offset and views
        the op-amp sizes back from the parameter file.
      - serious
      - Settling waits on pending, and the conveyor's values are a fixed
-       table in pixel_sizer/sizing.py.
+       table in pixel_sizer/sizing.py. Later, step 7 sizes every conveyor
+       device from the look-up table and steps 6 to 8 hold the settling
+       time; the table START in pixel_sizer/sizing.py only starts their
+       search, and the MIM unit's size is set by the column pitch.
      - tests/test_sizing.py::test_committed_params_equal_a_fresh_sizing,
-       and the feedback_narrowed fault through tests/test_rcol.py (R18),
-       whose prediction reads the sizer's own table and never
-       design/params.tcl.
+       tests/test_opamp.py, and the feedback_narrowed fault through
+       tests/test_rcol.py (R18), whose prediction sizes in-process and
+       never reads design/params.tcl.
    * - R36
      - The look-up and the re-extracted predictions could not agree within
        5 %.
@@ -434,7 +441,11 @@ Third round: sizing tool, column offset and views
        tests/test_lookup.py::test_mismatch_at_m2_against_device_table.
        The conveyor's stages from the look-up table are held against the
        device table at tt (tests/test_column.py), and the margins table
-       covers conveyor_iq, rin_ratio and stability too.
+       covers conveyor_iq, rin_ratio, stability, settling and column_fpn
+       too. At step 7's sizes the pair's gm read 16 % low until it was
+       scaled by its slope factor at its own source-bulk voltage, and the
+       units are kept at 1 um or wider, because at the kit's 0.42 um a
+       unit's current departed 6.0 % from the device table.
    * - R37
      - The full-scale window was stated without the margins.
      - minor
@@ -456,4 +467,6 @@ Third round: sizing tool, column offset and views
      - minor
      - A fixed, named grid, run outside CI, and a benchmark that reports
        the search alone and the whole sizing.
-     - Open: the benchmark comes with the conveyor sizing steps.
+     - scripts/race.py, outside CI, with its grid named in the README
+       (section CI budget) and its arithmetic in tests/test_race.py; the
+       grid covers step 7's sizes by count.

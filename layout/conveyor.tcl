@@ -3,21 +3,14 @@
 source layout/draw.tcl
 set layout_name conveyor
 
-# Set the design rules (um)
+# Set the other design rules (um)
 set licon 0.17       ;# contact size (licon.1)
-set tap_w 0.41       ;# tap ring width, licon enclosed by 0.12 (licon.7)
-set mv_tap 0.37      ;# MV diffusion to MV tap of the other type (diff/tap.15b)
-set tap_tap 0.76     ;# MV n-tap to MV p+ tap (diff/tap.20 with diff/tap.19)
-set nw_mv 0.33       ;# n-well enclosure of MV n-tap and MV p+ diffusion (diff/tap.17, .19)
 set nw_ndiff 0.34    ;# n-well to MV n+ diffusion (diff/tap.9)
-set nw_edge 1.00     ;# n-well to the cell edge, half the HV n-well spacing (nwell.8)
 set row_poly 0.38    ;# diffusion to the poly of the row below
-set dev_gap 0.50     ;# diffusion gap between devices in a row
 set m1_space 0.14    ;# met1 spacing (m1.2)
 set band 0.32        ;# met1 routing band, as tall as via1 with its long enclosure
 set stub 0.115       ;# half width of a source or drain strap on met1
 set trunk 0.15       ;# half width of a met2 trunk
-set trunk_pitch 0.50 ;# met2 trunk to trunk, centre to centre
 set plate_edge 0.60  ;# MIM bottom plate to the cell edge, half the plate spacing (capm.2b)
 set plate_gap 1.20   ;# other met3 to a MIM bottom plate (capm.2b_a)
 set metal_edge 0.15  ;# met3 and met4 to the cell edge, half their spacing (m3.2, m4.2)
@@ -27,6 +20,14 @@ proc fail {message} {
     error "conveyor.tcl: $message"
 }
 
+# Take the rules that the sizer's floorplan shares from design/layout.tcl (um)
+read_layout {cv_ring cv_mv_tap cv_tap_tap cv_nw_edge cv_dev_gap cv_trunk_pitch cv_sd cv_nx0 cv_px0 cv_mf_reach nw_mv}
+set tap_w $cv_ring
+set mv_tap $cv_mv_tap
+set tap_tap $cv_tap_tap
+set nw_edge $cv_nw_edge
+set dev_gap $cv_dev_gap
+
 # Draw a transistor with its gate contacts on top
 proc transistor {cell kind w l nf} {
     set options [list guard 0 topc 1 botc 0 viagate 0 w $w l $l nf $nf]
@@ -34,6 +35,11 @@ proc transistor {cell kind w l nf} {
     set device [generate $cell sky130_fd_pr__${kind}fet_g5v0d10v5 $options $layers]
     dict set device cell $cell
     dict set device nf $nf
+    set model [expr {$nf * $l + ($nf + 1) * $::cv_sd}]
+    if {abs([span $device] - $model) > 0.006} {
+        fail [format "%s spans %.3f um, and the sizer's floorplan takes %.3f um (cv_sd in %s)" \
+            $cell [span $device] $model $::layout_file]
+    }
     return $device
 }
 
@@ -242,7 +248,7 @@ proc draw_band {name y pieces} {
 
 proc build {} {
     global licon tap_w mv_tap tap_tap nw_mv nw_ndiff nw_edge row_poly dev_gap m1_space band stub \
-        trunk trunk_pitch plate_edge plate_gap metal_edge
+        trunk cv_trunk_pitch plate_edge plate_gap metal_edge cv_sd cv_nx0 cv_px0 cv_mf_reach
     read_params
     set sizes {cv_bias_w cv_bias_l cv_tail_n cv_sink_n cv_pair_w cv_pair_l cv_load_w cv_load_l
         cv_drive_w cv_drive_l cv_mf_w cv_mf_l cv_std_w cv_std_l cv_std_n cv_cc_w cv_cc_l cv_cc_n}
@@ -307,13 +313,16 @@ proc build {} {
     set W [expr {round(($bx2 - $bx1 + 2 * $plate_edge) / 0.005) * 0.005}]
 
     # Set the limits of n+ and p+ diffusion across the cell
-    set nx0 [expr {$tap_w + $mv_tap}]
+    set nx0 $cv_nx0
     set nx1 [expr {$W - $nx0}]
     set wx0 [expr {max($nw_edge, $tap_w + $tap_tap - $nw_mv)}]
     set tx0 [expr {$wx0 + $nw_mv}]
     set tx1 [expr {$tx0 + $tap_w}]
-    set px0 [expr {$tx1 + $mv_tap}]
+    set px0 $cv_px0
     set px1 [expr {$W - $px0}]
+    if {abs($px0 - ($tx1 + $mv_tap)) > 1e-6} {
+        fail "cv_px0 in $::layout_file ($cv_px0 um) is not the n-well's tap ring plus the MV tap spacing"
+    }
 
     # Plan the n-well row: MD, then the mirror ML, and MP at the right
     set md_x $px0
@@ -396,14 +405,14 @@ proc build {} {
     # Place the input pair with its X gate one trunk left of MIR
     # MV sits on the left, so the pair reads OUT1, VREF, TAIL, X, MIR from left to right.
     set trial [plan $pair 0 $top3]
-    set pair_x [expr {$x_mir - $trunk_pitch - [lindex [dict get $trial gates] 1]}]
+    set pair_x [expr {$x_mir - $cv_trunk_pitch - [lindex [dict get $trial gates] 1]}]
     if {$pair_x < $nx0 || $pair_x + [span $pair] > $nx1} {
         fail [format "the input pair (%.2f um) does not fit under the mirror at x = %.2f um" [span $pair] $pair_x]
     }
     set PAIR [put $pair $pair_x $top3]
     lassign [dict get $PAIR gates] x_vref x_x
     set x_tail [lindex [dict get $PAIR contacts] 1]
-    set x_out1 [expr {min([lindex [dict get $ML contacts] 0], $x_vref - $trunk_pitch)}]
+    set x_out1 [expr {min([lindex [dict get $ML contacts] 0], $x_vref - $cv_trunk_pitch)}]
 
     # Plan the MIM array, mirrored
     # Via2 may not sit under capm (capm.8), so the array's capm-free bottom
@@ -413,7 +422,7 @@ proc build {} {
     set xc [expr {$plate_edge + $bx2}]
     set yc [expr {$y_plate - $by1}]
     set x_plate [expr {$xc + $cx1}]
-    set x_drop [expr {$x_gate - $trunk_pitch}]
+    set x_drop [expr {$x_gate - $cv_trunk_pitch}]
     if {$x_drop + 0.14 + 0.1 > $x_plate} {
         fail [format "no room for the OUT1 via left of capm at x = %.2f um" $x_plate]
     }
@@ -502,6 +511,10 @@ proc build {} {
     lassign [dict get $mf contacts] kx1 ky1 kx2 ky2
     set xm [expr {$x_gate - ($gy1 + $gy2) / 2.0}]
     set ym [expr {[dict get [lindex $MS end] poly_top] + $row_poly + $fx2}]
+    if {abs($xm + $fy2 - ($x_gate + $cv_mf_reach + $cv_mf_w)) > 0.006} {
+        fail [format "MF reaches x = %.3f um, and the sizer's floorplan takes %.3f um (cv_mf_reach in %s)" \
+            [expr {$xm + $fy2}] [expr {$x_gate + $cv_mf_reach + $cv_mf_w}] $::layout_file]
+    }
     if {$xm + $fy2 > $px1} {
         fail [format "MF (cv_mf_w = %.2f um) reaches x = %.2f um, past the n-well's %.2f um" \
             $cv_mf_w [expr {$xm + $fy2}] $px1]
@@ -542,7 +555,7 @@ proc build {} {
     }
     foreach {net1 x1 a1 b1} $trunks {
         foreach {net2 x2 a2 b2} $trunks {
-            if {$net1 ne $net2 && $a1 < $b2 && $a2 < $b1 && abs($x1 - $x2) < $trunk_pitch - 0.001} {
+            if {$net1 ne $net2 && $a1 < $b2 && $a2 < $b1 && abs($x1 - $x2) < $cv_trunk_pitch - 0.001} {
                 fail [format "the %s and %s trunks are %.3f um apart" $net1 $net2 [expr {abs($x1 - $x2)}]]
             }
         }
@@ -582,8 +595,8 @@ proc build {} {
 
     set kit [sky130::sky130_fd_pr__cap_mim_m3_1_defaults]
     set unit [expr {[dict get $kit carea] * $cv_cc_w * $cv_cc_l + [dict get $kit cperi] * 2 * ($cv_cc_w + $cv_cc_l)}]
-    puts [format "conveyor: cell %.3f x %.3f um, area %.1f um2, Miller capacitor %d x %.2f x %.2f um (%.0f fF)" \
-        $W $H [expr {$W * $H}] $cv_cc_n $cv_cc_w $cv_cc_l [expr {$cv_cc_n * $unit}]]
+    puts [format "conveyor: cell %.3f x %.3f um, area %.1f um2, transistors up to y = %.3f um, Miller capacitor %d x %.2f x %.2f um (%.0f fF)" \
+        $W $H [expr {$W * $H}] [expr {$ty3 + $tap_tap + $tap_w}] $cv_cc_n $cv_cc_w $cv_cc_l [expr {$cv_cc_n * $unit}]]
 }
 
 # Build, save and check the conveyor

@@ -392,6 +392,26 @@ def mismatch_role(table, kind, w_um, l_um, vsd_v=None):
     return result
 
 
+def avt(table, kind, w_um, l_um):
+    """Avt in V um at one size, the size held at the edges of the mismatch grid.
+
+    Over the grid Avt does not move with size beyond the scatter of its 300 draws (the pfet's 11.6 to
+    13.5 mV um, the nfet's 7.7 to 8.9 mV um), so a device wider or longer than the grid takes the value at
+    its edge.
+    """
+    grid = table["conditions"]["mismatch"][kind]
+    w_um = min(max(w_um, min(grid["w_um"])), max(grid["w_um"]))
+    l_um = min(max(l_um, min(grid["l_um"])), max(grid["l_um"]))
+    key = (id(table), kind, w_um, l_um)
+    hit = _AVT.get(key)
+    if hit is None or hit[0] is not table:
+        hit = _AVT[key] = (table, mismatch_role(table, kind, w_um, l_um)["avt_v_um"])
+    return hit[1]
+
+
+_AVT = {}
+
+
 def gmid(table, corner, kind, quantity, l_um, vgs_v, vds_v):
     """One of ID, GM, GMB, GDS and CGG per um of width, magnitudes for the pfet, at Vsb = 0."""
     if quantity not in GMID_NAMES:

@@ -44,9 +44,10 @@ NOTES = (
     "settle_us is the same loop, small-signal at the full-scale current with the pixel at 0 V loading X and "
     "1 pF on it, stepped from the reset-level current to full scale without slewing, to 0.5 % of the full-scale "
     "current",
-    "column_fpn counts the op-amp's input offset alone, from Avt of the pair and of the mirror load at their "
-    "own sizes, the load's share carried to the input by gm_load/gm_pair from the look-up table, times the full-scale "
-    "current's relative slope against the column voltage; the pixel's own mismatch (fpn_pct) is left out",
+    "column_fpn takes the op-amp's input offset from Avt of the pair and of the mirror load at their own sizes "
+    "(held at the mismatch grid's edge beyond it), the load's share carried to the input by gm_load/gm_pair from "
+    "the look-up table, times the full-scale current's relative slope against the column voltage, and adds the "
+    "pixel's own mismatch (fpn_pct) as an independent part",
 )
 SETTLE_LOAD = 1e-12
 SETTLE_BAND = 0.005
@@ -300,7 +301,7 @@ def corner_figures(p, table, corner, lookup_table):
     sources = conveyor_noise_sources(p, lookup_table, corner.name, corner.temp_c + 273.15, convey["cc_pf"] * 1e-12)
     return {"corner": corner.name, **figures, **convey,
             "settle_us": settling_figure(p, stages, currents, mim, pfet, i_reset, i_fs),
-            "column_fpn": column_fpn(p, pfet, lookup_table, corner.name),
+            "column_fpn": column_fpn(p, pfet, lookup_table, corner.name, figures["fpn_pct"]),
             **noise_figures(p, pfet, stages, currents, sources, figures, corner.temp_c)}
 
 
@@ -348,20 +349,28 @@ def input_stage(p, table, corner):
     return pair, load
 
 
-def column_fpn(p, pfet, table, corner):
-    """Sigma over mean of one pixel's full-scale current from its own conveyor's input offset.
+def input_offset(p, table, corner):
+    """Sigma in V of the op-amp's input offset from Avt of the pair and of the mirror load at their own sizes."""
+    pair, load = input_stage(p, table, corner)
+    pair_avt = lookup.avt(table, NFET, p["cv_pair_w"], p["cv_pair_l"])
+    load_avt = lookup.avt(table, PFET, p["cv_load_w"], p["cv_load_l"])
+    return conveyor.input_offset_sigma(pair_avt, p["cv_pair_w"], p["cv_pair_l"], load_avt, p["cv_load_w"],
+                                       p["cv_load_l"], pair["gm"], load["gm"])
+
+
+def offset_slope(p, pfet):
+    """The full-scale current's relative slope against the column voltage, per V, from the exact transfer."""
+    return pixel_conductance(p, pfet, 0.0) / float(full_scale_current(p, pfet, 0.0)[0])
+
+
+def column_fpn(p, pfet, table, corner, pixel_fpn_pct, slope=None):
+    """Sigma over mean of one pixel's full-scale current read through its own conveyor: the conveyor's input
+    offset and the pixel's own mismatch (its FPN in %), independent, together.
 
     The offset moves X, so the pixel's current moves by its slope against the column voltage.
     """
-    pair, load = input_stage(p, table, corner)
-    pair_avt = lookup.mismatch_role(table, NFET, p["cv_pair_w"], p["cv_pair_l"])["avt_v_um"]
-    load_avt = lookup.mismatch_role(table, PFET, p["cv_load_w"], p["cv_load_l"])["avt_v_um"]
-    offset = conveyor.input_offset_sigma(pair_avt, p["cv_pair_w"], p["cv_pair_l"], load_avt, p["cv_load_w"],
-                                         p["cv_load_l"], pair["gm"], load["gm"])
-
-    # take the current's relative slope at full scale from the exact transfer
-    i_fs = float(full_scale_current(p, pfet, 0.0)[0])
-    return offset * pixel_conductance(p, pfet, 0.0) / i_fs
+    slope = offset_slope(p, pfet) if slope is None else slope
+    return math.hypot(input_offset(p, table, corner) * slope, pixel_fpn_pct / 100.0)
 
 
 def conveyor_noise_sources(p, table, corner, temp_k, cc):

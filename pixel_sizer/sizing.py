@@ -36,22 +36,32 @@ MARGINS = {
     "stability": Margin(40.43, f"{FIRST_CUT_RUN}: 35.43 % at fs_hot with 1 pF"),
     "settling": Margin(39.17, "sign-off spec of commit 4446da4 at its committed design (tests/fixtures/settling): "
                               "34.17 % at ff_cold"),
+    "column_fpn": Margin(20.17, "sign-off spec of commit 4446da4 at its committed design (tests/fixtures/settling): "
+                                "15.17 % at tt, sigma/mean of 40 samples (8.54 % on the first cut)"),
 }
 
-# The conveyor's device sizes, kept from the hand calculation of Conveyor design until the op-amp is sized
-# by gm/ID, and the starting values of what steps 6 and 8 size; never read back from a parameter file.
-CONVEYOR = (
+# The conveyor's part of the parameter file: each section's title and the values it holds.
+SECTIONS = (
     ("conveyor bias: nfet_g5v0d10v5 units mirrored from IBIAS",
-     (("cv_ibias", 0.25), ("cv_bias_w", 1.0), ("cv_bias_l", 2.0), ("cv_tail_n", 2), ("cv_sink_n", 4))),
-    ("conveyor input pair, nfet_g5v0d10v5", (("cv_pair_w", 1.0), ("cv_pair_l", 4.0))),
-    ("conveyor mirror load, pfet_g5v0d10v5", (("cv_load_w", 1.0), ("cv_load_l", 2.0))),
-    ("conveyor second stage, pfet_g5v0d10v5", (("cv_drive_w", 2.0), ("cv_drive_l", 1.0))),
-    ("feedback transistor MF, pfet_g5v0d10v5", (("cv_mf_w", 10.0), ("cv_mf_l", 0.5))),
+     ("cv_ibias", "cv_bias_w", "cv_bias_l", "cv_tail_n", "cv_sink_n")),
+    ("conveyor input pair, nfet_g5v0d10v5", ("cv_pair_w", "cv_pair_l")),
+    ("conveyor mirror load, pfet_g5v0d10v5", ("cv_load_w", "cv_load_l")),
+    ("conveyor second stage, pfet_g5v0d10v5", ("cv_drive_w", "cv_drive_l")),
+    ("feedback transistor MF, pfet_g5v0d10v5", ("cv_mf_w", "cv_mf_l")),
     ("standing current into X: pfet_g5v0d10v5 units on a diode fed by one bias unit",
-     (("cv_std_w", 3.0), ("cv_std_l", 2.0), ("cv_std_n", 4))),
+     ("cv_std_w", "cv_std_l", "cv_std_n")),
     ("Miller capacitor, cap_mim_m3_1 units in parallel; cv_cc_w fits the array to the 15 um column pitch",
-     (("cv_cc_w", 11.94), ("cv_cc_l", 27.5), ("cv_cc_n", 3))),
+     ("cv_cc_w", "cv_cc_l", "cv_cc_n")),
 )
+
+# Where steps 6 to 8 start, the hand calculation of Conveyor design; the steps replace every value but
+# the MIM unit's size, which the column pitch sets.
+START = {
+    "cv_ibias": 0.25, "cv_bias_w": 1.0, "cv_bias_l": 2.0, "cv_tail_n": 2, "cv_sink_n": 4,
+    "cv_pair_w": 1.0, "cv_pair_l": 4.0, "cv_load_w": 1.0, "cv_load_l": 2.0, "cv_drive_w": 2.0, "cv_drive_l": 1.0,
+    "cv_mf_w": 10.0, "cv_mf_l": 0.5, "cv_std_w": 3.0, "cv_std_l": 2.0, "cv_std_n": 4,
+    "cv_cc_w": 11.94, "cv_cc_l": 27.5, "cv_cc_n": 3,
+}
 
 SIZE_GRID = 0.01
 DIODE_GRID = 0.005
@@ -60,7 +70,7 @@ RESET_WINDOW_S = 1e-6
 RESET_TOP_V = 2.1
 PASSES = 6
 ROWS = ("fullscale_current", "integration_range", "fpn", "linearity")
-CONVEYOR_ROWS = ("conveyor_iq", "rin_ratio", "stability", "settling")
+CONVEYOR_ROWS = ("conveyor_iq", "rin_ratio", "stability", "settling", "column_fpn")
 
 # a departure is taken against at least this share of the limit, so an overshoot of 0 % has a floor
 FLOOR_SHARE = 0.1
@@ -418,9 +428,11 @@ class Sizer:
         # steps 6 and 8 on the sized pixel
         self.resets = {corner.name: reset_current(p, self.table, corner) for corner in self.corners}
         self.full_scales = {corner.name: full_scale_at(p, self.table, corner.name) for corner in self.corners}
-        conveyor = column.ConveyorSizer(self, conveyor_values(), self.resets, self.full_scales)
+        self.pixel_fpn = {corner.name: fpn_at(p, self.table, corner) for corner in self.corners}
+        conveyor = column.ConveyorSizer(self, START, self.resets, self.full_scales, self.pixel_fpn)
         self.step_corner, self.settle_corner = conveyor.size(design)
         self.conveyor = conveyor.values
+        self.conveyor_sizer = conveyor
         return design
 
     def values(self, design):
@@ -428,8 +440,8 @@ class Sizer:
         return {**self.layout, **design.params(), **conveyor_values(self.sections())}
 
     def sections(self):
-        """The conveyor's part of the parameter file, the fixed table with the sized values."""
-        return [(title, [(name, self.conveyor.get(name, value)) for name, value in pairs]) for title, pairs in CONVEYOR]
+        """The conveyor's part of the parameter file with the sized values."""
+        return [(title, [(name, self.conveyor[name]) for name in names]) for title, names in SECTIONS]
 
     def report_photodiode(self, design):
         figures = estimate(design.params(), self.table, self.tt)
@@ -518,6 +530,9 @@ def tool_figure(row, line, params, table, corner):
         key = {"fullscale_current": "i_fs_ua", "fpn": "fpn_pct", "linearity": "linearity_pct"}[row]
         return figures[key], line.value
     pixel_figures = estimate(params, table, corner)
+    if row == "column_fpn":
+        pfet = lookup.triode(table, corner.name, PFET, params["m2_w"], params["m2_l"])
+        return predict.column_fpn(params, pfet, table, corner.name, pixel_figures["fpn_pct"]), line.value
     i_reset, i_fs = pixel_figures["i_reset_ua"] * 1e-6, pixel_figures["i_fs_ua"] * 1e-6
     load = line.point.split("=")[-1] if row == "stability" else None
     loads = column.step_loads(float(load[:-1]) * (1e-3 if load.endswith("f") else 1.0)) if load else predict.STEP_LOADS
@@ -552,7 +567,7 @@ def measured_departures(values, params, table, limits=LIMITS, rows=ROWS + CONVEY
     return departures
 
 
-def conveyor_values(sections=CONVEYOR):
+def conveyor_values(sections):
     return {name: value for _, pairs in sections for name, value in pairs}
 
 

@@ -1,4 +1,7 @@
 """Conveyor stages from the look-up table"""
+import bisect
+import math
+
 import numpy as np
 
 from . import SizerError, lookup
@@ -7,6 +10,7 @@ from .kit import NFET, PFET
 
 # a diode settles in a few passes, because its Vds follows its own Vgs
 DIODE_PASSES = 8
+SETTLED_V = 1e-7
 QUANTITIES = ("ID", "GM", "GMB", "GDS")
 
 # MF's currents, wider than the device table's, because the sizer tries standing currents down to 0.1 uA
@@ -29,21 +33,33 @@ class Slice:
         self.vgs = np.asarray(grids["VGS"], dtype=float)
         self.vds = np.asarray(grids["VDS"], dtype=float)
         self.logs = {name: np.log(np.maximum(np.asarray(entry[name][row], dtype=float), 1e-30)) for name in QUANTITIES}
+        self.drains = [float(value) for value in self.vds]
+        self.columns = {name: [np.ascontiguousarray(values[:, index]) for index in range(len(self.drains))]
+                        for name, values in self.logs.items()}
+        self.starts = []
+        for logs in self.columns["ID"]:
+            flat = np.flatnonzero(np.diff(logs) <= 0.0)
+            self.starts.append(int(flat[-1]) + 1 if flat.size else 0)
+
+    def place(self, vds):
+        """The upper index and weight of one Vds between the grid's drain voltages, held at the grid's ends."""
+        vds = min(max(vds, self.drains[0]), self.drains[-1])
+        upper = min(max(bisect.bisect_left(self.drains, vds), 1), len(self.drains) - 1)
+        return upper, (vds - self.drains[upper - 1]) / (self.drains[upper] - self.drains[upper - 1])
 
     def column(self, name, vds):
         """One quantity against Vgs at one Vds, linear in Vds between the grid's drain voltages."""
-        vds = min(max(vds, self.vds[0]), self.vds[-1])
-        upper = int(min(max(np.searchsorted(self.vds, vds), 1), len(self.vds) - 1))
-        weight = (vds - self.vds[upper - 1]) / (self.vds[upper] - self.vds[upper - 1])
-        values = self.logs[name]
-        return (1.0 - weight) * values[:, upper - 1] + weight * values[:, upper]
+        upper, weight = self.place(vds)
+        values = self.columns[name]
+        return (1.0 - weight) * values[upper - 1] + weight * values[upper]
 
     def vgs_for(self, current_per_um, vds):
-        """Vgs that carries one current per um at one Vds, on the rising part of the sweep."""
+        """Vgs that carries one current per um at one Vds, on the rising part of the sweep, which starts where
+        both neighbouring drain voltages' sweeps have stopped falling."""
+        upper, _ = self.place(vds)
         logs = self.column("ID", vds)
-        target = np.log(current_per_um)
-        flat = np.flatnonzero(np.diff(logs) <= 0.0)
-        start = int(flat[-1]) + 1 if flat.size else 0
+        target = math.log(current_per_um)
+        start = max(self.starts[upper - 1], self.starts[upper])
         rising = logs[start:]
         if len(rising) < 2 or not rising[0] <= target <= rising[-1]:
             raise SizerError(f"{self.name}: {current_per_um * 1e6:.4g} uA per um lies outside the table's Vgs range "
@@ -72,7 +88,9 @@ def diode(device, w_um, current):
     """Vgs of a diode-connected device, whose Vds is its Vgs."""
     vgs = 1.0
     for _ in range(DIODE_PASSES):
-        vgs = device.vgs_for(current / w_um, vgs)
+        before, vgs = vgs, device.vgs_for(current / w_um, vgs)
+        if abs(vgs - before) < SETTLED_V:
+            break
     return vgs
 
 
@@ -83,8 +101,19 @@ def mirrored(device, vgs, vds_diode, vds_out):
 
 def body_shift(table, corner, vsb):
     """VtN rise at one source-bulk voltage over its value at 0 V."""
-    nfet = lookup.nfet_pixel(table, corner, table["conditions"]["reset_v"][0])
-    return float(np.interp(vsb, nfet["vsb_v"], nfet["vt_vsb_v"])) - nfet["vt_vsb_v"][0]
+    vsb_v, vt_v = threshold_against_vsb(table, corner)
+    return float(np.interp(vsb, vsb_v, vt_v)) - vt_v[0]
+
+
+def slope_factor_ratio(table, corner, vsb):
+    """n at Vsb = 0 over n at one source-bulk voltage, with n = 1 + dVtN/dVsb from the table's VtN against Vsb.
+
+    Below and near threshold gm/ID goes as 1 / n, and the gm/ID table holds every device at Vsb = 0, so the
+    pair, whose source sits at the tail, has its gm scaled by this ratio.
+    """
+    vsb_v, vt_v = threshold_against_vsb(table, corner)
+    slopes = np.gradient(vt_v, vsb_v)
+    return (1.0 + slopes[0]) / (1.0 + float(np.interp(vsb, vsb_v, slopes)))
 
 
 _PARTS = {}
@@ -100,6 +129,12 @@ def cached(function):
         return hit[1]
     wrapper.__name__ = function.__name__
     return wrapper
+
+
+@cached
+def threshold_against_vsb(table, corner):
+    nfet = lookup.nfet_pixel(table, corner, table["conditions"]["reset_v"][0])
+    return np.asarray(nfet["vsb_v"], dtype=float), np.asarray(nfet["vt_vsb_v"], dtype=float)
 
 
 @cached
@@ -125,7 +160,10 @@ def first_stage(table, corner, vdd, vcol, ibias, unit, tail_n, pair_size, load_s
         vsg_load = diode(load, load_size[0], i_tail / 2.0)
         mirror = vdd - vsg_load
         first = point(pair, pair_size[0], i_tail / 2.0, mirror - tail)
-        tail = vcol - first["vgs"] - body_shift(table, corner, tail)
+        before, tail = tail, vcol - first["vgs"] - body_shift(table, corner, tail)
+        if abs(tail - before) < SETTLED_V:
+            break
+    first = dict(first, gm=first["gm"] * slope_factor_ratio(table, corner, tail))
     return i_tail, tail, mirror, first, point(load, load_size[0], i_tail / 2.0, vsg_load)
 
 
@@ -162,7 +200,8 @@ def estimate(p, table, corner):
     """The conveyor's stages at one corner, in the form of a device table's conveyor entry.
 
     The look-up table holds every device at W = 4 um and Vsb = 0, so each device is scaled by its width,
-    the pair's body effect is added to its Vgs from VtN against Vsb, and MF's figures are taken at its
+    the pair's body effect is added to its Vgs from VtN against Vsb and its gm scaled by its slope factor
+    there (slope_factor_ratio), and MF's figures are taken at its
     current density without its 0.3 V source-bulk bias.
     """
     vdd, vcol = p["vdd"], p["vcol"]

@@ -30,26 +30,39 @@ def steps(first, last, step):
     return tuple(round(first + number * step, 6) for number in range(count))
 
 
-# The grid runs in two stages, as the sizer does: the pixel with the conveyor at the fixed table's
-# starting values, then the conveyor on the best pixel. d1_w and d1_l follow M2's width and the pitch,
-# and cv_tail_n follows the bias unit at a 0.5 uA tail, as in the sizer.
+# The grid runs in two stages, as the sizer does: the pixel with the conveyor at the sizer's starting
+# counts, then the conveyor on the best pixel. d1_w and d1_l follow M2's width and the pitch, cv_tail_n
+# follows the bias unit at a 0.5 uA tail, the drive's length the load's, the units' widths their
+# length by step 7's gm/ID rule, and MF's length is 0.5 um, as in the sizer.
 PIXEL_AXES = (
     ("vreset", steps(1.600, 1.660, 0.006)),
     ("m2_w", (0.42, 0.50, 0.63, 0.79, 1.00)),
     ("m2_l", steps(7.00, 10.00, 0.01)),
     ("m3_l", (0.5, 1.0, 1.5, 2.0)),
 )
+# step 7's trial widths and the look-up table's lengths that the column's floorplan can hold
+WIDTHS = (0.5, 1.0, 1.5, 2.0, 3.0, 4.0, 6.0, 8.0, 10.0, 12.0, 16.0, 24.0, 32.0)
 CONVEYOR_AXES = (
     ("cv_ibias", (0.1, 0.125, 0.15, 0.2, 0.25, 0.3, 0.4, 0.5)),
     ("cv_sink_n", steps(1, 8, 1)),
     ("cv_std_n", steps(1, 8, 1)),
     ("cv_cc_n", steps(1, 6, 1)),
+    ("cv_bias_l", (0.5, 0.75, 1.0, 1.5, 2.0, 3.0, 4.0)),
+    ("cv_std_l", (0.5, 0.75, 1.0, 1.5, 2.0, 3.0, 4.0)),
+    ("cv_pair_w", WIDTHS),
+    ("cv_pair_l", (0.5, 0.75, 1.0, 1.5, 2.0, 3.0, 4.0)),
+    ("cv_load_w", WIDTHS),
+    ("cv_load_l", (0.5, 0.75, 1.0, 1.5, 2.0)),
+    ("cv_drive_w", WIDTHS),
+    ("cv_mf_w", WIDTHS[:9]),
 )
 CONVEYOR_START = {"cv_sink_n": 4, "cv_std_n": 4, "cv_cc_n": 3, "cv_ibias": 0.25}
 
 # The part that runs here: the slice through the sizer's own choice of the default targets.
 PIXEL_PART = {"vreset": (1.618,), "m2_w": (0.42,), "m2_l": (8.19, 8.28, 8.37), "m3_l": (0.5,)}
-CONVEYOR_PART = {"cv_ibias": (0.25,), "cv_sink_n": (5,), "cv_std_n": (3,), "cv_cc_n": (1, 2)}
+CONVEYOR_PART = {"cv_ibias": (0.25,), "cv_sink_n": (6,), "cv_std_n": (3,), "cv_cc_n": (2, 3), "cv_bias_l": (1.5,),
+                 "cv_std_l": (1.5,), "cv_pair_w": (16.0,), "cv_pair_l": (2.0,), "cv_load_w": (32.0,),
+                 "cv_load_l": (1.0,), "cv_drive_w": (8.0,), "cv_mf_w": (10.0,)}
 
 TAIL_UA = 0.5
 PITCH_GAP_X = "pixel_gap_x"
@@ -65,6 +78,7 @@ CONVEYOR_BENCHES = (
     ("rin", "", (("rin_ratio", "ratio"),)),
     ("step", "10f", (("stability", "overshoot_pct"),)),
     ("step", "1p", (("stability", "overshoot_pct"),)),
+    ("settle", "", (("settling", "t_settle_us"),)),
 )
 
 
@@ -227,10 +241,10 @@ def main(argv=None):
            f"conveyor at {CONVEYOR_START}")
     report(f"race: conveyor grid: {describe(CONVEYOR_AXES)}: {count(CONVEYOR_AXES)} candidates, cv_tail_n = "
            f"ceil({TAIL_UA} uA / cv_ibias)")
-    report(f"race: conveyor benches: quiescent, rin and step at 10 fF and 1 pF at every corner "
-           f"({4 * len(corners)} runs a candidate)")
+    report(f"race: conveyor benches: quiescent, rin, step at 10 fF and 1 pF and settle at every corner "
+           f"({len(CONVEYOR_BENCHES) * len(corners)} runs a candidate)")
     report(f"race: whole grid: {count(PIXEL_AXES) + count(CONVEYOR_AXES)} candidates; left out: the 40-sample fpn "
-           "row, which the grid does not run, and the product of the two stages")
+           "bench of the fpn and column_fpn rows, which the grid does not run, and the product of the two stages")
     report(f"race: part run here: pixel {describe(pixel_part)} ({count(pixel_part)}); conveyor "
            f"{describe(conveyor_part)} ({count(conveyor_part)})")
 

@@ -101,10 +101,10 @@ def test_each_run_has_its_own_folder(committed):
 
 
 def test_committed_settling_against_signoff(committed):
-    # the settle bench's sign-off values belong to the settling fixture, taken on the same design
+    # the committed design's sign-off holds the settle bench too
     _, (_, settle_corner), measured = committed
     result = measured["settling"]
-    fixture = ROOT / "tests/fixtures/settling"
+    fixture = FIXTURES
     assert read_params(PARAMS) == read_params(fixture / "params.tcl")
     corners, rows = read_limits(LIMITS)
     values = read_values(fixture / "values.csv", corners, rows)

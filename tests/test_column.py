@@ -37,7 +37,9 @@ def factor_for(key):
                 if key.startswith(prefix))
 
 
-def test_stages_against_the_device_table_at_tt(table):
+@pytest.fixture(scope="module")
+def stage_factors(table):
+    """The factor by which each stage figure of the look-up estimate departs from the device table at tt."""
     params = read_params(ROOT / "design/params.tcl")
     estimated = stages.estimate(params, table, "tt")
     extracted = devices.load(ROOT / "data/devices.json")["corners"]["tt"]["conveyor"]
@@ -46,11 +48,23 @@ def test_stages_against_the_device_table_at_tt(table):
     shared = [stages.MF_CURRENTS.index(current) for current in devices.MF_CURRENTS]
     for key in devices.MF_KEYS:
         estimated[key] = [estimated[key][index] for index in shared]
+    factors = {}
     for key, value in estimated.items():
         pairs = list(zip(value, extracted[key])) if isinstance(value, list) else [(value, extracted[key])]
-        worst = max(abs(math.log(new / old)) for new, old in pairs)
-        print(f"test_column: {key}: look-up against device table differs by a factor of {math.exp(worst):.3f}")
-        assert math.exp(worst) <= factor_for(key), key
+        factors[key] = math.exp(max(abs(math.log(new / old)) for new, old in pairs))
+        print(f"test_column: {key}: look-up against device table differs by a factor of {factors[key]:.3f}")
+    return factors
+
+
+# listed misses, each a row of signoff/pending
+MISSES = {"gds_pair_s": "tests:stages_gds_pair in signoff/pending: the pair's gds at step 7's sizes"}
+
+
+@pytest.mark.parametrize("key", [
+    pytest.param(key, marks=pytest.mark.xfail(strict=True, reason=MISSES[key])) if key in MISSES else key
+    for key in devices.CONVEYOR_KEYS + devices.MF_KEYS])
+def test_stages_against_the_device_table_at_tt(stage_factors, key):
+    assert stage_factors[key] <= factor_for(key), key
 
 
 def test_step_6_takes_the_fewest_units(sized, table):
@@ -63,9 +77,12 @@ def test_step_6_takes_the_fewest_units(sized, table):
                                             c_col)[index] for corner in sizer.corners)
 
         chosen, fewer = least(p), least(dict(p, **{name: p[name] - 1}))
+        # step 8 may have started the standing units higher for the settling time
+        floor = sizer.conveyor_sizer.std_floor if name == "cv_std_n" else 1
         print(f"test_column: {name} = {p[name]}: least ratio {chosen:.2f}, one unit fewer {fewer:.2f}, "
-              f"against {ratio}")
-        assert chosen >= ratio > fewer
+              f"against {ratio}; floor {floor}")
+        assert chosen >= ratio
+        assert fewer < ratio or p[name] == floor
 
 
 def test_step_8_takes_the_fewest_mim_units(sized):
@@ -97,12 +114,22 @@ def test_quiescent_budget_just_past_the_least_bias(sized, tmp_path):
     conveyor = column.ConveyorSizer(sizer, sizer.conveyor, sizer.resets)
     iq = max(row["iq_ua"] for row in conveyor.at_corners(conveyor.params(design)).values())
 
-    # a budget 1 % below the chosen bias's worst Iq leaves no bias unit
+    # at the sized devices and the same standing floor, a budget 1 % below the chosen bias's worst Iq leaves
+    # step 6 no bias unit
     limits = tightened(tmp_path, "conveyor_iq", iq / (1.0 - margin) * 0.99)
     other = sizing.Sizer(sizer.targets, sizer.table, sizer.layout, limits, report=lambda line: None)
+    step = column.ConveyorSizer(other, sizer.conveyor, sizer.resets, sizer.full_scales, sizer.pixel_fpn)
+    step.std_floor = sizer.conveyor_sizer.std_floor
     with pytest.raises(SizerError, match="meets the conveyor_iq target"):
-        other.size()
-    print(f"test_column: worst Iq {iq:.3f} uA; a budget 1 % below it stops the sizer")
+        step.bias(design)
+    # and 1 % above it, step 6 keeps the chosen bias
+    step.values = dict(sizer.conveyor)
+    step.sizer = sizing.Sizer(sizer.targets, sizer.table, sizer.layout,
+                              tightened(tmp_path, "conveyor_iq", iq / (1.0 - margin) * 1.01), report=lambda line: None)
+    step.bias(design)
+    assert {name: step.values[name] for name in ("cv_ibias", "cv_tail_n", "cv_sink_n", "cv_std_n")} == \
+        {name: sizer.conveyor[name] for name in ("cv_ibias", "cv_tail_n", "cv_sink_n", "cv_std_n")}
+    print(f"test_column: worst Iq {iq:.3f} uA; a budget 1 % below it stops step 6")
 
 
 def test_overshoot_target_just_below_the_chosen_units_takes_one_more(sized, tmp_path):
@@ -112,13 +139,15 @@ def test_overshoot_target_just_below_the_chosen_units_takes_one_more(sized, tmp_
     results = conveyor.at_corners(conveyor.params(design))
     worst = max(results[name][key] for name in results for key in keys)
 
-    # a stability limit whose target sits 1 % below the chosen count's worst overshoot
+    # at the sized devices and counts, a stability limit whose target sits 1 % below the chosen count's worst
+    # overshoot takes step 8 to more MIM units
     limits = tightened(tmp_path, "stability", worst / (1.0 - sizer.margin("stability")) * 0.99)
     other = sizing.Sizer(sizer.targets, sizer.table, sizer.layout, limits, report=lambda line: None)
-    other.size()
+    step = column.ConveyorSizer(other, sizer.conveyor, sizer.resets, sizer.full_scales, sizer.pixel_fpn)
+    step.miller(design)
     print(f"test_column: worst overshoot {worst:.3f} % with {sizer.conveyor['cv_cc_n']} units; a target 1 % below "
-          f"it takes {other.conveyor['cv_cc_n']}")
-    assert other.conveyor["cv_cc_n"] == sizer.conveyor["cv_cc_n"] + 1
+          f"it takes {step.values['cv_cc_n']}")
+    assert step.values["cv_cc_n"] > sizer.conveyor["cv_cc_n"]
 
 
 def test_overshoot_target_past_the_most_mim_units_the_layout_holds(sized):

@@ -69,11 +69,27 @@ def test_settling_miss_is_judged_at_the_worst_predicted_corner(capsys, monkeypat
     status, printed = size_command(capsys)
     assert status == 1
     assert len(calls) == 2
-    corner = printed.out.split("settling ")[1].split(" at ")[1].split(" with")[0]
-    print(f"test_loop: step 8 predicts the worst settling at {corner}")
-    assert f"settling misses at {corner} (2.3)" in printed.out
-    assert f"settling misses again at {corner}" in printed.err
+    first, second = (line.split("settling ")[1].split(" at ")[1].split(" with")[0]
+                     for line in last_step_8_lines(printed.out))
+    print(f"test_loop: step 8 predicts the worst settling at {first}, then at {second}")
+    assert f"settling misses at {first} (2.3)" in printed.out
+    assert f"settling misses again at {second}" in printed.err
     assert "best figure 2.2 against 2" in printed.err
+
+
+def last_step_8_lines(out):
+    """The last step-8 line before each candidate of step 9."""
+    found, last = [], None
+    for line in out.splitlines():
+        if "step 8:" in line:
+            last = line
+        elif "step 9: candidate" in line:
+            found.append(last)
+    return found
+
+
+def overshoot_of(line):
+    return float(line.split("overshoot ")[1].split(" %")[0])
 
 
 def test_one_miss_rescales_its_margin_and_sizes_again(tmp_path, capsys, monkeypatch):
@@ -85,11 +101,11 @@ def test_one_miss_rescales_its_margin_and_sizes_again(tmp_path, capsys, monkeypa
     assert len(calls) == 2
     assert "stability misses at sf_cold ccol=1p (10.5); rescaling the margin" in printed.out
 
-    # the second sizing takes more MIM units than the first
-    first = read_params(calls[0])
-    second = read_params(calls[1])
-    print(f"test_loop: cv_cc_n {first['cv_cc_n']} before the miss, {second['cv_cc_n']} after")
-    assert second["cv_cc_n"] > first["cv_cc_n"]
+    # the second sizing predicts a lower worst overshoot than the first, from other sizes
+    first, second = (overshoot_of(line) for line in last_step_8_lines(printed.out))
+    print(f"test_loop: worst predicted overshoot {first} % before the miss, {second} % after")
+    assert second < first
+    assert read_params(calls[0]) != read_params(calls[1])
     assert (tmp_path / "params.tcl").read_text() == calls[1].read_text()
 
 

@@ -20,8 +20,10 @@ ROWS = {"fullscale_current": Row(0.5, 2.0), "linearity": Row(None, 3.0), "integr
 def test_grid_counts():
     print(f"test_race: pixel grid {race.count(race.PIXEL_AXES)}, conveyor grid {race.count(race.CONVEYOR_AXES)}")
     assert race.count(race.PIXEL_AXES) == 11 * 5 * 301 * 4
-    assert race.count(race.CONVEYOR_AXES) == 8 * 8 * 8 * 6
-    assert len(list(race.points(race.CONVEYOR_AXES))) == 3072
+    # IBIAS unit, sink, standing and MIM counts, then step 7's unit lengths, pair, load, drive and MF
+    assert race.count(race.CONVEYOR_AXES) == 8 * 8 * 8 * 6 * 7 * 7 * 13 * 7 * 13 * 5 * 13 * 9
+    counts = race.CONVEYOR_AXES[:4]
+    assert len(list(race.points(counts))) == race.count(counts) == 3072
     assert race.steps(7.0, 10.0, 0.01)[137] == 8.37
 
 

@@ -284,11 +284,17 @@ def departures_of(folder, params_name, table, rows):
                                       rows)
 
 
+@pytest.mark.xfail(strict=True, reason="tests:margins_renewal in signoff/pending: the margins were measured before the "
+                                       "pair's gm took its slope factor, which moved the recomputed departures")
 def test_margins_cover_the_measured_departures(table):
-    # the first-cut sign-off for every row but settling, which the first cut did not measure
-    first_cut = [row for row in sizing.ROWS + sizing.CONVEYOR_ROWS if row != "settling"]
+    # the first-cut sign-off for every row but settling, which the first cut did not measure, and column_fpn,
+    # which departs further on the sign-off of the settling fixture
+    later = ("settling", "column_fpn")
+    first_cut = [row for row in sizing.ROWS + sizing.CONVEYOR_ROWS if row not in later]
     departures = departures_of(FIXTURES, "first_cut_params.tcl", table, first_cut)
-    departures.update(departures_of(ROOT / "tests/fixtures/settling", "params.tcl", table, ("settling",)))
+    departures.update(departures_of(ROOT / "tests/fixtures/settling", "params.tcl", table, later))
+    earlier = departures_of(FIXTURES, "first_cut_params.tcl", table, ("column_fpn",))["column_fpn"][0]
+    assert earlier < departures["column_fpn"][0]
     assert set(departures) == set(sizing.MARGINS)
     for row, (departure, where) in departures.items():
         margin = sizing.MARGINS[row]

@@ -39,7 +39,7 @@ With the most units of every bank the conveyor is 15.000 x 176.045 um, and `sign
 | X | input | column line |
 | Z | output | copy of the column current plus the standing current, held at most VREF - 0.3 V |
 
-`pixel-sizer size` chooses the bias unit current and the tail, sink, standing and MIM unit counts (steps 6 and 8 of Sizing guide) and writes them to design/params.tcl. The device sizes are the first cut from the hand calculation below, carried in a fixed table of the tool until the op-amp is sized by gm/ID. The hand calculation, the testbench results and the results by corner in the sections below were made on the first cut, which had four sink, four standing and three MIM units (2.01 pF). The sized conveyor's worst corners are in the README, section Results.
+`pixel-sizer size` chooses the bias unit current, the tail, sink, standing and MIM unit counts and every device size of the conveyor (steps 6 to 8 of Sizing guide; step 7 sizes the op-amp, MF and the units by gm/ID and the pair and load for the column offset) and writes them to design/params.tcl. The hand calculation below is the first cut, where the sizer's search starts. The hand calculation, the testbench results and the results by corner in the sections below were made on the first cut, which had four sink, four standing and three MIM units (2.01 pF). The sized conveyor's worst corners are in the README, section Results.
 
 ## Hand calculation
 
