@@ -152,6 +152,8 @@ These times come from one run on a clean clone of commit cc33168 with a copy of 
 
 The conveyor sizing added the tests of steps 6, 8 and 9 and of the feedback_narrowed fault, and a seventh fault to the sign-off. On a clean clone of commit 5c3b1c0, `bash .ci/run` with an empty HOME took 894 s on 2 cores (29.8 of 120 core-minutes). Inside it pytest reported 499 passed in 562.6 s (18.8 core-minutes, over its 15), and the sign-off's groups took 128 s for spec and 178 s for the seven faults. Each step was not timed alone on that commit. The sizer was then made about a third faster. On a clean clone of commit 523d210, with the settle and noise testbenches and their tests, `bash .ci/run` took 808 s (26.9 core-minutes) and pytest 527.3 s inside it (536 passed, 17.6 core-minutes, still over its 15), and the sign-off's faults group 140 s for eight faults. On commit 45783ac, with the column-offset and settling-margin tests, step 9's settle run and ten faults, `bash .ci/run` took 1249 s (41.6 core-minutes) and pytest 676.6 s inside it (570 passed, 22.6 core-minutes), with other sessions' runs on the machine's other six cores. On commit f52a36b with the machine otherwise idle, `bash .ci/run` took 710 s (23.7 core-minutes) and pytest 443.5 s inside it (570 passed, 14.8 core-minutes, just inside its 15); the run ends `SIGNOFF OPEN` with the listed fault miss. The runs with other work on the machine were up to half as slow again, so pytest has almost no room left in its share.
 
+Step 7 (commit c33e148) made each in-process sizing slower and added its tests: on a clean clone, `bash .ci/run` with an empty HOME under `taskset -c 0,1` took 1395 s (46.5 of 120 core-minutes), with pytest at 601 passed and 4 expected failures in 568.8 s (18.96 core-minutes, over its 15; signoff/pending, ci:pytest_budget) and the sign-off ending `SIGNOFF OPEN` with 9 of 10 faults caught.
+
 The testbenches were timed alone on the extracted cells of commit 14bea17, each with `signoff sim signoff/column.toml BENCH`:
 
 | Testbench | Runs | Wall time on 2 cores (s) | Core-minutes |
