@@ -5,9 +5,8 @@ from functools import lru_cache
 from . import SizerError, lookup, opamp, predict, spice, stages
 from .devices import PFET
 from .kit import mim_model
+from .opamp import LEAST_PIXEL_CURRENT
 
-# R24: the least pixel current, 0.14 uA at sf -20 C in the kit's other model set
-LEAST_PIXEL_CURRENT = 0.14e-6
 X_POLE_RATIO = 5.0
 ZERO_RATIO = 4.0
 
@@ -52,7 +51,7 @@ def pole_and_zero(p, stage, cap, c_col):
 
 
 class ConveyorSizer:
-    """Steps 6 and 8: the bias unit and unit counts, then the Miller capacitor, at every corner."""
+    """Steps 6 to 8: the bias unit and unit counts, the devices, then the Miller capacitor, at every corner."""
 
     def __init__(self, sizer, values, resets, full_scales=None, pixel_fpn=None):
         self.sizer = sizer
@@ -119,8 +118,9 @@ class ConveyorSizer:
 
     # step 8
     def miller(self, design):
-        """The fewest MIM units that hold the overshoot and the settling time at 1 pF; returns the corners of the
-        worst predicted overshoot and settling time, and whether the settling time is held."""
+        """The fewest MIM units that hold the overshoot and the settling time at 1 pF, or the fewest that hold the
+        overshoot when none holds both; keeps the settling figure and whether it is held in self.settling, and
+        returns the corners of the worst predicted overshoot and settling time."""
         target = self.sizer.target("stability", None)
         settle_target = self.sizer.target("settling", None)
         keys = [f"overshoot_{label}_pct" for label, _ in self.loads]

@@ -31,7 +31,7 @@ UNIT_LEAST_W = 1.0
 # MF keeps this share of its gm/ID at the least pixel current up to the greatest full-scale current
 MF_GMID_SHARE = 0.9
 
-# the least full-scale current over the corners, R24
+# R24: the least pixel current, 0.14 uA at sf -20 C in the kit's other model set; step 6 places the X pole there
 LEAST_PIXEL_CURRENT = 0.14e-6
 
 # the values that step 7 writes
@@ -120,11 +120,6 @@ class OpampSizer:
 
     def slice(self, corner, kind, length):
         return stages.slice_of(self.table, corner, kind, length)
-
-    def at_top(self, p):
-        """The conveyor's stages at every corner with vcol at VDD less the headroom."""
-        return {corner.name: stages.estimate(dict(p, vcol=self.top), self.table, corner.name)
-                for corner in self.sizer.corners}
 
     # the units' lengths and widths
     def unit_errors(self, p, corner):
