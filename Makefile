@@ -22,7 +22,7 @@ LAYOUTS := $(CELLS:%=$(LAYOUT_OUT)/mag/%.mag)
 # Python packages of pyproject.toml, installed again when it or the package changes
 PYTHON_STAMP := build/python.stamp
 
-.PHONY: all size netlist layout devices lookup predict guard-ring signoff report test clean
+.PHONY: all size netlist layout devices lookup predict guard-ring mc mc-setup mc-shard mc-summary signoff report test clean
 
 # size the column from its targets, then netlist, draw and predict what was sized
 all: $(PYTHON_STAMP)
@@ -74,6 +74,32 @@ predict: design/predicted.csv
 
 design/predicted.csv: design/params.tcl design/layout.tcl data/devices.json data/lookup.json $(PYTHON_STAMP)
 	$(PYTHON) -m pixel_sizer.cli predict
+
+# Monte Carlo of the fpn testbench: SAMPLES fixed seeds from 1, JOBS workers of one ngspice thread each, on the
+# extracted cells, or on the schematic netlists with MC_CELLS=schematic; a shard is mc-shard SEEDS=FIRST-LAST
+SAMPLES ?= 300
+JOBS ?= 2
+MC_CELLS ?= extracted
+MC := $(LAYOUT_OUT)/mc
+MC_VARS := -D layouts=$(LAYOUT_OUT) -D netlists=$(VIEWS)netlist -D benches=$(VIEWS)benches
+MC_EXTRACTED := $(if $(filter extracted,$(MC_CELLS)),--extracted $(MC)/extracted,$(if $(filter schematic,$(MC_CELLS)),,$(error MC_CELLS is extracted or schematic, not $(MC_CELLS))))
+
+mc: mc-setup
+	$(MAKE) mc-shard SEEDS=1-$(SAMPLES)
+	$(MAKE) mc-summary SEEDS=1-$(SAMPLES)
+
+# the cells, and the 40-sample sign-off figures through signoff sim (exit 1 is a missed row, which mc-summary still reads)
+mc-setup: $(PYTHON_STAMP) netlist layout
+	rm -rf $(MC)
+	mkdir -p $(MC)
+	$(if $(MC_EXTRACTED),signoff extract signoff/column.toml pixel_tile conveyor $(MC_VARS) -j $(JOBS) --out $(MC)/extract --to $(MC)/extracted)
+	signoff sim signoff/column.toml fpn --corner tt -j $(JOBS) $(MC_VARS) $(if $(MC_EXTRACTED),,--schematic) --out $(MC)/signoff || [ $$? -eq 1 ]
+
+mc-shard: $(PYTHON_STAMP)
+	$(PYTHON) -m pixel_sizer.cli mc run --bench $(VIEWS)benches/fpn.spice --params $(PARAMS) $(MC_EXTRACTED) --seeds $(SEEDS) --jobs $(JOBS) --out $(MC)
+
+mc-summary: $(PYTHON_STAMP)
+	$(PYTHON) -m pixel_sizer.cli mc summary --seeds $(SEEDS) --out $(MC) --signoff $(MC)/signoff/spec/values.csv
 
 signoff: netlist layout
 	signoff run signoff/column.toml

@@ -2,14 +2,15 @@
 **.subckt tb_reset
 xdut VDD 0 VRESET RST0 RSTN RSTN RSTN SELB SELB SELB SELB COL COL COL COL pixel_tile
 VVDD VDD 0 {vdd}
-VVRESET VRESET 0 pwl(0 0 1u 0 1.005u {vreset} 3.2u {vreset} 3.21u {vreset+dv} 4.2u {vreset+dv} 4.21u {vreset} 5.1u {vreset} 5.11u {vreset+dv})
+VVRESET VRESET 0 pwl(0 0 1u 0 1.005u {vdd-vreset_drop} 3.2u {vdd-vreset_drop} 3.21u {vdd-vreset_drop+dv} 4.2u {vdd-vreset_drop+dv}
++ 4.21u {vdd-vreset_drop} 5.1u {vdd-vreset_drop} 5.11u {vdd-vreset_drop+dv})
 VRST0 RST0 0 pwl(0 {vdd} 2u {vdd} 2.005u 0 4.25u 0 4.255u {vdd})
 VRSTN RSTN 0 pwl(0 {vdd} 2u {vdd} 2.005u 0)
 VSELB SELB 0 {vdd}
-VCOL COL 0 {vcol}
+VCOL COL 0 {vdd-vcol_drop}
 **** begin user architecture code
 
-.param vdd=3.3 vreset=1.618 vcol=3.0 dv=0.05
+.param vdd=3.3 vcol_drop=0.3 vreset_drop=1.682 dv=0.05
 
 
 .control

@@ -275,12 +275,18 @@ Second round: serious findings
      - Fixed VREF and VRESET break the supply crossings.
      - serious
      - VREF = VDD - 0.3 V and VRESET = VDD - 1.5 V at the crossings.
-     - Partly. The conveyor's quiescent, rin, transfer and step testbenches
-       tie VREF and VRESET to VDD and meet every row at 3.0 and 3.6 V
-       (Conveyor design, section Corner crossings); the full-scale current
-       at ff -20 C and 3.6 V is 1.50 uA, inside the row. Open: the reset
-       crossings in Pixel design held VRESET at 1.8 V (plan step 7, pending
-       row study:corner_crossings).
+     - Partly. Every testbench ties VREF and VRESET to VDD (VDD - 0.3 V
+       and VDD - 1.682 V, the sized reset level's difference), and
+       scripts/crossings.py ran the crossings on the extracted cells after
+       step 7. The conveyor meets every row at 3.0 and 3.6 V, and the
+       full-scale current at ff -20 C and 3.6 V is 1.446 uA, inside the
+       row (Conveyor design, section Corner crossings). The fpn testbench
+       meets both of its rows at sf -20 C and ff 85 C at both supplies. The
+       tile misses the integration range at 3.0 V at every corner (1.304 V
+       at sf -20 C), kept as signoff/pending row
+       crossing:integration_range_3v0; a VRESET held at 1.618 V keeps the
+       range but takes the overshoot at sf -20 C and 3.0 V to 10.41 %
+       (Pixel design, section Corner crossings).
    * - R24
      - The model set was never named.
      - serious
@@ -290,8 +296,9 @@ Second round: serious findings
        which pixel_sizer.spice loads and signoff's run decks include. The
        conveyor's loop figures are taken at 0.14 uA (Conveyor design, section
        Hand calculation), and ``pixel-sizer run --models ngspice --extracted``
-       ran the quiescent, rin and reset testbenches with the other set at
-       sf -20 C (Conveyor design and Pixel design, sections Corner crossings).
+       ran the reset, quiescent, rin, transfer, step and settle testbenches
+       with the other set at sf -20 C on the extracted cells after step 7
+       (Conveyor design and Pixel design, sections Corner crossings).
 
 Second round: minor findings
 ----------------------------
@@ -384,7 +391,9 @@ Third round: sizing tool, column offset and views
        after step 7 measures 0.0097 (0.0108 and 0.0102 for target sets A
        and B); tests/test_prediction.py::test_column_fpn_against_the_column_monte_carlo
        holds the prediction within 0.30 and catches column_fpn_load_dropped
-       on the default design.
+       on the default design. ``make mc SAMPLES=300`` on the extracted cells
+       measures 0.01186 (95 % interval 0.01098 to 0.0129) against the
+       prediction's 0.01197 (Pixel design, section Mismatch).
    * - R32
      - Unit counts chosen by the sizer never reached the schematic, the
        candidate netlists or the wiring figures.

@@ -86,6 +86,23 @@ def run(arguments):
           f"{arguments.section}, {arguments.temp:g} C in {folder}")
 
 
+def mc_run(arguments):
+    from . import mc
+
+    seeds = mc.seed_range(arguments.seeds)
+    extracted = Path(arguments.extracted) if arguments.extracted else None
+    design = mc.run(Path(arguments.bench), seeds, Path(arguments.out), jobs=arguments.jobs, params=Path(arguments.params),
+                    extracted=extracted, report=lambda line: print(f"pixel-sizer: {line}", flush=True))
+    print(f"pixel-sizer: wrote {len(seeds)} samples of design {design} in {Path(arguments.out) / 'samples'}")
+
+
+def mc_summary(arguments):
+    from . import mc
+
+    mc.summarize(Path(arguments.out), mc.seed_range(arguments.seeds), Path(arguments.signoff), Path(arguments.limits),
+                 report=lambda line: print(f"pixel-sizer: {line}", flush=True))
+
+
 def worst(arguments):
     from . import worst as reporter
 
@@ -151,6 +168,26 @@ def main(argv=None):
                          help="swap an xschem testbench's cells for build/extracted/CELL.spice from signoff extract")
     command.add_argument("--folder", help="run folder, build/run/DECK_CELLS_MODELS_SECTION_TEMP unless given")
     command.set_defaults(action=run)
+
+    # Monte Carlo of the fpn testbench, by shards of seeds
+    command = commands.add_parser("mc", help="Monte Carlo of the fpn testbench over fixed seeds")
+    steps = command.add_subparsers(dest="step", required=True)
+    step = steps.add_parser("run", help="simulate one shard of seeds, one sample file a seed")
+    step.add_argument("--bench", default="benches/fpn.spice")
+    step.add_argument("--params", default="design/params.tcl")
+    step.add_argument("--extracted", help="folder of the extracted pixel_tile.spice and conveyor.spice; "
+                      "the testbench's schematic cells unless given")
+    step.add_argument("--seeds", required=True, help="FIRST-LAST, such as 1-300")
+    step.add_argument("--jobs", type=int, default=2, help="workers, each running one ngspice run on one thread")
+    step.add_argument("--out", default="build/mc", help="folder of samples/ and of the workers' run folders")
+    step.set_defaults(action=mc_run)
+    step = steps.add_parser("summary", help="table, summary and histograms of the samples of a seed range")
+    step.add_argument("--seeds", required=True, help="FIRST-LAST, such as 1-300")
+    step.add_argument("--out", default="build/mc", help="folder that holds samples/ and takes the outputs")
+    step.add_argument("--signoff", default="build/mc/signoff/spec/values.csv",
+                      help="values.csv of a signoff sim of the fpn testbench, for the 40-sample figures")
+    step.add_argument("--limits", default="signoff/column.limits.toml")
+    step.set_defaults(action=mc_summary)
 
     # worst point of each row against its prediction
     command = commands.add_parser("worst", help="report each measured row's worst point beside its prediction")

@@ -28,7 +28,7 @@ def fet_line(name, drain, gate, source, bulk, kind, width, length):
 def deck_lines(title, library, section, temp_c):
     return [
         f"* {title}",
-        f".lib {library} {section}",
+        *spice.section_lines(library, section),
         f".temp {temp_c:g}",
         f".options gmin={GMIN:g}",
     ]

@@ -157,7 +157,32 @@ def test_run_with_the_other_model_set(tmp_path, capsys):
     status = cli.main(["run", str(deck), "--models", "ngspice", "--folder", str(tmp_path / "run")])
     assert status == 0
     assert "vb = 0.5" in capsys.readouterr().out
-    assert "libs.tech/ngspice/sky130.lib.spice tt" in (tmp_path / "run/deck.spice").read_text()
+    assert "libs.tech/ngspice/corners/tt.spice" in (tmp_path / "run/deck.spice").read_text()
+
+
+def kit_library_copy(tmp_path, text):
+    library = tmp_path / "kit" / "sky130.lib.spice"
+    library.parent.mkdir(parents=True)
+    library.write_text(text)
+    return library
+
+
+def test_section_lines_give_each_include_its_path(tmp_path):
+    library = kit_library_copy(tmp_path, "* kit\n.lib tt\n.param a=1\n.include \"corners/tt.spice\"\n"
+                                         ".lib other.lib.spice ff\n.endl tt\n.lib ss\n.include corners/ss.spice\n.endl ss\n")
+    folder = library.parent.resolve()
+    assert spice.section_lines(library, "TT") == (".param a=1", f".include {folder}/corners/tt.spice",
+                                                  f".lib {folder}/other.lib.spice ff")
+    assert spice.section_lines(library, "ss") == (f".include {folder}/corners/ss.spice",)
+
+
+@pytest.mark.parametrize("text, message", [
+    (".lib tt\n.endl tt\n", "no section ff"),
+    (".lib ff\n.include a.spice\n", "no .endl closes section ff"),
+])
+def test_section_lines_stop_on_a_missing_or_open_section(tmp_path, text, message):
+    with pytest.raises(SizerError, match=message):
+        spice.section_lines(kit_library_copy(tmp_path, text), "ff")
 
 
 def test_unset_kit_stops_the_tool(monkeypatch):

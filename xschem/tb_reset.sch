@@ -24,9 +24,9 @@ C {devices/vsource.sym} 100 -760 0 0 {name=VVDD value="\{vdd\}"}
 C {devices/lab_pin.sym} 100 -790 0 0 {name=l7 lab=VDD}
 C {devices/gnd.sym} 100 -730 0 0 {name=l8 lab=0}
 C {devices/vsource.sym} 100 -620 0 0 {name=VVRESET
-value="pwl(0 0 1u 0 1.005u \{vreset\}
-+ 3.2u \{vreset\} 3.21u \{vreset+dv\} 4.2u \{vreset+dv\} 4.21u \{vreset\}
-+ 5.1u \{vreset\} 5.11u \{vreset+dv\})"}
+value="pwl(0 0 1u 0 1.005u \{vdd-vreset_drop\}
++ 3.2u \{vdd-vreset_drop\} 3.21u \{vdd-vreset_drop+dv\} 4.2u \{vdd-vreset_drop+dv\} 4.21u \{vdd-vreset_drop\}
++ 5.1u \{vdd-vreset_drop\} 5.11u \{vdd-vreset_drop+dv\})"}
 C {devices/lab_pin.sym} 100 -650 0 0 {name=l9 lab=VRESET}
 C {devices/gnd.sym} 100 -590 0 0 {name=l10 lab=0}
 C {devices/vsource.sym} 100 -480 0 0 {name=VRST0
@@ -41,11 +41,11 @@ C {devices/gnd.sym} 100 -310 0 0 {name=l14 lab=0}
 C {devices/vsource.sym} 100 -200 0 0 {name=VSELB value="\{vdd\}"}
 C {devices/lab_pin.sym} 100 -230 0 0 {name=l15 lab=SELB}
 C {devices/gnd.sym} 100 -170 0 0 {name=l16 lab=0}
-C {devices/vsource.sym} 1300 -420 0 0 {name=VCOL value="\{vcol\}"}
+C {devices/vsource.sym} 1300 -420 0 0 {name=VCOL value="\{vdd-vcol_drop\}"}
 C {devices/lab_pin.sym} 1300 -450 0 0 {name=l17 lab=COL}
 C {devices/gnd.sym} 1300 -390 0 0 {name=l18 lab=0}
 C {devices/code_shown.sym} 20 60 0 0 {name=PARAMS only_toplevel=true
-value="tcleval(.param vdd=$vdd vreset=$vreset vcol=$vcol dv=0.05)"}
+value="tcleval(.param vdd=$vdd vcol_drop=[format %.6g [expr $vdd - $vcol]] vreset_drop=[format %.6g [expr $vdd - $vreset]] dv=0.05)"}
 C {devices/code_shown.sym} 620 60 0 0 {name=CONTROL only_toplevel=true value=".control
 set num_threads=1
 tran 1n 6.1u 0 2n

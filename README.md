@@ -42,6 +42,7 @@ Every simulation uses the kit's combined model set, `libs.tech/combined/sky130.l
 | predict | `make predict` | design/params.tcl, design/layout.tcl, data/devices.json | design/predicted.csv |
 | device table | `make devices` | the PDK, design/params.tcl | data/devices.json |
 | look-up table | `make lookup` | the PDK | data/lookup.json |
+| Monte Carlo | `make mc SAMPLES=N` (300 unless given; `JOBS`, `MC_CELLS=schematic`, `PARAMS` and `OUT` as for a candidate) | the layouts or the netlists, benches/fpn.spice, design/params.tcl, signoff/column.limits.toml | build/mc/ (OUT/mc/ with OUT): samples/, samples.csv, summary.md, summary.json, fpn_hist.png, column_fpn_hist.png |
 | sign-off | `make signoff` | all of the above | build/signoff/column/ |
 | worst-corner report | `make report` | build/signoff/column/spec/values.csv, design/predicted.csv, signoff/column.limits.toml | build/report/worst.md |
 | test | `make test` | everything | pytest, then `signoff run`, then the worst-corner report |
@@ -54,9 +55,21 @@ To netlist and draw a candidate parameter file without touching the committed vi
 
 data/devices.json is generated and committed, and `make` only reads it. It is extracted at the sizes and biases of design/params.tcl, so rebuild it with `make devices` after every sizing that changes MR, M2, M3, vreset, vcol or a conveyor value other than the Miller capacitor (`pixel-sizer predict` stops and names each one that differs), after a change to pixel_sizer/devices.py, or when the kit changes, and commit the result. data/lookup.json, the size-independent table that the sizer interpolates, is rebuilt with `make lookup` after a change to pixel_sizer/lookup.py or the kit. tests/test_devices.py and tests/test_lookup.py extract tt again on every run and fail when the committed table no longer matches.
 
+## Monte Carlo
+
+`make mc SAMPLES=N` runs the fpn testbench over N mismatch samples at tt 27 C with the kit's tt_mm section, seeds 1 to N, on the extracted tile and conveyor (`MC_CELLS=schematic` takes the schematic netlists). It runs in three make targets, each a command of its own:
+
+| Target | What it does |
+|---|---|
+| `make mc-setup` | empties build/mc/, writes the extracted cells with `signoff extract` into build/mc/extracted/, and runs `signoff sim signoff/column.toml fpn --corner tt` into build/mc/signoff/ for the 40-sample sign-off figures of the fpn and column_fpn rows |
+| `make mc-shard SEEDS=FIRST-LAST` | `pixel-sizer mc run`: one ngspice run on one thread a seed, `JOBS` workers (2 unless given) each in its own run folder under build/mc/work/, one file a seed in build/mc/samples/, with progress printed every twentieth of the shard |
+| `make mc-summary SEEDS=FIRST-LAST` | `pixel-sizer mc summary`: reads the sample of every seed of the range and writes samples.csv (seed, ia_ua, ib_ua, pair_pct), summary.md and summary.json (sigma of pair_pct and sigma/mean of ia_ua, each with its 95 % interval from the chi-square law, the worst sample of each, the sign-off figures and the limits) and two histograms with the sign-off figure and the limit marked |
+
+A seed draws the same sample whichever shard or worker runs it, so a batch scheduler can spread the shards over machines: run `make mc-setup` once, give every machine the project and build/mc/extracted/, let job k run `make mc-shard SEEDS=$((100*k+1))-$((100*k+100))`, copy every job's build/mc/samples/ into one folder, and run `make mc-summary SEEDS=1-300` there. Each sample file names its seed and a digest of the testbench, the sizes and the extracted cells, and the summary stops on samples of two designs. A sample that is missing or garbled, or a run that printed no pair, stops the summary or the shard with the seed named; the summary never reports fewer samples than asked. The first 40 samples are another draw than the sign-off's 40, although both name seeds 1 to 40: seed 1 gives pair_pct = 0.131352 % here and 0.314835 % in signoff's run, and the deck that signoff left in its run folder gives 0.131352 % when ngspice runs it by hand, so the difference lies in how signoff starts its runs, which was not looked into further.
+
 ## Running a deck by hand
 
-`pixel-sizer run DECK` runs any deck of the project the way the tests do. It adds the kit's combined model set at a section (`--section`, tt unless given), the temperature (`--temp`, 27 C unless given) and every value of design/params.tcl as a `.param`, names included files from the project's root, and runs ngspice on one thread in build/run/DECK_CELLS_MODELS_SECTION_TEMP/, where it leaves the deck it ran. `--models ngspice` takes the kit's other model set instead, for a corner crossing. `--extracted` keeps an xschem testbench's top level and includes build/extracted/CELL.spice in place of each cell it instantiates (write those with `signoff extract signoff/column.toml CELL`), renaming inner nets such as xtile.xr0c0.A to the extracted xtile.xr0c0_a.
+`pixel-sizer run DECK` runs any deck of the project the way the tests do. It adds the kit's combined model set at a section (`--section`, tt unless given; the section's own statements, each .include with its absolute path, because ngspice reads the whole library file for a .lib line, which took about 6 s of each run), the temperature (`--temp`, 27 C unless given) and every value of design/params.tcl as a `.param`, names included files from the project's root, and runs ngspice on one thread in build/run/DECK_CELLS_MODELS_SECTION_TEMP/, where it leaves the deck it ran. `--models ngspice` takes the kit's other model set instead, for a corner crossing. `--extracted` keeps an xschem testbench's top level and includes build/extracted/CELL.spice in place of each cell it instantiates (write those with `signoff extract signoff/column.toml CELL`), renaming inner nets such as xtile.xr0c0.A to the extracted xtile.xr0c0_a.
 
 | Deck | Command |
 |---|---|
@@ -112,9 +125,9 @@ The sized pixel has M2 = 0.42 x 8.37 um, M3 = 0.42 x 0.5 um, MR = 0.42 x 0.5 um 
 | temporal_noise (stretch) | 20.6 mV, missed | 25.1 mV, missed | not measured | ss 85 C | at most 6 mV |
 | dynamic_range (stretch) | 47.1 dB at best, 0 dB at 85 C, missed | 45.5 dB at best | not measured | ff -20 C | at least 60 dB |
 
-Step 7 met the column FPN: the pair and load, 8 and 16 times the first cut's gate area, take the column-to-column sigma from 0.035 to 0.0097, and the transistors now fill 63.8 um of the cell's height, inside the three MIM units' 88.745 um. It cost a third MIM unit, because the wider pair raises the crossover, and about 0.3 uA of quiescent current, mostly the sixth sink unit. The settling time fell from 1.101 to 0.465 us, and the temporal noise from 25.1 to 20.6 mV, still far over its 6 mV stretch limit. The sizer holds the settling time in step 8, with a prediction that reads about 1.9 times the measurement. Target sets A and B went through the same sign-off in their own copies; their worst corners are in Sizing guide, section Target sets through sign-off.
+Step 7 met the column FPN: the pair and load, 8 and 16 times the first cut's gate area, take the column-to-column sigma from 0.035 to 0.0097, and the transistors now fill 63.8 um of the cell's height, inside the three MIM units' 88.745 um. It cost a third MIM unit, because the wider pair raises the crossover, and about 0.3 uA of quiescent current, mostly the sixth sink unit. The settling time fell from 1.101 to 0.465 us, and the temporal noise from 25.1 to 20.6 mV, still far over its 6 mV stretch limit. The sizer holds the settling time in step 8, with a prediction that reads about 1.9 times the measurement. Target sets A and B went through the same sign-off in their own copies; their worst corners are in Sizing guide, section Target sets through sign-off. Beyond the sign-off's 40 samples, `make mc SAMPLES=300` on the extracted cells measures the pair figure's sigma at 0.355 % (95 % interval 0.329 to 0.386 %) and the column figure at 0.01186 (0.01098 to 0.0129), both inside their limits and beside the device table's predictions of 0.382 % and 0.01197; the 40-sample sign-off figures, 0.304 % and 0.00967, come from a draw that reads low (Pixel design, section Mismatch, which also holds the FPN-against-area study).
 
-The one fault that is not caught, lookup_length_shifted (a length axis of the look-up interpolation read one grid point off), moves the look-up estimates at tt by at most 6.5 % against their tolerances; it stands on signoff/pending as a listed miss, so `signoff run` ends `SIGNOFF OPEN`. signoff/pending also lists the stretch rows that are missed (temporal noise, dynamic range), four tests that fail at step 7's sizes and are marked as expected failures (three predictions and the margins table), the fault list on the target sets' copies, the views and the studies that are not built, so no release is cut. Pixel design and Conveyor design give the hand calculations of the first cut, the layouts, the results by corner and the worst-corner report beside the tool's predictions.
+The one fault that is not caught, lookup_length_shifted (a length axis of the look-up interpolation read one grid point off), moves the look-up estimates at tt by at most 6.5 % against their tolerances; it stands on signoff/pending as a listed miss, so `signoff run` ends `SIGNOFF OPEN`. signoff/pending also lists the stretch rows that are missed (temporal noise, dynamic range), four tests that fail at step 7's sizes and are marked as expected failures (three predictions and the margins table), the fault list on the target sets' copies, the integration range at a 3.0 V supply (a corner crossing), and the views that are not built, so no release is cut. Pixel design and Conveyor design give the hand calculations of the first cut, the layouts, the results by corner and the worst-corner report beside the tool's predictions.
 
 ## Faults
 
@@ -173,6 +186,7 @@ The sizing tool's own commands were timed on the same machine and are not part o
 | `pixel-sizer size --no-checks`, the same without step 9 (commit 41b5293) | 15.2 | 0.51 |
 | `pixel-sizer lookup --corners all --jobs 2` (or `make lookup`), 11 corners and tt_mm | 402.3 | 13.4 |
 | `pixel-sizer lookup --corners tt --jobs 2`, as the test runs it | 112.4 | 3.7 |
+| `make mc SAMPLES=300` (JOBS=2), on the extracted cells, with the extraction and the 40-sample signoff sim of mc-setup (the working tree that became the commit adding make mc, `taskset -c 6,7`, while other runs used four of the other cores) | 150.9 | 5.0 |
 
 Both look-up runs reproduce the committed data/lookup.json, the all-corner run byte for byte and the tt run in every tt and tt_mm entry. Device extraction (`pixel-sizer extract`) took 68.9 s on 2 cores at all 11 corners and 37.3 s at tt only on commit 14bea17. One evaluation of every predicted figure at all 11 corners (`pixel_sizer.predict.predict`) takes 310 ms, most of it in the step responses.
 
@@ -187,9 +201,9 @@ The sizer's speed claim is measured by `taskset -c 0,1 python3 scripts/race.py -
 | netlist/, benches/ | xschem output, committed |
 | layout/ | Magic Tcl generators |
 | checks/ | the guard-ring check in KLayout Python |
-| scripts/ | netlisting and hand-calculation scripts |
+| scripts/ | netlisting and hand-calculation scripts, and the studies run outside CI: the corner crossings (crossings.py), FPN against M2's area (fpn_area.py), the dark range and the race against a grid search |
 | signoff/ | column.toml, column.limits.toml (a locked copy of the specification) and pending |
 | tests/ | pytest, tests/cases/ for the project's own inputs, tests/fixtures/ for files from elsewhere, tests/faults/ for planted patches |
 | pixel_sizer/ | the sizing tool |
 | data/ | device table and look-up table extracted from the kit, generated |
-| doc/ | pixel and conveyor design notes, the sizing guide, equations of the sizing tool and design review table |
+| doc/ | pixel and conveyor design notes, the sizing guide, equations of the sizing tool and design review table; doc/pixel/ holds the Monte Carlo histograms and the FPN-against-area plot of Pixel design, section Mismatch |

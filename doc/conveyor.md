@@ -93,7 +93,7 @@ With the loop closed, the resistance at X is 1 / (gm_F (1 + A0) + g_X), where A0
 
 ## Testbenches
 
-xschem/tb_quiescent.sch and xschem/tb_rin.sch, netlisted to benches/quiescent.spice and benches/rin.spice, hold the tile and the conveyor. The conveyor has a VDD source of its own, IBIAS comes from a 0.25 uA source fed from another, and Z is held at 1.5 V. COL[0] reaches X through a 0 V source that reads the pixel current, and COL[1] to COL[3] are held at VREF. VREF and VRESET follow the supply, at VDD less 0.3 V and VDD less 1.5 V (the nominal differences of design/params.tcl), so a supply crossing moves them with it. Every RST is high, so every pixel sits at the reset level and no node floats.
+xschem/tb_quiescent.sch and xschem/tb_rin.sch, netlisted to benches/quiescent.spice and benches/rin.spice, hold the tile and the conveyor. The conveyor has a VDD source of its own, IBIAS comes from a 0.25 uA source fed from another, and Z is held at 1.5 V. COL[0] reaches X through a 0 V source that reads the pixel current, and COL[1] to COL[3] are held at VREF. VREF and VRESET follow the supply, at VDD less 0.3 V and VDD less 1.682 V (the differences that the netlister takes from design/params.tcl at 3.3 V), so a supply crossing moves them with it. Every RST is high, so every pixel sits at the reset level and no node floats.
 
 | Testbench | Select | Prints |
 |---|---|---|
@@ -248,33 +248,36 @@ The tool linearizes the loop of the step prediction at the full-scale current, w
 
 ## Corner crossings
 
-The quiescent and rin testbenches were run once outside CI at the crossings that the specification allows, on the extracted cells, with `signoff sim signoff/column.toml BENCH --corner NAME --at vdd=3.0,3.6` for the combined model set and `pixel-sizer run benches/BENCH.spice --extracted --models ngspice --section sf --temp -20` for the kit's other set. VREF and VRESET follow the supply in both testbenches (VDD - 0.3 V and VDD - 1.5 V).
+`python3 scripts/crossings.py` ran the quiescent, rin, transfer, step and settle testbenches once, outside CI, on the extracted cells of the default design (the working tree that became the commit adding make mc), with `signoff sim signoff/column.toml BENCH --corner NAME --at vdd=3.0,3.6` for the combined model set and `pixel-sizer run benches/BENCH.spice --extracted --models ngspice --section sf --temp -20` for the kit's other set. VREF and VRESET follow the supply (VDD - 0.3 V and VDD - 1.682 V, the differences of design/params.tcl at 3.3 V). The passives-against-transistors crossings ran on a scratch configuration (build/cross/passives.toml, written by the script) whose corners set ss devices with the kit's low resistance and capacitance parameters and ff devices with the high ones. The step testbench ran with 1 pF and with 10 fF on X.
 
-| Crossing | iq_ua (uA) | rcol_ohm (Ohm) | ron3_ohm (kOhm) | ratio |
-|---|---|---|---|---|
-| sf -20 C, 3.0 V | 2.991 | 3.83 | 20.87 | 1.83e-4 |
-| sf -20 C, 3.6 V | 3.030 | 2.67 | 16.46 | 1.62e-4 |
-| ff 85 C, 3.0 V | 3.047 | 5.52 | 21.66 | 2.55e-4 |
-| ff 85 C, 3.6 V | 3.080 | 4.91 | 17.86 | 2.75e-4 |
-| sf -20 C, 3.3 V, other model set | 3.011 | 3.08 | 23.11 | 1.33e-4 |
+| Crossing | iq_ua (uA) | rcol_ohm (Ohm) | ron3_ohm (kOhm) | ratio | linearity_pct (%) | i_fs_ua (uA) | overshoot, 1 pF (%) | overshoot, 10 fF (%) | t_settle_us (us) |
+|---|---|---|---|---|---|---|---|---|---|
+| sf -20 C, 3.0 V | 3.294 | 3.28 | 20.87 | 1.57e-4 | 0.622 | 0.994 | 7.28 | 0 | 0.188 |
+| sf -20 C, 3.6 V | 3.349 | 2.22 | 16.46 | 1.35e-4 | 0.951 | 1.257 | 7.57 | 0 | 0.328 |
+| ss -20 C, 3.0 V | 3.276 | 2.43 | 22.26 | 1.09e-4 | 0.597 | 0.931 | 6.24 | 0 | 0.212 |
+| ss -20 C, 3.6 V | 3.330 | 1.96 | 17.61 | 1.11e-4 | 0.914 | 1.173 | 6.53 | 0 | 0.468 |
+| ff 85 C, 3.0 V | 3.357 | 4.96 | 21.68 | 2.29e-4 | 0.417 | 0.829 | 5.29 | 0 | 0.259 |
+| ff 85 C, 3.6 V | 3.404 | 4.38 | 17.87 | 2.45e-4 | 0.651 | 1.023 | 5.56 | 0 | 0.464 |
+| fs 85 C, 3.0 V | 3.337 | 4.72 | 23.14 | 2.04e-4 | 0.400 | 0.779 | 4.42 | 0 | 0.311 |
+| fs 85 C, 3.6 V | 3.383 | 4.30 | 19.10 | 2.25e-4 | 0.625 | 0.959 | 4.68 | 0 | 0.673 |
+| ff -20 C, 3.6 V (transfer only) | | | | | 0.937 | 1.446 | | | |
+| ss -20 C devices, low R and C | 3.305 | 2.14 | 19.58 | 1.09e-4 | 0.746 | 1.056 | 8.20 | 0 | 0.454 |
+| ff 85 C devices, high R and C | 3.381 | 4.61 | 19.54 | 2.36e-4 | 0.529 | 0.928 | 3.79 | 0 | 0.853 |
+| sf -20 C, 3.3 V, other model set | 3.328 | 2.82 | 23.11 | 1.22e-4 | 0.689 | 0.906 | 7.96 | | 0.530 |
 
-Both rows hold at every crossing, so no crossing of these two testbenches is kept as a row. With the other model set M3's on-resistance is 26 % higher, as its lower pixel current at the reset level leads one to expect (design review, R24), and the ratio is lower.
+Every figure meets its row at every crossing, so no conveyor crossing is kept as a row. The full-scale current at ff -20 C and 3.6 V is 1.446 uA, well below the 2.8 uA that the plan expected there (design review R23), because VREF follows the supply and M2's source-drain voltage stays near 0.3 V, so only its gate drive grows. The low-capacitance parameters shrink the Miller capacitor against the ss corners' own high ones and raise the overshoot with 1 pF at ss -20 C to 8.20 %, the largest of these crossings; the high-capacitance ones slow the settling at ff 85 C to 0.853 us. With the other model set the overshoot is 7.96 %, from its smaller least pixel current (design review R24); the other set's run of the step testbench took its default 1 pF only.
 
-The transfer and step testbenches were run the same way at sf and ss -20 C and ff and fs 85 C, and the transfer testbench also at ff -20 C and 3.6 V, where the plan expected the largest full-scale current. The passives-against-transistors crossings ran both testbenches and the quiescent and rin ones on a scratch configuration (build/cross/cross.toml, not committed) whose corners set ss devices with the kit's low resistance and capacitance parameters and ff devices with the high ones.
+The tile's supply crossings miss the integration range at 3.0 V (Pixel design, section Corner crossings). A VRESET held at 1.618 V, in place of one that follows VDD, would keep that range; the same testbenches were therefore run with VRESET held there (vreset_drop = 1.382 V at 3.0 V and 1.982 V at 3.6 V):
 
-| Crossing | linearity_pct (%) | i_fs_ua (uA) | overshoot_pct, 1 pF (%) |
-|---|---|---|---|
-| sf -20 C, 3.0 V | 0.803 | 1.034 | 4.35 |
-| sf -20 C, 3.6 V | 1.133 | 1.308 | 4.55 |
-| ss -20 C, 3.0 V | 0.774 | 0.969 | 3.53 |
-| ss -20 C, 3.6 V | 1.089 | 1.221 | 3.68 |
-| ff 85 C, 3.0 V | 0.573 | 0.861 | 2.50 |
-| ff 85 C, 3.6 V | 0.827 | 1.062 | 2.64 |
-| fs 85 C, 3.0 V | 0.549 | 0.809 | 1.80 |
-| fs 85 C, 3.6 V | 0.794 | 0.996 | 1.92 |
-| ff -20 C, 3.6 V | 1.143 | 1.504 | not run |
-| ss -20 C devices, low R and C | 0.944 | 1.099 | 4.69 |
-| ff 85 C devices, high R and C | 0.709 | 0.964 | 1.57 |
-| sf -20 C, 3.3 V, other model set | 0.876 | 0.944 | 5.09 |
+| Crossing, VRESET held at 1.618 V | rcol_ohm (Ohm) | ratio | linearity_pct (%) | overshoot, 1 pF (%) | overshoot, 10 fF (%) | t_settle_us (us) |
+|---|---|---|---|---|---|---|
+| sf -20 C, 3.0 V | 4.00 | 1.91e-4 | 0.804 | 10.41, missed | 0.58 | 0.202 |
+| ss -20 C, 3.0 V | 2.91 | 1.31e-4 | 0.814 | 9.16 | 0.33 | 0.235 |
+| ff 85 C, 3.0 V | 5.64 | 2.60e-4 | 0.660 | 7.64 | 0 | 0.278 |
+| fs 85 C, 3.0 V | 5.32 | 2.30e-4 | 0.632 | 6.53 | 0 | 0.351 |
+| sf -20 C, 3.6 V | 1.90 | 1.15e-4 | 0.646 | 5.04 | 0 | 0.265 |
+| ss -20 C, 3.6 V | 1.69 | 9.62e-5 | 0.617 | 4.27 | 0 | 0.371 |
+| ff 85 C, 3.6 V | 3.94 | 2.20e-4 | 0.427 | 3.80 | 0 | 0.384 |
+| fs 85 C, 3.6 V | 3.89 | 2.04e-4 | 0.410 | 3.07 | 0 | 0.560 |
 
-With 10 fF on X no crossing shows any overshoot. Every figure meets its row, so no crossing is kept as a row. The full-scale current at ff -20 C and 3.6 V is 1.50 uA, well below the 2.8 uA the plan expected there, because VREF follows the supply and M2's source-drain voltage stays at 0.3 V, so only its gate drive grows. The low-capacitance parameters shrink the Miller capacitor by 22 % against the ss corners' own high ones, which raises the overshoot at ss -20 C from 3.6 to 4.7 %. The other model set gives the largest overshoot, 5.1 %, because its least pixel current is the smallest (0.141 uA, from the 7.03 nA step). The quiescent and rin figures of the two passive crossings equal those of the ss -20 C and ff 85 C corners to the digits printed, because no resistor or capacitor of the kit's models sits in their path. The fpn testbench was not run at any crossing.
+At 3.0 V the held reset level leaves M2 only 1.382 V of gate drive at the reset level, so the least pixel current falls and the overshoot with 1 pF at sf -20 C reaches 10.41 % against at most 10 %. The quiescent current and the full-scale current do not depend on the reset level and equal those of the table above. So at 3.0 V and sf -20 C the design has no reset level that meets both the integration range and the stability row, as design review R23 foresaw; the plan's VRESET that follows VDD is kept, and the integration range at 3.0 V stands as a crossing miss in signoff/pending. The noise testbench was not run at any crossing (its two rows are stretch rows, already missed at the corners).

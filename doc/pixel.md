@@ -99,7 +99,7 @@ The pitch and fill factor above are printed by `make layout`, and `signoff run s
 
 ## Reset testbench
 
-xschem/tb_reset.sch, netlisted to benches/reset.spice, drives the tile with every pixel starting at 0 V. VRESET steps to 1.8 V at 1 us with every RST high, and RST falls at 2 us, so each pixel is reset from full scale in 1 us. range_v is Vpix of the four corner pixels 1 us after RST falls, which includes MR's charge injection and feedthrough. cpix_ff is the difference of the charge drawn from VRESET for a 50 mV step with row 0 in reset and with every row released, divided by four.
+xschem/tb_reset.sch, netlisted to benches/reset.spice, drives the tile with every pixel starting at 0 V. VRESET steps to the reset level at 1 us with every RST high (VDD less vreset_drop, which the netlister takes from design/params.tcl as 3.3 V less vreset, so 1.618 V at 3.3 V, and COL sits at VDD less vcol_drop, 3.0 V at 3.3 V; both follow the supply at a crossing), and RST falls at 2 us, so each pixel is reset from full scale in 1 us. range_v is Vpix of the four corner pixels 1 us after RST falls, which includes MR's charge injection and feedthrough. cpix_ff is the difference of the charge drawn from VRESET for a 50 mV step with row 0 in reset and with every row released, divided by four.
 
 The figures below come from `signoff run signoff/column.toml` on the extracted tile.
 
@@ -141,21 +141,66 @@ Feedthrough, not charge injection, sets the loss. The table below compares the t
 
 The RST wire takes about two thirds of the loss and MR's overlap most of the rest, while the channel charge is under 1 mV at every corner. The prediction reads 0.7 to 1.3 mV low at 85 C. The photodiode's own leakage of about 93 pA, which the tool leaves out of the reset loss, discharges the pixel by about 0.6 mV in the 1 us before range_v is read and accounts for most of that difference. A narrower RST wire, or one routed off the photodiode, would recover most of the loss, but the row already meets its limit with 0.18 V to spare.
 
+## Mismatch
+
+### Monte Carlo beyond 40 samples
+
+`make mc SAMPLES=300` ran the fpn testbench on the extracted tile and conveyor of the default design over seeds 1 to 300 at tt 27 C (the working tree that became the commit adding make mc; 2 min 31 s on 2 cores, `taskset -c 6,7`, with the extraction and the 40-sample signoff sim included). Its summary (build/mc/summary.md) against the 40-sample sign-off figures of the same cells and the predictions:
+
+| Figure | 300 samples | 95 % interval | Sign-off, 40 samples | Device-table prediction at tt (design/predicted.csv) | Limit | Worst sample |
+|---|---|---|---|---|---|---|
+| fpn: sigma of pair_pct | 0.355 % | 0.329 to 0.386 % | 0.304 % | 0.382 % | at most 1.5 % | seed 8, 1.05 % |
+| column_fpn: sigma/mean of ia_ua | 0.01186 | 0.01098 to 0.0129 | 0.00967 | 0.01197 | at most 0.015 | seed 209, 4.49 % below the mean |
+
+![pair figure over 300 samples](pixel/mc_fpn_hist.png)
+
+![column current over 300 samples](pixel/mc_column_fpn_hist.png)
+
+The two pictures are copies of build/mc/fpn_hist.png and build/mc/column_fpn_hist.png from that run, written by `pixel-sizer mc summary`. Both rows hold with the upper end of their interval inside the limit. The 40-sample sign-off figures lie below the 300-sample intervals for both rows, because they come from the same 40 draws: a 40-sample sigma is itself uncertain by about 11 % (its 95 % interval runs from 0.82 to 1.28 times it), and both figures read low in that draw. The device-table prediction of the column figure reads 24 % above this draw's 40-sample figure and 1 % above the 300-sample one; the sizer's column margin (20.17 %, Sizing guide, section Margins) was measured against 40-sample figures. The pair figure has a mean of 0.058 % over the 300 samples, 2.8 times its standard error of 0.021 %, so the extracted r0c0 pixel reads slightly above r1c0; the row's sigma is taken about the mean and leaves that offset out.
+
+### FPN against M2's area
+
+`python3 scripts/fpn_area.py --samples 100` sized the pixel at eight FPN targets (design/targets.toml with `fpn_pct` set under [goals], `pixel-sizer size --no-checks`, which writes the sizes of steps 1 to 8; step 9 only checks them), and ran `make mc SAMPLES=100 MC_CELLS=schematic` once for each design with sizes of its own, on its schematic netlists (the working tree that became the commit adding make mc). The predictions are the sizer's own look-up FPN (`pixel_sizer.sizing.fpn_at`), at tt and at the worst corner.
+
+| FPN target (%) | M2 W x L (um) | 1/sqrt(W L) (1/um) | Predicted at tt (%) | Predicted worst (%) | Measured sigma, 100 samples (%) | 95 % interval (%) | 40 samples, signoff sim on the schematic (%) | column_fpn, 100 samples |
+|---|---|---|---|---|---|---|---|---|
+| 1.5, 1.0 and 0.5 | 0.42 x 8.37 | 0.5334 | 0.367 | 0.393 (sf -20 C) | 0.351 | 0.308 to 0.408 | 0.380 | 0.0112 |
+| 0.45 | 0.45 x 8.88 | 0.5003 | 0.341 | 0.366 (sf -20 C) | 0.330 | 0.290 to 0.383 | 0.357 | 0.0111 |
+| 0.40 | 0.51 x 9.90 | 0.4450 | 0.300 | 0.322 (sf -20 C) | 0.295 | 0.259 to 0.342 | 0.318 | 0.0110 |
+| 0.38 | 0.54 x 10.42 | 0.4216 | 0.283 | 0.304 (sf -20 C) | 0.280 | 0.246 to 0.325 | 0.302 | 0.0109 |
+| 0.36 | not sized: 1.0 uA at vcol = 3.0 V needs M2 = 0.56 x 10.76 um, and with M3's 0.5 um the strip's 11.255 um is exceeded | | | | | | | |
+| 0.30 | not sized: the target less its margin, 0.244 %, is missed by the widest M2 that the strip holds, 0.56 x 10.75 um at 0.293 % at sf -20 C | | | | | | | |
+
+![FPN against M2's area](pixel/fpn_area.png)
+
+The plot (doc/pixel/fpn_area.png, written by scripts/fpn_area.py) marks the strip's budget at the widest M2 that its 11.255 um length holds beside M3 at a 15 um pitch. The targets of 1.5, 1.0 and 0.5 % all give the default sizes, because the full-scale current already sets M2 at the kit's least width and its FPN, 0.39 % at the worst corner, lies inside all three; the sizer tightens M2 only below about 0.48 %. Between 0.45 and 0.38 % it grows W and L together at a fixed W/L, and the measured sigma falls with 1/sqrt(W L), from 0.351 to 0.280 %. The sizer's prediction at tt reads 1 to 5 % above the measurement at every point, well inside each 100-sample interval. The strip can no longer hold a target of 0.36 % or less: with the FPN row's 18.59 % margin (Sizing guide, section Margins) a 0.36 % target asks for 0.293 % at sf -20 C, which needs 10 nm more length than the strip has, so 0.38 % is the tightest target that this pitch and full-scale current can take. The conveyor's sizes and MIM count came out the same for every target that was sized; the photodiode narrows with the strip (13.06 to 12.94 um), and the 0.40 % design's reset level is 1.617 V against 1.618 V.
+
 ## Corner crossings
 
-The reset bench was run once more outside CI at the supply crossings that the specification allows, with `signoff sim signoff/column.toml reset --corner NAME --at vdd=3.0,3.3,3.6` on the extracted tile.
+`python3 scripts/crossings.py` ran every crossing once, outside CI, on the extracted tile and conveyor of the default design (the working tree that became the commit adding make mc), each with `signoff sim` at the corners and supplies of the crossing, or `pixel-sizer run --models ngspice` for the kit's other model set. The reset testbench ties VRESET to VDD by the design's own difference (VDD - 1.682 V) and COL to VDD - 0.3 V, so a supply crossing moves both; the plan's VDD - 1.5 V, written before step 2 set the reset level at 1.618 V, was run as well.
 
-| Corner | range_v at 3.0 / 3.3 / 3.6 V (V) | cpix_ff at 3.0 / 3.3 / 3.6 V (fF) |
+| Corner | range_v at 3.0 / 3.6 V, VRESET = VDD - 1.682 V (V) | range_v at 3.0 / 3.6 V, VRESET = VDD - 1.5 V (V) | range_v at 3.0 / 3.6 V, VRESET held at 1.618 V (V) | cpix_ff at 3.0 / 3.6 V (fF) |
+|---|---|---|---|---|
+| tt 27 C | 1.3070 / 1.9036 | 1.4887 / 2.0854 | 1.6066 / 1.6042 | 162.2 / 146.7 |
+| sf -20 C | 1.3040 / 1.8998 | 1.4856 / 2.0813 | 1.6032 / 1.6008 | 126.4 / 114.9 |
+| ss -20 C | 1.3083 / 1.9053 | 1.4901 / 2.0872 | 1.6080 / 1.6058 | 181.4 / 164.3 |
+| ff 85 C | 1.3044 / 1.9004 | 1.4860 / 2.0820 | 1.6038 / 1.6012 | 140.0 / 126.4 |
+| fs 85 C | 1.3084 / 1.9056 | 1.4902 / 2.0875 | 1.6082 / 1.6060 | 196.7 / 177.1 |
+
+The integration range is missed at 3.0 V at every corner when VRESET follows the supply, as the plan expected for 3.0 V (design review R23): the reset level falls with VDD, and the range with it, to 1.304 V at sf -20 C against at least 1.6 V, or to 1.486 V with the plan's VDD - 1.5 V. The miss stands in signoff/pending as crossing:integration_range_3v0. A VRESET held at 1.618 V keeps the range at every corner at both supplies (least 1.6008 V at sf -20 C and 3.6 V), but at 3.0 V its reset-level current is smaller, and the conveyor's overshoot with 1 pF at sf -20 C rises to 10.41 % against at most 10 % (Conveyor design, section Corner crossings), so neither way of setting VRESET meets both rows at 3.0 V with these sizes. The cpix_ff figures at the plan's VDD - 1.5 V run 2.7 to 3.6 % below these.
+
+Passives against transistors (a scratch configuration, build/cross/passives.toml, whose corners set ss devices with the kit's low resistance and capacitance parameters and ff devices with the high ones) gave range_v 1.6068 V and 172.1 fF with ss -20 C devices and 1.6024 V and 132.5 fF with ff 85 C devices, both inside the row. The kit's other model set at sf -20 C and 3.3 V gave range_v 1.6018 V and 118.6 fF on the extracted tile.
+
+The fpn testbench ran at sf -20 C and ff 85 C at both supplies with the sign-off's 40 samples each:
+
+| Crossing | fpn, sigma of pair_pct (%) | column_fpn, sigma/mean of ia_ua |
 |---|---|---|
-| tt 27 C | 1.7884 / 1.7870 / 1.7858 | 147.3 / 148.6 / 149.0 |
-| sf -20 C | 1.7848 / 1.7833 / 1.7822 | 113.7 / 115.8 / 116.5 |
-| ss -20 C | 1.7898 / 1.7886 / 1.7874 | 150.8 / 166.4 / 166.9 |
-| ff 85 C | 1.7855 / 1.7840 / 1.7826 | 127.1 / 127.9 / 128.4 |
-| fs 85 C | 1.7900 / 1.7888 / 1.7877 | 178.0 / 179.7 / 180.0 |
+| sf -20 C, 3.0 V | 0.375 | 0.00947 |
+| sf -20 C, 3.6 V | 0.292 | 0.00959 |
+| ff 85 C, 3.0 V | 0.317 | 0.00970 |
+| ff 85 C, 3.6 V | 0.254 | 0.00980 |
 
-The range stays within 8 mV of its nominal value everywhere. At ss -20 C and 3.0 V the measured capacitance drops to 150.8 fF because RST at 3.0 V leaves MR barely on during the 50 mV step, so part of the charge does not reach the pixel in the 1 us window. This is a limit of the capacitance measurement, not of the reset, and the reset level at that crossing is still 1.7898 V.
-
-With the kit's other model set, `pixel-sizer run benches/reset.spice --extracted --models ngspice --section sf --temp -20` gives a least range_v of 1.7833 V and 114.4 fF on the extracted tile, against 1.7833 V and 115.8 fF from the combined set in the same command. The conveyor's crossings are in Conveyor design, section Corner crossings.
+Both rows hold at every crossing. The pair figure grows as the supply falls, because M2's gate drive at full scale falls with VDD while its threshold mismatch does not. The conveyor's crossings are in Conveyor design, section Corner crossings.
 
 ## Dark current and dynamic range
 
