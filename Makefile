@@ -16,18 +16,20 @@ SHARED := $(PARAMS) design/layout.tcl
 
 CELLS := pixel pixel_tile conveyor
 SCHEMATICS := $(CELLS:%=$(VIEWS)netlist/%.spice)
-BENCHES := $(addprefix $(VIEWS)benches/,reset.spice quiescent.spice rin.spice transfer.spice fpn.spice step.spice settle.spice noise.spice)
+BENCHES := $(addprefix $(VIEWS)benches/,reset.spice quiescent.spice rin.spice transfer.spice fpn.spice step.spice settle.spice noise.spice model_transfer.spice model_step.spice)
 LAYOUTS := $(CELLS:%=$(LAYOUT_OUT)/mag/%.mag)
+LEF_CELLS := pixel_tile conveyor
+LEFS := $(LEF_CELLS:%=$(LAYOUT_OUT)/lef/%.lef)
 
 # Python packages of pyproject.toml, installed again when it or the package changes
 PYTHON_STAMP := build/python.stamp
 
-.PHONY: all size netlist layout devices lookup predict guard-ring mc mc-setup mc-shard mc-summary signoff report test clean
+.PHONY: all size netlist layout lef veriloga devices lookup predict guard-ring mc mc-setup mc-shard mc-summary signoff report test clean
 
 # size the column from its targets, then netlist, draw and predict what was sized
 all: $(PYTHON_STAMP)
 	$(MAKE) size
-	$(MAKE) netlist layout predict
+	$(MAKE) netlist layout predict veriloga lef
 
 $(PYTHON_STAMP): pyproject.toml $(wildcard pixel_sizer/*.py)
 	mkdir -p build
@@ -56,6 +58,25 @@ $(LAYOUT_OUT)/mag/%.mag: layout/%.tcl layout/draw.tcl $(SHARED)
 	@echo "layout: wrote $(LAYOUT_OUT)/mag/$*.mag and $(LAYOUT_OUT)/gds/$*.gds"
 
 $(LAYOUT_OUT)/mag/pixel_tile.mag: $(LAYOUT_OUT)/mag/pixel.mag
+
+# Verilog-A column model: its parameters from the device table, compiled by OpenVAF
+OSDI := build/veriloga/column.osdi
+veriloga: veriloga/column_tt.spice $(OSDI)
+
+veriloga/column_tt.spice: design/params.tcl design/layout.tcl data/devices.json $(PYTHON_STAMP)
+	$(PYTHON) -m pixel_sizer.cli veriloga
+
+$(OSDI): veriloga/column.va
+	mkdir -p build/veriloga
+	openvaf $< -o $@
+
+# LEF abstracts from the built cells; without OUT, also the committed copies in lef/
+lef: $(LEFS)
+	$(if $(strip $(OUT)),,mkdir -p lef && cp $(LEFS) lef/ && echo "lef: copied $(LEFS) to lef/")
+
+$(LAYOUT_OUT)/lef/%.lef: $(LAYOUT_OUT)/mag/%.mag layout/lef.tcl
+	mkdir -p $(LAYOUT_OUT)/lef
+	CELL=$* OUT=$(LAYOUT_OUT) $(MAGIC) layout/lef.tcl </dev/null
 
 # p+ guard ring of the conveyor on the GDS that Magic wrote
 guard-ring: $(LAYOUT_OUT)/mag/conveyor.mag
@@ -101,14 +122,14 @@ mc-shard: $(PYTHON_STAMP)
 mc-summary: $(PYTHON_STAMP)
 	$(PYTHON) -m pixel_sizer.cli mc summary --seeds $(SEEDS) --out $(MC) --signoff $(MC)/signoff/spec/values.csv
 
-signoff: netlist layout
+signoff: netlist layout $(LEFS)
 	signoff run signoff/column.toml
 
 # worst point of each measured row beside its prediction
 report: signoff
 	$(PYTHON) -m pixel_sizer.cli worst --output build/report/worst.md
 
-test: $(PYTHON_STAMP) netlist layout
+test: $(PYTHON_STAMP) netlist layout $(LEFS)
 	$(PYTHON) checks/guard_ring.py build/gds/conveyor.gds
 	$(PYTHON) -m pytest -q tests
 	signoff run signoff/column.toml

@@ -50,6 +50,8 @@ if length(before) > 0 & length(after) > 0 & length(peak) > 0
     let step_na = (after - before) * 1e9
     echo overshoot_pct = $&overshoot_pct
     echo step_na = $&step_na
+    let z_final_ua = after * 1e6
+    echo z_final_ua = $&z_final_ua
   end
 end
 .endc

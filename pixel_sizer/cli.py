@@ -103,6 +103,15 @@ def mc_summary(arguments):
                  report=lambda line: print(f"pixel-sizer: {line}", flush=True))
 
 
+def veriloga(arguments):
+    from . import devices, veriloga as model
+    from .params import read_params
+
+    table = devices.load(Path(arguments.devices))
+    path = model.write(read_params(arguments.params), table, Path(arguments.output), arguments.corner)
+    print(f"pixel-sizer: wrote {path}")
+
+
 def worst(arguments):
     from . import worst as reporter
 
@@ -188,6 +197,14 @@ def main(argv=None):
                       help="values.csv of a signoff sim of the fpn testbench, for the 40-sample figures")
     step.add_argument("--limits", default="signoff/column.limits.toml")
     step.set_defaults(action=mc_summary)
+
+    # parameters of the Verilog-A column model
+    command = commands.add_parser("veriloga", help="write the Verilog-A column model's parameters from the device table")
+    command.add_argument("--params", default="design/params.tcl")
+    command.add_argument("--devices", default="data/devices.json")
+    command.add_argument("--corner", default="tt")
+    command.add_argument("--output", default="veriloga/column_tt.spice")
+    command.set_defaults(action=veriloga)
 
     # worst point of each row against its prediction
     command = commands.add_parser("worst", help="report each measured row's worst point beside its prediction")

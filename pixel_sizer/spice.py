@@ -133,12 +133,12 @@ def deck_text(deck, section, temp_c, params, models="combined", extracted=None, 
         header.append(f".options seed={int(seed)}")
     header += [f".param {name}={value!r}" for name, value in sorted(params.items())]
 
-    # resolve includes from the current folder
+    # resolve includes and compiled models from the current folder
     body = []
     for line in lines[1:]:
         words = line.split()
-        if len(words) == 2 and words[0].lower() == ".include" and not Path(words[1]).is_absolute():
-            line = f".include {Path(words[1]).resolve()}"
+        if len(words) == 2 and words[0].lower() in (".include", "pre_osdi") and not Path(words[1]).is_absolute():
+            line = f"{words[0]} {Path(words[1]).resolve()}"
         body.append(line)
     return "\n".join(header + body) + "\n"
 

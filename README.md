@@ -24,6 +24,7 @@ The project needs these tools on the PATH, with the sky130A PDK under `$PDK_ROOT
 | Magic | layout generation, DRC and extraction |
 | Netgen | LVS |
 | KLayout | the kit's DRC deck, and its Python module (the klayout package from PyPI, pinned in pyproject.toml) for the guard-ring check |
+| OpenVAF | compiles the Verilog-A column model (OpenVAF-reloaded at /usr/local/bin/openvaf, whose `openvaf --version` prints 'unknown') |
 | signoff | the project's sign-off |
 
 `signoff` is the sign-off of this project. It runs the kit's DRC and LVS, extracts parasitics, runs the testbenches on the extracted netlists at every corner of the specification, and holds each figure against signoff/column.limits.toml. Only a run whose last line is `SIGNOFF PASS` is signed off. A run that ends `SIGNOFF OPEN` has every failing item on signoff/pending, which is the one list of what is not built or not met yet.
@@ -42,6 +43,8 @@ Every simulation uses the kit's combined model set, `libs.tech/combined/sky130.l
 | predict | `make predict` | design/params.tcl, design/layout.tcl, data/devices.json | design/predicted.csv |
 | device table | `make devices` | the PDK, design/params.tcl | data/devices.json |
 | look-up table | `make lookup` | the PDK | data/lookup.json |
+| LEF | `make lef` | build/mag/pixel_tile.mag, build/mag/conveyor.mag | build/lef/*.lef, copied into lef/ (committed) |
+| column model | `make veriloga` | veriloga/column.va, design/params.tcl, design/layout.tcl, data/devices.json | veriloga/column_tt.spice (committed), build/veriloga/column.osdi |
 | Monte Carlo | `make mc SAMPLES=N` (300 unless given; `JOBS`, `MC_CELLS=schematic`, `PARAMS` and `OUT` as for a candidate) | the layouts or the netlists, benches/fpn.spice, design/params.tcl, signoff/column.limits.toml | build/mc/ (OUT/mc/ with OUT): samples/, samples.csv, summary.md, summary.json, fpn_hist.png, column_fpn_hist.png |
 | sign-off | `make signoff` | all of the above | build/signoff/column/ |
 | worst-corner report | `make report` | build/signoff/column/spec/values.csv, design/predicted.csv, signoff/column.limits.toml | build/report/worst.md |
@@ -66,6 +69,10 @@ data/devices.json is generated and committed, and `make` only reads it. It is ex
 | `make mc-summary SEEDS=FIRST-LAST` | `pixel-sizer mc summary`: reads the sample of every seed of the range and writes samples.csv (seed, ia_ua, ib_ua, pair_pct), summary.md and summary.json (sigma of pair_pct and sigma/mean of ia_ua, each with its 95 % interval from the chi-square law, the worst sample of each, the sign-off figures and the limits) and two histograms with the sign-off figure and the limit marked |
 
 A seed draws the same sample whichever shard or worker runs it, so a batch scheduler can spread the shards over machines: run `make mc-setup` once, give every machine the project and build/mc/extracted/, let job k run `make mc-shard SEEDS=$((100*k+1))-$((100*k+100))`, copy every job's build/mc/samples/ into one folder, and run `make mc-summary SEEDS=1-300` there. Each sample file names its seed and a digest of the testbench, the sizes and the extracted cells, and the summary stops on samples of two designs. A sample that is missing or garbled, or a run that printed no pair, stops the summary or the shard with the seed named; the summary never reports fewer samples than asked. The first 40 samples are another draw than the sign-off's 40, although both name seeds 1 to 40: seed 1 gives pair_pct = 0.131352 % here and 0.314835 % in signoff's run, and the deck that signoff left in its run folder gives 0.131352 % when ngspice runs it by hand, so the difference lies in how signoff starts its runs, which was not looked into further.
+
+## Column model
+
+`make veriloga` writes the Verilog-A column model's parameters (`pixel-sizer veriloga`, from the tt row of data/devices.json at the sizes of design/params.tcl) into veriloga/column_tt.spice and compiles veriloga/column.va with `openvaf veriloga/column.va -o build/veriloga/column.osdi`. A deck loads it with `pre_osdi build/veriloga/column.osdi` in its .control section and `.include veriloga/column_tt.spice`, and instantiates it as `Ncol VDD GND VPIX SELB VREF X Z column_tt`; in xschem, place xschem/column_model.sym. `pixel-sizer run benches/model_transfer.spice` runs the transfer sweep on the model in place of the tile and the conveyor: 0.55 to 0.64 s against 1.99 to 2.12 s for `pixel-sizer run benches/transfer.spice --extracted` on the transistor level (three runs each, one ngspice thread each, `taskset -c 6,7`, on the working tree that became the commit adding the model). Conveyor design, section Views, holds the model and its comparison with the extracted cells.
 
 ## Running a deck by hand
 
@@ -144,6 +151,7 @@ Each planted fault is a patch in tests/faults/ that `signoff run` applies to a c
 | noise_gain_unsquared | the tool divides the noise power at Z by \|G_pix\| once, not by its square | tests/test_noise.py::test_noise_at_full_scale, run alone |
 | guard_ring_gap | 0.6 um of the conveyor's p+ ring is erased on its right side | checks/guard_ring.py, which must say `the p+ ring has a gap` |
 | column_fpn_load_dropped | the op-amp's input offset keeps the pair's share and drops the mirror load's | tests/test_prediction.py::test_column_fpn_against_the_column_monte_carlo, run alone |
+| column_model_sign | the Verilog-A column model's M3 takes V(X) - V(A) as its source-drain voltage, so the column voltage moves the pixel current the wrong way | tests/test_column_model.py::test_transfer_against_the_extracted_cells, run alone |
 | lookup_length_shifted | the look-up interpolation reads every length axis one grid point long | tests/test_sizing.py::test_lookup_estimate_against_the_device_table_at_tt, run alone; not caught, listed on signoff/pending |
 
 ## CI budget
@@ -164,6 +172,8 @@ CI must finish within 60 minutes on a 2-core machine, which is 120 core-minutes.
 These times come from one run on a clean clone of commit cc33168 with a copy of the shared folder beside it, the whole CI first and then each step again in the same clone. The Python packages were already installed on that machine, so pip only checked them. On a fresh virtual environment with no packages, `make` on the same commit downloaded and installed them through the stamp and then sized, netlisted, drew and predicted in 62.5 s on 2 cores.
 
 The conveyor sizing added the tests of steps 6, 8 and 9 and of the feedback_narrowed fault, and a seventh fault to the sign-off. On a clean clone of commit 5c3b1c0, `bash .ci/run` with an empty HOME took 894 s on 2 cores (29.8 of 120 core-minutes). Inside it pytest reported 499 passed in 562.6 s (18.8 core-minutes, over its 15), and the sign-off's groups took 128 s for spec and 178 s for the seven faults. Each step was not timed alone on that commit. The sizer was then made about a third faster. On a clean clone of commit 523d210, with the settle and noise testbenches and their tests, `bash .ci/run` took 808 s (26.9 core-minutes) and pytest 527.3 s inside it (536 passed, 17.6 core-minutes, still over its 15), and the sign-off's faults group 140 s for eight faults. On commit 45783ac, with the column-offset and settling-margin tests, step 9's settle run and ten faults, `bash .ci/run` took 1249 s (41.6 core-minutes) and pytest 676.6 s inside it (570 passed, 22.6 core-minutes), with other sessions' runs on the machine's other six cores. On commit f52a36b with the machine otherwise idle, `bash .ci/run` took 710 s (23.7 core-minutes) and pytest 443.5 s inside it (570 passed, 14.8 core-minutes, just inside its 15); the run ends `SIGNOFF OPEN` with the listed fault miss. The runs with other work on the machine were up to half as slow again, so pytest has almost no room left in its share.
+
+Decks that name the kit section's files in place of a .lib line (commit 7a26ae3) took about 6 s off each ngspice run of a project deck: on a clean clone of that commit, `bash .ci/run` with an empty HOME under `taskset -c 0,1` took 1244 s (41.5 core-minutes), with pytest at 632 passed and 4 expected failures in 358.4 s (11.9 core-minutes, inside its 15) and the sign-off's spec group at 337 s and its faults group at 524 s, ending `SIGNOFF OPEN` with 9 of 10 faults caught.
 
 Step 7 (commit c33e148) made each in-process sizing slower and added its tests: on a clean clone, `bash .ci/run` with an empty HOME under `taskset -c 0,1` took 1395 s (46.5 of 120 core-minutes), with pytest at 601 passed and 4 expected failures in 568.8 s (18.96 core-minutes, over its 15; signoff/pending, ci:pytest_budget) and the sign-off ending `SIGNOFF OPEN` with 9 of 10 faults caught.
 
@@ -205,5 +215,7 @@ The sizer's speed claim is measured by `taskset -c 0,1 python3 scripts/race.py -
 | signoff/ | column.toml, column.limits.toml (a locked copy of the specification) and pending |
 | tests/ | pytest, tests/cases/ for the project's own inputs, tests/fixtures/ for files from elsewhere, tests/faults/ for planted patches |
 | pixel_sizer/ | the sizing tool |
+| lef/ | LEF abstracts of the tile and the conveyor, written by `make lef` |
+| veriloga/ | the Verilog-A column model and its parameters at tt, written by `pixel-sizer veriloga` |
 | data/ | device table and look-up table extracted from the kit, generated |
 | doc/ | pixel and conveyor design notes, the sizing guide, equations of the sizing tool and design review table; doc/pixel/ holds the Monte Carlo histograms and the FPN-against-area plot of Pixel design, section Mismatch |

@@ -281,3 +281,27 @@ The tile's supply crossings miss the integration range at 3.0 V (Pixel design, s
 | fs 85 C, 3.6 V | 3.89 | 2.04e-4 | 0.410 | 3.07 | 0 | 0.560 |
 
 At 3.0 V the held reset level leaves M2 only 1.382 V of gate drive at the reset level, so the least pixel current falls and the overshoot with 1 pF at sf -20 C reaches 10.41 % against at most 10 %. The quiescent current and the full-scale current do not depend on the reset level and equal those of the table above. So at 3.0 V and sf -20 C the design has no reset level that meets both the integration range and the stability row, as design review R23 foresaw; the plan's VRESET that follows VDD is kept, and the integration range at 3.0 V stands as a crossing miss in signoff/pending. The noise testbench was not run at any crossing (its two rows are stretch rows, already missed at the corners).
+
+## Views
+
+### LEF
+
+`make lef` writes build/lef/pixel_tile.lef and build/lef/conveyor.lef with Magic's `lef write` (layout/lef.tcl) from the built cells, with their subcells read, and copies them into lef/, where they are committed. Each port is a pin that holds all of its net's metal, on every layer the net uses, and every other shape is an obstruction on its layer. signoff/column.toml names both files for signoff's lef check, and its `[[rebuilt]]` entry holds lef/*.lef equal to the abstracts just built from the layouts, so a layout change that is not carried into lef/ fails the sign-off. `signoff run signoff/column.toml --only lef` passes 6 of 6 items on the default design (the pixel alone has no LEF, which signoff notes).
+
+The conveyor's ports are on met1 (IBIAS and X also on met2) under the Miller capacitor, whose met3 bottom plates and met4 top plates cover the cell from y = 1.9 to 88.0 um across x = 0.6 to 14.4 um; the LEF holds those plates as met3 and met4 obstructions, so no via from met3 or above can land on a port. A block above reaches the ports in met2, which the conveyor uses only for a few vertical wires, and drops a via1 onto the port's met1: in lef/conveyor.lef, VDD, X and Z can each be reached by a straight met2 track from the cell's top edge, and IBIAS and VREF from its bottom edge, without crossing the met2 of another net (tracks 0.14 um wide with 0.14 um spacing, found once by a short script over the LEF's rectangles, which is not committed). GND is the guard ring, on li1 and met1 along all four edges. The tile's row lines RST[3:0] and SELB[3:0] are met3 pins across its whole width and its column lines COL[3:0] met4 pins across its whole height, so the tile abuts on both.
+
+### Verilog-A column model
+
+veriloga/column.va models one column for a larger imager: the selected pixel's current from Vpix by the exact transfer with M3 in series (M2 and M3 both in triode with their quadratic terms, M2's mobility degradation, and their common node solved by the simulator), the standing current into X, and MF carrying all that enters X out to Z, with the op-amp as an integrator of unity-gain frequency gm_pair / Cc, its DC gain and the Miller stage's feed-forward. At DC the loop gives the input resistance r_col; with the capacitance on X it gives the pole at X, gm_F / C_col, and the second-order step of the step prediction (Tool predictions), because the model carries the same linearized loop. The supply carries the rest of the quiescent current. Its ports are VDD, GND, VPIX, SELB (M3's gate, low selects), VREF, X and Z.
+
+`pixel-sizer veriloga` (`make veriloga`) writes the parameters into veriloga/column_tt.spice from the tt row of data/devices.json at the sizes of design/params.tcl, with the same functions that `pixel-sizer predict` uses, so the model follows the sizer; it stops when the device table was extracted at other sizes. OpenVAF compiles the model (`openvaf veriloga/column.va -o build/veriloga/column.osdi`, OpenVAF-reloaded, whose `openvaf --version` prints 'unknown'), and ngspice loads it with `pre_osdi`. xschem/column_model.sym is its symbol, and xschem/tb_model_transfer.sch and xschem/tb_model_step.sch (netlisted to benches/model_transfer.spice and benches/model_step.spice) run the transfer and step testbenches with the model in place of the tile and the conveyor.
+
+tests/test_column_model.py compiles the model, writes a fresh parameter card, and runs both testbenches at tt on the model and on the extracted tile and conveyor. On the default design (the working tree that became the commit adding the model):
+
+| Figure | Model | Extracted cells | Departure | Test |
+|---|---|---|---|---|
+| pixel current over the transfer sweep | | | at most 0.842 % of full scale, at Vpix = 0 V | within 2 % of full scale at every point |
+| Z current after the step, 1 pF | 1.0643 uA | 1.0647 uA | 0.039 % | within 1 % |
+| overshoot, 1 pF | 4.47 % | 5.85 % | 0.237 of the cells' | within 0.30 of the cells' |
+
+The model's overshoot equals the tool's prediction (4.46 % in design/predicted.csv), because both carry the same linearized loop, and reads low against the cells as that prediction does (section Tool predictions). The planted fault column_model_sign, which gives M3 the column voltage's effect on the pixel current with the wrong sign, takes the transfer departure to 13.5 % of full scale and is caught by the transfer comparison. One transfer sweep (two sweeps of 181 points) took 0.55 to 0.64 s on the model and 1.99 to 2.12 s on the extracted cells with `pixel-sizer run` under `taskset -c 6,7` (three runs each, with the kit's models loaded in both), one ngspice thread each.
