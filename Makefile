@@ -24,7 +24,7 @@ LEFS := $(LEF_CELLS:%=$(LAYOUT_OUT)/lef/%.lef)
 # Python packages of pyproject.toml, installed again when it or the package changes
 PYTHON_STAMP := build/python.stamp
 
-.PHONY: all size netlist layout lef veriloga devices lookup predict guard-ring mc mc-setup mc-shard mc-summary signoff report test clean
+.PHONY: all size netlist layout lef veriloga datasheet devices lookup predict guard-ring mc mc-setup mc-shard mc-summary signoff report test clean
 
 # size the column from its targets, then netlist, draw and predict what was sized
 all: $(PYTHON_STAMP)
@@ -124,6 +124,10 @@ mc-summary: $(PYTHON_STAMP)
 
 signoff: netlist layout $(LEFS)
 	signoff run signoff/column.toml
+
+# doc/datasheet.md and doc/datasheet/*.png from a signoff run (make signoff) and a make mc run
+datasheet: $(PYTHON_STAMP)
+	$(PYTHON) -m pixel_sizer.cli datasheet
 
 # worst point of each measured row beside its prediction
 report: signoff

@@ -112,6 +112,33 @@ def veriloga(arguments):
     print(f"pixel-sizer: wrote {path}")
 
 
+def datasheet(arguments):
+    import datetime
+    import subprocess
+
+    from . import datasheet as sheet
+
+    source = arguments.source
+    if source is None:
+        done = subprocess.run(["git", "describe", "--always", "--dirty"], capture_output=True, text=True)
+        if done.returncode != 0 or not done.stdout.strip():
+            raise SizerError("git names no commit here; give --source")
+        source = f"commit {done.stdout.strip()}"
+
+    def made(path):
+        if not Path(path).is_file():
+            raise SizerError(f"{path} is missing")
+        stamp = datetime.datetime.fromtimestamp(Path(path).stat().st_mtime, datetime.timezone.utc)
+        return stamp.strftime("%Y-%m-%d")
+
+    signoff, mc_folder = Path(arguments.signoff), Path(arguments.mc)
+    run = {"signoff": f"the signoff run of {source} on {made(signoff / 'report.json')} ({signoff})",
+           "mc": f"make mc of {source} on {made(mc_folder / 'summary.json')} ({mc_folder})"}
+    sheet.build(signoff, mc_folder, output=Path(arguments.output), plots=Path(arguments.plots), run=run,
+                command="make datasheet")
+    print(f"pixel-sizer: wrote {arguments.output} and its plots in {arguments.plots}")
+
+
 def worst(arguments):
     from . import worst as reporter
 
@@ -205,6 +232,16 @@ def main(argv=None):
     command.add_argument("--corner", default="tt")
     command.add_argument("--output", default="veriloga/column_tt.spice")
     command.set_defaults(action=veriloga)
+
+    # datasheet from the measured results
+    command = commands.add_parser("datasheet", help="write doc/datasheet.md and its plots from the measured results")
+    command.add_argument("--signoff", default="build/signoff/column", help="folder of a signoff run")
+    command.add_argument("--mc", default="build/mc", help="folder of a make mc run")
+    command.add_argument("--source", help="what the runs were made on, such as 'commit 1234abc'; the commit that "
+                         "git describe names unless given")
+    command.add_argument("--output", default="doc/datasheet.md")
+    command.add_argument("--plots", default="doc/datasheet")
+    command.set_defaults(action=datasheet)
 
     # worst point of each row against its prediction
     command = commands.add_parser("worst", help="report each measured row's worst point beside its prediction")

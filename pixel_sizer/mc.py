@@ -291,6 +291,25 @@ def histogram(values, center, marks, label, title, path):
     pyplot.close(figure)
 
 
+def histograms(table, summary, pair_path, column_path):
+    """The two histograms of a summary's samples, with the sign-off figure and the limit marked."""
+    count, cells, sign, verdict = summary["samples"], summary["cells"], summary["signoff"], summary["limits"]
+    pair, column = summary["pair"], summary["column"]
+    histogram(table["pair_pct"], 0.0,
+              [(f"sign-off sigma, {SIGNOFF_SAMPLES} samples ({sign['pair']:.3g} %)", sign["pair"], "tab:blue"),
+               (f"limit ({verdict['pair']['limit']:g} %)", verdict["pair"]["limit"], "tab:red"),
+               (f"sigma of {count} samples ({pair['value']:.3g} %)", pair["value"], "black")],
+              "pair figure (Ia - Ib) / (sqrt(2) mean) (%)",
+              f"fpn testbench, {count} samples at tt, {cells} cells", pair_path)
+    histogram((table["ia_ua"] / column["mean_ua"] - 1.0) * 100.0, 0.0,
+              [(f"sign-off sigma/mean, {SIGNOFF_SAMPLES} samples ({sign['column'] * 100:.3g} %)",
+                sign["column"] * 100.0, "tab:blue"),
+               (f"limit ({verdict['column']['limit'] * 100:g} %)", verdict["column"]["limit"] * 100.0, "tab:red"),
+               (f"sigma/mean of {count} samples ({column['value'] * 100:.3g} %)", column["value"] * 100.0, "black")],
+              f"ia_ua / mean - 1 (%), mean {column['mean_ua']:.4g} uA",
+              f"fpn testbench, {count} samples at tt, {cells} cells", column_path)
+
+
 def summarize(folder, seeds, values_csv, limits_path, report=print):
     """Write samples.csv, summary.json, summary.md and the two histograms into the folder."""
     folder = Path(folder)
@@ -312,19 +331,7 @@ def summarize(folder, seeds, values_csv, limits_path, report=print):
 
     count = summary["samples"]
     pair, column = summary["pair"], summary["column"]
-    histogram(table["pair_pct"], 0.0,
-              [(f"sign-off sigma, {SIGNOFF_SAMPLES} samples ({sign['pair']:.3g} %)", sign["pair"], "tab:blue"),
-               (f"limit ({verdict['pair']['limit']:g} %)", verdict["pair"]["limit"], "tab:red"),
-               (f"sigma of {count} samples ({pair['value']:.3g} %)", pair["value"], "black")],
-              "pair figure (Ia - Ib) / (sqrt(2) mean) (%)",
-              f"fpn testbench, {count} samples at tt, {cells} cells", folder / "fpn_hist.png")
-    histogram((table["ia_ua"] / column["mean_ua"] - 1.0) * 100.0, 0.0,
-              [(f"sign-off sigma/mean, {SIGNOFF_SAMPLES} samples ({sign['column'] * 100:.3g} %)",
-                sign["column"] * 100.0, "tab:blue"),
-               (f"limit ({verdict['column']['limit'] * 100:g} %)", verdict["column"]["limit"] * 100.0, "tab:red"),
-               (f"sigma/mean of {count} samples ({column['value'] * 100:.3g} %)", column["value"] * 100.0, "black")],
-              f"ia_ua / mean - 1 (%), mean {column['mean_ua']:.4g} uA",
-              f"fpn testbench, {count} samples at tt, {cells} cells", folder / "column_fpn_hist.png")
+    histograms(table, summary, folder / "fpn_hist.png", folder / "column_fpn_hist.png")
 
     def row(name, key, scale, unit):
         entry = summary[key]

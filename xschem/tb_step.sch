@@ -93,6 +93,11 @@ meas tran before avg i(vz) from=1.5u to=2u
 meas tran after avg i(vz) from=9.5u to=10u
 meas tran peak max i(vz) from=2u to=10u
 
+* keep the Z current for the datasheet's plot
+set wr_singlescale
+set wr_vecnames
+wrdata step.txt i(vz)
+
 * print only a rising step
 if length(before) > 0 & length(after) > 0 & length(peak) > 0
   if after > before
