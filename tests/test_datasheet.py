@@ -18,6 +18,9 @@ LIMITS = ROOT / "signoff/column.limits.toml"
 def runs(tmp_path):
     signoff = tmp_path / "signoff"
     shutil.copytree(CASE / "signoff", signoff)
+    # the fixture keeps each run's log as run_log.txt, because the project's .gitignore hides *.log
+    for log in signoff.rglob("run_log.txt"):
+        log.rename(log.with_name("run.log"))
     mc_folder = tmp_path / "mc"
     shutil.copytree(ROOT / "tests/cases/mc/samples", mc_folder / "samples")
     mc.summarize(mc_folder, mc.seed_range("1-5"), ROOT / "tests/cases/mc/values.csv", LIMITS, report=lambda line: None)
