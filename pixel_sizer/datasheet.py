@@ -5,7 +5,6 @@ folders of the transfer, step, reset and noise testbenches), design/predicted.cs
 the make mc summary, signoff/pending, the symbols and the LEF files, and writes
 doc/datasheet.md with its plots in doc/datasheet/.
 """
-import csv
 import json
 import math
 import re
@@ -167,11 +166,11 @@ def _spec_entries(limits):
 
 def typical_value(values, row, where=TYPICAL):
     """The least of a row's values at one corner's where, from values.csv."""
-    found = []
-    with open(values, newline="") as handle:
-        for entry in csv.DictReader(handle):
-            if entry["row"] == row and entry["where"].split(",")[0].split()[0] == where:
-                found.append(float(entry["value"]))
+    frame = worst.read_table(values, "values file", worst.VALUE_COLUMNS)
+    found = [worst.number(values, line.line, f"the value of row {row}", line.value)
+             for line in frame.itertuples(index=False)
+             if line.row == row and line.where.split(",")[0].split()[:1] == [where]]
+    found = [value for value in found if not math.isnan(value)]
     if not found:
         raise SizerError(f"{values}: row {row} has no value at {where}")
     return min(found)

@@ -9,6 +9,7 @@ PFET = "pfet_g5v0d10v5"
 NFET = "nfet_g5v0d10v5"
 DIODE = "diode_pw2nd_05v5"
 PREFIX = "sky130_fd_pr__"
+QUOTES = "\"'"
 
 MIM_PARAMETER = re.compile(r"^\.param\s+(sw_cap_mim_ca|sw_cap_mim_dw)\s*=\s*\{\s*([-+0-9.eE]+)\s*\+\s*corner_factor\s*\*"
                            r"\s*([-+0-9.eE]+)\s*\}", re.M)
@@ -58,6 +59,32 @@ def section_statements(library, section, depth=0):
     return result
 
 
+@lru_cache(maxsize=None)
+def section_lines(library, section):
+    """The statements of one section of a kit library, each .include and nested .lib given its absolute path.
+
+    ngspice reads the whole library file for every .lib statement, and a deck that names the section's
+    files itself runs faster: the fpn testbench on the extracted cells took 6.9 s with the .lib statement
+    and 1.1 s with these lines, with the same figures printed (one run each).
+    """
+    library = Path(library)
+    lines, inside, found = [], False, False
+    for line in statements(library):
+        words = line.split()
+        keyword = words[0].lower()
+        if not inside:
+            inside = found = keyword == ".lib" and len(words) == 2 and words[1].lower() == section.lower()
+            continue
+        if keyword == ".endl":
+            return tuple(lines)
+        if keyword in (".include", ".inc") and len(words) == 2:
+            line = f".include {(library.parent / words[1].strip(QUOTES)).resolve()}"
+        elif keyword == ".lib" and len(words) == 3:
+            line = f".lib {(library.parent / words[1].strip(QUOTES)).resolve()} {words[2]}"
+        lines.append(line)
+    raise SizerError(f"{library}: {'no .endl closes' if found else 'no'} section {section}")
+
+
 def file_statements(path, depth):
     if depth > 20:
         raise SizerError(f"{path}: .include chain deeper than 20 files")
@@ -71,9 +98,9 @@ def expand(line, folder, depth):
     words = line.split()
     keyword = words[0].lower()
     if keyword in (".include", ".inc") and len(words) >= 2:
-        return file_statements((folder / words[1].strip("\"'")).resolve(), depth + 1)
+        return file_statements((folder / words[1].strip(QUOTES)).resolve(), depth + 1)
     if keyword == ".lib" and len(words) == 3:
-        return section_statements((folder / words[1].strip("\"'")).resolve(), words[2], depth + 1)
+        return section_statements((folder / words[1].strip(QUOTES)).resolve(), words[2], depth + 1)
     return [line]
 
 

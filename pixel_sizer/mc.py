@@ -119,6 +119,8 @@ def run(bench, seeds, out, jobs=2, params=None, extracted=None, report=print):
                 seed = todo.get_nowait()
             except queue.Empty:
                 return
+            # a seed's sample of an earlier run never stands in for this one
+            sample_path(out, seed).unlink(missing_ok=True)
             try:
                 printed = spice.run_deck(bench, folder, SECTION, TEMP_C, params=values, extracted=extracted, seed=seed)
                 found = figures_of(printed, f"seed {seed}")
@@ -127,7 +129,7 @@ def run(bench, seeds, out, jobs=2, params=None, extracted=None, report=print):
                 path = sample_path(out, seed)
                 path.with_suffix(".part").write_text("\n".join(lines) + "\n")
                 path.with_suffix(".part").replace(path)
-            except SizerError as error:
+            except Exception as error:  # any failure of a run, not only the tool's own, fails its seed
                 kept = out / "work" / f"failed_seed_{seed}.out"
                 if (folder / "ngspice.out").is_file():
                     shutil.copy(folder / "ngspice.out", kept)

@@ -1,5 +1,4 @@
 """ngspice runs through spicelib"""
-import functools
 import os
 import re
 import subprocess
@@ -9,6 +8,7 @@ from spicelib import RawRead
 from spicelib.simulators.ngspice_simulator import NGspiceSimulator
 
 from . import SizerError
+from .kit import section_lines
 from .params import read_params
 
 KIT_LIBRARY = "sky130A/libs.tech/combined/sky130.lib.spice"
@@ -26,34 +26,6 @@ def kit_library(models="combined"):
     if not library.is_file():
         raise SizerError(f"{library}: the kit library is missing")
     return library
-
-
-@functools.lru_cache(maxsize=None)
-def section_lines(library, section):
-    """The statements of one section of a kit library, each .include and nested .lib given its absolute path.
-
-    ngspice reads the whole library file for every .lib statement, and a deck that names the section's
-    files itself runs faster: the fpn testbench on the extracted cells took 6.9 s with the .lib statement
-    and 1.1 s with these lines, with the same figures printed (one run each).
-    """
-    library = Path(library)
-    lines, inside, found = [], False, False
-    for line in library.read_text().splitlines():
-        words = line.split()
-        if not words or words[0].startswith("*"):
-            continue
-        keyword = words[0].lower()
-        if not inside:
-            inside = found = keyword == ".lib" and len(words) == 2 and words[1].lower() == section.lower()
-            continue
-        if keyword == ".endl":
-            return tuple(lines)
-        if keyword in (".include", ".inc") and len(words) == 2:
-            line = f".include {(library.parent / words[1].strip(chr(34) + chr(39))).resolve()}"
-        elif keyword == ".lib" and len(words) == 3:
-            line = f".lib {(library.parent / words[1].strip(chr(34) + chr(39))).resolve()} {words[2]}"
-        lines.append(line.rstrip())
-    raise SizerError(f"{library}: {'no .endl closes' if found else 'no'} section {section}")
 
 
 class Simulator(NGspiceSimulator):

@@ -12,7 +12,7 @@ from scipy.optimize import least_squares
 from . import SizerError, spice
 from .arguments import output_folder
 from .corners import select
-from .kit import PREFIX
+from .kit import PREFIX, section_lines
 
 GMIN = 1e-18
 COX_FLAT = 0.02
@@ -28,7 +28,7 @@ def fet_line(name, drain, gate, source, bulk, kind, width, length):
 def deck_lines(title, library, section, temp_c):
     return [
         f"* {title}",
-        *spice.section_lines(library, section),
+        *section_lines(library, section),
         f".temp {temp_c:g}",
         f".options gmin={GMIN:g}",
     ]

@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from pixel_sizer import SizerError, cli, devices, predict, spice
+from pixel_sizer import SizerError, cli, devices, kit, predict, spice
 from pixel_sizer.params import read_layout, read_params
 from pixel_sizer.devices import PFET
 from pixel_sizer.predict import LAYOUT_NEEDED, PARAMS_NEEDED
@@ -171,9 +171,9 @@ def test_section_lines_give_each_include_its_path(tmp_path):
     library = kit_library_copy(tmp_path, "* kit\n.lib tt\n.param a=1\n.include \"corners/tt.spice\"\n"
                                          ".lib other.lib.spice ff\n.endl tt\n.lib ss\n.include corners/ss.spice\n.endl ss\n")
     folder = library.parent.resolve()
-    assert spice.section_lines(library, "TT") == (".param a=1", f".include {folder}/corners/tt.spice",
+    assert kit.section_lines(library, "TT") == (".param a=1", f".include {folder}/corners/tt.spice",
                                                   f".lib {folder}/other.lib.spice ff")
-    assert spice.section_lines(library, "ss") == (f".include {folder}/corners/ss.spice",)
+    assert kit.section_lines(library, "ss") == (f".include {folder}/corners/ss.spice",)
 
 
 @pytest.mark.parametrize("text, message", [
@@ -182,7 +182,7 @@ def test_section_lines_give_each_include_its_path(tmp_path):
 ])
 def test_section_lines_stop_on_a_missing_or_open_section(tmp_path, text, message):
     with pytest.raises(SizerError, match=message):
-        spice.section_lines(kit_library_copy(tmp_path, text), "ff")
+        kit.section_lines(kit_library_copy(tmp_path, text), "ff")
 
 
 def test_unset_kit_stops_the_tool(monkeypatch):

@@ -170,6 +170,10 @@ def test_a_seed_draws_the_same_sample_in_any_shard(tmp_path):
 
 
 def test_a_run_that_prints_no_pair_fails_naming_its_seed(tmp_path):
+    # a sample of seed 7 from an earlier run must not survive this run's failure
+    stale = mc.sample_path(tmp_path, 7)
+    stale.parent.mkdir(parents=True)
+    stale.write_text((CASE / "samples/seed_000001.txt").read_text().replace("seed 1,", "seed 7,"))
     with pytest.raises(SizerError, match=r"seed 7: seed 7: no ib_ua, pair_pct printed"):
         mc.run(CASE / "no_pair.spice", mc.seed_range("7-7"), tmp_path, jobs=1, report=lambda line: None)
     assert not mc.sample_path(tmp_path, 7).exists()
