@@ -43,6 +43,8 @@ class Run:
     figures: tuple
     point: str
     folder: Path
+    settings: tuple = ()
+    key: str = ""
 
 
 @dataclass(frozen=True)
@@ -103,8 +105,9 @@ def spec_figures(limits):
     return figures
 
 
-def plan(benches, folder, step_corner, limits, settle_corner=None):
-    """One run for each bench, with the figures of its rows from the specification."""
+def plan(benches, folder, step_corner, limits, settle_corner=None, column_load=None):
+    """One run for each bench, with the figures of its rows from the specification, and with column_load
+    given as (label, corner) one more step run at the targets' own column load."""
     (step,) = select([step_corner], limits)
     (settle,) = select([settle_corner or step_corner], limits)
     (typical,) = select(["tt"], limits)
@@ -135,7 +138,20 @@ def plan(benches, folder, step_corner, limits, settle_corner=None):
         if not deck.is_file():
             raise SizerError(f"{deck}: no testbench {bench}; netlist the candidate first")
         name = f"{bench}_{corner.name}"
-        runs.append(Run(name, bench, corner, tuple(names), point, Path(folder) / name))
+        runs.append(Run(name, bench, corner, tuple(names), point, Path(folder) / name,
+                        tuple(sorted(settings.items()))))
+
+    # The targets' column load is no point of the stability row, so its run is judged against the
+    # row's limit without the at-point check.
+    if column_load is not None:
+        label, corner_name = column_load
+        if not re.fullmatch(r"\d+(\.\d+)?[fp]", label):
+            raise SizerError(f"column load {label!r} is not a capacitance such as 1.5p")
+        (corner,) = select([corner_name], limits)
+        step = next(run for run in runs if run.bench == "step")
+        name = f"step_{corner.name}_{label}"
+        runs.append(Run(name, "step", corner, step.figures, f"ccol={label}", Path(folder) / name,
+                        (("ccol", label),), f"stability ccol={label}"))
     return runs
 
 
@@ -145,7 +161,7 @@ def corner_deck(bench, run):
     ends = [number for number, line in enumerate(lines) if line.strip().lower() == ".end"]
     if not ends:
         raise SizerError(f"{bench}: no .end line")
-    added = [f".param {key}={value}" for key, value in sorted(SETTINGS.get(run.bench, {}).items())]
+    added = [f".param {key}={value}" for key, value in run.settings]
 
     # The combined library's ss and ff sections load the nominal MIM capacitor, so include the
     # corner's own parameters after them, as the sign-off does.
@@ -200,17 +216,19 @@ def execute(run, bench, params, report):
     return figures
 
 
-def measure(params_path, out_dir, step_corner, jobs=4, report=print, limits=LIMITS, settle_corner=None):
+def measure(params_path, out_dir, step_corner, jobs=4, report=print, limits=LIMITS, settle_corner=None,
+            column_load=None):
     """Run the candidate's own testbenches on one thread each and return the measured figure of each row.
 
     transfer, quiescent and rin run at tt, step at step_corner with ccol = 1p and settle at settle_corner
     (step_corner unless given) with the bench's own 1 pF, each in its own folder out_dir/check/BENCH_CORNER.
-    The result maps each row to a Measurement.
+    With column_load as (label, corner), step also runs at that corner with ccol = label. The result maps
+    each row to a Measurement, and the extra step run to 'stability ccol=LABEL'.
     """
     if isinstance(jobs, bool) or not isinstance(jobs, int) or jobs < 1:
         raise SizerError(f"jobs must be a whole number of at least 1, not {jobs!r}")
     out_dir = Path(out_dir)
-    runs = plan(out_dir / "benches", out_dir / "check", step_corner, limits, settle_corner)
+    runs = plan(out_dir / "benches", out_dir / "check", step_corner, limits, settle_corner, column_load)
     params = read_params(params_path)
 
     # keep each progress line whole, since the runs report from their own threads
@@ -229,7 +247,7 @@ def measure(params_path, out_dir, step_corner, jobs=4, report=print, limits=LIMI
     measured = {}
     for run, values in zip(runs, results):
         for row, figure in run.figures:
-            measured[row] = Measurement(row, values[figure], run.corner.name, run.point, run.folder)
+            measured[run.key or row] = Measurement(row, values[figure], run.corner.name, run.point, run.folder)
     return measured
 
 

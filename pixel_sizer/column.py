@@ -22,11 +22,15 @@ def mim_at(cap):
     return mim_model(spice.kit_library(), cap)
 
 
+def load_label(c_col_pf):
+    return f"{c_col_pf:g}p"
+
+
 def step_loads(c_col_pf):
     """The specification's 10 fF and 1 pF, and the targets' column load when it is another."""
     loads = list(predict.STEP_LOADS)
     if not any(math.isclose(c_col_pf * 1e-12, value) for _, value in loads):
-        loads.append((f"{c_col_pf:g}p", c_col_pf * 1e-12))
+        loads.append((load_label(c_col_pf), c_col_pf * 1e-12))
     return tuple(loads)
 
 
@@ -133,16 +137,20 @@ class ConveyorSizer:
             if overshoot > target:
                 continue
             if held is None:
-                held = (count, overshoot, corner, key, settle, settle_corner)
+                held = (count, overshoot, corner, key, settle, settle_corner, results)
             if settle <= settle_target:
-                held = (count, overshoot, corner, key, settle, settle_corner)
+                held = (count, overshoot, corner, key, settle, settle_corner, results)
                 break
         if held is None:
             raise SizerError(f"the overshoot target of {target:.2f} % is missed with the most MIM units "
                              f"({self.maxima['cv_cc_n']}): {overshoot:.2f} % at {corner}")
-        count, overshoot, corner, key, settle, settle_corner = held
+        count, overshoot, corner, key, settle, settle_corner, results = held
         met = settle <= settle_target
         self.values["cv_cc_n"] = count
+
+        # keep the worst corner of each column load for step 9's step runs
+        self.step_corners = {label: max(results, key=lambda name: results[name][f"overshoot_{label}_pct"])
+                             for label, _ in self.loads}
         self.sizer.report(f"pixel-sizer: step 8: Miller capacitor of {count} MIM units: overshoot {overshoot:.2f} % "
                           f"at {corner} with {key[10:-5]} {key[-5]}F against {target:.2f} %; settling "
                           f"{settle:.3f} us at {settle_corner} with 1 pF against {settle_target:.3f} us"
@@ -190,8 +198,8 @@ class ConveyorSizer:
         move one another; while step 8 misses the settling time, step 6 starts the standing units one higher,
         because a higher X pole lets the loop settle faster, until the quiescent budget or the bank stops it.
 
-        Returns the corners of the worst predicted overshoot and settling time, where step 9 runs its step
-        and settle testbenches.
+        Returns the corners of the worst predicted overshoot and settling time. The worst corner of each
+        column load's overshoot is kept in self.step_corners.
         """
         best = None
         while True:
@@ -203,11 +211,11 @@ class ConveyorSizer:
                 self.sizer.report(f"pixel-sizer: steps 6 to 8 with {self.std_floor} standing units or more: {error}")
                 break
             if best is None or self.settling[0] < best[2][0]:
-                best = (dict(self.values), self.offset, self.settling, corners)
+                best = (dict(self.values), self.offset, self.settling, corners, dict(self.step_corners))
             if self.settling[3] or self.std_floor >= self.maxima["cv_std_n"]:
                 break
             self.std_floor = max(self.std_floor, int(self.values["cv_std_n"])) + 1
-        self.values, self.offset, self.settling, corners = best
+        self.values, self.offset, self.settling, corners, self.step_corners = best
         if not self.settling[3]:
             settle, corner, target, _ = self.settling
             self.sizer.report(f"pixel-sizer: the settling time is not held: {settle:.3f} us at {corner} against "

@@ -19,7 +19,7 @@ def rescaled(margins, found, measured, params, table, corners, attempt):
     """The margins with each missed row's margin set to its measured departure plus the extra points."""
     margins = dict(margins)
     for miss in found:
-        measurement = measured[miss.row]
+        (measurement,) = [line for line in measured.values() if line.row == miss.row and line.where == miss.where]
         error = departure(measurement, params, table, corners[measurement.corner])
         pct = round(error + sizing.EXTRA_POINTS, 2)
         if pct > margins[miss.row].pct:
@@ -61,7 +61,7 @@ def size(targets, table, layout, limits, inputs, folder=CHECK_FOLDER, jobs=4, ch
         path, _ = paramfile.write(text, Path(folder) / f"candidate{attempt}")
         candidate.netlist(path, path.parent)
         measured = candidate.measure(path, path.parent, sizer.step_corner, jobs=jobs, report=report, limits=limits,
-                                     settle_corner=sizer.settle_corner)
+                                     settle_corner=sizer.settle_corner, column_load=sizer.column_load)
         params = sizer.values(design)
         for measurement in measured.values():
             error = departure(measurement, params, table, corners[measurement.corner])

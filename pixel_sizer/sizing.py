@@ -75,6 +75,9 @@ CONVEYOR_ROWS = ("conveyor_iq", "rin_ratio", "stability", "settling", "column_fp
 # a departure is taken against at least this share of the limit, so an overshoot of 0 % has a floor
 FLOOR_SHARE = 0.1
 
+# the column load of step 9's step run; a larger target load gets a step run of its own
+STEP_LOAD = "1p"
+
 
 @dataclass
 class Design:
@@ -430,7 +433,12 @@ class Sizer:
         self.full_scales = {corner.name: full_scale_at(p, self.table, corner.name) for corner in self.corners}
         self.pixel_fpn = {corner.name: fpn_at(p, self.table, corner) for corner in self.corners}
         conveyor = column.ConveyorSizer(self, START, self.resets, self.full_scales, self.pixel_fpn)
-        self.step_corner, self.settle_corner = conveyor.size(design)
+        _, self.settle_corner = conveyor.size(design)
+        self.step_corner = conveyor.step_corners[STEP_LOAD]
+        self.column_load = None
+        if self.targets["c_col_pf"] > 1.0 + 1e-9:
+            label = column.load_label(self.targets["c_col_pf"])
+            self.column_load = (label, conveyor.step_corners[label])
         self.conveyor = conveyor.values
         self.conveyor_sizer = conveyor
         return design

@@ -286,6 +286,47 @@ def test_step_run_takes_1p_and_the_corner_capacitor(candidate_folder, monkeypatc
     assert seen == pytest.approx(high, rel=1e-6)
 
 
+def test_target_column_load_gets_a_step_run_of_its_own(candidate_folder, monkeypatch):
+    print("test_candidate: a 2 pF target load adds a step run at its own corner with ccol=2p placed last")
+    seen = {}
+    fake = fake_runner({})
+
+    def run_deck(deck, folder, *arguments, **keywords):
+        seen[Path(folder).name] = Path(deck).read_text()
+        return fake(deck, folder, *arguments, **keywords)
+
+    monkeypatch.setattr(spice, "run_deck", run_deck)
+    measured = candidate.measure(PARAMS, candidate_folder, "sf_cold", jobs=2, report=lambda line: None,
+                                 limits=LIMITS, column_load=("2p", "fs_hot"))
+    extra = measured["stability ccol=2p"]
+    assert (extra.row, extra.where, extra.value) == ("stability", "fs_hot ccol=2p", pytest.approx(3.1))
+    assert extra.folder == candidate_folder / "check" / "step_fs_hot_2p"
+    assert measured["stability"].where == "sf_cold ccol=1p"
+    lines = seen["step_fs_hot_2p"].splitlines()
+    assert lines[lines.index(".end") - 1] == ".param ccol=2p"
+    assert ".param ccol=1p" in seen["step_sf_cold"]
+    assert len(seen) == 6
+
+
+@pytest.mark.parametrize("load", ["2", "2pF", "-1p", ""])
+def test_garbled_column_load_fails_before_any_run(candidate_folder, monkeypatch, load):
+    print(f"test_candidate: a column load of {load!r} stops before any run")
+    monkeypatch.setattr(spice, "run_deck", fake_runner({bench: AssertionError("ran") for bench in BENCHES}))
+    with pytest.raises(SizerError, match="is not a capacitance"):
+        candidate.measure(PARAMS, candidate_folder, "sf_cold", limits=LIMITS, column_load=(load, "tt"))
+    assert not (candidate_folder / "check").exists()
+
+
+@pytest.mark.parametrize("value, missed", [(9.9, False), (10.1, True)])
+def test_target_load_overshoot_just_past_the_limit(value, missed):
+    print(f"test_candidate: {value} % at the target's 2 pF {'misses' if missed else 'meets'} the stability limit")
+    _, rows = read_limits(LIMITS)
+    measured = {"stability": candidate.Measurement("stability", 5.0, "sf_cold", "ccol=1p", Path("x")),
+                "stability ccol=2p": candidate.Measurement("stability", value, "sf_cold", "ccol=2p", Path("y"))}
+    found = candidate.misses(measured, rows)
+    assert [miss.where for miss in found] == (["sf_cold ccol=2p"] if missed else [])
+
+
 def test_netlist_failure_names_the_schematic(tmp_path):
     print("test_candidate: a parameter file with 99 Miller units stops the netlist at the first schematic")
     params = tmp_path / "params.tcl"

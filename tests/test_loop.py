@@ -28,7 +28,8 @@ def planted(values):
     """A stand-in for the ngspice checks that returns the committed design's figures with some replaced."""
     calls = []
 
-    def measure(params_path, out_dir, step_corner, jobs=4, report=print, limits=None, settle_corner=None):
+    def measure(params_path, out_dir, step_corner, jobs=4, report=print, limits=None, settle_corner=None,
+                column_load=None):
         calls.append(Path(params_path))
         figures = {"linearity": 0.67, "fullscale_current": 0.98, "stability": 5.8, "conveyor_iq": 3.05,
                    "rin_ratio": 2.05e-4, "settling": 1.1}
@@ -122,6 +123,43 @@ def test_rescaled_margin_is_the_departure_plus_the_extra_points(monkeypatch):
     # a departure below the old margin leaves it
     monkeypatch.setattr(loop, "departure", lambda measurement, params, table, corner: 1.0)
     assert loop.rescaled(margins, found, measured, {}, None, {"sf_cold": None}, 1)["stability"] == margins["stability"]
+
+
+def test_miss_at_the_target_load_rescales_from_its_own_run(monkeypatch):
+    # two stability runs, at 1 pF and at the targets' 2 pF; only the 2 pF run misses
+    margins = dict(sizing.MARGINS)
+    measured = {"stability": candidate.Measurement("stability", 6.0, "sf_cold", "ccol=1p", Path("a")),
+                "stability ccol=2p": candidate.Measurement("stability", 10.5, "ss_cold", "ccol=2p", Path("b"))}
+    found = [candidate.Miss("stability", "ss_cold ccol=2p", 10.5, 10.0, 5.0)]
+    seen = []
+
+    def departure(measurement, params, table, corner):
+        seen.append(measurement)
+        return 50.0
+
+    monkeypatch.setattr(loop, "departure", departure)
+    new = loop.rescaled(margins, found, measured, {}, None, {"sf_cold": None, "ss_cold": None}, 1)
+    assert [line.folder for line in seen] == [Path("b")]
+    assert "50.00 % at ss_cold ccol=2p" in new["stability"].run
+
+
+def test_sizer_names_the_target_load_only_above_1p(monkeypatch):
+    from pixel_sizer import lookup
+    from pixel_sizer.params import read_layout
+    from pixel_sizer.targets import read_targets
+
+    table = lookup.load(ROOT / "data/lookup.json")
+    layout = read_layout(ROOT / "design/layout.tcl")
+    for name, expected in (("set_b.toml", "2p"), ("set_c.toml", None)):
+        targets = read_targets(ROOT / "tests/cases/sizing" / name)
+        sizer = sizing.Sizer(targets, table, layout, ROOT / "signoff/column.limits.toml", report=lambda line: None)
+        sizer.size()
+        load = sizer.column_load
+        print(f"test_loop: {name} at {targets['c_col_pf']} pF: step at {sizer.step_corner} with 1 pF, "
+              f"target load run {load}")
+        assert (load[0] if load else None) == expected
+        if load:
+            assert load[1] in {corner.name for corner in sizer.corners}
 
 
 @pytest.mark.parametrize("first, second, best", [(0.4, 0.3, 0.3), (0.3, 0.4, 0.3)])
