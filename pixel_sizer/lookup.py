@@ -8,7 +8,7 @@ from functools import partial
 from pathlib import Path
 
 import numpy as np
-from scipy.interpolate import RegularGridInterpolator
+from scipy.interpolate import PchipInterpolator, RegularGridInterpolator
 
 from . import SizerError, devices, pixel, spice
 from .arguments import checked
@@ -276,11 +276,22 @@ def corner_entry(table, corner):
     return corners[corner]
 
 
-def interpolate(quantity, axes, values, logarithmic=False):
-    """Linear interpolation on a grid given as (name, points, value, on log scale) for each axis.
+def along(grid, values, place, smooth):
+    """Values at one place on the first axis, by a monotone cubic or linearly."""
+    if smooth:
+        return PchipInterpolator(grid, values, axis=0)(place)
+    upper = min(max(int(np.searchsorted(grid, place)), 1), len(grid) - 1)
+    weight = (place - grid[upper - 1]) / (grid[upper] - grid[upper - 1])
+    return (1.0 - weight) * values[upper - 1] + weight * values[upper]
+
+
+def interpolate(quantity, axes, values, logarithmic=False, smooth=()):
+    """Interpolation on a grid given as (name, points, value, on log scale) for each axis.
 
     A point outside the grid stops with the quantity and the grid's range; positive values are
-    interpolated as logarithms when asked, so currents that change by decades stay positive.
+    interpolated as logarithms when asked, so currents that change by decades stay positive. When smooth
+    names axes, the grid is reduced one axis at a time in the order given, those axes by a monotone cubic
+    (PCHIP) and the others linearly.
     """
     coordinates, position = [], []
     for name, points, value, log_scale in axes:
@@ -294,7 +305,13 @@ def interpolate(quantity, axes, values, logarithmic=False):
         position.append(math.log(value) if log_scale else value)
     values = np.asarray(values, dtype=float)
     logarithmic = logarithmic and bool(np.all(values > 0))
-    result = RegularGridInterpolator(coordinates, np.log(values) if logarithmic else values)([position])[0]
+    values = np.log(values) if logarithmic else values
+    if smooth:
+        result = values
+        for (name, *_), grid, place in zip(axes, coordinates, position):
+            result = along(grid, result, place, name in smooth)
+    else:
+        result = RegularGridInterpolator(coordinates, values)([position])[0]
     return np.exp(result) if logarithmic else result
 
 
@@ -413,10 +430,15 @@ _AVT = {}
 
 
 def gmid(table, corner, kind, quantity, l_um, vgs_v, vds_v):
-    """One of ID, GM, GMB, GDS and CGG per um of width, magnitudes for the pfet, at Vsb = 0."""
+    """One of ID, GM, GMB, GDS and CGG per um of width, magnitudes for the pfet, at Vsb = 0.
+
+    VGS and VDS take a monotone cubic of the logarithm, VDS on a log scale. Linear steps read about 30 %
+    low against ngspice in triode between the 0.05 and 0.3 V drain points, where the current grows nearly
+    as Vds, and up to 8 % low near threshold between the 0.1 V gate points.
+    """
     if quantity not in GMID_NAMES:
         raise SizerError(f"unknown gm/ID quantity {quantity}; the look-up table holds {', '.join(GMID_NAMES)}")
     values = corner_entry(table, corner)[device_kind(kind)]["gmid"][quantity]
     grids = table["conditions"]["gmid"]
-    axes = [("L", grids["L"], l_um, True), ("VGS", grids["VGS"], vgs_v, False), ("VDS", grids["VDS"], vds_v, False)]
-    return float(interpolate(f"{kind} {quantity}", axes, values, logarithmic=True))
+    axes = [("L", grids["L"], l_um, True), ("VGS", grids["VGS"], vgs_v, False), ("VDS", grids["VDS"], vds_v, True)]
+    return float(interpolate(f"{kind} {quantity}", axes, values, logarithmic=True, smooth=("VGS", "VDS")))
