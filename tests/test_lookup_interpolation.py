@@ -169,7 +169,6 @@ def test_points_lie_between_grid_points(table):
         assert strictly_between(w_um, triode["w_um"]) and strictly_between(l_um, triode["l_um"]), name
 
 
-
 @pytest.mark.parametrize("tool, measured, inside", [
     (1.0499, 1.0, True), (1.0501, 1.0, False), (0.9501, 1.0, True), (0.9499, 1.0, False),
 ])
