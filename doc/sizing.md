@@ -61,11 +61,11 @@ Each row is sized at its worst predicted corner to its limit less a margin. The 
 | 6 | IBIAS unit, tail, sink and standing units | for each unit current of 0.1 to 0.5 uA, the fewest tail units that keep the first cut's 0.5 uA tail, the fewest sink units that put the Miller zero at least 4 times above the crossover, and the fewest standing units (from a floor that step 8 may raise) that put MF's X pole at least 5 times above the crossover with 1 pF at the least pixel current (0.14 uA, design review R24), at every corner; of these, the unit current with the least worst-corner quiescent current inside its target |
 | 7 | the units' sizes, the input pair and its load, the second stage, MF | see Step 7 below: the units long enough for their output resistance; the pair and load of least gate area that meet the column FPN target at every corner with the pair's headroom at vcol = VDD - 0.2 V; the drive at the load's length and the least width that keeps that headroom on its side; MF by gm/ID at the shortest length; every length and width inside the floorplan that layout/conveyor.tcl draws in the 15 um column |
 | 8 | MIM units of the Miller capacitor | the fewest units that hold the predicted overshoot within its target at 10 fF, 1 pF and the targets' c_col, and the predicted settling time at 1 pF within its target, at every corner; when no count holds both, steps 6 to 8 run again with one standing unit more, until the settling time is held or the bank or the quiescent budget stops it, and the sizer keeps the least settling time it reached and says so |
-| 9 | checks | the candidate's own netlists, written from build/size/candidate1/params.tcl, run in ngspice on one thread each and in parallel: transfer, quiescent and rin at tt, step with 1 pF at the corner of the worst predicted overshoot, settle with 1 pF at the corner of the worst predicted settling time |
+| 9 | checks | the candidate's own netlists, written from build/size/candidate1/params.tcl, run in ngspice on one thread each and in parallel: transfer, quiescent and rin at tt, step with 1 pF at the corner of the worst predicted overshoot with 1 pF, settle with 1 pF at the corner of the worst predicted settling time, and, where the targets' c_col is above 1 pF, step once more with that load at the corner of its own worst predicted overshoot |
 
 Steps 2 to 5 repeat until the sizes settle, because the pixel capacitance ties them together (two passes for the default targets). Widths and lengths are snapped to the 10 nm grid that the layout generators accept. The sizer then checks that every corner's full-scale current lies inside 0.5 to 2 uA with the margin, and that M2 stays in triode at the reset level at every corner. Steps 6, 7 and 8 repeat in the same way, because the crossover moves with the Miller capacitor and the pair's gm, the X pole with the standing current and MF, and the drive's width with the sink current. Within one sizing the drive and MF never narrow from one pass to the next: the sink count and the drive's width, and the standing count and MF's width, otherwise move each other round a cycle of two passes (seen on target set A before this rule).
 
-Step 9 judges each measured row against its limit in the specification. A row that misses has its margin set to its measured departure from the look-up prediction plus 5 points, and steps 1 to 8 run once more on a second candidate in build/size/candidate2/. A second miss stops the sizer with the row, its corner and the better of the two figures, and design/params.tcl is left as it was, as it is when an ngspice run fails. `pixel-sizer size --no-checks` skips step 9, and `--jobs` sets how many of its runs go at once (4 unless given).
+Step 9 judges each measured row against its limit in the specification. The step run at the targets' own column load is no point of the stability row, which names 10 fF and 1 pF, but it is judged against that row's 10 % as well, because step 8 holds the overshoot at that load (a 1.5 pF column overshoots more than a 1 pF one at the same corner). A row that misses has its margin set to its measured departure from the look-up prediction plus 5 points, and steps 1 to 8 run once more on a second candidate in build/size/candidate2/. A second miss stops the sizer with the row, its corner and the better of the two figures, and design/params.tcl is left as it was, as it is when an ngspice run fails. `pixel-sizer size --no-checks` skips step 9, and `--jobs` sets how many of its runs go at once (4 unless given).
 
 Each step prints its choice and the figure that set it, and step 9 also prints one line as each ngspice run starts and ends (left out here). For the default targets, `pixel-sizer size --jobs 2` on the commit that added step 7 prints (the design was already sized, so the file is kept):
 
