@@ -103,11 +103,25 @@ def open_loop_gain(gm_pair, gds_pair, gds_load, gm_drive, gds_drive, gds_sink):
     return gm_pair / (gds_pair + gds_load) * gm_drive / (gds_drive + gds_sink)
 
 
+def input_offset(pair_dvt, load_dvt, gm_pair, gm_load):
+    """The op-amp's input offset V(X) - V(VREF) in V from a threshold difference of each matched pair.
+
+    pair_dvt is Vt of the X-side input device less Vt of the VREF-side one, and load_dvt is |Vt| of the
+    output-side load device less |Vt| of the diode-connected one, both in V. The load's difference is carried
+    to the input by gm_load / gm_pair.
+    """
+    pair_dvt = checked("pair_dvt", pair_dvt)
+    load_dvt = checked("load_dvt", load_dvt)
+    gm_pair = checked("gm_pair", gm_pair, positive=True)
+    gm_load = checked("gm_load", gm_load, positive=True)
+    return pair_dvt + load_dvt * gm_load / gm_pair
+
+
 def input_offset_sigma(pair_avt, pair_w, pair_l, load_avt, load_w, load_l, gm_pair, gm_load):
     """Sigma of the op-amp's input offset in V, from each device's Avt (V um) at its own W x L (um).
 
-    Each matched pair adds sqrt(2) times one device's threshold sigma, and the load's is carried to the input
-    by gm_load / gm_pair.
+    Each matched pair's threshold difference has sqrt(2) times one device's sigma, and the two pairs are
+    independent.
     """
     names = ("pair_avt", "pair_w", "pair_l", "load_avt", "load_w", "load_l", "gm_pair", "gm_load")
     values = (pair_avt, pair_w, pair_l, load_avt, load_w, load_l, gm_pair, gm_load)
@@ -115,8 +129,8 @@ def input_offset_sigma(pair_avt, pair_w, pair_l, load_avt, load_w, load_l, gm_pa
         checked(name, value, positive=True) for name, value in zip(names, values))
 
     pair = math.sqrt(2.0) * pair_avt / math.sqrt(pair_w * pair_l)
-    load = math.sqrt(2.0) * load_avt / math.sqrt(load_w * load_l) * gm_load / gm_pair
-    return math.hypot(pair, load)
+    load = math.sqrt(2.0) * load_avt / math.sqrt(load_w * load_l)
+    return math.hypot(input_offset(pair, 0.0, gm_pair, gm_load), input_offset(0.0, load, gm_pair, gm_load))
 
 
 def input_resistance(gm_f, a0, g_x=0.0):

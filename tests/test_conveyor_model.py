@@ -286,6 +286,28 @@ def test_input_offset_hand():
     assert value == pytest.approx(math.hypot(5.6569e-3, 9e-3), rel=1e-4)
 
 
+def test_input_offset_of_known_threshold_differences():
+    # 2 mV on the pair and 3 mV on a load at 0.75 of the pair's gm: 2 + 2.25 mV, and 3 + 1.5 mV swapped
+    first = conveyor.input_offset(2e-3, 3e-3, 4e-6, 3e-6)
+    swapped = conveyor.input_offset(3e-3, 2e-3, 4e-6, 3e-6)
+    cancelled = conveyor.input_offset(-2.25e-3, 3e-3, 4e-6, 3e-6)
+    print(f"test_conveyor_model: input offset {first * 1e3:.4f} mV, hand 4.25; swapped {swapped * 1e3:.4f} mV, "
+          f"hand 4.5; opposed {cancelled * 1e3:.4f} mV, hand 0")
+    assert first == pytest.approx(4.25e-3, rel=1e-12)
+    assert swapped == pytest.approx(4.5e-3, rel=1e-12)
+    assert cancelled == pytest.approx(0.0, abs=1e-15)
+
+
+@pytest.mark.parametrize("position, name, bad", [(0, "pair_dvt", float("nan")), (1, "load_dvt", "wide"),
+                                                 (2, "gm_pair", 0.0), (3, "gm_load", -1.0)])
+def test_bad_threshold_difference_names_the_argument(position, name, bad):
+    values = [2e-3, 3e-3, 4e-6, 3e-6]
+    values[position] = bad
+    with pytest.raises(SizerError, match=name):
+        conveyor.input_offset(*values)
+    print(f"test_conveyor_model: {name} = {bad!r} stops the input offset")
+
+
 def test_input_offset_load_follows_its_gm():
     # a load with twice the pair's gm weighs four times as much in the variance as one with the same gm
     even = conveyor.input_offset_sigma(10e-3, 1.0, 1.0, 10e-3, 1.0, 1.0, 4e-6, 4e-6)
