@@ -57,7 +57,7 @@ def measured(tmp_path_factory):
     for name in ("on_a", "x_v", "off_a"):
         assert len(figures.get(name, [])) == len(LOAD_OFFSETS_V), f"the offset run printed no {name} for each offset"
 
-    # pixel current into Z and the column line at each offset
+    # take the pixel current into Z and the column line at each offset
     currents = [on - off for on, off in zip(figures["on_a"], figures["off_a"])]
     return dict(zip(LOAD_OFFSETS_V, zip(currents, figures["x_v"])))
 
