@@ -53,10 +53,17 @@ CONVEYOR_PARAMS = ("vcol", "cv_ibias", "cv_bias_w", "cv_bias_l", "cv_tail_n", "c
 CONVEYOR_KEYS = ("i_tail_a", "i_sink_a", "i_leg_a", "i_std_a", "gm_pair_s", "gds_pair_s", "gds_load_s", "gm_drive_s",
                  "gds_drive_s", "gds_sink_s", "gds_std_s", "v_tail_v", "v_mirror_v", "v_gate_v")
 MF_KEYS = ("mf_gm_s", "mf_gmb_s", "mf_gds_s", "mf_vsg_v")
+
+# drain current noise of one device of each role: thermal and flicker at the first frequency, and the flicker slope
+NOISE_HZ = (1e3, 1e6)
+NOISE_ROLES = ("bias", "tail", "pair", "load", "drive", "sink", "leg", "diode", "source")
+NOISE_KINDS = (NFET, NFET, NFET, PFET, PFET, NFET, NFET, PFET, PFET)
+NOISE_KEYS = ("gm_s", "cgg_f", "sid_a2_hz", "sfl_a2_hz", "ef")
+MF_NOISE_KEYS = ("mf_sid_a2_hz", "mf_sfl_a2_hz", "mf_ef")
 MIM_KEYS = ("ca_f_um2", "dw_um")
 
 CONDITION_KEYS = ("vds_triode_v", "vsb_v", "fit_vsg_v", "fit_vsd_v", "diode_reverse_v", "gmin_s", "reset_bias_v",
-                  "overlap_gate_v", "mr_w_um", "mr_l_um", "mf_i_a")
+                  "overlap_gate_v", "mr_w_um", "mr_l_um", "mf_i_a", "noise_hz")
 DEVICE_KEYS = ("model", "w_min_um", "w_max_um", "l_min_um", "l_max_um")
 FET_KEYS = ("vt_v", "cox_f_m2", "mu0_m2_v_s", "theta_1_v", "fit_w_um", "fit_l_um", "fit_rms_pct")
 NFET_KEYS = ("vt_vsb_v", "cgd_f_um", "i_off_a")
@@ -152,7 +159,7 @@ def conveyor_deck(corner, library, p):
     feedback = (p["cv_mf_w"], p["cv_mf_l"])
     standing = (p["cv_std_w"], p["cv_std_l"])
     lines = deck_lines(f"conveyor operating points at {corner.name}", library, corner.process, corner.temp_c)
-    lines += [f"vdd vdd 0 {vdd:g}", f"vref ref 0 {p['vcol']:g}", f"ib vdd nb {ibias:g}"]
+    lines += [f"vdd vdd 0 {vdd:g} ac 1", f"vref ref 0 {p['vcol']:g}", f"ib vdd nb {ibias:g}"]
     lines.append(fet_line("b", "nb", "nb", "0", "0", NFET, *unit))
 
     # first-stage half at half the ideal tail current
@@ -189,6 +196,22 @@ def conveyor_deck(corner, library, p):
         lines.append(f"vs{index} s{index} ref 0")
         lines.append(fet_line(f"s{index}", f"s{index}", "pbias", "vdd", "vdd", PFET, *standing))
 
+    # add a twin of each device for its noise: the same gate and source, its drain held at a copy of the drain node
+    # through a sense source, so its own noise current is all that flows there
+    places = [(unit, "nb", "nb", "0", "0"), (unit, "tail", "nb", "0", "0"), (pair, "mir", "ref", "td", "0"),
+              (load, "mir", "mir", "vdd", "vdd"), (drive, "gc", "dg", "vdd", "vdd"), (unit, "gc", "nb", "0", "0"),
+              (unit, "pbias", "nb", "0", "0"), (standing, "pbias", "pbias", "vdd", "vdd"),
+              (standing, "ref", "pbias", "vdd", "vdd")]
+    twins = [(role, kind, *place) for role, kind, place in zip(NOISE_ROLES, NOISE_KINDS, places)]
+    twins += [(f"mf{index}", PFET, feedback, f"g{index}", f"g{index}", "ref", "vdd")
+              for index in range(len(MF_CURRENTS))]
+    total = "0"
+    for role, kind, size, drain, twin_gate, source, bulk in twins:
+        lines += [f"ez{role} cz{role} 0 {drain} 0 1", f"vz{role} cz{role} dz{role} 0",
+                  fet_line(f"z{role}", f"dz{role}", twin_gate, source, bulk, kind, *size),
+                  f"hz{role} nz{role} {total} vz{role} 1"]
+        total = f"nz{role}"
+
     saves = ["v(tail)", "v(mir)", f"v(g{gate})"]
     saves += [probe("p", NFET, "gm"), probe("p", NFET, "gds"), probe("l", PFET, "gds"), probe("d", PFET, "gm"),
               probe("d", PFET, "gds")]
@@ -200,9 +223,30 @@ def conveyor_deck(corner, library, p):
     saves += [f"i(vt{index})" for index in range(int(p["cv_tail_n"]))]
     saves += [f"i(vk{index})" for index in range(int(p["cv_sink_n"]))]
     saves += [f"i(vs{index})" for index in range(int(p["cv_std_n"]))] + ["i(vg)"]
-    lines += [".save " + " ".join(saves[start:start + 8]) for start in range(0, len(saves), 8)]
-    lines += [".op", ".end"]
+    saves += [probe(f"z{role}", kind, parameter) for role, kind in zip(NOISE_ROLES, NOISE_KINDS)
+              for parameter in ("gm", "cgg")]
+    # keep every default vector as well, because a .save list alone drops each device's noise from .noise, and
+    # refer the noise to vdd, the one source with an AC value
+    lines += [".save all"] + [".save " + " ".join(saves[start:start + 8]) for start in range(0, len(saves), 8)]
+    lines += [".op", f".noise v({total}) vdd lin 2 {NOISE_HZ[0]:g} {NOISE_HZ[1]:g} 1", ".end"]
     return "\n".join(lines) + "\n"
+
+
+def twin_noise(raw, kinds, run):
+    """Thermal and flicker noise of each twin's drain current, in A^2/Hz, and the flicker's slope against frequency.
+
+    The kit's thermal noise turns negative in deep triode, where ngspice reports nan, so it stops there.
+    """
+    spectra = plot_of(raw, "noise spectral", run)
+    names = {role: f"onoise.m.xz{role}.m{PREFIX}{kind}" for role, kind in kinds.items()}
+    data = traces(spectra, [f"{name}.{part}" for name in names.values() for part in ("id", "1overf")], run)
+    figures = {}
+    for role, name in names.items():
+        thermal, low, high = data[f"{name}.id"][0] ** 2, data[f"{name}.1overf"][0] ** 2, data[f"{name}.1overf"][1] ** 2
+        if not (thermal > 0 and low > 0 and high > 0):
+            raise SizerError(f"run {run}: the noise of {role} is not positive ({thermal:.3g}, {low:.3g}, {high:.3g})")
+        figures[role] = (float(thermal), float(low), math.log(low / high) / math.log(NOISE_HZ[1] / NOISE_HZ[0]))
+    return figures
 
 
 def analyse_conveyor(raw, corner, p, run):
@@ -239,6 +283,17 @@ def analyse_conveyor(raw, corner, p, run):
         "mf_gds_s": [data[probe(f"f{index}", PFET, "gds")] for index in range(len(MF_CURRENTS))],
         "mf_vsg_v": [p["vcol"] - data[f"v(g{index})"] for index in range(len(MF_CURRENTS))],
     }
+    # take each role's twin and MF's twin at each current
+    kinds = dict(zip(NOISE_ROLES, NOISE_KINDS))
+    figures = twin_noise(raw, {**kinds, **{f"mf{index}": PFET for index in range(len(MF_CURRENTS))}}, run)
+    small = traces(point, [probe(f"z{role}", kind, parameter) for role, kind in kinds.items()
+                           for parameter in ("gm", "cgg")], run)
+    entry["noise"] = {role: {"gm_s": abs(float(np.real(small[probe(f"z{role}", kind, "gm")][0]))),
+                             "cgg_f": abs(float(np.real(small[probe(f"z{role}", kind, "cgg")][0]))),
+                             **dict(zip(("sid_a2_hz", "sfl_a2_hz", "ef"), figures[role]))}
+                      for role, kind in kinds.items()}
+    for column, key in enumerate(MF_NOISE_KEYS):
+        entry[key] = [figures[f"mf{index}"][column] for index in range(len(MF_CURRENTS))]
     for key in CONVEYOR_KEYS:
         if key.startswith(("i_", "g")) and not entry[key] > 0:
             raise SizerError(f"run {run}: conveyor figure {key} = {entry[key]:.4g} is not positive")
@@ -448,6 +503,7 @@ def extract(corners="all", output=TABLE, work=Path("build/devices"), params=PARA
             "mr_w_um": mr_size[0],
             "mr_l_um": mr_size[1],
             "mf_i_a": list(MF_CURRENTS),
+            "noise_hz": list(NOISE_HZ),
             "pixel": {name: values[name] for name in PIXEL_PARAMS},
             "conveyor": {name: values[name] for name in CONVEYOR_PARAMS},
         },
@@ -523,7 +579,11 @@ def check(table, source):
                     number(value, f"{prefix}.{kind}.{key}", source)
         conveyor = field(entry, "conveyor", prefix, source)
         check_entry(conveyor, CONVEYOR_KEYS, f"{prefix}.conveyor", source)
-        for key in MF_KEYS:
+        noise = field(conveyor, "noise", f"{prefix}.conveyor", source)
+        for role in NOISE_ROLES:
+            check_entry(field(noise, role, f"{prefix}.conveyor.noise", source), NOISE_KEYS,
+                        f"{prefix}.conveyor.noise.{role}", source)
+        for key in MF_KEYS + MF_NOISE_KEYS:
             value = field(conveyor, key, f"{prefix}.conveyor", source)
             if not isinstance(value, list) or len(value) != len(conditions["mf_i_a"]):
                 raise SizerError(f"{source}: field {prefix}.conveyor.{key} needs one value for each conditions.mf_i_a")

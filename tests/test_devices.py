@@ -79,9 +79,13 @@ def test_tt_extraction_matches_committed_table(fresh, committed):
             assert now["di_dvt_a_v"] == pytest.approx(then["di_dvt_a_v"], rel=0.05), f"{role} dI/dVt"
             assert now["i_a"] == pytest.approx(then["i_a"], rel=0.01), f"{role} current"
 
-    # compare the conveyor's stages
-    for key in devices.CONVEYOR_KEYS + devices.MF_KEYS:
+    # compare the conveyor's stages and each role's noise
+    for key in devices.CONVEYOR_KEYS + devices.MF_KEYS + devices.MF_NOISE_KEYS:
         assert new["conveyor"][key] == pytest.approx(old["conveyor"][key], rel=0.01), f"conveyor {key}"
+    for role in devices.NOISE_ROLES:
+        now, then = new["conveyor"]["noise"][role], old["conveyor"]["noise"][role]
+        for key in devices.NOISE_KEYS:
+            assert now[key] == pytest.approx(then[key], rel=0.01), f"conveyor noise {role} {key}"
     print(f"test_devices: conveyor standing current {new['conveyor']['i_std_a'] * 1e6:.4f} uA, "
           f"committed {old['conveyor']['i_std_a'] * 1e6:.4f} uA")
     assert new["mim"] == old["mim"]
@@ -285,6 +289,85 @@ def test_mf_gm_against_weak_inversion(committed):
     print(f"test_devices: MF gm/I at 1 uA {ratio:.2f} per V, Vsg - |VtP| {overdrive * 1e3:.1f} mV")
     assert 10.0 < ratio < 38.7
     assert abs(overdrive) < 0.15, "MF at 1 uA should sit near its threshold"
+
+
+DIODES = {"bias": (devices.NFET, "cv_bias", "i_bias"), "diode": (devices.PFET, "cv_std", "i_leg_a")}
+
+
+@pytest.mark.parametrize("role", DIODES)
+def test_diode_noise_against_its_own_node(committed, tmp_path, role):
+    # the diode alone on its current, its drain current noise read as the node's noise times (gm + gds)^2
+    kind, prefix, current = DIODES[role]
+    sizes = committed["conditions"]["conveyor"]
+    stages = committed["corners"]["tt"]["conveyor"]
+    bias = sizes["cv_ibias"] * 1e-6 if current == "i_bias" else stages[current]
+    width, length = sizes[f"{prefix}_w"], sizes[f"{prefix}_l"]
+    if kind == devices.NFET:
+        lines = [f"ib vdd n {bias:g}", sweeps.fet_line("d", "n", "n", "0", "0", kind, width, length)]
+    else:
+        lines = [f"ib n 0 {bias:g}", sweeps.fet_line("d", "n", "n", "vdd", "vdd", kind, width, length)]
+    deck = sweeps.deck_lines(f"{role} noise on its own node", spice.kit_library(), "tt", 27.0) + [
+        "vdd vdd 0 3.3 ac 1", *lines, ".save all",
+        f".save {sweeps.probe('d', kind, 'gm')} {sweeps.probe('d', kind, 'gds')}", ".op", ".noise v(n) vdd lin 2 1e3 1e6",
+        ".end"]
+    raw, _ = spice.run("\n".join(deck) + "\n", tmp_path, "diode")
+    point = sweeps.plot_of(raw, "operating", role)
+    conductance = sum(abs(float(point.get_wave(sweeps.probe("d", kind, name))[0])) for name in ("gm", "gds"))
+    measured = (sweeps.plot_of(raw, "noise spectral", role).get_wave("onoise_spectrum").real * conductance) ** 2
+
+    entry = stages["noise"][role]
+    reference = committed["conditions"]["noise_hz"][0]
+    table = [entry["sid_a2_hz"] + entry["sfl_a2_hz"] * (reference / frequency) ** entry["ef"]
+             for frequency in (1e3, 1e6)]
+    print(f"test_devices: {role} drain current noise at 1 kHz and 1 MHz {table[0]:.4e} and {table[1]:.4e} A2/Hz in the "
+          f"table, {measured[0]:.4e} and {measured[1]:.4e} from its own node")
+    assert table == pytest.approx(list(measured), rel=0.05)
+
+
+class FakePlot:
+    def __init__(self, name, waves):
+        self.name, self.waves = name, waves
+
+    def get_plot_name(self):
+        return self.name
+
+    def get_trace_names(self):
+        return list(self.waves)
+
+    def read_trace_data(self, names):
+        pass
+
+    def get_wave(self, name):
+        return self.waves[name]
+
+
+@pytest.mark.parametrize("thermal", [math.nan, 0.0])
+def test_twin_noise_stops_on_a_density_that_is_not_positive(thermal):
+    # ngspice prints nan where the kit's thermal noise turns negative
+    name = f"onoise.m.xzbias.m{kit.PREFIX}{devices.NFET}"
+    waves = {f"{name}.id": [thermal, thermal], f"{name}.1overf": [3e-12, 1.4e-13]}
+    raw = type("Raw", (), {"plots": [FakePlot("Noise Spectral Density Curves", waves)]})()
+    with pytest.raises(SizerError, match="the noise of bias is not positive"):
+        devices.twin_noise(raw, {"bias": devices.NFET}, "fake")
+
+    # the same run with a positive density gives the slope of the flicker part
+    waves[f"{name}.id"] = [2e-13, 2e-13]
+    thermal_density, flicker, slope = devices.twin_noise(raw, {"bias": devices.NFET}, "fake")["bias"]
+    print(f"test_devices: twin noise {thermal_density:.3e} and {flicker:.3e} A2/Hz, slope {slope:.4f}")
+    assert thermal_density == pytest.approx(4e-26) and flicker == pytest.approx(9e-24)
+    # log10((3e-12 / 1.4e-13)^2) / 3 = 2 * 1.33102 / 3 = 0.88735
+    assert slope == pytest.approx(0.88735, rel=1e-4)
+
+
+def test_loader_missing_noise_role(tmp_path, committed):
+    table = json.loads(json.dumps(committed))
+    del table["corners"]["ss_hot"]["conveyor"]["noise"]["leg"]
+    with pytest.raises(SizerError, match=r"missing field corners\.ss_hot\.conveyor\.noise\.leg"):
+        devices.load(write(tmp_path / "no_leg.json", table))
+    table = json.loads(json.dumps(committed))
+    table["corners"]["tt"]["conveyor"]["noise"]["bias"]["sid_a2_hz"] = "7.8e-26"
+    with pytest.raises(SizerError, match=r"corners\.tt\.conveyor\.noise\.bias\.sid_a2_hz is not a number"):
+        devices.load(write(tmp_path / "text.json", table))
 
 
 def test_loader_missing_conveyor_entry(tmp_path, committed):
