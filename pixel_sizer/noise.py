@@ -113,71 +113,50 @@ def m3_noise_a2(gds2, gds3, r_col, c_col, temp_k, gamma=1.0, g_noise=None, f_low
     return _readout_noise("M3", gds2, gds3, r_col, c_col, temp_k, gamma, g_noise, f_low, f_high)
 
 
-def loop_response(gm_f, r_col, c_col, loop_bandwidth_hz, f_low, f_high, g_pixel):
+def loop_response(gm_f, r_col, c_col, loop_bandwidth_hz, f_low, f_high, g_pixel, g_x=0.0):
     """A log frequency grid over the band, X's load and the op-amp's gain on it, for the noise transfers to Z."""
     f_low, f_high = _band(f_low, f_high)
     if f_low == 0.0:
         raise SizerError("f_low = 0 Hz: the conveyor noise integral needs a positive lower edge")
 
-    # take A0 from eq. (7) with the exact 1 + A0, so the model's input resistance is r_col
-    gain = 1.0 / (gm_f * r_col) - 1.0
+    # take A0 from eq. (7) with the exact 1 + A0 and g_x beside it, so the model's input resistance is r_col
+    gain = (1.0 / r_col - g_x) / gm_f - 1.0
     if not gain > 0.0:
-        raise SizerError(f"r_col = {r_col} Ohm is not below 1/gm_f = {1.0 / gm_f:.4g} Ohm, so the op-amp has no gain")
+        raise SizerError(f"r_col = {r_col} Ohm is not below 1/(gm_f + g_x) = {1.0 / (gm_f + g_x):.4g} Ohm, "
+                         "so the op-amp has no gain")
     decades = math.log10(f_high / f_low)
     frequency = np.geomspace(f_low, f_high, max(int(decades * POINTS_PER_DECADE), 2) + 1)
     s = 2j * math.pi * frequency
     return frequency, g_pixel + s * c_col, gain / (1.0 + s * gain / (2.0 * math.pi * loop_bandwidth_hz))
 
 
-def conveyor_noise_parts_a2(gm_f, r_col, c_col, opamp_vn2_per_hz, loop_bandwidth_hz, f_low=10.0, f_high=10e6,
-                            temp_k=300.0, gamma=2.0 / 3.0, g_pixel=0.0):
-    """MF's channel noise and the op-amp's input noise at Z, in A^2, as a pair."""
-    gm_f = checked("gm_f", gm_f, positive=True)
-    r_col = checked("r_col", r_col, positive=True)
-    c_col = checked("c_col", c_col, positive=True)
-    opamp_vn2_per_hz = checked("opamp_vn2_per_hz", opamp_vn2_per_hz, nonnegative=True)
-    loop_bandwidth_hz = checked("loop_bandwidth_hz", loop_bandwidth_hz, positive=True)
-    temp_k = checked("temp_k", temp_k, positive=True)
-    gamma = checked("gamma", gamma, positive=True)
-    g_pixel = checked("g_pixel", g_pixel, nonnegative=True)
-    frequency, load, opamp = loop_response(gm_f, r_col, c_col, loop_bandwidth_hz, f_low, f_high, g_pixel)
-    denominator = load + gm_f * (1.0 + opamp)
-    from_mf = np.abs(load / denominator) ** 2
-    from_opamp = np.abs(load * gm_f * opamp / denominator) ** 2
+def conveyor_transfers(gm_f, r_col, c_col, loop_bandwidth_hz, f_low=10.0, f_high=10e6, g_pixel=0.0, g_x=0.0):
+    """Transfers to Z over a log grid of the band, as (frequency, channel, into_x, opamp_input).
 
-    # integrate over ln f, so each point weighs f
-    logf = np.log(frequency)
-    mf = 4.0 * BOLTZMANN * temp_k * gamma * gm_f * np.trapezoid(from_mf * frequency, logf)
-    amplifier = opamp_vn2_per_hz * np.trapezoid(from_opamp * frequency, logf)
-    return float(mf), float(amplifier)
-
-
-def conveyor_sources_a2(gm_f, r_col, c_col, loop_bandwidth_hz, mf_a2_per_hz, x_a2_per_hz, f_low=10.0, f_high=10e6,
-                        g_pixel=0.0):
-    """White current noise in MF's channel and into X, each carried to Z, in A^2 as a pair.
-
-    A noise voltage on MF's gate enters as gm_f^2 times its density in mf_a2_per_hz. Current into X
-    leaves at Z except for the part that C_col and the pixel take, the complement of MF's own transfer.
+    channel carries a current in MF's channel and into_x a current into X, both in A/A, and opamp_input the
+    op-amp's input noise voltage in A/V. g_x is what else loads X through MF and the standing source (MF's body
+    and output conductance and the source's output conductance), and it sits beside gm_F (1 + A).
     """
     gm_f = checked("gm_f", gm_f, positive=True)
     r_col = checked("r_col", r_col, positive=True)
     c_col = checked("c_col", c_col, positive=True)
     loop_bandwidth_hz = checked("loop_bandwidth_hz", loop_bandwidth_hz, positive=True)
-    mf_a2_per_hz = checked("mf_a2_per_hz", mf_a2_per_hz, nonnegative=True)
-    x_a2_per_hz = checked("x_a2_per_hz", x_a2_per_hz, nonnegative=True)
     g_pixel = checked("g_pixel", g_pixel, nonnegative=True)
-    frequency, load, opamp = loop_response(gm_f, r_col, c_col, loop_bandwidth_hz, f_low, f_high, g_pixel)
-    from_mf = load / (load + gm_f * (1.0 + opamp))
-    logf = np.log(frequency)
-    mf = mf_a2_per_hz * np.trapezoid(np.abs(from_mf) ** 2 * frequency, logf)
-    into_x = x_a2_per_hz * np.trapezoid(np.abs(1.0 - from_mf) ** 2 * frequency, logf)
-    return float(mf), float(into_x)
+    g_x = checked("g_x", g_x, nonnegative=True)
+    frequency, load, opamp = loop_response(gm_f, r_col, c_col, loop_bandwidth_hz, f_low, f_high, g_pixel, g_x)
+    channel = load / (load + gm_f * (1.0 + opamp) + g_x)
+    return frequency, channel, 1.0 - channel, gm_f * opamp * channel
 
 
-def conveyor_noise_a2(gm_f, r_col, c_col, opamp_vn2_per_hz, loop_bandwidth_hz, f_low=10.0, f_high=10e6,
-                      temp_k=300.0, gamma=2.0 / 3.0, g_pixel=0.0):
-    return sum(conveyor_noise_parts_a2(gm_f, r_col, c_col, opamp_vn2_per_hz, loop_bandwidth_hz, f_low, f_high,
-                                       temp_k, gamma, g_pixel))
+def band_power(frequency, density, transfer):
+    """Integral of density |transfer|^2 over the grid, density a number or one value for each frequency."""
+    frequency = np.asarray(frequency, dtype=float)
+    density = np.broadcast_to(np.asarray(density, dtype=float), frequency.shape)
+    if not np.all(np.isfinite(density)) or np.any(density < 0.0):
+        raise SizerError("a noise density is negative or not finite")
+
+    # integrate over ln f, so each point weighs f
+    return float(np.trapezoid(density * np.abs(transfer) ** 2 * frequency, np.log(frequency)))
 
 
 def input_referred_noise_v(total_output_a2, gpix_abs, cpix, temp_k):

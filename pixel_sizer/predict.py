@@ -3,13 +3,13 @@ import csv
 import io
 import math
 import os
+from functools import partial
 from pathlib import Path
 
 import numpy as np
 
 from . import SizerError, conveyor, devices, lookup, noise, pixel, stages as stage_models
 from .arguments import output_folder
-from .constants import BOLTZMANN
 from .corners import select
 from .devices import DIODE, NFET, PFET
 from .params import LAYOUT, read_layout, read_params
@@ -21,7 +21,6 @@ LAYOUT_NEEDED = ("c_rst_wire", "c_cc_wire_unit")
 INTEGRATION_TIME_S = 33e-3
 NOISE_C_COL = 1e-12
 NOISE_STEP_V = 0.01
-GAMMA = 2.0 / 3.0
 WINDOW_POINTS = 41
 STEP_LOADS = (("10f", 10e-15), ("1p", 1e-12))
 NOTES = (
@@ -32,10 +31,11 @@ NOTES = (
     "iq_ua, rcol_ohm and rin_ratio come from the conveyor's stages biased apart in the device table, with MF at "
     "the pixel current at the reset level plus the standing current",
     "i_fs_ua, gpix_ua_v and linearity_pct hold the column line at vcol plus the pixel current times r_col",
-    "vn_in_mv and vn_reset_mv are M2 and M3 by eqs. (14) to (17), MF with the second stage's noise on its gate, "
-    "the op-amp's pair and load, and the bias chain of the standing current into X, all thermal at gamma 2/3 from "
-    "the look-up table's gm, carried to Z over 10 Hz to 10 MHz with 1 pF on X, over |G_pix| from a 10 mV step, "
-    "plus kT/C of cpix_ff; MR's own noise is left out, because kT/C counts it",
+    "vn_in_mv and vn_reset_mv are M2 and M3 by eqs. (14) to (17) and the conveyor's own noise: MF with the second "
+    "stage and the sinks on its gate, the op-amp's pair and load, the standing current's sources, leg and diode "
+    "into X, and the bias diode on both paths in one sum, each device's thermal and flicker noise, gm and gate "
+    "capacitance from the device table at its own bias, carried to Z over 10 Hz to 10 MHz with 1 pF on X, over "
+    "|G_pix| from a 10 mV step, plus kT/C of cpix_ff; MR's own noise is left out, because kT/C counts it",
     "dr_db is range_v less dark_reset_v and dark_fs_v over kT/C, the dark current's shot noise and the readout "
     "noise at the reset level, all over the integration time; 0 dB once the dark signal fills the range",
     "overshoot_*_pct take the op-amp as gm_pair/Cc with its Miller zero, and X loaded by MF's source, the "
@@ -298,17 +298,17 @@ def corner_figures(p, table, corner, lookup_table):
     mim = table["corners"][corner.name]["mim"]
     i_reset, i_fs = figures["i_reset_ua"] * 1e-6, figures["i_fs_ua"] * 1e-6
     convey = conveyor_figures(p, stages, currents, mim, pfet, i_reset)
-    sources = conveyor_noise_sources(p, lookup_table, corner.name, corner.temp_c + 273.15, convey["cc_pf"] * 1e-12)
+    conveyor_noise = partial(conveyor_noise_a2, p, stages, conditions, convey["cc_pf"] * 1e-12)
     return {"corner": corner.name, **figures, **convey,
             "settle_us": settling_figure(p, stages, currents, mim, pfet, i_reset, i_fs),
             "column_fpn": column_fpn(p, pfet, lookup_table, corner.name, figures["fpn_pct"]),
-            **noise_figures(p, pfet, stages, currents, sources, figures, corner.temp_c)}
+            **noise_figures(p, pfet, stages, currents, conveyor_noise, figures, corner.temp_c)}
 
 
 def predict(params=None, table=None, corners="all", layout=LAYOUT, lookup_table=None):
     """One row of predicted figures for each corner, with the wiring from the layout file unless params holds it.
 
-    The conveyor's noise takes each device's gm from the look-up table (data/lookup.json unless given).
+    The column FPN takes the op-amp's pair and load from the look-up table (data/lookup.json unless given).
     """
     p = params if params is not None else read_params(required=PARAMS_NEEDED)
     if any(name not in p for name in LAYOUT_NEEDED):
@@ -373,53 +373,60 @@ def column_fpn(p, pfet, table, corner, pixel_fpn_pct, slope=None):
     return math.hypot(input_offset(p, table, corner) * slope, pixel_fpn_pct / 100.0)
 
 
-def conveyor_noise_sources(p, table, corner, temp_k, cc):
-    """Thermal noise densities of the conveyor's devices from the look-up table's gm at their own bias.
+def conveyor_noise_a2(p, stages, conditions, cc, i_pix, g_pixel):
+    """The conveyor's own noise at Z over 10 Hz to 10 MHz in A^2, with the pixel at one current and conductance.
 
-    Returns the op-amp's input noise in V^2/Hz, the noise on MF's gate in V^2/Hz and the standing current's
-    noise into X in A^2/Hz, with the op-amp's bandwidth in Hz.
+    Each device's drain current noise (thermal and flicker), gm and gate capacitance come from the device table
+    at its own bias, one device of each role.
     """
-    vdd, vcol = p["vdd"], p["vcol"]
-    ibias = p["cv_ibias"] * 1e-6
-    unit = (p["cv_bias_w"], p["cv_bias_l"])
-    four_kt = 4.0 * BOLTZMANN * temp_k * GAMMA
+    tails, sinks, sources = (int(p[name]) for name in ("cv_tail_n", "cv_sink_n", "cv_std_n"))
+    currents, reference = conditions["mf_i_a"], conditions["noise_hz"][0]
+    roles = stages["noise"]
 
-    # take the pair, its load and the second stage
-    pair, load = input_stage(p, table, corner)
-    _, gate = stage_models.feedback_transistor(table, corner, vcol, (p["cv_mf_w"], p["cv_mf_l"]))
-    _, drive, sink = stage_models.second_stage(table, corner, vdd, gate, ibias, unit, int(p["cv_sink_n"]),
-                                               (p["cv_drive_w"], p["cv_drive_l"]))
-    i_leg, i_std, source = stage_models.standing_source(table, corner, vdd, vcol, ibias, unit, int(p["cv_std_n"]),
-                                                        (p["cv_std_w"], p["cv_std_l"]))
+    # take the loop at this pixel current
+    gm_f, g_x = mf_conductances(stages, currents, i_pix)
+    r_col = input_resistance_at(stages, currents, i_pix)
+    bandwidth = stages["gm_pair_s"] / (2.0 * math.pi * cc)
+    frequency, channel, into_x, opamp_input = noise.conveyor_transfers(gm_f, r_col, NOISE_C_COL, bandwidth,
+                                                                       g_pixel=g_pixel, g_x=g_x)
+    s = 2j * math.pi * frequency
 
-    # take the bias diode, the leg into the standing diode and that diode
-    bias_device, bias_vgs = stage_models.bias_unit(table, corner, ibias, *unit)
-    bias = stage_models.point(bias_device, unit[0], ibias, bias_vgs)
-    std_device = stage_models.slice_of(table, corner, PFET, p["cv_std_l"])
-    diode_vsg = stage_models.diode(std_device, p["cv_std_w"], i_leg)
-    diode = stage_models.point(std_device, p["cv_std_w"], i_leg, diode_vsg)
-    leg = stage_models.point(bias_device, unit[0], i_leg, vdd - diode_vsg)
+    def spectrum(thermal, flicker, slope):
+        return thermal + flicker * (reference / frequency) ** slope
 
-    opamp = four_kt * 2.0 * (pair["gm"] + load["gm"]) / pair["gm"] ** 2
-    sink_units = int(p["cv_sink_n"])
-    gate_current = four_kt * (drive["gm"] + sink_units * sink["gm"] + (sink_units * sink["gm"] / bias["gm"]) ** 2
-                              * bias["gm"])
-    std_units = int(p["cv_std_n"])
-    mirror = std_units * source["gm"] / diode["gm"]
-    leg_noise = four_kt * (leg["gm"] + (leg["gm"] / bias["gm"]) ** 2 * bias["gm"])
-    standing = mirror**2 * (leg_noise + four_kt * diode["gm"]) + four_kt * std_units * source["gm"]
-    return opamp, gate_current / drive["gm"] ** 2, standing, pair["gm"] / (2.0 * math.pi * cc)
+    def own(role):
+        return spectrum(*(roles[role][key] for key in ("sid_a2_hz", "sfl_a2_hz", "ef")))
+
+    # add the op-amp's pair and load halves at its input
+    total = noise.band_power(frequency, 2.0 * (own("pair") + own("load")) / stages["gm_pair_s"] ** 2, opamp_input)
+
+    # add MF's channel, with the second stage and the sinks on its gate through 1/gm of the drive
+    i_f = i_pix + stages["i_std_a"]
+    mf = spectrum(*(conveyor.at_current(i_f, currents, stages[key]) for key in devices.MF_NOISE_KEYS))
+    gate = (own("drive") + sinks * own("sink")) * (gm_f / stages["gm_drive_s"]) ** 2
+    total += noise.band_power(frequency, mf + gate, channel)
+
+    # add the standing sources, and the leg and diode through the mirror and PBIAS's gate capacitance
+    pbias = roles["diode"]["cgg_f"] + sources * roles["source"]["cgg_f"]
+    mirror = sources * roles["source"]["gm_s"] / (roles["diode"]["gm_s"] + s * pbias)
+    total += noise.band_power(frequency, sources * own("source") + np.abs(mirror) ** 2 * (own("diode") + own("leg")),
+                              into_x)
+
+    # add the bias diode, whose noise reaches MF's gate through the sinks and X through the leg, in one sum
+    gates = sum(units * roles[role]["cgg_f"] for role, units in (("bias", 1), ("tail", tails), ("sink", sinks),
+                                                                   ("leg", 1)))
+    paths = (sinks * roles["sink"]["gm_s"] * gm_f / stages["gm_drive_s"] * channel
+             + roles["leg"]["gm_s"] * mirror * into_x) / (roles["bias"]["gm_s"] + s * gates)
+    return total + noise.band_power(frequency, own("bias"), paths)
 
 
-def readout_noise_a2(p, pfet, stages, currents, sources, vpix, temp_k):
+def readout_noise_a2(p, pfet, stages, currents, conveyor_noise, vpix, temp_k):
     """Noise at Z over 10 Hz to 10 MHz in A^2 and |G_pix| in A/V, with the pixel at one Vpix."""
-    opamp, gate, standing, bandwidth = sources
     vdd, vtp = p["vdd"], pfet["vt_v"]
 
     # take |G_pix| from a step of 10 mV, as the testbench does
     low, high = column_current(p, pfet, stages, currents, [vpix, vpix + NOISE_STEP_V])
     gpix = abs(low - high) / NOISE_STEP_V
-    gm_f, _ = mf_conductances(stages, currents, low)
     r_col = input_resistance_at(stages, currents, low)
 
     # add M2 and M3, eqs. (14) to (17)
@@ -433,22 +440,16 @@ def readout_noise_a2(p, pfet, stages, currents, sources, vpix, temp_k):
                + noise.m3_noise_a2(gds2, gds3, r_col, NOISE_C_COL, temp_k))
 
     # add the conveyor's own noise at Z
-    g_pixel = pixel_conductance(p, pfet, vpix)
-    channel = 4.0 * BOLTZMANN * temp_k * GAMMA * gm_f + gm_f**2 * gate
-    readout += sum(noise.conveyor_sources_a2(gm_f, r_col, NOISE_C_COL, bandwidth, channel, standing,
-                                             g_pixel=g_pixel))
-    readout += noise.conveyor_noise_parts_a2(gm_f, r_col, NOISE_C_COL, opamp, bandwidth, temp_k=temp_k,
-                                             g_pixel=g_pixel)[1]
-    return readout, gpix
+    return readout + conveyor_noise(low, pixel_conductance(p, pfet, vpix)), gpix
 
 
-def noise_figures(p, pfet, stages, currents, sources, figures, temp_c):
+def noise_figures(p, pfet, stages, currents, conveyor_noise, figures, temp_c):
     """Input-referred noise at full scale and at the reset level, and the dynamic range."""
     temp_k = temp_c + 273.15
     cpix = figures["cpix_ff"] * 1e-15
     result = {}
     for label, vpix in (("fs", 0.0), ("reset", p["vreset"])):
-        readout, gpix = readout_noise_a2(p, pfet, stages, currents, sources, vpix, temp_k)
+        readout, gpix = readout_noise_a2(p, pfet, stages, currents, conveyor_noise, vpix, temp_k)
         result[f"zn_{label}_na"] = math.sqrt(readout) * 1e9
         result[f"gpix_{label}_ua_v"] = gpix * 1e6
         result[f"vn_{label}_mv"] = noise.input_referred_noise_v(readout, gpix, cpix, temp_k) * 1e3

@@ -139,13 +139,20 @@ def test_noise_source_conductance():
     assert noise.m2_noise_a2(6.27e-6, 6.21e-5, 10.0, 1e-12, 300.0, gamma=2 / 3) == pytest.approx(own * 2 / 3)
 
 
+def conveyor_parts(gm_f, r_col, c_col, opamp_vn2_per_hz, loop_bandwidth_hz, temp_k=300.0, gamma=2.0 / 3.0):
+    """MF's channel noise at 4kT gamma gm_F and a white op-amp input noise, each at Z in A^2."""
+    frequency, channel, _, opamp_input = noise.conveyor_transfers(gm_f, r_col, c_col, loop_bandwidth_hz)
+    mf = noise.band_power(frequency, 4.0 * BOLTZMANN * temp_k * gamma * gm_f, channel)
+    return mf, noise.band_power(frequency, opamp_vn2_per_hz, opamp_input)
+
+
 def test_conveyor_noise_hand():
     # gm_F 5 uS, C_col 1 pF, op-amp unity gain 100 kHz, A0 1e4 (r_col = 1 / (5e-6 * 1e4) = 20 Ohm)
     # above the op-amp pole MF's transfer is s^2 / (s^2 + a s + b), a = gm/C = 5e6, b = gm wu / C = 3.14159e12
     # its shortfall from 1 integrates to (a - b/a) / 4 = (5e6 - 6.28319e5) / 4 = 1.09292e6 Hz,
     # and the part above 10 MHz adds back (a^2 - 2b) / (2 pi * 2 pi * 1e7) = 1.87168e13 / 3.94784e8 = 4.7411e4 Hz
     # MF: 4 * 4.141947e-21 * (2/3) * 5e-6 * (1e7 - 1.09292e6 + 4.7411e4) = 5.52260e-26 * 8.95449e6 = 4.94520e-19 A2
-    mf, opamp = noise.conveyor_noise_parts_a2(5e-6, 20.0, 1e-12, 4e-16, 100e3, temp_k=300.0)
+    mf, opamp = conveyor_parts(5e-6, 20.0, 1e-12, 4e-16, 100e3)
     print(f"test_noise: conveyor MF {math.sqrt(mf) * 1e9:.4f} nA rms, op-amp {math.sqrt(opamp) * 1e12:.2f} pA rms")
     assert mf == pytest.approx(4.94520e-19, rel=1e-3)
 
@@ -153,15 +160,50 @@ def test_conveyor_noise_hand():
     # = 4e-16 * 5e-6 * 3.94784e11 * 1e-12 / 4 = 1.97392e-22, less 4e-16 * (gm wu)^2 / (2 pi * 2 pi 1e7) = 1.0e-23
     # = 1.8739e-22 A2
     assert opamp == pytest.approx(1.8739e-22, rel=1e-3)
-    assert noise.conveyor_noise_a2(5e-6, 20.0, 1e-12, 4e-16, 100e3, temp_k=300.0) == pytest.approx(mf + opamp)
 
 
 def test_conveyor_noise_follows_the_column_capacitance():
     # MF's noise reaches Z through C_col, so a small column hides it
-    small = noise.conveyor_noise_a2(5e-6, 20.0, 10e-15, 0.0, 100e3, temp_k=300.0)
-    large = noise.conveyor_noise_a2(5e-6, 20.0, 1e-12, 0.0, 100e3, temp_k=300.0)
+    small, _ = conveyor_parts(5e-6, 20.0, 10e-15, 0.0, 100e3)
+    large, _ = conveyor_parts(5e-6, 20.0, 1e-12, 0.0, 100e3)
     print(f"test_noise: MF at Z with 10 fF {math.sqrt(small) * 1e9:.4f} nA, with 1 pF {math.sqrt(large) * 1e9:.4f} nA")
     assert small < 0.1 * large
+
+
+def test_conductance_beside_mf_on_x():
+    # gm_F 20 uS, g_x 6 uS, A0 1000: r_col = 1 / (20e-6 * 1001 + 6e-6) = 49.9351 Ohm, op-amp unity gain 10 kHz
+    # at f = 26 uS / (2 pi 1 pF) = 4.13803 MHz, A = 1000 / (1 + j 413803) = -j 0.0024166, gm_F A = -j 0.048332 uS,
+    # so MF's channel reaches Z by 26 / |26 + 6 + j (26 - 0.048332)| = 26 / 36.7354 = 0.70776 with g_x
+    # and by 26 / |20 + j 25.951668| = 26 / 32.7640 = 0.79355 without it
+    target = 26e-6 / (2.0 * math.pi * 1e-12)
+    for g_x, hand in ((6e-6, 0.70776), (0.0, 0.79355)):
+        r_col = 1.0 / (20e-6 * 1001 + g_x)
+        frequency, channel, into_x, _ = noise.conveyor_transfers(20e-6, r_col, 1e-12, 10e3, f_high=target, g_x=g_x)
+        print(f"test_noise: MF's channel at Z at {frequency[-1] / 1e6:.5f} MHz with g_x = {g_x * 1e6:g} uS: "
+              f"{abs(channel[-1]):.5f}, hand {hand}")
+        assert abs(channel[-1]) == pytest.approx(hand, rel=1e-3)
+
+        # below the loop's bandwidth the current into X leaves at Z whole
+        assert abs(into_x[0]) == pytest.approx(1.0, abs=1e-4)
+
+    # g_x that leaves the op-amp a gain of -0.01 stops, one that leaves it +0.01 does not
+    with pytest.raises(SizerError, match="no gain"):
+        noise.conveyor_transfers(20e-6, r_col, 1e-12, 10e3, g_x=1.0 / r_col - 20e-6 * 0.99)
+    noise.conveyor_transfers(20e-6, r_col, 1e-12, 10e3, g_x=1.0 / r_col - 20e-6 * 1.01)
+
+
+def test_band_power_takes_a_spectrum():
+    # 1/f over 10 Hz to 10 MHz through a unit transfer: 1e-20 * ln(1e6) = 1.38155e-19 A2
+    frequency = np.geomspace(10.0, 10e6, 2401)
+    value = noise.band_power(frequency, 1e-20 / frequency, np.ones_like(frequency))
+    print(f"test_noise: 1/f band power {value:.5e} A2, hand 1.38155e-19")
+    assert value == pytest.approx(1.38155e-19, rel=1e-5)
+    assert noise.band_power(frequency, 1e-24, 1.0) == pytest.approx(1e-24 * (10e6 - 10.0), rel=1e-4)
+
+    # a density that is negative or not finite stops
+    for density in (-1e-24, math.nan):
+        with pytest.raises(SizerError, match="negative or not finite"):
+            noise.band_power(frequency, density, 1.0)
 
 
 def test_input_referred_noise_counts_kt_over_c_once():
@@ -227,8 +269,9 @@ def test_saturation_time_hand():
     (lambda: noise.gds2(0.0, 3.3, 0.0, 0.93, 3.02), "beta2"),
     (lambda: noise.m2_noise_a2(6.27e-6, 0.0, 10.0, 1e-12, 300.0), "gds3"),
     (lambda: noise.m3_noise_a2(6.27e-6, 6.21e-5, 10.0, -1e-12, 300.0), "c_col"),
-    (lambda: noise.conveyor_noise_a2(5e-6, 20.0, float("nan"), 4e-16, 100e3), "c_col"),
-    (lambda: noise.conveyor_noise_a2(5e-6, 1e6, 1e-12, 4e-16, 100e3), "r_col"),
+    (lambda: noise.conveyor_transfers(5e-6, 20.0, float("nan"), 100e3), "c_col"),
+    (lambda: noise.conveyor_transfers(5e-6, 1e6, 1e-12, 100e3), "r_col"),
+    (lambda: noise.conveyor_transfers(5e-6, 20.0, 1e-12, 100e3, g_x=float("nan")), "g_x"),
     (lambda: noise.dynamic_range_db(1.78, CPIX, 300.0, float("nan"), 33e-3, 0.1e-3), "i_dark"),
     (lambda: noise.input_referred_noise_v(4.9e-19, 0.0, CPIX, 300.0), "gpix_abs"),
     (lambda: noise.saturation_time_s(0.0, CPIX, 3.4562e-12), "integration_range_v"),
@@ -254,14 +297,16 @@ def test_leak_signal_narrows_the_swing():
 
 def test_current_into_x_reaches_z():
     # below the op-amp's bandwidth the loop passes current into X on to Z, so the band is white
-    mf, into_x = noise.conveyor_sources_a2(20e-6, 5.0, 1e-12, 100e3, 0.0, 1e-24, f_high=1e3)
-    print(f"test_noise: 1e-24 A2/Hz into X gives {into_x:.5e} A2 at Z over 10 Hz to 1 kHz, hand 9.9e-22")
-    assert mf == 0.0
-    assert into_x == pytest.approx(1e-24 * (1e3 - 10.0), rel=1e-3)
+    frequency, channel, into_x, _ = noise.conveyor_transfers(20e-6, 5.0, 1e-12, 100e3, f_high=1e3)
+    value = noise.band_power(frequency, 1e-24, into_x)
+    print(f"test_noise: 1e-24 A2/Hz into X gives {value:.5e} A2 at Z over 10 Hz to 1 kHz, hand 9.9e-22")
+    assert noise.band_power(frequency, 0.0, channel) == 0.0
+    assert value == pytest.approx(1e-24 * (1e3 - 10.0), rel=1e-3)
 
     # above the loop C_col takes part of each source, so neither reaches the white total
-    mf, into_x = noise.conveyor_sources_a2(20e-6, 5.0, 1e-12, 100e3, 1e-24, 1e-24)
-    assert 0.0 < mf < 1e-24 * 1e7 and 0.0 < into_x < 1e-24 * 1e7
+    frequency, channel, into_x, _ = noise.conveyor_transfers(20e-6, 5.0, 1e-12, 100e3)
+    for transfer in (channel, into_x):
+        assert 0.0 < noise.band_power(frequency, 1e-24, transfer) < 1e-24 * 1e7
 
 
 @pytest.fixture(scope="module")
