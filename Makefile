@@ -21,7 +21,8 @@ LAYOUTS := $(CELLS:%=$(LAYOUT_OUT)/mag/%.mag)
 LEF_CELLS := pixel_tile conveyor
 LEFS := $(LEF_CELLS:%=$(LAYOUT_OUT)/lef/%.lef)
 
-# Python packages of pyproject.toml, installed again when it or the package changes
+# Python packages of pyproject.toml, installed again when it changes; the package itself is installed
+# editable, so pixel-sizer runs this checkout's modules and an edit needs no install
 PYTHON_STAMP := build/python.stamp
 
 .PHONY: all size netlist layout lef veriloga datasheet devices lookup predict guard-ring mc mc-setup mc-shard mc-summary signoff report test clean
@@ -31,9 +32,9 @@ all: $(PYTHON_STAMP)
 	$(MAKE) size
 	$(MAKE) netlist layout predict veriloga lef
 
-$(PYTHON_STAMP): pyproject.toml $(wildcard pixel_sizer/*.py)
+$(PYTHON_STAMP): pyproject.toml
 	mkdir -p build
-	$(PYTHON) -m pip install -q --disable-pip-version-check ".[test]"
+	$(PYTHON) -m pip install -q --disable-pip-version-check -e ".[test]"
 	touch $@
 
 # design/params.tcl from design/targets.toml, the look-up table and the layout's figures; an equal file is left untouched

@@ -1,4 +1,5 @@
 """Argument and path checks"""
+import argparse
 import math
 import tomllib
 from pathlib import Path
@@ -36,11 +37,46 @@ def plain(value):
     return float(value) if np.ndim(value) == 0 else np.asarray(value, dtype=float)
 
 
+# what the project's root holds
+ROOT_ENTRIES = ("Makefile", "pixel_sizer/", "design/", "signoff/column.toml")
+
+
+def project_root(folder=None):
+    """The working directory, or stop when it is not the project's root."""
+    folder = Path.cwd() if folder is None else Path(folder)
+    lacking = [entry for entry in ROOT_ENTRIES
+               if not ((folder / entry).is_dir() if entry.endswith("/") else (folder / entry).is_file())]
+    if lacking:
+        raise SizerError(f"{folder} is not the project's root, since it has no {' and no '.join(lacking)}; run "
+                         "pixel-sizer from the project's root, the folder that holds the Makefile, pixel_sizer/, "
+                         "design/ and signoff/column.toml")
+    return folder
+
+
 def output_folder(path):
-    """Stop before any work when the folder of an output file does not exist."""
-    folder = Path(path).parent
-    if not folder.is_dir():
-        raise SizerError(f"{path}: the folder {folder} does not exist, so nothing was written")
+    """Create the folder of an output file, or stop before any work when a file stands where a folder must be."""
+    path = Path(path)
+    folder = path.parent
+    for part in (folder, *folder.parents):
+        if part.exists() and not part.is_dir():
+            raise SizerError(f"{path}: {part} is a file, not a folder, so nothing was written")
+    if path.is_dir():
+        raise SizerError(f"{path} is a folder, and a file must be written there, so nothing was written")
+    try:
+        folder.mkdir(parents=True, exist_ok=True)
+    except OSError as error:
+        raise SizerError(f"{path}: the folder {folder} cannot be created ({error.strerror})") from None
+
+
+def job_count(text):
+    """A --jobs value: a whole number of at least 1."""
+    try:
+        count = int(text)
+    except ValueError:
+        count = 0
+    if count < 1:
+        raise argparse.ArgumentTypeError(f"{text!r} is not a whole number of at least 1")
+    return count
 
 
 def read_toml(path, what):

@@ -10,12 +10,11 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from . import SizerError, spice, transfer
-from .arguments import read_toml
+from .arguments import project_root, read_toml
 from .corners import LIMITS, Corner, select
 from .params import read_params
 from .sweeps import first_failure
 
-ROOT = Path(__file__).resolve().parent.parent
 STEP = "step corner"
 SETTLE = "settle corner"
 CCOL = "1p"
@@ -79,8 +78,9 @@ def netlist(params_path, out_dir):
     params_path, out_dir = Path(params_path).resolve(), Path(out_dir).resolve()
     if not params_path.is_file():
         raise SizerError(f"{params_path}: the parameter file is missing")
+    root = project_root()
     try:
-        result = subprocess.run(["make", "netlist", f"PARAMS={params_path}", f"OUT={out_dir}"], cwd=ROOT,
+        result = subprocess.run(["make", "netlist", f"PARAMS={params_path}", f"OUT={out_dir}"], cwd=root,
                                 capture_output=True, text=True)
     except FileNotFoundError:
         raise SizerError("make is not on the PATH") from None

@@ -4,6 +4,7 @@ import sys
 from pathlib import Path
 
 from . import SizerError
+from .arguments import job_count, project_root
 
 
 def extract(arguments):
@@ -160,7 +161,7 @@ def main(argv=None):
     command.add_argument("--output", default="data/devices.json")
     command.add_argument("--work", default="build/devices", help="run folders, one for each ngspice run")
     command.add_argument("--params", default="design/params.tcl")
-    command.add_argument("--jobs", type=int, default=2, help="ngspice runs at once, each on one thread")
+    command.add_argument("--jobs", type=job_count, default=2, help="ngspice runs at once, each on one thread")
     command.set_defaults(action=extract)
 
     # size-independent look-up table
@@ -168,7 +169,7 @@ def main(argv=None):
     command.add_argument("--corners", default="all", help="comma-separated corner names of the specification, or all")
     command.add_argument("--output", default="data/lookup.json")
     command.add_argument("--work", default="build/lookup", help="run folders, one for each ngspice run")
-    command.add_argument("--jobs", type=int, default=2, help="ngspice runs at once, each on one thread")
+    command.add_argument("--jobs", type=job_count, default=2, help="ngspice runs at once, each on one thread")
     command.set_defaults(action=lookup)
 
     # predictions on the parameter file
@@ -188,7 +189,7 @@ def main(argv=None):
     command.add_argument("--output", default="design", help="folder of the parameter file params.tcl")
     command.add_argument("--no-checks", action="store_true",
                          help="write the sizes of steps 1 to 8 without step 9's ngspice checks of the candidate")
-    command.add_argument("--jobs", type=int, default=4, help="step 9's ngspice runs at once, each on one thread")
+    command.add_argument("--jobs", type=job_count, default=4, help="step 9's ngspice runs at once, each on one thread")
     command.add_argument("--window", action="store_true",
                          help="print the full-scale targets that fit at the targets' vcol, and write nothing")
     command.set_defaults(action=size)
@@ -214,7 +215,7 @@ def main(argv=None):
     step.add_argument("--extracted", help="folder of the extracted pixel_tile.spice and conveyor.spice; "
                       "the testbench's schematic cells unless given")
     step.add_argument("--seeds", required=True, help="FIRST-LAST, such as 1-300")
-    step.add_argument("--jobs", type=int, default=2, help="workers, each running one ngspice run on one thread")
+    step.add_argument("--jobs", type=job_count, default=2, help="workers, each running one ngspice run on one thread")
     step.add_argument("--out", default="build/mc", help="folder of samples/ and of the workers' run folders")
     step.set_defaults(action=mc_run)
     step = steps.add_parser("summary", help="table, summary and histograms of the samples of a seed range")
@@ -253,6 +254,8 @@ def main(argv=None):
 
     arguments = parser.parse_args(argv)
     try:
+        # every default path is relative to the project's root
+        project_root()
         arguments.action(arguments)
     except SizerError as error:
         print(f"pixel-sizer: {error}", file=sys.stderr)

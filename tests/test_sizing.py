@@ -269,11 +269,12 @@ def test_unknown_corner(tmp_path, capsys):
     assert "xx_cold" in error
 
 
-def test_output_in_a_missing_folder(tmp_path, capsys):
-    status = size_command("--output", tmp_path / "absent")
+def test_output_folder_that_is_a_file(tmp_path, capsys):
+    (tmp_path / "taken").write_text("a file\n")
+    status = size_command("--output", tmp_path / "taken")
     assert status == 1
-    assert "does not exist" in capsys.readouterr().err
-    assert not (tmp_path / "absent").exists()
+    assert f"{tmp_path / 'taken'} is a file, not a folder, so nothing was written" in capsys.readouterr().err
+    assert (tmp_path / "taken").read_text() == "a file\n"
 
 
 def departures_of(folder, params_name, table, rows):
