@@ -140,21 +140,12 @@ def plan(benches, folder, step_corner, limits, settle_corner=None):
 
 
 def corner_deck(bench, run):
-    """The bench with the run's settings and the corner's capacitor parameters placed last, where they win."""
+    """The bench with the run's settings placed last, where they win."""
     lines = Path(bench).read_text().splitlines()
     ends = [number for number, line in enumerate(lines) if line.strip().lower() == ".end"]
     if not ends:
         raise SizerError(f"{bench}: no .end line")
-    added = [f".param {key}={value}" for key, value in sorted(SETTINGS.get(run.bench, {}).items())]
-
-    # The combined library's ss and ff sections load the nominal MIM capacitor, so include the
-    # corner's own parameters after them, as the sign-off does.
-    if run.corner.cap != "nom":
-        parameters = spice.kit_library().parent / "continuous" / f"parameters_cap_{run.corner.cap}.spice"
-        if not parameters.is_file():
-            raise SizerError(f"{parameters}: the kit's {run.corner.cap} capacitor parameters are missing")
-        added.append(f".include {parameters}")
-    lines[ends[-1]:ends[-1]] = added
+    lines[ends[-1]:ends[-1]] = [f".param {key}={value}" for key, value in sorted(SETTINGS.get(run.bench, {}).items())]
     return "\n".join(lines) + "\n"
 
 
@@ -184,7 +175,8 @@ def execute(run, bench, params, report):
         run.folder.mkdir(parents=True)
         deck = run.folder / "bench.spice"
         deck.write_text(corner_deck(bench, run))
-        text = spice.run_deck(deck, run.folder, run.corner.process, run.corner.temp_c, params)
+        text = spice.run_deck(deck, run.folder, run.corner.process, run.corner.temp_c, params, res=run.corner.res,
+                              cap=run.corner.cap)
 
         if run.bench == "transfer":
             figures = transfer.reduce(*transfer.read_sweep(run.folder / transfer.SWEEP_FILE))

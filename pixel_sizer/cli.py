@@ -76,15 +76,22 @@ def size(arguments):
 
 def run(arguments):
     from . import spice
+    from .params import read_params
 
+    corner = spice.hand_corner(arguments.section, arguments.temp, arguments.models)
+    params = read_params()
+    if corner.vdd is not None:
+        params["vdd"] = corner.vdd
     name = Path(arguments.deck).stem
     cells = "extracted" if arguments.extracted else "schematic"
-    folder = Path(arguments.folder or f"build/run/{name}_{cells}_{arguments.models}_{arguments.section}_{arguments.temp:g}")
+    folder = Path(arguments.folder or f"build/run/{name}_{cells}_{arguments.models}_{corner.name}_{corner.temp_c:g}")
     extracted = spice.EXTRACTED if arguments.extracted else None
-    print(spice.run_deck(arguments.deck, folder, arguments.section, arguments.temp, models=arguments.models,
-                         extracted=extracted), end="")
+    print(spice.run_deck(arguments.deck, folder, corner.process, corner.temp_c, params, models=arguments.models,
+                         extracted=extracted, res=corner.res, cap=corner.cap), end="")
+    where = (f"section {corner.name}" if corner.vdd is None else
+             f"corner {corner.name} (section {corner.process}, res {corner.res}, cap {corner.cap})")
     print(f"pixel-sizer: ran {arguments.deck} on the {cells} cells with the {arguments.models} model set at "
-          f"{arguments.section}, {arguments.temp:g} C in {folder}")
+          f"{where}, {corner.temp_c:g} C in {folder}")
 
 
 def mc_run(arguments):
@@ -197,8 +204,10 @@ def main(argv=None):
     # one deck by hand
     command = commands.add_parser("run", help="run a deck of the project with the kit, a corner and the parameter file")
     command.add_argument("deck")
-    command.add_argument("--section", default="tt", help="section of the kit's sky130.lib.spice, such as tt or tt_mm")
-    command.add_argument("--temp", type=float, default=27.0)
+    command.add_argument("--section", default="tt",
+                         help="section of the kit's sky130.lib.spice, such as tt or tt_mm, or a corner of the "
+                         "specification, such as ff_cold, with its temperature, supply, res and cap")
+    command.add_argument("--temp", type=float, help="temperature in C for a kit section, 27 unless given")
     command.add_argument("--models", choices=("combined", "ngspice"), default="combined",
                          help="the kit's model set; the project signs off on combined and runs ngspice only as a crossing")
     command.add_argument("--extracted", action="store_true",

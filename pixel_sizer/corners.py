@@ -6,7 +6,8 @@ from . import SizerError
 from .arguments import read_toml
 
 LIMITS = Path("signoff/column.limits.toml")
-CAP_CORNERS = {"high": "high", "low": "low", None: "nom"}
+# resistor and capacitor corners, nominal where a corner names none
+RESCAP_CORNERS = {"high": "high", "low": "low", None: "nom"}
 
 
 @dataclass(frozen=True)
@@ -16,6 +17,7 @@ class Corner:
     temp_c: float
     vdd: float
     cap: str = "nom"
+    res: str = "nom"
 
 
 def read_corners(path=LIMITS):
@@ -24,7 +26,7 @@ def read_corners(path=LIMITS):
     for entry in table.get("corner", []):
         try:
             corners.append(Corner(entry["name"], entry["process"], float(entry["temp"]), float(entry["vdd"]),
-                                  CAP_CORNERS[entry.get("cap")]))
+                                  RESCAP_CORNERS[entry.get("cap")], RESCAP_CORNERS[entry.get("res")]))
         except (KeyError, TypeError, ValueError) as error:
             raise SizerError(f"{path}: corner entry {entry!r} lacks a field or has a bad one ({error!r})") from None
     if not corners:

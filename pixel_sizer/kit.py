@@ -10,6 +10,7 @@ NFET = "nfet_g5v0d10v5"
 DIODE = "diode_pw2nd_05v5"
 PREFIX = "sky130_fd_pr__"
 QUOTES = "\"'"
+RESCAP = {"nom": "typical"}
 
 MIM_PARAMETER = re.compile(r"^\.param\s+(sw_cap_mim_ca|sw_cap_mim_dw)\s*=\s*\{\s*([-+0-9.eE]+)\s*\+\s*corner_factor\s*\*"
                            r"\s*([-+0-9.eE]+)\s*\}", re.M)
@@ -83,6 +84,50 @@ def section_lines(library, section):
             line = f".lib {(library.parent / words[1].strip(QUOTES)).resolve()} {words[2]}"
         lines.append(line)
     raise SizerError(f"{library}: {'no .endl closes' if found else 'no'} section {section}")
+
+
+def section_names(library):
+    """Names of the .lib sections of a kit library, in lower case."""
+    return {line.split()[1].lower() for line in statements(Path(library))
+            if len(line.split()) == 2 and line.split()[0].lower() == ".lib"}
+
+
+def corner_lines(library, section, res="nom", cap="nom"):
+    """A section's lines with the resistor and capacitor corner's files in place of the nominal ones.
+
+    signoff writes a corner the same way: parameters_res_RES and parameters_cap_CAP in place of the nominal
+    parameter files, and rescap/res_RES__cap_CAP in place of res_typical__cap_typical, with nom named typical
+    there.
+    """
+    lines = section_lines(library, section)
+    if res == "nom" and cap == "nom":
+        return lines
+    swaps = {
+        "parameters_res_nom.spice": f"parameters_res_{res}.spice",
+        "parameters_cap_nom.spice": f"parameters_cap_{cap}.spice",
+        "res_typical__cap_typical": f"res_{RESCAP.get(res, res)}__cap_{RESCAP.get(cap, cap)}",
+    }
+
+    # the combined set names its parameter files, and every set names its legacy rescap files
+    needed = set(swaps) if any("/parameters_" in line for line in lines) else {"res_typical__cap_typical"}
+    found, result = set(), []
+    for line in lines:
+        words = line.split()
+        if words[0].lower() == ".include" and len(words) == 2:
+            folder, name = Path(words[1]).parent, Path(words[1]).name
+            for nominal, wanted in swaps.items():
+                if name.startswith(nominal):
+                    path = folder / name.replace(nominal, wanted, 1)
+                    if not path.is_file():
+                        raise SizerError(f"{path}: the kit has no file for res {res} and cap {cap}")
+                    line = f".include {path}"
+                    found.add(nominal)
+        result.append(line)
+    lacking = needed - found
+    if lacking:
+        raise SizerError(f"{library} section {section}: no {', '.join(sorted(lacking))} line to set res {res} and "
+                         f"cap {cap} on")
+    return tuple(result)
 
 
 def file_statements(path, depth):

@@ -8,7 +8,8 @@ from spicelib import RawRead
 from spicelib.simulators.ngspice_simulator import NGspiceSimulator
 
 from . import SizerError
-from .kit import section_lines
+from .corners import LIMITS, Corner, read_corners
+from .kit import corner_lines, section_names
 from .params import read_params
 
 KIT_LIBRARY = "sky130A/libs.tech/combined/sky130.lib.spice"
@@ -26,6 +27,26 @@ def kit_library(models="combined"):
     if not library.is_file():
         raise SizerError(f"{library}: the kit library is missing")
     return library
+
+
+def hand_corner(name, temp_c=None, models="combined", limits=LIMITS):
+    """The corner of a hand run: a section of the kit's library at temp_c (27 C unless given), or a corner of
+    the specification with its own process, temperature, supply, res and cap.
+
+    tt is both, and the two mean the same at 27 C.
+    """
+    sections = section_names(kit_library(models))
+    if name.lower() in sections:
+        return Corner(name, name, 27.0 if temp_c is None else float(temp_c), None)
+    corners = {corner.name: corner for corner in read_corners(limits)}
+    if name not in corners:
+        raise SizerError(f"{name} is neither a section of the kit's {models} library ({', '.join(sorted(sections))}) "
+                         f"nor a corner of {limits} ({', '.join(corners)})")
+    corner = corners[name]
+    if temp_c is not None and float(temp_c) != corner.temp_c:
+        raise SizerError(f"--temp {temp_c:g}: corner {name} is at {corner.temp_c:g} C; give a section of the kit's "
+                         f"library, such as {corner.process}, for another temperature")
+    return corner
 
 
 class Simulator(NGspiceSimulator):
@@ -89,8 +110,9 @@ def on_extracted(lines, path, extracted=EXTRACTED):
     return top + includes + [".end"]
 
 
-def deck_text(deck, section, temp_c, params, models="combined", extracted=None, seed=None):
-    """A project deck with the kit at one section, the temperature, the seed and every size as .param lines."""
+def deck_text(deck, section, temp_c, params, models="combined", extracted=None, seed=None, res="nom", cap="nom"):
+    """A project deck with the kit at one section and res and cap corner, the temperature, the seed and every
+    size as .param lines."""
     path = Path(deck)
     try:
         lines = path.read_text().splitlines()
@@ -100,7 +122,7 @@ def deck_text(deck, section, temp_c, params, models="combined", extracted=None, 
         lines = on_extracted(lines, path, extracted)
     if not lines or not lines[0].startswith("*"):
         raise SizerError(f"{path}: a deck starts with a title line beginning with *")
-    header = [lines[0], *section_lines(kit_library(models), section), f".temp {temp_c:g}"]
+    header = [lines[0], *corner_lines(kit_library(models), section, res, cap), f".temp {temp_c:g}"]
     if seed is not None:
         header.append(f".options seed={int(seed)}")
     header += [f".param {name}={value!r}" for name, value in sorted(params.items())]
@@ -115,13 +137,17 @@ def deck_text(deck, section, temp_c, params, models="combined", extracted=None, 
     return "\n".join(header + body) + "\n"
 
 
-def run_deck(deck, folder, section="tt", temp_c=27.0, params=None, models="combined", extracted=None, seed=None):
+def run_deck(deck, folder, section="tt", temp_c=27.0, params=None, models="combined", extracted=None, seed=None,
+             res="nom", cap="nom"):
     """Run a project deck on one thread in its own folder and return what ngspice printed."""
     values = read_params() if params is None else params
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / "deck.spice").write_text(deck_text(deck, section, temp_c, values, models, extracted, seed))
-    (folder / ".spiceinit").write_text("set num_threads=1\n")
+    (folder / "deck.spice").write_text(deck_text(deck, section, temp_c, values, models, extracted, seed, res, cap))
+
+    # Take ngspice's HSPICE mode, as signoff and the kit's models do; without it the step bench at ff_cold
+    # read 7.077 % of overshoot against signoff's 7.063 %.
+    (folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\n")
     try:
         result = subprocess.run(["ngspice", "-b", "deck.spice"], cwd=folder, capture_output=True, text=True)
     except FileNotFoundError:

@@ -172,7 +172,7 @@ def bench_run(folder, bench, load, corner, params):
         text = text.replace(".param ccol=1p", f".param ccol={load}")
     deck = folder / "bench.spice"
     deck.write_text(text)
-    return spice.run_deck(deck, folder, corner.process, corner.temp_c, params)
+    return spice.run_deck(deck, folder, corner.process, corner.temp_c, params, res=corner.res, cap=corner.cap)
 
 
 def bench_figures(folder, bench, printed, names):
