@@ -130,8 +130,8 @@ signoff: netlist layout $(LEFS)
 datasheet: $(PYTHON_STAMP)
 	$(PYTHON) -m pixel_sizer.cli datasheet
 
-# worst point of each measured row beside its prediction
-report: signoff
+# worst point of each measured row beside its prediction, from the last signoff run
+report: $(PYTHON_STAMP)
 	$(PYTHON) -m pixel_sizer.cli worst --output build/report/worst.md
 
 test: $(PYTHON_STAMP) netlist layout $(LEFS)

@@ -1,4 +1,5 @@
 ** tb_model_transfer: netlisted by xschem 3.4.7 with scripts/netlist.sh from xschem/tb_model_transfer.sch and design/params.tcl
+.param design_digest=160770621735441
 **.subckt tb_model_transfer
 Ncol VDD 0 VRESET SEL0 VREF X Z column_tt
 VVDD VDD 0 {vdd}

@@ -1,4 +1,5 @@
 ** tb_noise: netlisted by xschem 3.4.7 with scripts/netlist.sh from xschem/tb_noise.sch and design/params.tcl
+.param design_digest=160770621735441
 **.subckt tb_noise
 xtile VDD 0 VRESET RST0 RSTN RSTN RSTN SEL0 SELBN SELBN SELBN COL0 VREF VREF VREF pixel_tile
 VIPIX COL0 X 0

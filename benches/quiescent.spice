@@ -1,4 +1,5 @@
 ** tb_quiescent: netlisted by xschem 3.4.7 with scripts/netlist.sh from xschem/tb_quiescent.sch and design/params.tcl
+.param design_digest=160770621735441
 **.subckt tb_quiescent
 xtile VDD 0 VRESET RST RST RST RST SELB SELB SELB SELB COL0 VREF VREF VREF pixel_tile
 VIPIX COL0 X 0

@@ -1,4 +1,5 @@
 ** tb_reset: netlisted by xschem 3.4.7 with scripts/netlist.sh from xschem/tb_reset.sch and design/params.tcl
+.param design_digest=160770621735441
 **.subckt tb_reset
 xdut VDD 0 VRESET RST0 RSTN RSTN RSTN SELB SELB SELB SELB COL COL COL COL pixel_tile
 VVDD VDD 0 {vdd}

@@ -1,4 +1,5 @@
 ** tb_settle: netlisted by xschem 3.4.7 with scripts/netlist.sh from xschem/tb_settle.sch and design/params.tcl
+.param design_digest=160770621735441
 **.subckt tb_settle
 xtile VDD 0 VRESET RST0 RST1 RST1 RST1 SEL0 SEL1 SELBN SELBN COL0 VREF VREF VREF pixel_tile
 VIPIX COL0 X 0

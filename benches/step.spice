@@ -1,4 +1,5 @@
 ** tb_step: netlisted by xschem 3.4.7 with scripts/netlist.sh from xschem/tb_step.sch and design/params.tcl
+.param design_digest=160770621735441
 **.subckt tb_step
 xtile VDD 0 VRESET RST RST RST RST SEL0 SELBN SELBN SELBN COL0 VREF VREF VREF pixel_tile
 VIPIX COL0 X 0

@@ -37,8 +37,9 @@ def predict(arguments):
     output_folder(output)
     params = read_params(arguments.params, required=prediction.PARAMS_NEEDED)
     table = devices.load(Path(arguments.devices))
-    rows = prediction.predict(params, table, arguments.corners)
-    prediction.write_csv(rows, output)
+    rows = prediction.predict(params, table, arguments.corners, params_path=arguments.params,
+                              devices_path=arguments.devices)
+    prediction.write_csv(rows, output, params_path=arguments.params)
     for row in rows:
         print(f"pixel-sizer: {row['corner']}: I_fs {row['i_fs_ua']:.3f} uA, G_pix {row['gpix_ua_v']:.3f} uA/V, "
               f"Cpix {row['cpix_ff']:.1f} fF, range {row['range_v']:.4f} V, FPN {row['fpn_pct']:.3f} %")

@@ -3,6 +3,7 @@ import io
 import itertools
 import math
 import os
+import re
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -11,6 +12,7 @@ import pandas as pd
 from . import SizerError
 from .arguments import read_toml
 from .corners import LIMITS
+from .params import DIGEST_NOTE, deck_digests
 
 VALUES = Path("build/signoff/column/spec/values.csv")
 PREDICTED = Path("design/predicted.csv")
@@ -23,6 +25,7 @@ PREDICTIONS = {
     ("conveyor_iq", ""): "iq_ua",
     ("rin_ratio", ""): "rin_ratio",
     ("fpn", ""): "fpn_pct",
+    ("column_fpn", ""): "column_fpn",
     ("stability", "ccol=10f"): "overshoot_10f_pct",
     ("stability", "ccol=1p"): "overshoot_1p_pct",
     ("settling", ""): "settle_us",
@@ -34,6 +37,7 @@ PREDICTIONS = {
 SIZES = ("area_um2", "width_um", "height_um")
 
 VALUE_COLUMNS = ("row", "where", "value", "unit")
+DIGEST = re.compile(rf"^# {DIGEST_NOTE} ([0-9a-f]{{12}})\b")
 
 
 @dataclass(frozen=True)
@@ -222,6 +226,9 @@ def number(path, line, field, text):
 
 def read_values(path, corners, rows):
     """Return one line per measured value: row, where, corner, point, value and line."""
+    if not Path(path).exists():
+        raise SizerError(f"{path}: the values file is missing, so no sign-off run has left its figures there; "
+                         "run make signoff (signoff run signoff/column.toml), then make report")
     frame = read_table(path, "values file", VALUE_COLUMNS)
 
     records = []
@@ -285,6 +292,51 @@ def read_predicted(path, corners):
     return table
 
 
+def predicted_design(path):
+    """The design digest that a prediction table names in its comment lines."""
+    try:
+        lines = Path(path).read_text().splitlines()
+    except OSError as error:
+        raise SizerError(f"{path}: the prediction table is unreadable ({error.strerror})") from None
+    found = {match.group(1) for line in itertools.takewhile(lambda line: line.startswith("#"), lines)
+             for match in [DIGEST.match(line)] if match}
+    if not found:
+        raise SizerError(f"{path}: no '# {DIGEST_NOTE}' line names the design it was predicted from; "
+                         "write it again with pixel-sizer predict")
+    if len(found) > 1:
+        raise SizerError(f"{path}: the prediction table names {len(found)} designs ({', '.join(sorted(found))})")
+    return found.pop()
+
+
+def measured_design(values):
+    """The design digest of the decks that the signoff run beside the values file ran."""
+    folder = Path(values).parent
+    decks = sorted(folder.glob("*/*/run.sp"))
+    if not decks:
+        raise SizerError(f"{folder}: the signoff run holds no deck (BENCH/POINT/run.sp), so the design it measured "
+                         "is unknown")
+    found = {}
+    for deck in decks:
+        digests = deck_digests(deck.read_text(errors="replace"))
+        if len(digests) != 1:
+            raise SizerError(f"{deck}: {len(digests) or 'no'} design digest lines, one expected; netlist the "
+                             "testbenches with scripts/netlist.sh and run signoff again")
+        found.setdefault(digests[0], deck)
+    if len(found) > 1:
+        raise SizerError(f"{folder}: the signoff run measured {len(found)} designs "
+                         f"({', '.join(f'{digest} in {deck}' for digest, deck in found.items())})")
+    return next(iter(found))
+
+
+def same_design(values, predicted):
+    """Stop when the values and the predictions come from two designs."""
+    measured, guessed = measured_design(values), predicted_design(predicted)
+    if measured != guessed:
+        raise SizerError(f"{values} measured design {measured} and {predicted} predicts design {guessed}; "
+                         "predict from the parameter file that was signed off, or sign off the predicted one")
+    return measured
+
+
 def label(corner, point):
     return f"{corner} {point}".strip()
 
@@ -343,6 +395,7 @@ def worst_rows(values=VALUES, predicted=PREDICTED, limits=LIMITS):
     corners, rows = read_limits(limits)
     measured = read_values(values, corners, rows)
     predictions = read_predicted(predicted, corners)
+    same_design(values, predicted)
     results = [judge(row, measured[measured["row"] == row.name], predictions)
                for row in rows.values() if (measured["row"] == row.name).any()]
     unmeasured = [name for name in rows if not (measured["row"] == name).any()]

@@ -54,6 +54,13 @@ case $name in
     *) top_is_subckt=1 ;;
 esac
 
+# Give each testbench the parameter file's digest as a .param line, because signoff keeps
+# those in the decks it runs and the worst-corner report matches a run to its predictions by it.
+digest_line=
+if [ $top_is_subckt -eq 0 ]; then
+    digest_line=$(cd "$root" && "${PYTHON:-python3}" -m pixel_sizer.params "$params_full")
+fi
+
 # give xschem a private HOME, because it can exit 1 without a netlist where ~/.xschem is missing
 mkdir -p "$root/build"
 work=$(mktemp -d "$root/build/netlist.XXXXXX")
@@ -113,6 +120,9 @@ fi
 version=$(HOME=$work/home xschem -v 2>/dev/null | sed -n 's/^XSCHEM V//p' | head -n 1)
 {
     echo "** $name: netlisted by xschem $version with scripts/netlist.sh from $source_path and $params_path"
+    if [ -n "$digest_line" ]; then
+        echo "$digest_line"
+    fi
     grep -v -e '^\*\* sch_path:' -e '^\*\* sym_path:' "$work/raw.spice"
 } >"$work/out.spice"
 

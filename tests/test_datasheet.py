@@ -7,6 +7,7 @@ import numpy as np
 import pytest
 
 from pixel_sizer import SizerError, datasheet, mc
+from pixel_sizer.params import digest_line
 from pixel_sizer.worst import read_limits
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -52,6 +53,30 @@ def test_every_row_appears_and_a_missing_one_is_not_measured(runs, tmp_path):
         assert (tmp_path / f"out/datasheet/{name}.png").read_bytes()[:4] == b"\x89PNG"
         assert f"datasheet/{name}.png" in text
     assert r"a reason with a \| bar" in text, "a bar in a pending reason must not split its table cell"
+
+
+def test_column_fpn_beside_its_prediction(runs, tmp_path):
+    build(runs, tmp_path)
+    text = (tmp_path / "out/datasheet.md").read_text()
+    line = next(line for line in text.splitlines() if line.startswith("| column_fpn |"))
+    print(f"test_datasheet: {line}")
+    assert line.split(" | ")[6] == "0.012", "the column_fpn row should show the tt prediction of predicted.csv"
+
+
+@pytest.mark.parametrize("deck, predicted, message", [
+    ("123456789abc", "0123456789ab", "measured design 123456789abc and .* predicts design 0123456789ab"),
+    (None, "0123456789ab", "no design digest lines"),
+    ("0123456789ab", None, "names the design it was predicted from"),
+], ids=["two_designs", "deck_without_digest", "predictions_without_digest"])
+def test_values_and_predictions_of_another_design_fail(runs, tmp_path, deck, predicted, message):
+    run_deck = runs[0] / "spec/step/tt_ccol_1p/run.sp"
+    run_deck.write_text(f"* run at tt\n{digest_line(deck) if deck else ''}\n.end\n")
+    table = tmp_path / "predicted.csv"
+    lines = (CASE / "predicted.csv").read_text().splitlines(keepends=True)
+    table.write_text("".join(line.replace("0123456789ab", predicted) if predicted else line for line in lines
+                             if predicted or "design digest" not in line))
+    with pytest.raises(SizerError, match=message):
+        build(runs, tmp_path, predicted=table)
 
 
 def test_plotted_transfer_point_against_the_fixture(runs, tmp_path):

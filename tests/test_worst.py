@@ -1,10 +1,12 @@
 """Worst-corner report"""
+import shutil
 from pathlib import Path
 
 import pandas as pd
 import pytest
 
 from pixel_sizer import SizerError, cli
+from pixel_sizer.params import design_digest, digest_line
 from pixel_sizer.worst import report, worst_rows
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -12,6 +14,16 @@ CASES = ROOT / "tests/cases/worst"
 VALUES = CASES / "values.csv"
 PREDICTED = CASES / "predicted.csv"
 LIMITS = CASES / "limits.toml"
+DECK = Path("step/tt_ccol_1p/run.sp")
+DESIGN = "0123456789ab"
+
+
+def with_deck(folder, digest=DESIGN, deck=DECK):
+    """Leave a signoff run's deck carrying a design digest beside a values file in folder."""
+    path = folder / deck
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(f"* run at tt, 3.3 V, 27 C\n{digest_line(digest)}\n.end\n")
+    return folder
 
 
 def with_row(folder, name, points):
@@ -19,14 +31,14 @@ def with_row(folder, name, points):
     units = {"integration_range": "V", "fullscale_current": "uA", "conveyor_iq": "uA", "fpn": "%", "stability": "%"}
     lines = [line for line in VALUES.read_text().splitlines() if not line.startswith(f"{name},")]
     lines += [f'{name},"{where}",{value},{units[name]},layout' for where, value in points]
-    path = folder / "values.csv"
+    path = with_deck(folder) / "values.csv"
     path.write_text("\n".join(lines) + "\n")
     return path
 
 
 def without_lines(folder, source, *starts):
     lines = [line for line in source.read_text().splitlines() if not line.startswith(starts)]
-    path = folder / source.name
+    path = with_deck(folder) / source.name
     path.write_text("\n".join(lines) + "\n")
     return path
 
@@ -135,7 +147,7 @@ def test_overshoot_column_absent(tmp_path):
     print("test_worst: the predictions have no overshoot_1p_pct")
     frame = pd.read_csv(PREDICTED, comment="#").drop(columns="overshoot_1p_pct")
     predicted = tmp_path / "predicted.csv"
-    frame.to_csv(predicted, index=False)
+    predicted.write_text(f"# design digest {DESIGN}\n" + frame.to_csv(index=False))
     result = judged(predicted=predicted)[0]["stability"]
     assert result.status == "missing: not predicted (the predictions have no column overshoot_1p_pct)"
     assert "| stability | ss_cold ccol=1p | 7.9 | missing |" in report(VALUES, predicted, LIMITS)
@@ -152,13 +164,13 @@ def test_monte_carlo_row_at_tt_only(tmp_path):
 
 # feed bad input
 def garbled(folder, name, text):
-    path = folder / name
+    path = with_deck(folder) / name
     path.write_text(text)
     return path
 
 
 BAD_FILES = [
-    ("values", None, "the values file is missing"),
+    ("values", None, "the values file is missing, so no sign-off run has left its figures there; run make signoff"),
     ("values", "", "the values file is empty"),
     ("values", "row,where,value,unit,netlist\n", "has a header and no lines"),
     ("values", "row,where,value,unit,netlist\nconveyor_iq,tt,3.0,uA,layout,extra\n", "garbled.*line 2"),
@@ -212,8 +224,80 @@ def test_unparsed_prediction(tmp_path):
     print("test_worst: a prediction that is not a number")
     text = PREDICTED.read_text().replace("3.0317", "3.03x")
     predicted = garbled(tmp_path, "predicted.csv", text)
-    with pytest.raises(SizerError, match="predicted.csv line 4: column iq_ua '3.03x' is not a number"):
+    with pytest.raises(SizerError, match="predicted.csv line 5: column iq_ua '3.03x' is not a number"):
         worst_rows(VALUES, predicted, LIMITS)
+
+
+# match the values and the predictions to one design
+OTHER = "ba9876543210"
+
+
+def copied(folder, source, old=None, new=None):
+    path = folder / source.name
+    text = source.read_text()
+    path.write_text(text if old is None else text.replace(old, new))
+    return path
+
+
+@pytest.mark.parametrize("measured, predicted", [(DESIGN, OTHER), (OTHER, DESIGN)])
+def test_two_designs_are_refused(tmp_path, measured, predicted):
+    print(f"test_worst: values of design {measured} against predictions of design {predicted}")
+    values = copied(with_deck(tmp_path, measured), VALUES)
+    table = copied(tmp_path, PREDICTED, f"design digest {DESIGN}", f"design digest {predicted}")
+    with pytest.raises(SizerError, match=f"{values} measured design {measured} and {table} predicts design "
+                                         f"{predicted}"):
+        worst_rows(values, table, LIMITS)
+
+
+def test_one_design_in_another_folder(tmp_path):
+    values = copied(with_deck(tmp_path, OTHER, "transfer/tt/run.sp"), VALUES)
+    table = copied(tmp_path, PREDICTED, f"design digest {DESIGN}", f"design digest {OTHER}")
+    assert judged(values, table)[0]["conveyor_iq"].status == "met"
+
+
+@pytest.mark.parametrize("line", ["", f"# design digest {DESIGN[:10]}, ten digits\n",
+                                  f"# design digest {DESIGN.upper()}\n"], ids=["missing", "short", "upper_case"])
+def test_predictions_without_a_digest_are_refused(tmp_path, line):
+    table = copied(tmp_path, PREDICTED, f"# design digest {DESIGN}, of the hand-written design of these tests\n",
+                   line)
+    with pytest.raises(SizerError, match="no '# design digest' line names the design it was predicted from"):
+        worst_rows(VALUES, table, LIMITS)
+
+
+def test_predictions_naming_two_designs_are_refused(tmp_path):
+    table = copied(tmp_path, PREDICTED, "# design digest", f"# design digest {OTHER}\n# design digest")
+    with pytest.raises(SizerError, match=f"names 2 designs \\({DESIGN}, {OTHER}\\)"):
+        worst_rows(VALUES, table, LIMITS)
+
+
+@pytest.mark.parametrize("decks, message", [
+    ({}, "holds no deck"),
+    ({"step/tt/run.sp": "* run at tt\n.end\n"}, "step/tt/run.sp: no design digest lines, one expected"),
+    ({"step/tt/run.sp": "* run at tt\n.param design_digest=x12\n.end\n"}, "no design digest lines"),
+    ({"step/tt/run.sp": f"* run at tt\n{digest_line(DESIGN)}\n{digest_line(DESIGN)}\n.end\n"},
+     "2 design digest lines, one expected"),
+    ({"step/tt/run.sp": f"* run at tt\n{digest_line(DESIGN)}\n.end\n",
+      "step/ff_hot/run.sp": f"* run at ff_hot\n{digest_line(OTHER)}\n.end\n"}, "measured 2 designs"),
+], ids=["no_deck", "no_digest", "garbled_digest", "two_digests", "two_designs"])
+def test_run_of_unknown_or_mixed_design_is_refused(tmp_path, decks, message):
+    for name, text in decks.items():
+        (tmp_path / name).parent.mkdir(parents=True, exist_ok=True)
+        (tmp_path / name).write_text(text)
+    values = copied(tmp_path, VALUES)
+    with pytest.raises(SizerError, match=message):
+        worst_rows(values, PREDICTED, LIMITS)
+
+
+def test_column_fpn_beside_its_prediction(tmp_path):
+    values = with_deck(tmp_path, design_digest(ROOT / "design/params.tcl")) / "values.csv"
+    values.write_text((CASES / "column_values.csv").read_text()
+                      + 'column_fpn,"tt, sigma/mean of 40 samples",0.0097,,layout\n')
+    results, _ = worst_rows(values, ROOT / "design/predicted.csv", ROOT / "signoff/column.limits.toml")
+    result = next(result for result in results if result.row == "column_fpn")
+    predicted = pd.read_csv(ROOT / "design/predicted.csv", comment="#").set_index("corner")
+    print(f"test_worst: column_fpn {result.measured} measured, {result.predicted} predicted at {result.where}")
+    assert (result.column, result.predicted) == ("column_fpn", predicted.loc["tt", "column_fpn"])
+    assert result.status == "met"
 
 
 # run the command line
@@ -245,10 +329,11 @@ def test_command_fails_without_writing(tmp_path, capsys):
 
 
 # run on the project's own predictions and specification
-def test_committed_predictions_and_limits():
+def test_committed_predictions_and_limits(tmp_path):
     print("test_worst: design/predicted.csv and signoff/column.limits.toml with a few measured rows")
-    results, unmeasured = worst_rows(CASES / "column_values.csv", ROOT / "design/predicted.csv",
-                                     ROOT / "signoff/column.limits.toml")
+    values = with_deck(tmp_path, design_digest(ROOT / "design/params.tcl")) / "values.csv"
+    shutil.copy(CASES / "column_values.csv", values)
+    results, unmeasured = worst_rows(values, ROOT / "design/predicted.csv", ROOT / "signoff/column.limits.toml")
     results = {result.row: result for result in results}
     predicted = pd.read_csv(ROOT / "design/predicted.csv", comment="#").set_index("corner")
     assert (results["conveyor_iq"].where, results["conveyor_iq"].measured) == ("ff_hot", 3.064)
