@@ -1,12 +1,9 @@
 """Set-up as a new user meets it"""
-import json
 import os
+import re
 import shutil
 import subprocess
-from importlib import metadata
 from pathlib import Path
-from urllib.parse import urlparse
-from urllib.request import url2pathname
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -25,16 +22,16 @@ def clone(folder):
     return folder
 
 
-def test_package_is_installed_editable_from_this_checkout():
-    distribution = metadata.distribution("rim-pixel-sizer")
-    text = distribution.read_text("direct_url.json")
-    assert text, "rim-pixel-sizer was not installed by pip from a folder; run make, which installs it editable"
-    origin = json.loads(text)
-    print(f"test_setup: rim-pixel-sizer installed from {origin.get('url')}, {origin.get('dir_info')}")
-    assert origin.get("dir_info", {}).get("editable"), \
-        "rim-pixel-sizer is installed as a copy, which goes stale after an edit; run make, which installs it editable"
-    source = Path(url2pathname(urlparse(origin["url"]).path)).resolve()
-    assert source == ROOT, f"rim-pixel-sizer is installed from {source}, not from {ROOT}"
+def test_installed_command_runs_this_checkout(tmp_path):
+    # ask the interpreter behind the command which files it imports
+    environment = dict(os.environ, PYTHONVERBOSE="1")
+    done = subprocess.run([installed_command(), "--help"], cwd=tmp_path, env=environment, capture_output=True,
+                          text=True)
+    assert done.returncode == 0, done.stderr[-2000:]
+    found = sorted(set(re.findall(r"(/[^\s']*/pixel_sizer/cli\.py)\b", done.stderr)))
+    print(f"test_setup: pixel-sizer imports {', '.join(found) or 'no pixel_sizer/cli.py'}")
+    assert found == [str(ROOT / "pixel_sizer/cli.py")], \
+        f"pixel-sizer runs {found}, not this checkout's code; run make, which installs the package editable"
 
 
 def test_installed_command_reads_the_current_folder(tmp_path):
