@@ -4,6 +4,7 @@ import sys
 from pathlib import Path
 
 from . import SizerError
+from .arguments import job_count, project_root
 
 
 def extract(arguments):
@@ -36,8 +37,9 @@ def predict(arguments):
     output_folder(output)
     params = read_params(arguments.params, required=prediction.PARAMS_NEEDED)
     table = devices.load(Path(arguments.devices))
-    rows = prediction.predict(params, table, arguments.corners)
-    prediction.write_csv(rows, output)
+    rows = prediction.predict(params, table, arguments.corners, params_path=arguments.params,
+                              devices_path=arguments.devices)
+    prediction.write_csv(rows, output, params_path=arguments.params)
     for row in rows:
         print(f"pixel-sizer: {row['corner']}: I_fs {row['i_fs_ua']:.3f} uA, G_pix {row['gpix_ua_v']:.3f} uA/V, "
               f"Cpix {row['cpix_ff']:.1f} fF, range {row['range_v']:.4f} V, FPN {row['fpn_pct']:.3f} %")
@@ -75,15 +77,22 @@ def size(arguments):
 
 def run(arguments):
     from . import spice
+    from .params import read_params
 
+    corner = spice.hand_corner(arguments.section, arguments.temp, arguments.models)
+    params = read_params()
+    if corner.vdd is not None:
+        params["vdd"] = corner.vdd
     name = Path(arguments.deck).stem
     cells = "extracted" if arguments.extracted else "schematic"
-    folder = Path(arguments.folder or f"build/run/{name}_{cells}_{arguments.models}_{arguments.section}_{arguments.temp:g}")
+    folder = Path(arguments.folder or f"build/run/{name}_{cells}_{arguments.models}_{corner.name}_{corner.temp_c:g}")
     extracted = spice.EXTRACTED if arguments.extracted else None
-    print(spice.run_deck(arguments.deck, folder, arguments.section, arguments.temp, models=arguments.models,
-                         extracted=extracted), end="")
+    print(spice.run_deck(arguments.deck, folder, corner.process, corner.temp_c, params, models=arguments.models,
+                         extracted=extracted, res=corner.res, cap=corner.cap), end="")
+    where = (f"section {corner.name}" if corner.vdd is None else
+             f"corner {corner.name} (section {corner.process}, res {corner.res}, cap {corner.cap})")
     print(f"pixel-sizer: ran {arguments.deck} on the {cells} cells with the {arguments.models} model set at "
-          f"{arguments.section}, {arguments.temp:g} C in {folder}")
+          f"{where}, {corner.temp_c:g} C in {folder}")
 
 
 def mc_run(arguments):
@@ -160,7 +169,7 @@ def main(argv=None):
     command.add_argument("--output", default="data/devices.json")
     command.add_argument("--work", default="build/devices", help="run folders, one for each ngspice run")
     command.add_argument("--params", default="design/params.tcl")
-    command.add_argument("--jobs", type=int, default=2, help="ngspice runs at once, each on one thread")
+    command.add_argument("--jobs", type=job_count, default=2, help="ngspice runs at once, each on one thread")
     command.set_defaults(action=extract)
 
     # size-independent look-up table
@@ -168,7 +177,7 @@ def main(argv=None):
     command.add_argument("--corners", default="all", help="comma-separated corner names of the specification, or all")
     command.add_argument("--output", default="data/lookup.json")
     command.add_argument("--work", default="build/lookup", help="run folders, one for each ngspice run")
-    command.add_argument("--jobs", type=int, default=2, help="ngspice runs at once, each on one thread")
+    command.add_argument("--jobs", type=job_count, default=2, help="ngspice runs at once, each on one thread")
     command.set_defaults(action=lookup)
 
     # predictions on the parameter file
@@ -188,7 +197,7 @@ def main(argv=None):
     command.add_argument("--output", default="design", help="folder of the parameter file params.tcl")
     command.add_argument("--no-checks", action="store_true",
                          help="write the sizes of steps 1 to 8 without step 9's ngspice checks of the candidate")
-    command.add_argument("--jobs", type=int, default=4, help="step 9's ngspice runs at once, each on one thread")
+    command.add_argument("--jobs", type=job_count, default=4, help="step 9's ngspice runs at once, each on one thread")
     command.add_argument("--window", action="store_true",
                          help="print the full-scale targets that fit at the targets' vcol, and write nothing")
     command.set_defaults(action=size)
@@ -196,8 +205,10 @@ def main(argv=None):
     # one deck by hand
     command = commands.add_parser("run", help="run a deck of the project with the kit, a corner and the parameter file")
     command.add_argument("deck")
-    command.add_argument("--section", default="tt", help="section of the kit's sky130.lib.spice, such as tt or tt_mm")
-    command.add_argument("--temp", type=float, default=27.0)
+    command.add_argument("--section", default="tt",
+                         help="section of the kit's sky130.lib.spice, such as tt or tt_mm, or a corner of the "
+                         "specification, such as ff_cold, with its temperature, supply, res and cap")
+    command.add_argument("--temp", type=float, help="temperature in C for a kit section, 27 unless given")
     command.add_argument("--models", choices=("combined", "ngspice"), default="combined",
                          help="the kit's model set; the project signs off on combined and runs ngspice only as a crossing")
     command.add_argument("--extracted", action="store_true",
@@ -214,7 +225,7 @@ def main(argv=None):
     step.add_argument("--extracted", help="folder of the extracted pixel_tile.spice and conveyor.spice; "
                       "the testbench's schematic cells unless given")
     step.add_argument("--seeds", required=True, help="FIRST-LAST, such as 1-300")
-    step.add_argument("--jobs", type=int, default=2, help="workers, each running one ngspice run on one thread")
+    step.add_argument("--jobs", type=job_count, default=2, help="workers, each running one ngspice run on one thread")
     step.add_argument("--out", default="build/mc", help="folder of samples/ and of the workers' run folders")
     step.set_defaults(action=mc_run)
     step = steps.add_parser("summary", help="table, summary and histograms of the samples of a seed range")
@@ -253,6 +264,8 @@ def main(argv=None):
 
     arguments = parser.parse_args(argv)
     try:
+        # every default path is relative to the project's root
+        project_root()
         arguments.action(arguments)
     except SizerError as error:
         print(f"pixel-sizer: {error}", file=sys.stderr)
