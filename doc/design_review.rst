@@ -5,7 +5,8 @@ The column plan was reviewed before any design work by reviewers who had only
 the requirements and the plan. A second round (R17 to R30) reviewed the pixel,
 the tile and the equation engine as built, together with the conveyor part of
 the plan. A third round (R31 to R39) reviewed the plan of the sizing tool, the
-column offset and the views. Each finding below was fixed in the plan, and no requirement or limit
+column offset and the views, and a fourth round (R40 to R50) the sized column
+on other target sets, the installed tool and the plan of the next release. Each finding below was fixed in the plan, and no requirement or limit
 was eased. These tables track the test or run that covers each finding in the
 project. A finding marked open is not covered yet, and the step of the plan
 that will cover it is named.
@@ -479,3 +480,119 @@ Third round: sizing tool, column offset and views
      - scripts/race.py, outside CI, with its grid named in the README
        (section CI budget) and its arithmetic in tests/test_race.py; the
        grid covers step 7's sizes by count.
+
+Fourth round: other target sets, the installed tool and the next release
+-------------------------------------------------------------------------
+
+The sized column was tried on other target sets through the whole sign-off,
+the tool was tried as a new user would install it, and the plan of the DRS
+cell, the gain correction and the array was read. Findings R40 to R44, R48
+and R49 concern parts that are not built yet, and the part that will cover
+each is named (Order of work in the plan, steps 14 to 17).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R40
+     - The fill fault can never fail, because the kit's density deck only
+       bounds each metal from above over the whole die.
+     - serious
+     - The project's own fill check, checks/fill.py, with a minimum density
+       in every window and the fill shapes present.
+     - Open: the array and its fill (issue 29, Order of work step 16).
+       signoff/pending, array:faults.
+   * - R41
+     - The CI budget did not close once the correction and the array are
+       added.
+     - serious
+     - Forced reads with RST held high, corrected_fpn on 10 samples and the
+       array's FPN rows on 2, and one read on the extracted array timed
+       before its testbenches are written.
+     - Open: the correction and the array (issues 28 to 30). The README's
+       CI budget table records each step as it lands.
+   * - R42
+     - Z floats while the pixel is reset with the DRS output switch open.
+     - serious
+     - O closes right after S opens and stays closed through the reset.
+     - Open: the drs testbench and array_row_time (issues 27 and 30).
+   * - R43
+     - drs_sample_time misses when the column still settles as the sample
+       phase starts.
+     - serious
+     - The sample phase starts after the column has settled, and the row
+       judges the memory's own acquisition.
+     - Open: the drs testbench (issue 27).
+   * - R44
+     - The output-switch fault was caught only by chance.
+     - serious
+     - A binding row drs_gain (0.9 to 1.1), which the fault fails on any
+       design, and the DRS prediction test holds the slope.
+     - Open: the drs cell and its faults (issue 27). signoff/pending,
+       drs:spec:drs_gain and drs:faults.
+   * - R45
+     - The fixed fault list did not serve every sized design: a patch named
+       one M2 length, the noise prediction read 0.68 of the measurement on a
+       set at the top of the vcol range, and the load's share of the column
+       offset was not caught on set B.
+     - serious
+     - Every patch names a generator or a formula. m2_length_halved is
+       caught by the full-scale prediction test, because a design near the
+       low edge of the window stays inside it with M2 halved (1.994 uA on
+       set A). The noise model takes each device's own noise from the
+       device table. The load's share is tested by its own sensitivity.
+     - tests/test_fault_patches.py (every patch dry-run on the committed
+       design and on sets A and B as the sizer writes them);
+       tests/test_load_offset.py; tests/test_noise.py on the default
+       design and on sets A, B and C (Conveyor design, section Noise at
+       Z); the whole ``signoff run`` of the default design and of sets A,
+       B and C in copies (Sizing guide, section Target sets through
+       sign-off).
+   * - R46
+     - The sizer's command failed as installed, because the candidate checks
+       took the project's root from the module's own file in site-packages.
+     - serious
+     - The root is the working directory, checked, and ``make`` installs
+       the package editable, so the command runs the checkout's code.
+     - tests/test_setup.py (the installed command sizes with step 9 into a
+       new folder of a clone, the command imports this checkout's files,
+       and a run outside the root is refused with the folder named).
+   * - R47
+     - The sign-off ended OPEN on the default design, because no test caught
+       the look-up length fault.
+     - serious
+     - A test of the look-up interpolation itself between grid points
+       against ngspice operating points.
+     - tests/test_lookup_interpolation.py, which the lookup_length_shifted
+       fault names. The pfet's gds in saturation at 0.6 and 2.5 um is a
+       listed miss (signoff/pending, tests:lookup_gds_saturation).
+   * - R48
+     - drs_iq is met by construction.
+     - minor
+     - The row stays, and the table says that a cell with no bias of its
+       own meets it.
+     - Open: the drs cell (issue 27).
+   * - R49
+     - Step 9 outgrows its run count once settle, noise, the target's C_col
+       and a DRS run are added.
+     - minor
+     - At most eight runs.
+     - Step 9 makes five runs, six where the targets' c_col is above 1 pF
+       (tests/test_candidate.py::test_target_column_load_gets_a_step_run_of_its_own).
+       The noise and DRS runs are open (issues 25 and 27).
+   * - R50
+     - A hand run could not reproduce a sign-off corner, reports mixed
+       designs, and ``make report`` re-ran the whole sign-off.
+     - minor
+     - ``pixel-sizer run --section`` takes a corner of the specification
+       with its res and cap, ``worst`` and the datasheet refuse values and
+       predictions of two designs, and ``make report`` reads the last run.
+     - tests/test_cli.py (the step testbench at ff_cold by hand against
+       ``signoff sim``), tests/test_worst.py and tests/test_datasheet.py
+       (equal, unequal and missing digests), and the Makefile's report
+       target.

@@ -11,7 +11,7 @@ You need two commands on a fresh machine:
 | `make` | sizes the default design from design/targets.toml into design/params.tcl, netlists the schematics and testbenches with xschem, generates the Magic layouts into build/, and writes design/predicted.csv from the committed device table; each step prints the file it writes |
 | `make test` | netlists and draws the committed design, runs pytest, then runs `signoff run signoff/column.toml` on what it has just built |
 
-Both need `PDK_ROOT` set to the folder that holds the sky130A kit, and stop with a message that names it when it is not set. Both install the Python package with its pinned dependencies first (`python3 -m pip install ".[test]"`), and again whenever pyproject.toml or a module of pixel_sizer changes, through the stamp file build/python.stamp. `.ci/run` installs the apt packages and then calls `make test`. It works with an empty HOME.
+Both need `PDK_ROOT` set to the folder that holds the sky130A kit, and stop with a message that names it when it is not set. Both first install the Python package editable with its pinned dependencies (`python3 -m pip install -e ".[test]"`), so the `pixel-sizer` command runs this checkout's modules and an edit needs no new install. The install runs again only when pyproject.toml changes, through the stamp file build/python.stamp. A copy of the package installed earlier elsewhere on Python's path takes precedence over the editable install, and tests/test_setup.py fails when the command runs any code but this checkout's. `.ci/run` installs the apt packages and then calls `make test`. It works with an empty HOME.
 
 ## Tools
 
@@ -48,10 +48,12 @@ Every simulation uses the kit's combined model set, `libs.tech/combined/sky130.l
 | datasheet | `make datasheet`, after `make signoff` and `make mc` | build/signoff/column/ (values.csv, report.json and the transfer, step, reset and noise run folders), build/mc/, design/predicted.csv, signoff/pending, the symbols and lef/ | [doc/datasheet.md](doc/datasheet.md) and its plots in doc/datasheet/ |
 | Monte Carlo | `make mc SAMPLES=N` (300 unless given; `JOBS`, `MC_CELLS=schematic`, `PARAMS` and `OUT` as for a candidate) | the layouts or the netlists, benches/fpn.spice, design/params.tcl, signoff/column.limits.toml | build/mc/ (OUT/mc/ with OUT): samples/, samples.csv, summary.md, summary.json, fpn_hist.png, column_fpn_hist.png |
 | sign-off | `make signoff` | all of the above | build/signoff/column/ |
-| worst-corner report | `make report` | build/signoff/column/spec/values.csv, design/predicted.csv, signoff/column.limits.toml | build/report/worst.md |
+| worst-corner report | `make report`, after `make signoff` | build/signoff/column/spec/values.csv and the decks of that run, design/predicted.csv, signoff/column.limits.toml | build/report/worst.md |
 | test | `make test` | everything | pytest, then `signoff run`, then the worst-corner report |
 
 Every size and unit count is set in design/params.tcl and read from there by the schematics (through `tcleval`), the layout generators, the testbenches and the sizing tool. What the layout imposes is set in design/layout.tcl: the pixel's rule figures, its strip budget, the most units of each conveyor bank and the wiring capacitances read from the extracted cells (c_rst_wire per pixel, c_cc_wire_unit per MIM unit). The column voltage is `vcol` everywhere, and the conveyor's port that takes it is VREF. Netlists and testbench decks are written by xschem and committed, and a test fails when a fresh netlist differs from the committed one. Layouts are generated from Tcl on every build, and only the Tcl is committed.
+
+Each testbench that scripts/netlist.sh writes carries a digest of the sizes and biases of its parameter file as a `.param design_digest` line, and design/predicted.csv names the same digest in a comment line. signoff keeps that line in every deck it runs. `pixel-sizer worst`, `make report` and `make datasheet` therefore stop, naming both digests, when the predictions belong to another design than the run. They also stop when the run's decks or the predictions name no digest, as in a run made before the line existed. `make report` reads the last sign-off run and never starts one.
 
 To netlist and draw a candidate parameter file without touching the committed views, give make the file and an output folder (`make netlist layout PARAMS=build/size/params.tcl OUT=build/size`). `scripts/netlist.sh` takes the parameter file as its third argument and names it in each netlist's header, and the layout generators read it from PARAMS and their output folder from OUT in the environment, because Magic's batch mode passes a script no arguments. Without PARAMS and OUT, make writes the committed netlists and build/ as before. You judge a candidate with the project's own configuration by pointing its folders at the candidate, for example `signoff run signoff/column.toml --only lvs -D layouts=build/size -D netlists=build/size/netlist -D benches=build/size/benches --out build/size/signoff`.
 
@@ -69,7 +71,7 @@ data/devices.json is generated and committed, and `make` only reads it. It is ex
 | `make mc-shard SEEDS=FIRST-LAST` | `pixel-sizer mc run`: one ngspice run on one thread a seed, `JOBS` workers (2 unless given) each in its own run folder under build/mc/work/, one file a seed in build/mc/samples/, with progress printed every twentieth of the shard |
 | `make mc-summary SEEDS=FIRST-LAST` | `pixel-sizer mc summary`: reads the sample of every seed of the range and writes samples.csv (seed, ia_ua, ib_ua, pair_pct), summary.md and summary.json (sigma of pair_pct and sigma/mean of ia_ua, each with its 95 % interval from the chi-square law, the worst sample of each, the sign-off figures and the limits) and two histograms with the sign-off figure and the limit marked |
 
-A seed draws the same sample whichever shard or worker runs it, so a batch scheduler can spread the shards over machines: run `make mc-setup` once, give every machine the project and build/mc/extracted/, let job k run `make mc-shard SEEDS=$((100*k+1))-$((100*k+100))`, copy every job's build/mc/samples/ into one folder, and run `make mc-summary SEEDS=1-300` there. Each sample file names its seed and a digest of the testbench, the sizes and the extracted cells, and the summary stops on samples of two designs. A sample that is missing or garbled, or a run that printed no pair, stops the summary or the shard with the seed named; the summary never reports fewer samples than asked. The first 40 samples are another draw than the sign-off's 40, although both name seeds 1 to 40: seed 1 gives pair_pct = 0.131352 % here and 0.314835 % in signoff's run, and the deck that signoff left in its run folder gives 0.131352 % when ngspice runs it by hand, so the difference lies in how signoff starts its runs, which was not looked into further.
+A seed draws the same sample whichever shard or worker runs it, so a batch scheduler can spread the shards over machines: run `make mc-setup` once, give every machine the project and build/mc/extracted/, let job k run `make mc-shard SEEDS=$((100*k+1))-$((100*k+100))`, copy every job's build/mc/samples/ into one folder, and run `make mc-summary SEEDS=1-300` there. Each sample file names its seed and a digest of the testbench, the sizes and the extracted cells, and the summary stops on samples of two designs. A sample that is missing or garbled, or a run that printed no pair, stops the summary or the shard with the seed named; the summary never reports fewer samples than asked. Seeds 1 to 40 are the sign-off's own 40 draws: `pixel-sizer mc run` starts ngspice in its HSPICE mode, as signoff does, and seed 1 gives pair_pct = 0.314835 % in both. Without that mode the same seed drew another sample (0.131352 %).
 
 ## Column model
 
@@ -77,7 +79,7 @@ A seed draws the same sample whichever shard or worker runs it, so a batch sched
 
 ## Running a deck by hand
 
-`pixel-sizer run DECK` runs any deck of the project the way the tests do. It adds the kit's combined model set at a section (`--section`, tt unless given; the section's own statements, each .include with its absolute path, because ngspice reads the whole library file for a .lib line, which took about 6 s of each run), the temperature (`--temp`, 27 C unless given) and every value of design/params.tcl as a `.param`, names included files from the project's root, and runs ngspice on one thread in build/run/DECK_CELLS_MODELS_SECTION_TEMP/, where it leaves the deck it ran. `--models ngspice` takes the kit's other model set instead, for a corner crossing. `--extracted` keeps an xschem testbench's top level and includes build/extracted/CELL.spice in place of each cell it instantiates (write those with `signoff extract signoff/column.toml CELL`), renaming inner nets such as xtile.xr0c0.A to the extracted xtile.xr0c0_a.
+`pixel-sizer run DECK` runs any deck of the project the way the tests do. It adds the kit's combined model set at a section of the kit's library or at a corner of the specification (`--section`, tt unless given), each .include with its absolute path, because ngspice reads the whole library file for a .lib line, which took about 6 s of each run. A corner such as ff_cold brings its process, temperature, supply and resistor and capacitor corner, whose parameter files replace the section's nominal ones as signoff writes them. `pixel-sizer run benches/step.spice --section ff_cold` prints 7.06323 % of overshoot, as `signoff sim signoff/column.toml step --corner ff_cold --schematic` does, where the plain section ff at -20 C printed 6.0996 %. A plain section takes the temperature from `--temp` (27 C unless given), and a `--temp` that differs from a corner's is refused. tt is both a section and a corner and means the same at 27 C. Every value of design/params.tcl is added as a `.param`, included files are named from the project's root, and ngspice runs on one thread in its HSPICE mode, as signoff runs it, in build/run/DECK_CELLS_MODELS_SECTION_TEMP/, where it leaves the deck it ran. `--models ngspice` takes the kit's other model set instead, for a corner crossing. `--extracted` keeps an xschem testbench's top level and includes build/extracted/CELL.spice in place of each cell it instantiates (write those with `signoff extract signoff/column.toml CELL`), renaming inner nets such as xtile.xr0c0.A to the extracted xtile.xr0c0_a.
 
 | Deck | Command |
 |---|---|
@@ -86,10 +88,10 @@ A seed draws the same sample whichever shard or worker runs it, so a batch sched
 | benches/quiescent.spice and benches/rin.spice | `pixel-sizer run benches/rin.spice`, or `signoff sim signoff/column.toml rin --corner sf_cold --at vdd=3.0,3.6` on the extracted cells |
 | any of these with the other model set on the extracted cells | `pixel-sizer run benches/rin.spice --extracted --models ngspice --section sf --temp -20` |
 | benches/transfer.spice, which writes transfer.txt in its run folder | `pixel-sizer run benches/transfer.spice`, then `python3 -m pixel_sizer.transfer build/run/transfer_schematic_combined_tt_27/transfer.txt`; `signoff sim signoff/column.toml transfer` runs the reduction itself |
-| benches/step.spice, 1 pF on X unless signoff sets ccol | `pixel-sizer run benches/step.spice --section sf --temp -20`, or `signoff sim signoff/column.toml step --corner sf_cold` for 10 fF and 1 pF |
-| benches/settle.spice, 1 pF on X unless ccol is set | `pixel-sizer run benches/settle.spice --section ss --temp 85`, or `signoff sim signoff/column.toml settle` at every corner on the extracted cells (`--schematic` on the schematic netlists) |
+| benches/step.spice, 1 pF on X unless signoff sets ccol | `pixel-sizer run benches/step.spice --section sf_cold`, or `signoff sim signoff/column.toml step --corner sf_cold` for 10 fF and 1 pF |
+| benches/settle.spice, 1 pF on X unless ccol is set | `pixel-sizer run benches/settle.spice --section ss_hot`, or `signoff sim signoff/column.toml settle` at every corner on the extracted cells (`--schematic` on the schematic netlists) |
 | benches/fpn.spice, one mismatch sample | `pixel-sizer run benches/fpn.spice --section tt_mm`, or `signoff sim signoff/column.toml fpn` for the row's 40 samples on the extracted cells (`--schematic` on the schematic netlists) |
-| benches/noise.spice, the temporal noise, dark current and dynamic range | `pixel-sizer run benches/noise.spice --section ff --temp 85`, or `signoff sim signoff/column.toml noise` at every corner on the extracted cells |
+| benches/noise.spice, the temporal noise, dark current and dynamic range | `pixel-sizer run benches/noise.spice --section ff_hot`, or `signoff sim signoff/column.toml noise` at every corner on the extracted cells |
 | design/handcalc/conveyor_step.spice | `pixel-sizer run design/handcalc/conveyor_step.spice --section sf --temp -20` |
 | design/handcalc/pixel_conductance.spice, the selected pixel's conductance at the column line | `pixel-sizer run design/handcalc/pixel_conductance.spice` |
 | the conveyor's hand calculation at every corner | `python3 scripts/conveyor_handcalc.py` |
@@ -102,22 +104,22 @@ A seed draws the same sample whichever shard or worker runs it, so a batch sched
 
 ## Sizing tool
 
-`pixel-sizer` is the Python package pixel_sizer, installed by `make` or `python3 -m pip install ".[test]"`. Run it from the project's root, because every default path is relative to the current folder.
+`pixel-sizer` is the Python package pixel_sizer, installed editable by `make`. Run it from the project's root. Every command checks that the working directory holds the Makefile, pixel_sizer/, design/ and signoff/column.toml, and stops with a message naming the folder when it does not.
 
 | Command | What it does |
 |---|---|
-| `pixel-sizer size` (or `make size`) | sizes MR, vreset, M2, M3 and the photodiode, then the conveyor's bias unit, unit counts, device sizes and MIM units, from design/targets.toml with data/lookup.json and design/layout.tcl, checks the candidate with four ngspice runs (`--jobs` at once, `--no-checks` skips them), prints each step, and writes the whole design/params.tcl (`--output DIR` writes DIR/params.tcl instead); `--window` prints the full-scale targets that fit at the targets' vcol and writes nothing |
+| `pixel-sizer size` (or `make size`) | sizes MR, vreset, M2, M3 and the photodiode, then the conveyor's bias unit, unit counts, device sizes and MIM units, from design/targets.toml with data/lookup.json and design/layout.tcl, checks the candidate with five ngspice runs, six where the targets' c_col is above 1 pF (`--jobs` at once, `--no-checks` skips them), prints each step, and writes the whole design/params.tcl (`--output DIR` writes DIR/params.tcl instead, creating DIR); `--window` prints the full-scale targets that fit at the targets' vcol and writes nothing |
 | `pixel-sizer lookup` (or `make lookup`) | runs ngspice at all 11 corners and from tt_mm, `--jobs` runs at once on one thread each, and writes data/lookup.json: current per width, gm, gmb, gds and gate capacitance against Vgs at four Vds over lengths from 0.5 to 20.2 um, the pfet's triode fit against W and L, VtN against Vsb, MR and the photodiode against the reset level, and Avt and dI/dVt against size and bias |
 | `pixel-sizer extract` (or `make devices`) | runs ngspice through spicelib at all 11 corners and writes data/devices.json: VtP and VtN, VtN against source-bulk voltage, mobility with its degradation term at M2's own bias, Cox, MR's overlap capacitance and its leak into a discharged pixel, the photodiode's dark current and junction capacitance, each model's W and L limits, from tt_mm the Avt of M2 and M3 at their own sizes with the slope of each one's current against its threshold at its full-scale bias, and each stage of the conveyor biased apart (mirror currents, gm and gds, MF at 0.25 to 4 uA) |
-| `pixel-sizer predict` (or `make predict`) | reads design/params.tcl, data/devices.json and data/lookup.json (for the conveyor's noise) and writes design/predicted.csv, one row of predicted figures for each corner, the column's transfer through the conveyor, the conveyor's quiescent current, input resistance and step overshoot among them |
+| `pixel-sizer predict` (or `make predict`) | reads design/params.tcl, data/devices.json (the conveyor's stages and each device's noise) and data/lookup.json (the pair and load for the column FPN) and writes design/predicted.csv, one row of predicted figures for each corner, the column's transfer through the conveyor, the conveyor's quiescent current, input resistance and step overshoot among them, with the parameter file's design digest in a comment line; a device table extracted at other sizes stops it with the command that writes one (`make devices` for design/params.tcl, `pixel-sizer extract --params FILE --output DIR/devices.json` for a candidate) |
 | `pixel-sizer run DECK` | runs one deck by hand (see above) |
-| `pixel-sizer worst` (or `make report` after a sign-off) | reads signoff's spec/values.csv, design/predicted.csv and the specification, and prints for each measured row its worst point (the least value of a min row, the greatest of a max row, the one nearest either limit of a two-limit row) with the prediction there, the limit, the margin and the prediction error in %; a corner in one table and not the other is reported as missing, never as met; `--output FILE` also writes the table |
+| `pixel-sizer worst` (or `make report`, which reads the last sign-off run) | reads signoff's spec/values.csv, design/predicted.csv and the specification, and prints for each measured row its worst point (the least value of a min row, the greatest of a max row, the one nearest either limit of a two-limit row) with the prediction there, the limit, the margin and the prediction error in %; a corner in one table and not the other is reported as missing, never as met; `--output FILE` also writes the table; column_fpn is among the predicted rows, and a run and predictions of two designs stop it, naming both digests |
 
-Bad input stops each command with a message that names the field, corner, folder or ngspice run, and nothing is written. The equations are listed, with their derivations, in Equations of the sizing tool.
+Bad input stops each command with a message that names the field, corner, folder or ngspice run, and nothing is written. An output folder that does not exist is created, while a file where a folder must be, or a `--jobs` below 1, is refused before any work. The equations are listed, with their derivations, in Equations of the sizing tool.
 
 ## Results
 
-The sized pixel has M2 = 0.42 x 8.37 um, M3 = 0.42 x 0.5 um, MR = 0.42 x 0.5 um and a reset level of 1.618 V. The sized conveyor has a 0.25 uA bias unit with two tail, six sink and three standing units and three MIM units (2.01 pF), a 16 x 2 um input pair, a 32 x 1 um mirror load, an 8 x 1 um second stage, MF at 10 x 0.5 um, and units of 1 x 1.5 um (nfet) and 2.48 x 1.5 um (pfet), all chosen by the sizer (Sizing guide, section Step 7). The pixel is 15.000 x 15.000 um with a fill factor of 76.2 % (a 13.06 x 13.13 um photodiode), the 4x4 tile is 60 x 60 um and the conveyor is 15.000 x 88.745 um, set by its Miller capacitor (1375.5 um2 by signoff's count). `signoff run signoff/column.toml` on this design, in a copy of the project with the working tree that became the commit adding step 7, passes drc, lvs and pex for pixel, pixel_tile and conveyor, meets every binding row of the specification at all 11 corners on the extracted cells, catches 9 of the 10 planted faults, and ends `SIGNOFF OPEN` with the one listed miss (below). The worst corners, beside those of the design before step 7 (the first cut's conveyor devices with the sized counts; the sign-off of commit 41b5293, and of commit 523d210 for settling, noise and dynamic range) and of the first cut (M2 L = 8 um, reset level 1.8 V, the sign-off of commit 4f94662), are:
+The sized pixel has M2 = 0.42 x 8.37 um, M3 = 0.42 x 0.5 um, MR = 0.42 x 0.5 um and a reset level of 1.618 V. The sized conveyor has a 0.25 uA bias unit with two tail, six sink and three standing units and three MIM units (2.01 pF), a 16 x 2 um input pair, a 32 x 1 um mirror load, an 8 x 1 um second stage, MF at 10 x 0.5 um, and units of 1 x 1.5 um (nfet) and 2.48 x 1.5 um (pfet), all chosen by the sizer (Sizing guide, section Step 7). The pixel is 15.000 x 15.000 um with a fill factor of 76.2 % (a 13.06 x 13.13 um photodiode), the 4x4 tile is 60 x 60 um and the conveyor is 15.000 x 88.745 um, set by its Miller capacitor (1375.5 um2 by signoff's count). `signoff run signoff/column.toml` on this design, in a clone of commit 4ea41b9, passes drc, lvs, pex, lef and rebuilt for pixel, pixel_tile and conveyor, meets every binding row of the specification at all 11 corners on the extracted cells, and catches all 11 planted faults. That run ended `SIGNOFF FAIL` only on signoff/pending's row of the look-up fault, which was still listed and under which nothing failed any more, and the row was then removed. The worst corners, beside those of the design before step 7 (the first cut's conveyor devices with the sized counts; the sign-off of commit 41b5293, and of commit 523d210 for settling, noise and dynamic range) and of the first cut (M2 L = 8 um, reset level 1.8 V, the sign-off of commit 4f94662), are:
 
 | Row | Sized column | Before step 7 | First cut | Where (sized column) | Limit |
 |---|---|---|---|---|---|
@@ -133,9 +135,9 @@ The sized pixel has M2 = 0.42 x 8.37 um, M3 = 0.42 x 0.5 um, MR = 0.42 x 0.5 um 
 | temporal_noise (stretch) | 20.6 mV, missed | 25.1 mV, missed | not measured | ss 85 C | at most 6 mV |
 | dynamic_range (stretch) | 47.1 dB at best, 0 dB at 85 C, missed | 45.5 dB at best | not measured | ff -20 C | at least 60 dB |
 
-Step 7 met the column FPN: the pair and load, 8 and 16 times the first cut's gate area, take the column-to-column sigma from 0.035 to 0.0097, and the transistors now fill 63.8 um of the cell's height, inside the three MIM units' 88.745 um. It cost a third MIM unit, because the wider pair raises the crossover, and about 0.3 uA of quiescent current, mostly the sixth sink unit. The settling time fell from 1.101 to 0.465 us, and the temporal noise from 25.1 to 20.6 mV, still far over its 6 mV stretch limit. The sizer holds the settling time in step 8, with a prediction that reads about 1.9 times the measurement. Target sets A and B went through the same sign-off in their own copies; their worst corners are in Sizing guide, section Target sets through sign-off. Beyond the sign-off's 40 samples, `make mc SAMPLES=300` on the extracted cells measures the pair figure's sigma at 0.355 % (95 % interval 0.329 to 0.386 %) and the column figure at 0.01186 (0.01098 to 0.0129), both inside their limits and beside the device table's predictions of 0.382 % and 0.01197; the 40-sample sign-off figures, 0.304 % and 0.00967, come from a draw that reads low (Pixel design, section Mismatch, which also holds the FPN-against-area study).
+Step 7 met the column FPN: the pair and load, 8 and 16 times the first cut's gate area, take the column-to-column sigma from 0.035 to 0.0097, and the transistors now fill 63.8 um of the cell's height, inside the three MIM units' 88.745 um. It cost a third MIM unit, because the wider pair raises the crossover, and about 0.3 uA of quiescent current, mostly the sixth sink unit. The settling time fell from 1.101 to 0.465 us, and the temporal noise from 25.1 to 20.6 mV, still far over its 6 mV stretch limit. The sizer holds the settling time in step 8, with a prediction that reads about 1.9 times the measurement. Target sets A, B and C went through the same sign-off in their own clones, each with every planted fault caught; their worst corners are in Sizing guide, section Target sets through sign-off. Beyond the sign-off's 40 samples, `make mc SAMPLES=300` on the extracted cells (a clone of commit 4ea41b9) measures the pair figure's sigma at 0.3507 % (95 % interval 0.3247 to 0.3812 %) and the column figure at 0.0115 (0.01065 to 0.0125), both inside their limits and beside the device table's predictions of 0.382 % and 0.01197; the 40-sample sign-off figures, 0.304 % and 0.00967, are its first 40 seeds, a draw that reads low (Pixel design, section Mismatch, which also holds the FPN-against-area study).
 
-The one fault that is not caught, lookup_length_shifted (a length axis of the look-up interpolation read one grid point off), moves the look-up estimates at tt by at most 6.5 % against their tolerances; it stands on signoff/pending as a listed miss, so `signoff run` ends `SIGNOFF OPEN`. signoff/pending also lists the stretch rows that are missed (temporal noise, dynamic range), four tests that fail at step 7's sizes and are marked as expected failures (three predictions and the margins table), the fault list on the target sets' copies, the integration range at a 3.0 V supply (a corner crossing), and the views that are not built, so no release is cut. Pixel design and Conveyor design give the hand calculations of the first cut, the layouts, the results by corner and the worst-corner report beside the tool's predictions.
+Every planted fault is caught on the default design and on target sets A, B and C, because each patch changes a generator or a formula (Faults). signoff/pending lists the stretch rows that are missed (temporal noise, dynamic range), seven test cases that fail and are marked as expected failures (three predictions, the margins table, two points of the pfet's gds in the look-up table and the settling time on the schematic against the extracted cells), the integration range at a 3.0 V supply (a corner crossing), and the parts of the next release that are not built (the DRS cell, the gain correction and the array, with their rows and faults), so no release is cut. Pixel design and Conveyor design give the hand calculations of the first cut, the layouts, the results by corner and the worst-corner report beside the tool's predictions.
 
 ## Datasheet
 
@@ -147,17 +149,19 @@ Each planted fault is a patch in tests/faults/ that `signoff run` applies to a c
 
 | Fault | Patch | Must fail |
 |---|---|---|
-| m2_length_halved | M2's length is cut from 8.37 to 4.18 um in design/params.tcl, and the netlists and layouts are rebuilt | spec:fullscale_current |
+| m2_length_halved | the netlister and the pixel's layout generator both halve the M2 length that design/params.tcl gives, on the 10 nm gate grid, and the netlists and layouts are rebuilt | tests/test_prediction.py::test_full_scale_current, run alone |
 | vpix_vreset_short | a met1 bar across MR joins PIX to VRESET | lvs |
 | select_open | SELB[2] is cut between columns 1 and 2 of the tile | lvs |
 | diode_well_spacing | the photodiode moves 0.15 um toward the n-well | drc |
 | gpix_sense | Vcol in place of Vdd - Vcol in the tool's G_pix | tests/test_prediction.py::test_gpix_sign_and_size, run alone |
-| feedback_narrowed | MF's width is cut from 10 to 0.42 um in design/params.tcl, and the netlists are rebuilt | tests/test_rcol.py::test_rcol_against_the_sizer, run alone |
+| feedback_narrowed | the netlister sets MF's width to the kit's least, 0.42 um, whatever design/params.tcl gives, and the netlists are rebuilt | tests/test_rcol.py::test_rcol_against_the_sizer, run alone |
 | noise_gain_unsquared | the tool divides the noise power at Z by \|G_pix\| once, not by its square | tests/test_noise.py::test_noise_at_full_scale, run alone |
 | guard_ring_gap | 0.6 um of the conveyor's p+ ring is erased on its right side | checks/guard_ring.py, which must say `the p+ ring has a gap` |
-| column_fpn_load_dropped | the op-amp's input offset keeps the pair's share and drops the mirror load's | tests/test_prediction.py::test_column_fpn_against_the_column_monte_carlo, run alone |
+| column_fpn_load_dropped | the op-amp's input offset (conveyor.input_offset) takes the input pair's threshold difference alone and drops the mirror load's | tests/test_load_offset.py::test_load_offset_against_the_schematic, run alone |
 | column_model_sign | the Verilog-A column model's M3 takes V(X) - V(A) as its source-drain voltage, so the column voltage moves the pixel current the wrong way | tests/test_column_model.py::test_transfer_against_the_extracted_cells, run alone |
-| lookup_length_shifted | the look-up interpolation reads every length axis one grid point long | tests/test_sizing.py::test_lookup_estimate_against_the_device_table_at_tt, run alone; not caught, listed on signoff/pending |
+| lookup_length_shifted | the look-up interpolation reads every length axis one grid point long | tests/test_lookup_interpolation.py::test_gmid_against_ngspice, run alone |
+
+Every patch changes a generator or a formula, never a line of design/params.tcl, so it applies to any design the sizer writes. tests/test_fault_patches.py applies each patch with `patch -p1 --dry-run` to a copy of the files it touches, once with the committed parameter file and once each with the parameter files of target sets A and B sized in-process without step 9, and fails on any patch that does not apply. The halved M2 takes the full-scale current out of its window on most designs, but a design near the low edge of the window stays inside it: with the patch, signoff's fault runs in scratch copies of the working tree that became commit 9eb3965 measured 2.480 uA at ff -20 C on the default design's extracted cells and 1.994 uA on set A's. The fault therefore names the prediction test, which holds the tool's full-scale current from design/params.tcl against the rebuilt netlist and fails on every design (tool over netlist 0.533 to 0.547 at tt on the default design and sets A, B and C in the same copies).
 
 ## CI budget
 

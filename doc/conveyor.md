@@ -224,6 +224,40 @@ The estimate passes at 25 % low, close to its tolerance, for the reasons given i
 
 The op-amp's input offset moves X, and with it every pixel current of its column, so column_fpn in design/predicted.csv is the offset's sigma times the full-scale current's relative slope against the column voltage. At tt the offset is 12.8 mV, from Avt at each device's own size in the look-up table. The input pair gives 5.9 mV of it and the mirror load 11.4 mV, referred to the input by gm_load/gm_pair = 0.90, so the load is four fifths of the variance. The slope is 3.11 per V from the exact transfer, against 1 / (VDD - vcol) = 3.33 per V. The prediction is 0.0400 at tt and 0.0428 at ff 85 C, the worst corner. The 40 samples of `signoff sim signoff/column.toml fpn --schematic` at tt, on the schematic netlists of commit 4446da4, give 0.0368 as sigma/mean of ia_ua. tests/test_prediction.py holds the prediction within 30 % of that run. The pixel's own mismatch (0.38 % in the same run) is left out of the prediction.
 
+### Noise at Z
+
+The tool predicts the conveyor's own noise at Z from each device's drain current noise and its transfer to Z. `pixel-sizer extract` places a twin of every role of the conveyor (the bias diode, a tail unit, the input pair, the mirror load, the second stage, a sink unit, the leg, the standing diode, a standing source, and MF at each current of the table) on the gate and source of the device it copies, with its drain held at a copy of that device's drain voltage through a sense source. The twins' drain currents are summed into one output for `.noise` at 1 kHz and 1 MHz, and ngspice's parts of that output are the twins' own densities. The device table therefore holds, for one device of each role at its own bias, the thermal density, the flicker density at 1 kHz and the flicker's slope, beside its gm and gate capacitance.
+
+The kit's thick-oxide models use BSIM4's holistic thermal noise, which does not follow 4kT (2/3) gm. At the default design's biases at tt the ratio of the thermal density to 4kT gm is 1.21 to 1.23 for the 1 x 1.5 um bias, sink and leg units, 0.75 for the input pair, 0.51 to 0.53 for the standing devices and the second stage, 0.34 for the mirror load and 0.33 to 0.46 for MF. The bias units' flicker corner is near 200 kHz, so flicker noise makes 10 to 18 % of the power at Z on the designs below, although most of the power lies between 1 and 10 MHz.
+
+| Source | Density | Transfer to Z |
+|---|---|---|
+| op-amp pair and load | 2 (S_pair + S_load) / gm_pair^2 | gm_F A H |
+| MF, with the second stage and the sinks on its gate | S_MF + (gm_F / gm_drive)^2 (S_drive + N_sink S_sink) | H |
+| standing sources, leg and diode | N_std S_source + abs(M)^2 (S_diode + S_leg) | 1 - H |
+| bias diode | S_bias | (N_sink gm_sink (gm_F / gm_drive) H + gm_leg M (1 - H)) / (gm_bias + s C_IBIAS) |
+
+H = (g_pixel + s C_col) / (g_pixel + s C_col + gm_F (1 + A) + g_x) is the share of a current in MF's channel that reaches Z. g_x is MF's body and output conductance and the standing source's output conductance. M = N_std gm_source / (gm_diode + s C_PBIAS) is the standing mirror with the gate capacitance on PBIAS, and C_IBIAS is the gate capacitance of every unit on the bias line. Each density S is the thermal part plus the flicker part at 1 kHz times (1 kHz / f) to the power of its slope. The bias diode's noise reaches MF's gate through the sinks and X through the leg, so the two paths are summed before squaring. The tail's noise is common to both halves of the pair and is left out.
+
+| Source (nA at Z, full scale, tt) | default, ngspice | default, tool | set C, ngspice | set C, tool |
+|---|---|---|---|---|
+| bias diode | 4.645 | 4.477 | 6.888 | 6.332 |
+| standing sources, leg and diode | 2.547 | 2.764 | 4.900 | 5.504 |
+| MF, second stage and sinks | 2.318 | 2.241 | 2.831 | 2.577 |
+| op-amp pair and load | 1.059 | 0.432 | 1.349 | 0.685 |
+| total, with M2 and M3 | 5.906 | 5.780 | 9.039 | 8.844 |
+
+The ngspice column is the sum of each device's part of benches/noise.spice on the schematic at tt (the working tree that became the commit adding this model), and set C is vcol 3.1 V, 0.9 uA and 0.5 pF (tests/cases/sizing/set_c.toml). The op-amp's term reads 0.3 to 0.5 of its share, because the Miller op-amp's right-half-plane zero (gm_drive / Cc, 1.4 to 2.8 MHz) keeps its gain up in the band while the tool takes it as a single pole. It is 1 to 3 % of the power. Before this model the tool took every device as 4kT (2/3) gm from the look-up table and left out flicker noise, MF's body conductance and the bias lines' gate capacitance. It also read the standing units' gm between the table's 0.05 V and 0.3 V drain columns, which at vcol = 3.1 V gave the standing mirror a gain of 4.35 against 5.46 in an AC run. The noise at Z then read 0.75 of the testbench on set C and 0.79 to 0.86 on the default design and sets A and B. It now reads 0.97 to 1.02 on all four, and the input-referred noise at full scale 0.88 to 0.93, because the predicted |G_pix| at full scale is 9 to 11 % high.
+
+| Design | vn_in_mv, ngspice | tool, before | tool, after | vn_reset_mv, ngspice | tool, after |
+|---|---|---|---|---|---|
+| default | 17.66 | 13.75 (0.779) | 15.90 (0.900) | 9.396 | 9.693 (1.032) |
+| set A | 24.21 | 17.65 (0.729) | 21.60 (0.892) | 13.07 | 13.32 (1.019) |
+| set B | 24.78 | 19.43 (0.784) | 23.11 (0.933) | 15.20 | 16.15 (1.063) |
+| set C | 32.13 | 21.76 (0.677) | 28.33 (0.882) | 18.62 | 19.20 (1.031) |
+
+tests/test_noise.py holds vn_in_mv and vn_reset_mv within 0.30, so the set-C design, whose old prediction read 0.677 of the measurement, now passes it, and the noise_gain_unsquared fault can run on every design.
+
 ## Settling
 
 The settling row (at most 2 us, stretch) is met at every corner. The figures below come from `signoff sim signoff/column.toml settle` on the extracted tile and conveyor of commit b257ed8 and, with `--schematic`, on the schematic netlists of the same commit. The prediction is settle_us in design/predicted.csv.

@@ -163,10 +163,10 @@ With sf -20 C-like numbers (abs(VtP) 1.081 V, VtN 0.74 V at Vsb = 0 V and 1.11 t
 
 | Function | Result | Unit |
 |---|---|---|
-| `conveyor_noise_a2(gm_f, r_col, c_col, opamp_vn2_per_hz, loop_bandwidth_hz, f_low=10.0, f_high=10e6, temp_k=300.0, gamma=2/3, g_pixel=0.0)` | MF and op-amp noise at Z over the band | A2 |
-| `conveyor_noise_parts_a2(...)`, same arguments | the two terms as a pair (MF, op-amp) | A2 |
+| `conveyor_transfers(gm_f, r_col, c_col, loop_bandwidth_hz, f_low=10.0, f_high=10e6, g_pixel=0.0, g_x=0.0)` | a log frequency grid over the band and the transfers to Z of a current in MF's channel, of a current into X and of the op-amp's input voltage | Hz, A/A, A/A, A/V |
+| `band_power(frequency, density, transfer)` | the integral of density abs(transfer)^2 over the grid, density a number or one value per frequency | A2 |
 
-The paper leaves the readout circuit's own noise out (section IV.B), but MF's channel noise dominates the column (design review R3), so the tool models it. The op-amp is a single pole, A(s) = A0 / (1 + s A0 / w_u), with w_u = 2 pi `loop_bandwidth_hz`. That is the op-amp's unity-gain frequency, which is also the loop's crossover while it is placed below the X pole. A0 comes from r_col as 1/(gm_F r_col) - 1, so the model's DC input resistance equals r_col. The op-amp drives MF's gate with -A (vX - vn), where vn is its input-referred noise voltage. X carries C_col and, if you pass it, the pixel's output conductance `g_pixel`, gds2 gds3 / (gds2 + gds3).
+The paper leaves the readout circuit's own noise out (section IV.B), but MF's channel noise dominates the column (design review R3), so the tool models it. The op-amp is a single pole, A(s) = A0 / (1 + s A0 / w_u), with w_u = 2 pi `loop_bandwidth_hz`. A0 comes from r_col as (1/r_col - g_x)/gm_F - 1, so the model's DC input resistance equals r_col. g_x is MF's body and output conductance and the standing source's output conductance, which sit on X beside gm_F (1 + A). With Y = g_pixel + s C_col + gm_F (1 + A) + g_x, a current in MF's channel reaches Z by H = (g_pixel + s C_col) / Y, a current into X by 1 - H, and the op-amp's input noise by gm_F A H. Above the loop bandwidth g_x lowers H, by 0.70776 against 0.79355 at w C_col = 26 uS with gm_F = 20 uS and g_x = 6 uS, which tests/test_noise.py holds. The densities come from the device table (Conveyor design, section Noise at Z). With g_x = 0 and MF's density 4kT gamma gm_F the closed forms below hold.
 
 MF's channel current leaving X toward Z is i_F = gm_F (vX - vG) + i_nF, and the current law at X is (g_pixel + s C_col) vX + i_F = 0. For MF's noise alone (vn = 0), vG = -A vX and
 
@@ -176,7 +176,7 @@ For the op-amp's noise alone (i_nF = 0),
 
 I_Z / vn = -(g_pixel + s C_col) gm_F A / (g_pixel + s C_col + gm_F (1 + A))
 
-Below the loop bandwidth the loop gain suppresses MF's noise, and the op-amp's noise appears as vn driving C_col (I_Z is about s C_col vn). Above it gm_F abs(A) falls below w C_col, so MF's noise passes from X to Z through C_col almost unattenuated, while the op-amp's term dies away. The densities are 4kT gamma gm_F for MF and `opamp_vn2_per_hz` (white) for the op-amp. In weak inversion MF's noise is 2qI = 4kT (n/2) gm_F, so gamma is n/2, close to the default of 2/3. The tool integrates both on a logarithmic grid of 400 points a decade. The band must be finite and start above 0 Hz, because MF's term grows with f_high without limit.
+Below the loop bandwidth the loop gain suppresses MF's noise, and the op-amp's noise appears as vn driving C_col (I_Z is about s C_col vn). Above it gm_F abs(A) falls below w C_col, so MF's noise passes from X to Z through C_col almost unattenuated, while the op-amp's term dies away. In the closed forms below the densities are 4kT gamma gm_F for MF and a white vn^2 for the op-amp. In weak inversion MF's noise is 2qI = 4kT (n/2) gm_F, so gamma is n/2, close to the default of 2/3. The tool integrates both on a logarithmic grid of 400 points a decade. The band must be finite and start above 0 Hz, because MF's term grows with f_high without limit.
 
 With g_pixel = 0, a large A0, the op-amp pole well below the band and f_high well above the X pole, the integrals tend to a closed form. Here a = gm_F / C_col and w_u are in rad/s, and (a - w_u)/4 comes out in Hz.
 

@@ -145,18 +145,18 @@ The RST wire takes about two thirds of the loss and MR's overlap most of the res
 
 ### Monte Carlo beyond 40 samples
 
-`make mc SAMPLES=300` ran the fpn testbench on the extracted tile and conveyor of the default design over seeds 1 to 300 at tt 27 C (the working tree that became the commit adding make mc; 2 min 31 s on 2 cores, `taskset -c 6,7`, with the extraction and the 40-sample signoff sim included). Its summary (build/mc/summary.md) against the 40-sample sign-off figures of the same cells and the predictions:
+`make mc SAMPLES=300 JOBS=4` ran the fpn testbench on the extracted tile and conveyor of the default design over seeds 1 to 300 at tt 27 C (a clone of commit 4ea41b9 after its sign-off; 49 s on 4 cores with the extraction and the 40-sample signoff sim included). Its summary (build/mc/summary.md) against the 40-sample sign-off figures of the same cells and the predictions:
 
 | Figure | 300 samples | 95 % interval | Sign-off, 40 samples | Device-table prediction at tt (design/predicted.csv) | Limit | Worst sample |
 |---|---|---|---|---|---|---|
-| fpn: sigma of pair_pct | 0.355 % | 0.329 to 0.386 % | 0.304 % | 0.382 % | at most 1.5 % | seed 8, 1.05 % |
-| column_fpn: sigma/mean of ia_ua | 0.01186 | 0.01098 to 0.0129 | 0.00967 | 0.01197 | at most 0.015 | seed 209, 4.49 % below the mean |
+| fpn: sigma of pair_pct | 0.3507 % | 0.3247 to 0.3812 % | 0.3043 % | 0.382 % | at most 1.5 % | seed 180, -1.162 % |
+| column_fpn: sigma/mean of ia_ua | 0.0115 | 0.01065 to 0.0125 | 0.00967 | 0.01197 | at most 0.015 | seed 297, 3.66 % below the mean |
 
 ![pair figure over 300 samples](pixel/mc_fpn_hist.png)
 
 ![column current over 300 samples](pixel/mc_column_fpn_hist.png)
 
-The two pictures are copies of build/mc/fpn_hist.png and build/mc/column_fpn_hist.png from that run, written by `pixel-sizer mc summary`. Both rows hold with the upper end of their interval inside the limit. The 40-sample sign-off figures lie below the 300-sample intervals for both rows, because they come from the same 40 draws: a 40-sample sigma is itself uncertain by about 11 % (its 95 % interval runs from 0.82 to 1.28 times it), and both figures read low in that draw. The device-table prediction of the column figure reads 24 % above this draw's 40-sample figure and 1 % above the 300-sample one; the sizer's column margin (20.17 %, Sizing guide, section Margins) was measured against 40-sample figures. The pair figure has a mean of 0.058 % over the 300 samples, 2.8 times its standard error of 0.021 %, so the extracted r0c0 pixel reads slightly above r1c0; the row's sigma is taken about the mean and leaves that offset out.
+The two pictures are copies of build/mc/fpn_hist.png and build/mc/column_fpn_hist.png from that run, written by `pixel-sizer mc summary`. Both rows hold with the upper end of their interval inside the limit. Seeds 1 to 40 of this run are the sign-off's own 40 draws, because both run ngspice in its HSPICE mode (their sigma is 0.30426 % and 0.009674, as signoff reports), and both figures read low in that draw: a 40-sample sigma is itself uncertain by about 11 % (its 95 % interval runs from 0.82 to 1.28 times it). The device-table prediction of the column figure reads 24 % above the 40-sample figure and 4 % above the 300-sample one; the sizer's column margin (20.17 %, Sizing guide, section Margins) was measured against 40-sample figures. The pair figure has a mean of -0.029 % over the 300 samples, 1.4 times its standard error of 0.020 %. An earlier run of the same design without HSPICE mode (the working tree that became the commit adding make mc) gave 0.355 % and 0.01186 on another draw.
 
 ### FPN against M2's area
 
@@ -309,25 +309,25 @@ xschem/tb_noise.sch (benches/noise.spice) reads pixel (row 0, column 0) through 
 | dr_db | the range 1 us after release less both dark signals over 33 ms, over kT/C, the dark shot noise and the readout noise at the reset level; 0 dB when the swing does not clear the floor |
 | zn_fs_na, zn_reset_na, gpix_fs_ua_v, gpix_reset_ua_v, dark_mv | the parts, for the prediction test |
 
-The figures below are from `signoff sim signoff/column.toml noise` on the extracted tile and conveyor of this design, with the prediction of `pixel-sizer predict` beside each.
+The figures below are from the whole `signoff run` of the default design in a clone of commit 4ea41b9 (Sizing guide, section Target sets through sign-off), on the extracted tile and conveyor, with the prediction of `pixel-sizer predict` at the same commit beside each.
 
-| Corner | vn_in_mv | predicted | vn_reset_mv | dr_db | predicted | idark_fa | cpix_ff |
-|---|---|---|---|---|---|---|---|
-| tt 27 C | 20.8 | 17.1 | 10.9 | 41.5 | 42.0 | 350 | 151.4 |
-| tt -20 C | 17.9 | 13.8 | 8.8 | 45.2 | 46.2 | 0.74 | 148.8 |
-| tt 85 C | 23.8 | 21.4 | 13.6 | 0 | 0 | 87050 | 156.0 |
-| ss -20 C | 18.9 | 14.7 | 9.4 | 44.6 | 45.7 | 0.85 | 170.4 |
-| ss 85 C | 25.1 | 21.9 | 14.5 | 0 | 0 | 88270 | 178.0 |
-| ff -20 C | 16.9 | 13.3 | 8.3 | 45.5 | 46.4 | 0.77 | 128.5 |
-| ff 85 C | 22.6 | 20.0 | 12.8 | 0 | 0 | 85600 | 132.1 |
-| sf -20 C | 17.7 | 13.5 | 8.6 | 44.1 | 44.9 | 0.84 | 119.4 |
-| sf 85 C | 23.6 | 20.9 | 13.3 | 0 | 0 | 85880 | 123.8 |
-| fs -20 C | 18.0 | 13.9 | 9.0 | 45.0 | 46.2 | 0.72 | 180.7 |
-| fs 85 C | 24.0 | 21.4 | 13.8 | 0 | 0 | 88480 | 187.5 |
+| Corner | vn_in_mv | predicted | vn_reset_mv | predicted | dr_db | predicted | idark_fa | cpix_ff |
+|---|---|---|---|---|---|---|---|---|
+| tt 27 C | 16.8 | 15.9 | 9.1 | 9.7 | 43.1 | 42.2 | 350 | 151.4 |
+| tt -20 C | 14.3 | 12.8 | 7.3 | 7.7 | 46.8 | 46.3 | 0.89 | 148.8 |
+| tt 85 C | 19.6 | 19.8 | 11.4 | 12.1 | 0.0 | 0.0 | 87067 | 156.0 |
+| ss -20 C | 15.1 | 13.6 | 7.8 | 8.3 | 46.3 | 45.7 | 0.85 | 170.4 |
+| ss 85 C | 20.6 | 20.7 | 12.2 | 13.0 | 0.0 | 0.0 | 88283 | 178.0 |
+| ff -20 C | 13.5 | 12.1 | 6.8 | 7.2 | 47.1 | 46.6 | 0.77 | 128.5 |
+| ff 85 C | 18.7 | 19.0 | 10.8 | 11.4 | 0.0 | 0.0 | 85614 | 132.2 |
+| sf -20 C | 14.1 | 12.7 | 7.1 | 7.6 | 45.8 | 44.8 | 0.84 | 119.4 |
+| sf 85 C | 19.4 | 19.6 | 11.2 | 12.0 | 0.0 | 0.0 | 85896 | 123.8 |
+| fs -20 C | 14.4 | 12.9 | 7.4 | 7.8 | 46.7 | 46.2 | 0.90 | 180.7 |
+| fs 85 C | 19.7 | 20.0 | 11.6 | 12.3 | 0.0 | 0.0 | 88494 | 187.5 |
 
-The temporal noise misses the specification's 6 mV at every corner, worst 25.1 mV at ss 85 C. kT/C is only 0.17 mV, and M2 and M3 put about 0.5 nA at Z. The rest is the conveyor's own noise at Z, about 7 nA rms on the schematic at tt. Most of it comes from the bias diode, the leg and diode that feed the standing current into X, and the second stage and its sink on MF's gate, whose noise passes to Z above the loop's bandwidth. Divided by |G_pix| of about 0.33 uA/V at full scale, 1 nA at Z is 3 mV at PIX. The dynamic range is 0 dB at every 85 C corner, because the dark current fills the range well within 33 ms, and 41.5 dB at tt 27 C, where MR's leak near full scale (272 mV in 33 ms on the schematic) and the readout noise at the reset level set it.
+The temporal noise misses the specification's 6 mV at every corner, worst 20.6 mV at ss 85 C. kT/C is only 0.17 mV, and M2 and M3 put about 0.5 nA at Z. The rest is the conveyor's own noise at Z, 5.9 nA rms on the schematic at tt. Most of it comes from the bias diode, the standing sources with the leg and diode that feed them, and the second stage and its sinks on MF's gate, whose noise passes to Z above the loop's bandwidth. Divided by |G_pix| of about 0.33 uA/V at full scale, 1 nA at Z is 3 mV at PIX. The dynamic range is 0 dB at every 85 C corner, because the dark current fills the range well within 33 ms, and 43.1 dB at tt 27 C, where MR's leak near full scale and the readout noise at the reset level set it.
 
-The prediction adds eqs. (14) to (17) for M2 and M3, MF's channel noise with the second stage's noise on its gate, the op-amp's pair and load, and the standing current's bias chain into X, all as thermal noise at gamma 2/3 with each device's gm from the look-up table at its own bias, carried to Z with 1 pF on X. tests/test_noise.py runs the testbench once at tt on the schematic netlists and holds the prediction of vn_in_mv, vn_reset_mv, ktc_mv and idark_fa within 0.30 of it, and dr_db within 3 dB. At tt the tool reads the noise at Z 16 % low (6.2 against 7.4 nA), because it leaves out the flicker noise and the correlation of the bias diode's noise between the standing current and the sink.
+The prediction adds eqs. (14) to (17) for M2 and M3 and the conveyor's own noise at Z: the op-amp's pair and load, MF with the second stage and the sinks on its gate, the standing sources with the leg and diode behind the mirror, and the bias diode on both of its paths in one sum. Each device's thermal and flicker noise, gm and gate capacitance come from the device table at its own bias, carried to Z with 1 pF on X (Conveyor design, section Noise at Z). tests/test_noise.py runs the testbench once at tt on the schematic netlists and holds the prediction of vn_in_mv, vn_reset_mv, ktc_mv and idark_fa within 0.30 of it, and dr_db within 3 dB. At tt the tool reads the noise at Z at 0.98 of the testbench on this design (5.78 against 5.91 nA). vn_in_mv reads 0.90, because the predicted |G_pix| at full scale is 9 % high.
 
 ## Tool predictions
 

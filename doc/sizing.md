@@ -19,12 +19,11 @@ While it searches, the sizer interpolates a size-independent look-up table, data
 To try targets without touching the committed design, give the sizer another targets file and an output folder, then netlist and draw the candidate from its own parameter file:
 
 ```
-mkdir -p build/size
 pixel-sizer size --targets my_targets.toml --output build/size
 make netlist layout PARAMS=build/size/params.tcl OUT=build/size
 ```
 
-The candidate's predictions need a device table at its sizes. `pixel-sizer extract --params build/size/params.tcl --output build/size/devices.json` writes one, and `pixel-sizer predict --params build/size/params.tcl --devices build/size/devices.json --output build/size/predicted.csv` predicts from it.
+The candidate's predictions need a device table at its sizes. `pixel-sizer extract --params build/size/params.tcl --output build/size/devices.json` writes one, and `pixel-sizer predict --params build/size/params.tcl --devices build/size/devices.json --output build/size/predicted.csv` predicts from it. `pixel-sizer predict --params build/size/params.tcl` with the committed table stops and names this extract command, with its output beside the candidate's parameter file, never data/devices.json.
 
 ## Targets
 
@@ -61,7 +60,7 @@ Each row is sized at its worst predicted corner to its limit less a margin. The 
 | 6 | IBIAS unit, tail, sink and standing units | for each unit current of 0.1 to 0.5 uA, the fewest tail units that keep the first cut's 0.5 uA tail, the fewest sink units that put the Miller zero at least 4 times above the crossover, and the fewest standing units (from a floor that step 8 may raise) that put MF's X pole at least 5 times above the crossover with 1 pF at the least pixel current (0.14 uA, design review R24), at every corner; of these, the unit current with the least worst-corner quiescent current inside its target |
 | 7 | the units' sizes, the input pair and its load, the second stage, MF | see Step 7 below: the units long enough for their output resistance; the pair and load of least gate area that meet the column FPN target at every corner with the pair's headroom at vcol = VDD - 0.2 V; the drive at the load's length and the least width that keeps that headroom on its side; MF by gm/ID at the shortest length; every length and width inside the floorplan that layout/conveyor.tcl draws in the 15 um column |
 | 8 | MIM units of the Miller capacitor | the fewest units that hold the predicted overshoot within its target at 10 fF, 1 pF and the targets' c_col, and the predicted settling time at 1 pF within its target, at every corner; when no count holds both, steps 6 to 8 run again with one standing unit more, until the settling time is held or the bank or the quiescent budget stops it, and the sizer keeps the least settling time it reached and says so |
-| 9 | checks | the candidate's own netlists, written from build/size/candidate1/params.tcl, run in ngspice on one thread each and in parallel: transfer, quiescent and rin at tt, step with 1 pF at the corner of the worst predicted overshoot with 1 pF, settle with 1 pF at the corner of the worst predicted settling time, and, where the targets' c_col is above 1 pF, step once more with that load at the corner of its own worst predicted overshoot |
+| 9 | checks | the candidate's own netlists, written from build/size/candidate1/params.tcl, run in ngspice on one thread each, in HSPICE mode as signoff runs it, and in parallel, each corner with its process, temperature and resistor and capacitor corner as signoff sets them: transfer, quiescent and rin at tt, step with 1 pF at the corner of the worst predicted overshoot with 1 pF, settle with 1 pF at the corner of the worst predicted settling time, and, where the targets' c_col is above 1 pF, step once more with that load at the corner of its own worst predicted overshoot |
 
 Steps 2 to 5 repeat until the sizes settle, because the pixel capacitance ties them together (two passes for the default targets). Widths and lengths are snapped to the 10 nm grid that the layout generators accept. The sizer then checks that every corner's full-scale current lies inside 0.5 to 2 uA with the margin, and that M2 stays in triode at the reset level at every corner. Steps 6, 7 and 8 repeat in the same way, because the crossover moves with the Miller capacitor and the pair's gm, the X pole with the standing current and MF, and the drive's width with the sink current. Within one sizing the drive and MF never narrow from one pass to the next: the sink count and the drive's width, and the standing count and MF's width, otherwise move each other round a cycle of two passes (seen on target set A before this rule).
 
@@ -194,31 +193,42 @@ The high edge is ff -20 C at every vcol. A target outside the window stops the s
 
 ## Target sets through sign-off
 
-The default targets and target sets A and B (below) were each sized, drawn and run through the whole `signoff run signoff/column.toml` in a copy of the project, after step 7 (the working tree that became the commit adding it, not in CI). In each copy: the set's targets file as design/targets.toml, then `make size`, `make netlist layout devices predict` and `signoff run signoff/column.toml`. drc, lvs and pex pass for the pixel, the tile and the conveyor in all three, and every binding row of the specification is met at all 11 corners on the extracted cells. The worst corners:
+The default targets, target sets A and B and a set C at the top of the vcol range with a small column (tests/cases/sizing/set_a.toml, set_b.toml and set_c.toml) were each sized, drawn and run through the whole `signoff run signoff/column.toml` in a clone of commit 4ea41b9, not in CI. In each clone the set's targets file became design/targets.toml, then `make size` (with step 9), `make devices`, `make netlist layout predict veriloga lef` and `signoff run signoff/column.toml` ran, and `pixel-sizer worst` wrote the report. In the default design's clone the sizing and the device extraction left every committed file as it was. drc, lvs, pex, lef and rebuilt pass for the pixel, the tile and the conveyor in all four, and every binding row of the specification is met at all 11 corners on the extracted cells.
 
-| Row | Default | Set A | Set B | Limit |
-|---|---|---|---|---|
-| linearity | 0.777 % (sf -20 C) | 0.760 % (sf -20 C) | 0.813 % (sf -20 C) | at most 3 % |
-| integration_range | 1.601 V (sf 85 C) | 1.601 V (sf 85 C) | 1.601 V (sf 85 C) | at least 1.6 V |
-| fullscale_current | 0.751 to 1.309 uA | 0.604 to 1.052 uA | 0.973 to 1.692 uA | 0.5 to 2 uA |
-| conveyor_iq | 3.381 uA (ff 85 C) | 3.643 uA (ff 85 C) | 4.642 uA (ff 85 C) | at most 5 uA |
-| rin_ratio | 2.36e-4 (ff 85 C) | 2.45e-4 (ss 85 C) | 1.12e-4 (ff 85 C) | at most 0.25 |
-| fpn, sigma of 40 samples at tt | 0.304 % | 0.327 % | 0.313 % | at most 1.5 % |
-| stability, 1 pF | 7.43 % (sf -20 C) | 7.28 % (sf -20 C) | 2.87 % (sf -20 C) | at most 10 % |
-| settling (stretch) | 0.465 us (fs 85 C) | 0.489 us (fs 85 C) | 0.984 us (ss 85 C) | at most 2 us |
-| column_fpn (stretch), 40 samples at tt | 0.0097 | 0.0108 | 0.0102 | at most 0.015 |
-| temporal_noise (stretch) | 20.6 mV (ss 85 C), missed | 26.9 mV (ss 85 C), missed | 29.8 mV (ss 85 C), missed | at most 6 mV |
-| dynamic_range (stretch), best | 47.1 dB (ff -20 C), missed | 44.2 dB (ff -20 C), missed | 43.1 dB (ff -20 C), missed | at least 60 dB |
-
-| Set | M2 (um) | Conveyor | Cell |
+| Set | fullscale_current_ua | vcol (V) | c_col_pf |
 |---|---|---|---|
-| Default | 0.42 x 8.37 | pair 16 x 2, load 32 x 1, drive 8 x 1, MF 10 x 0.5, units 1 x 1.5 and 2.48 x 1.5 um; 2 tail, 6 sink, 3 standing and 3 MIM units | 15 x 88.745 um |
-| A | 0.42 x 8.84 | pair 10 x 4, load 32 x 2, drive 12 x 2, MF 10 x 0.5, units 1 x 1.5 and 2.48 x 1.5 um; 2 tail, 7 sink, 3 standing and 3 MIM units | 15 x 88.745 um |
-| B | 0.42 x 7.39 | pair 10 x 1.5, load 32 x 1, drive 8 x 1, MF 10 x 0.5, units 1 x 1.5 and 2.48 x 1.5 um; 2 tail, 6 sink, 8 standing and 4 MIM units | 15 x 117.845 um |
+| Default | 1.0 | 3.0 | 1.0 |
+| A | 0.8 | 3.05 | 1.0 |
+| B | 1.3 | 2.95 | 2.0 |
+| C | 0.9 | 3.1 | 0.5 |
 
-For set B the sizer could not hold the settling time with the look-up prediction (1.347 us at ss 85 C against its 1.217 us target with all eight standing units, and it says so), while the sign-off measures 0.984 us against the 2 us limit: the prediction reads high (signoff/pending, tests:settling_at_1p).
+The worst corners, each measured figure with the tool's prediction from the re-extracted device table in parentheses:
 
-The faults: on the default design the run ends SIGNOFF OPEN with 9 of the 10 faults caught and lookup_length_shifted the listed miss. On the copies of sets A and B the fixed fault list does not serve, and those runs end SIGNOFF FAIL on faults, listed on signoff/pending (sizer:target_sets): m2_length_halved's patch is written against the default design's line of design/params.tcl and does not apply to another M2 length, and column_fpn_load_dropped is not caught, because the load's share of those sets' offsets is smaller (on set B the prediction without it is 0.75 of the whole, inside the test's 0.30); gpix_sense, noise_gain_unsquared, feedback_narrowed and the layout faults are caught on both.
+| Row | Default | Set A | Set B | Set C | Limit |
+|---|---|---|---|---|---|
+| linearity | 0.777 % (0.545), sf -20 C | 0.760 % (0.521), sf -20 C | 0.813 % (0.587), sf -20 C | 0.865 % (0.585), sf -20 C | at most 3 % |
+| integration_range | 1.6013 V (1.6031), sf 85 C | 1.6014 V (1.6031), sf 85 C | 1.6012 V (1.6029), sf 85 C | 1.6020 V (1.6037), sf 85 C | at least 1.6 V |
+| fullscale_current | 0.751 (ss 85 C) to 1.309 uA (ff -20 C) | 0.603 to 1.052 uA | 0.973 to 1.692 uA | 0.682 to 1.178 uA | 0.5 to 2 uA |
+| conveyor_iq | 3.381 uA (3.380), ff 85 C | 3.643 uA (3.641), ff 85 C | 4.642 uA (4.642), ff 85 C | 4.372 uA (4.371), ff 85 C | at most 5 uA |
+| rin_ratio | 2.36e-4 (2.52e-4), ff 85 C | 2.45e-4 (1.71e-4), ss 85 C | 1.12e-4 (1.22e-4), ff 85 C | 1.58e-4 (1.20e-4), sf 85 C | at most 0.25 |
+| fpn, sigma of 40 samples at tt | 0.304 % (0.382) | 0.327 % (0.369) | 0.313 % (0.407) | 0.342 % (0.424) | at most 1.5 % |
+| stability, 1 pF, sf -20 C | 7.43 % (5.84) | 7.28 % (5.79) | 2.87 % (2.13) | 7.29 % (4.82) | at most 10 % |
+| stability, 10 fF | 0 % | 0 % | 0 % | 0.17 % (sf -20 C) | at most 10 % |
+| settling (stretch) | 0.465 us (0.767), fs 85 C | 0.489 us (0.835), fs 85 C | 0.984 us (1.158), ss 85 C | 0.591 us (0.498), sf 85 C | at most 2 us |
+| column_fpn (stretch), 40 samples at tt | 0.0097 (0.0120) | 0.0108 (0.0117) | 0.0102 (0.0119) | 0.0120 (0.0124) | at most 0.015 |
+| temporal_noise (stretch), ss 85 C | 20.6 mV (20.7), missed | 26.9 mV (27.5), missed | 29.8 mV (30.6), missed | 36.3 mV (36.7), missed | at most 6 mV |
+| dynamic_range (stretch), best, ff -20 C | 47.1 dB, missed | 44.2 dB, missed | 43.1 dB, missed | 41.2 dB, missed | at least 60 dB |
+
+| Set | vreset (V) | M2 (um) | Conveyor | Cell |
+|---|---|---|---|---|
+| Default | 1.618 | 0.42 x 8.37 | pair 16 x 2, load 32 x 1, drive 8 x 1, MF 10 x 0.5, units 1 x 1.5 and 2.48 x 1.5 um; 2 tail, 6 sink, 3 standing and 3 MIM units | 15 x 88.745 um |
+| A | 1.618 | 0.42 x 8.84 | pair 10 x 4, load 32 x 2, drive 12 x 2, MF 10 x 0.5, units 1 x 1.5 and 2.48 x 1.5 um; 2 tail, 7 sink, 3 standing and 3 MIM units | 15 x 88.745 um |
+| B | 1.618 | 0.42 x 7.39 | pair 10 x 1.5, load 32 x 1, drive 8 x 1, MF 10 x 0.5, units 1 x 1.5 and 2.48 x 1.5 um; 2 tail, 6 sink, 8 standing and 4 MIM units | 15 x 117.845 um |
+| C | 1.619 | 0.42 x 6.26 | pair 32 x 4, load 32 x 2, drive 16 x 2, MF 10 x 0.5, units 1 x 1.5 and 2.48 x 1.5 um; 2 tail, 7 sink, 6 standing and 2 MIM units | 15 x 83.385 um |
+
+Set B's column of 2 pF lies outside the stability row's two loads, so step 9 ran the step testbench at 2 pF as well: 6.23 % at sf -20 C against 4.83 % predicted. For set B the sizer could not hold the settling time with the look-up prediction (1.347 us at ss 85 C against its 1.217 us target with all eight standing units, and it says so), while the sign-off measures 0.984 us against the 2 us limit: the prediction reads high (signoff/pending, tests:settling_at_1p). For set C the sizer's column FPN missed its target of 0.0120 (the 0.015 limit less its margin) with the least that the pair and load trials reach (0.0128 predicted at sf 85 C), and the sign-off measures 0.0120 against the 0.015 stretch limit. Set C's overshoot with 1 pF departs 34 % from the prediction, on the unsafe side, inside the stability row's 40.43 % margin (the accuracy of this estimate is the next issue's work, signoff/pending, tests:overshoot_review_estimate).
+
+The faults: every patch changes a generator or a formula, so the same list of eleven applies to every copy, and all eleven are caught on each of the four designs. The runs ended SIGNOFF FAIL only on the pending row of lookup_length_shifted, which was still listed in that commit and under which nothing failed any more; the row was then removed. m2_length_halved is caught by tests/test_prediction.py::test_full_scale_current, because on set A the halved M2 stays inside the 2 uA limit (Faults in the README).
 
 ## Target sets on the schematic, before step 7
 
@@ -288,7 +298,10 @@ The sizer stops with a message and leaves design/params.tcl as it was when:
 - the specification names a corner that the look-up table does not hold;
 - no bias unit keeps the worst-corner quiescent current within its target with the X pole and the Miller zero placed, or the most MIM units that the layout holds miss the overshoot target;
 - step 7 finds no length of the table that holds a bank of units within its bound, no pair and load, or no drive width, that keeps the pair's headroom at vcol = VDD - 0.2 V, no MF width that fits the column, or no lengths that the conveyor's floorplan holds; or steps 6 to 8 do not settle in 8 passes;
-- an ngspice run of step 9 fails, or a row misses in step 9 a second time.
+- an ngspice run of step 9 fails, or a row misses in step 9 a second time;
+- the working directory is not the project's root (the message names it);
+- `--output` names a file, or a path through one, where a folder must be;
+- `--jobs` is below 1, which is refused before any sizing.
 
 ## Look-up table
 
@@ -302,5 +315,7 @@ data/lookup.json is written by `make lookup` (`pixel-sizer lookup --corners all`
 | from tt_mm, mean threshold and Avt; for the pfet also the current and dI/dVt | pfet W 0.42 to 1.5 um and L 0.5 to 20 um, Vsd 0.01 to 0.4 V; nfet W 0.42 to 4 um, L 0.5 to 8 um |
 
 An accessor asked for a point outside its grid stops and names the quantity and the range. The triode fit is interpolated in 1 / (mu0 Cox) and theta / (mu0 Cox), in which the predicted current is linear. Rebuild the table after the kit or pixel_sizer/lookup.py changes. tests/test_lookup.py extracts tt again on every run and compares it with the committed table.
+
+tests/test_lookup_interpolation.py holds the interpolation itself against one ngspice operating-point run at tt (tests/cases/lookup_points.spice): both devices at W = 4 um and L = 0.6, 2.5 and 10 um, in saturation (Vgs 1.25 V, Vds 1.2 V) and in triode (Vgs 2.45 V, Vds 0.15 V), and the pfet's triode fit at three sizes between its grid points at Vsg 3.3 and 1.68 V and Vsd 0.28 V, with ID, gm and gds each within 5 %. The gm/ID accessor interpolates the logarithm by a monotone cubic in Vgs and Vds, with Vds on a log scale, because linear steps read about 30 % low in triode between the 0.05 and 0.3 V drain points. The pfet's gds in saturation reads 9.4 % low at 0.6 um and 5.5 % low at 2.5 um, because the grid's lengths and drain points lie too far apart for it, and both points are listed misses (signoff/pending, tests:lookup_gds_saturation). The conveyor's stages (pixel_sizer/stages.py) still read the table linearly in Vds at its own lengths, and that part is not covered by this test.
 
 At the sized design, the look-up prediction at tt agrees with the one from the re-extracted device table within 5 % for currents, capacitances and voltages, 17 % for FPN and 0.05 points for linearity (tests/test_sizing.py).
