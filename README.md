@@ -188,7 +188,7 @@ On a clean clone of commit 9364a43 (the LEF, its rebuilt check, the column model
 
 Step 7 (commit c33e148) made each in-process sizing slower and added its tests: on a clean clone, `bash .ci/run` with an empty HOME under `taskset -c 0,1` took 1395 s (46.5 of 120 core-minutes), with pytest at 601 passed and 4 expected failures in 568.8 s (18.96 core-minutes, over its 15; signoff/pending, ci:pytest_budget) and the sign-off ending `SIGNOFF OPEN` with 9 of 10 faults caught.
 
-On a clean clone of commit 9b9aae7 (the look-up interpolation test, the noise model with each device's own noise, the fault list for every design, the editable install and its console-script test in a clone, the hand run at a corner and step 9's run at the targets' column load), `bash .ci/run` with an empty HOME under `taskset -c 0,1` took 744 s (24.8 of 120 core-minutes), with pytest at 815 passed and 7 expected failures in 384.9 s (12.8 core-minutes, inside its 15) and the sign-off's spec group at 206 s and its faults group at 135 s for 11 faults, ending `SIGNOFF PASS`. The slowest new test is the installed command's sizing with step 9 in a clone, about 37 s on one core.
+On a clean clone of commit 9b9aae7 (the look-up interpolation test, the noise model with each device's own noise, the fault list for every design, the editable install and its console-script test in a clone, the hand run at a corner and step 9's run at the targets' column load), `bash .ci/run` with an empty HOME under `taskset -c 0,1` took 744 s (24.8 of 120 core-minutes), with pytest at 815 passed and 7 expected failures in 384.9 s (12.8 core-minutes, inside its 15) and the sign-off's spec group at 206 s and its faults group at 135 s for 11 faults, ending `SIGNOFF PASS`. The slowest new test is the installed command's sizing with step 9 in a clone, about 37 s on one core. A second run of the same CI on commit 0502f06 took pytest 467.8 s (15.6 core-minutes, over its share), so the share is listed on signoff/pending (ci:pytest_budget).
 
 The testbenches were timed alone on the extracted cells of commit 14bea17, each with `signoff sim signoff/column.toml BENCH`:
 
