@@ -47,7 +47,7 @@ netlist: $(SCHEMATICS) $(BENCHES)
 $(VIEWS)netlist/%.spice: xschem/%.sch xschem/%.sym $(filter-out xschem/tb_%,$(wildcard xschem/*.sch xschem/*.sym)) $(SHARED) scripts/netlist.sh
 	sh scripts/netlist.sh $< $@ $(PARAMS)
 
-$(VIEWS)benches/%.spice: xschem/tb_%.sch $(filter-out xschem/tb_%,$(wildcard xschem/*.sch xschem/*.sym)) $(SHARED) scripts/netlist.sh
+$(VIEWS)benches/%.spice: xschem/tb_%.sch $(filter-out xschem/tb_%,$(wildcard xschem/*.sch xschem/*.sym)) $(SHARED) scripts/netlist.sh pixel_sizer/params.py
 	sh scripts/netlist.sh $< $@ $(PARAMS)
 
 # Magic layouts from Tcl, which read PARAMS and OUT from the environment

@@ -2,7 +2,7 @@
 
 `pixel-sizer size` sizes the column from a handful of targets and writes the whole parameter file, design/params.tcl, which the schematics, the layout generators, the testbenches and the predictions read. It chooses MR, the reset level, M2 and M3 and the photodiode, then the conveyor's bias unit current and unit counts, the op-amp's and MF's device sizes by gm/ID, and the MIM units of its Miller capacitor. Only the MIM unit's own width and length are fixed (the column pitch sets them); the conveyor's search starts from the hand calculation of Conveyor design (START in pixel_sizer/sizing.py), and no size is read back from design/params.tcl.
 
-While it searches, the sizer interpolates a size-independent look-up table, data/lookup.json, and predicts each figure at every corner of the specification with the same equations as `pixel-sizer predict`. It then writes the candidate's netlists and runs five short testbenches in ngspice (step 9) before it writes design/params.tcl. Once the sizes are chosen, you re-extract the fixed-size device table at those sizes and judge the result with `signoff run`.
+While it searches, the sizer interpolates a size-independent look-up table, data/lookup.json, and predicts each figure at every corner of the specification with the same equations as `pixel-sizer predict`. It then writes the candidate's netlists and runs five short testbenches in ngspice, six where the targets' c_col is above 1 pF (step 9), before it writes design/params.tcl. Once the sizes are chosen, you re-extract the fixed-size device table at those sizes and judge the result with `signoff run`.
 
 ## Sizing a column
 
