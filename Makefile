@@ -53,7 +53,7 @@ $(VIEWS)benches/%.spice: xschem/tb_%.sch $(filter-out xschem/tb_%,$(wildcard xsc
 # Magic layouts from Tcl, which read PARAMS and OUT from the environment
 layout: $(LAYOUTS)
 
-$(LAYOUT_OUT)/mag/%.mag: layout/%.tcl layout/draw.tcl $(SHARED)
+$(LAYOUT_OUT)/mag/%.mag: layout/%.tcl layout/draw.tcl xschem/%.sym $(SHARED)
 	mkdir -p $(LAYOUT_OUT)/mag $(LAYOUT_OUT)/gds
 	PARAMS=$(PARAMS) OUT=$(LAYOUT_OUT) $(MAGIC) layout/$*.tcl </dev/null
 	@echo "layout: wrote $(LAYOUT_OUT)/mag/$*.mag and $(LAYOUT_OUT)/gds/$*.gds"

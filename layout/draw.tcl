@@ -32,11 +32,46 @@ proc rect {layer x1 y1 x2 y2} {
     paint $layer
 }
 
-# Label a port
+# Read each port's direction from the cell's xschem symbol into ::port_class
+# A bus such as RST[0:3] gives its direction to every RST[n].
+proc read_symbol {cell} {
+    global port_class
+    array unset port_class
+    set symbol xschem/$cell.sym
+    if {![file isfile $symbol]} {
+        fail "no symbol $symbol for the ports' directions"
+    }
+    set handle [open $symbol r]
+    set lines [split [read $handle] "\n"]
+    close $handle
+    foreach line $lines {
+        if {[string match "B 5 *" $line]} {
+            if {![regexp {\{name=([A-Za-z0-9_]+)(\[[0-9:]+\])? dir=(in|out|inout)\}} $line -> base bus dir]} {
+                fail "$symbol: pin line not understood: $line"
+            }
+            set port_class($base) [dict get {in input out output inout inout} $dir]
+        }
+    }
+    if {![array size port_class]} {
+        fail "$symbol has no pins"
+    }
+}
+
+# Label a port, with the symbol's direction as its class and its use:
+# power for VDD, ground for GND, signal for the rest
 proc pin {name index layer x1 y1 x2 y2} {
+    global port_class
+    regsub {\[[0-9]+\]$} $name "" base
+    if {![info exists port_class($base)]} {
+        fail "port $name is not a pin of the cell's symbol"
+    }
     box values [um $x1] [um $y1] [um $x2] [um $y2]
     label $name c $layer
     port make $index
+    # name the port, because another port's label may share the box
+    port $name class $port_class($base)
+    set uses {VDD power GND ground}
+    port $name use [expr {[dict exists $uses $base] ? [dict get $uses $base] : "signal"}]
 }
 
 # Drop via2 from met3 onto met2
@@ -146,6 +181,7 @@ proc build_cell {name} {
         if {[file exists $name.mag]} {
             fail "$name.mag in the working folder would be read instead of a new cell"
         }
+        read_symbol $name
         build
         select top cell
         file mkdir $::out_folder/mag $::out_folder/gds

@@ -90,6 +90,7 @@ if {[catch {
     }
     load pixel_tile
     path search $out_folder/mag
+    read_symbol pixel_tile
     build
     select top cell
     file mkdir $out_folder/mag $out_folder/gds

@@ -223,7 +223,7 @@ The sizer's speed claim is measured by `taskset -c 0,1 python3 scripts/race.py -
 | xschem/ | schematics, symbols and testbench schematics |
 | netlist/, benches/ | xschem output, committed |
 | layout/ | Magic Tcl generators |
-| checks/ | the guard-ring check in KLayout Python |
+| checks/ | the guard-ring check in KLayout Python, and the LEF pin check (each pin's use and direction against the symbol) |
 | scripts/ | netlisting and hand-calculation scripts, and the studies run outside CI: the corner crossings (crossings.py), FPN against M2's area (fpn_area.py), the dark range and the race against a grid search |
 | signoff/ | column.toml, column.limits.toml (a locked copy of the specification) and pending |
 | tests/ | pytest, tests/cases/ for the project's own inputs, tests/fixtures/ for files from elsewhere, tests/faults/ for planted patches |

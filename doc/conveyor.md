@@ -320,7 +320,7 @@ At 3.0 V the held reset level leaves M2 only 1.382 V of gate drive at the reset 
 
 ### LEF
 
-`make lef` writes build/lef/pixel_tile.lef and build/lef/conveyor.lef with Magic's `lef write` (layout/lef.tcl) from the built cells, with their subcells read, and copies them into lef/, where they are committed. Each port is a pin that holds all of its net's metal, on every layer the net uses, and every other shape is an obstruction on its layer. signoff/column.toml names both files for signoff's lef check, and its `[[rebuilt]]` entry holds lef/*.lef equal to the abstracts just built from the layouts, so a layout change that is not carried into lef/ fails the sign-off. `signoff run signoff/column.toml --only lef` passes 6 of 6 items on the default design (the pixel alone has no LEF, which signoff notes).
+`make lef` writes build/lef/pixel_tile.lef and build/lef/conveyor.lef with Magic's `lef write` (layout/lef.tcl) from the built cells, with their subcells read, and copies them into lef/, where they are committed. Each port is a pin that holds all of its net's metal, on every layer the net uses, and every other shape is an obstruction on its layer. Each pin declares its use and direction: VDD USE POWER and GND USE GROUND, both DIRECTION INOUT, and every other pin USE SIGNAL with the direction of the cell's xschem symbol (the conveyor's IBIAS, VREF and X INPUT and Z OUTPUT; the tile's VRESET, RST and SELB INPUT and COL OUTPUT). The layout generators give each port that class and use (layout/draw.tcl reads the directions from the symbol), and checks/lef_pins.py, run by tests/test_lef_pins.py on the committed views, fails a pin whose USE or DIRECTION is missing or differs. signoff/column.toml names both files for signoff's lef check, and its `[[rebuilt]]` entry holds lef/*.lef equal to the abstracts just built from the layouts, so a layout change that is not carried into lef/ fails the sign-off. `signoff run signoff/column.toml --only lef` passes 6 of 6 items on the default design (the pixel alone has no LEF, which signoff notes).
 
 The conveyor's ports are on met1 (IBIAS and X also on met2) under the Miller capacitor, whose met3 bottom plates and met4 top plates cover the cell from y = 1.9 to 88.0 um across x = 0.6 to 14.4 um; the LEF holds those plates as met3 and met4 obstructions, so no via from met3 or above can land on a port. A block above reaches the ports in met2, which the conveyor uses only for a few vertical wires, and drops a via1 onto the port's met1: in lef/conveyor.lef, VDD, X and Z can each be reached by a straight met2 track from the cell's top edge, and IBIAS and VREF from its bottom edge, without crossing the met2 of another net (tracks 0.14 um wide with 0.14 um spacing, found once by a short script over the LEF's rectangles, which is not committed). GND is the guard ring, on li1 and met1 along all four edges. The tile's row lines RST[3:0] and SELB[3:0] are met3 pins across its whole width and its column lines COL[3:0] met4 pins across its whole height, so the tile abuts on both.
 
