@@ -596,3 +596,10 @@ each is named (Order of work in the plan, steps 14 to 17).
        ``signoff sim``), tests/test_worst.py and tests/test_datasheet.py
        (equal, unequal and missing digests), and the Makefile's report
        target.
+   * - R51
+     - Column FPN was called uncorrected, and settling given without saying
+       it is the rise only.
+     - minor
+     - The documents say each column's dark output is subtracted, and the
+       fall is slower and not measured.
+     - README, Results.

@@ -130,8 +130,8 @@ The sized pixel has M2 = 0.42 x 8.37 um, M3 = 0.42 x 0.5 um, MR = 0.42 x 0.5 um 
 | rin_ratio | 2.36e-4 | 3.31e-4 | 2.64e-4 | ff 85 C | at most 0.25 |
 | fpn | 0.304 % sigma over 40 samples | 0.304 % | 0.331 % | tt | at most 1.5 % |
 | stability | 7.43 % with 1 pF, none with 10 fF | 5.60 % | 4.46 % | sf -20 C | at most 10 % |
-| settling (stretch) | 0.465 us | 1.101 us | not measured | fs 85 C | at most 2 us |
-| column_fpn (stretch) | 0.0097 | 0.035 | 0.037 | tt, 40 samples | at most 0.015 |
+| settling (stretch) | 0.465 us, the rise from the reset level to full scale; the fall back is slower and is not measured | 1.101 us | not measured | fs 85 C | at most 2 us |
+| column_fpn (stretch) | 0.0097, each column's own dark output subtracted | 0.035 | 0.037 | tt, 40 samples | at most 0.015 |
 | temporal_noise (stretch) | 20.6 mV, missed | 25.1 mV, missed | not measured | ss 85 C | at most 6 mV |
 | dynamic_range (stretch) | 47.1 dB at best, 0 dB at 85 C, missed | 45.5 dB at best | not measured | ff -20 C | at least 60 dB |
 

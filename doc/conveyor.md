@@ -37,7 +37,7 @@ With the most units of every bank the conveyor is 15.000 x 176.045 um, and `sign
 | IBIAS | input | 0.25 uA sunk into MB (cv_ibias) |
 | VREF | input | column voltage vcol, 3.0 V at 3.3 V, VDD - 0.5 V to VDD - 0.2 V |
 | X | input | column line |
-| Z | output | copy of the column current plus the standing current, held at most VREF - 0.3 V |
+| Z | output | copy of the column current plus the standing current, held at most VREF - 0.3 V. The standing current differs from column to column by far more than the column FPN, so a reading subtracts its own column's output with every SELB high. |
 
 `pixel-sizer size` chooses the bias unit current, the tail, sink, standing and MIM unit counts and every device size of the conveyor (steps 6 to 8 of Sizing guide; step 7 sizes the op-amp, MF and the units by gm/ID and the pair and load for the column offset) and writes them to design/params.tcl. The hand calculation below is the first cut, where the sizer's search starts. The hand calculation, the testbench results and the results by corner in the sections below were made on the first cut, which had four sink, four standing and three MIM units (2.01 pF). The sized conveyor's worst corners are in the README, section Results.
 
@@ -260,7 +260,7 @@ tests/test_noise.py holds vn_in_mv and vn_reset_mv within 0.30, so the set-C des
 
 ## Settling
 
-The settling row (at most 2 us, stretch) is met at every corner. The figures below come from `signoff sim signoff/column.toml settle` on the extracted tile and conveyor of commit b257ed8 and, with `--schematic`, on the schematic netlists of the same commit. The prediction is settle_us in design/predicted.csv.
+The settling row (at most 2 us, stretch) measures the rise from the reset level to full scale; the fall back is slower and is not measured. The row is met at every corner. The figures below come from `signoff sim signoff/column.toml settle` on the extracted tile and conveyor of commit b257ed8 and, with `--schematic`, on the schematic netlists of the same commit. The prediction is settle_us in design/predicted.csv.
 
 | Corner | Extracted (us) | Schematic (us) | Predicted (us) |
 |---|---|---|---|

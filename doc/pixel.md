@@ -150,7 +150,7 @@ The RST wire takes about two thirds of the loss and MR's overlap most of the res
 | Figure | 300 samples | 95 % interval | Sign-off, 40 samples | Device-table prediction at tt (design/predicted.csv) | Limit | Worst sample |
 |---|---|---|---|---|---|---|
 | fpn: sigma of pair_pct | 0.3507 % | 0.3247 to 0.3812 % | 0.3043 % | 0.382 % | at most 1.5 % | seed 180, -1.162 % |
-| column_fpn: sigma/mean of ia_ua | 0.0115 | 0.01065 to 0.0125 | 0.00967 | 0.01197 | at most 0.015 | seed 297, 3.66 % below the mean |
+| column_fpn: sigma/mean of ia_ua, each column's own dark output subtracted | 0.0115 | 0.01065 to 0.0125 | 0.00967 | 0.01197 | at most 0.015 | seed 297, 3.66 % below the mean |
 
 ![pair figure over 300 samples](pixel/mc_fpn_hist.png)
 
