@@ -34,9 +34,14 @@ def run_layout(folder, params_text, cell):
     return result, (folder / f"build/mag/{cell}.mag").exists()
 
 
-def run_in_copy(folder, layout_text, cell):
-    # draw the committed sizes in a copy of the project whose design/layout.tcl is replaced
+def run_in_copy(folder, layout_text, cell, symbol_text=""):
+    # draw the committed sizes in a copy of the project whose design/layout.tcl is replaced;
+    # symbol_text replaces the cell's xschem symbol, and None leaves the symbols out
     shutil.copytree(ROOT / "layout", folder / "layout")
+    if symbol_text is not None:
+        shutil.copytree(ROOT / "xschem", folder / "xschem", ignore=shutil.ignore_patterns("*.sch"))
+        if symbol_text:
+            (folder / f"xschem/{cell}.sym").write_text(symbol_text)
     (folder / "design").mkdir()
     shutil.copy(ROOT / "design/params.tcl", folder / "design/params.tcl")
     if layout_text is not None:
@@ -226,4 +231,22 @@ def test_bad_layout_figures_stop(tmp_path, cell, text, message):
     result, written = run_in_copy(tmp_path, text, cell)
     assert result.returncode != 0
     assert message in result.stderr
+    assert not written
+
+
+def test_missing_symbol_stops(tmp_path):
+    # the ports' directions come from the cell's xschem symbol
+    result, written = run_in_copy(tmp_path, (ROOT / "design/layout.tcl").read_text(), "conveyor", symbol_text=None)
+    assert result.returncode != 0
+    assert "no symbol xschem/conveyor.sym" in result.stderr
+    assert not written
+
+
+def test_garbled_symbol_stops(tmp_path):
+    text = (ROOT / "xschem/pixel.sym").read_text()
+    garbled = text.replace("{name=SELB dir=in}", "{name=SELB dir=sideways}")
+    assert garbled != text
+    result, written = run_in_copy(tmp_path, (ROOT / "design/layout.tcl").read_text(), "pixel", symbol_text=garbled)
+    assert result.returncode != 0
+    assert "pixel.sym: pin line not understood" in result.stderr
     assert not written
