@@ -1,6 +1,6 @@
 # LEF pin declaration check
 # Each pin of a LEF macro must carry the direction of the cell's xschem symbol
-# (in, out, inout) and its use: POWER for VDD, GND for GROUND, SIGNAL for the rest.
+# (in, out, inout) and its use: POWER for VDD, GROUND for GND, SIGNAL for the rest.
 import argparse
 import pathlib
 import re
@@ -51,8 +51,10 @@ def read_lef(path, macro):
     lines = [line for line in lines if line]
     pins = {}
     inside = pin = None
-    for number, line in enumerate(lines, 1):
+    for line in lines:
         words = line.rstrip(";").split()
+        if not words:
+            raise Unusable(f"{path}: line not understood: {line}")
         if inside is None:
             if words[:2] == ["MACRO", macro]:
                 inside = macro

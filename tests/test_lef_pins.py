@@ -122,6 +122,7 @@ def test_other_symbol(tmp_path):
     (lambda text: set_line(text, "Z", "DIRECTION", "SIDEWAYS"), "unknown direction SIDEWAYS"),
     (lambda text: set_line(text, "VDD", "USE", "SUPPLY"), "unknown use SUPPLY"),
     (lambda text: text.replace("  END Z\n", "    WIBBLE 3 ;\n  END Z\n"), "line not understood in pin Z"),
+    (lambda text: text.replace("  END Z\n", "    ;\n  END Z\n"), "line not understood: ;"),
 ])
 def test_garbled(tmp_path, edit, says):
     result = run(copy(tmp_path, "conveyor", edit))
